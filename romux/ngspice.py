@@ -1,0 +1,109 @@
+"""Run ngspice decks the kit's way and read back the results they echo.
+
+Every deck is written to build/sim/<name>/, beside a copy of the kit's .spiceinit, and run
+with PDK=ihp-sg13g2 (the machine's default PDK names another kit). A deck reports values
+with lines "RES <key> <value>"; a failed run raises SimError carrying ngspice's own lines.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
+
+import yaml
+
+from .paths import BUILD, KIT_SPICEINIT, KIT_SPICE, TECH, PDK_ROOT
+from .cells import write_netlists
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@lru_cache(maxsize=None)
+def corners() -> dict:
+    return yaml.safe_load((TECH / "corners.yaml").read_text())
+
+
+def corner(name: str) -> dict:
+    cs = corners()
+    if name not in cs:
+        raise SimError(f"unknown corner {name!r} (tech/corners.yaml has: {', '.join(cs)})")
+    return cs[name]
+
+
+@lru_cache(maxsize=None)
+def stscl_op() -> dict:
+    return yaml.safe_load((TECH / "stscl.yaml").read_text())
+
+
+def header(corner_name: str, title: str, kit_cells: bool = True) -> str:
+    c = corner(corner_name)
+    nets = write_netlists()
+    lines = [f"* {title} at corner {corner_name}: {c['lib']}, {c['vdd']} V, {c['temp']} C",
+             f".lib cornerMOSlv.lib {c['lib']}",
+             f".include {nets['spice']}"]
+    if kit_cells:
+        lines.append(f".include {KIT_SPICE}")
+    lines += [f".temp {c['temp']}", f".param vdd={c['vdd']}",
+              ".options gmin=1e-15 reltol=1e-4 abstol=1e-16 vntol=1e-7"]
+    return "\n".join(lines) + "\n"
+
+
+_ERR = re.compile(r"(error|fatal|abort|unknown|could not|can't find|not found|singular|"
+                  r"too many|no convergence|timestep too small)", re.I)
+
+
+def run(name: str, deck: str, timeout: int = 600) -> dict:
+    """Run one deck; returns {key: float} from its RES lines."""
+    for tool in ("ngspice",):
+        if shutil.which(tool) is None:
+            raise SimError(f"{tool} is not on PATH (install ngspice 45)")
+    if not KIT_SPICEINIT.exists():
+        raise SimError(f"the kit's .spiceinit is missing: {KIT_SPICEINIT} (set PDK_ROOT to the kit root)")
+    d = BUILD / "sim" / name
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT_SPICEINIT, d / ".spiceinit")
+    (d / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1",
+               OMP_WAIT_POLICY="passive")   # spinning OpenMP threads starve each other on 2 cores
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
+                       text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    (d / "ngspice.log").write_text(log)
+    res = {}
+    for line in log.splitlines():
+        if line.startswith("RES "):
+            parts = line.split()
+            try:
+                res[parts[1]] = float(parts[2])
+            except (IndexError, ValueError):
+                raise SimError(f"ngspice deck {name}: unreadable result line {line!r}")
+    bad = [l for l in log.splitlines() if _ERR.search(l) and not l.startswith("RES ")
+           and "warning" not in l.lower()]
+    if p.returncode != 0 or "DONE" not in res:
+        msg = "\n".join(bad[:20]) or "\n".join(log.splitlines()[-20:])
+        raise SimError(f"ngspice failed on deck {name} (build/sim/{name}/deck.sp, exit {p.returncode}):\n{msg}")
+    return res
+
+
+def cores() -> int:
+    """Cores this process may use (taskset and CI limits included)."""
+    return len(os.sched_getaffinity(0))
+
+
+def run_many(jobs: dict, workers: int | None = None) -> dict:
+    """Run {name: deck} in parallel; returns {name: results or SimError}."""
+    workers = workers or max(1, min(len(jobs), cores()))
+    out = {}
+    with ThreadPoolExecutor(workers) as ex:
+        futs = {n: ex.submit(run, n, d) for n, d in jobs.items()}
+        for n, f in futs.items():
+            try:
+                out[n] = f.result()
+            except SimError as e:
+                out[n] = e
+    return out

@@ -1,0 +1,51 @@
+# romux
+
+A side-by-side study of 2:1 and 4:1 selection on IHP SG13G2 (sg13_lv devices, 1.2 V),
+judged on standby leakage after extraction: transmission-gate, AOI, forced-stack,
+tri-state with bus keeper, and subthreshold source-coupled (STSCL) muxes, with the kit's
+sg13g2_mux2_1, sg13g2_mux4_1 and sg13g2_ebufn_2 measured beside them.
+
+## Two commands
+
+    make report    # runs the study into report/
+    make test      # runs every test
+
+Both create `.venv` (Python 3.11, from `requirements.txt`) when it is missing and first check
+that ngspice 45, klayout, magic and openroad are on PATH and that `$PDK_ROOT/ihp-sg13g2`
+exists (PDK_ROOT defaults to /opt/pdk); anything missing stops the run with one line naming
+it and how to get it. Benches set `PDK=ihp-sg13g2` themselves (the machine default may name
+another kit) and run beside a copy of the kit's `libs.tech/ngspice/.spiceinit`.
+
+Smaller verbs: `make netlists`, `make truth`, `make check`, `make help`.
+One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 S=1 --corner slow`.
+
+## Tree
+
+| path | what |
+|---|---|
+| `cells/<family>/<family>.yaml` | one record per cell family: pins in order with their direction, the logic function, the drive table and the schematic as device lines, each with its sizing reason. The CDL (LVS reference) and the ngspice netlist are generated from it (`build/cdl/romux.cdl`, `romux.spice`), never from layout. Layout generators sit beside it. |
+| `tech/` | data every generator, bench and check reads: corners, STSCL operating point, layout template |
+| `romux/` | Python drivers: metadata, ngspice runner, benches, checks, report |
+| `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` kit-derived ones |
+| `build/` | everything generated (ignored by git) |
+| `report/` | the short committed report |
+
+## Cells
+
+| cell | function | pins |
+|---|---|---|
+| romux_tgmux2_{1,2,4} | X = S ? A1 : A0, transmission gates | A0 A1 S X VDD VSS |
+| romux_tgmux4_{1,2} | X = A[S1S0], two-level TG tree | A0 A1 A2 A3 S0 S1 X VDD VSS |
+| romux_aoimux2_{1,2,4} | X = S ? A1 : A0, AOI22 + inverter | A0 A1 S X VDD VSS |
+| romux_fsmux2_{1,2} | X = S ? A1 : A0, forced stacks (every device split in two) | A0 A1 S X VDD VSS |
+| romux_tinvn_{1,2,4} | Y = !A when TE_B=0, else Z | A TE_B Y VDD VSS |
+| romux_tbufn_{1,2,4} | X = A when TE_B=0, else Z | A TE_B X VDD VSS |
+| romux_keeper_1 | bus keeper | Z VDD VSS |
+| romux_sclmux2 | STSCL X = S ? A1 : A0 | A0_P A0_N A1_P A1_N S_P S_N X_P X_N VBN1 VBN2 VBP VDD VSS |
+| romux_sclmux4 | STSCL X = A[S1S0] | A0_P .. A3_N S0_P S0_N S1_P S1_N X_P X_N VBN1 VBN2 VBP VDD VSS |
+| romux_sclbias | bias: IREF (reference current in), VSW (= VDD - V_SW), SLEEP (high = standby) -> VBN1 VBN2 VBP | IREF VSW SLEEP VBN1 VBN2 VBP VDD VSS |
+| romux_c2scl | CMOS A -> STSCL X | A X_P X_N VBN1 VBN2 VBP VDD VSS |
+| romux_scl2c | STSCL A -> CMOS X; SLEEP high forces X=0 while the tails are off | A_P A_N SLEEP X VBN1 VBN2 VDD VSS |
+
+The STSCL operating point (tail current, swing) is in `tech/stscl.yaml`; the corners in
+`tech/corners.yaml` (typ: mos_tt 1.20 V 25 C; slow: mos_ss 1.08 V 125 C).
