@@ -1,0 +1,58 @@
+# DRC library top: every cell alone, every pair abutted on both sides with the second cell in
+# R0, MX and MY, and a filled double row (R0 row under an MX row).
+#   klayout -zz -r layout/arrays.rb -rd lib=build/gds/romux.gds -rd out=build/gds/romux_drc.gds
+require_relative 'lib/romux_layout'
+
+ly = RBA::Layout.new
+ly.read($lib)
+cells = ly.top_cells.map(&:name).sort
+top = ly.create_cell('romux_drc_top')
+h = Romux::H
+gap = 3 * h          # groups far apart: no interaction between groups
+dbu = ly.dbu
+w = {}
+cells.each do |n|
+  pb = ly.cell(n).bbox_per_layer(ly.layer(*Romux::T['layers']['prBoundary']))
+  w[n] = pb.width * dbu
+end
+groups = []
+group = lambda do |names, x0, y0, x1, y1|
+  groups << { 'cells' => names.uniq, 'box' => [x0, y0, x1, y1] }
+end
+place = lambda do |name, x, y, orient|
+  c = ly.cell(name)
+  # orientation about the cell's own outline, then moved to (x, y)
+  t = case orient
+      when :r0 then RBA::DCplxTrans.new(1, 0, false, x, y)
+      when :mx then RBA::DCplxTrans.new(1, 0, true, x, y + h)
+      when :my then RBA::DCplxTrans.new(1, 180, true, x + w[name], y)
+      end
+  top.insert(RBA::DCellInstArray.new(c.cell_index, t))
+end
+y = 0.0
+x = 0.0
+cells.each { |n| place.call(n, x, y, :r0); group.call([n], x, y, x + w[n], y + h); x += w[n] + gap }
+y += gap
+cells.each do |a|
+  x = 0.0
+  cells.each do |b|
+    %i[r0 mx my].each do |o|
+      place.call(a, x, y, :r0); place.call(b, x + w[a], y, o)          # b right of a
+      group.call([a, b], x, y, x + w[a] + w[b], y + h)
+      x += w[a] + w[b] + gap
+      place.call(b, x, y, o); place.call(a, x + w[b], y, :r0)          # b left of a
+      group.call([a, b], x, y, x + w[a] + w[b], y + h)
+      x += w[a] + w[b] + gap
+    end
+  end
+  y += gap
+end
+# filled double row: all cells with fillers between, second row flipped on top
+[[:r0, 0.0], [:mx, h]].each do |o, dy|
+  x = 0.0
+  (cells + cells.reverse).each { |n| place.call(n, x, y + dy, o); x += w[n] }
+  group.call(cells, 0.0, y + dy, x, y + dy + h)
+end
+ly.write($out)
+require 'json'
+File.write($out.sub(/\.gds$/, '.json'), JSON.pretty_generate(groups))

@@ -1,0 +1,405 @@
+# romux layout generator library (KLayout Ruby, run with klayout -zz -r).
+#
+# Reads tech/template.yaml and draws on the kit's layers by name. A cell is built by a fixed
+# sequence of named steps (Cell#build): pins, devices, rails, placement, routing, labels.
+# All lengths are um; every number comes from the template.
+#
+# Named shapes: every shape may carry a tag ("cont:<net>:<i>", "tie:MLP", "bias:VBN1:left"...).
+# The option omit=<tag,tag> skips those shapes; planted-fault tests and the romux deck use it.
+require 'yaml'
+
+module Romux
+  CELLS = []   # [class, name, args] registered by the generators
+  ROOT = File.expand_path('../..', __dir__)
+  T = YAML.load_file(ENV['ROMUX_TEMPLATE'] || File.join(ROOT, 'tech', 'template.yaml'))
+  R = T['rules']
+  SITE_W = T['site']['width']
+  H = T['site']['height']
+  MID = H / 2.0
+  D = T['devices']
+
+  def self.snap(v, g = SITE_W)
+    (v / g - 1e-9).ceil * g
+  end
+
+  # one device island: a strip of Activ with gates in series/parallel
+  # diffs: nets of the diffusion regions (nil = uncontacted series node), gates: [[net, l], ...]
+  Island = Struct.new(:kind, :half, :x0, :x1, :y0, :y1, :strips, :gates)
+
+  class Cell
+    attr_reader :name, :layout, :cell, :opts, :tags
+
+    STEPS = %i[pins devices placement rails routing labels].freeze
+
+    def initialize(layout, name, opts = {})
+      @layout = layout
+      @name = name
+      @opts = opts
+      @omit = (opts[:omit] || '').split(',').map(&:strip)
+      @cell = layout.create_cell(name)
+      @tags = Hash.new(0)
+      @pins = []
+      @width = nil
+    end
+
+    # ---- the fixed build sequence; subclasses define the step methods ----
+    def build
+      STEPS.each { |s| send(s) }
+      plant_fault if @opts[:fault]
+      self
+    end
+
+    # planted fault for the chain's tests: fault=m1_space puts a Metal1 bar below the top VSS
+    # rail, closer than M1.b (by 6 grid steps)
+    def plant_fault
+      return unless @opts[:fault] == 'm1_space'
+      x = D['edge_margin']
+      top = H - T['rails']['width'] / 2 - (R['M1_b'] - 6 * R['grid'])
+      m1v(x, top - min_m1_len, top, tag: 'fault:m1_space')
+    end
+
+    def pins; end
+    def devices; end
+    def placement; end
+    def routing; end
+
+    def width
+      @width
+    end
+
+    def width=(w)
+      @width = Romux.snap(w)
+    end
+
+    # ---- drawing primitives ----
+    def li(name)
+      l, d = T['layers'][name]
+      @layout.layer(l, d)
+    end
+
+    def dbu(v)
+      ((v / R['grid']).round * R['grid'] / @layout.dbu).round
+    end
+
+    # half-local y -> cell y (the upper half is the mirror image about MID)
+    def yy(half, y)
+      half == :upper ? H - y : y
+    end
+
+    def box(layer, x1, y1, x2, y2, tag: nil)
+      if tag
+        @tags[tag] += 1
+        return if @omit.include?(tag)
+      end
+      xa, xb = [x1, x2].minmax
+      ya, yb = [y1, y2].minmax
+      @cell.shapes(li(layer)).insert(RBA::Box.new(dbu(xa), dbu(ya), dbu(xb), dbu(yb)))
+    end
+
+    def hbox(layer, half, x1, y1, x2, y2, tag: nil)
+      box(layer, x1, yy(half, y1), x2, yy(half, y2), tag: tag)
+    end
+
+    def text(layer, s, x, y)
+      t = RBA::Text.new(s, dbu(x), dbu(y))
+      t.size = dbu(T['pins']['text_size'])
+      @cell.shapes(li(layer)).insert(t)
+    end
+
+    # Metal1 wire of the strip width, vertical, ends given as centre line y (cell coords)
+    def m1v(x, y1, y2, tag: nil)
+      w = D['strip_w'] / 2
+      ya, yb = [y1, y2].minmax
+      yb = ya + min_m1_len if yb - ya < min_m1_len
+      box('Metal1', x - w, ya, x + w, yb, tag: tag)
+    end
+
+    def m1h(y, x1, x2, tag: nil)
+      w = D['strip_w'] / 2
+      box('Metal1', x1, y - w, x2, y + w, tag: tag)
+    end
+
+    def min_m1_len
+      Romux.snap(R['M1_d'] / D['strip_w'], R['grid'])
+    end
+
+    # Via1 with a vertical Metal1 landing and a Metal2 landing along `dir` (:h or :v)
+    def via(x, y, dir: :h, tag: nil)
+      g = R['grid']
+      y = (y / g).round * g
+      x = (x / g).round * g
+      v = R['V1_a'] / 2
+      box('Via1', x - v, y - v, x + v, y + v, tag: tag)
+      m1 = v + R['V1_c1']
+      box('Metal1', x - D['strip_w'] / 2, y - m1, x + D['strip_w'] / 2, y + m1, tag: tag)
+      e = v + R['M2_c1']
+      s = R['M2_a'] / 2
+      if dir == :h
+        box('Metal2', x - e, y - s, x + e, y + s, tag: tag)
+      else
+        box('Metal2', x - s, y - e, x + s, y + e, tag: tag)
+      end
+    end
+
+    # Metal2 wire between via centres (adds the end-of-line enclosure)
+    def m2h(y, x1, x2, tag: nil)
+      xa, xb = [x1, x2].minmax
+      e = R['V1_a'] / 2 + R['M2_c1']
+      s = R['M2_a'] / 2
+      box('Metal2', xa - e, y - s, xb + e, y + s, tag: tag)
+    end
+
+    def m2v(x, y1, y2, tag: nil)
+      ya, yb = [y1, y2].minmax
+      e = R['V1_a'] / 2 + R['M2_c1']
+      s = R['M2_a'] / 2
+      box('Metal2', x - s, ya - e, x + s, yb + e, tag: tag)
+    end
+
+    # ---- devices ----
+    # x0: left Activ edge; w: width (um); gates: [[net, l]...]; diffs: nets (nil = no contact)
+    def island(kind, half, x0, w, gates, diffs, name: nil)
+      y0, y1 = kind == :n ? [D['n_y0'], D['n_y0'] + w] : [D['p_y1'] - w, D['p_y1']]
+      x = x0
+      strips = []
+      gx = []
+      ends = R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
+      diffs.each_with_index do |net, i|
+        first = i.zero?
+        last = i == diffs.size - 1
+        if net
+          cx = first ? x + R['Cnt_c'] : x + R['Cnt_f']
+          strips << [net, cx + R['Cnt_a'] / 2]
+          contacts(half, cx, y0, y1, net, name)
+          x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : R['Cnt_f'])
+        else
+          x += R['Gat_b']
+        end
+        next if last
+        l = gates[i][1]
+        gx << [gates[i][0], x, x + l]
+        x += l
+      end
+      hbox('Activ', half, x0, y0, x, y1, tag: "activ:#{name}")
+      if kind == :p
+        # pSD over the PMOS is drawn as the row band (rails step); nothing here
+      end
+      gx.each do |(_, a, b)|
+        hbox('GatPoly', half, a, y0 - R['Gat_c'], b, y1 + R['Gat_c'], tag: "gate:#{name}")
+      end
+      ends # (silence)
+      Island.new(kind, half, x0, x, y0, y1, strips, gx)
+    end
+
+    def contacts(half, cx, y0, y1, net, name)
+      pitch = R['Cnt_a'] + R['Cnt_b']
+      n = ((y1 - y0 - 2 * R['Cnt_c'] + R['Cnt_b']) / pitch + 1e-9).floor
+      span = n * R['Cnt_a'] + (n - 1) * R['Cnt_b']
+      ys = y0 + (y1 - y0 - span) / 2
+      n.times do |k|
+        y = ys + k * pitch
+        hbox('Cont', half, cx, y, cx + R['Cnt_a'], y + R['Cnt_a'], tag: "cont:#{net}:#{name}")
+      end
+      yb = ys - R['M1_c1']
+      yt = ys + span + R['M1_c1']
+      c = cx + R['Cnt_a'] / 2
+      s = D['strip_w'] / 2
+      hbox('Metal1', half, c - s, yb, c + s, yt)
+    end
+
+    # island width for a row of gates/diffs (without drawing)
+    def self.island_w(gates, diffs)
+      w = 0
+      diffs.each_with_index do |net, i|
+        first = i.zero?
+        last = i == diffs.size - 1
+        w += net ? (first ? R['Cnt_c'] : R['Cnt_f']) + R['Cnt_a'] + (last ? R['Cnt_c'] : R['Cnt_f']) : R['Gat_b']
+        w += gates[i][1] unless last
+      end
+      w
+    end
+
+    # pad y (half-local, centre of its Cont) for a gate of island isl: :n side above the NMOS,
+    # :p side below the PMOS
+    def pad_y(isl)
+      c = R['Cnt_a'] / 2
+      isl.kind == :n ? isl.y1 + D['pad_clear'] + c : isl.y0 - D['pad_clear'] - c
+    end
+
+    # gate pad: Cont on a GatPoly pad at (xp, pad_y), a poly stub back to gate gi of island isl
+    # (the gate poly is stretched to the stub). Returns the pad's Metal1 y range (cell coords).
+    def gate_pad(isl, gi, xp, net, yc: nil)
+      half = isl.half
+      yc ||= pad_y(isl)
+      _, a, b = isl.gates[gi]
+      p = D['pad'] / 2
+      hbox('GatPoly', half, xp - p, yc - p, xp + p, yc + p)
+      hbox('GatPoly', half, [xp, a].min, yc - p, [xp, b].max, yc + p)
+      ge = isl.kind == :n ? isl.y0 - R['Gat_c'] : isl.y1 + R['Gat_c']
+      hbox('GatPoly', half, a, ge, b, yc)
+      c = R['Cnt_a'] / 2
+      hbox('Cont', half, xp - c, yc - c, xp + c, yc + c, tag: "cont:#{net}:pad")
+      m = c + R['M1_c1']
+      hbox('Metal1', half, xp - D['strip_w'] / 2, yc - m, xp + D['strip_w'] / 2, yc + m)
+      [yy(half, yc - m), yy(half, yc + m)].sort
+    end
+
+    # one GatPoly gate shared by an NMOS and the PMOS above it (same x)
+    def join_gate(n, p, gi)
+      _, a, b = n.gates[gi]
+      hbox('GatPoly', n.half, a, n.y1, b, p.y0)
+    end
+
+    # strip x of net in island
+    def sx(isl, net)
+      s = isl.strips.find { |n, _| n == net }
+      raise "#{@name}: no strip #{net}" unless s
+      s[1]
+    end
+
+    # Metal1 from a contacted strip to its rail (VSS at the half's outer edge, VDD at MID)
+    def to_rail(isl, net)
+      x = sx(isl, net)
+      rail = net == 'VDD' ? MID : yy(isl.half, 0.0)
+      m1v(x, rail, yy(isl.half, (isl.y0 + isl.y1) / 2))
+    end
+
+    # Metal1 joining the NMOS and PMOS strips of a net (through the gate-pad band)
+    def join_np(n, p, net)
+      x = sx(n, net)
+      raise "#{@name}: strips of #{net} not aligned" unless (sx(p, net) - x).abs < 1e-6
+      m1v(x, yy(n.half, (n.y0 + n.y1) / 2), yy(p.half, (p.y0 + p.y1) / 2))
+    end
+
+    # ---- the standard steps every cell shares ----
+    def rails
+      w = @width
+      rw = T['rails']['width'] / 2
+      T['rails']['VSS'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VSS') }
+      T['rails']['VDD'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VDD') }
+      taps
+      box('prBoundary', 0, 0, w, H)
+    end
+
+    # continuous tap strips: ptap under each VSS rail, ntap under VDD (CMOS cells)
+    def taps(ntap: true)
+      w = @width
+      th = T['taps']['height'] / 2
+      pe = T['taps']['psd_enclosure']
+      T['rails']['VSS'].each do |y|
+        box('Activ', 0, y - th, w, y + th, tag: 'ptap')
+        # pSD.k: a narrow cell's tap pSD grows toward the cell inside until it has the area
+        grow = [R['pSD_k'] / (w + 2 * pe) - 2 * (th + pe), 0].max
+        inward = y < MID ? grow : -grow
+        box('pSD', -pe, y - th - pe + [inward, 0].min, w + pe, y + th + pe + [inward, 0].max)
+        tap_conts(y, 'VSS')
+      end
+      return unless ntap
+      y = MID
+      box('Activ', 0, y - th, w, y + th, tag: 'ntap')
+      tap_conts(y, 'VDD')
+      nw = T['nwell']
+      box('NWell', -nw['x_overhang'], nw['y0'], w + nw['x_overhang'], H - nw['y0'], tag: 'nwell:VDD')
+      # PMOS pSD band in each half: from the well edge to the ntap keep-out
+      top = MID - th - pe
+      [[:lower], [:upper]].each do |(half)|
+        hbox('pSD', half, -nw['psd_x_overhang'], nw['y0'], w + nw['psd_x_overhang'], top)
+      end
+    end
+
+    def tap_conts(y, net)
+      c = R['Cnt_a'] / 2
+      n = (@width / T['taps']['pitch'] + 1e-9).round
+      n.times do |k|
+        x = (k + 0.5) * T['taps']['pitch']
+        box('Cont', x - c, y - c, x + c, y + c, tag: "cont:#{net}:tap")
+      end
+    end
+
+    # pin: Metal1.pin over [x +- strip/2, y1..y2] and a Metal1.text label at its centre
+    def pin(net, x, y1, y2, layer: 'Metal1')
+      @pins << [net, x, y1, y2, layer]
+    end
+
+    def labels
+      sw = D['strip_w'] / 2
+      @pins.each do |net, x, y1, y2, layer|
+        lab = (@opts[:swap] || {})[net] || net
+        box("#{layer}.pin", x - sw, y1, x + sw, y2)
+        text("#{layer}.text", lab, x, (y1 + y2) / 2)
+      end
+      rw = T['rails']['width'] / 2
+      T['rails']['VSS'].each do |y|
+        box('Metal1.pin', 0, y - rw, @width, y + rw)
+        text('Metal1.text', 'VSS', @width / 2, y)
+      end
+      T['rails']['VDD'].each do |y|
+        box('Metal1.pin', 0, y - rw, @width, y + rw)
+        text('Metal1.text', 'VDD', @width / 2, y)
+      end
+    end
+  end
+
+  # ---- command line: klayout -zz -r cells/<fam>/<fam>.rb -rd out=... -rd drive=... ----
+  def self.opts_from_globals
+    o = {}
+    o[:omit] = $omit if defined?($omit) && $omit
+    if defined?($swap) && $swap
+      a, b = $swap.split(':')
+      o[:swap] = { a => b, b => a }
+    end
+    o[:fault] = $fault if defined?($fault) && $fault
+    o
+  end
+
+  # write one or more cells to a GDS
+  def self.write(cells_by_name, out)
+    ly = RBA::Layout.new
+    ly.dbu = 0.001
+    cells_by_name.each { |klass, name, args| klass.new(ly, name, *args).build }
+    ly.write(out)
+  end
+end
+
+module Romux
+  # device sizes come from the family's schematic record (cells/<fam>/<fam>.yaml), never typed
+  def self.devices(family, drive = nil)
+    y = YAML.load_file(File.join(ROOT, 'cells', family, "#{family}.yaml"))
+    par = drive ? y['drives'][drive] : {}
+    out = {}
+    y['devices'].each do |line|
+      f = line.split(';').first.split
+      v = ->(s) { par.key?(s) ? par[s] : s.to_f }
+      out[f[0]] = { kind: f[1] == 'nmos' ? :n : :p, d: f[2], g: f[3], s: f[4], b: f[5],
+                    w: v.call(f[6]).to_f, l: v.call(f[7]).to_f, ng: v.call(f[8]).to_i }
+    end
+    out
+  end
+
+  class Cell
+    # pad column after an island: first grid line at least (pad Metal1 clear of the strips)
+    def pad_col_after(x1)
+      Romux.snap(x1 + pad_clear_x)
+    end
+
+    def pad_clear_x
+      D['strip_w'] / 2 + R['M1_b'] - (R['Cnt_c'] - (D['strip_w'] - R['Cnt_a']) / 2)
+    end
+
+    # island left edge after a pad column: its first strip lands on the next grid line
+    def island_after(gx)
+      gx + SITE_W - R['Cnt_c'] - R['Cnt_a'] / 2
+    end
+
+    # an NMOS/PMOS island pair in one half sharing x; n and p: [gates, diffs]
+    def pair(half, x0, wn, wp, n, p, name)
+      [island(:n, half, x0, wn, n[0], n[1], name: "#{name}N"),
+       island(:p, half, x0, wp, p[0], p[1], name: "#{name}P")]
+    end
+
+    # the two Metal2 tracks nearest, by index, in a half
+    def track(half, i)
+      T['metal2_tracks'][half == :upper ? 'upper' : 'lower'][half == :upper ? -1 - i : i]
+    end
+  end
+end

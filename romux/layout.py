@@ -1,0 +1,218 @@
+"""Layout chain: build the cell library (KLayout Ruby generators), the kit's DRC on one library
+GDS with every abutment, the kit's LVS per cell against build/cdl/romux.cdl, the XOR against
+the kit's cells, and PNGs.
+
+    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | png | all
+
+The kit's run_drc.py / run_lvs.py run under /opt/eda/bin/python (ROMUX_KIT_PYTHON). run_lvs.py
+exits 0 on a mismatch, so the verdict is read from its log.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from .paths import BUILD, KIT, ROOT
+
+KIT_PY = os.environ.get("ROMUX_KIT_PYTHON", "/opt/eda/bin/python")
+RUN_DRC = KIT / "libs.tech/klayout/tech/drc/run_drc.py"
+RUN_LVS = KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"
+KIT_GDS = KIT / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+LYP = KIT / "libs.tech/klayout/tech/sg13g2.lyp"
+GDS = BUILD / "gds"
+LIB = GDS / "romux.gds"
+CDL = BUILD / "cdl" / "romux.cdl"
+LAYOUT = ROOT / "layout"
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+def laid_cells() -> list[str]:
+    """Every cell a generator registers (the literal names in cells/*/*.rb)."""
+    out = []
+    for f in sorted((ROOT / "cells").glob("*/*.rb")):
+        out += re.findall(r"'(romux_[a-z0-9_]+)'", f.read_text())
+    return sorted(set(out))
+
+
+def lvs_cells() -> list[str]:
+    """Laid cells with a schematic (fillers have none)."""
+    return [c for c in laid_cells() if not c.startswith("romux_fill")]
+
+
+def klayout(script: str, **rd) -> None:
+    cmd = ["klayout", "-zz", "-r", str(LAYOUT / script)]
+    for k, v in rd.items():
+        if v is not None:
+            cmd += ["-rd", f"{k}={v}"]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode or "ERROR" in p.stderr:
+        raise ChainError(f"klayout {script} failed:\n{p.stdout}\n{p.stderr}")
+
+
+def build(out: Path = LIB, cells=None, omit=None, swap=None, fault=None) -> Path:
+    """Write the library (or the named cells) to out; options plant faults for tests."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    klayout("build.rb", out=out, cells=",".join(cells) if cells else None,
+            omit=",".join(omit) if omit else None, swap=swap, fault=fault)
+    return out
+
+
+def netlists() -> Path:
+    if not CDL.exists():
+        subprocess.run([sys.executable, "-m", "romux.cells"], check=True, cwd=ROOT)
+    return CDL
+
+
+def build_once() -> Path:
+    """Library + DRC array + CDL, built once per test run (xdist-safe): the first process holds
+    the lock and builds, the others find the stamp of the same run."""
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID") or str(os.getppid())
+    GDS.mkdir(parents=True, exist_ok=True)
+    stamp = GDS / "built.stamp"
+    with open(GDS / "build.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if not (stamp.exists() and stamp.read_text() == run and LIB.exists()):
+            netlists()
+            build()
+            arrays()
+            stamp.write_text(run)
+    return LIB
+
+
+def arrays(lib: Path = LIB) -> Path:
+    out = GDS / "romux_drc.gds"
+    klayout("arrays.rb", lib=lib, out=out)
+    return out
+
+
+# ---------------------------------------------------------------- DRC
+def drc(gds: Path, top: str, run_dir: Path) -> list[dict]:
+    """Kit DRC (no density) on one top cell; returns the violations [{rule, where}]."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for f in run_dir.glob("*.lyrdb"):
+        f.unlink()
+    p = subprocess.run([KIT_PY, str(RUN_DRC), f"--path={gds}", "--no_density",
+                        f"--run_dir={run_dir}", f"--topcell={top}"],
+                       capture_output=True, text=True)
+    (run_dir / "run.log").write_text(p.stdout + p.stderr)
+    dbs = list(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise ChainError(f"kit DRC wrote no report for {top}; see {run_dir}/run.log")
+    out = []
+    for db in dbs:
+        items = ET.parse(db).getroot().find("items")
+        for it in items if items is not None else []:
+            vals = it.find("values")
+            out.append({"rule": it.find("category").text.strip("'"),
+                        "where": vals[0].text if vals is not None and len(vals) else ""})
+    return out
+
+
+def _xy(where: str):
+    nums = [float(v) for v in re.findall(r"-?\d+\.?\d*", where)]
+    return list(zip(nums[0::2], nums[1::2]))
+
+
+def drc_library() -> dict:
+    """One kit DRC run on the library top (every cell alone, every abutment, the filled double
+    row); violations mapped to the cells of the group they fall in. Cached per build."""
+    build_once()
+    res = BUILD / "drc" / "library.json"
+    with open(BUILD / "drc.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        stamp = (GDS / "built.stamp").read_text()
+        if res.exists():
+            d = json.loads(res.read_text())
+            if d.get("stamp") == stamp:
+                return d
+        viol = drc(GDS / "romux_drc.gds", "romux_drc_top", BUILD / "drc" / "library")
+        groups = json.loads((GDS / "romux_drc.json").read_text())
+        per = {c: [] for c in laid_cells()}
+        for v in viol:
+            pts = _xy(v["where"])
+            for g in groups:
+                x0, y0, x1, y1 = g["box"]
+                if any(x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1 for x, y in pts):
+                    for c in g["cells"]:
+                        per.setdefault(c, []).append(v)
+        d = {"stamp": stamp, "violations": viol, "per_cell": per}
+        res.parent.mkdir(parents=True, exist_ok=True)
+        res.write_text(json.dumps(d, indent=1))
+        return d
+
+
+# ---------------------------------------------------------------- LVS
+def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None) -> dict:
+    """Kit LVS (deep) of one cell against the generated CDL; verdict from the log."""
+    netlists()
+    run_dir = run_dir or BUILD / "lvs" / cell
+    run_dir.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run([KIT_PY, str(RUN_LVS), f"--layout={gds}", f"--netlist={CDL}",
+                        f"--topcell={cell}", "--run_mode=deep", f"--run_dir={run_dir}"],
+                       capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    (run_dir / "run.log").write_text(log)
+    match = "Congratulations! Netlists match" in log and "Netlists don't match" not in log
+    return {"cell": cell, "match": match, "log": str(run_dir / "run.log")}
+
+
+# ---------------------------------------------------------------- XOR, PNG
+def xor(gds: Path = LIB) -> dict:
+    out = BUILD / "xor.json"
+    klayout("xor.rb", lib=gds, kit=KIT_GDS, out=out)
+    return json.loads(out.read_text())
+
+
+def png(gds: Path = LIB, out: Path = BUILD / "png", cells=None) -> Path:
+    out.mkdir(parents=True, exist_ok=True)
+    klayout("png.rb", lib=gds, dir=out, lyp=LYP, cells=",".join(cells) if cells else None)
+    return out
+
+
+def main(argv=None) -> int:
+    argv = argv if argv is not None else sys.argv[1:]
+    verb = argv[0] if argv else "all"
+    arg = argv[1] if len(argv) > 1 else None
+    bad = 0
+    if verb in ("cells", "all"):
+        netlists(); build(); arrays()
+        print(f"cells: {LIB}")
+    if verb in ("drc", "all"):
+        if arg:
+            build()
+            v = drc(LIB, arg, BUILD / "drc" / arg)
+        else:
+            build(); arrays()
+            v = drc(GDS / "romux_drc.gds", "romux_drc_top", BUILD / "drc" / "library")
+        for x in v:
+            print(f"DRC {x['rule']}: {x['where']}")
+        print(f"drc {arg or 'library+abutment'}: {len(v)} violations")
+        bad |= bool(v)
+    if verb in ("lvs", "all"):
+        if verb == "lvs":
+            build()
+        for c in [arg] if arg else lvs_cells():
+            r = lvs(c)
+            print(f"lvs {c}: {'match' if r['match'] else 'MISMATCH'} ({r['log']})")
+            bad |= not r["match"]
+    if verb in ("xor", "all"):
+        for c, eq in xor().items():
+            print(f"xor {c}: {'equal to ' + ' '.join(eq) if eq else 'no equal kit cell'}")
+            bad |= bool(eq)
+    if verb == "png":
+        build()
+        print(f"png: {png(cells=[arg] if arg else None)}")
+    return int(bad)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

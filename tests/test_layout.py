@@ -1,0 +1,80 @@
+"""Layout chain: kit DRC (library + abutment array, one run), kit LVS per cell, XOR against the
+kit's cells, and planted faults that must make the chain fail."""
+import pytest
+import yaml
+
+from romux import layout as L
+from romux.paths import TECH
+
+CELLS = L.laid_cells()
+LVS_CELLS = L.lvs_cells()
+T = yaml.safe_load((TECH / "template.yaml").read_text())
+
+
+@pytest.fixture(scope="session")
+def lib():
+    return L.build_once()
+
+
+@pytest.fixture(scope="session")
+def drc_lib(lib):
+    return L.drc_library()
+
+
+def test_template_is_symmetric():
+    h = T["site"]["height"]
+    assert T["rails"]["VDD"] == [h / 2]
+    assert sorted(T["rails"]["VSS"]) == [0.0, h]
+    rw = T["rails"]["width"] / 2
+    for net in ("VBN1", "VBN2", "VBP"):
+        lo, hi = T["bias_tracks"][net]
+        assert abs(lo + hi - h) < 1e-9, net                    # mirror pair about the VDD line
+        for y in (lo, hi):                                       # never on a rail
+            for r in T["rails"]["VSS"] + T["rails"]["VDD"]:
+                assert abs(y - r) >= rw + T["bias_tracks"]["width"] / 2, (net, y)
+    nw = T["nwell"]
+    assert nw["load_keepout"] >= T["rules"]["NW_b1"] + nw["x_overhang"]
+
+
+def test_drc_library_clean(drc_lib):
+    assert drc_lib["violations"] == [], drc_lib["violations"][:5]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_and_abutment(drc_lib, cell):
+    """Zero kit-DRC errors on the cell alone, next to every cell in R0/MX/MY, in the double row."""
+    assert drc_lib["per_cell"].get(cell, []) == []
+
+
+@pytest.mark.parametrize("cell", LVS_CELLS)
+def test_lvs(lib, cell):
+    r = L.lvs(cell)
+    assert r["match"], f"LVS mismatch, see {r['log']}"
+
+
+def test_xor_no_equal_kit_cell(lib):
+    eq = {c: k for c, k in L.xor().items() if k}
+    assert eq == {}
+
+
+# ---------------------------------------------------------------- planted faults
+def test_fault_metal1_spacing(tmp_path):
+    gds = L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], fault="m1_space")
+    v = L.drc(gds, "romux_tgmux2_1", tmp_path / "drc")
+    assert {x["rule"] for x in v} == {"M1.b"}
+
+
+def test_fault_only_contact_removed(tmp_path):
+    """The output inverter's gate node m has one Cont (its pad); without it LVS fails."""
+    gds = L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], omit=["cont:m:pad"])
+    assert not L.lvs("romux_tgmux2_1", gds, tmp_path / "lvs")["match"]
+
+
+def test_fault_tgmux2_inputs_swapped(tmp_path):
+    gds = L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], swap="A0:A1")
+    assert not L.lvs("romux_tgmux2_1", gds, tmp_path / "lvs")["match"]
+
+
+def test_unknown_omit_tag_is_refused(tmp_path):
+    with pytest.raises(L.ChainError):
+        L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], omit=["cont:nonet:pad"])
