@@ -1,0 +1,188 @@
+"""romux's own deck (checks/romux.lvs): each rule on its must-pass and must-fail layouts
+(tests/cases/deck_cases.rb), then every laid cell, the abutment array and planted faults.
+
+Everything the deck checks is built and checked once per pytest run, whichever xdist worker
+gets there first (a file lock in build/deck/); the tests read the results.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import os
+import time
+import uuid
+from pathlib import Path
+
+import pytest
+import yaml
+
+from romux import deck
+from romux.paths import BUILD, KIT
+
+OUT = BUILD / "deck"
+RULES = deck.rule_ids()                    # rule key -> ID
+# case names: deck_<short>_<pass|fail>[_what]; the short name of each rule key
+SHORT = {"well_space": "nw", "load_well": "lw", "bias_track": "bt", "tail_stack": "ts"}
+RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"solo-{os.getpid()}-{uuid.uuid4().hex[:6]}"
+
+
+def _once(name: str, build):
+    """Run build(out_dir) once per pytest run across xdist workers; returns its JSON-able result."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    stamp = OUT / f"{name}.done.json"
+    with open(OUT / f"{name}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if stamp.exists():
+            got = json.loads(stamp.read_text())
+            if got.get("run") == RUN_ID:
+                return got["result"]
+        t0 = time.monotonic()
+        result = build(OUT)
+        stamp.write_text(json.dumps({"run": RUN_ID, "seconds": time.monotonic() - t0, "result": result}))
+        return result
+
+
+def _cases(out: Path):
+    gds, cdl = deck.build_cases(out / "cases")
+    return deck.run(gds, out / "cases" / "cases.json", cdl=(deck.CDL, cdl))
+
+
+@pytest.fixture(scope="session")
+def cases():
+    return _once("cases", _cases)
+
+
+def test_template_section_matches_the_kit():
+    tpl = yaml.safe_load(deck.TEMPLATE.read_text())
+    sec = tpl["romux_deck"]
+    assert set(RULES) == set(SHORT)
+    assert RULES["well_space"] == "NW.b1"
+    kit = json.loads((KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json").read_text())
+    key = sec["well_space_rule"]
+    assert float(tpl["rules"][key]) == float(kit["drc_rules"][key])
+
+
+def test_every_rule_id_is_in_the_deck():
+    text = deck.DECK.read_text()
+    for rid in RULES.values():
+        assert text.count(rid) >= 2, rid          # its comment and its message
+
+
+def _of(cases, key, verdict):
+    pre = f"deck_{SHORT[key]}_{verdict}"
+    got = {u: r for u, r in cases.items() if u == pre or u.startswith(pre + "_")}
+    assert got, f"no {verdict} layout for {key}"
+    return got
+
+
+@pytest.mark.parametrize("key", sorted(SHORT))
+def test_must_pass(cases, key):
+    for unit, r in _of(cases, key, "pass").items():
+        assert not deck.failed(r), (unit, deck.summary({unit: r}))
+
+
+@pytest.mark.parametrize("key", sorted(SHORT))
+def test_must_fail_for_its_rule_only(cases, key):
+    for unit, r in _of(cases, key, "fail").items():
+        assert deck.failed(r) == {RULES[key]}, (unit, deck.summary({unit: r}))
+
+
+def test_every_case_is_judged(cases):
+    assert all(any(u.startswith(f"deck_{s}_") for s in SHORT.values()) for u in cases), sorted(cases)
+
+
+def test_tail_reference_comes_from_the_schematic(cases):
+    r = cases["deck_ts_pass"]
+    assert r["tail_chains_ref"] == [len(yaml.safe_load(deck.TEMPLATE.read_text())["romux_deck"]["tail_gate_nets"])]
+    assert r["tail_chains"] == r["tail_chains_ref"]
+    assert cases["deck_ts_fail"]["tail_chains"] == [1]
+
+
+def test_unknown_cell_is_an_error(tmp_path, cases):
+    with pytest.raises(deck.DeckError, match="no_such_cell"):
+        deck.run(OUT / "cases" / "cases.gds", tmp_path / "x.json", cells=["no_such_cell"])
+
+
+def test_kit_drc_misses_what_nw_b1_here_finds(cases, tmp_path):
+    """The reason for the deck: the kit's own NW.b1 (net-aware, but joining source and drain
+    through Activ) passes the drain-tied load well of deck_nw_fail, which ours flags."""
+    assert deck.failed(cases["deck_nw_fail"]) == {RULES["well_space"]}
+    rdb = tmp_path / "kit.lyrdb"
+    kit_drc = KIT / "libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+    deck.klayout(kit_drc, input=OUT / "cases" / "cases.gds", topcell="deck_nw_fail", report=rdb,
+                 run_mode="flat", no_beol="true", threads=1)
+    import xml.etree.ElementTree as ET
+    items = ET.parse(rdb).getroot().find("items")
+    cats = [i.find("category").text.strip("'") for i in items] if items is not None else []
+    assert "NW.b1" not in cats, cats
+
+
+# ------------------------------------------------------------------ laid cells
+ROOT = deck.ROOT
+FAMILIES = sorted(p.parent.name for p in ROOT.glob("cells/*/*.rb") if p.stem == p.parent.name)
+STSCL_FAULT_CELL = "romux_sclmux2"
+needs_stscl = pytest.mark.skipif("sclmux2" not in FAMILIES, reason="no sclmux2 generator yet")
+
+
+def _laid(out: Path):
+    """The layout engineer's library and abutment array, drawn into out/laid by their own
+    scripts (layout/build.rb, layout/arrays.rb), then the deck on each, then planted faults."""
+    d = out / "laid"
+    d.mkdir(parents=True, exist_ok=True)
+    if not deck.CDL.exists():
+        import subprocess, sys
+        subprocess.run([sys.executable, "-m", "romux.cells"], check=True, cwd=ROOT, capture_output=True)
+    lib, arr = d / "romux.gds", d / "romux_drc.gds"
+    deck.klayout(ROOT / "layout" / "build.rb", "-zz", out=lib)
+    deck.klayout(ROOT / "layout" / "arrays.rb", "-zz", lib=lib, out=arr)
+    res = {"lib": deck.run(lib, d / "romux.json"), "array": deck.run(arr, d / "romux_drc.json")}
+    cell = res["lib"].get(STSCL_FAULT_CELL)
+    if cell:
+        upper = deck.tail_gate_nets()[-1]
+        box = next(t["box"] for t in cell["tail_devices"] if t["gate"] == upper)
+        bias = deck.bias_nets()[0]
+        faults = deck.damage(lib, d / "faults.gds", [f"tail:{STSCL_FAULT_CELL}:{','.join(map(str, box))}",
+                                                     f"bias:{STSCL_FAULT_CELL}:{bias}"])
+        res["faults"] = deck.run(faults, d / "faults.json")
+    return res
+
+
+@pytest.fixture(scope="session")
+def laid():
+    if not (ROOT / "layout" / "build.rb").exists():
+        pytest.skip("no layout generators yet (layout/build.rb)")
+    return _once("laid", _laid)
+
+
+@pytest.mark.parametrize("family", FAMILIES)
+def test_laid_cells_pass(laid, family):
+    units = {u: r for u, r in laid["lib"].items() if u.startswith(f"romux_{family}")}
+    assert units, f"no laid cell of {family} in the library"
+    for unit, r in units.items():
+        assert not deck.failed(r), deck.summary({unit: r})
+
+
+@needs_stscl
+def test_laid_stscl_cells_have_their_schematic_tail(laid):
+    stscl = {u: r for u, r in laid["lib"].items() if r.get("tail_chains_ref")}
+    assert STSCL_FAULT_CELL in stscl, sorted(laid["lib"])
+    for unit, r in stscl.items():
+        assert r["tail_chains"] == r["tail_chains_ref"], unit
+
+
+def test_abutment_array_passes(laid):
+    assert laid["array"]
+    for unit, r in laid["array"].items():
+        assert not deck.failed(r), deck.summary({unit: r})
+
+
+@needs_stscl
+def test_fault_tail_device_bypassed(laid):
+    r = laid["faults"][f"{STSCL_FAULT_CELL}__tail"]
+    assert deck.failed(r) == {RULES["tail_stack"]}, deck.summary({"tail": r})
+
+
+@needs_stscl
+def test_fault_bias_segment_deleted(laid):
+    r = laid["faults"][f"{STSCL_FAULT_CELL}__bias"]
+    assert deck.failed(r) == {RULES["bias_track"]}, deck.summary({"bias": r})
