@@ -150,6 +150,22 @@ s1 = $last_source
 pwell_device(c, b[2] + 1.0 + NWC, 1.0, 'VDD', 'A', 'Y2', 's')
 vdd_rail(c, s1, $last_source)
 
+# two abutted copies of one cell: their load wells are on different nets (X_P of each copy),
+# which a hierarchical extraction would give one identity; the VDD rail joins across
+def twins_case(name, margin)
+  u = LY.create_cell(name + '_unit')
+  b = pwell_device(u, margin + NWC, 1.0, 'VDD', 'VBP', 'X_P', 'd')
+  w = b[2] + margin
+  s = $last_source
+  m1_wire(u, s, [s[0], 3.0])
+  m1_wire(u, [0, 3.0], [w, 3.0])
+  c = LY.create_cell(name)
+  c.insert(RBA::DCellInstArray.new(u.cell_index, RBA::DTrans.new(RBA::DVector.new(0, 0))))
+  c.insert(RBA::DCellInstArray.new(u.cell_index, RBA::DTrans.new(RBA::DVector.new(w, 0))))
+end
+twins_case('deck_nw_pass_twins', NW_B1 / 2)
+twins_case('deck_nw_fail_twins', NW_B1 / 2 - 0.3)
+
 # --- RX.LW1
 c = LY.create_cell('deck_lw_pass')
 pwell_device(c, 0, 1.0, 'VDD', 'VBP', 'X_P', 'd')
