@@ -7,7 +7,7 @@ PY := .venv/bin/python
 VENV := .venv/.done
 JOBS ?= $(shell nproc)
 
-.PHONY: all test report check netlists truth clean help
+.PHONY: all test report check netlists truth leak leak125 clean help
 all: test
 
 help:
@@ -15,6 +15,7 @@ help:
 	@echo "make report    - the comparison study into report/"
 	@echo "make netlists  - build/cdl/romux.cdl and romux.spice from cells/*/*.yaml"
 	@echo "make truth     - truth tables at typ and slow only"
+	@echo "make leak      - standby leakage at typ and slow; make leak125: tt/ss/ff at 1.20 V 125 C"
 	@echo "make check     - is every tool and the kit where romux expects it"
 
 check:
@@ -31,6 +32,15 @@ netlists: $(VENV)
 
 truth: $(VENV) check
 	$(PY) -m pytest -q -n $(JOBS) tests/test_truth.py
+
+leak: $(VENV) check
+	$(PY) -m romux.leak typ slow
+
+leak125: $(VENV) check
+	$(PY) -m romux.leak tt125 ss125 ff125
+
+report: $(VENV) check
+	$(PY) -m romux.report
 
 test: $(VENV) check
 	$(PY) -m pytest -q -n $(JOBS) --durations=10 tests

@@ -57,6 +57,7 @@ class Cell:
     devices: tuple       # of Device; empty for kit cells
     kit: bool = False
     bench_text: str | None = None   # subcircuit text of a bench-level composite
+    parts: tuple = ()               # library cells a composite is built from
 
     @property
     def inputs(self):
@@ -91,7 +92,11 @@ class Cell:
         return bool(eval(self.enable, {}, {k: int(v) for k, v in state.items()}))
 
     def area_um2(self) -> float:
-        return sum(d.w * d.l for d in self.devices)
+        """Gate area (sum of W x L) of the cell and, for a composite, of its parts."""
+        return sum(d.w * d.l for d in self.devices) + sum(get(p).area_um2() for p in self.parts)
+
+    def device_count(self) -> int:
+        return len(self.devices) + sum(get(p).device_count() for p in self.parts)
 
 
 def _param(value, table, family, what):

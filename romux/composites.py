@@ -4,21 +4,24 @@ They are bench-level subcircuits, not library cells: two romux_tbufn_1 (or tinvn
 shared node Z with romux_keeper_1 form a mux2. The enables are decoded from S by a bench
 inverter (a minimum sg13_lv inverter), counted with the composite.
 """
-from .cells import Cell
+import dataclasses
 
-_INV = ("XMNS sb S VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1\n"
-        "XMPS sb S VDD VDD sg13_lv_pmos m=1 w=0.75u l=0.13u ng=1\n")
+from .cells import Cell, Device, subckt
+
+# the bench inverter that decodes S into the two enables
+_INV = (Device("MNS", "nmos", "sb", "S", "VSS", "VSS", 0.5, 0.13, 1, "select decode"),
+        Device("MPS", "pmos", "sb", "S", "VDD", "VDD", 0.75, 0.13, 1, "select decode"))
 
 
 def _composite(name, driver, out_fn):
-    text = (f".SUBCKT {name} A0 A1 S Z VDD VSS\n{_INV}"
-            f"XD0 A0 S Z VDD VSS {driver}\n"
-            f"XD1 A1 sb Z VDD VSS {driver}\n"
-            f"XK Z VDD VSS romux_keeper_1\n.ENDS\n")
     pins = ("A0", "A1", "S", "Z", "VDD", "VSS")
     dirs = {"A0": "input", "A1": "input", "S": "input", "Z": "output", "VDD": "power", "VSS": "ground"}
-    return Cell(name, name, "logic", None, pins, dirs, {"Z": out_fn}, None, (), kit=False,
-                bench_text=text)
+    cell = Cell(name, name, "logic", None, pins, dirs, {"Z": out_fn}, None, _INV,
+                parts=(driver, driver, "romux_keeper_1"))
+    text = subckt(cell, "spice").replace(".ENDS", f"XD0 A0 S Z VDD VSS {driver}\n"
+                                         f"XD1 A1 sb Z VDD VSS {driver}\n"
+                                         "XK Z VDD VSS romux_keeper_1\n.ENDS")
+    return dataclasses.replace(cell, bench_text=text)
 
 
 COMPOSITES = {

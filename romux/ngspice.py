@@ -57,8 +57,9 @@ _ERR = re.compile(r"(error|fatal|abort|unknown|could not|can't find|not found|si
                   r"too many|no convergence|timestep too small)", re.I)
 
 
-def run(name: str, deck: str, timeout: int = 600) -> dict:
-    """Run one deck; returns {key: float} from its RES lines."""
+def run(name: str, deck: str, timeout: int = 600, files: dict | None = None) -> dict:
+    """Run one deck; returns {key: float} from its RES lines. `files` are written beside it
+    (circuits that the deck's control block loads with `source`)."""
     for tool in ("ngspice",):
         if shutil.which(tool) is None:
             raise SimError(f"{tool} is not on PATH (install ngspice 45)")
@@ -68,6 +69,8 @@ def run(name: str, deck: str, timeout: int = 600) -> dict:
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT_SPICEINIT, d / ".spiceinit")
     (d / "deck.sp").write_text(deck)
+    for fname, text in (files or {}).items():
+        (d / fname).write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1",
                OMP_WAIT_POLICY="passive")   # spinning OpenMP threads starve each other on 2 cores
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
@@ -96,11 +99,11 @@ def cores() -> int:
 
 
 def run_many(jobs: dict, workers: int | None = None) -> dict:
-    """Run {name: deck} in parallel; returns {name: results or SimError}."""
+    """Run {name: deck or (deck, timeout, files)} in parallel; returns {name: results or SimError}."""
     workers = workers or max(1, min(len(jobs), cores()))
     out = {}
     with ThreadPoolExecutor(workers) as ex:
-        futs = {n: ex.submit(run, n, d) for n, d in jobs.items()}
+        futs = {n: ex.submit(run, n, *(d if isinstance(d, tuple) else (d,))) for n, d in jobs.items()}
         for n, f in futs.items():
             try:
                 out[n] = f.result()

@@ -1,12 +1,13 @@
 import pytest
 
-from romux import truth
+from romux import truth, leak
 
 
 def pytest_sessionstart(session):
     """The controlling process starts every run from fresh simulations."""
     if not hasattr(session.config, "workerinput"):
         truth.clear_cache()
+        leak.clear_cache()
 
 
 @pytest.fixture(scope="session")

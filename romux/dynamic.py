@@ -1,0 +1,156 @@
+"""Delay and wake-up benches (typ unless asked), one ngspice session per bench kind.
+
+- delay: every CMOS rival switches its data input (A0 or A; select fixed to pass it) with a
+  LOAD_F load and an INPUT_SLEW 0-100% ramp; tpd is the mean of the two edges at 50% VDD.
+  STSCL: romux_sclmux2 with romux_sclbias, differential A0 step, same load on each output,
+  tpd at the differential zero crossing.
+- wake-up: STSCL, from SLEEP falling (reference current switched on at the same instant) to
+  |X_P-X_N| >= 80% V_SW with the right sign, bias cell and one gate together; tri-state,
+  from TE_B falling to the output within 10% of its new rail, the bus held at the opposite
+  level by romux_keeper_1 before; static CMOS cells have no standby state to leave: zero.
+  Charge is the integral of the VDD current (including the reference) over that interval.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+from functools import lru_cache
+
+from . import cells as C
+from .composites import COMPOSITES
+from .ngspice import header, run_many, corner, stscl_op, SimError
+from .paths import BUILD
+
+LOAD_F = 10e-15
+INPUT_SLEW = 100e-12
+TRI = ("romux_tbufn_1", "romux_tbufn_2", "romux_tinvn_1", "romux_tinvn_2", "sg13g2_ebufn_2")
+
+
+def delay_cells():
+    lib = C.library()
+    return [c for c in lib.values() if c.kind in ("logic", "tristate")] + list(COMPOSITES.values())
+
+
+def _data_pin(c):
+    return "A0" if "A0" in c.inputs else "A"
+
+
+def cmos_delay_deck(cn):
+    vdd = corner(cn)["vdd"]
+    t1, t2 = 1e-9, 3e-9
+    ramp = (f"PWL(0 0 {t1} 0 {t1 + INPUT_SLEW} {vdd} {t2} {vdd} {t2 + INPUT_SLEW} 0)")
+    lines = [header(cn, "CMOS delay")] + [c.bench_text for c in COMPOSITES.values()]
+    lines += [f"VDD VDD 0 {vdd}", f"VIN in 0 {ramp}"]
+    ctrl = [f"tran 2p 5n"]
+    for i, c in enumerate(delay_cells()):
+        dp = _data_pin(c)
+        conn = []
+        for p in c.pins:
+            d = c.dirs[p]
+            conn.append("VDD" if d == "power" else "0" if d == "ground" else
+                        "in" if p == dp else f"o{i}" if d == "output" else "0")
+        lines.append(f"X{i} {' '.join(conn)} {c.name}")
+        lines.append(f"C{i} o{i} 0 {LOAD_F}")
+        for e in (1, 2):
+            ctrl.append(f"meas tran d{i}_{e} trig v(in) val={vdd / 2} cross={e} targ v(o{i}) val={vdd / 2} cross={e}")
+        ctrl.append(f"let a = (d{i}_1 + d{i}_2) / 2")
+        ctrl.append(f"echo RES delay:{c.name} $&a")
+    lines.append(".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def stscl_deck(cn):
+    """sclmux2 delay (driving LOAD_F per output) and the wake-up of bias cell + gate."""
+    vdd, op = corner(cn)["vdd"], stscl_op()
+    lo = vdd - op["v_sw"]
+    itail = op["i_tail"]
+    tw = 5e-6                       # SLEEP falls here
+    tstop = 2e-3
+    t1 = 1e-3                       # delay bench: A0 steps here
+    lines = [header(cn, "STSCL delay and wake-up", kit_cells=False), f"VDD vdd 0 {vdd}",
+             # delay part: awake from the start
+             f"IREF vdd iref {itail}", f"VSW vsw 0 {lo}", "VSL sl 0 0",
+             "XB iref vsw sl bn1 bn2 bp vdd 0 romux_sclbias",
+             f"VA0P a0p 0 PWL(0 {lo} {t1} {lo} {t1 + INPUT_SLEW} {vdd})",
+             f"VA0N a0n 0 PWL(0 {vdd} {t1} {vdd} {t1 + INPUT_SLEW} {lo})",
+             f"VHI hi 0 {vdd}", f"VLO lo 0 {lo}",
+             "XD a0p a0n lo hi lo hi xp xn bn1 bn2 bp vdd 0 romux_sclmux2",
+             f"CP xp 0 {LOAD_F}", f"CN xn 0 {LOAD_F}",
+             # wake-up part: own supply so its charge is counted alone
+             f"VDDW vddw 0 {vdd}",
+             f"IREFW vddw irefw PWL(0 0 {tw} 0 {tw + 1e-9} {itail})",
+             f"VSWW vsww 0 {lo}", f"VSLW slw 0 PWL(0 {vdd} {tw} {vdd} {tw + INPUT_SLEW} 0)",
+             "XBW irefw vsww slw wn1 wn2 wp vddw 0 romux_sclbias",
+             "XW hi lo lo hi lo hi wxp wxn wn1 wn2 wp vddw 0 romux_sclmux2",
+             f"CWP wxp 0 {LOAD_F}", f"CWN wxn 0 {LOAD_F}"]
+    thr = 0.8 * op["v_sw"]
+    ctrl = [f"tran 100n {tstop} 0 200n",
+            "let din = v(a0p) - v(a0n)", "let dout = v(xp) - v(xn)", "let dw = v(wxp) - v(wxn)",
+            "meas tran dd trig din val=0 cross=1 targ dout val=0 cross=1",
+            "echo RES delay:romux_sclmux2 $&dd",
+            f"meas tran tw when dw={thr} rise=1",
+            f"let wake = tw - {tw}", "echo RES wake_t:romux_sclmux2 $&wake",
+            f"meas tran qw integ i(VDDW) from={tw} to=$&tw",
+            "let q = -qw", "echo RES wake_q:romux_sclmux2 $&q",
+            f"meas tran qs integ i(VDDW) from=0 to={tw}",
+            "let q = -qs", "echo RES standby_q:romux_sclmux2 $&q"]
+    lines.append(".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def tri_wake_deck(cn):
+    """Each tri-state cell: bus held low by a keeper, driver disabled with A=1 (or A=0 for
+    inverting cells), TE_B falls at tw; time and VDD charge until the bus is within 10%."""
+    vdd = corner(cn)["vdd"]
+    tw = 1e-9
+    lines = [header(cn, "tri-state wake-up"), f"VTE te 0 PWL(0 {vdd} {tw} {vdd} {tw + INPUT_SLEW} 0)"]
+    ctrl = ["tran 2p 4n"]
+    for i, name in enumerate(TRI):
+        c = C.get(name)
+        inv = "not" in c.function[c.outputs[0]]
+        a = "0" if inv else f"h{i}"
+        lines += [f"V{i} d{i} 0 {vdd}", f"VH{i} h{i} 0 {vdd}", f"VK{i} k{i} 0 {vdd}"]
+        conn = []
+        for p in c.pins:
+            d = c.dirs[p]
+            conn.append(f"d{i}" if d == "power" else "0" if d == "ground" else
+                        "te" if p == "TE_B" else a if p == "A" else f"z{i}")
+        lines.append(f"X{i} {' '.join(conn)} {c.name}")
+        lines.append(f"XK{i} z{i} k{i} 0 romux_keeper_1")
+        lines.append(f"C{i} z{i} 0 {LOAD_F}")
+        lines.append(f".ic v(z{i})=0")
+        ctrl += [f"meas tran t{i} when v(z{i})={0.9 * vdd} rise=1",
+                 f"let w = t{i} - {tw}", f"echo RES wake_t:{name} $&w",
+                 f"meas tran q{i} integ i(V{i}) from={tw} to=t{i}",
+                 f"let q = -q{i}", f"echo RES wake_q:{name} $&q"]
+    lines.append(".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+@lru_cache(maxsize=None)
+def results(cn: str = "typ") -> dict:
+    p = BUILD / "dynamic" / f"{cn}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    with open(p.with_suffix(".lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if p.exists():
+            return json.loads(p.read_text())
+        runs = run_many({f"delay_cmos_{cn}": cmos_delay_deck(cn), f"stscl_dyn_{cn}": stscl_deck(cn),
+                         f"tri_wake_{cn}": tri_wake_deck(cn)})
+        out = {"corner": cn, "load_f": LOAD_F, "input_slew": INPUT_SLEW, "vdd": corner(cn)["vdd"],
+               "delay": {}, "wake_t": {}, "wake_q": {}, "bench": {}}
+        for name, r in runs.items():
+            if isinstance(r, SimError):
+                raise r
+            for k, v in r.items():
+                if ":" in k:
+                    kind, cell = k.split(":", 1)
+                    out.setdefault(kind, {})[cell] = v
+                    out["bench"][f"{kind}:{cell}"] = name
+        p.write_text(json.dumps(out, indent=1))
+        return out
+
+
+if __name__ == "__main__":
+    import pprint
+    pprint.pprint(results("typ"))

@@ -1,0 +1,249 @@
+"""Standby leakage bench: every input state of every cell, one ngspice session per corner.
+
+Each (cell, state) pair is its own instance with its own VDD source and input sources, and
+the whole library is solved in one operating point: one session, no per-state processes,
+and no state depends on the solution of the one before it.
+
+Conventions (stated in the report):
+- I_VDD: current delivered by the cell's VDD source.
+- I_in: current delivered by its input sources at a non-zero level (gate and junction
+  leakage drawn from the drivers); sources at 0 V deliver no power and are not added.
+- total = I_VDD + I_in.
+- Tri-state cells: the output is held by an ideal source at the bus level: the driven value
+  when enabled, each bus level (an extra state bit Z) when disabled; its current counts in I_in.
+- STSCL cells: in standby (SLEEP high, reference current off), bias lines from a sleeping
+  romux_sclbias; the bias cell itself is measured on its own and shared over N gates.
+"""
+from __future__ import annotations
+
+import fcntl
+import itertools
+import json
+import math
+from functools import lru_cache
+
+from . import cells as C
+from .composites import COMPOSITES
+from .ngspice import header, run_many, corner, stscl_op, SimError
+from .paths import BUILD
+
+LEAK_CORNERS = ("typ", "slow")
+HOT_CORNERS = ("tt125", "ss125", "ff125")
+BIAS_SHARES = (1, 16, 256)
+STSCL_KINDS = ("stscl", "c2scl", "scl2c")
+
+
+def leak_cells():
+    lib = C.library()
+    order = ("logic", "tristate", "keeper") + STSCL_KINDS + ("bias",)
+    cells = [c for k in order for c in lib.values() if c.kind == k]
+    return cells + list(COMPOSITES.values())
+
+
+def states(cell):
+    names = [n for n in cell.logical(cell.inputs) if n != "SLEEP"]
+    if cell.kind == "tristate":
+        names.append("Z")
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        st = dict(zip(names, bits))
+        if cell.kind == "tristate" and cell.enabled(st) and st["Z"] != cell.evaluate(st)[cell.outputs[0]]:
+            continue            # enabled: the bus level is the driven value, one state only
+        out.append(st)
+    return out
+
+
+def _levels(cell, st, vdd, lo):
+    """Pin -> voltage for one state."""
+    v = {}
+    for p in cell.inputs:
+        if p == "SLEEP":
+            v[p] = vdd
+            continue
+        base = p[:-2] if p.endswith(("_P", "_N")) else p
+        if cell.kind == "bias":
+            continue
+        b = st[base]
+        if p.endswith("_P"):
+            v[p] = vdd if b else lo
+        elif p.endswith("_N"):
+            v[p] = lo if b else vdd
+        else:
+            v[p] = vdd if b else 0.0
+    if cell.kind == "tristate":
+        v[cell.outputs[0]] = vdd * st["Z"]
+    if cell.kind == "keeper":
+        pass
+    return v
+
+
+OPS = 8   # circuits per session: a cell with N states gets ceil(N/OPS) instances in each
+
+
+def deck(cn: str, reverse: bool = False):
+    """One ngspice session per corner. Its control block loads OPS circuits in turn (source,
+    op, remcirc): in circuit j every cell has ceil(N/OPS) instances holding states j, OPS+j, ...
+    Each circuit is solved from scratch: an op continued from another state's solution after
+    `alter` was seen to settle at a point off by nA in this model set, so states never share
+    a solution. Returns (master deck, keys, {file: circuit})."""
+    c0, op = corner(cn), stscl_op()
+    vdd = c0["vdd"]
+    lo = vdd - op["v_sw"]
+    insts = []       # (k, cell, [states])
+    k = 0
+    for c in leak_cells():
+        sts = states(c)
+        if reverse:
+            sts = sts[::-1]
+        for r in range(math.ceil(len(sts) / OPS)):
+            insts.append((k, c, sts[r * OPS:(r + 1) * OPS]))
+            k += 1
+    files, keys, ctrl = {}, [], []
+    for j in range(OPS):
+        lines = [header(cn, f"standby leakage, circuit {j}")]
+        lines += [c.bench_text for c in COMPOSITES.values()]
+        # the sleeping bias cell whose lines every standby STSCL gate sees
+        lines += [f"VDDB vddb 0 {vdd}", f"VSWB vswb 0 {lo}", f"VSLB slb 0 {vdd}",
+                  "XBS 0 vswb slb bn1 bn2 bp vddb 0 romux_sclbias"]
+        meas = []
+        if j == 0:
+            lines += _active_part(vdd, lo, op)
+            for c in leak_cells():
+                if c.kind in STSCL_KINDS:
+                    meas += [f"let a = -i(VA_{c.name})", f"echo RES active:{c.name} $&a"]
+            meas += ["let a = -i(VDDA)-i(VSWA)", "echo RES active:romux_sclbias $&a"]
+        for k, c, sts in insts:
+            if j >= len(sts):
+                continue
+            conn = []
+            for p in c.pins:
+                d = c.dirs[p]
+                if d == "power":
+                    conn.append(f"d{k}")
+                elif d == "ground":
+                    conn.append("0")
+                elif d == "bias" and c.kind != "bias":
+                    conn.append({"VBN1": "bn1", "VBN2": "bn2", "VBP": "bp"}[p])
+                elif p == "IREF":
+                    conn.append(f"n{k}_iref")       # reference current switched off: pin left open
+                else:
+                    conn.append(f"n{k}_{p.lower()}")
+            lines.append(f"X{k} {' '.join(conn)} {c.name}")
+            lines.append(f"V{k} d{k} 0 {vdd}")
+            src = _sources(c, sts[j], vdd, lo)
+            for p, val in src.items():
+                lines.append(f"V{k}_{p} n{k}_{p.lower()} 0 {val}")
+            hi = [p for p, val in src.items() if val > 0]
+            key = f"{k}.{j}"
+            meas += [f"let a = -i(V{k})", f"echo RES {key}:vdd $&a",
+                     "let a = " + (" + ".join(f"-i(V{k}_{p})" for p in hi) if hi else "0"),
+                     f"echo RES {key}:in $&a"]
+            keys.append((key, c.name, sts[j]))
+        lines.append(".end\n")
+        files[f"circuit{j}.cir"] = "\n".join(lines)
+        ctrl += [f"source circuit{j}.cir", "op"] + meas + ["remcirc"]
+    master = (f"* standby leakage at corner {cn}: loads circuit0..{OPS - 1}.cir in turn\n"
+              ".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
+    return master, keys, files
+
+
+def _active_part(vdd, lo, op):
+    """An active bias cell and one active copy of each STSCL cell: the active currents."""
+    lines = [f"VDDA vdda 0 {vdd}", f"IREFA vdda irefa {op['i_tail']}", f"VSWA vswa 0 {lo}",
+             "VSLA sla 0 0", "XBA irefa vswa sla avbn1 avbn2 avbp vdda 0 romux_sclbias"]
+    for c in leak_cells():
+        if c.kind not in STSCL_KINDS:
+            continue
+        st = states(c)[-1]
+        conn = []
+        for p in c.pins:
+            d = c.dirs[p]
+            conn.append(f"va_{c.name}" if d == "power" else "0" if d == "ground" else
+                        "a" + p.lower() if d == "bias" else "sla" if p == "SLEEP" else f"na_{c.name}_{p}")
+        lines.append(f"XA_{c.name} {' '.join(conn)} {c.name}")
+        lines.append(f"VA_{c.name} va_{c.name} 0 {vdd}")
+        for p, v in _levels(c, st, vdd, lo).items():
+            if p != "SLEEP":
+                lines.append(f"VA_{c.name}_{p} na_{c.name}_{p} 0 {v}")
+    return lines
+
+
+def _sources(cell, st, vdd, lo):
+    if cell.kind == "bias":
+        return {"VSW": lo, "SLEEP": vdd}
+    return _levels(cell, st, vdd, lo)
+
+
+def _collect(res, keys):
+    out = {}
+    for k, name, st in sorted(keys, key=lambda t: (t[1], json.dumps(t[2], sort_keys=True))):
+        iv, ii = res[f"{k}:vdd"], res[f"{k}:in"]
+        out.setdefault(name, []).append({"state": st, "i_vdd": iv, "i_in": ii, "total": iv + ii})
+    summary = {}
+    for name, rows in out.items():
+        tot = [r["total"] for r in rows]
+        worst = max(rows, key=lambda r: r["total"])
+        summary[name] = {"rows": rows, "avg": sum(tot) / len(tot), "worst": worst["total"],
+                         "worst_state": worst["state"], "min": min(tot)}
+    active = {k.split(":", 1)[1]: v for k, v in res.items() if k.startswith("active:")}
+    bias = summary.get("romux_sclbias", {}).get("avg", float("nan"))
+    for g in ("romux_sclmux2", "romux_sclmux4"):
+        if g in summary:
+            summary[g]["with_bias"] = {n: summary[g]["avg"] + bias / n for n in BIAS_SHARES}
+    return {"cells": summary, "active": active}
+
+
+def _run(cns, reverse=False):
+    jobs, keys = {}, {}
+    for cn in cns:
+        name = f"leak_{cn}" + ("_rev" if reverse else "")
+        master, keys[name], files = deck(cn, reverse)
+        jobs[name] = (master, 600, files)
+    runs = run_many(jobs)
+    out = {}
+    for cn in cns:
+        name = f"leak_{cn}" + ("_rev" if reverse else "")
+        r = runs[name]
+        if isinstance(r, SimError):
+            raise r
+        out[cn] = dict(_collect(r, keys[name]), corner=cn, **corner(cn))
+    return out
+
+
+@lru_cache(maxsize=None)
+def results(cn: str, reverse: bool = False) -> dict:
+    """Leakage of one corner, simulated once per run and shared through build/leak/."""
+    p = BUILD / "leak" / (f"{cn}" + ("_rev" if reverse else "") + ".json")
+    p.parent.mkdir(parents=True, exist_ok=True)
+    with open(p.with_suffix(".lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if p.exists():
+            return json.loads(p.read_text())
+        out = _run((cn,), reverse)[cn]
+        p.write_text(json.dumps(out, indent=1))
+        return out
+
+
+def clear_cache():
+    for p in (BUILD / "leak").glob("*.json"):
+        p.unlink()
+
+
+def main(argv=None):
+    import argparse
+    from concurrent.futures import ThreadPoolExecutor
+    ap = argparse.ArgumentParser(description="standby leakage bench")
+    ap.add_argument("corners", nargs="*", default=list(LEAK_CORNERS))
+    a = ap.parse_args(argv)
+    clear_cache()
+    with ThreadPoolExecutor(len(a.corners)) as ex:
+        res = dict(zip(a.corners, ex.map(results, a.corners)))
+    for cn, r in res.items():
+        print(f"== {cn}: {r['lib']} {r['vdd']} V {r['temp']} C")
+        for name, s in r["cells"].items():
+            print(f"{name:24s} avg {s['avg']*1e12:12.3f} pA  worst {s['worst']*1e12:12.3f} pA")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

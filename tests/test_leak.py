@@ -1,0 +1,39 @@
+"""Milestone 1c proof: the standby leakage bench."""
+import math
+
+import pytest
+
+from romux import leak
+
+CELLS = [c.name for c in leak.leak_cells()]
+
+
+@pytest.fixture(scope="session")
+def typ():
+    return leak.results("typ")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_leakage_positive_finite_reproducible(cell, typ):
+    again = leak.results("typ", reverse=True)    # states solved in the opposite order
+    for r in typ["cells"][cell]["rows"]:
+        assert math.isfinite(r["total"]) and r["total"] > 0, f"{cell} {r['state']}: {r['total']}"
+    a, b = typ["cells"][cell]["avg"], again["cells"][cell]["avg"]
+    assert abs(a - b) <= 0.01 * a, f"{cell}: {a:.4g} A then {b:.4g} A"
+
+
+@pytest.mark.parametrize("corner", leak.LEAK_CORNERS)
+@pytest.mark.parametrize("drive", (1, 2))
+def test_forced_stack_beats_aoi(drive, corner):
+    c = leak.results(corner)["cells"]
+    fs, aoi = c[f"romux_fsmux2_{drive}"]["worst"], c[f"romux_aoimux2_{drive}"]["worst"]
+    assert fs < aoi, f"{corner}: fsmux2_{drive} worst {fs * 1e12:.1f} pA, aoimux2_{drive} worst {aoi * 1e12:.1f} pA"
+
+
+@pytest.mark.parametrize("corner", leak.LEAK_CORNERS)
+@pytest.mark.parametrize("cell", ("romux_sclmux2", "romux_sclmux4"))
+def test_stscl_standby_below_one_percent_of_active(cell, corner):
+    r = leak.results(corner)
+    standby, active = r["cells"][cell]["worst"], r["active"][cell]
+    assert active > 0 and standby < 0.01 * active, (
+        f"{cell} {corner}: standby {standby * 1e12:.1f} pA, active {active * 1e9:.2f} nA")
