@@ -75,25 +75,28 @@ def stscl_deck(cn):
              f"VA0N a0n 0 PWL(0 {vdd} {t1} {vdd} {t1 + INPUT_SLEW} {lo})",
              f"VHI hi 0 {vdd}", f"VLO lo 0 {lo}",
              "XD a0p a0n lo hi lo hi xp xn bn1 bn2 bp vdd 0 romux_sclmux2",
-             f"CP xp 0 {LOAD_F}", f"CN xn 0 {LOAD_F}",
-             # wake-up part: own supply so its charge is counted alone
-             f"VDDW vddw 0 {vdd}",
-             f"IREFW vddw irefw PWL(0 0 {tw} 0 {tw + 1e-9} {itail})",
-             f"VSWW vsww 0 {lo}", f"VSLW slw 0 PWL(0 {vdd} {tw} {vdd} {tw + INPUT_SLEW} 0)",
-             "XBW irefw vsww slw wn1 wn2 wp vddw 0 romux_sclbias",
-             "XW hi lo lo hi lo hi wxp wxn wn1 wn2 wp vddw 0 romux_sclmux2",
-             f"CWP wxp 0 {LOAD_F}", f"CWN wxn 0 {LOAD_F}"]
+             f"CP xp 0 {LOAD_F}", f"CN xn 0 {LOAD_F}"]
     thr = 0.8 * op["v_sw"]
     ctrl = [f"tran 100n {tstop} 0 200n",
-            "let din = v(a0p) - v(a0n)", "let dout = v(xp) - v(xn)", "let dw = v(wxp) - v(wxn)",
+            "let din = v(a0p) - v(a0n)", "let dout = v(xp) - v(xn)",
             "meas tran dd trig din val=0 cross=1 targ dout val=0 cross=1",
-            "echo RES delay:romux_sclmux2 $&dd",
-            f"meas tran tw when dw={thr} rise=1",
-            f"let wake = tw - {tw}", "echo RES wake_t:romux_sclmux2 $&wake",
-            f"meas tran qw integ i(VDDW) from={tw} to=$&tw",
-            "let q = -qw", "echo RES wake_q:romux_sclmux2 $&q",
-            f"meas tran qs integ i(VDDW) from=0 to={tw}",
-            "let q = -qs", "echo RES standby_q:romux_sclmux2 $&q"]
+            "echo RES delay:romux_sclmux2 $&dd"]
+    # wake-up: a bias cell and one gate on their own supply, so the charge is theirs alone;
+    # every select and data input at 1, so X = 1 for both muxes
+    for g in ("romux_sclmux2", "romux_sclmux4"):
+        c = C.get(g)
+        ins = " ".join("hi" if p.endswith("_P") else "lo" for p in c.inputs)
+        lines += [f"VDD_{g} d_{g} 0 {vdd}",
+                  f"IREF_{g} d_{g} r_{g} PWL(0 0 {tw} 0 {tw + 1e-9} {itail})",
+                  f"XB_{g} r_{g} vsw s_{g} n1_{g} n2_{g} p_{g} d_{g} 0 romux_sclbias",
+                  f"VSL_{g} s_{g} 0 PWL(0 {vdd} {tw} {vdd} {tw + INPUT_SLEW} 0)",
+                  f"X_{g} {ins} xp_{g} xn_{g} n1_{g} n2_{g} p_{g} d_{g} 0 {g}",
+                  f"CP_{g} xp_{g} 0 {LOAD_F}", f"CN_{g} xn_{g} 0 {LOAD_F}"]
+        ctrl += [f"let dw = v(xp_{g}) - v(xn_{g})",
+                 f"meas tran tw when dw={thr} rise=1",
+                 f"let wake = tw - {tw}", f"echo RES wake_t:{g} $&wake",
+                 f"meas tran qw integ i(VDD_{g}) from={tw} to=$&tw",
+                 "let q = -qw", f"echo RES wake_q:{g} $&q"]
     lines.append(".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
     return "\n".join(lines)
 

@@ -130,9 +130,9 @@ def write(lk, dyn, tr):
           f"{dynamic.INPUT_SLEW * 1e12:g} ps ramp, mean of both edges at 50%) and build/sim/stscl_dyn_typ "
           "(STSCL: differential A0 step, same load per output, zero crossing), typ corner.",
           "- wake-up: `romux.dynamic` decks build/sim/stscl_dyn_typ (SLEEP falling with the reference switched on, "
-          "bias cell and one sclmux2, to 80% V_SW) and build/sim/tri_wake_typ (TE_B falling, bus held opposite by "
+          "bias cell and one sclmux2 or sclmux4 on its own supply, to 80% V_SW) and build/sim/tri_wake_typ (TE_B falling, bus held opposite by "
           "romux_keeper_1, to 90% of the rail); energy = VDD x charge drawn from VDD. Static CMOS cells have no standby "
-          "state: zero by construction. The composites use their driver's figure; sclmux4 wake-up is not yet simulated.",
+          "state: zero by construction. The composites use their driver's figure.",
           f"- area: sum of W x L plus {DEVICE_OVERHEAD_UM2} um2 per device (contacts, diffusion ends, spacing) until "
           "layout exists; kit cells are not estimated this way.",
           "- truth: `romux.truth` (`make truth`), full truth table at typ and slow.", "",
