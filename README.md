@@ -16,7 +16,8 @@ exists (PDK_ROOT defaults to /opt/pdk); anything missing stops the run with one 
 it and how to get it. Benches set `PDK=ihp-sg13g2` themselves (the machine default may name
 another kit) and run beside a copy of the kit's `libs.tech/ngspice/.spiceinit`.
 
-Smaller verbs: `make netlists`, `make truth`, `make check`, `make help`.
+Smaller verbs: `make netlists`, `make truth`, `make leak` (typ and slow), `make leak125`
+(tt, ss, ff at 1.20 V 125 C), `make check`, `make help`.
 One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 S=1 --corner slow`.
 
 ## Tree
@@ -49,3 +50,18 @@ One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 
 
 The STSCL operating point (tail current, swing) is in `tech/stscl.yaml`; the corners in
 `tech/corners.yaml` (typ: mos_tt 1.20 V 25 C; slow: mos_ss 1.08 V 125 C).
+
+## The study (`make report`)
+
+`report/README.md` ranks every rival by worst-state standby leakage (ff at 125 C, the case a
+standby budget must hold) with typ, slow and 125 C figures, wake-up time and energy, delay
+at 10 fF / 100 ps and an area estimate beside it; the kit cells sit in the same table.
+Per-state currents are in `report/leakage_states.md`. Benches:
+
+- `romux/truth.py`: full truth tables (typ, slow); tri-state outputs proven high-impedance
+  against a 1 MOhm weak source; STSCL cells biased by `romux_sclbias`; keeper hold transient.
+- `romux/leak.py`: standby current of every input state of every cell, one ngspice session
+  per corner (the session loads 8 small circuits in turn and solves each from scratch).
+- `romux/dynamic.py`: delay and wake-up (STSCL from SLEEP falling, tri-state from TE_B falling).
+
+Only the markdown and small PNGs of `report/` are committed; raw data stays in `build/`.
