@@ -278,6 +278,8 @@ units.each do |u|
     end
   end
 
+  info['load_wells'] = load_wells.map { |nm, _| nm }.sort
+
   # RX.LW1: a load well holds exactly one PMOS and nothing else
   tg = tgate.data
   pg = pgate.data

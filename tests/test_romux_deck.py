@@ -170,6 +170,12 @@ def test_laid_stscl_cells_have_their_schematic_tail(laid):
         assert r["tail_chains"] == r["tail_chains_ref"], unit
 
 
+@needs_stscl
+def test_laid_sclmux2_load_wells_are_seen(laid):
+    """NW.b1 and RX.LW1 are not vacuous on the real cell: both drain-tied wells are found."""
+    assert laid["lib"][STSCL_FAULT_CELL]["load_wells"] == ["X_N", "X_P"]
+
+
 def test_abutment_array_passes(laid):
     assert laid["array"]
     for unit, r in laid["array"].items():
