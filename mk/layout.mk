@@ -1,5 +1,5 @@
 # Layout chain (romux/layout.py): GDS in build/gds/, never committed.
-.PHONY: cells drc lvs xor png
+.PHONY: cells drc lvs xor nets png
 cells: $(VENV)
 	$(PY) -m romux.layout cells
 drc: $(VENV)
@@ -8,6 +8,8 @@ lvs: $(VENV)
 	$(PY) -m romux.layout lvs
 xor: $(VENV)
 	$(PY) -m romux.layout xor
+nets: $(VENV)
+	$(PY) -m romux.layout nets
 png: $(VENV)
 	$(PY) -m romux.layout png
 drc-%: $(VENV)

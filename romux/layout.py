@@ -2,7 +2,7 @@
 GDS with every abutment, the kit's LVS per cell against build/cdl/romux.cdl, the XOR against
 the kit's cells, and PNGs.
 
-    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | png | all
+    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | nets | png | all
 
 The kit's run_drc.py / run_lvs.py run under /opt/eda/bin/python (ROMUX_KIT_PYTHON). run_lvs.py
 exits 0 on a mismatch, so the verdict is read from its log.
@@ -172,6 +172,13 @@ def xor(gds: Path = LIB) -> dict:
     return json.loads(out.read_text())
 
 
+def label_nets(gds: Path = LIB, out: Path | None = None) -> dict:
+    """{cell: {Metal2 label: separate nets}} following metal only (layout/nets.rb)."""
+    out = out or gds.with_suffix(".nets.json")
+    klayout("nets.rb", lib=gds, out=out)
+    return json.loads(out.read_text())
+
+
 def png(gds: Path = LIB, out: Path = BUILD / "png", cells=None) -> Path:
     out.mkdir(parents=True, exist_ok=True)
     klayout("png.rb", lib=gds, dir=out, lyp=LYP, cells=",".join(cells) if cells else None)
@@ -208,6 +215,14 @@ def main(argv=None) -> int:
         for c, eq in xor().items():
             print(f"xor {c}: {'equal to ' + ' '.join(eq) if eq else 'no equal kit cell'}")
             bad |= bool(eq)
+    if verb in ("nets", "all"):
+        if verb == "nets":
+            build()
+        for c, names in label_nets().items():
+            split = {n: k for n, k in names.items() if k != 1}
+            if split:
+                print(f"nets {c}: labels on separate metal: {split}")
+            bad |= bool(split)
     if verb == "png":
         build()
         print(f"png: {png(cells=[arg] if arg else None)}")

@@ -78,3 +78,35 @@ def test_fault_tgmux2_inputs_swapped(tmp_path):
 def test_unknown_omit_tag_is_refused(tmp_path):
     with pytest.raises(L.ChainError):
         L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], omit=["cont:nonet:pad"])
+
+
+def test_fault_load_well_tie_removed(tmp_path):
+    """The ntap that ties MLP's well to its drain X_P removed: the load's bulk floats, LVS fails."""
+    gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["tie:MLP"])
+    assert not L.lvs("romux_sclmux2", gds, tmp_path / "lvs")["match"]
+
+
+def test_fault_tail_device_bypassed(tmp_path):
+    """The upper tail device's gate removed (its source and drain one diffusion): LVS fails."""
+    gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["tail:MT2"])
+    assert not L.lvs("romux_sclmux2", gds, tmp_path / "lvs")["match"]
+
+
+def test_same_named_labels_are_one_metal_net(lib):
+    """Each Metal2 label name (bias tracks, their straps' taps) is one net by metal alone."""
+    split = {c: {n: k for n, k in names.items() if k != 1} for c, names in L.label_nets().items()}
+    assert {c: v for c, v in split.items() if v} == {}
+
+
+def test_fault_bias_strap_removed(tmp_path):
+    """The Metal3 strap joining VBN1's track copies and the tail gate's tap removed: the kit LVS,
+    which names nets from labels, cannot be relied on for this; the metal-only check finds it."""
+    gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["strap:VBN1"])
+    assert L.label_nets(gds)["romux_sclmux2"]["VBN1"] > 1
+
+
+def test_stscl_tags_for_the_deck(tmp_path):
+    """Every name tag the deck engineer's planted faults use exists (build refuses unknown ones)."""
+    tags = ["tie:MLP", "tie:MLN", "tail:MT1", "tail:MT2"]
+    tags += [f"bias:{n}:{s}" for n in ("VBN1", "VBN2", "VBP") for s in ("left", "right")]
+    L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=tags)

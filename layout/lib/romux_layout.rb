@@ -158,7 +158,7 @@ module Romux
 
     # ---- devices ----
     # x0: left Activ edge; w: width (um); gates: [[net, l]...]; diffs: nets (nil = no contact)
-    def island(kind, half, x0, w, gates, diffs, name: nil)
+    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil)
       y0, y1 = kind == :n ? [D['n_y0'], D['n_y0'] + w] : [D['p_y1'] - w, D['p_y1']]
       x = x0
       strips = []
@@ -184,8 +184,9 @@ module Romux
       if kind == :p
         # pSD over the PMOS is drawn as the row band (rails step); nothing here
       end
-      gx.each do |(_, a, b)|
-        hbox('GatPoly', half, a, y0 - R['Gat_c'], b, y1 + R['Gat_c'], tag: "gate:#{name}")
+      gx.each_with_index do |(_, a, b), i|
+        tg = gate_tags ? gate_tags[i] : "gate:#{name}"
+        hbox('GatPoly', half, a, y0 - R['Gat_c'], b, y1 + R['Gat_c'], tag: tg)
       end
       ends # (silence)
       Island.new(kind, half, x0, x, y0, y1, strips, gx)
@@ -228,7 +229,9 @@ module Romux
 
     # gate pad: Cont on a GatPoly pad at (xp, pad_y), a poly stub back to gate gi of island isl
     # (the gate poly is stretched to the stub). Returns the pad's Metal1 y range (cell coords).
-    def gate_pad(isl, gi, xp, net, yc: nil)
+    # tag: names the poly that crosses the device (with the island's gate_tags, omitting both
+    # removes the transistor: its source and drain become one diffusion)
+    def gate_pad(isl, gi, xp, net, yc: nil, tag: nil)
       half = isl.half
       yc ||= pad_y(isl)
       _, a, b = isl.gates[gi]
@@ -236,7 +239,7 @@ module Romux
       hbox('GatPoly', half, xp - p, yc - p, xp + p, yc + p)
       hbox('GatPoly', half, [xp, a].min, yc - p, [xp, b].max, yc + p)
       ge = isl.kind == :n ? isl.y0 - R['Gat_c'] : isl.y1 + R['Gat_c']
-      hbox('GatPoly', half, a, ge, b, yc)
+      hbox('GatPoly', half, a, ge, b, yc, tag: tag)
       c = R['Cnt_a'] / 2
       hbox('Cont', half, xp - c, yc - c, xp + c, yc + c, tag: "cont:#{net}:pad")
       m = c + R['M1_c1']
@@ -400,6 +403,92 @@ module Romux
     # the two Metal2 tracks nearest, by index, in a half
     def track(half, i)
       T['metal2_tracks'][half == :upper ? 'upper' : 'lower'][half == :upper ? -1 - i : i]
+    end
+  end
+end
+
+module Romux
+  # ---- STSCL cells: no VDD well and no ntap under VDD (only drain-tied load wells), the bias
+  # tracks full width in both halves, each pair of copies joined by a Metal3 strap ----
+  class Cell
+    BIAS = T['bias_tracks'].keys.reject { |k| k == 'width' }
+
+    def scl_rails
+      w = @width
+      rw = T['rails']['width'] / 2
+      T['rails']['VSS'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VSS') }
+      T['rails']['VDD'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VDD') }
+      taps(ntap: false)
+      box('prBoundary', 0, 0, w, H)
+      bias_tracks
+    end
+
+    # each track in three pieces: the end sites tagged bias:<net>:left|right (planted faults)
+    def bias_tracks
+      w = @width
+      s = T['bias_tracks']['width'] / 2
+      BIAS.each do |net|
+        T['bias_tracks'][net].each do |y|
+          box('Metal2', 0, y - s, SITE_W, y + s, tag: "bias:#{net}:left")
+          box('Metal2', SITE_W, y - s, w - SITE_W, y + s)
+          box('Metal2', w - SITE_W, y - s, w, y + s, tag: "bias:#{net}:right")
+          box('Metal2.pin', 0, y - s, w, y + s)
+          text('Metal2.text', net, w / 2, y)
+        end
+      end
+    end
+
+    def via2(x, y, tag: nil)
+      v = R['V2_a'] / 2
+      box('Via2', x - v, y - v, x + v, y + v, tag: tag)
+    end
+
+    # Metal3 strap at x joining the copies of bias track net; a Via2 on each copy and at each
+    # of taps (internal Metal2 track y's, with a horizontal Metal2 landing)
+    def bias_strap(net, x, taps = [])
+      ys = T['bias_tracks'][net] + taps
+      e = R['V2_a'] / 2 + R['V2_c1']
+      s = R['M3_a'] / 2
+      box('Metal3', x - s, ys.min - e, x + s, ys.max + e, tag: "strap:#{net}")
+      ys.each { |y| via2(x, y, tag: "strap:#{net}") }
+      h = [e, R['M2_d'] / R['M2_a'] / 2].max      # M2.d
+      # the tap's Metal2 carries the net's name too: romux's deck (checks/romux.lvs) traces
+      # nets up to Metal2 only. Same-named pieces not joined by metal would still pass the kit
+      # LVS, so layout/nets.rb checks by metal alone that each name is one net.
+      taps.each do |y|
+        box('Metal2', x - h, y - R['M2_a'] / 2, x + h, y + R['M2_a'] / 2)
+        text('Metal2.text', net, x, y)
+      end
+    end
+
+    # vertical Metal2 between two horizontal via landings / wires (no end extension)
+    def m2v_between(x, y1, y2, tag: nil)
+      s = R['M2_a'] / 2
+      box('Metal2', x - s, y1, x + s, y2, tag: tag)
+    end
+
+    # drain-tied load in the lower half: its own NWell (x from wx, template load_width) holding
+    # one PMOS [drain, gate, VDD] (or mirrored) and an ntap under the drain strip, tied to it by
+    # Metal1. The tie (ntap Activ and Cont) is tagged tie:<name>. Returns the island.
+    def drain_tied_load(wx, w, gates, drain, name, drain_left: true)
+      nw = T['nwell']
+      diffs = drain_left ? [drain, 'VDD'] : ['VDD', drain]
+      isl = island(:p, :lower, wx + R['NW_c'], w, gates, diffs, name: name)
+      box('NWell', wx, nw['y0'], wx + nw['load_width'], nw['load_top'], tag: "nwell:#{name}")
+      xd = sx(isl, drain)
+      th = T['taps']['height']
+      ty0 = nw['y0'] + R['NW_e']
+      tc = ty0 + th / 2
+      # Act.d: the tap grows from under the drain strip toward the gate
+      tw = Romux.snap(R['Act_d'] / th, R['grid'])
+      tx0 = drain_left ? xd - th / 2 : xd + th / 2 - tw
+      box('Activ', tx0, ty0, tx0 + tw, ty0 + th, tag: "tie:#{name}")
+      c = R['Cnt_a'] / 2
+      box('Cont', xd - c, tc - c, xd + c, tc + c, tag: "tie:#{name}")
+      m1v(xd, tc - c - R['M1_c1'], (isl.y0 + isl.y1) / 2)
+      box('pSD', isl.x0 - R['pSD_c'], ty0 + th + nw['ntap_psd_gap'], isl.x1 + R['pSD_c'], isl.y1 + R['pSD_i'])
+      to_rail(isl, 'VDD')
+      isl
     end
   end
 end
