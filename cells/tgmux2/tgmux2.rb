@@ -24,8 +24,18 @@ module Romux
       @i2p = [[['tg1', l['MPT1']], ['A1', l['MPI1']]], ['m', 'a1b', 'VDD']]
       @i3 = [[['S', l['MNS']]], ['sb', 'VSS']]
       @i3p = [[['S', l['MPS']]], ['sb', 'VDD']]
-      @i4 = [[['m', l['MNO']]], ['X', 'VSS']]
-      @i4p = [[['m', l['MPO']]], ['X', 'VDD']]
+      # output inverter: ng_out fingers of W/ng each (one finger's height at every drive);
+      # two or more fingers share drains: VSS X VSS [X VSS ...]
+      @ng = d['MNO'][:ng]
+      raise "#{@name}: N and P output fingers differ" unless d['MPO'][:ng] == @ng
+      if @ng == 1
+        @i4 = [[['m', l['MNO']]], ['X', 'VSS']]
+        @i4p = [[['m', l['MPO']]], ['X', 'VDD']]
+      else
+        nd = (0..@ng).map { |i| i.even? ? 'VSS' : 'X' }
+        @i4 = [[['m', l['MNO']]] * @ng, nd]
+        @i4p = [[['m', l['MPO']]] * @ng, nd.map { |n| n == 'VSS' ? 'VDD' : n }]
+      end
     end
 
     def placement
@@ -40,22 +50,56 @@ module Romux
       @g2 = pad_col_after(@n2.x1)
       @n3, @p3 = pair(:lower, island_after(@g2), d['MNS'][:w], d['MPS'][:w], @i3, @i3p, 'I3')
       @g3 = pad_col_after(@n3.x1)
-      @n4, @p4 = pair(:upper, island_after(@g3), d['MNO'][:w], d['MPO'][:w], @i4, @i4p, 'I4')
+      @n4, @p4 = pair(:upper, island_after(@g3), d['MNO'][:w] / @ng, d['MPO'][:w] / @ng, @i4, @i4p, 'I4')
       self.width = @n4.x1 + island_after(0)
+    end
+
+    # output inverter fingers: every rail strip to its rail, every X strip N to P, every gate
+    # N to P; the gates joined by a GatPoly bar at the m pad's y (below the PMOS), the X strips
+    # by a Metal1 bar just above the NMOS strips
+    def output_stage
+      n, p = @n4, @p4
+      n.strips.each_with_index do |(net, x), i|
+        if net == 'X'
+          m1v(x, yy(n.half, (n.y0 + n.y1) / 2), yy(p.half, (p.y0 + p.y1) / 2))
+        else
+          m1v(x, yy(n.half, 0.0), yy(n.half, (n.y0 + n.y1) / 2))
+          px = p.strips[i][1]
+          m1v(px, MID, yy(p.half, (p.y0 + p.y1) / 2))
+        end
+      end
+      n.gates.each_index { |gi| join_gate(n, p, gi) }
+      return if @ng == 1
+      pd = D['pad'] / 2
+      yc = pad_y(p)
+      hbox('GatPoly', p.half, p.gates.first[1], yc - pd, p.gates.last[2], yc + pd)
+      xs = n.strips.select { |net, _| net == 'X' }.map(&:last)
+      return if xs.size < 2
+      # Metal1 bar: M1.b above the NMOS strips' Metal1 (contacts top + M1.c1)
+      top = n.y1 - (n.y1 - n.y0 - strip_span(n)) / 2 + R['M1_c1']
+      m1h(yy(n.half, top + R['M1_b'] + D['strip_w'] / 2), xs.min - D['strip_w'] / 2, xs.max + D['strip_w'] / 2)
+    end
+
+    # Cont column span of an island's strips (as contacts() draws them)
+    def strip_span(isl)
+      pitch = R['Cnt_a'] + R['Cnt_b']
+      k = ((isl.y1 - isl.y0 - 2 * R['Cnt_c'] + R['Cnt_b']) / pitch + 1e-9).floor
+      k * R['Cnt_a'] + (k - 1) * R['Cnt_b']
     end
 
     def routing
       lo = :lower
       t = ->(i) { track(lo, i) }   # 0: 1.68 1: 2.10 2: 2.52 3: 2.94
       # supplies and N-P joins
-      [[@n1, @p1], [@n2, @p2], [@n3, @p3], [@n4, @p4]].each do |n, p|
+      [[@n1, @p1], [@n2, @p2], [@n3, @p3]].each do |n, p|
         to_rail(n, 'VSS')
         to_rail(p, 'VDD')
       end
       join_np(@n1, @p1, 'a0b'); join_np(@n1, @p1, 'm')
       join_np(@n2, @p2, 'm'); join_np(@n2, @p2, 'a1b')
-      join_np(@n3, @p3, 'sb'); join_np(@n4, @p4, 'X')
-      join_gate(@n1, @p1, 0); join_gate(@n2, @p2, 1); join_gate(@n3, @p3, 0); join_gate(@n4, @p4, 0)
+      join_np(@n3, @p3, 'sb')
+      join_gate(@n1, @p1, 0); join_gate(@n2, @p2, 1); join_gate(@n3, @p3, 0)
+      output_stage
       # A0: shared gate, pad left, pin column g0 (pad Metal1 stretched down)
       ya = gate_pad(@n1, 0, @g0, 'A0')
       low = T['rails']['width'] / 2 + R['M1_b']
@@ -103,4 +147,6 @@ module Romux
   end
 
   CELLS << [TGMux2, 'romux_tgmux2_1', [1]]
+  CELLS << [TGMux2, 'romux_tgmux2_2', [2]]
+  CELLS << [TGMux2, 'romux_tgmux2_4', [4]]
 end
