@@ -204,6 +204,8 @@ units.each do |u|
   m1 = src.input(*ld('Metal1'))
   via1 = src.input(*ld('Via1'))
   m2 = src.input(*ld('Metal2'))
+  via2 = src.input(*ld('Via2'))
+  m3 = src.input(*ld('Metal3'))
   m1t = src.labels(*ld('Metal1.text'))
   m2t = src.labels(*ld('Metal2.text'))
   nwt = src.labels(*ld('NWell.text'))
@@ -231,6 +233,8 @@ units.each do |u|
   nx.connect(cont, m1)
   nx.connect(m1, via1)
   nx.connect(via1, m2)
+  nx.connect(m2, via2)     # STSCL bias straps: the two copies of a track and the tail gates' taps
+  nx.connect(via2, m3)
   nx.connect(nsd_fet, nsd_ptap); nx.connect(nsd_ptap, ptap)
   nx.connect(psd_fet, psd_ntap); nx.connect(psd_ntap, ntap)
   nx.connect(nwell, nwt)

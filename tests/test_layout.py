@@ -99,10 +99,12 @@ def test_same_named_labels_are_one_metal_net(lib):
 
 
 def test_fault_bias_strap_removed(tmp_path):
-    """The Metal3 strap joining VBN1's track copies and the tail gate's tap removed: the kit LVS,
-    which names nets from labels, cannot be relied on for this; the metal-only check finds it."""
+    """The Metal3 strap joining VBN1's track copies and the tail gate's tap removed: the tap is
+    unlabelled, so the kit LVS sees the tail gate cut off; the metal-only check sees the track
+    copies split."""
     gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["strap:VBN1"])
     assert L.label_nets(gds)["romux_sclmux2"]["VBN1"] > 1
+    assert not L.lvs("romux_sclmux2", gds, tmp_path / "lvs")["match"]
 
 
 def test_stscl_tags_for_the_deck(tmp_path):

@@ -452,12 +452,10 @@ module Romux
       box('Metal3', x - s, ys.min - e, x + s, ys.max + e, tag: "strap:#{net}")
       ys.each { |y| via2(x, y, tag: "strap:#{net}") }
       h = [e, R['M2_d'] / R['M2_a'] / 2].max      # M2.d
-      # the tap's Metal2 carries the net's name too: romux's deck (checks/romux.lvs) traces
-      # nets up to Metal2 only. Same-named pieces not joined by metal would still pass the kit
-      # LVS, so layout/nets.rb checks by metal alone that each name is one net.
+      # the taps carry no label: the strap alone makes them the net (both the kit LVS and
+      # romux's deck trace Via2/Metal3), so a missing strap is a mismatch, not a hidden open
       taps.each do |y|
         box('Metal2', x - h, y - R['M2_a'] / 2, x + h, y + R['M2_a'] / 2)
-        text('Metal2.text', net, x, y)
       end
     end
 
