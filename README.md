@@ -25,7 +25,9 @@ One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 
 | path | what |
 |---|---|
 | `cells/<family>/<family>.yaml` | one record per cell family: pins in order with their direction, the logic function, the drive table and the schematic as device lines, each with its sizing reason. The CDL (LVS reference) and the ngspice netlist are generated from it (`build/cdl/romux.cdl`, `romux.spice`), never from layout. Layout generators sit beside it. |
-| `tech/` | data every generator, bench and check reads: corners, STSCL operating point, layout template |
+| `tech/` | data every generator, bench and check reads: corners (`corners.yaml`), STSCL operating point (`stscl.yaml`), the double-height layout template with the kit rule values it answers to (`template.yaml`, picture in `docs/template.png`) |
+| `layout/` | KLayout Ruby generator library (`lib/romux_layout.rb`), `build.rb` (library GDS), `arrays.rb` (abutment array for DRC), `xor.rb`, `nets.rb` (same-named labels are one metal net), `png.rb`, `template_png.rb` |
+| `checks/` | romux's own KLayout deck (`romux.lvs`) and `damage.rb` (planted faults) |
 | `romux/` | Python drivers: metadata, ngspice runner, benches, checks, report |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` kit-derived ones |
 | `build/` | everything generated (ignored by git) |
@@ -65,3 +67,36 @@ Per-state currents are in `report/leakage_states.md`. Benches:
 - `romux/dynamic.py`: delay and wake-up (STSCL from SLEEP falling, tri-state from TE_B falling).
 
 Only the markdown and small PNGs of `report/` are committed; raw data stays in `build/`.
+
+## Layout chain
+
+Every romux cell is double height (site `romux_dh`, 0.48 x 7.56 um; VSS on both outer Metal1
+rails, VDD in the middle; taps in every cell, so no tap cell). Generators are
+`cells/<family>/<family>.rb`, one per family with drive as a parameter, run by KLayout
+(`klayout -zz -r`) through `romux/layout.py`. Laid so far: romux_tgmux2_{1,2,4},
+romux_tbufn_1, romux_sclmux2, romux_fill_{1,2,4} (plus whatever `make cells` lists).
+
+    make cells          # GDS into build/gds/ (never committed)
+    make drc            # one kit DRC run (--no_density) over every cell, every pair abutted
+                        # in R0/MX/MY and a filled double row
+    make lvs            # kit LVS, deep mode, against build/cdl/romux.cdl; verdict read from the log
+    make xor            # Activ/GatPoly/Metal1 XOR against every kit cell: no equal cell allowed
+    make nets           # each Metal2 label name is one net by metal alone
+    make deck           # romux's own deck on the rule cases, every laid cell and the array
+    make png            # build/png/
+    make drc-romux_tgmux2_1, make lvs-romux_sclmux2, make deck-romux_sclmux2, make png-<cell>
+
+STSCL layout: drain-tied loads sit in the lower half, each alone in its own NWell with an
+ntap tied to its drain (LVS sees the PMOS bulk on the drain net); the NMOS tree is in the
+upper half; the bias tracks VBN1/VBN2/VBP run full width on Metal2 in both halves and are
+joined by Metal3 straps. Fault tags for planted-fault tests: `tie:MLx`, `tail:MTx`,
+`bias:<net>:left|right`, `strap:<net>`.
+
+romux's own deck (`checks/romux.lvs`, KLayout LVS-mode Ruby, flat extraction as the kit's
+LVS derives devices, rule numbers and IDs from `tech/template.yaml` `romux_deck:`):
+**NW.b1** (a drain-tied load well at least 1.8 um from any well on another net; the kit DRC
+joins source and drain and misses it), **RX.LW1** (a load well holds exactly one PMOS),
+**RX.BT1** (bias tracks run each bias cell's full width and continue across abutments),
+**RX.TS1** (tail-stack series count equals the CDL's). Each rule has a must-pass and a
+must-fail layout drawn by `tests/cases/deck_cases.rb`. `python -m romux.deck LIB.gds` checks
+any library.
