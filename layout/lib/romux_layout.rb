@@ -24,7 +24,9 @@ module Romux
 
   # one device island: a strip of Activ with gates in series/parallel
   # diffs: nets of the diffusion regions (nil = uncontacted series node), gates: [[net, l], ...]
-  Island = Struct.new(:kind, :half, :x0, :x1, :y0, :y1, :strips, :gates)
+  # y0..y1: the gate (channel) width; cy0..cy1: the Activ under the contact strips (wider than
+  # the gate when w is below a contactable strip: a dog-bone island, see Cell#island)
+  Island = Struct.new(:kind, :half, :x0, :x1, :y0, :y1, :strips, :gates, :cy0, :cy1)
 
   class Cell
     attr_reader :name, :layout, :cell, :opts, :tags
@@ -158,20 +160,28 @@ module Romux
 
     # ---- devices ----
     # x0: left Activ edge; w: width (um); gates: [[net, l]...]; diffs: nets (nil = no contact)
+    # A gate narrower than a contactable strip (Cnt_a + 2 Cnt_c) gets a dog-bone island: the
+    # Activ widens to that height under each contact strip (from the row's outer edge, so the
+    # end caps keep their clearance) and the strips step back from the gates to Gat_d + Cnt_c,
+    # so the wide Activ keeps Gat.d from the gate poly.
     def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil)
       y0, y1 = kind == :n ? [D['n_y0'], D['n_y0'] + w] : [D['p_y1'] - w, D['p_y1']]
+      cw = R['Cnt_a'] + 2 * R['Cnt_c']
+      neck = w < cw - 1e-9
+      cy0, cy1 = !neck ? [y0, y1] : (kind == :n ? [y0, y0 + cw] : [y1 - cw, y1])
+      off = neck ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
       x = x0
       strips = []
       gx = []
-      ends = R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
       diffs.each_with_index do |net, i|
         first = i.zero?
         last = i == diffs.size - 1
         if net
-          cx = first ? x + R['Cnt_c'] : x + R['Cnt_f']
+          cx = first ? x + R['Cnt_c'] : x + off
           strips << [net, cx + R['Cnt_a'] / 2]
-          contacts(half, cx, y0, y1, net, name)
-          x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : R['Cnt_f'])
+          contacts(half, cx, cy0, cy1, net, name)
+          hbox('Activ', half, cx - R['Cnt_c'], cy0, cx + R['Cnt_a'] + R['Cnt_c'], cy1) if neck
+          x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : off)
         else
           x += R['Gat_b']
         end
@@ -188,8 +198,7 @@ module Romux
         tg = gate_tags ? gate_tags[i] : "gate:#{name}"
         hbox('GatPoly', half, a, y0 - R['Gat_c'], b, y1 + R['Gat_c'], tag: tg)
       end
-      ends # (silence)
-      Island.new(kind, half, x0, x, y0, y1, strips, gx)
+      Island.new(kind, half, x0, x, y0, y1, strips, gx, cy0, cy1)
     end
 
     def contacts(half, cx, y0, y1, net, name)
@@ -224,7 +233,7 @@ module Romux
     # :p side below the PMOS
     def pad_y(isl)
       c = R['Cnt_a'] / 2
-      isl.kind == :n ? isl.y1 + D['pad_clear'] + c : isl.y0 - D['pad_clear'] - c
+      isl.kind == :n ? isl.cy1 + D['pad_clear'] + c : isl.cy0 - D['pad_clear'] - c
     end
 
     # gate pad: Cont on a GatPoly pad at (xp, pad_y), a poly stub back to gate gi of island isl
