@@ -67,8 +67,8 @@ def build(out: Path = LIB, cells=None, omit=None, swap=None, fault=None) -> Path
 
 
 def netlists() -> Path:
-    if not CDL.exists():
-        subprocess.run([sys.executable, "-m", "romux.cells"], check=True, cwd=ROOT)
+    """The CDL, regenerated whenever a family's yaml changed (write_netlists rewrites only then)."""
+    subprocess.run([sys.executable, "-m", "romux.cells"], check=True, cwd=ROOT, capture_output=True)
     return CDL
 
 
@@ -156,6 +156,8 @@ def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None) -> dict:
     netlists()
     run_dir = run_dir or BUILD / "lvs" / cell
     run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.log"):       # an old log's verdict must never be read as this run's
+        old.unlink()
     p = subprocess.run([KIT_PY, str(RUN_LVS), f"--layout={gds}", f"--netlist={CDL}",
                         f"--topcell={cell}", "--run_mode=deep", f"--run_dir={run_dir}"],
                        capture_output=True, text=True)
