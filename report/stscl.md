@@ -13,7 +13,7 @@ Benches: ngspice 45 with the kit's PSP models (cornerMOSlv.lib). Slow sweeps are
 
 ![load](stscl_load.png)
 
-Small-signal R_SD = dV/dI of a drain-tied sg13_lv_pmos (bulk = drain) from 1 pA to 10 uA (8 points per decade), four gate biases, four W/L; dotted: the same device with the well on the source (R jumps from kOhm to TOhm, no usable resistor). n_p fitted to eq. 11 (V_SD 20..300 mV); range: currents where R_sim is within 2x of eq. 15 with the fitted n_p (V_SD < 450 mV), over the four gate biases.
+Small-signal R_SD = dV/dI of a drain-tied sg13_lv_pmos (bulk = drain) from 1 pA to 10 uA (8 points per decade), four gate biases, four W/L; dotted: the same device with the well on the source (its R climbs by orders of magnitude once the channel saturates at a few UT: no usable resistor). n_p fitted to eq. 11 (V_SD 20..300 mV); range: currents where R_sim is within 2x of eq. 15 with the fitted n_p (V_SD < 450 mV), over the four gate biases.
 
 | corner | W/L (um) | n_p | R within 2x from | to |
 |---|---|---|---|---|
