@@ -39,7 +39,7 @@ leak: $(VENV) check
 leak125: $(VENV) check
 	$(PY) -m romux.leak tt125 ss125 ff125
 
-report: $(VENV) check
+report: $(VENV) check stscl
 	$(PY) -m romux.report
 
 test: $(VENV) check
