@@ -121,7 +121,6 @@ def test_kit_drc_misses_what_nw_b1_here_finds(cases, tmp_path):
 ROOT = deck.ROOT
 FAMILIES = sorted(p.parent.name for p in ROOT.glob("cells/*/*.rb") if p.stem == p.parent.name)
 STSCL_FAULT_CELL = "romux_sclmux2"
-needs_stscl = pytest.mark.skipif("sclmux2" not in FAMILIES, reason="no sclmux2 generator yet")
 
 
 def _laid(out: Path):
@@ -162,7 +161,6 @@ def test_laid_cells_pass(laid, family):
         assert not deck.failed(r), deck.summary({unit: r})
 
 
-@needs_stscl
 def test_laid_stscl_cells_have_their_schematic_tail(laid):
     stscl = {u: r for u, r in laid["lib"].items() if r.get("tail_chains_ref")}
     assert STSCL_FAULT_CELL in stscl, sorted(laid["lib"])
@@ -170,7 +168,6 @@ def test_laid_stscl_cells_have_their_schematic_tail(laid):
         assert r["tail_chains"] == r["tail_chains_ref"], unit
 
 
-@needs_stscl
 def test_laid_sclmux2_load_wells_are_seen(laid):
     """NW.b1 and RX.LW1 are not vacuous on the real cell: both drain-tied wells are found."""
     assert laid["lib"][STSCL_FAULT_CELL]["load_wells"] == ["X_N", "X_P"]
@@ -182,13 +179,11 @@ def test_abutment_array_passes(laid):
         assert not deck.failed(r), deck.summary({unit: r})
 
 
-@needs_stscl
 def test_fault_tail_device_bypassed(laid):
     r = laid["faults"][f"{STSCL_FAULT_CELL}__tail"]
     assert deck.failed(r) == {RULES["tail_stack"]}, deck.summary({"tail": r})
 
 
-@needs_stscl
 def test_fault_bias_segment_deleted(laid):
     r = laid["faults"][f"{STSCL_FAULT_CELL}__bias"]
     assert deck.failed(r) == {RULES["bias_track"]}, deck.summary({"bias": r})

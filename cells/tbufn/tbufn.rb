@@ -72,22 +72,7 @@ module Romux
       yn = gate_pad(@sN, 0, xs, 'ab')
       m2v(xs, t[0] + R['V1_a'] / 2 + R['M2_c1'], u[1], tag: 'm2:ab:b')  # bottom end on the t0 landing (bias keep-out)
       via(xs, u[1]); m1v(xs, u[1], yn[1])
-      # te: enable inverter output -> NMOS stack pad in g2 (upper half)
-      xte = sx(@n2, 'te')
-      ye = gate_pad(@sN, 1, @g2, 'te')
-      via(xte, t[3])
-      m2v(xte, t[3], u[1], tag: 'm2:te:a')
-      m2h(u[1], @g2, xte, tag: 'm2:te:b')
-      via(@g2, u[1]); m1v(@g2, u[1], ye[1])
-      # X: PMOS X strip -> Metal2 over the VDD rail -> Metal1 up to the NMOS X strip
-      xx = sx(@sP, 'X')
-      raise "#{@name}: X strips not aligned" unless (sx(@sN, 'X') - xx).abs < 1e-6
-      yxn = yy(:upper, (@sN.y0 + @sN.y1) / 2)
-      via(xx, t[3])
-      m2v(xx, t[3], u[3], tag: 'm2:X')
-      via(xx, u[3])
-      m1v(xx, u[3], yxn)
-      pin('X', xx, u[3], yxn)
+      route_split_stack('X', t, u)
     end
   end
 

@@ -468,6 +468,26 @@ module Romux
       end
     end
 
+    # tri-state output stack split over the halves (PMOS stack @sP in the lower half, NMOS
+    # stack @sN in the upper, enable inverter @n2, enable column @g2): the enable inverter's
+    # te to the NMOS stack's inner pad, and the output strip across the VDD rail on Metal2
+    def route_split_stack(out, t, u)
+      xte = sx(@n2, 'te')
+      ye = gate_pad(@sN, 1, @g2, 'te')
+      via(xte, t[3])
+      m2v(xte, t[3], u[1], tag: 'm2:te:a')
+      m2h(u[1], @g2, xte, tag: 'm2:te:b')
+      via(@g2, u[1]); m1v(@g2, u[1], ye[1])
+      xx = sx(@sP, out)
+      raise "#{@name}: #{out} strips not aligned" unless (sx(@sN, out) - xx).abs < 1e-6
+      yxn = yy(:upper, (@sN.y0 + @sN.y1) / 2)
+      via(xx, t[3])
+      m2v(xx, t[3], u[3], tag: "m2:#{out}")
+      via(xx, u[3])
+      m1v(xx, u[3], yxn)
+      pin(out, xx, u[3], yxn)
+    end
+
     # vertical Metal2 between two horizontal via landings / wires (no end extension)
     def m2v_between(x, y1, y2, tag: nil)
       s = R['M2_a'] / 2
