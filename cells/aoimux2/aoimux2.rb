@@ -9,7 +9,7 @@
 require_relative '../../layout/lib/romux_layout'
 
 module Romux
-  class AOIMux2 < Cell
+  class AOIMux2 < DeviceCell
     # device names by role (fsmux2 subclasses this generator with its split devices)
     FAMILY = 'aoimux2'
     AOI_N = %w[MNA0 MNB0 MNA1 MNB1].freeze
@@ -17,10 +17,9 @@ module Romux
     SEL = %w[MNS MPS].freeze
     OUT = %w[MNO MPO].freeze
 
-    def initialize(layout, name, opts = {}, drive = 1)
-      super(layout, name, opts)
-      @dv = Romux.devices(self.class::FAMILY, drive)
-      raise "#{name}: only a single-finger output inverter is drawn" unless @dv[self.class::OUT[0]][:ng] == 1
+    def initialize(*args)
+      super
+      single_finger!(self.class::OUT[0], 'output inverter')
     end
 
     def pins

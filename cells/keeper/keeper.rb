@@ -7,11 +7,8 @@
 require_relative '../../layout/lib/romux_layout'
 
 module Romux
-  class Keeper < Cell
-    def initialize(layout, name, opts = {}, drive = 1)
-      super(layout, name, opts)
-      @dv = Romux.devices('keeper', drive)
-    end
+  class Keeper < DeviceCell
+    FAMILY = 'keeper'
 
     def pins
       # Z: the sense gate's pad column. Drawn in routing, labelled last.

@@ -12,11 +12,8 @@
 require_relative '../../layout/lib/romux_layout'
 
 module Romux
-  class SCLMux2 < Cell
-    def initialize(layout, name, opts = {})
-      super(layout, name, opts)
-      @dv = Romux.devices('sclmux2')
-    end
+  class SCLMux2 < DeviceCell
+    FAMILY = 'sclmux2'
 
     def rails
       scl_rails

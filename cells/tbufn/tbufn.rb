@@ -10,11 +10,12 @@
 require_relative '../../layout/lib/romux_layout'
 
 module Romux
-  class TBufN < Cell
-    def initialize(layout, name, opts = {}, drive = 1)
-      super(layout, name, opts)
-      @dv = Romux.devices('tbufn', drive)
-      raise "#{name}: only single-finger output stacks are drawn" unless @dv['MPA'][:ng] == 1
+  class TBufN < DeviceCell
+    FAMILY = 'tbufn'
+
+    def initialize(*args)
+      super
+      single_finger!('MPA', 'output stack')
     end
 
     def devices

@@ -5,11 +5,8 @@
 require_relative '../../layout/lib/romux_layout'
 
 module Romux
-  class TGMux2 < Cell
-    def initialize(layout, name, opts = {}, drive = 1)
-      super(layout, name, opts)
-      @dv = Romux.devices('tgmux2', drive)
-    end
+  class TGMux2 < DeviceCell
+    FAMILY = 'tgmux2'
 
     def pins
       # A0, A1, S: gate pads; X: output strip (upper half). Drawn in routing, labelled last.

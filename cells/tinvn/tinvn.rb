@@ -8,11 +8,12 @@
 require_relative '../../layout/lib/romux_layout'
 
 module Romux
-  class TInvN < Cell
-    def initialize(layout, name, opts = {}, drive = 1)
-      super(layout, name, opts)
-      @dv = Romux.devices('tinvn', drive)
-      raise "#{name}: only single-finger output stacks are drawn" unless @dv['MPA'][:ng] == 1
+  class TInvN < DeviceCell
+    FAMILY = 'tinvn'
+
+    def initialize(*args)
+      super
+      single_finger!('MPA', 'output stack')
     end
 
     def pins

@@ -518,4 +518,19 @@ module Romux
       isl
     end
   end
+
+  # A cell drawn from its family's schematic: FAMILY names cells/<family>/<family>.yaml and
+  # the sizes of the given drive are read from it (single_finger! guards the generators that
+  # draw every device in one finger).
+  class DeviceCell < Cell
+    def initialize(layout, name, opts = {}, drive = nil)
+      super(layout, name, opts)
+      @dv = drive ? Romux.devices(self.class::FAMILY, drive) : Romux.devices(self.class::FAMILY)
+    end
+
+    def single_finger!(device, what)
+      raise "#{@name}: only a single-finger #{what} is drawn" unless @dv[device][:ng] == 1
+    end
+  end
+
 end
