@@ -49,3 +49,10 @@ clean:
 	rm -rf build
 
 -include mk/*.mk
+
+.PHONY: ci-summary damage
+ci-summary:
+	@cat build/ci-summary.md 2>/dev/null || { echo "romux: no build/ci-summary.md yet: run make test" >&2; exit 1; }
+
+damage: $(VENV) check
+	$(PY) -m pytest -q -n $(JOBS) -m damage tests
