@@ -168,9 +168,28 @@ def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None) -> dict:
 
 
 # ---------------------------------------------------------------- XOR, PNG
-def xor(gds: Path = LIB) -> dict:
-    out = BUILD / "xor.json"
-    klayout("xor.rb", lib=gds, kit=KIT_GDS, out=out)
+def xor(gds: Path = LIB, cells=None, out: Path | None = None) -> dict:
+    """Window XOR against every kit cell (layout/xor.rb): {cell: {flagged, closest, lower_bound}}."""
+    out = out or gds.with_suffix(".xor.json")
+    klayout("xor.rb", lib=gds, kit=KIT_GDS, out=out, cells=",".join(cells) if cells else None)
+    return json.loads(out.read_text())["cells"]
+
+
+def bias_cells() -> list[str]:
+    """Laid cells whose schematic has a bias pin (they may draw the bias tracks on Metal2)."""
+    import yaml
+    from . import cells as C
+    t = yaml.safe_load((ROOT / "tech" / "template.yaml").read_text())
+    bias = set(t["bias_tracks"]) - {"width"}
+    lib = C.library()
+    return [c for c in laid_cells() if c in lib and bias & set(lib[c].pins)]
+
+
+def template_check(gds: Path = LIB, out: Path | None = None) -> dict:
+    """Every cell of gds against tech/template.yaml (layout/template_check.rb):
+    {cell: {boundary|rails|edges|bias_band: [message], pins: {net: {x, y, on_grid, access}}}}."""
+    out = out or gds.with_suffix(".template.json")
+    klayout("template_check.rb", lib=gds, out=out, bias=",".join(bias_cells()) or None)
     return json.loads(out.read_text())
 
 
@@ -214,9 +233,15 @@ def main(argv=None) -> int:
             print(f"lvs {c}: {'match' if r['match'] else 'MISMATCH'} ({r['log']})")
             bad |= not r["match"]
     if verb in ("xor", "all"):
-        for c, eq in xor().items():
-            print(f"xor {c}: {'equal to ' + ' '.join(eq) if eq else 'no equal kit cell'}")
-            bad |= bool(eq)
+        for c, r in xor().items():
+            if r["flagged"]:
+                w = min(r["flagged"], key=lambda x: x["fraction"])
+                print(f"xor {c}: COPIES {w['kit']} ({w['half']} half, mirror {w['mirror']}, x {w['x']}, "
+                      f"XOR {w['fraction']:.2%} of its area; {len(r['flagged'])} windows flagged)")
+            else:
+                m = r["closest"]["fraction"] if r["closest"] else r["lower_bound"]
+                print(f"xor {c}: no kit cell copied (closest window XOR >= {m:.1%} of the kit cell's area)")
+            bad |= bool(r["flagged"])
     if verb in ("nets", "all"):
         if verb == "nets":
             build()

@@ -1,5 +1,5 @@
-"""Layout chain: kit DRC (library + abutment array, one run), kit LVS per cell, XOR against the
-kit's cells, and planted faults that must make the chain fail."""
+"""Layout chain: kit DRC (library + abutment array, one run), kit LVS per cell, and planted
+faults that must make the chain fail (the XOR against the kit's cells: test_layout_xor.py)."""
 import pytest
 import yaml
 
@@ -50,11 +50,6 @@ def test_drc_and_abutment(drc_lib, cell):
 def test_lvs(lib, cell):
     r = L.lvs(cell)
     assert r["match"], f"LVS mismatch, see {r['log']}"
-
-
-def test_xor_no_equal_kit_cell(lib):
-    eq = {c: k for c, k in L.xor().items() if k}
-    assert eq == {}
 
 
 # ---------------------------------------------------------------- planted faults
