@@ -128,6 +128,7 @@ ly.top_cells.sort_by(&:name).each do |c|
 
   # pins
   pin = region(ly, c, 'Metal1.pin')
+  via1 = region(ly, c, 'Via1')
   lt = ly.find_layer(*L['Metal1.text'])
   next unless lt
 
@@ -144,12 +145,16 @@ ly.top_cells.sort_by(&:name).each do |c|
       else
         pbx = pb.bbox
         cx = (pbx.left + pbx.right) / 2
+        # Metal2 the pin's own Metal1 reaches by a Via1 is its own net: no obstacle to a landing
+        own1 = m1.interacting(RBA::Region.new(pb))
+        own2 = m2.interacting(via1.interacting(own1))
+        other = m2 - own2
         access = tracks.select do |ty|
           t = D.call(ty)
           l1 = RBA::Box.new(cx - D.call(m1_land[0]), t - D.call(m1_land[1]), cx + D.call(m1_land[0]), t + D.call(m1_land[1]))
           inside = (RBA::Region.new(l1) - RBA::Region.new(pb)).is_empty? && (RBA::Region.new(l1) - m1).is_empty?
           l2 = RBA::Box.new(cx - D.call(m2_land[0]), t - D.call(m2_land[1]), cx + D.call(m2_land[0]), t + D.call(m2_land[1]))
-          room = (m2 & RBA::Region.new(l2.enlarged(D.call(R['M2_b']), D.call(R['M2_b'])))).is_empty?
+          room = (other & RBA::Region.new(l2.enlarged(D.call(R['M2_b']), D.call(R['M2_b'])))).is_empty?
           inside && room
         end
         r['pins'][net] = { 'x' => um(cx, dbu), 'y' => [um(pbx.bottom, dbu), um(pbx.top, dbu)],

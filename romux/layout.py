@@ -2,7 +2,7 @@
 GDS with every abutment, the kit's LVS per cell against build/cdl/romux.cdl, the XOR against
 the kit's cells, and PNGs.
 
-    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | nets | png | all
+    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | template | nets | png | all
 
 The kit's run_drc.py / run_lvs.py run under /opt/eda/bin/python (ROMUX_KIT_PYTHON). run_lvs.py
 exits 0 on a mismatch, so the verdict is read from its log.
@@ -175,12 +175,15 @@ def xor(gds: Path = LIB, cells=None, out: Path | None = None) -> dict:
     return json.loads(out.read_text())["cells"]
 
 
+def _template() -> dict:
+    import yaml
+    return yaml.safe_load((ROOT / "tech" / "template.yaml").read_text())
+
+
 def bias_cells() -> list[str]:
     """Laid cells whose schematic has a bias pin (they may draw the bias tracks on Metal2)."""
-    import yaml
     from . import cells as C
-    t = yaml.safe_load((ROOT / "tech" / "template.yaml").read_text())
-    bias = set(t["bias_tracks"]) - {"width"}
+    bias = set(_template()["bias_tracks"]) - {"width"}
     lib = C.library()
     return [c for c in laid_cells() if c in lib and bias & set(lib[c].pins)]
 
@@ -242,6 +245,22 @@ def main(argv=None) -> int:
                 m = r["closest"]["fraction"] if r["closest"] else r["lower_bound"]
                 print(f"xor {c}: no kit cell copied (closest window XOR >= {m:.1%} of the kit cell's area)")
             bad |= bool(r["flagged"])
+    if verb in ("template", "all"):
+        if verb == "template":
+            netlists(); build()
+        need = _template()["pins"]["min_access"]
+        for c, r in template_check().items():
+            msgs = [m for k in ("boundary", "rails", "edges", "bias_band") for m in r[k]]
+            for n, p in r["pins"].items():
+                if "error" in p:
+                    msgs.append(p["error"])
+                    continue
+                if not p["on_grid"]:
+                    msgs.append(f"pin {n} at x={p['x']} is off the Metal1 x grid")
+                if len(p["access"]) < need:
+                    msgs.append(f"pin {n}: Via1 room on {len(p['access'])} Metal2 tracks {p['access']}, need {need}")
+            print(f"template {c}: " + ("ok" if not msgs else "\n  " + "\n  ".join(msgs)))
+            bad |= bool(msgs)
     if verb in ("nets", "all"):
         if verb == "nets":
             build()

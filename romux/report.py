@@ -5,14 +5,14 @@ from __future__ import annotations
 import math
 from concurrent.futures import ThreadPoolExecutor
 
-from . import leak, dynamic, truth, checks
+from . import area, leak, dynamic, truth, checks
+from . import layout as L
 from .ngspice import corners, stscl_op, cores
 from .paths import REPORT
 
 ALL_LEAK = leak.LEAK_CORNERS + leak.HOT_CORNERS
 RANK_CORNER = "ff125"      # the worst case a standby budget must hold
 SHARE = 16                 # STSCL gates per bias cell in the ranking row
-DEVICE_OVERHEAD_UM2 = 1.0  # per device: contacts, diffusion ends, spacing (until layout exists)
 
 # topology rows: (label, cell, leakage key) - composites and STSCL-with-bias included
 ROWS = [
@@ -31,15 +31,26 @@ def _pa(x):
     return "n/a" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x * 1e12:.1f}"
 
 
-def area_um2(name):
-    """Sum of device areas plus DEVICE_OVERHEAD_UM2 per device; STSCL adds 1/SHARE of the bias cell."""
+def laid_areas():
+    """{cell: prBoundary area um2} of the laid cells (library rebuilt from the generators) and
+    {kit cell: LEF area um2}."""
+    L.build()
+    return area.laid_areas(), area.kit_areas()
+
+
+def area_text(name, laid, kit):
+    """The laid area of a cell, 'not laid' until its generator exists; kit cells from the kit
+    LEF; an STSCL row adds 1/SHARE of the bias cell; a composite's select inverter is never laid."""
     c = checks.lookup(name)
     if c.kit:
-        return None
-    a = c.area_um2() + DEVICE_OVERHEAD_UM2 * c.device_count()
+        return f"{kit[name]:.1f} (kit LEF)"
+    if name not in laid or c.parts:
+        return "not laid"
+    a = laid[name]
     if c.kind == "stscl":
-        a += area_um2("romux_sclbias") / SHARE
-    return a
+        b = "romux_sclbias"
+        return f"{a + laid[b] / SHARE:.1f}" if b in laid else f"{a:.1f} + bias not laid"
+    return f"{a:.1f}"
 
 
 def wake(dyn, name):
@@ -94,12 +105,13 @@ def write(lk, dyn, tr):
     cs = corners()
     op = stscl_op()
     vdd = dyn["vdd"]
+    laid, kit = laid_areas()
     rows = []
     for label, name in ROWS:
         lks = {cn: leak_of(lk[cn], name) for cn in ALL_LEAK}
         wt, wq = wake(dyn, name)
         d = dyn["delay"].get(name)
-        rows.append(dict(label=label, name=name, leak=lks, wt=wt, wq=wq, delay=d, area=area_um2(name),
+        rows.append(dict(label=label, name=name, leak=lks, wt=wt, wq=wq, delay=d, area=area_text(name, laid, kit),
                          truth=truth_ok(tr, name)))
     ranked = sorted(rows, key=lambda r: r["leak"][RANK_CORNER][1])
 
@@ -111,17 +123,16 @@ def write(lk, dyn, tr):
          f"the STSCL rows add 1/{SHARE} of a romux_sclbias (its standby leakage and area).", "",
          f"## Ranking by worst-state standby leakage at {RANK_CORNER} (pA)", "",
          "| rank | topology | cell | leak typ avg / worst | leak slow avg / worst | leak tt125 worst | leak ss125 worst | "
-         f"leak ff125 worst | wake-up time | wake-up energy | delay | area est. um2 | truth typ+slow |",
+         f"leak ff125 worst | wake-up time | wake-up energy | delay | area um2 | truth typ+slow |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for i, r in enumerate(ranked, 1):
         lv = r["leak"]
         wt = "n/a" if r["wt"] is None else ("0 (static)" if r["wt"] == 0 else f"{r['wt'] * 1e9:.2f} ns")
         we = "n/a" if r["wq"] is None else ("0" if r["wq"] == 0 else f"{r['wq'] * vdd * 1e15:.1f} fJ")
         dl = "n/a" if r["delay"] is None else (f"{r['delay'] * 1e12:.0f} ps" if r["delay"] < 1e-8 else f"{r['delay'] * 1e9:.0f} ns")
-        ar = "n/a (kit)" if r["area"] is None else f"{r['area']:.1f}"
         L.append(f"| {i} | {r['label']} | {r['name']} | {_pa(lv['typ'][0])} / {_pa(lv['typ'][1])} | "
                  f"{_pa(lv['slow'][0])} / {_pa(lv['slow'][1])} | {_pa(lv['tt125'][1])} | {_pa(lv['ss125'][1])} | "
-                 f"{_pa(lv['ff125'][1])} | {wt} | {we} | {dl} | {ar} | {r['truth']} |")
+                 f"{_pa(lv['ff125'][1])} | {wt} | {we} | {dl} | {r['area']} | {r['truth']} |")
     L += ["", "Benches behind each column:",
           "- leakage: `romux.leak` (`make leak`, `make leak125`), decks build/sim/leak_<corner>/; one ngspice session "
           "per corner, every input state; total = I_VDD + current delivered by input sources at a non-zero level; "
@@ -133,8 +144,8 @@ def write(lk, dyn, tr):
           "bias cell and one sclmux2 or sclmux4 on its own supply, to 80% V_SW) and build/sim/tri_wake_typ (TE_B falling, bus held opposite by "
           "romux_keeper_1, to 90% of the rail); energy = VDD x charge drawn from VDD. Static CMOS cells have no standby "
           "state: zero by construction. The composites use their driver's figure.",
-          f"- area: sum of W x L plus {DEVICE_OVERHEAD_UM2} um2 per device (contacts, diffusion ends, spacing) until "
-          "layout exists; kit cells are not estimated this way.",
+          "- area: the laid cell's prBoundary in the library GDS (`make cells`; per cell with its kit counterpart "
+          "in docs/area.md, `make area`), 'not laid' until the cell's generator exists; kit cells from the kit LEF's SIZE.",
           "- truth: `romux.truth` (`make truth`), full truth table at typ and slow.", "",
           "## STSCL with its bias cell shared over N gates (average standby, pA)", "",
           "| corner | sclmux2 alone | N=1 | N=16 | N=256 | bias cell alone | sclmux2 active current |", "|---|---|---|---|---|---|---|"]

@@ -1,0 +1,6 @@
+# Layout checks beyond the kit decks (romux/layout.py, romux/area.py).
+.PHONY: area template
+area: $(VENV)
+	$(PY) -m romux.area
+template: $(VENV)
+	$(PY) -m romux.layout template

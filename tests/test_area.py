@@ -1,0 +1,51 @@
+"""Area of every laid cell within its bound (tech/area.yaml: kit counterpart from the kit LEF,
+1.3x unless stated), and docs/area.md generated from the same numbers."""
+import pytest
+
+from romux import area as A
+from romux import cells as C
+from romux import layout as L
+
+
+@pytest.fixture(scope="session")
+def rows():
+    L.build_once()
+    return {r["cell"]: r for r in A.rows()}
+
+
+BOUNDED = [c for c in L.lvs_cells() if A.bound(c)[2] is not None]
+
+
+@pytest.mark.parametrize("cell", BOUNDED)
+def test_area_within_bound(rows, cell):
+    r = rows[cell]
+    assert r["within"], (f"{cell}: {r['area']:.2f} um2 ({r['sites']} sites) is over its bound "
+                         f"{r['bound']:.2f} um2 ({r['kit'] or 'fixed'})")
+
+
+def test_every_romux_cell_has_an_area_entry():
+    missing = [c.name for c in C.romux_cells() if c.name not in A.spec()["cells"]]
+    assert missing == []
+
+
+def test_bound_follows_the_kit_lef():
+    """The bound is ratio x scale x the counterpart's LEF area (SIZE w BY h)."""
+    kit = A.kit_areas()
+    k, ka, b = A.bound("romux_tgmux2_1")
+    assert (k, ka) == ("sg13g2_mux2_1", pytest.approx(4.8 * 3.78))
+    assert b == pytest.approx(A.spec()["default_ratio"] * kit["sg13g2_mux2_1"])
+    k4, _, b4 = A.bound("romux_tgmux2_4")
+    assert b4 == pytest.approx(1.5 * A.spec()["default_ratio"] * kit[k4])
+
+
+def test_unknown_cell_and_kit_cell_are_named():
+    with pytest.raises(A.AreaError, match="romux_nomux_1"):
+        A.bound("romux_nomux_1")
+    sp = {"default_ratio": 1.3, "cells": {"romux_x": {"kit": "sg13g2_nosuch_1"}}}
+    with pytest.raises(A.AreaError, match="sg13g2_nosuch_1"):
+        A.bound("romux_x", sp)
+
+
+def test_docs_area_is_current(rows):
+    """docs/area.md is what `make area` writes from the laid cells (regenerate it after a change)."""
+    assert A.DOC.read_text() == A.markdown(list(rows.values()))

@@ -26,7 +26,7 @@ One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 
 |---|---|
 | `cells/<family>/<family>.yaml` | one record per cell family: pins in order with their direction, the logic function, the drive table and the schematic as device lines, each with its sizing reason. The CDL (LVS reference) and the ngspice netlist are generated from it (`build/cdl/romux.cdl`, `romux.spice`), never from layout. Layout generators sit beside it. |
 | `tech/` | data every generator, bench and check reads: corners (`corners.yaml`), STSCL operating point (`stscl.yaml`), the double-height layout template with the kit rule values it answers to (`template.yaml`, picture in `docs/template.png`) |
-| `layout/` | KLayout Ruby generator library (`lib/romux_layout.rb`), `build.rb` (library GDS), `arrays.rb` (abutment array for DRC), `xor.rb`, `nets.rb` (same-named labels are one metal net), `png.rb`, `template_png.rb` |
+| `layout/` | KLayout Ruby generator library (`lib/romux_layout.rb`), `build.rb` (library GDS), `arrays.rb` (abutment array for DRC), `xor.rb` (window XOR against the kit cells), `template_check.rb` (cell against template, pin access), `outline.rb` (prBoundary sizes), `nets.rb` (same-named labels are one metal net), `png.rb`, `template_png.rb` |
 | `checks/` | romux's own KLayout deck (`romux.lvs`) and `damage.rb` (planted faults) |
 | `romux/` | Python drivers: metadata, ngspice runner, benches, checks, report |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` kit-derived ones |
@@ -79,14 +79,19 @@ Only the markdown and small PNGs of `report/` are committed; raw data stays in `
 Every romux cell is double height (site `romux_dh`, 0.48 x 7.56 um; VSS on both outer Metal1
 rails, VDD in the middle; taps in every cell, so no tap cell). Generators are
 `cells/<family>/<family>.rb`, one per family with drive as a parameter, run by KLayout
-(`klayout -zz -r`) through `romux/layout.py`. Laid so far: romux_tgmux2_{1,2,4},
-romux_tbufn_1, romux_sclmux2, romux_fill_{1,2,4} (plus whatever `make cells` lists).
+(`klayout -zz -r`) through `romux/layout.py`. Which cells are laid, with their sites, area
+and ratio to the kit counterpart, is generated into `docs/area.md` (`make area`; bounds in
+`tech/area.yaml`).
 
     make cells          # GDS into build/gds/ (never committed)
     make drc            # one kit DRC run (--no_density) over every cell, every pair abutted
                         # in R0/MX/MY and a filled double row
     make lvs            # kit LVS, deep mode, against build/cdl/romux.cdl; verdict read from the log
-    make xor            # Activ/GatPoly/Metal1 XOR against every kit cell: no equal cell allowed
+    make xor            # window XOR (Activ/GatPoly/Metal1) of each half, mirrored or not, against
+                        # every kit cell slid on the site grid: no window may copy one (template xor:)
+    make template       # each cell against the template (boundary, rails, edge symmetry, bias band)
+                        # and its pins' router access (x grid, Metal2 tracks with room for a Via1)
+    make area           # docs/area.md: sites, area, kit counterpart and bound of every laid cell
     make nets           # each Metal2 label name is one net by metal alone
     make deck           # romux's own deck on the rule cases, every laid cell and the array
     make png            # build/png/
