@@ -152,19 +152,51 @@ def drc_library() -> dict:
 
 # ---------------------------------------------------------------- LVS
 def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None) -> dict:
-    """Kit LVS (deep) of one cell against the generated CDL; verdict from the log."""
+    """Kit LVS (deep) of one cell against the generated CDL; verdict from the log. A run that
+    gives no verdict (a crash, a missing cell or file) raises ChainError, never passes; on a
+    mismatch, "diff" holds what the comparison found unequal (layout/lvsdb.rb)."""
+    gds = Path(gds)
+    if not gds.exists():
+        raise ChainError(f"LVS of {cell}: no layout {gds}")
     netlists()
     run_dir = run_dir or BUILD / "lvs" / cell
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.log"):       # an old log's verdict must never be read as this run's
+    for old in [*run_dir.glob("*.log"), *run_dir.glob("*.lvsdb")]:   # an old verdict is never this run's
         old.unlink()
     p = subprocess.run([KIT_PY, str(RUN_LVS), f"--layout={gds}", f"--netlist={CDL}",
                         f"--topcell={cell}", "--run_mode=deep", f"--run_dir={run_dir}"],
                        capture_output=True, text=True)
     log = p.stdout + p.stderr
+    for f in sorted(run_dir.glob("*.log")):
+        log += f.read_text(errors="replace")
     (run_dir / "run.log").write_text(log)
-    match = "Congratulations! Netlists match" in log and "Netlists don't match" not in log
-    return {"cell": cell, "match": match, "log": str(run_dir / "run.log")}
+    yes = "Congratulations! Netlists match" in log
+    no = "Netlists don't match" in log
+    if yes == no:
+        raise ChainError(f"kit LVS of {cell} on {gds} gave no verdict (exit {p.returncode}); "
+                         f"see {run_dir / 'run.log'}")
+    r = {"cell": cell, "match": yes and not no, "log": str(run_dir / "run.log")}
+    if not r["match"]:
+        dbs = list(run_dir.glob("*.lvsdb"))
+        if not dbs:
+            raise ChainError(f"kit LVS of {cell} wrote no .lvsdb; see {run_dir / 'run.log'}")
+        out = run_dir / "diff.json"
+        klayout("lvsdb.rb", db=dbs[0], out=out)
+        r["diff"] = json.loads(out.read_text())
+    return r
+
+
+def lvs_names(diff: dict) -> set[str]:
+    """Every schematic and layout name (upper case) of the nets, devices and pins an LVS diff
+    lists, the relabelled nets included; devices also under their CDL name (M prefix)."""
+    out = set()
+    for k in ("nets", "devices", "pins", "renamed"):
+        for x in diff[k]:
+            names = {str(v).upper() for v in (x["layout"], x["schematic"]) if v}
+            if k == "devices":      # the CDL reader drops a MOS card's leading M (MNO -> NO)
+                names |= {"M" + n for n in names}
+            out |= names
+    return out
 
 
 # ---------------------------------------------------------------- XOR, PNG

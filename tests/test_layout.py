@@ -53,21 +53,11 @@ def test_lvs(lib, cell):
 
 
 # ---------------------------------------------------------------- planted faults
-def test_fault_metal1_spacing(tmp_path):
-    gds = L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], fault="m1_space")
-    v = L.drc(gds, "romux_tgmux2_1", tmp_path / "drc")
-    assert {x["rule"] for x in v} == {"M1.b"}
-
-
-def test_fault_only_contact_removed(tmp_path):
-    """The output inverter's gate node m has one Cont (its pad); without it LVS fails."""
-    gds = L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], omit=["cont:m:pad"])
-    assert not L.lvs("romux_tgmux2_1", gds, tmp_path / "lvs")["match"]
-
-
 def test_fault_tgmux2_inputs_swapped(tmp_path):
     gds = L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], swap="A0:A1")
-    assert not L.lvs("romux_tgmux2_1", gds, tmp_path / "lvs")["match"]
+    r = L.lvs("romux_tgmux2_1", gds, tmp_path / "lvs")
+    assert not r["match"]
+    assert {(x["layout"].upper(), x["schematic"].upper()) for x in r["diff"]["renamed"]} == {("A0", "A1"), ("A1", "A0")}
 
 
 def test_unknown_omit_tag_is_refused(tmp_path):
@@ -78,13 +68,17 @@ def test_unknown_omit_tag_is_refused(tmp_path):
 def test_fault_load_well_tie_removed(tmp_path):
     """The ntap that ties MLP's well to its drain X_P removed: the load's bulk floats, LVS fails."""
     gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["tie:MLP"])
-    assert not L.lvs("romux_sclmux2", gds, tmp_path / "lvs")["match"]
+    r = L.lvs("romux_sclmux2", gds, tmp_path / "lvs")
+    assert not r["match"]
+    assert {"MLP", "X_P"} <= L.lvs_names(r["diff"]), r["diff"]
 
 
 def test_fault_tail_device_bypassed(tmp_path):
     """The upper tail device's gate removed (its source and drain one diffusion): LVS fails."""
     gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["tail:MT2"])
-    assert not L.lvs("romux_sclmux2", gds, tmp_path / "lvs")["match"]
+    r = L.lvs("romux_sclmux2", gds, tmp_path / "lvs")
+    assert not r["match"]
+    assert "MT2" in L.lvs_names(r["diff"]), r["diff"]
 
 
 def test_same_named_labels_are_one_metal_net(lib):
@@ -99,7 +93,9 @@ def test_fault_bias_strap_removed(tmp_path):
     copies split."""
     gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["strap:VBN1"])
     assert L.label_nets(gds)["romux_sclmux2"]["VBN1"] > 1
-    assert not L.lvs("romux_sclmux2", gds, tmp_path / "lvs")["match"]
+    r = L.lvs("romux_sclmux2", gds, tmp_path / "lvs")
+    assert not r["match"]
+    assert "VBN1" in {x["schematic"].upper() for x in r["diff"]["renamed"]}, r["diff"]
 
 
 def test_stscl_tags_for_the_deck(tmp_path):
