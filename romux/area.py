@@ -3,7 +3,6 @@ writes docs/area.md. Laid area from each cell's prBoundary in the library GDS; k
 the kit LEF's SIZE; counterparts and bounds from tech/area.yaml."""
 from __future__ import annotations
 
-import json
 import re
 import sys
 from pathlib import Path
@@ -38,9 +37,8 @@ def kit_areas(lef: Path = KIT_LEF) -> dict:
 
 def outlines(gds: Path = L.LIB) -> dict:
     """{cell: (width, height)} from prBoundary."""
-    out = gds.with_suffix(".outline.json")
-    L.klayout("outline.rb", lib=gds, out=out)
-    return {c: tuple(v) if v else None for c, v in json.loads(out.read_text()).items()}
+    d = L.klayout_json("outline.rb", gds.with_suffix(".outline.json"), lib=gds)
+    return {c: tuple(v) if v else None for c, v in d.items()}
 
 
 def laid_areas(gds: Path = L.LIB) -> dict:

@@ -28,6 +28,10 @@ LYP = KIT / "libs.tech/klayout/tech/sg13g2.lyp"
 GDS = BUILD / "gds"
 LIB = GDS / "romux.gds"
 CDL = BUILD / "cdl" / "romux.cdl"
+# a planted DRC fault (cell, build fault option), checked in the library's one DRC run as
+# <cell>__planted (drc_library()["planted"]); tests assert the rule it breaks
+PLANTED = GDS / "romux_planted.gds"
+PLANTED_DRC = ("romux_tgmux2_1", "m1_space")
 LAYOUT = ROOT / "layout"
 
 
@@ -58,6 +62,16 @@ def klayout(script: str, **rd) -> None:
         raise ChainError(f"klayout {script} failed:\n{p.stdout}\n{p.stderr}")
 
 
+def klayout_json(script, out: Path, **rd):
+    """Run a KLayout script that writes JSON to -rd out, and read it. The script writes a file
+    of this process's own (xdist workers run the same check at once), renamed into place."""
+    out = Path(out)
+    tmp = out.with_name(f"{out.stem}.{os.getpid()}.tmp.json")
+    klayout(script, out=tmp, **rd)
+    os.replace(tmp, out)
+    return json.loads(out.read_text())
+
+
 def build(out: Path = LIB, cells=None, omit=None, swap=None, fault=None) -> Path:
     """Write the library (or the named cells) to out; options plant faults for tests."""
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -83,20 +97,22 @@ def build_once() -> Path:
         if not (stamp.exists() and stamp.read_text() == run and LIB.exists()):
             netlists()
             build()
-            arrays()
+            build(PLANTED, cells=[PLANTED_DRC[0]], fault=PLANTED_DRC[1])
+            arrays(planted=PLANTED)
             stamp.write_text(run)
     return LIB
 
 
-def arrays(lib: Path = LIB) -> Path:
+def arrays(lib: Path = LIB, planted: Path | None = None) -> Path:
     out = GDS / "romux_drc.gds"
-    klayout("arrays.rb", lib=lib, out=out)
+    klayout("arrays.rb", lib=lib, out=out, planted=planted)
     return out
 
 
 # ---------------------------------------------------------------- DRC
 def drc(gds: Path, top: str, run_dir: Path) -> list[dict]:
-    """Kit DRC (no density) on one top cell; returns the violations [{rule, where}]."""
+    """Kit DRC (no density) on one top cell; returns the violations [{rule, cell, where}] (where
+    in the coordinates of the cell the kit reports it in)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in run_dir.glob("*.lyrdb"):
         f.unlink()
@@ -112,7 +128,9 @@ def drc(gds: Path, top: str, run_dir: Path) -> list[dict]:
         items = ET.parse(db).getroot().find("items")
         for it in items if items is not None else []:
             vals = it.find("values")
+            cell = it.find("cell")
             out.append({"rule": it.find("category").text.strip("'"),
+                        "cell": cell.text if cell is not None else top,
                         "where": vals[0].text if vals is not None and len(vals) else ""})
     return out
 
@@ -124,7 +142,9 @@ def _xy(where: str):
 
 def drc_library() -> dict:
     """One kit DRC run on the library top (every cell alone, every abutment, the filled double
-    row); violations mapped to the cells of the group they fall in. Cached per build."""
+    row, and the planted fault PLANTED_DRC alone); violations mapped to the cells of the group
+    they fall in ("per_cell"); those of the planted cell under "planted", not in "violations".
+    Cached per build."""
     build_once()
     res = BUILD / "drc" / "library.json"
     with open(BUILD / "drc.lock", "w") as lk:
@@ -137,14 +157,26 @@ def drc_library() -> dict:
         viol = drc(GDS / "romux_drc.gds", "romux_drc_top", BUILD / "drc" / "library")
         groups = json.loads((GDS / "romux_drc.json").read_text())
         per = {c: [] for c in laid_cells()}
+        planted = {g["cells"][0]: [] for g in groups if g.get("planted")}
+        lib_viol = []
         for v in viol:
+            c = v.get("cell")
+            if c in planted or c in per:         # found inside a cell: "where" is in its own coordinates
+                (planted if c in planted else per)[c].append(v)
+                if c in per:
+                    lib_viol.append(v)
+                continue
             pts = _xy(v["where"])
+            in_lib = False
             for g in groups:
                 x0, y0, x1, y1 = g["box"]
                 if any(x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1 for x, y in pts):
                     for c in g["cells"]:
-                        per.setdefault(c, []).append(v)
-        d = {"stamp": stamp, "violations": viol, "per_cell": per}
+                        (planted if g.get("planted") else per).setdefault(c, []).append(v)
+                    in_lib |= not g.get("planted")
+            if in_lib or not any(v in p for p in planted.values()):
+                lib_viol.append(v)
+        d = {"stamp": stamp, "violations": lib_viol, "per_cell": per, "planted": planted}
         res.parent.mkdir(parents=True, exist_ok=True)
         res.write_text(json.dumps(d, indent=1))
         return d
@@ -180,9 +212,7 @@ def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None) -> dict:
         dbs = list(run_dir.glob("*.lvsdb"))
         if not dbs:
             raise ChainError(f"kit LVS of {cell} wrote no .lvsdb; see {run_dir / 'run.log'}")
-        out = run_dir / "diff.json"
-        klayout("lvsdb.rb", db=dbs[0], out=out)
-        r["diff"] = json.loads(out.read_text())
+        r["diff"] = klayout_json("lvsdb.rb", run_dir / "diff.json", db=dbs[0])
     return r
 
 
@@ -203,8 +233,7 @@ def lvs_names(diff: dict) -> set[str]:
 def xor(gds: Path = LIB, cells=None, out: Path | None = None) -> dict:
     """Window XOR against every kit cell (layout/xor.rb): {cell: {flagged, closest, lower_bound}}."""
     out = out or gds.with_suffix(".xor.json")
-    klayout("xor.rb", lib=gds, kit=KIT_GDS, out=out, cells=",".join(cells) if cells else None)
-    return json.loads(out.read_text())["cells"]
+    return klayout_json("xor.rb", out, lib=gds, kit=KIT_GDS, cells=",".join(cells) if cells else None)["cells"]
 
 
 def _template() -> dict:
@@ -224,8 +253,7 @@ def template_check(gds: Path = LIB, out: Path | None = None) -> dict:
     """Every cell of gds against tech/template.yaml (layout/template_check.rb):
     {cell: {boundary|rails|edges|bias_band: [message], pins: {net: {x, y, on_grid, access}}}}."""
     out = out or gds.with_suffix(".template.json")
-    klayout("template_check.rb", lib=gds, out=out, bias=",".join(bias_cells()) or None)
-    return json.loads(out.read_text())
+    return klayout_json("template_check.rb", out, lib=gds, bias=",".join(bias_cells()) or None)
 
 
 def label_nets(gds: Path = LIB, out: Path | None = None) -> dict:

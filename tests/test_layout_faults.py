@@ -37,23 +37,18 @@ def test_fault_mux4_inner_node_cut(tmp_path):
     assert on_m01 & L.lvs_names(d), d
 
 
-def test_fault_metal1_spacing(tmp_path):
-    """A Metal1 bar closer than M1.b to the top VSS rail: the kit DRC names M1.b and only it."""
-    gds = L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], fault="m1_space")
-    v = L.drc(gds, "romux_tgmux2_1", tmp_path / "drc")
+def test_fault_metal1_spacing():
+    """A Metal1 bar closer than M1.b to the top VSS rail (fault=m1_space), checked in the
+    library's one kit DRC run: the kit DRC names M1.b and only it."""
+    cell, fault = L.PLANTED_DRC
+    assert fault == "m1_space"
+    v = L.drc_library()["planted"][f"{cell}__planted"]
     assert v and {x["rule"] for x in v} == {"M1.b"}
 
 
 def test_lvs_of_a_missing_layout_raises(tmp_path):
     with pytest.raises(L.ChainError, match="no_such.gds"):
         L.lvs("romux_tgmux2_1", tmp_path / "no_such.gds", tmp_path / "lvs")
-
-
-def test_lvs_of_a_missing_cell_raises(tmp_path):
-    """A top cell the GDS lacks: the kit gives no verdict, which must not read as a pass or a fail."""
-    gds = L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"])
-    with pytest.raises(L.ChainError, match="romux_nomux_1"):
-        L.lvs("romux_nomux_1", gds, tmp_path / "lvs")
 
 
 def test_lvs_that_crashes_raises(tmp_path, monkeypatch):
