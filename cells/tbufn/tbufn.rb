@@ -1,79 +1,75 @@
-# romux_tbufn_<drive>: X = A when TE_B = 0, else Z.
-# The output stack does not fit as one N/P column (two series gates per device need their pads
-# on both sides of the N-P gap), so it is split over the halves:
-#   lower half: [pad A | INV A -> ab] [PMOS stack VDD-ab-pa-TE_B-X] [pad TE_B | INV TE_B -> te]
-#   upper half: NMOS stack VSS-ab-na-te-X in the NMOS row above the PMOS stack.
-# Each stack has its pads on its inner side (below the lower PMOS, above the upper NMOS) where
-# the other device row is empty: the ab pad under the rail strip, the second gate's pad one
-# column past the X strip (poly stub under it). TE_B is one Metal1 column (pin, stack pad and
-# the enable inverter's gate); ab, te and X cross between the halves on Metal2.
-require_relative '../../layout/lib/romux_layout'
+# romux_tbufn_<drive>: X = A when TE_B = 0, else Z. The tinvn layout (cells/tinvn/tinvn.rb,
+# output net X, stack input ab) plus the input inverter A -> ab split over the halves at the
+# right:
+#   lower half: its NMOS in the empty NMOS row right of the PMOS stack; ab runs on Metal1 under
+#               the X pin to the ab column; A is the gate's pad column (the pin).
+#   upper half: its PMOS in the PMOS row right of the enable inverter; its drain meets the
+#               upper ab pad on Metal1, its gate's pad takes the A jumper.
+require_relative '../../layout/lib/romux_compact'
+require_relative '../tinvn/tinvn'
 
 module Romux
-  class TBufN < DeviceCell
+  class TBufN < TInvN
     FAMILY = 'tbufn'
 
-    def initialize(*args)
-      super
-      single_finger!('MPA', 'output stack')
+    def data
+      'ab'
+    end
+
+    def out
+      'X'
     end
 
     def devices
-      d = @dv
-      l = ->(m) { d[m][:l] }
-      @i1 = [[['A', l['MNI']]], ['VSS', 'ab']]
-      @i1p = [[['A', l['MPI']]], ['VDD', 'ab']]
-      @sp = [[['ab', l['MPA']], ['TE_B', l['MPT']]], ['VDD', nil, 'X']]
-      @sn = [[['ab', l['MNA']], ['te', l['MNT']]], ['VSS', nil, 'X']]
-      @i2 = [[['TE_B', l['MNE']]], ['VSS', 'te']]
-      @i2p = [[['TE_B', l['MPE']]], ['VDD', 'te']]
+      super
+      l = ->(m) { @dv[m][:l] }
+      @i1 = [[['A', l['MNI']]], ['ab', 'VSS']]
+      @i1p = [[['A', l['MPI']]], ['ab', 'VDD']]
     end
 
     def placement
+      super
       d = @dv
-      @g0 = T['devices']['edge_margin']
-      @n1, @p1 = pair(:lower, island_after(@g0), d['MNI'][:w], d['MPI'][:w], @i1, @i1p, 'I1')
-      @g1 = pad_col_after(@n1.x1)
-      x0 = island_after(@g1)
-      @sP = island(:p, :lower, x0, d['MPA'][:w], @sp[0], @sp[1], name: 'SP')
-      @sN = island(:n, :upper, x0, d['MNA'][:w], @sn[0], @sn[1], name: 'SN')
-      @g2 = pad_col_after([@sP.x1, @sN.x1].max)
-      @n2, @p2 = pair(:lower, island_after(@g2), d['MNE'][:w], d['MPE'][:w], @i2, @i2p, 'I2')
-      self.width = @n2.x1 + island_after(0)
+      sw = D['strip_w']
+      ph = D['pad'] / 2
+      s0 = R['Cnt_c'] + R['Cnt_a'] / 2
+      # NMOS right of the TE_B foot pad (its Metal1 and poly), under the X pin
+      xt = (@sP.gates[1][1] + @sP.gates[1][2]) / 2
+      x0 = [xt + sw / 2 + R['M1_b'] + sw / 2 - s0, xt + ph + R['Gat_d']].max
+      @nI = island(:n, :lower, x0, d['MNI'][:w], @i1[0], @i1[1], name: 'IN')
+      # PMOS: its ab strip one Metal1 pitch past the upper ab pad column
+      @pI = island(:p, :upper, @g + @cc - s0, d['MPI'][:w], @i1p[0], @i1p[1], name: 'IP')
+      raise "#{@name}: input PMOS meets the enable PMOS" if @pI.x0 < @eP.x1 + R['Act_b'] - 1e-9
+      gi = @nI.gates[0]
+      @ga = grid_at_or_above(gi[2] + R['Gat_b'] / 2)     # A pad/pin column right of the gate
+      self.width = [width, [@nI.x1, @pI.x1].max + edge_x, @ga + sw / 2 + R['M1_b'] / 2].max
     end
 
     def routing
-      lo = :lower
-      t = ->(i) { track(lo, i) }      # 0: 1.68 .. 3: 2.94
-      u = ->(i) { track(:upper, i) }  # 0: 5.88 1: 5.46 .. 4: 4.20
-      [[@n1, @p1], [@n2, @p2]].each do |n, p|
-        to_rail(n, 'VSS'); to_rail(p, 'VDD')
-        join_gate(n, p, 0)
-      end
-      to_rail(@sP, 'VDD'); to_rail(@sN, 'VSS')
-      join_np(@n1, @p1, 'ab'); join_np(@n2, @p2, 'te')
-      low = T['rails']['width'] / 2 + R['M1_b']
-      # A: shared gate of the input inverter, pad and pin in g0
-      ya = gate_pad(@n1, 0, @g0, 'A')
-      m1v(@g0, low, ya[1])
-      pin('A', @g0, low, ya[1])
-      # TE_B: stack PMOS gate pad in g2 (stub under the X strip); the enable inverter's gate
-      # pad is the same pad (same y); pin in g2
-      yt = gate_pad(@sP, 1, @g2, 'TE_B')
-      gate_pad(@n2, 0, @g2, 'TE_B', yc: pad_y(@sP))
-      m1v(@g2, low, yt[1])
-      pin('TE_B', @g2, low, yt[1])
-      # ab: inverter output -> PMOS stack pad (under its VDD strip) on t0, up to the NMOS pad
-      xs = sx(@sP, 'VDD')
-      xab = sx(@n1, 'ab')
-      yb = gate_pad(@sP, 0, xs, 'ab')
-      m1v(xs, yb[1] - min_m1_len, yb[1])   # M1.d
-      via(xab, t[0]); via(xs, t[0])
-      m2h(t[0], xab, xs, tag: 'm2:ab:a')
-      yn = gate_pad(@sN, 0, xs, 'ab')
-      m2v(xs, t[0] + R['V1_a'] / 2 + R['M2_c1'], u[1], tag: 'm2:ab:b')  # bottom end on the t0 landing (bias keep-out)
-      via(xs, u[1]); m1v(xs, u[1], yn[1])
-      route_split_stack('X', t, u)
+      t = ->(i) { track(:lower, i) }
+      # ab wire just under the X pin column; the stack's ab column starts on it
+      yab = via_reach(t[0], false) - R['M1_b'] - D['strip_w'] / 2
+      @ybot_g = yab - D['strip_w'] / 2
+      super
+      to_rail(@nI, 'VSS'); to_rail(@pI, 'VDD')
+      # ab: input NMOS drain -> Metal1 under the X pin -> the ab column
+      xab = sx(@nI, 'ab')
+      m1v(xab, (@nI.y0 + @nI.y1) / 2, yab + D['strip_w'] / 2)
+      m1h(yab, @g, xab, tag: 'wire:ab')
+      # ab upper: input PMOS drain -> the upper ab pad
+      m1h(yy(:upper, (@pI.y0 + @pI.y1) / 2), @g, sx(@pI, 'ab'))
+      # A: pin on the NMOS gate's pad column; jumper to the PMOS gate's pad
+      ya = gate_pad(@nI, 0, @ga, 'A')
+      yj = t[3]
+      top = via_reach(yj, true)
+      m1v(@ga, ya[0], top)
+      pin('A', @ga, ya[0], top)
+      hp = pad_y(@pI)
+      gate_pad(@pI, 0, @ga, 'A', yc: hp)
+      yu = yy(:upper, hp)
+      m1v(@ga, yu, yu + min_m1_len)                      # M1.d: pad and via landing grow toward the NMOS row
+      via(@ga, yj, dir: :v); via(@ga, yu, dir: :v)
+      m2v(@ga, yj, yu, tag: 'm2:A')
     end
   end
 

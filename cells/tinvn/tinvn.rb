@@ -19,12 +19,23 @@ module Romux
       single_finger!('MPA', 'output stack')
     end
 
+    # the output stack's data input: the pin A here; tbufn (a subclass) feeds it from its
+    # input inverter (net ab)
+    def data
+      'A'
+    end
+
+    # the output net
+    def out
+      'Y'
+    end
+
     def devices
       d = @dv
       l = ->(m) { d[m][:l] }
-      @sp = [[['A', l['MPA']], ['TE_B', l['MPT']]], ['VDD', nil, 'Y']]
+      @sp = [[[data, l['MPA']], ['TE_B', l['MPT']]], ['VDD', nil, out]]
       @se = [[['TE_B', l['MNE']]], ['te', nil]]
-      @sn = [[['A', l['MNA']], ['te', l['MNT']]], ['VSS', nil, 'Y']]
+      @sn = [[[data, l['MNA']], ['te', l['MNT']]], ['VSS', nil, out]]
       @ep = [[['TE_B', l['MPE']]], ['te', 'VDD']]
     end
 
@@ -46,7 +57,7 @@ module Romux
       g2a = vss + c + R['Cnt_f']
       g2b = g2a + @sn[0][0][1]
       yr = g2b + R['Gat_b'] + @sn[0][1][1] + R['Cnt_f'] + c
-      xa = yr - (sx(@sP, 'Y') - @g)
+      xa = yr - (sx(@sP, out) - @g)
       ph = D['pad'] / 2
       lo = vss + c + R['Cnt_c'] + R['Gat_d'] + ph        # pad beside the inverter PMOS
       unless xa.between?(lo - 1e-9, g2b + ph + 1e-9) && yr - xa >= R['M2_a'] + R['M2_b'] - 1e-9
@@ -57,13 +68,14 @@ module Romux
       @sE = island(:n, :upper, x0, d['MNE'][:w], @se[0], @se[1], name: 'SE')
       @sN = island(:n, :upper, @sE.gates[0][2] + R['Gat_d'], d['MNA'][:w], @sn[0], @sn[1], name: 'SN')
       @eP = island(:p, :upper, x0, d['MPE'][:w], @ep[0], @ep[1], name: 'EP')
-      ypin = [@xl, @g, sx(@sP, 'Y')].max + sw / 2 + R['M1_b'] / 2
+      ypin = [@xl, @g, sx(@sP, out)].max + sw / 2 + R['M1_b'] / 2
       self.width = [@sP.x1, @sN.x1, @eP.x1].max + edge_x > ypin ? [@sP.x1, @sN.x1, @eP.x1].max + edge_x : ypin
     end
 
     def routing
       t = ->(i) { track(:lower, i) }
       sw = D['strip_w']
+      @xt = (@sP.gates[1][1] + @sP.gates[1][2]) / 2
       pm = R['Cnt_a'] / 2 + R['M1_c1']                   # pad Metal1 half height
       ph = D['pad'] / 2
       to_rail(@sP, 'VDD'); to_rail(@sN, 'VSS'); to_rail(@eP, 'VDD')
@@ -76,23 +88,24 @@ module Romux
       ga = @sP.gates[0]
       gt = @sP.gates[1]
       xa = gt[1] - R['Gat_b'] - ph
-      ya = gate_pad(@sP, 0, xa, 'A')
+      ya = gate_pad(@sP, 0, xa, data)
       box('Metal1', xa, ya[0], @g, ya[1])               # bar at the pad's full height (no notch)
-      m1v(@g, ybot, ytop)
-      pin('A', @g, ybot, ytop)
+      @ybot_g ||= ybot
+      m1v(@g, @ybot_g, ytop, tag: data == 'A' ? nil : "wire:#{data}")
+      pin('A', @g, ybot, ytop) if data == 'A'
       # ---- lower: TE_B pad at the foot of its gate, wire and pin column at xl
       yt = T['pins']['y_extent'][0] + pm
-      xt = (gt[1] + gt[2]) / 2
+      xt = @xt = (gt[1] + gt[2]) / 2
       gate_pad(@sP, 1, xt, 'TE_B', yc: yt)
       m1h(yt, @xl, xt)
       m1v(@xl, yt - pm, ytop)
       pin('TE_B', @xl, yt - pm, ytop)
       # ---- lower: Y pin on the grid over the Y strip
-      xy = sx(@sP, 'Y')
+      xy = sx(@sP, out)
       xyp = grid_at_or_above(xy - sw / 2)
       raise "#{@name}: Y pin column off its strip" if (xyp - xy).abs > sw / 2
       m1v(xyp, ybot, ytop)
-      pin('Y', xyp, ybot, ytop)
+      pin(out, xyp, ybot, ytop)
       # ---- upper channel
       _, hi = m2_band
       e = R['V1_a'] / 2 + R['M2_c1']
@@ -111,17 +124,17 @@ module Romux
       m1h(yy(:upper, hte), xte_j, xte, tag: 'wire:te')
       # A pad below the te pad (poly apart by Gat.b)
       hA = hte + 2 * ph + R['Gat_b']
-      gate_pad(@sN, 0, @g, 'A', yc: hA)
-      ya_u = yy(:upper, hA)
+      gate_pad(@sN, 0, @g, data, yc: hA)
+      ya_u = @ya_u = yy(:upper, hA)
       m1v(@g, ya_u - min_m1_len, ya_u)                   # M1.d: the pad and its via landing grow toward VDD
       # Y strip down to its Via1
-      xyu = sx(@sN, 'Y')
+      xyu = sx(@sN, out)
       m1v(xyu, yy(:upper, (@sN.y0 + @sN.y1) / 2), yv)
       # ---- jumpers across the VDD rail
       via(@g, yj, dir: :v); via(@g, ya_u, dir: :v)
-      m2v(@g, yj, ya_u, tag: 'm2:A')
+      m2v(@g, yj, ya_u, tag: "m2:#{data}")
       via(xy, yj, dir: :v); via(xyu, yv, dir: :v)
-      m2_path([[xy, yj], [xyu, yj], [xyu, yv]], tag: 'm2:Y')
+      m2_path([[xy, yj], [xyu, yj], [xyu, yv]], tag: "m2:#{out}")
       via(@xl, yj, dir: :v)
       m2_path([[@xl, yj], [@xl, MID], [xtb, MID], [xtb, yv]], tag: 'm2:TE_B')
     end
