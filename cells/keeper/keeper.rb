@@ -42,12 +42,17 @@ module Romux
       top = via_reach(t[1], true)
       m1v(@gz, yz[0], top)
       pin('Z', @gz, yz[0], top)
+      # Z jumper: its Via1 one Metal2 space above the pin's upper track, so both of the pin's
+      # track crossings stay free for a router's Metal2
       xz = sx(@n2, 'Z')
-      jumper(xz, t[1], u[1], tag: 'm2:Z')
+      e = R['V1_a'] / 2 + R['M2_c1']
+      yv = Romux.snap(t[1] + R['M2_a'] / 2 + R['M2_b'] + e, R['grid'])
       m1h(t[1], @gz, xz)
+      m1v(xz, t[1], yv)
+      jumper(xz, yv, u[1], tag: 'm2:Z')
       # zb: sense drains -> Metal2 -> the feedback gate's Cont in the upper channel
       xb = sx(@n1, 'zb')
-      jumper(xb, t[2], u[2], tag: 'm2:zb')
+      jumper(xb, t[3], u[2], tag: 'm2:zb')
       xg = (@n2.gates[0][1] + @n2.gates[0][2]) / 2
       poly_cont(xg, u[2], 'zb')
       m1h(u[2], xb, xg, tag: 'wire:zb')
