@@ -91,7 +91,7 @@ module Romux
       ya = gate_pad(@sP, 0, xa, data)
       box('Metal1', xa, ya[0], @g, ya[1])               # bar at the pad's full height (no notch)
       @ybot_g ||= ybot
-      m1v(@g, @ybot_g, ytop, tag: data == 'A' ? nil : "wire:#{data}")
+      m1v(@g, @ybot_g, ytop)
       pin('A', @g, ybot, ytop) if data == 'A'
       # ---- lower: TE_B pad at the foot of its gate, wire and pin column at xl
       yt = T['pins']['y_extent'][0] + pm
