@@ -1,7 +1,7 @@
 # Pin and Metal2 geometry of every cell of a library, for the router-access check
 # (romux/pinaccess.py):
 #   klayout -zz -r layout/pins.rb -rd lib=build/gds/romux.gds -rd out=<json>
-# Writes {cell: {width, pins: [[label, x1, y1, x2, y2], ...], metal2: [[x1, y1, x2, y2], ...]}}
+# Writes {cell: {width (prBoundary), pins: [[label, x1, y1, x2, y2], ...], metal2: [[x1, y1, x2, y2], ...]}}
 # in um; a pin is a Metal1.pin box with the Metal1.text label inside it.
 require 'json'
 require_relative 'lib/romux_layout'
@@ -29,7 +29,8 @@ ly.top_cells.each do |c|
     r = RBA::Region.new(c.begin_shapes_rec(l2))
     r.merged.each { |p| m2 += p.decompose_trapezoids.map { |q| b = q.bbox; [b.left, b.bottom, b.right, b.top].map { |v| v * ly.dbu } } }
   end
-  bb = c.dbbox
-  res[c.name] = { 'width' => bb.width, 'pins' => pins, 'metal2' => m2 }
+  pr = boxes.(c, 'prBoundary')       # the cell's extent (wells and implants overhang it)
+  raise "#{c.name}: no prBoundary" if pr.empty?
+  res[c.name] = { 'width' => pr[0][2] - pr[0][0], 'pins' => pins, 'metal2' => m2 }
 end
 File.write($out, JSON.pretty_generate(res))

@@ -69,7 +69,7 @@ module Romux
       @sN = island(:n, :upper, @sE.gates[0][2] + R['Gat_d'], d['MNA'][:w], @sn[0], @sn[1], name: 'SN')
       @eP = island(:p, :upper, x0, d['MPE'][:w], @ep[0], @ep[1], name: 'EP')
       ypin = [@xl, @g, sx(@sP, out)].max + sw / 2 + R['M1_b'] / 2
-      self.width = [@sP.x1, @sN.x1, @eP.x1].max + edge_x > ypin ? [@sP.x1, @sN.x1, @eP.x1].max + edge_x : ypin
+      self.width = [[@sP.x1, @sN.x1, @eP.x1].max + edge_x, ypin].max
     end
 
     def routing
