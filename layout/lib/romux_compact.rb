@@ -57,35 +57,6 @@ end
 
 module Romux
   class Cell
-    # Cell#island with extra Activ after contacted diffusions: gaps = {diffusion index => um}
-    # widens that strip's diffusion toward the next gate (e.g. so the next gate's poly may pass
-    # a shorter island of the other row at Gat.d). Strips stay where island would put them.
-    def island_gaps(kind, half, x0, w, gates, diffs, gaps, name: nil)
-      return island(kind, half, x0, w, gates, diffs, name: name) if gaps.empty?
-      y0, y1 = kind == :n ? [D['n_y0'], D['n_y0'] + w] : [D['p_y1'] - w, D['p_y1']]
-      raise "#{@name}: island_gaps draws no dog-bone" if w < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9
-      x = x0
-      strips = []
-      gx = []
-      diffs.each_with_index do |net, i|
-        last = i == diffs.size - 1
-        if net
-          cx = i.zero? ? x + R['Cnt_c'] : x + R['Cnt_f']
-          strips << [net, cx + R['Cnt_a'] / 2]
-          contacts(half, cx, y0, y1, net, name)
-          x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : R['Cnt_f']) + (gaps[i] || 0)
-        else
-          x += R['Gat_b'] + (gaps[i] || 0)
-        end
-        next if last
-        gx << [gates[i][0], x, x + gates[i][1]]
-        x += gates[i][1]
-      end
-      hbox('Activ', half, x0, y0, x, y1, tag: "activ:#{name}")
-      gx.each { |_, a, b| hbox('GatPoly', half, a, y0 - R['Gat_c'], b, y1 + R['Gat_c'], tag: "gate:#{name}") }
-      Island.new(kind, half, x0, x, y0, y1, strips, gx, y0, y1)
-    end
-
     # Metal2 path through points (cell coords), each leg horizontal or vertical, square
     # corners (legs extend by half the wire width); the ends land on Via1 landings
     def m2_path(pts, tag: nil)
@@ -93,13 +64,6 @@ module Romux
       pts.each_cons(2) do |(xa, ya), (xb, yb)|
         next if (xa - xb).abs < 1e-9 && (ya - yb).abs < 1e-9
         box('Metal2', [xa, xb].min - s, [ya, yb].min - s, [xa, xb].max + s, [ya, yb].max + s, tag: tag)
-      end
-    end
-
-    # Metal1 path through points (cell coords), each leg horizontal or vertical
-    def m1_path(pts, tag: nil)
-      pts.each_cons(2) do |(xa, ya), (xb, yb)|
-        (ya - yb).abs < 1e-9 ? m1h(ya, xa, xb, tag: tag) : m1v(xa, ya, yb, tag: tag)
       end
     end
   end
