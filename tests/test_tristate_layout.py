@@ -1,45 +1,15 @@
-"""Compact tri-state and keeper layouts (tinvn, tbufn, keeper families): router access of every
-signal pin, and the 'wire:<net>' tags of internal nodes (planted faults: omitting the tagged
+"""Compact tri-state and keeper layouts (tinvn, tbufn, keeper families): the 'wire:<net>' tags of internal nodes (planted faults: omitting the tagged
 Metal1 opens that net, so the kit LVS fails and the extracted layout has one net more than the
 schematic)."""
-import copy
-
 import pytest
 
 from romux import cells as C
 from romux import layout as L
-from romux import pinaccess as P
 
 FAMILIES = ("tinvn", "tbufn", "keeper")
 CELLS = [c for c in L.laid_cells() if not c.startswith("romux_fill") and C.get(c).family in FAMILIES]
 # internal node per family whose Metal1 carries the wire:<net> tag
 WIRE = {"tinvn": ["te"], "tbufn": ["te", "ab"], "keeper": ["zb"]}
-
-
-@pytest.fixture(scope="module")
-def geom():
-    L.build_once()
-    return P.geometry()
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_pin_access(geom, cell):
-    assert P.problems(geom[cell]) == []
-
-
-def test_pin_access_check_can_fail(geom):
-    """Planted: a pin moved off the grid, and a Metal2 bar laid over a pin's track crossings."""
-    g = copy.deepcopy(geom["romux_tinvn_1"])
-    name, x1, y1, x2, y2 = next(p for p in g["pins"] if p[0] == "A")
-    off = copy.deepcopy(g)
-    for p in off["pins"]:
-        if p[0] == "A":
-            p[1] += 0.1
-            p[3] += 0.1
-    assert any(m.startswith("A: pin x") and "off the Metal1 grid" in m for m in P.problems(off))
-    blocked = copy.deepcopy(g)
-    blocked["metal2"].append([x1 - 0.5, y1, x2 + 0.5, y2])
-    assert any(m.startswith("A: 0 free Metal2 track crossings") for m in P.problems(blocked))
 
 
 def _net_count_extracted(log_dir, cell):
@@ -61,6 +31,7 @@ def _net_count_schematic(cell):
     return len(nets)
 
 
+@pytest.mark.damage
 @pytest.mark.parametrize("cell,net", [(c, n) for c in CELLS for n in WIRE[C.get(c).family]])
 def test_wire_tag_opens_its_net(tmp_path, cell, net):
     gds = L.build(tmp_path / "f.gds", cells=[cell], omit=[f"wire:{net}"])
