@@ -10,5 +10,5 @@ ly.top_cells.each do |c|
   lv.select_cell(c.cell_index, 0)
   lv.max_hier
   lv.zoom_fit
-  lv.save_image(File.join($dir, "#{c.name}.png"), 600, 900)
+  lv.save_image(File.join($dir, "#{c.name}.png"), (ENV["PNG_W"]||600).to_i, (ENV["PNG_H"]||900).to_i)
 end
