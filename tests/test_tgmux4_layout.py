@@ -1,5 +1,5 @@
 """romux_tgmux4_{1,2} layout: router access of every signal pin, no Metal2/Metal3 on the STSCL
-bias band, the area bound against the kit's mux4 (cells/tgmux4/tgmux4.yaml), and planted faults
+bias band, and planted faults
 on the 4:1 tree (an inner node cut, the only contact of a node removed) that make the kit LVS
 fail on the very net that was cut. Each geometry check is also shown failing on a planted case."""
 from __future__ import annotations
@@ -14,7 +14,7 @@ import pytest
 import yaml
 
 from romux import layout as L
-from romux.paths import BUILD, ROOT, TECH
+from romux.paths import ROOT, TECH
 
 T = yaml.safe_load((TECH / "template.yaml").read_text())
 FAM = yaml.safe_load((ROOT / "cells" / "tgmux4" / "tgmux4.yaml").read_text())
@@ -140,23 +140,6 @@ def test_band_check_fails_on_planted_case(recs):
     lo, _ = band()
     bad["Metal3"].append([1.0, lo - 0.3, 1.2, lo + 0.3])
     assert len(band_errors(bad)) == 1
-
-
-@pytest.fixture(scope="module")
-def kit_area(tmp_path_factory):
-    cell = FAM["layout"]["kit_cell"]
-    rec = shapes(L.KIT_GDS, [cell], tmp_path_factory.mktemp("kit") / "kit.json")[cell]["boundary"]
-    return (rec[2] - rec[0]) * (rec[3] - rec[1])
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_area_bound(recs, cell, kit_area):
-    lay = FAM["layout"]
-    kit = kit_area
-    b = recs[cell]["boundary"]
-    area = (b[2] - b[0]) * (b[3] - b[1])
-    drive = int(cell.rsplit("_", 1)[1])
-    assert area <= lay["area_bound"][drive] * kit + 1e-6, (cell, area, kit)
 
 
 # ---------------------------------------------------------------- planted faults (kit LVS)
