@@ -91,7 +91,7 @@ module Romux
     def placement
       gs = C.gs(@l)
       @xl = group_x(1)           # lower: S1 inverter one site past A1's pin
-      @xu = group_x(2)           # upper: S0 inverter two sites past A3's pin (its via clears A3's)
+      @xu = group_x(1)           # upper: S0 inverter one site past A3's pin
       @gl = group(:lower, @xl, { a: 'A0', b: 'A1', ab: 'a0b', bb: 'a1b', mm: 'm01', sel: 'S1', sb: 's1b', tag: 'GA' })
       @gu = group(:upper, @xu, { a: 'A2', b: 'A3', ab: 'a2b', bb: 'a3b', mm: 'm23', sel: 'S0', sb: 's0b', tag: 'GB' })
       # second level (lower): N m01 -s1b- m -S1- m23, P m01 -S1- m -s1b- m23
@@ -106,11 +106,9 @@ module Romux
                        [['m01', @xL], ['m', @xM], ['m23', @xR]], name: 'L2N')
       @p2 = row_island(:p, :lower, @wp, @xL - C.edge, @xR + C.edge, [['S1', @g5, l], ['s1b', @g6, l]],
                        [['m01', @xL], ['m', @xM], ['m23', @xR]], name: 'L2P')
-      # output inverter (upper): m's pad at @xm, clear of the Via1 a router drops on X
-      v = C.v1e
-      @xX = C.grid_up(@xM + C.pj, SITE_W)
-      @xm = [@xM, C.grid_down(@xX - 2 * v - R['M2_b'])].min
-      raise "#{@name}: m pad too close to the s0b join" if @xm - @xu[:s] < C.pj - 1e-6
+      # output inverter (upper): m's pad one Metal1 space past the s0b join, X the next grid line
+      @xm = C.grid_up(@xu[:s] + C.pj)
+      @xX = C.grid_up(@xm + C.pj, SITE_W)
       go = C.gs(@lo_)
       g1 = @xX - go
       gates = (0...@ng).map { |i| ['m', g1 + 2 * go * i, @lo_] }
@@ -238,9 +236,10 @@ module Romux
       box('Metal2', @xL - s, t[0], @xL + s, t[3])
       box('Metal2', @xM - s, t[0], @xM + s, t[3])
       box('Metal2', @xR - s, t[0], @xR + s, yy(:upper, t[2]), tag: 'wire:m23:x')
-      # m up to the output gate on Metal3
-      via2_land(@xm, t[2])
-      m3_path([[@xm, t[2]], [@xm, yy(:upper, t[0])]], tag: 'wire:m')
+      # m up to the output gate on Metal3 (a jog over the VDD rail)
+      via2_land(@xM, t[2])
+      ym = yy(:upper, m_via_y)
+      m3_path([[@xM, t[2]], [@xM, MID], [@xm, MID], [@xm, ym]], tag: 'wire:m')
     end
 
     # S0 and s0b: Metal3 from the lower group's pads to the upper group's; the S0 inverter's pin
@@ -266,10 +265,16 @@ module Romux
         stack(xl[:pl], y, xb - side, xb, [yt, yt - sgn * side].min, [yt, yt - sgn * side].max)
       end
       m3_path([[xl[:pl], ys], [xl[:pl], yy(up, ys)]], tag: 'wire:s0b:x')
-      # S0 inverter pin -> S0 (Via1/Via2 on the pin at track 1, Metal3 to the S0 column)
-      yt1 = yy(up, @t[1])
-      stack(xu[:ps], yt1, xu[:ps] - a / 2, xu[:ps] + a / 2, yt1 - w2 / 2, yt1 + w2 / 2)
-      m3_path([[xl[:pr], yt1], [xu[:ps], yt1]], tag: 'wire:S0')
+      # S0 inverter pin -> S0: a Via1/Via2 stack on the pin just above mm's Metal2 (M2.b), its
+      # Metal2 pad growing right (M2.d), Metal3 to the S0 column
+      ys0 = yy(up, @t[2]) + w2 / 2 + R['M2_b'] + lg
+      via(xu[:ps], ys0, dir: :v)
+      via2_land(xu[:ps], ys0, dir: :v)
+      h = 2 * lg
+      box('Metal2', xu[:ps] - w2 / 2, ys0 - lg, xu[:ps] - w2 / 2 + C.grid_up(R['M2_d'] / h), ys0 + lg)
+      m3_path([[xl[:pr], ys0], [xu[:ps], ys0]], tag: 'wire:S0')
+      e3 = R['V2_a'] / 2 + R['V2_c1']      # the S0 column's top landing down to it (no notch)
+      box('Metal3', xl[:pr] - e3, ys0, xl[:pr] + e3, yy(up, @t[0]))
       # S0 inverter output -> s0b: Metal2 down to track 4, left to the s0b column, Via2 up
       y3 = yy(up, @t[3])
       y4 = yy(up, @t[4])
@@ -278,18 +283,38 @@ module Romux
       via2_land(xl[:pl], y4)
     end
 
+    # m's via (half-local y): its Metal2 landing below the bias band, its Metal1 M1.b from the
+    # output PMOS strips
+    def m_via_y
+      lo, hi = band_hl
+      y = C.grid_up(hi + C.v1e)
+      top = strip_m1(@op)[0] - R['M1_b'] - C.v1e
+      raise "#{@name}: no room for m's via" if y > top + 1e-6
+      y
+    end
+
+    # the bias-band limits in half-local y: [bias tracks' top edge + M2.b]
+    def band_hl
+      bt = T['bias_tracks']
+      nets = bt.keys.reject { |k| k == 'width' }
+      hi = nets.map { |n| bt[n].min }.max + bt['width'] / 2 + R['M2_b']
+      [0.0, hi]
+    end
+
     def output_stage
       up = :upper
       n, p = @on, @op
-      t0 = @t[0]
+      t0 = m_via_y
       gate_pad(n, 0, @xm, 'm', yc: t0)
-      mlen = min_m1_len / 2
-      m1v(@xm, yy(up, t0 - mlen), yy(up, t0 + mlen))
+      v = C.v1e
+      m1v(@xm, yy(up, t0 + v), yy(up, t0 + v - min_m1_len))
       y = yy(up, t0)
-      via(@xm, y)
-      via2_land(@xm, y)
-      a = R['M2_d'] / R['M2_a']
-      box('Metal2', @xm + C.v1e - a, y - R['M2_a'] / 2, @xm + C.v1e, y + R['M2_a'] / 2)
+      via(@xm, y, dir: :v)
+      via2_land(@xm, y, dir: :v)
+      # Metal2 pad (M2.d): down to M2.b above mm's Metal2
+      yb = yy(up, @t[2]) + R['M2_a'] / 2 + R['M2_b']
+      wd = C.grid_up(R['M2_d'] / (y + v - yb) / 2) * 2
+      box('Metal2', @xm - wd / 2, yb, @xm + wd / 2, y + v)
       if @ng > 1
         pd = D['pad'] / 2
         poly(up, n.gates.first[1], t0 - pd, n.gates.last[2], t0 + pd)
