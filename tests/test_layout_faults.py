@@ -13,6 +13,7 @@ def _lvs(tmp_path, cell, **fault):
     return r["diff"]
 
 
+@pytest.mark.damage
 def test_fault_aoimux2_inputs_swapped(tmp_path):
     """A0 and A1 labels swapped: topology equal, so the nets pair up, but A0's label sits on the
     schematic's A1 and back (the kit's strict port mode fails it)."""
@@ -20,6 +21,7 @@ def test_fault_aoimux2_inputs_swapped(tmp_path):
     assert {(x["layout"].upper(), x["schematic"].upper()) for x in d["renamed"]} == {("A0", "A1"), ("A1", "A0")}
 
 
+@pytest.mark.damage
 def test_fault_only_contact_removed(tmp_path):
     """The output inverter's gate node m has one Cont (its pad); without it the inverter's gates
     float: LVS names m and the output inverter's devices."""
@@ -29,7 +31,7 @@ def test_fault_only_contact_removed(tmp_path):
     assert d["renamed"] == []
 
 
-@pytest.mark.xfail(strict=True, reason="tgmux4 not laid on this branch")
+@pytest.mark.damage
 def test_fault_mux4_inner_node_cut(tmp_path):
     """The wire of first-level node m01 (tag wire:m01) cut: LVS names m01 or a device on it."""
     d = _lvs(tmp_path, "romux_tgmux4_1", omit=["wire:m01"])
@@ -37,6 +39,7 @@ def test_fault_mux4_inner_node_cut(tmp_path):
     assert on_m01 & L.lvs_names(d), d
 
 
+@pytest.mark.damage
 def test_fault_metal1_spacing():
     """A Metal1 bar closer than M1.b to the top VSS rail (fault=m1_space), checked in the
     library's one kit DRC run: the kit DRC names M1.b and only it."""
