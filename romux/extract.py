@@ -12,7 +12,8 @@ Each cell is extracted by its own Magic process (the kit's magicrc): devices, th
   build/cdl/romux.cdl; kit cells: the kit's sg13g2_stdcell.cdl). A CDL port that the layout
   lacks, or a layout port that the CDL lacks, is an ExtractError naming it.
 
-Results are cached by content: a netlist is reused when the GDS, the cell's CDL subcircuit,
+Results are cached by content: a netlist is reused when the cell's GDS structures (and the
+ones it references; file dates ignored), its CDL subcircuit,
 the Magic script and the mode are unchanged (key in build/pex/<cell>.key), so the tests and
 the report never extract the same layout twice.
 
@@ -104,8 +105,47 @@ def fix_netlist(text: str, cell: str, ports: list[str]) -> str:
 
 
 def mode_of(path: Path) -> str:
-    m = re.search(r"romux-extract: mode=(\w+)", Path(path).read_text()[:2000])
+    m = re.search(r"romux-extract: mode=(.*?) gds=", Path(path).read_text()[:2000])
     return m.group(1) if m else "?"
+
+
+def _structures(gds: Path) -> dict:
+    """{structure name: (record bytes with the date fields zeroed, [referenced names])}."""
+    data = gds.read_bytes()
+    out, i, name, buf, refs = {}, 0, None, [], []
+    while i + 4 <= len(data):
+        n = int.from_bytes(data[i:i + 2], "big")
+        if n < 4:
+            break
+        rec = data[i:i + n]
+        typ = rec[2]
+        if typ == 0x05:                               # BGNSTR: dates
+            buf, refs, rec = [], [], rec[:4] + bytes(n - 4)
+        elif typ == 0x06:                             # STRNAME
+            name = rec[4:].rstrip(b"\0").decode()
+        elif typ == 0x12:                             # SNAME (reference)
+            refs.append(rec[4:].rstrip(b"\0").decode())
+        buf.append(rec)
+        if typ == 0x07 and name is not None:          # ENDSTR
+            out[name] = (b"".join(buf), refs)
+            name = None
+        i += n
+    return out
+
+
+def cell_digest(gds: Path, cell: str) -> str:
+    """Hash of a cell's GDS content and of every cell it references (dates ignored)."""
+    st = _structures(gds)
+    h, seen, todo = hashlib.sha256(), set(), [cell]
+    while todo:
+        c = todo.pop()
+        if c in seen or c not in st:
+            h.update(f"missing:{c}".encode()) if c not in st else None
+            continue
+        seen.add(c)
+        h.update(c.encode() + st[c][0])
+        todo += sorted(st[c][1])
+    return h.hexdigest()
 
 
 def _run_magic(gds: Path, cell: str, work: Path, mode: str) -> tuple[Path | None, str]:
@@ -144,7 +184,7 @@ def _extract(gds: Path, cell: str, cdl: Path, dest: Path, mode: str) -> Path:
         raise ExtractError(f"GDS {gds} is missing")
     ports = cdl_ports(cell, cdl)
     key = hashlib.sha256()
-    key.update(gds.read_bytes())
+    key.update(cell_digest(gds, cell).encode())
     key.update(_cdl_text(cell, cdl).encode())
     key.update(_script(Path("G"), cell, Path("W"), Path("O"), mode).encode())
     key.update(Path(__file__).read_bytes())
@@ -179,9 +219,7 @@ def extract(cell: str, mode: str = "rc", gds: Path | None = None) -> Path:
     """Extracted netlist of one romux cell (build/pex/<cell>.spice), .subckt ports in CDL order.
     mode 'rc' (devices + R + C) or 'c' (devices + C, written to build/pex/c/)."""
     if gds is None:
-        if not layout.LIB.exists() or not layout.CDL.exists():
-            layout.build_once()
-        gds = layout.LIB
+        gds = layout.build_once()      # the library of this run, built once from the generators
     else:
         layout.netlists()
     dest = PEX / (f"{cell}.spice" if mode == "rc" else f"{mode}/{cell}.spice")
@@ -216,9 +254,6 @@ def main(argv=None) -> int:
     ap.add_argument("--kit", action="store_true", help="the kit reference cells")
     ap.add_argument("--mode", default="rc", choices=MODES)
     a = ap.parse_args(argv)
-    if not a.kit:
-        layout.netlists()
-        layout.build()          # always from the current generators
     cells = a.cells or (list(KIT_REF) if a.kit else layout.lvs_cells())
     try:
         for c, p in extract_all(cells, a.mode).items():
