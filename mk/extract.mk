@@ -16,3 +16,6 @@ $(KPEX_VENV):
 	build/kpex-venv/bin/pip install -q klayout-pex
 	@touch $@
 kpex-venv: $(KPEX_VENV)
+kpex: $(VENV) $(KPEX_VENV)
+	$(PY) -m romux.kpex
+.PHONY: kpex kpex-venv
