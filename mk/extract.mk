@@ -19,3 +19,7 @@ kpex-venv: $(KPEX_VENV)
 kpex: $(VENV) $(KPEX_VENV)
 	$(PY) -m romux.kpex
 .PHONY: kpex kpex-venv
+# Extracted truth tables (romux/extracted.py) against the Verilog model, typ and slow.
+extracted: $(VENV)
+	$(PY) -m romux.extracted typ slow
+.PHONY: extracted

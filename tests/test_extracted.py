@@ -204,3 +204,31 @@ def test_planted_swapped_inputs_fail(ext_results):
     assert got == want, (got, want)
     assert ext_results["typ"]["cells"][cell].get("rows"), "the good netlist was simulated"
     assert not E.failures(cell, ext_results["typ"]), "the unswapped netlist must pass"
+
+
+def test_planted_keeper_without_feedback_fails():
+    """A 'keeper' that only loads Z (no feedback) must fail the hold test, and say so."""
+    k = C.get("romux_keeper_1")
+    p = BUILD / "extracted" / "fault_keeper.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(f".subckt {k.name} {' '.join(k.pins)}\nR1 Z VSS 1g\n.ends\n")
+    res = E.simulate("typ", {k.name: str(p)}, tag="faultkeeper")
+    bad = E.failures(k.name, res)
+    assert any("started at 1" in b and "does not hold" in b for b in bad), bad
+
+
+def test_planted_bias_fault_fails():
+    """The bias DC test: the schematic cell passes against itself; with IREF and VSW exchanged
+    it must fail on the bias voltages."""
+    b = C.get("romux_sclbias")
+    good = BUILD / "extracted" / "bias_sch.spice"
+    good.parent.mkdir(parents=True, exist_ok=True)
+    good.write_text(C.subckt(b, "spice"))
+    res = E.simulate("typ", {b.name: str(good)}, tag="biasgood")
+    assert E.failures(b.name, res) == []
+    bad = good.with_name("bias_swapped.spice")
+    bad.write_text(C.subckt(b, "spice").replace(".SUBCKT romux_sclbias IREF VSW",
+                                                ".SUBCKT romux_sclbias VSW IREF", 1))
+    res = E.simulate("typ", {b.name: str(bad)}, tag="biasfault")
+    fails = E.failures(b.name, res)
+    assert any("extracted vs" in f for f in fails), fails
