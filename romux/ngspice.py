@@ -43,11 +43,13 @@ def stscl_op() -> dict:
 def header(corner_name: str, title: str, kit_cells: bool = True) -> str:
     c = corner(corner_name)
     nets = write_netlists()
+    # ROMUX_NETLIST / ROMUX_KIT_NETLIST name other netlists of the same cells (the post-layout
+    # benches of romux/postlayout.py run the same decks on the extracted cells this way)
     lines = [f"* {title} at corner {corner_name}: {c['lib']}, {c['vdd']} V, {c['temp']} C",
              f".lib cornerMOSlv.lib {c['lib']}",
-             f".include {nets['spice']}"]
+             f".include {os.environ.get('ROMUX_NETLIST') or nets['spice']}"]
     if kit_cells:
-        lines.append(f".include {KIT_SPICE}")
+        lines.append(f".include {os.environ.get('ROMUX_KIT_NETLIST') or KIT_SPICE}")
     lines += [f".temp {c['temp']}", f".param vdd={c['vdd']}",
               ".options gmin=1e-15 reltol=1e-4 abstol=1e-16 vntol=1e-7"]
     return "\n".join(lines) + "\n"

@@ -232,3 +232,29 @@ def test_planted_bias_fault_fails():
     res = E.simulate("typ", {b.name: str(bad)}, tag="biasfault")
     fails = E.failures(b.name, res)
     assert any("extracted vs" in f for f in fails), fails
+
+
+def test_laid_boundary_area():
+    """Area from the laid prBoundary: a whole number of sites, double height; kit cells from the kit GDS."""
+    import yaml
+    from romux import postlayout as P
+    from romux.paths import TECH
+    site = yaml.safe_load((TECH / "template.yaml").read_text())["site"]
+    L.build_once()
+    for c in L.lvs_cells():
+        a = P.boundary_um2(L.LIB, c)
+        n = a / (site["width"] * site["height"])
+        assert abs(n - round(n)) < 1e-6 and n >= 1, (c, a)
+    assert abs(P.boundary_um2(L.KIT_GDS, "sg13g2_mux2_1") - 4.8 * 3.78) < 1e-6
+    with pytest.raises(P.PostError, match="romux_nosuchcell has no prBoundary"):
+        P.boundary_um2(L.LIB, "romux_nosuchcell")
+
+
+def test_not_laid_rows_say_so():
+    from romux import postlayout as P
+    from romux import report as R
+    for _, name in R.ROWS:
+        ok, note = P._laid(name)
+        c = C.get(name) if not name.startswith("bench_") else None
+        if c is not None and not c.kit and name not in L.lvs_cells():
+            assert not ok and note == f"not laid: {name}"

@@ -1,0 +1,238 @@
+"""Post-layout comparison: the report's benches (romux/leak.py, romux/dynamic.py) run unchanged
+on the extracted netlists, next to their schematic (pre-layout) figures.
+
+The laid romux cells are Magic R+C netlists (romux/extract.py); the kit's mux2_1, mux4_1 and
+ebufn_2 are extracted by the same extractor from the kit's own GDS. Cells not laid stay
+schematic in the netlist (so that benches sharing a deck still run) but their rows say
+"not laid", never a figure. The benches run in a subprocess with ROMUX_NETLIST /
+ROMUX_KIT_NETLIST naming the post-layout netlists and ROMUX_BUILD=build/post, so their decks
+and caches stay apart from the schematic ones.
+
+Area is the laid prBoundary (tech/template.yaml layers.prBoundary) of the cell in its GDS.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import yaml
+
+from . import checks
+from . import extract as X
+from . import layout
+from .paths import BUILD, KIT_SPICE, ROOT, TECH
+
+POST = BUILD / "post"
+LEAK_CORNERS = ("typ", "slow", "ff125")
+DELAY_CORNERS = ("typ", "slow")
+
+
+class PostError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------ area from the layout
+def _real8(b: bytes) -> float:
+    sign = -1 if b[0] & 0x80 else 1
+    exp = (b[0] & 0x7F) - 64
+    mant = int.from_bytes(b[1:8], "big") / 2 ** 56
+    return sign * mant * 16.0 ** exp
+
+
+def boundary_um2(gds: Path, cell: str) -> float:
+    """Area of the cell's prBoundary box in um2, read from the GDS."""
+    layer = tuple(yaml.safe_load((TECH / "template.yaml").read_text())["layers"]["prBoundary"])
+    data = gds.read_bytes()
+    i, dbu, name, cur, el, pts = 0, None, None, None, None, []
+    while i + 4 <= len(data):
+        n = int.from_bytes(data[i:i + 2], "big")
+        if n < 4:
+            break
+        typ, body = data[i + 2], data[i + 4:i + n]
+        if typ == 0x03:
+            dbu = _real8(body[8:16])
+        elif typ == 0x06:
+            name = body.rstrip(b"\0").decode()
+        elif typ == 0x08:
+            el = {"layer": None, "dt": None}
+        elif typ == 0x0D and el is not None:
+            el["layer"] = struct.unpack(">h", body[:2])[0]
+        elif typ == 0x0E and el is not None:
+            el["dt"] = struct.unpack(">h", body[:2])[0]
+        elif typ == 0x10 and el is not None and name == cell and (el["layer"], el["dt"]) == layer:
+            xy = struct.unpack(f">{len(body) // 4}i", body)
+            pts += list(zip(xy[0::2], xy[1::2]))
+        elif typ == 0x11:
+            el = None
+        i += n
+    if not pts or dbu is None:
+        raise PostError(f"{cell} has no prBoundary {layer[0]}/{layer[1]} in {gds}")
+    xs, ys = [p[0] for p in pts], [p[1] for p in pts]
+    um = dbu * 1e6
+    return (max(xs) - min(xs)) * (max(ys) - min(ys)) * um * um
+
+
+# ------------------------------------------------------------------ netlists
+def netlists() -> tuple[Path, Path, dict]:
+    """(romux netlist, kit netlist, {cell: extracted path}) for the post-layout benches."""
+    from .cells import romux_cells, subckt
+    laid = layout.lvs_cells()
+    ext = X.extract_all(laid)
+    kit = {c: X.extract_kit(c) for c in X.KIT_REF}
+    POST.mkdir(parents=True, exist_ok=True)
+    rom = ["* romux post-layout netlist: extracted laid cells, schematic for the others"]
+    rom += [f".include {p}" for p in ext.values()]
+    rom += [subckt(c, "spice") for c in romux_cells() if c.name not in ext]
+    kt = KIT_SPICE.read_text()
+    for c in kit:
+        kt, n = re.subn(rf"^\.subckt {c}\s.*?^\.ends[^\n]*\n", "", kt, flags=re.I | re.M | re.S)
+        if n != 1:
+            raise PostError(f"kit cell {c} not found once in {KIT_SPICE}")
+    kt += "\n" + "\n".join(f".include {p}" for p in kit.values()) + "\n"
+    rp, kp = POST / "romux_post.spice", POST / "kit_post.spice"
+    rp.write_text("\n".join(rom) + "\n")
+    kp.write_text(kt)
+    return rp, kp, {**ext, **kit}
+
+
+def _run_benches(rp: Path, kp: Path, key: str) -> dict:
+    out = POST / "benches.json"
+    if out.exists():
+        d = json.loads(out.read_text())
+        if d.get("key") == key:
+            return d
+    for sub in ("leak", "dynamic", "sim", "truth"):
+        shutil.rmtree(POST / sub, ignore_errors=True)
+    code = ("import json,sys\nfrom concurrent.futures import ThreadPoolExecutor\n"
+            "from romux import leak, dynamic\n"
+            f"L={LEAK_CORNERS!r}; D={DELAY_CORNERS!r}\n"
+            "with ThreadPoolExecutor(2) as ex:\n"
+            "    lk=dict(zip(L, ex.map(leak.results, L)))\n"
+            "    dy=dict(zip(D, ex.map(dynamic.results, D)))\n"
+            "json.dump({'leak': lk, 'dynamic': dy}, sys.stdout)\n")
+    env = dict(os.environ, ROMUX_BUILD=str(POST), ROMUX_NETLIST=str(rp), ROMUX_KIT_NETLIST=str(kp))
+    p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=env, capture_output=True, text=True)
+    if p.returncode:
+        raise PostError(f"post-layout benches failed:\n{p.stderr[-3000:]}")
+    d = json.loads(p.stdout)
+    d["key"] = key
+    out.write_text(json.dumps(d))
+    return d
+
+
+def results() -> dict:
+    """Post-layout leakage and delay/wake-up results, cached by the netlists' content."""
+    rp, kp, ext = netlists()
+    h = hashlib.sha256()
+    for p in [rp, kp, *ext.values()]:
+        h.update(Path(p).read_bytes())
+    for m in ("leak.py", "dynamic.py", "ngspice.py", "postlayout.py"):
+        h.update((ROOT / "romux" / m).read_bytes())
+    d = _run_benches(rp, kp, h.hexdigest())
+    d["extracted"] = {c: str(p) for c, p in ext.items()}
+    return d
+
+
+# ------------------------------------------------------------------ report section
+def _laid(name: str) -> tuple[bool, str]:
+    """(laid, note) of a report row: kit cells are laid (the kit's GDS); a composite when all its
+    parts are; an STSCL row names its bias cell when that is still schematic."""
+    c = checks.lookup(name)
+    if c.kit:
+        return True, ""
+    laid = set(layout.lvs_cells())
+    parts = c.parts or (name,)
+    missing = [p for p in dict.fromkeys(parts) if p not in laid]
+    if missing:
+        return False, "not laid: " + ", ".join(missing)
+    if c.kind == "stscl" and "romux_sclbias" not in laid:
+        return True, "bias cell share still schematic (romux_sclbias not laid)"
+    return True, ""
+
+
+def post_area(name: str):
+    from . import report as R
+    c = checks.lookup(name)
+    if c.kit:
+        return boundary_um2(layout.KIT_GDS, name)
+    a = sum(boundary_um2(layout.LIB, p) for p in (c.parts or (name,)))
+    if c.parts:       # the bench select inverter of a composite has no layout: its estimate
+        a += sum(d.w * d.l for d in c.devices) + R.DEVICE_OVERHEAD_UM2 * len(c.devices)
+    if c.kind == "stscl":
+        bias = ("romux_sclbias" in layout.lvs_cells() and boundary_um2(layout.LIB, "romux_sclbias")
+                or R.area_um2("romux_sclbias"))
+        a += bias / R.SHARE
+    return a
+
+
+def _cmp(post, pre, fmt):
+    if post is None:
+        return "n/a"
+    s = fmt(post)
+    if pre is None or pre == 0:
+        return s + (" (pre n/a)" if pre is None else "")
+    return f"{s} ({fmt(pre)}, {100 * (post / pre - 1):+.0f}%)"
+
+
+def section(pre_lk: dict, pre_dyn: dict) -> list[str]:
+    """Markdown lines of the post-layout ranked table. pre_lk: {corner: leak results};
+    pre_dyn: {corner: dynamic results} (schematic)."""
+    from . import report as R
+    from . import dynamic
+    post = results()
+    lk, dy = post["leak"], post["dynamic"]
+    pa = lambda x: f"{x * 1e12:.1f}"
+    ps = lambda x: f"{x * 1e12:.0f} ps" if x < 1e-8 else f"{x * 1e9:.0f} ns"
+    ns = lambda x: "0" if x == 0 else f"{x * 1e9:.2f} ns"
+    fj = lambda v: (lambda q: "0" if q == 0 else f"{q * v * 1e15:.1f} fJ")
+    rows, notlaid = [], []
+    for label, name in R.ROWS:
+        ok, note = _laid(name)
+        if not ok:
+            notlaid.append((label, name, note))
+            continue
+        r = {"label": label, "name": name, "note": note}
+        r["area"] = _cmp(post_area(name), R.area_um2(name), lambda x: f"{x:.1f}")
+        for cn in DELAY_CORNERS:
+            d, p = dy[cn]["delay"].get(name), pre_dyn[cn]["delay"].get(name)
+            r[f"d_{cn}"] = _cmp(d, p, ps)
+        for cn in LEAK_CORNERS:
+            (a, w), (pa_, pw) = R.leak_of(lk[cn], name), R.leak_of(pre_lk[cn], name)
+            r[f"l_{cn}"] = f"{_cmp(a, pa_, pa)} / {_cmp(w, pw, pa)}"
+            if cn == R.RANK_CORNER:
+                r["rank"] = w
+        wt, wq = R.wake(dy["typ"], name)
+        pwt, pwq = R.wake(pre_dyn["typ"], name)
+        vdd = dy["typ"]["vdd"]
+        r["wt"] = "n/a" if wt is None else ("0 (static)" if wt == 0 else _cmp(wt, pwt, ns))
+        r["wq"] = "n/a" if wq is None else ("0" if wq == 0 else _cmp(wq, pwq, fj(vdd)))
+        rows.append(r)
+    rows.sort(key=lambda r: r["rank"])
+    L = ["## Post-layout ranking (extracted netlists)", "",
+         "Every figure is post-layout, with the pre-layout (schematic) figure and the change beside it: "
+         "`post (pre, change)`. Laid romux cells are Magic R+C netlists (`make extract`); the kit's mux2_1, "
+         "mux4_1 and ebufn_2 are extracted by the same extractor from the kit's own GDS. The benches are the "
+         "schematic ones (`romux.leak`, `romux.dynamic`) run unchanged on these netlists "
+         "(romux/postlayout.py, decks in build/post/sim/). Ranked by worst-state standby leakage at "
+         f"{R.RANK_CORNER}, wake-up cost beside it. Area: the laid prBoundary (kit cells: the kit's); "
+         "pre-layout area is the device-sum estimate.", "",
+         f"Delay: data input, {dynamic.LOAD_F * 1e15:g} fF load, {dynamic.INPUT_SLEW * 1e12:g} ps ramp; "
+         "leakage in pA, average / worst state.", "",
+         "| rank | topology | cell | leak ff125 avg / worst | wake-up time (typ) | wake-up energy (typ) | "
+         "leak typ avg / worst | leak slow avg / worst | delay typ | delay slow | area um2 | note |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for i, r in enumerate(rows, 1):
+        L.append(f"| {i} | {r['label']} | {r['name']} | {r['l_ff125']} | {r['wt']} | {r['wq']} | {r['l_typ']} | "
+                 f"{r['l_slow']} | {r['d_typ']} | {r['d_slow']} | {r['area']} | {r['note']} |")
+    for label, name, note in notlaid:
+        L.append(f"| - | {label} | {name} | not laid | not laid | not laid | not laid | not laid | not laid | "
+                 f"not laid | not laid | {note} |")
+    L.append("")
+    return L
