@@ -236,3 +236,87 @@ def section(pre_lk: dict, pre_dyn: dict) -> list[str]:
                  f"not laid | not laid | {note} |")
     L.append("")
     return L
+
+
+# ------------------------------------------------------------------ STSCL measured table
+STSCL_CELLS = ("romux_sclmux2", "romux_sclmux4", "romux_c2scl", "romux_scl2c")
+ITAIL_MULT = (1, 10, 100)
+
+_STSCL_CODE = '''
+import json, sys
+import numpy as np
+from romux import stscl
+from romux.ngspice import run_many
+jobs, metas = {}, {}
+for cn in ("typ", "slow"):
+    for m in MULTS:
+        it = stscl.op()["i_tail"] * m
+        name = f"post_sclmux2_{cn}_x{m}"
+        jobs[name], metas[name] = stscl.delay_deck(cn, it)
+        metas[name] = (cn, it, m, metas[name])
+stscl.check(run_many(jobs))
+out = []
+for name, (cn, it, m, meta) in metas.items():
+    r = stscl._delay_result(cn, it, name, meta)
+    t, ys = stscl.read_wr(name, "dly.txt")
+    d1 = ys[1][t > meta["T"] / 2]
+    r["swing"] = float(d1.max() - d1.min()) / 2
+    r["mult"] = m
+    r["f_low"] = min(b[0] for b in meta["bursts"])
+    out.append(r)
+json.dump(out, sys.stdout)
+'''
+
+
+def stscl_results() -> list:
+    """romux_sclmux2 (extracted, with the bias cell of the post-layout netlist) in the STSCL
+    delay bench of romux/stscl.py at I_tail x1, x10, x100, typ and slow; cached by content."""
+    rp, kp, ext = netlists()
+    h = hashlib.sha256(_STSCL_CODE.encode() + repr(ITAIL_MULT).encode())
+    for p in [rp, *ext.values()]:
+        h.update(Path(p).read_bytes())
+    for m in ("stscl.py", "ngspice.py"):
+        h.update((ROOT / "romux" / m).read_bytes())
+    out = POST / "stscl.json"
+    if out.exists():
+        d = json.loads(out.read_text())
+        if d.get("key") == h.hexdigest():
+            return d["rows"]
+    env = dict(os.environ, ROMUX_BUILD=str(POST), ROMUX_NETLIST=str(rp), ROMUX_KIT_NETLIST=str(kp))
+    code = _STSCL_CODE.replace("MULTS", repr(ITAIL_MULT))
+    p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=env, capture_output=True, text=True)
+    if p.returncode:
+        raise PostError(f"post-layout STSCL bench failed:\n{p.stderr[-3000:]}")
+    rows = json.loads(p.stdout)
+    out.write_text(json.dumps({"key": h.hexdigest(), "rows": rows}))
+    return rows
+
+
+def stscl_section() -> list[str]:
+    from .ngspice import stscl_op
+    laid = set(layout.lvs_cells())
+    bias = "extracted" if "romux_sclbias" in laid else "schematic (romux_sclbias not laid)"
+    L = ["## STSCL measured on extracted netlists", "",
+         f"romux/stscl.py's delay bench (a shaper gate, then the gate under test driving one gate (FO1) "
+         f"or four (FO4), and square-wave bursts for the toggle rate: the highest burst frequency whose "
+         f"output still swings 80% of 2 V_SW) on the post-layout netlist; bias cell {bias}. Swing: "
+         "single-ended, half the settled differential peak-to-peak; tail current: the median supply "
+         "current of the FO1 gate. Operating point I_tail = "
+         f"{stscl_op()['i_tail'] * 1e9:g} nA, V_SW = {stscl_op()['v_sw'] * 1e3:g} mV.", "",
+         "| cell | corner | I_tail set | swing mV | tail current nA | delay FO1 | delay FO4 | max toggle FO1 | max toggle FO4 |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    t = lambda x: f"{x * 1e9:.1f} ns" if x < 1e-6 else f"{x * 1e6:.2f} us"
+    hz = lambda x: f"{x / 1e6:.2f} MHz" if x >= 1e6 else f"{x / 1e3:.1f} kHz"
+    f = lambda x, lo: hz(x) if x else f"< {hz(lo)} (slowest burst)"
+    if "romux_sclmux2" in laid:
+        for r in stscl_results():
+            L.append(f"| romux_sclmux2 | {r['corner']} | x{r['mult']} ({r['i_tail'] * 1e9:g} nA) | "
+                     f"{r['swing'] * 1e3:.0f} | {abs(r['i_gate']) * 1e9:.2f} | {t(r['tpd_fo1'])} | {t(r['tpd_fo4'])} | "
+                     f"{f(r['fmax_fo1'], r['f_low'])} | {f(r['fmax_fo4'], r['f_low'])} |")
+    for c in STSCL_CELLS:
+        if c == "romux_sclmux2" and c in laid:
+            continue
+        why = "not laid" if c not in laid else "laid; no extracted bench for this cell yet"
+        L.append(f"| {c} | typ, slow | x1, x10, x100 | {why} | {why} | {why} | {why} | {why} | {why} |")
+    L.append("")
+    return L

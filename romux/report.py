@@ -186,7 +186,7 @@ def write(lk, dyn, tr, post=()):
 def main():
     from . import postlayout
     lk, dyn, tr = gather()
-    post = postlayout.section(lk, {"typ": dyn, "slow": dynamic.results("slow")})
+    post = postlayout.section(lk, {"typ": dyn, "slow": dynamic.results("slow")}) + postlayout.stscl_section()
     p = write(lk, dyn, tr, post)
     print(f"report written: {p}")
 

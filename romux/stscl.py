@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import csv
 import math
+import os
 import sys
 import time
 from functools import lru_cache
@@ -46,9 +47,9 @@ def hdr(lib, vdd, temp, title, kit_cells=False):
     """The header of romux.ngspice.header() for any (lib, vdd, temp), not only the named corners."""
     nets = C.write_netlists()
     lines = [f"* {title}: {lib}, {vdd} V, {temp} C", f".lib cornerMOSlv.lib {lib}",
-             f".include {nets['spice']}"]
+             f".include {os.environ.get('ROMUX_NETLIST') or nets['spice']}"]   # as ngspice.header
     if kit_cells:
-        lines.append(f".include {KIT_SPICE}")
+        lines.append(f".include {os.environ.get('ROMUX_KIT_NETLIST') or KIT_SPICE}")
     lines += [f".temp {temp}", f".param vdd={vdd}",
               ".options gmin=1e-15 reltol=1e-4 abstol=1e-16 vntol=1e-7"]
     return "\n".join(lines) + "\n"
