@@ -152,3 +152,12 @@ Cross-check: klayout-pex (kpex 0.6, `--2.5D --mode RC`) needs Python 3.12; `make
 makes `build/kpex-venv` from the first of `/root/.pyenv/versions/3.12*/bin/python` or
 `python3.12` on PATH (set `KPEX_PY` to choose). It is not part of `make test` (about 3 minutes);
 its delay table is committed in `report/extract_crosscheck.md`.
+
+Post-layout figures (`make report`): `romux/postlayout.py` writes `build/post/romux_post.spice`
+(extracted laid cells, schematic for the rest) and `build/post/kit_post.spice` (the kit netlist
+with mux2_1, mux4_1 and ebufn_2 replaced by their Magic extraction from the kit GDS), and runs
+the unchanged leakage, delay/wake-up and STSCL delay benches on them in a subprocess with
+`ROMUX_NETLIST`, `ROMUX_KIT_NETLIST` and `ROMUX_BUILD=build/post` (the only hook: the include
+lines of `ngspice.header` and `stscl.hdr`). The report's first table ranks the rivals on these
+with the pre-layout figure and the change beside each; area is the laid prBoundary. Cells not
+laid show "not laid". The STSCL measured table follows it.
