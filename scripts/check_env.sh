@@ -8,6 +8,8 @@ need python3.11 "install Python 3.11 (pyenv install 3.11 or apt-get install pyth
 need ngspice "install ngspice 45 (https://ngspice.sourceforge.io, or the IIC-OSIC-TOOLS image)"
 need klayout "install KLayout 0.30 (https://www.klayout.de/build.html)"
 need magic "install Magic 8.3 (apt-get install magic, or opencircuitdesign.com/magic)"
+need iverilog "install Icarus Verilog 12 (apt-get install iverilog)"
+need verilator "install Verilator 5 (apt-get install verilator)"
 need openroad "install OpenROAD (https://github.com/The-OpenROAD-Project/OpenROAD)"
 ngspice -v 2>/dev/null | grep -q 'ngspice-4[5-9]' || { echo "romux: ngspice 45 or newer is needed ($(ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1) found)" >&2; exit 1; }
 kit="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"

@@ -104,12 +104,18 @@ def test_verilog_has_every_cdl_cell_in_port_order():
         assert [p.strip() for p in m.group(1).split(",")] == X.cdl_ports(c.name, L.CDL)
 
 
+def _tool(name):
+    assert shutil.which(name), f"{name} is not on PATH (make check names how to get it)"
+
+
 def _iverilog(path):
+    _tool("iverilog")
     return subprocess.run(["iverilog", "-gspecify", "-o", str(BUILD / "romux_v.vvp"), str(path)],
                           capture_output=True, text=True)
 
 
 def _verilator(path):
+    _tool("verilator")
     return subprocess.run(["verilator", *VFLAGS, str(path)], capture_output=True, text=True)
 
 
