@@ -1,131 +1,174 @@
 # romux_aoimux2_<drive>: X = S ? A1 : A0, an AOI22 (y = !(A0 !S + A1 S)) and an output inverter.
-# Lower half: [pad sb | AOI pair A (sb, A0) | pad A0] [pad A1 | AOI pair B (A1, S) | pad S]
-#             [select inverter S -> sb]; upper half: output inverter (y -> X).
-# Each AOI pair shares its two gates N to P (pads in the columns beside it):
-#   A  N: VSS -sb- n0 -A0- y      P: p -sb- VDD -A0- p
-#   B  N: y -A1- n1 -S- VSS       P: y -A1- p -S- y
-# y joins on Metal2 (t0 from A's N drain, t2 between B's P drains and on to the output
-# inverter's pad), p on t3, sb on t1 from the select inverter back to the first pad column.
-require_relative '../../layout/lib/romux_layout'
+#
+# Lower half: the AOI22 in one row of shared diffusion, gates continuous N to P:
+#   N: VSS -sb- n0 -A0- y -A1- n1 -S- VSS        P: p -sb- VDD -A0- p -A1- y -S- p
+# The only N strip that leaves its row is y (a narrow riser); every gate pad sits in the
+# channel beside its gate, shifted (pad_off) into the free column on its far side, so pads
+# and pins clear the riser. p is joined by a Metal1 bar above the P row; the VDD strip is
+# then reached by Metal2 from the rail. A0 and S pins are in the lower half.
+# Upper half: select inverter [sb, S, VDD|VSS] and output inverter [X, y, VDD|VSS] (its
+# ng_out fingers share the X strips); the A1 pin is a free column left of them.
+# Metal2 crosses the VDD line for sb, S, A1 and y.
+require_relative '../../layout/lib/romux_compact_mux2'
 
 module Romux
-  class AOIMux2 < DeviceCell
-    # device names by role (fsmux2 subclasses this generator with its split devices)
+  class AOIMux2 < CompactCell
     FAMILY = 'aoimux2'
-    AOI_N = %w[MNA0 MNB0 MNA1 MNB1].freeze
-    AOI_P = %w[MPA0 MPB0 MPA1 MPB1].freeze
-    SEL = %w[MNS MPS].freeze
-    OUT = %w[MNO MPO].freeze
-
-    def initialize(*args)
-      super
-      single_finger!(self.class::OUT[0], 'output inverter')
-    end
-
-    def pins
-      # A0, A1, S: gate-pad columns; X: output strip (upper half). Drawn in routing.
-    end
 
     def devices
       d = @dv
-      l = ->(m) { d[m][:l] }
-      @an = [[['sb', l['MNB0']], ['A0', l['MNA0']]], ['VSS', 'n0', 'y']]
-      @ap = [[['sb', l['MPB0']], ['A0', l['MPA0']]], ['p', 'VDD', 'p']]
-      @bn = [[['A1', l['MNA1']], ['S', l['MNB1']]], ['y', 'n1', 'VSS']]
-      @bp = [[['A1', l['MPA1']], ['S', l['MPB1']]], ['y', 'p', 'y']]
-      @sn = [[['S', l['MNS']]], ['VSS', 'sb']]
-      @sp = [[['S', l['MPS']]], ['VDD', 'sb']]
-      @on = [[['y', l['MNO']]], ['X', 'VSS']]
-      @op = [[['y', l['MPO']]], ['X', 'VDD']]
+      @l = d['MNA0'][:l]
+      %w[MNA0 MNB0 MNA1 MNB1 MPA0 MPB0 MPA1 MPB1 MNS MPS].each do |m|
+        raise "#{@name}: #{m} is drawn in one finger" unless d[m][:ng] == 1
+        raise "#{@name}: #{m} length differs from the row's" unless d[m][:l] == @l
+      end
+      @wn = d['MNA0'][:w]
+      @wp = d['MPA0'][:w]
+      %w[MNB0 MNA1 MNB1].each { |m| raise "#{@name}: AOI N widths differ" unless d[m][:w] == @wn }
+      %w[MPB0 MPA1 MPB1].each { |m| raise "#{@name}: AOI P widths differ" unless d[m][:w] == @wp }
+      @ng = d['MNO'][:ng]
+      raise "#{@name}: N and P output fingers differ" unless d['MPO'][:ng] == @ng
     end
 
     def placement
-      d = @dv
-      an, ap, sel, out = self.class::AOI_N, self.class::AOI_P, self.class::SEL, self.class::OUT
-      wn = d[an[0]][:w]
-      wp = d[ap[0]][:w]
-      an.each { |m| raise "#{@name}: AOI N widths differ" unless d[m][:w] == wn }
-      ap.each { |m| raise "#{@name}: AOI P widths differ" unless d[m][:w] == wp }
-      @g0 = T['devices']['edge_margin']
-      @na, @pa = pair(:lower, island_after(@g0), wn, wp, @an, @ap, 'A')
-      @ga = pad_col_after(@na.x1)
-      @gb = @ga + SITE_W
-      @nb, @pb = pair(:lower, island_after(@gb), wn, wp, @bn, @bp, 'B')
-      @gs = pad_col_after(@nb.x1)
-      @ns, @ps = pair(:lower, island_after(@gs), d[sel[0]][:w], d[sel[1]][:w], @sn, @sp, 'S')
-      @g3 = pad_col_after(@ns.x1)
-      @no, @po = pair(:upper, island_after(@g3), d[out[0]][:w], d[out[1]][:w], @on, @op, 'O')
-      self.width = @no.x1 + island_after(0)
-    end
-
-    # x of the i-th contacted strip of an island
-    def si(isl, i)
-      isl.strips[i][1]
-    end
-
-    # Via1 at y on the i-th strip of isl, its Metal1 stretched from the strip's middle (M1.d)
-    def tap(isl, i, y)
-      x = si(isl, i)
-      m1v(x, y, yy(isl.half, (isl.y0 + isl.y1) / 2))
-      via(x, y)
-    end
-
-    # pads at xp for every gate of isl on net (one Cont, the stubs overlap); its Metal1 y range
-    def pads(isl, net, xp, yc: nil)
-      r = nil
-      isl.gates.each_with_index { |(g, _, _), gi| r = gate_pad(isl, gi, xp, net, yc: yc) if g == net }
-      raise "#{@name}: no gate #{net}" unless r
-      r
+      p = pitch(@l)
+      off = pad_off(@l)
+      m2p = R['M2_a'] + R['M2_b']
+      # lower: the A0 pin (pad off the free strip s1) on the first grid column that leaves the
+      # row end its Act.b half-space and the sb Metal2 column (m2p left of the VDD column s1)
+      s0min = [head + R['Act_b'] / 2, R['M2_b'] / 2 + R['M2_a'] / 2 + m2p - p].max
+      @a0x = snap_up(s0min + p + off, grid)
+      @s0 = @a0x - off - p
+      @lx = (0..4).map { |i| @s0 + i * p }
+      @sbx = @a0x - D['pad'] - R['Gat_b']       # sb pad: a poly space left of the A0 pad
+      @sbv = @lx[1] - m2p                       # sb Metal2 column
+      @a1x = @lx[3] - off
+      @sx = snap_up(@a1x + D['pad'] + R['Gat_b'], grid)
+      # upper: the A1 pin on the first grid column, the select inverter's sb strip one
+      # Metal1 space right of it; the output inverter's first X strip on the grid
+      @a1pin = grid
+      u0min = @a1pin + D['strip_w'] + R['M1_b']
+      gap = 2 * head + R['Act_b']
+      @xo = snap_up(u0min + p + gap, grid)
+      @u0 = @xo - gap - p
+      @u1 = @u0 + p
+      # output fingers: X y VDD|VSS y X ...
+      @ox = (0..@ng).map { |i| @xo + i * p }
+      self.width = [@lx[4] + head + R['Act_b'] / 2, @ox.last + head + R['Act_b'] / 2].max
+      @ypx = @width - R['Gat_b'] / 2 - D['pad'] / 2     # y pad (upper) and y Metal2 column
+      @svx = @ypx - m2p                                 # S Metal2 column
+      @spx = ((@xo - D['strip_w'] - R['M1_b']) / grid + 1e-9).floor * grid  # upper S pad
     end
 
     def routing
-      t = ->(i) { track(:lower, i) }  # 0: 1.68 1: 2.10 2: 2.52 3: 2.94
-      mid = ->(isl) { yy(isl.half, (isl.y0 + isl.y1) / 2) }
-      [[@na, @pa], [@nb, @pb], [@ns, @ps], [@no, @po]].each do |n, p|
-        n.gates.each_index { |gi| join_gate(n, p, gi) }
-      end
+      lower
+      upper
+      cross
+    end
+
+    def lower
+      lo = :lower
+      d = @dv
+      yp = via_low                                    # pad row / lowest Via1
+      pin_lo = trk(0) - land
+      pin_hi = trk(1) + land
+      jy0 = pin_hi + R['M1_b']                        # y jog above the pins
+      jy1 = jy0 + D['strip_w']
+      @yv2 = jy0 + land                               # Via1 row in the P strips
+      gates = %w[sb A0 A1 S]
+      @n = row(:n, lo, @s0, @wn, @l, gates, ['VSS', nil, 'y', nil, 'VSS'], name: 'AN',
+               cont: { 2 => { narrow: true } })
+      @p = row(:p, lo, @s0, @wp, @l, gates, %w[p VDD p y p], name: 'AP',
+               cont: { 0 => { n: 2 }, 1 => { at: @yv2 }, 2 => { n: 1 }, 3 => { at: @yv2 }, 4 => { n: 1 } })
+      gates.each_index { |gi| join_gate(@n, @p, gi) }
       # rails
-      m1v(si(@na, 0), 0.0, mid.call(@na))
-      m1v(si(@nb, 2), 0.0, mid.call(@nb))
-      to_rail(@pa, 'VDD')
-      to_rail(@ns, 'VSS'); to_rail(@ps, 'VDD')
-      to_rail(@no, 'VSS'); to_rail(@po, 'VDD')
-      join_np(@ns, @ps, 'sb'); join_np(@no, @po, 'X')
-      m1v(si(@nb, 0), mid.call(@nb), mid.call(@pb))            # y: B's N and P drains
-      low = T['rails']['width'] / 2 + R['M1_b']
-      # input pads (N side) and pins
-      ya0 = pads(@na, 'A0', @ga)
-      m1v(@ga, low, ya0[1]); pin('A0', @ga, low, ya0[1])
-      ya1 = pads(@nb, 'A1', @gb)
-      m1v(@gb, low, ya1[1]); pin('A1', @gb, low, ya1[1])
-      ys = pads(@nb, 'S', @gs)
-      pads(@ns, 'S', @gs, yc: pad_y(@nb))
-      m1v(@gs, low, ys[1]); pin('S', @gs, low, ys[1])
-      # sb: select inverter drain -> t1 -> pad column g0
-      ysb = pads(@na, 'sb', @g0)
-      m1v(@g0, ysb[0], t[1]); via(@g0, t[1])
-      xsb = sx(@ns, 'sb')
-      via(xsb, t[1])
-      m2h(t[1], @g0, xsb, tag: 'm2:sb')
-      # y: A's N drain up to t0 -> B's drains; B's P drains on t2 -> output inverter pad
-      xya = si(@na, 2)
-      m1v(xya, mid.call(@na), t[0]); via(xya, t[0])
-      via(si(@nb, 0), t[0])
-      m2h(t[0], xya, si(@nb, 0), tag: 'm2:y:a')
-      tap(@pb, 0, t[2]); tap(@pb, 2, t[2])
-      m2h(t[2], si(@pb, 0), @g3, tag: 'm2:y:b')
-      yo = pads(@po, 'y', @g3)
-      yv = (yo[0] + yo[1]) / 2
-      m1v(@g3, yo[1] - min_m1_len, yo[1])
-      via(@g3, yv, dir: :v)
-      m2v(@g3, t[2], (yv / R['grid']).round * R['grid'], tag: 'm2:y:c')
-      # p: the three P strips on t3
-      [[@pa, 0], [@pa, 2], [@pb, 1]].each { |isl, i| tap(isl, i, t[3]) }
-      m2h(t[3], si(@pa, 0), si(@pb, 1), tag: 'm2:p')
-      # the series nodes' strips (contacted so N and P gates align): M1.d
-      [@na, @nb].each { |n| m1v(si(n, 1), mid.call(n), mid.call(n)) }
-      # X: output strip
-      pin('X', sx(@no, 'X'), mid.call(@po), mid.call(@no))
+      [0, 4].each { |i| rail_strip(@n, @lx[i], @n.m1[i]) }
+      # p: bar above the P row, one Metal1 space under the VDD rail
+      bt = MID - T['rails']['width'] / 2 - R['M1_e']
+      [0, 2, 4].each { |i| v1(lo, @lx[i], @p.m1[i][0], bt) }
+      h1(lo, bt - D['strip_w'] / 2, @lx[0] - D['strip_w'] / 2, @lx[4] + D['strip_w'] / 2, tag: 'wire:p')
+      # VDD strip by Metal2 from the rail
+      hvia(lo, @lx[1], @yv2)
+      v1(lo, @lx[1], @yv2 - land, @yv2 - land + min_m1_len)
+      m2col(@lx[1], @yv2, MID)
+      via(@lx[1], MID, dir: :v)
+      # y: narrow riser from the N strip, jog above the pins to the P strip and the y column
+      v1(lo, @lx[2], @n.m1[2][0], jy1, narrow: true, tag: 'wire:y')
+      hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @ypx + D['strip_w'] / 2, jy1, tag: 'wire:y')
+      hvia(lo, @ypx, @yv2)
+      # pads
+      cpad(@n, 0, @sbx, yp, 'sb')
+      cpad(@n, 1, @a0x, yp, 'A0')
+      cpad(@n, 2, @a1x, yp, 'A1')
+      cpad(@n, 3, @sx, yp, 'S')
+      v1(lo, @a0x, pin_lo, pin_hi); hpin(lo, 'A0', @a0x, pin_lo, pin_hi)
+      v1(lo, @sx, pin_lo, pin_hi); hpin(lo, 'S', @sx, pin_lo, pin_hi)
+      hvia(lo, @sbv, yp)
+      hvia(lo, @a1x, yp)
+      [@sbv, @a1x].each { |x| v1(lo, x, yp + land - min_m1_len, yp + land) }
+      hvia(lo, @svx, yp)
+      @yp = yp
+    end
+
+    def upper
+      up = :upper
+      d = @dv
+      p = pitch(@l)
+      @sn = row(:n, up, @u0, d['MNS'][:w], @l, ['S'], %w[sb VSS], name: 'SN')
+      @spr = row(:p, up, @u0, d['MPS'][:w], @l, ['S'], %w[sb VDD], name: 'SP')
+      nd = (0..@ng).map { |i| i.even? ? 'X' : 'VSS' }
+      @on = row(:n, up, @xo, d['MNO'][:w] / @ng, @l, ['y'] * @ng, nd, name: 'ON')
+      @op = row(:p, up, @xo, d['MPO'][:w] / @ng, @l, ['y'] * @ng, nd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP')
+      join_gate(@sn, @spr, 0)
+      @ng.times { |gi| join_gate(@on, @op, gi) }
+      rail_strip(@sn, @u1, @sn.m1[1]); rail_strip(@spr, @u1, @spr.m1[1])
+      v1(up, @u0, @sn.m1[0][0], @spr.m1[0][1], tag: 'wire:sb')
+      @ox.each_with_index do |x, i|
+        if i.even?
+          v1(up, x, @on.m1[i][0], @op.m1[i][1], tag: i.zero? ? 'wire:X' : nil)
+        else
+          rail_strip(@on, x, @on.m1[i]); rail_strip(@op, x, @op.m1[i])
+        end
+      end
+      hpin(up, 'X', @xo, @on.m1[0][0], @op.m1[0][1])
+      # S pad of the select inverter (track row trk(1)), A1 pin column
+      @sy = trk(1)
+      cpad(@sn, 0, @spx, @sy, 'S')
+      v1(up, @spx, @sy + land - min_m1_len, @sy + land)
+      # y pad: beyond the last output strip, every finger gate joined by a poly bar
+      cpad(@on, @ng - 1, @ypx, @yp, 'y')
+      v1(up, @ypx, @yp + land - min_m1_len, @yp + land)
+      if @ng > 1
+        pd = D['pad'] / 2
+        hbox('GatPoly', up, @on.gates.first[1], @yp - pd, @on.gates.last[2], @yp + pd)
+        # X strips joined by Metal1 below the N strips (toward the rail they are not joined)
+      end
+      pin_lo = trk(0) - land
+      v1(up, @a1pin, pin_lo, T['pins']['y_extent'][1])
+      hpin(up, 'A1', @a1pin, pin_lo, T['pins']['y_extent'][1])
+    end
+
+    # Metal2 across the VDD line (cell coordinates)
+    def cross
+      yl = @yp
+      ya1 = H - trk(2)
+      ysb = H - trk(3)
+      ys = H - @sy
+      # sb: lower pad column -> upper sb strip
+      m2col(@sbv, yl, ysb, tag: 'm2:sb')
+      m2row(ysb, @sbv, @u0, tag: 'm2:sb')
+      via(@u0, ysb)
+      # A1: lower pad -> upper pin
+      m2col(@a1x, yl, ya1, tag: 'm2:A1')
+      m2row(ya1, @a1pin, @a1x, tag: 'm2:A1')
+      via(@a1pin, ya1)
+      # S: lower pin -> upper select pad
+      m2col(@svx, yl, ys, tag: 'm2:S')
+      m2row(ys, @spx, @svx, tag: 'm2:S')
+      via(@spx, ys)
+      # y: lower jog -> upper pad
+      m2col(@ypx, @yv2, H - @yp, tag: 'm2:y')
+      via(@ypx, H - @yp)
     end
   end
 
