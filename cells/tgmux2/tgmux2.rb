@@ -1,149 +1,196 @@
 # romux_tgmux2_<drive>: X = S ? A1 : A0 with two CMOS transmission gates.
-# Lower half: [INV A0 | TG0] [TG1 | INV A1] [INV S]; upper half: output inverter.
-# Gate pads sit in pad columns on the 0.48 grid; Metal2 tracks (template metal2_tracks)
-# join them; sb and S cross each other through two jog columns.
-require_relative '../../layout/lib/romux_layout'
+#
+# Lower half: input inverter A0 and TG0 in one row of shared diffusion, then the select
+# inverter:  N: VSS -A0- a0b -sb- m   [ sb -S- VSS ]
+#            P: VDD -A0- a0b -S-  m   [ sb -S- VDD ]
+# TG0's gate is split (N sb, P S): the N stub runs under the m riser to a pad in the gap
+# before the select inverter and is bridged by Metal1 to the sb riser; the P stub runs on to
+# the select inverter's gate (S in poly). A0 and S pins are the row-end pad columns.
+# Upper half: input inverter A1 and TG1, then the output inverter (ng_out fingers):
+#            N: VSS -A1- a1b -S-  m   [ VSS -m- X (-m- VSS ...) ]
+#            P: VDD -A1- a1b -sb- m   [ VDD -m- X (-m- VDD ...) ]
+# TG1's pads (S outer, sb inner) share one column after the m riser; Metal2 brings sb and S
+# across the VDD line, and m joins the lower m by Metal2 and the output gate by Metal1 above
+# the pads. Narrow risers (Cnt_a wide Metal1) let a pad sit one pad_off from its gate.
+require_relative '../../layout/lib/romux_compact_mux2'
 
 module Romux
-  class TGMux2 < DeviceCell
+  class TGMux2 < CompactCell
     FAMILY = 'tgmux2'
-
-    def pins
-      # A0, A1, S: gate pads; X: output strip (upper half). Drawn in routing, labelled last.
-    end
+    SMALL = %w[MNI0 MPI0 MNI1 MPI1 MNS MPS MNT0 MPT0 MNT1 MPT1].freeze
 
     def devices
       d = @dv
-      l = ->(m) { d[m][:l] }
-      @i1 = [[['A0', l['MNI0']], ['tg0', l['MNT0']]], ['VSS', 'a0b', 'm']]
-      @i1p = [[['A0', l['MPI0']], ['tg0', l['MPT0']]], ['VDD', 'a0b', 'm']]
-      @i2 = [[['tg1', l['MNT1']], ['A1', l['MNI1']]], ['m', 'a1b', 'VSS']]
-      @i2p = [[['tg1', l['MPT1']], ['A1', l['MPI1']]], ['m', 'a1b', 'VDD']]
-      @i3 = [[['S', l['MNS']]], ['sb', 'VSS']]
-      @i3p = [[['S', l['MPS']]], ['sb', 'VDD']]
-      # output inverter: ng_out fingers of W/ng each (one finger's height at every drive);
-      # two or more fingers share drains: VSS X VSS [X VSS ...]
+      @l = d['MNO'][:l]
+      SMALL.each do |m|
+        raise "#{@name}: #{m} is drawn in one finger" unless d[m][:ng] == 1
+        raise "#{@name}: #{m} length differs from the row's" unless d[m][:l] == @l
+      end
+      @wn = d['MNI0'][:w]
+      @wp = d['MPI0'][:w]
+      SMALL.each do |m|
+        raise "#{@name}: #{m} width differs from its row's" unless d[m][:w] == (d[m][:kind] == :n ? @wn : @wp)
+      end
       @ng = d['MNO'][:ng]
       raise "#{@name}: N and P output fingers differ" unless d['MPO'][:ng] == @ng
-      if @ng == 1
-        @i4 = [[['m', l['MNO']]], ['X', 'VSS']]
-        @i4p = [[['m', l['MPO']]], ['X', 'VDD']]
-      else
-        nd = (0..@ng).map { |i| i.even? ? 'VSS' : 'X' }
-        @i4 = [[['m', l['MNO']]] * @ng, nd]
-        @i4p = [[['m', l['MPO']]] * @ng, nd.map { |n| n == 'VSS' ? 'VDD' : n }]
-      end
+    end
+
+    def narrow_gap
+      D['strip_w'] / 2 + R['M1_b'] + R['Cnt_a'] / 2    # a pad beside a narrow riser
     end
 
     def placement
-      d = @dv
-      @g0 = T['devices']['edge_margin']
-      @n1, @p1 = pair(:lower, island_after(@g0), d['MNI0'][:w], d['MPI0'][:w], @i1, @i1p, 'I1')
-      @g1a = pad_col_after(@n1.x1)
-      @g1j = @g1a + SITE_W
-      @g1m = @g1j + 2 * SITE_W            # sb and S Metal2 stubs on one track must clear M2.b
-      @g1k = @g1m + SITE_W
-      @n2, @p2 = pair(:lower, island_after(@g1k), d['MNT1'][:w], d['MPT1'][:w], @i2, @i2p, 'I2')
-      @g2 = pad_col_after(@n2.x1)
-      @n3, @p3 = pair(:lower, island_after(@g2), d['MNS'][:w], d['MPS'][:w], @i3, @i3p, 'I3')
-      @g3 = pad_col_after(@n3.x1)
-      @n4, @p4 = pair(:upper, island_after(@g3), d['MNO'][:w] / @ng, d['MPO'][:w] / @ng, @i4, @i4p, 'I4')
-      self.width = @n4.x1 + island_after(0)
-    end
-
-    # output inverter fingers: every rail strip to its rail, every X strip N to P, every gate
-    # N to P; the gates joined by a GatPoly bar at the m pad's y (below the PMOS), the X strips
-    # by a Metal1 bar just above the NMOS strips
-    def output_stage
-      n, p = @n4, @p4
-      n.strips.each_with_index do |(net, x), i|
-        if net == 'X'
-          m1v(x, yy(n.half, (n.y0 + n.y1) / 2), yy(p.half, (p.y0 + p.y1) / 2))
-        else
-          m1v(x, yy(n.half, 0.0), yy(n.half, (n.y0 + n.y1) / 2))
-          px = p.strips[i][1]
-          m1v(px, MID, yy(p.half, (p.y0 + p.y1) / 2))
-        end
-      end
-      n.gates.each_index { |gi| join_gate(n, p, gi) }
-      return if @ng == 1
-      pd = D['pad'] / 2
-      yc = pad_y(p)
-      hbox('GatPoly', p.half, p.gates.first[1], yc - pd, p.gates.last[2], yc + pd)
-      xs = n.strips.select { |net, _| net == 'X' }.map(&:last)
-      return if xs.size < 2
-      # Metal1 bar: M1.b above the NMOS strips' Metal1 (contacts top + M1.c1)
-      top = n.y1 - (n.y1 - n.y0 - strip_span(n)) / 2 + R['M1_c1']
-      m1h(yy(n.half, top + R['M1_b'] + D['strip_w'] / 2), xs.min - D['strip_w'] / 2, xs.max + D['strip_w'] / 2)
-    end
-
-    # Cont column span of an island's strips (as contacts() draws them)
-    def strip_span(isl)
-      pitch = R['Cnt_a'] + R['Cnt_b']
-      k = ((isl.y1 - isl.y0 - 2 * R['Cnt_c'] + R['Cnt_b']) / pitch + 1e-9).floor
-      k * R['Cnt_a'] + (k - 1) * R['Cnt_b']
+      p = pitch(@l)
+      # the A0/A1 pad on a grid column one narrow_gap left of the a0b/a1b riser
+      @pinx = grid
+      @s0 = @pinx + narrow_gap - p
+      @s0 = @pinx + narrow_gap - p + grid while @s0 - head < R['Act_b'] / 2
+      @x = (0..2).map { |i| @s0 + i * p }            # VSS, a0b|a1b, m
+      @pc = @x[2] + narrow_gap                         # split-gate pad column
+      gap = 2 * head + R['Act_b']
+      @s3 = @x[2] + gap                                # select inverter sb strip (lower)
+      @s4 = @s3 + p
+      # S pin: first grid column one narrow_gap right of the sb riser
+      @spin = snap_up(@s3 + narrow_gap, grid)
+      # upper output inverter: first strip one Gat_d past the inner pad's poly, the first X
+      # strip on the grid
+      u3min = @pc + D['pad'] / 2 + R['Gat_d'] + head
+      @xo = snap_up(u3min + p, grid)
+      @u3 = @xo - p
+      @ox = (0..@ng).map { |i| @u3 + i * p }
+      self.width = [@s4 + head, @ox.last + head].max + R['Act_b'] / 2
     end
 
     def routing
+      lower
+      upper
+      cross
+    end
+
+    def lower
       lo = :lower
-      t = ->(i) { track(lo, i) }   # 0: 1.68 1: 2.10 2: 2.52 3: 2.94
-      # supplies and N-P joins
-      [[@n1, @p1], [@n2, @p2], [@n3, @p3]].each do |n, p|
-        to_rail(n, 'VSS')
-        to_rail(p, 'VDD')
+      d = @dv
+      yp = via_low
+      pin_lo = trk(0) - land
+      pin_hi = trk(1) + land
+      @n1 = row(:n, lo, @s0, @wn, @l, %w[A0 sb], %w[VSS a0b m], name: 'I0N',
+                cont: { 1 => { narrow: true }, 2 => { narrow: true } })
+      @p1 = row(:p, lo, @s0, @wp, @l, %w[A0 S], %w[VDD a0b m], name: 'I0P',
+                cont: { 1 => { narrow: true }, 2 => { narrow: true } })
+      @ns = row(:n, lo, @s3, d['MNS'][:w], @l, ['S'], %w[sb VSS], name: 'SN', cont: { 0 => { narrow: true } })
+      @ps = row(:p, lo, @s3, d['MPS'][:w], @l, ['S'], %w[sb VDD], name: 'SP', cont: { 0 => { narrow: true } })
+      join_gate(@n1, @p1, 0)
+      join_gate(@ns, @ps, 0)
+      rail_strip(@n1, @x[0], @n1.m1[0]); rail_strip(@p1, @x[0], @p1.m1[0])
+      rail_strip(@ns, @s4, @ns.m1[1]); rail_strip(@ps, @s4, @ps.m1[1])
+      v1(lo, @x[1], @n1.m1[1][0], @p1.m1[1][1], narrow: true, tag: 'wire:a0b')
+      v1(lo, @x[2], @n1.m1[2][0], @p1.m1[2][1], narrow: true, tag: 'wire:m')
+      v1(lo, @s3, @ns.m1[0][0], @ps.m1[0][1], narrow: true, tag: 'wire:sb')
+      # A0: pad at the row end, pin
+      cpad(@n1, 0, @pinx, yp, 'A0')
+      v1(lo, @pinx, pin_lo, pin_hi); hpin(lo, 'A0', @pinx, pin_lo, pin_hi)
+      # TG0 N gate (sb): outer pad in the gap column, bridged to the sb riser
+      ylo = @n1.y1 + R['Cnt_e'] + R['Cnt_a'] / 2
+      ysb = cpad(@n1, 1, @pc, ylo, 'sb')
+      hbox('Metal1', lo, @pc, ysb[0], @s3, ysb[0] + D['strip_w'], tag: 'wire:sb')
+      # TG0 P gate (S): a poly bridge at the inner pad height to the select inverter's gate
+      _, a, b = @p1.gates[1]
+      _, c, e = @ns.gates[0]
+      yhi = @p1.y0 - R['Cnt_e'] - R['Cnt_a'] / 2
+      hbox('GatPoly', lo, a, yhi - @l / 2, e, yhi + @l / 2)
+      hbox('GatPoly', lo, a, yhi - @l / 2, b, @p1.y0)
+      # S: pad at the select inverter's row end, pin, Metal2 up from the pad
+      cpad(@ns, 0, @spin, yp, 'S')
+      v1(lo, @spin, pin_lo, pin_hi); hpin(lo, 'S', @spin, pin_lo, pin_hi)
+      hvia(lo, @spin, yp)
+      # m and sb to Metal2 on their P strips
+      @ym = trk(3)
+      hvia(lo, @x[2], @ym, dir: :h)
+      hvia(lo, @s3, @ym, dir: :h)
+      @yp = yp
+    end
+
+    def upper
+      up = :upper
+      d = @dv
+      @n2 = row(:n, up, @s0, @wn, @l, %w[A1 S], %w[VSS a1b m], name: 'I1N',
+                cont: { 1 => { narrow: true }, 2 => { narrow: true } })
+      @p2 = row(:p, up, @s0, @wp, @l, %w[A1 sb], %w[VDD a1b m], name: 'I1P',
+                cont: { 1 => { narrow: true }, 2 => { narrow: true } })
+      join_gate(@n2, @p2, 0)
+      rail_strip(@n2, @x[0], @n2.m1[0]); rail_strip(@p2, @x[0], @p2.m1[0])
+      v1(up, @x[1], @n2.m1[1][0], @p2.m1[1][1], narrow: true, tag: 'wire:a1b')
+      v1(up, @x[2], @n2.m1[2][0], @p2.m1[2][1], narrow: true, tag: 'wire:m')
+      pin_lo = trk(0) - land
+      pin_hi = trk(1) + land
+      cpad(@n2, 0, @pinx, @yp, 'A1')
+      v1(up, @pinx, pin_lo, pin_hi); hpin(up, 'A1', @pinx, pin_lo, pin_hi)
+      # TG1 pads in one column: S (N gate) outer, Metal1 up to the lowest Via1; sb (P gate)
+      # inner, its Via1 one Metal2 space above
+      ylo = @n2.y1 + R['Cnt_e'] + R['Cnt_a'] / 2
+      ys = cpad(@n2, 1, @pc, ylo, 'S')
+      v1(up, @pc, ys[0], @yp + land)
+      hvia(up, @pc, @yp)
+      @ysbv = @yp + 2 * land + R['M2_b']
+      ysbc = @ysbv - land + R['M1_c1'] + R['Cnt_a'] / 2
+      ysbc = [ysbc, @p2.y0 - R['Cnt_e'] - R['Cnt_a'] / 2].min
+      ysb = cpad(@p2, 1, @pc, ysbc, 'sb')
+      hvia(up, @pc, @ysbv)
+      # M1.d: the inner pad and its landing widen away from the m riser
+      wa = snap_up(R['M1_d'] / (2 * land), R['grid']) + R['grid']
+      hbox('Metal1', up, @pc - D['strip_w'] / 2, @ysbv - land, @pc - D['strip_w'] / 2 + wa, @ysbv + land)
+      # output inverter: VSS m X m VSS ...
+      nd = (0..@ng).map { |i| i.even? ? 'VSS' : 'X' }
+      @on = row(:n, up, @u3, d['MNO'][:w] / @ng, @l, ['m'] * @ng, nd, name: 'ON',
+                cont: nd.each_index.to_h { |i| [i, i.zero? ? { n: 1 } : {}] })
+      @op = row(:p, up, @u3, d['MPO'][:w] / @ng, @l, ['m'] * @ng, nd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP',
+                cont: nd.each_index.to_h { |i| [i, i.zero? ? { n: 1 } : {}] })
+      @ng.times { |gi| join_gate(@on, @op, gi) }
+      xs = []
+      @ox.each_with_index do |x, i|
+        if nd[i] == 'X'
+          v1(up, x, @on.m1[i][0], @op.m1[i][1], tag: i == 1 ? 'wire:X' : nil)
+          xs << x
+        else
+          rail_strip(@on, x, @on.m1[i]); rail_strip(@op, x, @op.m1[i])
+        end
       end
-      join_np(@n1, @p1, 'a0b'); join_np(@n1, @p1, 'm')
-      join_np(@n2, @p2, 'm'); join_np(@n2, @p2, 'a1b')
-      join_np(@n3, @p3, 'sb')
-      join_gate(@n1, @p1, 0); join_gate(@n2, @p2, 1); join_gate(@n3, @p3, 0)
-      output_stage
-      # A0: shared gate, pad left, pin column g0 (pad Metal1 stretched down)
-      ya = gate_pad(@n1, 0, @g0, 'A0')
-      low = T['rails']['width'] / 2 + R['M1_b']
-      m1v(@g0, low, ya[1])
-      pin('A0', @g0, low, ya[1])
-      # TG0: N gate sb, P gate S, pads in g1a
-      sb1 = gate_pad(@n1, 1, @g1a, 'sb')
-      s1 = gate_pad(@p1, 1, @g1a, 'S')
-      m1v(@g1a, sb1[0], t[0]); via(@g1a, t[0])
-      m1v(@g1a, s1[0], t[3]); via(@g1a, t[3])
-      # TG1: N gate S, P gate sb, pads in g1k
-      s2 = gate_pad(@n2, 0, @g1k, 'S')
-      sb2 = gate_pad(@p2, 0, @g1k, 'sb')
-      m1v(@g1k, s2[0], t[0]); via(@g1k, t[0])
-      m1v(@g1k, sb2[0], t[2]); via(@g1k, t[2])
-      # sb: g1a(t0) -> g1j jog -> t2 -> g1k and the select inverter output
-      m2h(t[0], @g1a, @g1j, tag: 'm2:sb:a')
-      via(@g1j, t[0]); m1v(@g1j, t[0], t[2]); via(@g1j, t[2])
-      m2h(t[2], @g1j, sx(@n3, 'sb'), tag: 'm2:sb:b')
-      via(sx(@n3, 'sb'), t[2])
-      # S: g1a(t3) -> g1m jog -> t0 -> g1k; pin S and the select inverter gate in g2
-      m2h(t[3], @g1a, @g2, tag: 'm2:S:a')
-      via(@g1m, t[3]); m1v(@g1m, t[0], t[3]); via(@g1m, t[0])
-      m2h(t[0], @g1m, @g1k, tag: 'm2:S:b')
-      ys = gate_pad(@p3, 0, @g2, 'S')
-      top = MID - T['rails']['width'] / 2 - R['M1_b']
-      m1v(@g2, ys[0], top); via(@g2, t[3])
-      pin('S', @g2, ys[0], top)
-      # A1: pad right of island 2, in g2 below the S pad
-      y1 = gate_pad(@n2, 1, @g2, 'A1')
-      m1v(@g2, low, y1[1])
-      pin('A1', @g2, low, y1[1])
-      # m: both TG outputs -> output inverter gate (upper half) on Metal2
-      via(sx(@n1, 'm'), t[1]); via(sx(@n2, 'm'), t[1])
-      m2h(t[1], sx(@n1, 'm'), @g3, tag: 'm2:m')
-      ym = gate_pad(@p4, 0, @g3, 'm')
-      yv = (ym[0] + ym[1]) / 2
-      m1v(@g3, ym[1] - min_m1_len, ym[1])
-      via(@g3, yv, dir: :v)
-      m2v(@g3, t[1], (yv / R['grid']).round * R['grid'])
-      # X: output strip
-      xx = sx(@n4, 'X')
-      pin('X', xx, yy(:upper, (@p4.y0 + @p4.y1) / 2), yy(:upper, (@n4.y0 + @n4.y1) / 2))
+      hpin(up, 'X', @xo, @on.m1[1][0], @op.m1[1][1])
+      # m pad on the first (rail) strip column; m from the TG1 m strip by Metal1 above the
+      # inner pad
+      ymp = @yp
+      cpad(@on, 0, @u3, ymp, 'm')
+      if @ng > 1
+        pd = D['pad'] / 2
+        hbox('GatPoly', up, @on.gates.first[1], ymp - pd, @on.gates.last[2], ymp + pd)
+      end
+      yb0 = [ysb[1], @ysbv + land].max + R['M1_b']
+      yb1 = yb0 + R['M1_a']
+      hbox('Metal1', up, @x[2] - R['Cnt_a'] / 2, yb0, @u3 + R['M1_a'] / 2, yb1, tag: 'wire:m')
+      hbox('Metal1', up, @u3 - R['M1_a'] / 2, ymp, @u3 + R['M1_a'] / 2, yb1)
+      v1(up, @x[2], yb0, trk(3))                      # the m strip's Via1 landing meets the bar
+      @ymb = yb1
+    end
+
+    # Metal2 across the VDD line (cell coordinates)
+    def cross
+      ym_lo = @ym
+      ym_up = H - trk(3)
+      # m: lower m strip -> upper m strip
+      m2col(@x[2], ym_lo, ym_up, tag: 'm2:m')
+      via(@x[2], ym_up)
+      # sb: lower sb strip -> jog -> upper inner pad
+      yj = H - trk(2)
+      ysb = H - @ysbv
+      m2col(@s3, ym_lo, yj, tag: 'm2:sb')
+      m2row(yj, @pc, @s3, tag: 'm2:sb')
+      m2col(@pc, yj, ysb, tag: 'm2:sb')
+      # S: lower pin -> upper outer pad
+      ys = H - @yp
+      m2col(@spin, @yp, ys, tag: 'm2:S')
+      m2row(ys, @pc, @spin, tag: 'm2:S')
     end
   end
 
   CELLS << [TGMux2, 'romux_tgmux2_1', [1]]
-  CELLS << [TGMux2, 'romux_tgmux2_2', [2]]
-  CELLS << [TGMux2, 'romux_tgmux2_4', [4]]
 end
