@@ -14,47 +14,92 @@ require_relative '../../layout/lib/romux_compact_mux2'
 module Romux
   class AOIMux2 < CompactCell
     FAMILY = 'aoimux2'
+    K = 1                                   # gates per logical input (fsmux2: 2, in series)
+    AOI_N = %w[MNA0 MNB0 MNA1 MNB1].freeze
+    AOI_P = %w[MPA0 MPB0 MPA1 MPB1].freeze
+    SEL = %w[MNS MPS].freeze
+    OUT = %w[MNO MPO].freeze
 
     def devices
       d = @dv
-      @l = d['MNA0'][:l]
-      %w[MNA0 MNB0 MNA1 MNB1 MPA0 MPB0 MPA1 MPB1 MNS MPS].each do |m|
+      c = self.class
+      @l = d[c::AOI_N[0]][:l]
+      (c::AOI_N + c::AOI_P + c::SEL).each do |m|
         raise "#{@name}: #{m} is drawn in one finger" unless d[m][:ng] == 1
         raise "#{@name}: #{m} length differs from the row's" unless d[m][:l] == @l
       end
-      @wn = d['MNA0'][:w]
-      @wp = d['MPA0'][:w]
-      %w[MNB0 MNA1 MNB1].each { |m| raise "#{@name}: AOI N widths differ" unless d[m][:w] == @wn }
-      %w[MPB0 MPA1 MPB1].each { |m| raise "#{@name}: AOI P widths differ" unless d[m][:w] == @wp }
-      @ng = d['MNO'][:ng]
-      raise "#{@name}: N and P output fingers differ" unless d['MPO'][:ng] == @ng
+      @wn = d[c::AOI_N[0]][:w]
+      @wp = d[c::AOI_P[0]][:w]
+      c::AOI_N.each { |m| raise "#{@name}: AOI N widths differ" unless d[m][:w] == @wn }
+      c::AOI_P.each { |m| raise "#{@name}: AOI P widths differ" unless d[m][:w] == @wp }
+      @ng = d[c::OUT[0]][:ng]
+      raise "#{@name}: N and P output fingers differ" unless d[c::OUT[1]][:ng] == @ng
+    end
+
+    def k
+      self.class::K
+    end
+
+    # contact-to-gate distance in the AOI row: a strip whose contact sits below a narrow P
+    # row widens its Activ there (dog-bone), which needs Gat_d + Cnt_c
+    def cgap
+      @wp < 2 * land + R['Cnt_c'] + R['Cnt_a'] ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
+    end
+
+    def narrow_gap
+      D['strip_w'] / 2 + R['M1_b'] + R['Cnt_a'] / 2    # a pad beside a narrow riser
+    end
+
+    # the AOI row: per logical input K gates in series (nil between them)
+    def aoi_gates
+      %w[sb A0 A1 S].flat_map { |g| [g] * k }
+    end
+
+    def aoi_diffs(main)
+      main.each_with_index.flat_map { |n, i| i.zero? ? [n] : [nil] * (k - 1) + [n] }
+    end
+
+    def main(i)
+      i * k
     end
 
     def placement
-      p = pitch(@l)
-      off = pad_off(@l)
       m2p = R['M2_a'] + R['M2_b']
-      # lower: the A0 pin (pad off the free strip s1) on the first grid column that leaves the
-      # row end its Act.b half-space and the sb Metal2 column (m2p left of the VDD column s1)
-      s0min = [head + R['Act_b'] / 2, R['M2_b'] / 2 + R['M2_a'] / 2 + m2p - p].max
-      @a0x = snap_up(s0min + p + off, grid)
-      @s0 = @a0x - off - p
-      @lx = (0..4).map { |i| @s0 + i * p }
-      @sbx = @a0x - D['pad'] - R['Gat_b']       # sb pad: a poly space left of the A0 pad
+      nd = aoi_diffs(['VSS', :open, 'y', :open, 'VSS'])
+      xs = row_xs(0.0, @l, nd, cgap: cgap)
+      off = ->(i) { xs[main(i)] }
+      gr = ->(gi) { xs[gi] + (nd[gi].nil? ? R['Gat_b'] : R['Cnt_a'] + 2 * cgap) / 2 }
+      # A0 pad: right of sb's gates by a poly space, left of the y riser by narrow_gap; the
+      # first grid column that allows it with the row's left end clear of the cell edge
+      lo_off = gr.(k - 1) + @l + R['Gat_b'] + D['pad'] / 2
+      hi_off = off.(2) - narrow_gap
+      s0min = [head + edge_clear, R['M2_b'] / 2 + R['M2_a'] / 2 + m2p - off.(1)].max
+      @a0x = grid
+      @a0x += grid until @a0x - lo_off >= s0min - 1e-9 || @a0x - hi_off >= s0min - 1e-9
+      @s0 = [s0min, @a0x - hi_off].max
+      raise "#{@name}: no grid column for the A0 pin" if @s0 > @a0x - lo_off + 1e-9
+      @lxall = xs.map { |x| x + @s0 }
+      @lx = (0..4).map { |i| @lxall[main(i)] }
+      @gxl = ->(gi) { gr.(gi) + @s0 }
       @sbv = @lx[1] - m2p                       # sb Metal2 column
-      @a1x = @lx[3] - off
-      @sx = snap_up(@a1x + D['pad'] + R['Gat_b'], grid)
+      csb = (@gxl.(0) + @gxl.(k - 1) + @l) / 2
+      @sbx = [@a0x - D['pad'] - R['Gat_b'], csb].min
+      @a1x = @lx[2] + narrow_gap
+      @sx = snap_up([@a1x + D['pad'] + R['Gat_b'], @gxl.(3 * k - 1) + @l + R['Gat_b'] + D['pad'] / 2].max, grid)
       # upper: the A1 pin on the first grid column, the select inverter's sb strip one
       # Metal1 space right of it; the output inverter's first X strip on the grid
       @a1pin = grid
       u0min = @a1pin + D['strip_w'] + R['M1_b']
+      @sd = ['sb'] + [nil] * (k - 1) + ['VSS']
+      su = row_xs(0.0, @l, @sd)
       gap = 2 * head + R['Act_b']
-      @xo = snap_up(u0min + p + gap, grid)
-      @u0 = @xo - gap - p
-      @u1 = @u0 + p
-      # output fingers: X y VDD|VSS y X ...
-      @ox = (0..@ng).map { |i| @xo + i * p }
-      self.width = [@lx[4] + head + R['Act_b'] / 2, @ox.last + head + R['Act_b'] / 2].max
+      @xo = snap_up(u0min + su.last + gap, grid)
+      @u0 = @xo - gap - su.last
+      @u1 = @u0 + su.last
+      @od = (0...@ng).flat_map { |f| [f.even? ? 'X' : 'VSS'] + [nil] * (k - 1) } + [@ng.even? ? 'X' : 'VSS']
+      @od = @od.map { |n| n == 'X' ? 'X' : n }
+      @ox = row_xs(@xo, @l, @od)
+      self.width = [@lx[4] + head + edge_clear, @ox.last + head + edge_clear].max
       @ypx = @width - R['Gat_b'] / 2 - D['pad'] / 2     # y pad (upper) and y Metal2 column
       @svx = @ypx - m2p                                 # S Metal2 column
       @spx = ((@xo - D['strip_w'] - R['M1_b']) / grid + 1e-9).floor * grid  # upper S pad
@@ -66,26 +111,31 @@ module Romux
       cross
     end
 
+    def gis(j)
+      (j * k...(j + 1) * k).to_a
+    end
+
     def lower
       lo = :lower
-      d = @dv
       yp = via_low                                    # pad row / lowest Via1
       pin_lo = trk(0) - land
       pin_hi = trk(1) + land
       jy0 = pin_hi + R['M1_b']                        # y jog above the pins
       jy1 = jy0 + D['strip_w']
-      @yv2 = jy0 + land                               # Via1 row in the P strips
-      gates = %w[sb A0 A1 S]
-      @n = row(:n, lo, @s0, @wn, @l, gates, ['VSS', nil, 'y', nil, 'VSS'], name: 'AN',
-               cont: { 2 => { narrow: true } })
-      @p = row(:p, lo, @s0, @wp, @l, gates, %w[p VDD p y p], name: 'AP',
-               cont: { 0 => { n: 2 }, 1 => { at: @yv2 }, 2 => { n: 1 }, 3 => { at: @yv2 }, 4 => { n: 1 } })
-      gates.each_index { |gi| join_gate(@n, @p, gi) }
-      # rails
-      [0, 4].each { |i| rail_strip(@n, @lx[i], @n.m1[i]) }
-      # p: bar above the P row, one Metal1 space under the VDD rail
+      @yv2 = jy0 + land                               # Via1 row of the VDD and y P strips
+      pn = aoi_diffs(['VSS', :open, 'y', :open, 'VSS'])
+      pp = aoi_diffs(%w[p VDD p y p])
+      top1 = { n: 1 }
+      @n = row(:n, lo, @s0, @wn, @l, aoi_gates, pn, name: 'AN', cgap: cgap,
+               cont: { main(2) => { narrow: true } })
+      @p = row(:p, lo, @s0, @wp, @l, aoi_gates, pp, name: 'AP', cgap: cgap,
+               cont: { main(0) => (k == 1 ? { n: 2 } : top1), main(1) => { at: @yv2 }, main(2) => top1,
+                       main(3) => { at: @yv2 }, main(4) => top1 })
+      aoi_gates.each_index { |gi| join_gate(@n, @p, gi) }
+      [0, 4].each { |i| rail_strip(@n, @lx[i], @n.m1[main(i)]) }
+      # p: bar above the P row, M1.e under the VDD rail
       bt = MID - T['rails']['width'] / 2 - R['M1_e']
-      [0, 2, 4].each { |i| v1(lo, @lx[i], @p.m1[i][0], bt) }
+      [0, 2, 4].each { |i| v1(lo, @lx[i], @p.m1[main(i)][0], bt) }
       h1(lo, bt - D['strip_w'] / 2, @lx[0] - D['strip_w'] / 2, @lx[4] + D['strip_w'] / 2, tag: 'wire:p')
       # VDD strip by Metal2 from the rail
       hvia(lo, @lx[1], @yv2)
@@ -93,55 +143,64 @@ module Romux
       m2col(@lx[1], @yv2, MID)
       via(@lx[1], MID, dir: :v)
       # y: narrow riser from the N strip, jog above the pins to the P strip and the y column
-      v1(lo, @lx[2], @n.m1[2][0], jy1, narrow: true, tag: 'wire:y')
+      v1(lo, @lx[2], @n.m1[main(2)][0], jy1, narrow: true, tag: 'wire:y')
       hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @ypx + D['strip_w'] / 2, jy1, tag: 'wire:y')
       hvia(lo, @ypx, @yv2)
       # pads
-      cpad(@n, 0, @sbx, yp, 'sb')
-      cpad(@n, 1, @a0x, yp, 'A0')
-      cpad(@n, 2, @a1x, yp, 'A1')
-      cpad(@n, 3, @sx, yp, 'S')
+      cpads(@n, gis(0), @sbx, yp, 'sb')
+      cpads(@n, gis(1), @a0x, yp, 'A0')
+      cpads(@n, gis(2), @a1x, yp, 'A1')
+      cpads(@n, gis(3), @sx, yp, 'S')
       v1(lo, @a0x, pin_lo, pin_hi); hpin(lo, 'A0', @a0x, pin_lo, pin_hi)
       v1(lo, @sx, pin_lo, pin_hi); hpin(lo, 'S', @sx, pin_lo, pin_hi)
       hvia(lo, @sbv, yp)
       hvia(lo, @a1x, yp)
-      [@sbv, @a1x].each { |x| v1(lo, x, yp + land - min_m1_len, yp + land) }
       hvia(lo, @svx, yp)
+      hbox('Metal1', lo, @sx, yp - land, @svx, yp + land)
+      [@sbv, @a1x].each { |x| v1(lo, x, yp + land - min_m1_len, yp + land) }
       @yp = yp
     end
 
     def upper
       up = :upper
       d = @dv
-      p = pitch(@l)
-      @sn = row(:n, up, @u0, d['MNS'][:w], @l, ['S'], %w[sb VSS], name: 'SN')
-      @spr = row(:p, up, @u0, d['MPS'][:w], @l, ['S'], %w[sb VDD], name: 'SP')
-      nd = (0..@ng).map { |i| i.even? ? 'X' : 'VSS' }
-      @on = row(:n, up, @xo, d['MNO'][:w] / @ng, @l, ['y'] * @ng, nd, name: 'ON')
-      @op = row(:p, up, @xo, d['MPO'][:w] / @ng, @l, ['y'] * @ng, nd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP')
-      join_gate(@sn, @spr, 0)
-      @ng.times { |gi| join_gate(@on, @op, gi) }
-      rail_strip(@sn, @u1, @sn.m1[1]); rail_strip(@spr, @u1, @spr.m1[1])
+      sel, out = self.class::SEL, self.class::OUT
+      @sn = row(:n, up, @u0, d[sel[0]][:w], @l, ['S'] * k, @sd, name: 'SN')
+      @spr = row(:p, up, @u0, d[sel[1]][:w], @l, ['S'] * k, @sd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'SP')
+      og = ['y'] * (k * @ng)
+      @on = row(:n, up, @xo, d[out[0]][:w] / @ng, @l, og, @od, name: 'ON')
+      @op = row(:p, up, @xo, d[out[1]][:w] / @ng, @l, og, @od.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP')
+      k.times { |gi| join_gate(@sn, @spr, gi) }
+      og.each_index { |gi| join_gate(@on, @op, gi) }
+      rail_strip(@sn, @u1, @sn.m1[@sd.size - 1]); rail_strip(@spr, @u1, @spr.m1[@sd.size - 1])
       v1(up, @u0, @sn.m1[0][0], @spr.m1[0][1], tag: 'wire:sb')
-      @ox.each_with_index do |x, i|
-        if i.even?
+      xs = []
+      @od.each_with_index do |n, i|
+        next if n.nil?
+        x = @ox[i]
+        if n == 'X'
           v1(up, x, @on.m1[i][0], @op.m1[i][1], tag: i.zero? ? 'wire:X' : nil)
+          xs << x
         else
           rail_strip(@on, x, @on.m1[i]); rail_strip(@op, x, @op.m1[i])
         end
       end
       hpin(up, 'X', @xo, @on.m1[0][0], @op.m1[0][1])
-      # S pad of the select inverter (track row trk(1)), A1 pin column
+      # X strips of several fingers: a Metal1 bar in the channel above the y pad row
+      if xs.size > 1
+        yb = trk(1) + land + R['M1_b'] + D['strip_w'] / 2
+        h1(up, yb, xs.first - D['strip_w'] / 2, xs.last + D['strip_w'] / 2, tag: 'wire:X')
+      end
+      # S pad of the select inverter (track row trk(1))
       @sy = trk(1)
-      cpad(@sn, 0, @spx, @sy, 'S')
+      cpads(@sn, (0...k).to_a, @spx, @sy, 'S')
       v1(up, @spx, @sy + land - min_m1_len, @sy + land)
       # y pad: beyond the last output strip, every finger gate joined by a poly bar
-      cpad(@on, @ng - 1, @ypx, @yp, 'y')
+      cpads(@on, [og.size - 1], @ypx, @yp, 'y')
       v1(up, @ypx, @yp + land - min_m1_len, @yp + land)
-      if @ng > 1
+      if og.size > 1
         pd = D['pad'] / 2
         hbox('GatPoly', up, @on.gates.first[1], @yp - pd, @on.gates.last[2], @yp + pd)
-        # X strips joined by Metal1 below the N strips (toward the rail they are not joined)
       end
       pin_lo = trk(0) - land
       v1(up, @a1pin, pin_lo, T['pins']['y_extent'][1])
@@ -154,19 +213,15 @@ module Romux
       ya1 = H - trk(2)
       ysb = H - trk(3)
       ys = H - @sy
-      # sb: lower pad column -> upper sb strip
       m2col(@sbv, yl, ysb, tag: 'm2:sb')
       m2row(ysb, @sbv, @u0, tag: 'm2:sb')
       via(@u0, ysb)
-      # A1: lower pad -> upper pin
       m2col(@a1x, yl, ya1, tag: 'm2:A1')
       m2row(ya1, @a1pin, @a1x, tag: 'm2:A1')
       via(@a1pin, ya1)
-      # S: lower pin -> upper select pad
       m2col(@svx, yl, ys, tag: 'm2:S')
       m2row(ys, @spx, @svx, tag: 'm2:S')
       via(@spx, ys)
-      # y: lower jog -> upper pad
       m2col(@ypx, @yv2, H - @yp, tag: 'm2:y')
       via(@ypx, H - @yp)
     end

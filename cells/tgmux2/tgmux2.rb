@@ -44,7 +44,7 @@ module Romux
       # the A0/A1 pad on a grid column one narrow_gap left of the a0b/a1b riser
       @pinx = grid
       @s0 = @pinx + narrow_gap - p
-      @s0 = @pinx + narrow_gap - p + grid while @s0 - head < R['Act_b'] / 2
+      @s0 = @pinx + narrow_gap - p + grid while @s0 - head < edge_clear
       @x = (0..2).map { |i| @s0 + i * p }            # VSS, a0b|a1b, m
       @pc = @x[2] + narrow_gap                         # split-gate pad column
       gap = 2 * head + R['Act_b']
@@ -58,7 +58,7 @@ module Romux
       @xo = snap_up(u3min + p, grid)
       @u3 = @xo - p
       @ox = (0..@ng).map { |i| @u3 + i * p }
-      self.width = [@s4 + head, @ox.last + head].max + R['Act_b'] / 2
+      self.width = [@s4 + head, @ox.last + head].max + edge_clear
     end
 
     def routing

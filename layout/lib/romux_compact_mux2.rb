@@ -30,6 +30,11 @@ module Romux
       R['Gat_b'] + D['pad'] / 2 + l / 2 - pitch(l) / 2
     end
 
+    # Activ to the cell's side edge: half an Act.b, and pSD.c inside the PMOS band's pSD
+    def edge_clear
+      [R['Act_b'] / 2, R['pSD_c'] - T['nwell']['psd_x_overhang']].max
+    end
+
     def land
       R['V1_a'] / 2 + R['V1_c1']
     end
@@ -65,37 +70,62 @@ module Romux
     end
 
     # one row of shared diffusion. x0: first strip centre; w: gate width; l: gate length;
-    # gates: nets (one per gate); diffs: nets (nil = uncontacted series node, same pitch);
-    # cont: {strip index => spec}, spec = {n:, at: :outer|:inner|y_centre, narrow: bool}
-    # Contacts default to as many as fit, from the row's outer edge (rail side).
-    def row(kind, half, x0, w, l, gates, diffs, name:, cont: {})
+    # gates: nets (one per gate); diffs: nets per diffusion region: a net (contacted strip),
+    # :open (uncontacted, contacted spacing, so it lines up with a contacted strip of the
+    # other row) or nil (uncontacted series node at Gat_b);
+    # cgap: contact-to-gate distance (Cnt_f; Gat_d + Cnt_c where a strip's Activ widens);
+    # cont: {diff index => spec}, spec = {n:, at: :outer|:inner|y_centre, narrow: bool}.
+    # A contact placed (at:) beyond the gate width widens the Activ under its strip only
+    # (dog-bone; needs cgap >= Gat_d + Cnt_c). Contacts default to as many as fit, from the
+    # row's outer edge (rail side).
+    def row(kind, half, x0, w, l, gates, diffs, name:, cont: {}, cgap: R['Cnt_f'])
       y0, y1 = kind == :n ? [D['n_y0'], D['n_y0'] + w] : [D['p_y1'] - w, D['p_y1']]
-      p = pitch(l)
-      xs = diffs.each_index.map { |i| x0 + i * p }
+      reg = ->(d) { d.nil? ? R['Gat_b'] : R['Cnt_a'] + 2 * cgap }
+      xs = [x0]
+      (1...diffs.size).each { |i| xs << xs[-1] + reg.(diffs[i - 1]) / 2 + l + reg.(diffs[i]) / 2 }
       hbox('Activ', half, xs.first - head, y0, xs.last + head, y1, tag: "activ:#{name}")
       gx = gates.each_with_index.map do |g, i|
-        a = xs[i] + p / 2 - l / 2
+        a = xs[i] + reg.(diffs[i]) / 2
         hbox('GatPoly', half, a, y0 - R['Gat_c'], a + l, y1 + R['Gat_c'], tag: "gate:#{name}")
         [g, a, a + l]
       end
       strips = []
       m1 = {}
       diffs.each_with_index do |net, i|
-        next unless net
+        next if net.nil? || net == :open
         spec = cont[i] || {}
         ys = cont_ys(kind, y0, y1, spec)
+        c = R['Cnt_a'] / 2
         ys.each do |yc|
-          hbox('Cont', half, xs[i] - R['Cnt_a'] / 2, yc - R['Cnt_a'] / 2, xs[i] + R['Cnt_a'] / 2,
-               yc + R['Cnt_a'] / 2, tag: "cont:#{net}:#{name}")
+          hbox('Cont', half, xs[i] - c, yc - c, xs[i] + c, yc + c, tag: "cont:#{net}:#{name}")
         end
-        mw = spec[:narrow] ? R['Cnt_a'] / 2 : D['strip_w'] / 2
-        my0 = ys.min - R['Cnt_a'] / 2 - R['M1_c1']
-        my1 = ys.max + R['Cnt_a'] / 2 + R['M1_c1']
+        ea, eb = ys.min - c - R['Cnt_c'], ys.max + c + R['Cnt_c']
+        if ea < y0 - 1e-9 || eb > y1 + 1e-9
+          hbox('Activ', half, xs[i] - head, [ea, y0].min, xs[i] + head, [eb, y1].max)
+        end
+        mw = spec[:narrow] ? c : D['strip_w'] / 2
+        my0 = ys.min - c - R['M1_c1']
+        my1 = ys.max + c + R['M1_c1']
         hbox('Metal1', half, xs[i] - mw, my0, xs[i] + mw, my1)
         strips << [net, xs[i]]
         m1[i] = [my0, my1]
       end
       Row.new(kind, half, xs.first - head, xs.last + head, y0, y1, strips, gx, y0, y1, m1, xs)
+    end
+
+    # x extent of a row's diffs (without drawing)
+    def row_xs(x0, l, diffs, cgap: R['Cnt_f'])
+      reg = ->(d) { d.nil? ? R['Gat_b'] : R['Cnt_a'] + 2 * cgap }
+      xs = [x0]
+      (1...diffs.size).each { |i| xs << xs[-1] + reg.(diffs[i - 1]) / 2 + l + reg.(diffs[i]) / 2 }
+      xs
+    end
+
+    # pads for several gates of a row on one contact (each gate bridged to the pad)
+    def cpads(row, gis, x, y, net)
+      r = nil
+      gis.each { |gi| r = cpad(row, gi, x, y, net) }
+      r
     end
 
     def cont_ys(kind, y0, y1, spec)
