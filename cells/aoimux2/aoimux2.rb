@@ -93,12 +93,16 @@ module Romux
       @sd = ['sb'] + [nil] * (k - 1) + ['VSS']
       su = row_xs(0.0, @l, @sd)
       gap = 2 * head + R['Act_b']
-      @xo = snap_up(u0min + su.last + gap, grid)
+      # output fingers: X and rail strips alternate, a rail strip last (the y pad beyond it)
+      main = (0..@ng).map { |f| (f + @ng).odd? ? 'X' : 'VSS' }
+      @od = main.each_with_index.flat_map { |n, i| i.zero? ? [n] : [nil] * (k - 1) + [n] }
+      rx = row_xs(0.0, @l, @od)
+      ix = @od.index('X')
+      @xo = snap_up(u0min + su.last + gap + rx[ix], grid) - rx[ix]
       @u0 = @xo - gap - su.last
       @u1 = @u0 + su.last
-      @od = (0...@ng).flat_map { |f| [f.even? ? 'X' : 'VSS'] + [nil] * (k - 1) } + [@ng.even? ? 'X' : 'VSS']
-      @od = @od.map { |n| n == 'X' ? 'X' : n }
-      @ox = row_xs(@xo, @l, @od)
+      @ox = rx.map { |x| x + @xo }
+      @xpin = @ox[ix]
       self.width = [@lx[4] + head + edge_clear, @ox.last + head + edge_clear].max
       @ypx = @width - R['Gat_b'] / 2 - D['pad'] / 2     # y pad (upper) and y Metal2 column
       @svx = @ypx - m2p                                 # S Metal2 column
@@ -168,8 +172,10 @@ module Romux
       @sn = row(:n, up, @u0, d[sel[0]][:w], @l, ['S'] * k, @sd, name: 'SN')
       @spr = row(:p, up, @u0, d[sel[1]][:w], @l, ['S'] * k, @sd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'SP')
       og = ['y'] * (k * @ng)
+      rails2 = @od.each_index.select { |i| @od[i] == 'VSS' }.to_h { |i| [i, { n: 2 }] }
       @on = row(:n, up, @xo, d[out[0]][:w] / @ng, @l, og, @od, name: 'ON')
-      @op = row(:p, up, @xo, d[out[1]][:w] / @ng, @l, og, @od.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP')
+      @op = row(:p, up, @xo, d[out[1]][:w] / @ng, @l, og, @od.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP',
+                cont: rails2)
       k.times { |gi| join_gate(@sn, @spr, gi) }
       og.each_index { |gi| join_gate(@on, @op, gi) }
       rail_strip(@sn, @u1, @sn.m1[@sd.size - 1]); rail_strip(@spr, @u1, @spr.m1[@sd.size - 1])
@@ -179,17 +185,17 @@ module Romux
         next if n.nil?
         x = @ox[i]
         if n == 'X'
-          v1(up, x, @on.m1[i][0], @op.m1[i][1], tag: i.zero? ? 'wire:X' : nil)
+          v1(up, x, @on.m1[i][0], @op.m1[i][1], tag: xs.empty? ? 'wire:X' : nil)
           xs << x
         else
           rail_strip(@on, x, @on.m1[i]); rail_strip(@op, x, @op.m1[i])
         end
       end
-      hpin(up, 'X', @xo, @on.m1[0][0], @op.m1[0][1])
+      ix = @od.index('X')
+      hpin(up, 'X', @xpin, @on.m1[ix][0], @op.m1[ix][1])
       # X strips of several fingers: a Metal1 bar in the channel above the y pad row
       if xs.size > 1
-        yb = trk(1) + land + R['M1_b'] + D['strip_w'] / 2
-        h1(up, yb, xs.first - D['strip_w'] / 2, xs.last + D['strip_w'] / 2, tag: 'wire:X')
+        h1(up, trk(1), xs.first - D['strip_w'] / 2, xs.last + D['strip_w'] / 2, tag: 'wire:X')
       end
       # S pad of the select inverter (track row trk(1))
       @sy = trk(1)
@@ -228,4 +234,6 @@ module Romux
   end
 
   CELLS << [AOIMux2, 'romux_aoimux2_1', [1]]
+  CELLS << [AOIMux2, 'romux_aoimux2_2', [2]]
+  CELLS << [AOIMux2, 'romux_aoimux2_4', [4]]
 end

@@ -22,6 +22,8 @@ module Romux
     def devices
       super
       d = @dv
+      # ng_out fingers would need their series nodes (no, po) joined across the X strips
+      raise "#{@name}: the output stack is drawn in one finger" unless d['MNOa'][:ng] == 1
       %w[MNS MPS MNO MPO].each do |b|
         raise "#{@name}: #{b} halves differ" unless d["#{b}a"][:w] == d["#{b}b"][:w] && d["#{b}a"][:ng] == d["#{b}b"][:ng]
       end

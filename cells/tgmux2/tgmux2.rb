@@ -144,7 +144,7 @@ module Romux
       @on = row(:n, up, @u3, d['MNO'][:w] / @ng, @l, ['m'] * @ng, nd, name: 'ON',
                 cont: nd.each_index.to_h { |i| [i, i.zero? ? { n: 1 } : {}] })
       @op = row(:p, up, @u3, d['MPO'][:w] / @ng, @l, ['m'] * @ng, nd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP',
-                cont: nd.each_index.to_h { |i| [i, i.zero? ? { n: 1 } : {}] })
+                cont: nd.each_index.to_h { |i| [i, i.zero? ? { n: 1 } : (nd[i] == 'VSS' ? { n: 2 } : {})] })
       @ng.times { |gi| join_gate(@on, @op, gi) }
       xs = []
       @ox.each_with_index do |x, i|
@@ -156,6 +156,7 @@ module Romux
         end
       end
       hpin(up, 'X', @xo, @on.m1[1][0], @op.m1[1][1])
+      h1(up, trk(1), xs.first - D['strip_w'] / 2, xs.last + D['strip_w'] / 2, tag: 'wire:X') if xs.size > 1
       # m pad on the first (rail) strip column; m from the TG1 m strip by Metal1 above the
       # inner pad
       ymp = @yp
@@ -193,4 +194,6 @@ module Romux
   end
 
   CELLS << [TGMux2, 'romux_tgmux2_1', [1]]
+  CELLS << [TGMux2, 'romux_tgmux2_2', [2]]
+  CELLS << [TGMux2, 'romux_tgmux2_4', [4]]
 end
