@@ -229,7 +229,7 @@ module Romux
       m2row(ys, @spx, @svx, tag: 'm2:S')
       via(@spx, ys)
       m2col(@ypx, @yv2, H - @yp, tag: 'm2:y')
-      via(@ypx, H - @yp)
+      via(@ypx, H - @yp, dir: :v)
     end
   end
 
