@@ -40,6 +40,10 @@ module Romux
       self.class::K
     end
 
+    def stacked?
+      k > 1 && @ng > 1
+    end
+
     # contact-to-gate distance in the AOI row: a strip whose contact sits below a narrow P
     # row widens its Activ there (dog-bone), which needs Gat_d + Cnt_c
     def cgap
@@ -94,8 +98,14 @@ module Romux
       su = row_xs(0.0, @l, @sd)
       gap = 2 * head + R['Act_b']
       # output fingers: X and rail strips alternate, a rail strip last (the y pad beyond it)
-      main = (0..@ng).map { |f| (f + @ng).odd? ? 'X' : 'VSS' }
-      @od = main.each_with_index.flat_map { |n, i| i.zero? ? [n] : [nil] * (k - 1) + [n] }
+      if stacked?
+        # split output fingers share their series nodes: X -y- no -y- VSS -y- no -y- X ...,
+        # the no (po) strips joined by a channel bar over the rail strip between them
+        @od = (0..2 * @ng).map { |i| %w[X no VSS no][i % 4] }
+      else
+        main = (0..@ng).map { |f| (f + @ng).odd? ? 'X' : 'VSS' }
+        @od = main.each_with_index.flat_map { |n, i| i.zero? ? [n] : [nil] * (k - 1) + [n] }
+      end
       rx = row_xs(0.0, @l, @od)
       ix = @od.index('X')
       @xo = snap_up(u0min + su.last + gap + rx[ix], grid) - rx[ix]
@@ -103,7 +113,8 @@ module Romux
       @u1 = @u0 + su.last
       @ox = rx.map { |x| x + @xo }
       @xpin = @ox[ix]
-      self.width = [@lx[4] + head + edge_clear, @ox.last + head + edge_clear].max
+      ends = @od.last == 'X' ? narrow_gap + R['Cnt_a'] / 2 + D['pad'] / 2 + R['Gat_b'] / 2 : head + edge_clear
+      self.width = [@lx[4] + head + edge_clear, @ox.last + ends].max
       @ypx = @width - R['Gat_b'] / 2 - D['pad'] / 2     # y pad (upper) and y Metal2 column
       @svx = @ypx - m2p                                 # S Metal2 column
       @spx = ((@xo - D['strip_w'] - R['M1_b']) / grid + 1e-9).floor * grid  # upper S pad
@@ -173,9 +184,10 @@ module Romux
       @spr = row(:p, up, @u0, d[sel[1]][:w], @l, ['S'] * k, @sd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'SP')
       og = ['y'] * (k * @ng)
       rails2 = @od.each_index.select { |i| @od[i] == 'VSS' }.to_h { |i| [i, { n: 2 }] }
-      @on = row(:n, up, @xo, d[out[0]][:w] / @ng, @l, og, @od, name: 'ON')
-      @op = row(:p, up, @xo, d[out[1]][:w] / @ng, @l, og, @od.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP',
-                cont: rails2)
+      rails1 = stacked? ? rails2.transform_values { { n: 1 } } : {}
+      @on = row(:n, up, @xo, d[out[0]][:w] / @ng, @l, og, @od, name: 'ON', cont: rails1)
+      @op = row(:p, up, @xo, d[out[1]][:w] / @ng, @l, og, @od.map { |n| { 'VSS' => 'VDD', 'no' => 'po' }[n] || n },
+                name: 'OP', cont: rails2)
       k.times { |gi| join_gate(@sn, @spr, gi) }
       og.each_index { |gi| join_gate(@on, @op, gi) }
       rail_strip(@sn, @u1, @sn.m1[@sd.size - 1]); rail_strip(@spr, @u1, @spr.m1[@sd.size - 1])
@@ -187,6 +199,8 @@ module Romux
         if n == 'X'
           v1(up, x, @on.m1[i][0], @op.m1[i][1], tag: xs.empty? ? 'wire:X' : nil)
           xs << x
+        elsif n == 'no'
+          next
         else
           rail_strip(@on, x, @on.m1[i]); rail_strip(@op, x, @op.m1[i])
         end
@@ -194,7 +208,18 @@ module Romux
       ix = @od.index('X')
       hpin(up, 'X', @xpin, @on.m1[ix][0], @op.m1[ix][1])
       # X strips of several fingers: a Metal1 bar in the channel above the y pad row
-      if xs.size > 1
+      if stacked?
+        sw = D['strip_w']
+        ni = @od.each_index.select { |i| @od[i] == 'no' }
+        nb0 = @on.m1[ni[0]][1] - R['M1_c1']
+        nb1 = nb0 + sw
+        hbox('Metal1', up, @ox[ni.first] - sw / 2, nb0, @ox[ni.last] + sw / 2, nb1, tag: 'wire:no')
+        xb0 = nb1 + R['M1_b']
+        hbox('Metal1', up, xs.first - sw / 2, xb0, xs.last + sw / 2, xb0 + sw, tag: 'wire:X')
+        pb0 = xb0 + sw + R['M1_b']
+        hbox('Metal1', up, @ox[ni.first] - sw / 2, pb0, @ox[ni.last] + sw / 2, pb0 + sw, tag: 'wire:po')
+        ni.each { |i| v1(up, @ox[i], pb0, @op.m1[i][0] + R['M1_c1']) }
+      elsif xs.size > 1
         h1(up, trk(1), xs.first - D['strip_w'] / 2, xs.last + D['strip_w'] / 2, tag: 'wire:X')
       end
       # S pad of the select inverter (track row trk(1))

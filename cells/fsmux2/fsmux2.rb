@@ -4,7 +4,8 @@
 # between them (Gat_b apart), and one pad joins both gates.
 #   AOI N: VSS -sb-sb- n0 -A0-A0- y -A1-A1- n1 -S-S- VSS
 #   AOI P: p -sb-sb- VDD -A0-A0- p -A1-A1- y -S-S- p
-#   select: sb -S-S- VSS / VDD;  output: X -y-y- VSS / VDD (ng_out fingers)
+#   select: sb -S-S- VSS / VDD;  output: X -y-y- VSS / VDD, or for ng_out fingers
+#   X -y- no -y- VSS -y- no -y- X with the series nodes contacted and joined (one no, one po)
 # The AOI P row is narrower than a contact below the p bar needs, so its VDD and y strips
 # widen their Activ into the channel (dog-bone) and the row steps its contacts back to
 # Gat_d + Cnt_c from the gates.
@@ -22,8 +23,6 @@ module Romux
     def devices
       super
       d = @dv
-      # ng_out fingers would need their series nodes (no, po) joined across the X strips
-      raise "#{@name}: the output stack is drawn in one finger" unless d['MNOa'][:ng] == 1
       %w[MNS MPS MNO MPO].each do |b|
         raise "#{@name}: #{b} halves differ" unless d["#{b}a"][:w] == d["#{b}b"][:w] && d["#{b}a"][:ng] == d["#{b}b"][:ng]
       end
@@ -31,4 +30,5 @@ module Romux
   end
 
   CELLS << [FSMux2, 'romux_fsmux2_1', [1]]
+  CELLS << [FSMux2, 'romux_fsmux2_2', [2]]
 end
