@@ -247,8 +247,13 @@ module Romux
       m2col(@sbv, yl, ysb, tag: 'm2:sb')
       m2row(ysb, @sbv, @u0, tag: 'm2:sb')
       via(@u0, ysb)
-      m2col(@a1x, yl, ya1, tag: 'm2:A1')
-      m2row(ya1, @a1pin, @a1x, tag: 'm2:A1')
+      # A1 leaves its pad sideways at once, so its column and row keep a Via1 landing and
+      # an M2 space away from the X pin's track crossings
+      xj = @xpin - (R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] + R['M2_a'] / 2)
+      xj = [xj, @a1x].min
+      m2box(xj - R['M2_a'] / 2, yl - land, @a1x + R['M2_a'] / 2, yl + land, tag: 'm2:A1')
+      m2col(xj, yl, ya1, tag: 'm2:A1')
+      m2row(ya1, @a1pin, xj, tag: 'm2:A1')
       via(@a1pin, ya1)
       m2col(@svx, yl, ys, tag: 'm2:S')
       m2row(ys, @spx, @svx, tag: 'm2:S')
