@@ -33,10 +33,11 @@ def facts():
 
 
 def passing_pin(facts):
-    """A laid cell clean on every check with a pin on the x grid and enough Metal2 access: the
+    """A laid CMOS cell clean on every check with a pin on the x grid and enough Metal2 access: the
     planted faults start from it, so each one flips a pass into a fail."""
     need = yaml.safe_load((TECH / "template.yaml").read_text())["pins"]["min_access"]
-    for c in L.laid_cells():
+    bias = set(L.bias_cells())
+    for c in [c for c in L.laid_cells() if c not in bias]:     # a CMOS cell: the bias-band case
         f = facts[c]
         if any(f[k] for k in TEMPLATE_CHECKS):
             continue
