@@ -164,7 +164,9 @@ module Romux
     # Activ widens to that height under each contact strip (from the row's outer edge, so the
     # end caps keep their clearance) and the strips step back from the gates to Gat_d + Cnt_c,
     # so the wide Activ keeps Gat.d from the gate poly.
-    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil)
+    # spans: {strip index => [y0, y1]} (half-local) limits that strip's contacts and Metal1 to
+    # a part of the Activ height (a Metal1 bar passes beside its end)
+    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil, spans: {})
       y0, y1 = kind == :n ? [D['n_y0'], D['n_y0'] + w] : [D['p_y1'] - w, D['p_y1']]
       cw = R['Cnt_a'] + 2 * R['Cnt_c']
       neck = w < cw - 1e-9
@@ -179,7 +181,8 @@ module Romux
         if net
           cx = first ? x + R['Cnt_c'] : x + off
           strips << [net, cx + R['Cnt_a'] / 2]
-          contacts(half, cx, cy0, cy1, net, name)
+          sy0, sy1 = spans[i] || [cy0, cy1]
+          contacts(half, cx, sy0, sy1, net, name)
           hbox('Activ', half, cx - R['Cnt_c'], cy0, cx + R['Cnt_a'] + R['Cnt_c'], cy1) if neck
           x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : off)
         else
