@@ -207,6 +207,26 @@ module Romux
       self.width = [@eN.x1, @eP.x1].max + @eb
     end
 
+    # lower TE_B: the pad's wire to the pin right of the row; returns its Via1 (jumper foot)
+    def te_b_lower(xtb, ytb, st)
+      sw = D['strip_w']
+      pm = R['Cnt_a'] / 2 + R['M1_c1']
+      xt = grid_at_or_above(st[4] + sw + R['M1_b'])
+      m1h(ytb, xtb, xt)
+      yj = track(:lower, 3)
+      ytop = via_reach(yj, true)
+      m1v(xt, ytb - pm, ytop)
+      pin('TE_B', xt, ytb - pm, ytop)
+      [xt, yj]
+    end
+
+    # upper TE_B pad column (the enable inverter's gate) at or right of x
+    def te_b_pad_x(x)
+      x
+    end
+
+    def te_b_upper(xtp, htb); end
+
     # lower: the out strip and the left VDD strip stop M1.b above the A pin's top and the pa bar
     def p_spans
       t = track(:lower, 1)
@@ -250,15 +270,12 @@ module Romux
       ytb = ybar - sw / 2 - R['M1_b'] - pm
       xtb = (g[2][1] + g[2][2]) / 2
       gate_pad(s, 2, xtb, 'TE_B', yc: ytb)
-      xt = grid_at_or_above(st[4] + sw + R['M1_b'])
-      m1h(ytb, xtb, xt)
-      ytop = via_reach(t[3], true)
-      m1v(xt, ytb - pm, ytop)
-      pin('TE_B', xt, ytb - pm, ytop)
+      tb0 = te_b_lower(xtb, ytb, st)
       # A gates joined by a poly strip under the TE_B pad; A pad and pin at xa
       atop = ytb - ph - R['Gat_b']
       la = g[0][2] - g[0][1]
-      yac = atop - ph
+      yac = @yac = atop - ph
+      @a_strip = [atop - la, atop]
       hbox('GatPoly', :lower, [@xa - ph, g[0][1]].min, atop - la, g[3][2], atop)
       [0, 3].each { |i| hbox('GatPoly', :lower, g[i][1], atop - la, g[i][2], py0) }
       box('GatPoly', @xa - ph, yac - ph, @xa + ph, yac + ph)
@@ -315,9 +332,10 @@ module Romux
       join_gate(@eN, @eP, 0)
       join_np(@eN, @eP, 'te')
       to_rail(@eN, 'VSS'); to_rail(@eP, 'VDD')
-      xtp = xtec + sw + R['M1_b']
+      xtp = te_b_pad_x(xtec + sw + R['M1_b'])
       htb = hac
       gate_pad(@eN, 0, xtp, 'TE_B', yc: htb)
+      te_b_upper(xtp, htb)
       # M1.d: the upper pads with their Via1 landings grow sideways (the A pad away from the
       # out jumper, the TE_B pad toward the cell edge)
       wd = Romux.snap(R['M1_d'] / (2 * vl), R['grid'])
@@ -328,8 +346,11 @@ module Romux
       m2_path([[@xc, t[3]], [@xc, MID], [xyp, MID], [xyp, yy(:upper, hy)]], tag: "m2:#{out}")
       via(@xa, t[1], dir: :v); via(xpa, yy(:upper, hac), dir: :v)
       m2_path([[@xa, t[1]], [@xa, MID], [xpa, MID], [xpa, yy(:upper, hac)]], tag: "m2:#{data}")
-      via(xt, t[3], dir: :v); via(xtp, yy(:upper, htb), dir: :v)
-      m2_path([[xt, t[3]], [xt, MID], [xtp, MID], [xtp, yy(:upper, htb)]], tag: 'm2:TE_B')
+      # a Via1 on the innermost track takes a horizontal Metal2 landing (the vertical one
+      # would reach into the bias band)
+      vdir = tb0[1] - R['V1_a'] / 2 - R['M2_c1'] < lo - 1e-9 ? :h : :v
+      via(*tb0, dir: vdir); via(xtp, yy(:upper, htb), dir: :v)
+      m2_path([tb0, [tb0[0], MID], [xtp, MID], [xtp, yy(:upper, htb)]], tag: 'm2:TE_B')
     end
   end
 end
