@@ -1,0 +1,10 @@
+# Library views (issue 11): views/lef/romux.lef (romux/lef.py from the library GDS) and
+# views/lib/romux_<corner>.lib (romux/liberty.py, characterized by romux/characterize.py).
+#   make views         LEF and the three Liberty corners (committed; never typed)
+#   make lef           the LEF only
+#   make liberty       the Liberty corners only
+#   make char-<cell>   characterize one cell at every corner into build/char/
+.PHONY: views lef liberty
+views: lef liberty
+lef: $(VENV) cells
+	$(PY) -m romux.lef
