@@ -8,3 +8,7 @@
 views: lef liberty
 lef: $(VENV) cells
 	$(PY) -m romux.lef
+liberty: $(VENV) check netlists
+	$(PY) -m romux.liberty
+char-%: $(VENV) check netlists
+	$(PY) -m romux.characterize $*
