@@ -3,6 +3,7 @@ read every Liberty; one arc per cell re-simulated from scratch lies within toler
 table; planted damage (a delay halved, a function with two inputs swapped) is caught.
 
 The characterization is shared with `make views` through build/char/ (one run per CI)."""
+import os
 import re
 import shutil
 import subprocess
@@ -17,7 +18,7 @@ from romux.paths import BUILD, ROOT
 CMOS = K.cmos_cells()
 CORNERS = list(K.SET["corners"])
 VIEWS = ROOT / "views"
-OUT = BUILD / "views"
+OUT = BUILD / "views" / os.environ.get("PYTEST_XDIST_WORKER", "main")   # one per xdist worker
 
 
 @pytest.fixture(scope="session")
@@ -103,14 +104,16 @@ def test_sta_report_dcalc_one_gate(regenerated, cell, tmp_path):
                f"set_load 0.0234 [get_ports {arc['out']}]\nset_input_transition 0.0966 [all_inputs]\n"
                f"report_dcalc -from u1/{arc['pin']} -to u1/{arc['out']}", tmp_path)
     assert not re.search(r"(?i)warning|error", log), log[:3000]
-    assert f"{arc['pin']} -> {arc['out']}" in log and "Delay" in log, log[:3000]
+    assert re.search(rf"{arc['pin']} [v^] -> {arc['out']} [v^]", log) and "Delay =" in log, log[:3000]
 
 
 def test_sta_flags_broken_liberty(regenerated, tmp_path):
+    """Planted: a table on a template the library lacks makes OpenSTA warn (the check can fail)."""
     bad = tmp_path / "broken.lib"
-    bad.write_text(regenerated["libs"]["typ"].read_text().replace("timing_sense", "timing_sens", 1))
+    t = regenerated["libs"]["typ"].read_text()
+    bad.write_text(t.replace(f"cell_rise ({K.SET['delay_template']})", "cell_rise (NO_SUCH_TEMPLATE)", 1))
     log = _sta(f"read_liberty {bad}", tmp_path)
-    assert re.search(r"(?i)warning|error", log) and "timing_sens" in log, log[:2000]
+    assert re.search(r"(?i)warning", log) and "NO_SUCH_TEMPLATE" in log, log[:2000]
 
 
 # ---------------------------------------------------------------- Yosys
@@ -139,11 +142,12 @@ def _yosys(lib, tmp_path, techmap=True):
 @pytest.mark.parametrize("cn", CORNERS)
 def test_yosys_reads_liberty(regenerated, cn, tmp_path):
     f = tmp_path / "read.ys"
-    f.write_text(f"read_liberty -lib {regenerated['libs'][cn]}\nls\n")
+    f.write_text(f"read_liberty -lib {regenerated['libs'][cn]}\ntee -o mods.txt select -list =*\n")
     p = subprocess.run(["yosys", "-s", str(f)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
     assert p.returncode == 0 and not re.search(r"(?i)warning|error", p.stdout + p.stderr), p.stdout[-2000:]
+    mods = set((tmp_path / "mods.txt").read_text().split())
     for c in CMOS:
-        assert c in p.stdout, c
+        assert c in mods, c
 
 
 def test_yosys_maps_muxes_onto_romux(regenerated, tmp_path):
