@@ -12,3 +12,7 @@ liberty: $(VENV) check netlists
 	$(PY) -m romux.liberty
 char-%: $(VENV) check netlists
 	$(PY) -m romux.characterize $*
+# datasheets: docs/cells/<cell>.md + small PNG + index (committed), PDFs into build/datasheets/
+.PHONY: datasheets
+datasheets: $(VENV) views
+	$(PY) -m romux.datasheet
