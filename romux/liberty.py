@@ -377,3 +377,42 @@ def resim_faults(lib_file: Path, cn: str, cells=None, point=(3, 3)) -> list[str]
                     bad.append(f"{name}: {kind} {a['pin']}->{a['out']} at slew {sl[i]} load {ld[j]}: "
                                f"Liberty {t}, re-simulated {v:.5g} (off by more than {tol:.0%})")
     return bad
+
+
+# ---------------------------------------------------------------- the kit's cells beside ours
+KIT_REF = ("sg13g2_mux2_1", "sg13g2_mux4_1", "sg13g2_ebufn_2")
+
+
+def kit_compare(corners=("typ",), out=None) -> Path:
+    """Characterize the kit's mux2_1/mux4_1/ebufn_2 with the same characterizer (into build/
+    only, never into our Liberty) and write, per arc, our table against the kit's own Liberty
+    at every shared index point: build/views/kit_compare.md."""
+    out = Path(out or ROOT / "build" / "views" / "kit_compare.md")
+    char = K.results_all(corners, KIT_REF)
+    L = ["# The kit's cells through romux/characterize.py against the kit's Liberty", "",
+         "Relative difference (ours - kit) / kit over all 7x7 points of each table.", "",
+         "| corner | cell | arc | table | mean | worst | ours at (3,3) | kit at (3,3) |",
+         "|---|---|---|---|---|---|---|---|"]
+    for cn in corners:
+        kit = K.kit_library(cn)
+        sl, ld = K.indices(cn)
+        for cell in KIT_REF:
+            res = char[cn][cell]
+            for a in res["arcs"]:
+                if a["type"] != "combinational":
+                    continue
+                for edge in ("rise", "fall"):
+                    for q, kind in ((0, f"cell_{edge}"), (1, f"{edge}_transition")):
+                        ours = K.table(a, edge, q, len(sl), len(ld))
+                        try:
+                            ref = np.array([[table_value(kit, cell, a["out"], a["pin"], kind, i, j)
+                                             for j in range(len(ld))] for i in range(len(sl))])
+                        except (LibertyError, AssertionError):
+                            continue
+                        rel = (ours - ref) / np.abs(ref)
+                        L.append(f"| {cn} | {cell} | {a['pin']}->{a['out']} {a['sense']} | {kind} | "
+                                 f"{np.mean(rel):+.1%} | {rel.flat[np.argmax(np.abs(rel))]:+.1%} | "
+                                 f"{ours[3][3]:.4g} | {ref[3][3]:.4g} |")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(L) + "\n")
+    return out
