@@ -1,0 +1,22 @@
+# Library views (issue 11): views/lef/romux.lef (romux/lef.py from the library GDS) and
+# views/lib/romux_<corner>.lib (romux/liberty.py, characterized by romux/characterize.py).
+#   make views         LEF and the three Liberty corners (committed; never typed)
+#   make lef           the LEF only
+#   make liberty       the Liberty corners only
+#   make char-<cell>   characterize one cell at every corner into build/char/
+.PHONY: views lef liberty
+views: lef liberty
+lef: $(VENV) cells
+	$(PY) -m romux.lef
+liberty: $(VENV) check netlists
+	$(PY) -m romux.liberty
+char-%: $(VENV) check netlists
+	$(PY) -m romux.characterize $*
+# datasheets: docs/cells/<cell>.md + small PNG + index (committed), PDFs into build/datasheets/
+.PHONY: datasheets
+datasheets: $(VENV) views
+	$(PY) -m romux.datasheet
+# the kit's mux2_1/mux4_1/ebufn_2 through the same characterizer, against the kit's Liberty (build/ only)
+.PHONY: kit-compare
+kit-compare: $(VENV) check netlists
+	$(PY) -c "from romux import liberty; print(liberty.kit_compare())"
