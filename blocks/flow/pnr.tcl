@@ -1,0 +1,56 @@
+# openroad -exit pnr.tcl: floorplan, PDN, placement, routing and fill of one block.
+# Environment: TOP, NETLIST, TECH_LEF, LEFS, LIBS, SDC, PLATFORM (ORFS platform dir, read in
+# place), UTIL, FILL_CELLS, MASTERS_CDL, OUT (folder), PLACE_TCL (optional explicit
+# placement, run before global placement), ROUTE_LAYERS.
+set_thread_count [expr {[info exists ::env(THREADS)] ? $::env(THREADS) : 2}]
+foreach l [concat $::env(TECH_LEF) $::env(LEFS)] { read_lef $l }
+foreach l $::env(LIBS) { read_liberty $l }
+read_verilog $::env(NETLIST)
+link_design $::env(TOP)
+read_sdc $::env(SDC)
+
+# Double-height romux cells need the kit's CoreSite rows with romux_dh as an additional site:
+# with -site romux_dh alone the rows snap to 7.56 um and a cell's VSS rails land on VDD.
+initialize_floorplan -utilization $::env(UTIL) -aspect_ratio 1 -core_space 7.56 \
+    -site CoreSite -additional_sites romux_dh
+source $::env(PLATFORM)/make_tracks.tcl
+place_pins -hor_layers Metal3 -ver_layers Metal2
+
+if {[info exists ::env(PLACE_TCL)] && $::env(PLACE_TCL) ne ""} { source $::env(PLACE_TCL) }
+
+# PDN: Metal1 follow-pins on the kit's rails, vertical TopMetal1 stripes (Metal5 stripes clash
+# with the horizontal follow-pins, PDN-0179)
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE
+add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid grid -layer TopMetal1 -width 2.2 -pitch 30.0 -offset 5.0
+add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
+pdngen
+
+global_placement -density 0.55 -pad_left 1 -pad_right 1
+detailed_placement
+optimize_mirroring
+set cp [catch {check_placement -verbose} msg]
+puts "romux-check-placement: [expr {$cp ? "FAIL $msg" : "clean"}]"
+if {$cp} { exit 2 }
+
+set_routing_layers -signal $::env(ROUTE_LAYERS)
+global_route -allow_congestion
+detailed_route -output_drc $::env(OUT)/route_drc.rpt -verbose 0
+puts "romux-route-violations: [detailed_route_num_drvs]"
+filler_placement $::env(FILL_CELLS)
+check_placement
+
+# timing on the routed wires: OpenRCX with the platform's rules (read in place)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(PLATFORM)/IHP_rcx_patterns.rules
+report_checks -path_delay max -format full_clock_expanded -digits 3 > $::env(OUT)/timing.rpt
+report_worst_slack -max -digits 3 > $::env(OUT)/wns.rpt
+report_power > $::env(OUT)/power.rpt
+write_def $::env(OUT)/def/$::env(TOP).def
+write_verilog $::env(OUT)/$::env(TOP).routed.v
+write_cdl -include_fillers -masters $::env(MASTERS_CDL) $::env(OUT)/$::env(TOP).cdl
+write_db $::env(OUT)/$::env(TOP).odb

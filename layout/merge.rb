@@ -1,0 +1,64 @@
+# Merge a routed block: klayout -zz -r layout/merge.rb -rd def=... -rd top=... -rd lefs=a,b,c
+#   -rd gds=a.gds,b.gds -rd map=<kit/platform layer map> -rd out=...
+# The DEF is read with its LEFs (the DEF sits alone in its folder: KLayout also reads every LEF
+# beside it); every cell abstract is then emptied and filled from the cell GDS files. A cell
+# left empty (no GDS) or an orphan is an error that names it.
+ly = RBA::Layout.new
+opt = RBA::LoadLayoutOptions.new
+cfg = opt.lefdef_config
+cfg.map_file = $map
+cfg.lef_files = $lefs.split(',')
+cfg.read_lef_with_def = false
+ly.read($def, opt)
+top = ly.cell($top) or raise "merge: no cell #{$top} in #{$def}"
+ly.each_cell { |c| c.clear unless c.cell_index == top.cell_index || c.name.start_with?('VIA_') }
+$gds.split(',').each { |g| ly.read(g) }
+out = RBA::Layout.new
+out.dbu = ly.dbu
+t = out.create_cell($top)
+t.copy_tree(top)
+bad = []
+out.each_cell do |c|
+  next if c.name == $top
+  bad << "cell #{c.name} has no GDS" if c.is_empty?
+  bad << "orphan cell #{c.name}" if c.parent_cells.zero?
+end
+raise "merge: #{bad.join('; ')}" unless bad.empty?
+
+# Min-area patches (Mn.d) on the router's via stacks: a via under another leaves an island of
+# the two enclosures only. Each island below the area is stretched along its layer's routing
+# direction, both ends or one end, to the first length that meets the area while keeping the
+# space to every other shape of the layer; one that cannot be patched stops the merge, named.
+require 'yaml'
+tpl = YAML.load_file(File.join(__dir__, '..', 'tech', 'template.yaml'))
+rules = tpl['rules']
+rp = tpl['route_patch']
+dbu = out.dbu
+min_area = (rules[rp['area']] / dbu / dbu).round
+space = (rules[rp['space']] / dbu).round
+grid = (rules['grid'] / dbu).round
+snap = ->(v) { (v.to_f / grid).ceil * grid }
+rp['layers'].each do |name, dir|
+  li = out.layer(*tpl['layers'][name])
+  all = RBA::Region.new(t.begin_shapes_rec(li)).merged
+  patched = 0
+  all.with_area(0, min_area - 1, false).each do |poly|
+    b = poly.bbox
+    others = all - RBA::Region.new(poly)
+    len = dir == 'v' ? b.height : b.width
+    need = snap.call(min_area.to_f / (dir == 'v' ? b.width : b.height) - len)
+    ok = nil
+    [[snap.call(need / 2.0), snap.call(need / 2.0)], [need, 0], [0, need]].each do |lo, hi|
+      c = dir == 'v' ? RBA::Box.new(b.left, b.bottom - lo, b.right, b.top + hi)
+                     : RBA::Box.new(b.left - lo, b.bottom, b.right + hi, b.top)
+      next unless (others & RBA::Region.new(c).sized(space - 1)).is_empty?
+      ok = c
+      break
+    end
+    raise "merge: #{name} island at #{b} cannot meet #{rp['area']} with #{rp['space']}" unless ok
+    t.shapes(li).insert(ok)
+    patched += 1
+  end
+  puts "merge: #{name}: #{patched} min-area patches"
+end
+out.write($out)
