@@ -1,5 +1,6 @@
 # Render cells of a GDS to PNGs with the kit's layer properties.
 #   klayout -zz -r layout/png.rb -rd lib=<gds> -rd dir=<out dir> [-rd cells=a,b] [-rd lyp=<lyp>]
+#   [-rd size=WxH] (pixels, default 600x900)
 lv = RBA::LayoutView.new
 lv.load_layout($lib, 0)
 lv.load_layer_props($lyp) if defined?($lyp) && $lyp
@@ -10,5 +11,6 @@ ly.top_cells.each do |c|
   lv.select_cell(c.cell_index, 0)
   lv.max_hier
   lv.zoom_fit
-  lv.save_image(File.join($dir, "#{c.name}.png"), 600, 900)
+  w, h = (defined?($size) && $size ? $size : '600x900').split('x').map(&:to_i)
+  lv.save_image(File.join($dir, "#{c.name}.png"), w, h)
 end

@@ -1,7 +1,7 @@
 """The routed-block proof: `make block` takes blocks/<name>/ from RTL to a signed-off GDS in
 build/block/<name>/.
 
-    python -m romux.block [name] [--damage pin_off|single_row] [--out DIR]
+    python -m romux.block [name] [--damage pin_off]
 
 Steps (each logs to <out>/<step>.log; a failed step raises BlockError naming it and its log):
 synth (yosys, kit + romux typ Liberty), pnr (OpenROAD: floorplan on CoreSite with romux_dh as an
@@ -98,9 +98,6 @@ def pnr(c: dict, out: Path, netlist: Path, damage: str | None = None) -> dict:
     if damage == "pin_off":
         lef = out / "romux_damaged.lef"
         lef.write_text(move_lef_pin(ROMUX_LEF.read_text()))
-    elif damage == "single_row":
-        place = str(out / "single_row.tcl")
-        Path(place).write_text(single_row_tcl(netlist))
     fill = " ".join(c["kit_fill"])
     log = _run("pnr", ["openroad", "-exit", "-no_init", str(FLOW / "pnr.tcl")], out, env={
         "TOP": c["top"], "NETLIST": str(netlist), "TECH_LEF": str(TECH_LEF),
@@ -109,6 +106,8 @@ def pnr(c: dict, out: Path, netlist: Path, damage: str | None = None) -> dict:
         "FILL_CELLS": fill, "MASTERS_CDL": f"{KIT_CDL} {L.CDL}", "OUT": str(out),
         "PLACE_TCL": place, "ROUTE_LAYERS": c["route_layers"],
         "THREADS": str(os.cpu_count() or 2)})
+    if "romux-check-placement: clean" not in log:
+        raise BlockError(f"block pnr: check_placement is not clean, see {out}/pnr.log")
     m = re.findall(r"romux-route-violations: (\d+)", log)
     if not m:
         raise BlockError(f"block pnr: the router reported no violation count, see {out}/pnr.log")
@@ -148,26 +147,22 @@ def move_lef_pin(text: str, cell: str = "romux_tgmux2_1", pin: str = "S", dx: fl
     return text.replace(body, body.replace(p.group(0), moved))
 
 
-def single_row_tcl(netlist: Path) -> str:
-    """Planted damage: the first romux double-height cell placed FIRM on an odd CoreSite row,
-    so its VSS rails sit on VDD follow-pins (a single-row offset)."""
-    inst = None
-    for m in re.finditer(r"^\s*(romux_\w+)\s+\\?([\w\[\]\.$]+)\s*\(", netlist.read_text(), re.M):
-        inst = m.group(2)
-        break
-    if not inst:
-        raise BlockError("block damage: no romux instance in the netlist")
-    return (f"set b [ord::get_db_core]\n"
-            f"set x [expr {{[$b xMin] / 1000.0 + 9.6}}]\n"
-            f"set y [expr {{[$b yMin] / 1000.0 + 3.78}}]\n"
-            f"place_inst -name {{{inst}}} -location [list $x $y] -status FIRM\n")
+def shift_to_single_row(def_text: str) -> tuple[str, str]:
+    """Planted damage: the first romux component moved up by one CoreSite row (3.78 um), so its
+    VSS rails sit on VDD follow-pins. Returns (damaged DEF, instance name)."""
+    dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", def_text).group(1))
+    m = re.search(r"^(\s*- (\S+) romux_\w+ .*?\( (-?\d+) )(-?\d+)( \))", def_text, re.M)
+    if not m:
+        raise BlockError("block damage: no romux component in the DEF")
+    y = int(m.group(4)) + round(3.78 * dbu)
+    return def_text[:m.start()] + m.group(1) + str(y) + m.group(5) + def_text[m.end():], m.group(2)
 
 
-def rails(gds: Path, top: str, out: Path) -> list[str]:
+def rails(def_file: Path) -> list[str]:
     """Every romux instance: its VSS rails (y=0, 7.56 of the cell) on the block's VSS net
     follow-pins. Read from the routed DEF rows: a romux cell must sit on a row whose bottom is
     VSS (an even CoreSite row counted from the core's bottom, orientation R0 or MX)."""
-    d = (out / "def" / f"{top}.def").read_text()
+    d = def_file.read_text()
     dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", d).group(1))
     rows = sorted({int(m.group(1)) for m in re.finditer(r"^ROW \S+ \S+ -?\d+ (-?\d+) ", d, re.M)})
     y0 = rows[0]
@@ -227,7 +222,7 @@ def run(name: str = "muxblock", damage: str | None = None, out: Path | None = No
     gds = merge(c, out, Path(r["lef"]))
     t["merge"] = time.time() - t0
     res = {"block": name, "damage": damage, "route_violations": r["route_violations"],
-           "cells": romux_cells_in(out / f"{c['top']}.routed.v"), "rails": rails(gds, c["top"], out)}
+           "cells": romux_cells_in(out / f"{c['top']}.routed.v"), "rails": rails(out / "def" / f"{c['top']}.def")}
     t0 = time.time()
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(2) as ex:
@@ -253,14 +248,86 @@ def core_figures(out: Path, top: str) -> dict:
     return {"core_um2": area, "utilization_pct": float(u[-1]) if u else None}
 
 
+def _digest(c: dict) -> str:
+    import hashlib
+    h = hashlib.sha256()
+    L.build_once()
+    files = [c["dir"] / f for f in c["rtl"]] + [c["dir"] / c["sdc"], c["dir"] / "block.yaml",
+             FLOW / "synth.tcl", FLOW / "pnr.tcl", ROOT / "layout" / "merge.rb",
+             ROOT / "tech" / "template.yaml", ROMUX_LEF, ROMUX_LIB, L.LIB, L.CDL, Path(__file__)]
+    for f in files:
+        _need(f)
+        h.update(Path(f).read_bytes())
+    return h.hexdigest()
+
+
+def ensure(name: str = "muxblock") -> dict:
+    """The block's result, built once for its inputs (tests and report share it; xdist-safe)."""
+    import fcntl
+    c = config(name)
+    out = BUILD / "block" / name
+    (BUILD / "block").mkdir(parents=True, exist_ok=True)
+    with open(BUILD / "block" / f"{name}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        dig = _digest(c)
+        res = out / "result.json"
+        if res.exists():
+            r = json.loads(res.read_text())
+            if r.get("digest") == dig:
+                return r
+        t0 = time.time()
+        r = run(name)
+        r["digest"] = dig
+        r["total_seconds"] = time.time() - t0
+        res.write_text(json.dumps(r, indent=1))
+        return r
+
+
+def write_report(name: str = "muxblock") -> Path:
+    """report/block.md and a small report/block.png from the block's result."""
+    r = ensure(name)
+    c = config(name)
+    out = BUILD / "block" / name
+    L.klayout("png.rb", lib=out / f"{c['top']}.gds", dir=out, lyp=L.LYP, size="480x480")
+    REPORT.mkdir(exist_ok=True)
+    shutil.copy(out / f"{c['top']}.png", REPORT / "block.png")
+    romux = {k: v for k, v in sorted(r["cells"].items()) if k.startswith("romux_")}
+    kit = {k: v for k, v in sorted(r["cells"].items()) if not k.startswith("romux_")}
+    lines = [f"# Routed block: {name}", "",
+             f"`make block` (romux/block.py, blocks/{name}/): yosys on the kit and romux typ "
+             "Liberty, OpenROAD on CoreSite rows with romux_dh as an additional site, Metal1 "
+             "follow-pins and TopMetal1 stripes, KLayout merge, kit DRC and LVS on the merged GDS.", "",
+             "| figure | value |", "|---|---|",
+             f"| core area | {r['core']['core_um2']:.0f} um2 |",
+             f"| utilization | {r['core']['utilization_pct']} % |",
+             f"| routing violations | {r['route_violations']} |",
+             f"| kit DRC (--no_density) | {len(r['drc'])} violations |",
+             f"| kit LVS | {'match' if r['lvs']['match'] else 'MISMATCH'} |",
+             f"| romux cells on a VDD follow-pin | {len(r['rails'])} |",
+             f"| worst slack (5 ns clock, typ, OpenRCX parasitics) | {r['worst_slack_ns']} ns |",
+             f"| total leakage (kit + romux typ Liberty) | {r['leakage_w'] * 1e9:.2f} nW |"
+             if r.get("leakage_w") is not None else "| total leakage | n/a |",
+             f"| run time, synthesis to signed-off GDS | {r.get('total_seconds', 0):.0f} s on {os.cpu_count()} cores |",
+             "", "## Cells per master", "", "| master | count |", "|---|---|"]
+    lines += [f"| {k} | {v} |" for k, v in romux.items()]
+    lines += [f"| {k} | {v} |" for k, v in kit.items() if "fill" not in k]
+    lines += ["", "![routed block](block.png)", ""]
+    (REPORT / "block.md").write_text("\n".join(lines))
+    return REPORT / "block.md"
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="romux.block")
     ap.add_argument("name", nargs="?", default="muxblock")
-    ap.add_argument("--damage", choices=["pin_off", "single_row"])
+    ap.add_argument("--damage", choices=["pin_off"])
+    ap.add_argument("--report", action="store_true", help="write report/block.md")
     a = ap.parse_args(argv)
     try:
-        r = run(a.name, a.damage)
+        if a.report:
+            print(write_report(a.name))
+            return 0
+        r = run(a.name, a.damage) if a.damage else ensure(a.name)
     except BlockError as e:
         print(e, file=sys.stderr)
         return 1
