@@ -86,7 +86,8 @@ def synth(c: dict, out: Path) -> Path:
     _run("synth", ["yosys", "-q", "-l", str(out / "yosys.log"), "-c", str(FLOW / "synth.tcl")], out, env={
         "TOP": c["top"], "RTL": " ".join(str(c["dir"] / f) for f in c["rtl"]),
         "KIT_LIB": str(KIT_LIB), "ROMUX_LIB": str(ROMUX_LIB),
-        "DONT_USE": " ".join(c["kit_dont_use"]), "OUT": str(net), "TMPDIR": "/tmp"})
+        "DONT_USE": " ".join(c["kit_dont_use"]), "OUT": str(net), "TMPDIR": "/tmp",
+        "MUX_MAP": str(FLOW / c["mux_map"]) if c.get("mux_map") else ""})
     return net
 
 
@@ -253,7 +254,7 @@ def _digest(c: dict) -> str:
     h = hashlib.sha256()
     L.build_once()
     files = [c["dir"] / f for f in c["rtl"]] + [c["dir"] / c["sdc"], c["dir"] / "block.yaml",
-             FLOW / "synth.tcl", FLOW / "pnr.tcl", ROOT / "layout" / "merge.rb",
+             FLOW / "synth.tcl", FLOW / "pnr.tcl", FLOW / "mux2_map.v", ROOT / "layout" / "merge.rb",
              ROOT / "tech" / "template.yaml", ROMUX_LEF, ROMUX_LIB, L.LIB, L.CDL, Path(__file__)]
     for f in files:
         _need(f)
