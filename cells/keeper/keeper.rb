@@ -20,9 +20,20 @@ module Romux
       @i2p = [[['zb', l['MPF']]], ['VDD', 'Z']]
     end
 
+    # both halves start and end one edge band (template_check edge_rules) inside the side edges:
+    # their columns differ, so nothing of either may reach into the band that must read the
+    # same in both halves
+    def edge_x
+      [super, T['template_check']['edge_rules'].map { |k| R[k] }.max].max
+    end
+
     def placement
       d = @dv
-      @n1, @p1 = pair(:lower, edge_x, d['MNS'][:w], d['MPS'][:w], @i1, @i1p, 'S')
+      # the sense pull-up's VDD Cont at the top of its Activ: its strip then clears the Z
+      # jumper's lower Via1 landing, which sits under it
+      @n1 = island(:n, :lower, edge_x, d['MNS'][:w], @i1[0], @i1[1], name: 'SN')
+      @p1 = island(:p, :lower, edge_x, d['MPS'][:w], @i1p[0], @i1p[1], name: 'SP',
+                   spans: { 1 => [D['p_y1'] - R['Cnt_a'] - 2 * R['Cnt_c'], D['p_y1']] })
       @n2, @p2 = pair(:upper, edge_x, d['MNF'][:w], d['MPF'][:w], @i2, @i2p, 'F')
       # Z pad column: first pin-grid line whose pad Metal1 clears the zb join
       @gz = grid_at_or_above(sx(@n1, 'zb') + D['strip_w'] + R['M1_b'])
@@ -53,9 +64,15 @@ module Romux
       # zb: sense drains -> Metal2 -> the feedback gate's Cont in the upper channel
       xb = sx(@n1, 'zb')
       jumper(xb, t[3], u[2], tag: 'm2:zb')
-      xg = (@n2.gates[0][1] + @n2.gates[0][2]) / 2
+      # the feedback gate's Cont: on the gate's centre if its landing clears the Z strip, else
+      # slid toward the supply column (no Metal1 there in the channel), on a GatPoly pad
+      g = @n2.gates[0]
+      xg = [(g[1] + g[2]) / 2, sx(@n2, 'Z') - D['strip_w'] - R['M1_b']].min
+      box('GatPoly', xg - D['pad'] / 2, u[2] - D['pad'] / 2, xg + D['pad'] / 2, u[2] + D['pad'] / 2)
       poly_cont(xg, u[2], 'zb')
-      m1h(u[2], xb, xg, tag: 'wire:zb')
+      # the wire as tall as the Cont landing: no Metal1 notch between the two landings
+      m = R['Cnt_a'] / 2 + R['M1_c1']
+      box('Metal1', xb, u[2] - m, xg, u[2] + m, tag: 'wire:zb')
     end
   end
 
