@@ -59,6 +59,11 @@ module Romux
       %w[sb A0 A1 S].flat_map { |g| [g] * k }
     end
 
+    # the band along each side edge that must be mirror-symmetric about the VDD line
+    def edge_band
+      T['template_check']['edge_rules'].map { |k| R.fetch(k) }.max
+    end
+
     def aoi_diffs(main)
       main.each_with_index.flat_map { |n, i| i.zero? ? [n] : [nil] * (k - 1) + [n] }
     end
@@ -77,17 +82,20 @@ module Romux
       # first grid column that allows it with the row's left end clear of the cell edge
       lo_off = gr.(k - 1) + @l + R['Gat_b'] + D['pad'] / 2
       hi_off = off.(2) - narrow_gap
-      s0min = [head + edge_clear, R['M2_b'] / 2 + R['M2_a'] / 2 + m2p - off.(1)].max
-      @a0x = grid
-      @a0x += grid until @a0x - lo_off >= s0min - 1e-9 || @a0x - hi_off >= s0min - 1e-9
-      @s0 = [s0min, @a0x - hi_off].max
-      raise "#{@name}: no grid column for the A0 pin" if @s0 > @a0x - lo_off + 1e-9
+      s0min = [head + [edge_clear, edge_band].max, R['M2_b'] / 2 + R['M2_a'] / 2 + m2p - off.(1)].max
+      # the A0 pad may sit right of its pin column (pad and pin Metal1 overlap by at least half
+      # a strip), so the pin keeps the grid while the row keeps the edge band clear
+      @s0 = s0min
+      @a0x = snap_up(@s0 + lo_off - D['strip_w'] / 2, grid)
+      @s0 = [@s0, @a0x - hi_off].max
+      @a0p = [@a0x, @s0 + lo_off].max
+      raise "#{@name}: no grid column for the A0 pin" if @a0p > @s0 + hi_off + 1e-9
       @lxall = xs.map { |x| x + @s0 }
       @lx = (0..4).map { |i| @lxall[main(i)] }
       @gxl = ->(gi) { gr.(gi) + @s0 }
       @sbv = @lx[1] - m2p                       # sb Metal2 column
       csb = (@gxl.(0) + @gxl.(k - 1) + @l) / 2
-      @sbx = [@a0x - D['pad'] - R['Gat_b'], csb].min
+      @sbx = [@a0p - D['pad'] - R['Gat_b'], @a0x - D['strip_w'] - R['M1_b'], csb].min
       @a1x = @lx[2] + narrow_gap
       @sx = snap_up([@a1x + D['pad'] + R['Gat_b'], @gxl.(3 * k - 1) + @l + R['Gat_b'] + D['pad'] / 2].max, grid)
       # upper: the A1 pin on the first grid column, the select inverter's sb strip one
@@ -115,8 +123,13 @@ module Romux
       @xpin = @ox[ix]
       ends = @od.last == 'X' ? narrow_gap + R['Cnt_a'] / 2 + D['pad'] / 2 + R['Gat_b'] / 2 : head + edge_clear
       self.width = [@lx[4] + head + edge_clear, @ox.last + ends].max
-      @ypx = @width - R['Gat_b'] / 2 - D['pad'] / 2     # y pad (upper) and y Metal2 column
+      # y pad (upper) and y Metal2 column: the pad (on its gate's own poly) and the column's
+      # landings stay out of the edge band, which must read the same in both halves
+      @ypx = @width - edge_band - D['pad'] / 2
       @svx = @ypx - m2p                                 # S Metal2 column
+      # S's Via1 beside A1's without M2.b (narrowest cell): S takes its Via1 on its pin and
+      # joins its column one track up, the y landing turned vertical to clear that jog
+      @s_jog = @svx - @a1x < 2 * (R['V1_a'] / 2 + R['M2_c1']) + R['M2_b'] - 1e-9
       @spx = ((@xo - D['strip_w'] - R['M1_b']) / grid + 1e-9).floor * grid  # upper S pad
     end
 
@@ -160,18 +173,22 @@ module Romux
       # y: narrow riser from the N strip, jog above the pins to the P strip and the y column
       v1(lo, @lx[2], @n.m1[main(2)][0], jy1, narrow: true, tag: 'wire:y')
       hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @ypx + D['strip_w'] / 2, jy1, tag: 'wire:y')
-      hvia(lo, @ypx, @yv2)
+      hvia(lo, @ypx, @yv2, dir: :v)
       # pads
       cpads(@n, gis(0), @sbx, yp, 'sb')
-      cpads(@n, gis(1), @a0x, yp, 'A0')
+      cpads(@n, gis(1), @a0p, yp, 'A0')
       cpads(@n, gis(2), @a1x, yp, 'A1')
       cpads(@n, gis(3), @sx, yp, 'S')
       v1(lo, @a0x, pin_lo, pin_hi); hpin(lo, 'A0', @a0x, pin_lo, pin_hi)
       v1(lo, @sx, pin_lo, pin_hi); hpin(lo, 'S', @sx, pin_lo, pin_hi)
       hvia(lo, @sbv, yp)
       hvia(lo, @a1x, yp)
-      hvia(lo, @svx, yp)
-      hbox('Metal1', lo, @sx, yp - land, @svx, yp + land)
+      if @s_jog
+        hvia(lo, @sx, yp, dir: :v)
+      else
+        hvia(lo, @svx, yp)
+        hbox('Metal1', lo, @sx, yp - land, @svx, yp + land)
+      end
       [@sbv, @a1x].each { |x| v1(lo, x, yp + land - min_m1_len, yp + land) }
       @yp = yp
     end
@@ -249,15 +266,38 @@ module Romux
       via(@u0, ysb)
       # A1 leaves its pad sideways at once, so its column and row keep a Via1 landing and
       # an M2 space away from the X pin's track crossings
-      xj = @xpin - (R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] + R['M2_a'] / 2)
+      keep = R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] + R['M2_a'] / 2   # X's Via1 landing to a column
+      # S's column right of X blocks X's tracks below its top when closer than keep: S then
+      # crosses X on the lowest upper track (which X gives up) and climbs to its pad left of X
+      xs = @xpin - keep
+      m2p = R['M2_a'] + R['M2_b']
+      # ... when A1's column then still clears sb's landing and the VDD column on its left
+      room = xs - m2p - R['M2_a'] / 2 - R['M2_b'] >= [@u0 + R['V1_a'] / 2 + R['M2_c1'], @lx[1] + R['M2_a'] / 2].max - 1e-9
+      s_low = @svx - @xpin < keep - 1e-9 && room
+      xj = s_low ? xs - m2p : @xpin - keep
       xj = [xj, @a1x].min
       m2box(xj - R['M2_a'] / 2, yl - land, @a1x + R['M2_a'] / 2, yl + land, tag: 'm2:A1')
       m2col(xj, yl, ya1, tag: 'm2:A1')
       m2row(ya1, @a1pin, xj, tag: 'm2:A1')
       via(@a1pin, ya1)
-      m2col(@svx, yl, ys, tag: 'm2:S')
-      m2row(ys, @spx, @svx, tag: 'm2:S')
-      via(@spx, ys)
+      if @s_jog
+        ysj = trk(1)
+        m2col(@sx, yl, ysj, tag: 'm2:S')
+        m2row(ysj, @svx, @sx, tag: 'm2:S')
+        yl = ysj
+      end
+      if s_low
+        yx = H - trk(3)
+        m2col(@svx, yl, yx, tag: 'm2:S')
+        m2row(yx, xs, @svx, tag: 'm2:S')
+        m2col(xs, yx, ys, tag: 'm2:S')
+        via(xs, ys, dir: :v)
+        hbox('Metal1', :upper, @spx, @sy - land, xs, @sy + land, tag: 'wire:S')
+      else
+        m2col(@svx, yl, ys, tag: 'm2:S')
+        m2row(ys, @spx, @svx, tag: 'm2:S')
+        via(@spx, ys)
+      end
       m2col(@ypx, @yv2, H - @yp, tag: 'm2:y')
       via(@ypx, H - @yp, dir: :v)
     end
