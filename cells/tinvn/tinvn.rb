@@ -134,8 +134,11 @@ module Romux
       xyu = sx(@sN, out)
       m1v(xyu, yy(:upper, (@sN.y0 + @sN.y1) / 2), yv)
       # ---- jumpers across the VDD rail
-      via(@g, yj, dir: :v); via(@g, ya_u, dir: :v)
-      m2v(@g, yj, ya_u, tag: "m2:#{data}")
+      # the data jumper lands one track below the out jumper: two Via1 at the minimum space
+      # (V1.b) side by side read as one contact in Magic's extraction, which shorts them
+      yd = t[2]
+      via(@g, yd, dir: :v); via(@g, ya_u, dir: :v)
+      m2v(@g, yd, ya_u, tag: "m2:#{data}")
       via(xy, yj, dir: :v); via(xyu, yv, dir: :v)
       m2_path([[xy, yj], [xyu, yj], [xyu, yv]], tag: "m2:#{out}")
       via(@xl, yj, dir: :v)
