@@ -164,8 +164,8 @@ module Romux
     # Activ widens to that height under each contact strip (from the row's outer edge, so the
     # end caps keep their clearance) and the strips step back from the gates to Gat_d + Cnt_c,
     # so the wide Activ keeps Gat.d from the gate poly.
-    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil)
-      y0, y1 = kind == :n ? [D['n_y0'], D['n_y0'] + w] : [D['p_y1'] - w, D['p_y1']]
+    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil, ybase: nil)
+      y0, y1 = kind == :n ? [ybase || D['n_y0'], (ybase || D['n_y0']) + w] : [(ybase || D['p_y1']) - w, ybase || D['p_y1']]
       cw = R['Cnt_a'] + 2 * R['Cnt_c']
       neck = w < cw - 1e-9
       cy0, cy1 = !neck ? [y0, y1] : (kind == :n ? [y0, y0 + cw] : [y1 - cw, y1])
@@ -454,7 +454,7 @@ module Romux
 
     # Metal3 strap at x joining the copies of bias track net; a Via2 on each copy and at each
     # of taps (internal Metal2 track y's, with a horizontal Metal2 landing)
-    def bias_strap(net, x, taps = [])
+    def bias_strap(net, x, taps = [], land: true)
       ys = T['bias_tracks'][net] + taps
       e = R['V2_a'] / 2 + R['V2_c1']
       s = R['M3_a'] / 2
@@ -464,6 +464,7 @@ module Romux
       # the taps carry no label: the strap alone makes them the net (both the kit LVS and
       # romux's deck trace Via2/Metal3), so a missing strap is a mismatch, not a hidden open
       taps.each do |y|
+        next unless land
         box('Metal2', x - h, y - R['M2_a'] / 2, x + h, y + R['M2_a'] / 2)
       end
     end
@@ -516,6 +517,65 @@ module Romux
       box('pSD', isl.x0 - R['pSD_c'], ty0 + th + nw['ntap_psd_gap'], isl.x1 + R['pSD_c'], isl.y1 + R['pSD_i'])
       to_rail(isl, 'VDD')
       isl
+    end
+  end
+
+  # ---- thin drain-tied load: one horizontal PMOS [drain | gate | VDD] (or mirrored) in its own
+  # NWell, the ntap beside the drain (not under it), so the well is only the device's width +
+  # 2 NW.c tall and two loads stack in one cell, NW.b1 apart vertically. Every size from rules.
+  class Cell
+    def thin_tap
+      tw = R['Cnt_a'] + 2 * R['Cnt_c']
+      [tw, [Romux.snap(R['Act_d'] / tw, R['grid']), tw].max]
+    end
+
+    def thin_gap
+      R['pSD_c'] + T['nwell']['ntap_psd_gap']
+    end
+
+    # [well width, well height] of a thin load of width w, length l
+    def thin_load_size(w, l)
+      tw, th = thin_tap
+      isl = Cell.island_w([['VBP', l]], ['d', 'VDD'])
+      [R['NW_e'] + tw + thin_gap + isl + R['NW_c'], [w + 2 * R['NW_c'], th + 2 * R['NW_e']].max]
+    end
+
+    # x offset from the well's left edge to its first Metal1 (tap side or VDD strip side)
+    def thin_m1_left(drain_left)
+      drain_left ? R['NW_e'] + R['Cnt_c'] + R['Cnt_a'] / 2 - D['strip_w'] / 2 :
+        R['NW_c'] + R['Cnt_c'] + R['Cnt_a'] / 2 - D['strip_w'] / 2
+    end
+
+    # draws the load in half (half-local well bottom wy, toward MID), returns
+    # {isl:, drain_x:, vdd_x:, gate: [a, b], pad_y: cell y of the gate pad centre (MID side)}
+    def thin_load(half, wx, wy, w, l, drain, name, drain_left: true)
+      tw, th = thin_tap
+      ww, wh = thin_load_size(w, l)
+      ay0 = wy + (wh - w) / 2
+      if drain_left
+        tx = wx + R['NW_e']
+        x0 = tx + tw + thin_gap
+        diffs = [drain, 'VDD']
+      else
+        x0 = wx + R['NW_c']
+        tx = wx + ww - R['NW_e'] - tw
+        diffs = ['VDD', drain]
+      end
+      isl = island(:p, half, x0, w, [['VBP', l]], diffs, name: name, ybase: ay0 + w)
+      box('NWell', wx, yy(half, wy), wx + ww, yy(half, wy + wh), tag: "nwell:#{name}")
+      ac = ay0 + w / 2
+      hbox('Activ', half, tx, ac - th / 2, tx + tw, ac + th / 2, tag: "tie:#{name}")
+      c = R['Cnt_a'] / 2
+      hbox('Cont', half, tx + tw / 2 - c, ac - c, tx + tw / 2 + c, ac + c, tag: "tie:#{name}")
+      xd = sx(isl, drain)
+      m = c + R['M1_c1']
+      hbox('Metal1', half, [tx + tw / 2, xd].min - D['strip_w'] / 2, ac - m, [tx + tw / 2, xd].max + D['strip_w'] / 2, ac + m)
+      hbox('pSD', half, isl.x0 - R['pSD_c'], ay0 - R['pSD_i'], isl.x1 + R['pSD_c'], ay0 + w + R['pSD_i'])
+      to_rail(isl, 'VDD')
+      _, a, b = isl.gates[0]
+      pyc = ay0 + w + D['pad_clear'] + c
+      { isl: isl, drain_x: xd, vdd_x: sx(isl, 'VDD'), gate: [a, b], pad_yc: pyc, pad_y: yy(half, pyc),
+        x1: wx + ww }
     end
   end
 
