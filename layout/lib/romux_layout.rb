@@ -579,6 +579,78 @@ module Romux
     end
   end
 
+  # ---- STSCL routing helpers (romux_sclmux2 and the cells laid like it) ----
+  class Cell
+    def mid(isl)
+      yy(isl.half, (isl.y0 + isl.y1) / 2)
+    end
+
+    def strip_via(isl, net, y, dir: :h)
+      x = sx(isl, net)
+      m1v(x, y, mid(isl))
+      via(x, y, dir: dir)
+      x
+    end
+
+    # a grid column inside a long gate whose pad Metal1 clears both strips
+    def gate_col(isl, gi)
+      _, a, b = isl.gates[gi]
+      off = pad_clear_x + R['Cnt_c'] - R['Cnt_f']
+      x = Romux.snap(a + off)
+      raise "#{@name}: gate #{gi} of #{isl.strips.inspect} too short for a grid pad" if x > b - off + 1e-9
+      x
+    end
+
+    # Via2 + Metal3 down from (x, ya) to (x, yb): a net joining the halves
+    def m3v(x, ya, yb, tag: nil)
+      e = R['V2_a'] / 2 + R['V2_c1']
+      s = R['M3_a'] / 2
+      box('Metal3', x - s, [ya, yb].min - e, x + s, [ya, yb].max + e, tag: tag)
+      via2(x, ya, tag: tag); via2(x, yb, tag: tag)
+    end
+
+    # a Metal2 landing of min area (M2.d) along dir, for a Via1/Via2 that joins no wire
+    # (:down: vertical, from the via toward the VDD line only, clear of the bias tracks)
+    def m2pad(x, y, dir)
+      h = [R['V2_a'] / 2 + R['V2_c1'], R['M2_d'] / R['M2_a'] / 2].max
+      s = R['M2_a'] / 2
+      e = R['V2_a'] / 2 + R['V2_c1']
+      case dir
+      when :v then box('Metal2', x - s, y - h, x + s, y + h)
+      when :h then box('Metal2', x - h, y - s, x + h, y + s)
+      when :down   # wide (end enclosure at the sides), so its top keeps only M2.c over the via
+        hw = R['V1_a'] / 2 + R['M2_c1']
+        top = y + R['V1_a'] / 2 + R['M2_c']
+        box('Metal2', x - hw, top - Romux.snap(R['M2_d'] / (2 * hw), R['grid']), x + hw, top)
+      end
+    end
+
+    # a square Metal2 landing of M2.d area for a stacked Via1/Via2 at (x, y), reaching from the
+    # via toward the VDD line (away from the bias tracks)
+    def m2sq(x, y, half)
+      a = Romux.snap(Math.sqrt(R['M2_d']), R['grid'])
+      e = R['V1_a'] / 2 + R['M2_c']
+      yo = half == :upper ? y + e - a : y - e
+      box('Metal2', x - a / 2, yo, x + a / 2, yo + a)
+    end
+
+    # a Metal3 column inside every gate span (pad poly inside) at M3 pitch from the used ones
+    def m3_slot(spans, used)
+      g = R['grid']
+      p = R['M3_a'] + R['M3_b']
+      off = pad_clear_x + R['Cnt_c'] - R['Cnt_f']     # pad Metal1 clear of both strips
+      lo = spans.map { |a, _| a }.max + off
+      hi = spans.map { |_, b| b }.min - off
+      x = Romux.snap(lo, g)
+      while x <= hi + 1e-9
+        return x if used.all? { |u| (u - x).abs >= p - 1e-9 }
+        x += g
+      end
+      raise "#{@name}: no Metal3 column for a strap within #{spans.inspect}"
+    end
+
+  end
+
   # A cell drawn from its family's schematic: FAMILY names cells/<family>/<family>.yaml and
   # the sizes of the given drive are read from it (single_finger! guards the generators that
   # draw every device in one finger).
