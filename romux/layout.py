@@ -167,6 +167,28 @@ def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None) -> dict:
     return {"cell": cell, "match": match, "log": str(run_dir / "run.log")}
 
 
+def lvs_mismatch(run_dir: Path) -> dict:
+    """What the kit LVS could not pair, read from its .lvsdb cross-reference: the schematic's
+    device names (without the leading M) and net names whose entries carry a mismatch status."""
+    dbs = sorted(Path(run_dir).glob("*.lvsdb"))
+    if not dbs:
+        raise ChainError(f"no .lvsdb in {run_dir}: did the kit LVS run?")
+    text = dbs[0].read_text()
+    z = text.rfind("\nZ(")
+    if z < 0:
+        raise ChainError(f"{dbs[0]}: no cross-reference section")
+    # the schematic circuit is the last X( before the cross-reference
+    ref = text[text.rfind("\n X(", 0, z):z]
+    names = {"N": {}, "D": {}}
+    for kind, idx, name in re.findall(r"\n  ([ND])\((\d+)(?: [a-z0-9_]+)?\s*\n?\s*I\(([^)]+)\)", ref):
+        names[kind][idx] = name
+    out = {"devices": [], "nets": []}
+    for kind, a, b, st in re.findall(r"\n   ([ND])\((\S+) (\S+) (\d)\)", text[z:]):
+        if st != "1" and b in names[kind]:
+            out["devices" if kind == "D" else "nets"].append(names[kind][b])
+    return out
+
+
 # ---------------------------------------------------------------- XOR, PNG
 def xor(gds: Path = LIB) -> dict:
     out = BUILD / "xor.json"
