@@ -618,6 +618,11 @@ module Romux
       case dir
       when :v then box('Metal2', x - s, y - h, x + s, y + h)
       when :h then box('Metal2', x - h, y - s, x + h, y + s)
+      when :left then box('Metal2', x + e - 2 * h, y - s, x + e, y + s)
+      when :up     # wide, as :down, reaching from the via away from the VDD line
+        hw = R['V1_a'] / 2 + R['M2_c1']
+        bot = y - R['V1_a'] / 2 - R['M2_c']
+        box('Metal2', x - hw, bot, x + hw, bot + Romux.snap(R['M2_d'] / (2 * hw), R['grid']))
       when :down   # wide (end enclosure at the sides), so its top keeps only M2.c over the via
         hw = R['V1_a'] / 2 + R['M2_c1']
         top = y + R['V1_a'] / 2 + R['M2_c']
