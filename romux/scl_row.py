@@ -1,0 +1,138 @@
+"""The STSCL row (issue 9, item 3): sclbias, c2scl, sclmux2, sclmux4, scl2c abutted in one
+double-height row, and the chain they make.
+
+Netlists are written from the cell list and the cells' records (cells/*/*.yaml), never from
+layout:
+- row_cdl(): the LVS reference of the abutted row: only the nets abutment makes (rails and bias
+  tracks) are shared; every other pin is its own port I<k>_<pin> (the row is not routed).
+- chain_spice(): the chain wired as a circuit: c2scl -> sclmux2 (A0) -> sclmux4 (A0) -> scl2c,
+  biased by sclbias; the other inputs are ports the bench holds.
+
+    python -m romux.scl_row [typ slow]    # the chain bench (ngspice), one deck per corner
+"""
+from __future__ import annotations
+
+import sys
+
+from . import cells as C
+from .ngspice import corner, header, run_many, stscl_op, SimError
+from .paths import BUILD
+
+ROW = ["romux_sclbias", "romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_scl2c"]
+ABUT = ("power", "ground", "bias")          # pin kinds abutment joins along the row
+CHAIN = ["romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_scl2c"]
+
+
+def _cells(names):
+    return [C.get(n) for n in names]
+
+
+def row_ports(names=ROW) -> list[tuple[str, str]]:
+    """(top net, instance pin) of the row, in instance order: shared nets by pin name."""
+    out = []
+    for k, c in enumerate(_cells(names)):
+        for p in c.pins:
+            out.append((p if c.dirs[p] in ABUT else f"I{k}_{p}", p))
+    return out
+
+
+def row_cdl(names=ROW, top="romux_scl_row") -> str:
+    """LVS reference subcircuit of the abutted row (append to build/cdl/romux.cdl)."""
+    nets, lines = [], []
+    for k, c in enumerate(_cells(names)):
+        conn = [p if c.dirs[p] in ABUT else f"I{k}_{p}" for p in c.pins]
+        nets += [n for n in conn if n not in nets]
+        lines.append(f"X{k} {' '.join(conn)} {c.name}")
+    return "\n".join([f".SUBCKT {top} {' '.join(nets)}"] + lines + [".ENDS", ""])
+
+
+def _pair(c, base):
+    return (f"{base}_P", f"{base}_N") if f"{base}_P" in c.pins else None
+
+
+def chain_spice(names=CHAIN, top="romux_scl_chain") -> tuple[str, list[str]]:
+    """The chain as a subcircuit: ports IN OUT SLEEP IREF VSW VDD VSS and, for every input not
+    on the path, <cell>_<pin>. Returns (text, the held input ports)."""
+    cs = _cells(names)
+    if cs[0].kind != "c2scl" or cs[-1].kind != "scl2c":
+        raise C.CellError(f"chain must run from a c2scl to an scl2c cell: {names}")
+    held, lines = [], ["XB IREF VSW SLEEP VBN1 VBN2 VBP VDD VSS romux_sclbias"]
+    prev = None                                  # (P, N) nets of the last differential output
+    for k, c in enumerate(cs):
+        conn = {}
+        first = next((b for b in ("A", "A0") if _pair(c, b) or b in c.pins), None)
+        for p in c.pins:
+            d = c.dirs[p]
+            if d in ("power", "ground", "bias"):
+                conn[p] = {"power": "VDD", "ground": "VSS"}.get(d, p)
+            elif p == "SLEEP":
+                conn[p] = "SLEEP"
+            elif d == "output":
+                conn[p] = "OUT" if k == len(cs) - 1 else f"n{k}_{p}"
+            elif prev is None and p == first:
+                conn[p] = "IN"
+            elif prev is not None and p in (f"{first}_P", f"{first}_N"):
+                conn[p] = prev[0] if p.endswith("_P") else prev[1]
+            else:
+                conn[p] = f"{c.family}_{p}"
+                held.append(conn[p])
+        lines.append(f"X{k} {' '.join(conn[p] for p in c.pins)} {c.name}")
+        if "X_P" in c.pins:
+            prev = (f"n{k}_X_P", f"n{k}_X_N")
+    ports = ["IN", "OUT", "SLEEP", "IREF", "VSW", "VDD", "VSS"] + held
+    return "\n".join([f".SUBCKT {top} {' '.join(ports)}"] + lines + [".ENDS", ""]), held
+
+
+# bench timing (s): SLEEP falls (reference on) at T_WAKE; IN rises at T_UP, falls at T_DOWN
+T_WAKE, T_UP, T_DOWN, T_STOP = 2e-6, 10e-6, 30e-6, 50e-6
+SLEW = 100e-12
+
+
+def chain_deck(cn: str) -> str:
+    vdd, op = corner(cn)["vdd"], stscl_op()
+    lo = vdd - op["v_sw"]
+    sub, held = chain_spice()
+    lines = [header(cn, "STSCL chain c2scl -> sclmux2 -> sclmux4 -> scl2c", kit_cells=False), sub,
+             f"VDD vdd 0 {vdd}",
+             f"IREF vdd iref PWL(0 0 {T_WAKE} 0 {T_WAKE + 1e-9} {op['i_tail']})",
+             f"VSW vsw 0 {lo}",
+             f"VSL sl 0 PWL(0 {vdd} {T_WAKE} {vdd} {T_WAKE + SLEW} 0)",
+             f"VIN in 0 PWL(0 0 {T_UP} 0 {T_UP + SLEW} {vdd} {T_DOWN} {vdd} {T_DOWN + SLEW} 0)"]
+    # held inputs: selects pass A0 (S=0), the other data inputs at logical 1 -- the opposite of
+    # IN while it is 0, so a wrong selection shows; each _P at its low level, _N high for 0
+    for h in held:
+        pin = h.split("_", 1)[1]
+        base = pin[:-2] if pin.endswith(("_P", "_N")) else pin
+        one = not base.startswith("S")
+        hi_side = pin.endswith("_P") == one
+        lines.append(f"V{h} {h} 0 {vdd if hi_side else lo}")
+    lines.append(f"XC in out sl iref vsw vdd 0 {' '.join(held)} romux_scl_chain")
+    lines.append("Cout out 0 10f")
+    probes = {"sleep": T_WAKE * 0.75, "awake0": T_UP * 0.95, "one": T_DOWN * 0.98, "zero": T_STOP * 0.98}
+    ctrl = [f"tran 20n {T_STOP} 0 50n", "let dd = v(xc.n2_x_p) - v(xc.n2_x_n)"]
+    for k, t in probes.items():
+        ctrl += [f"meas tran out_{k} find v(out) at={t}",
+                 f"meas tran d_{k} find dd at={t}",
+                 f"echo RES out:{k} $&out_{k}", f"echo RES d:{k} $&d_{k}"]
+    ctrl += [f"meas tran wake when dd={-0.8 * op['v_sw']} fall=1",
+             f"let tw = wake - {T_WAKE}", "echo RES wake $&tw"]
+    lines.append(".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def chain_results(corners=("typ", "slow")) -> dict:
+    out = run_many({f"scl_chain_{cn}": chain_deck(cn) for cn in corners})
+    return {cn: out[f"scl_chain_{cn}"] for cn in corners}
+
+
+def main(argv=None) -> int:
+    argv = argv if argv is not None else sys.argv[1:]
+    for cn, r in chain_results(tuple(argv) or ("typ", "slow")).items():
+        if isinstance(r, Exception):
+            raise r
+        print(cn, {k: v for k, v in r.items() if k != "DONE"})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
