@@ -136,3 +136,45 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------- layout of the row
+ROW_TOPS = ("romux_scl_row", "romux_scl_row_mx", "romux_scl_row_fill")
+FILL = "romux_fill_scl_1"
+ROW_DIR = BUILD / "scl_row"
+
+
+def shared_nets(names=ROW) -> list[str]:
+    return sorted({p for c in _cells(names) for p in c.pins if c.dirs[p] in ABUT})
+
+
+def build_row(names=ROW, fill=FILL, out_dir=ROW_DIR):
+    """Row GDS (three top cells, layout/scl_row.rb) and its LVS reference romux.cdl + row.
+    A cell that no generator lays is refused by name."""
+    from . import layout as L
+    missing = [n for n in list(names) + [fill] if n not in L.laid_cells()]
+    if missing:
+        raise L.ChainError(f"the STSCL row needs cells that are not laid: {', '.join(missing)}")
+    lib = L.build_once()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / "row.gds"
+    L.klayout("scl_row.rb", lib=lib, out=gds, cells=",".join(names), fill=fill,
+              shared=",".join(shared_nets(names)))
+    cdl = out_dir / "row.cdl"
+    cdl.write_text(L.CDL.read_text() + "\n" + "".join(row_cdl(names, t) for t in ROW_TOPS))
+    return gds, cdl
+
+
+def row_lvs(gds, cdl, top, run_dir) -> dict:
+    from . import layout as L
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.log"):
+        old.unlink()
+    import subprocess
+    p = subprocess.run([L.KIT_PY, str(L.RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
+                        f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"],
+                       capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    (run_dir / "run.log").write_text(log)
+    return {"match": "Congratulations! Netlists match" in log and "Netlists don't match" not in log,
+            "log": str(run_dir / "run.log")}

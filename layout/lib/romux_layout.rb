@@ -433,14 +433,17 @@ module Romux
     end
 
     # each track in three pieces: the end sites tagged bias:<net>:left|right (planted faults)
-    def bias_tracks
+    # (copies: how many copies of each track carry its label; a filler without straps labels
+    # one, so a label name stays one net by metal alone)
+    def bias_tracks(copies: nil)
       w = @width
       s = T['bias_tracks']['width'] / 2
       BIAS.each do |net|
-        T['bias_tracks'][net].each do |y|
+        T['bias_tracks'][net].each_with_index do |y, ci|
           box('Metal2', 0, y - s, SITE_W, y + s, tag: "bias:#{net}:left")
           box('Metal2', SITE_W, y - s, w - SITE_W, y + s)
           box('Metal2', w - SITE_W, y - s, w, y + s, tag: "bias:#{net}:right")
+          next if copies && ci >= copies
           box('Metal2.pin', 0, y - s, w, y + s)
           text('Metal2.text', net, w / 2, y)
         end
