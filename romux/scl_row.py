@@ -88,7 +88,8 @@ T_WAKE, T_UP, T_DOWN, T_STOP = 2e-6, 10e-6, 30e-6, 50e-6
 SLEW = 100e-12
 
 
-def chain_deck(cn: str) -> str:
+def chain_deck(cn: str, fault: str | None = None) -> str:
+    """fault='select' holds sclmux2's select at 1 (A1, held at 1, passes): a planted wrong path."""
     vdd, op = corner(cn)["vdd"], stscl_op()
     lo = vdd - op["v_sw"]
     sub, held = chain_spice()
@@ -103,7 +104,7 @@ def chain_deck(cn: str) -> str:
     for h in held:
         pin = h.split("_", 1)[1]
         base = pin[:-2] if pin.endswith(("_P", "_N")) else pin
-        one = not base.startswith("S")
+        one = not base.startswith("S") or (fault == "select" and h.startswith("sclmux2_S"))
         hi_side = pin.endswith("_P") == one
         lines.append(f"V{h} {h} 0 {vdd if hi_side else lo}")
     lines.append(f"XC in out sl iref vsw vdd 0 {' '.join(held)} romux_scl_chain")
@@ -114,15 +115,36 @@ def chain_deck(cn: str) -> str:
         ctrl += [f"meas tran out_{k} find v(out) at={t}",
                  f"meas tran d_{k} find dd at={t}",
                  f"echo RES out:{k} $&out_{k}", f"echo RES d:{k} $&d_{k}"]
-    ctrl += [f"meas tran wake when dd={-0.8 * op['v_sw']} fall=1",
+    ctrl += ["let wake = 0",            # stays 0 (no wake-up) when the measure finds no edge
+             f"meas tran wake when dd={-0.8 * op['v_sw']} fall=1",
              f"let tw = wake - {T_WAKE}", "echo RES wake $&tw"]
     lines.append(".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
     return "\n".join(lines)
 
 
-def chain_results(corners=("typ", "slow")) -> dict:
-    out = run_many({f"scl_chain_{cn}": chain_deck(cn) for cn in corners})
-    return {cn: out[f"scl_chain_{cn}"] for cn in corners}
+def chain_results(corners=("typ", "slow"), fault: str | None = None) -> dict:
+    tag = f"_{fault}" if fault else ""
+    out = run_many({f"scl_chain{tag}_{cn}": chain_deck(cn, fault) for cn in corners})
+    return {cn: out[f"scl_chain{tag}_{cn}"] for cn in corners}
+
+
+def chain_verdict(cn: str, r: dict) -> list[str]:
+    """What the chain bench got wrong at corner cn (empty: the bit passed, woke and settled)."""
+    vdd, vsw = corner(cn)["vdd"], stscl_op()["v_sw"]
+    bad = []
+    if not r.get("out:sleep", 1) < 0.1 * vdd:
+        bad.append(f"OUT not 0 while asleep ({r.get('out:sleep')})")
+    if not r.get("d:awake0", 0) <= -0.8 * vsw:
+        bad.append(f"sclmux4 not settled to 0 after waking ({r.get('d:awake0')} V)")
+    if not r.get("out:awake0", 1) < 0.1 * vdd:
+        bad.append(f"OUT not 0 after waking ({r.get('out:awake0')})")
+    if not r.get("out:one", 0) > 0.9 * vdd:
+        bad.append(f"OUT did not follow IN to 1 ({r.get('out:one')})")
+    if not r.get("out:zero", 1) < 0.1 * vdd:
+        bad.append(f"OUT did not return to 0 ({r.get('out:zero')})")
+    if not 0 < r.get("wake", -1) < T_UP - T_WAKE:
+        bad.append(f"no wake-up before IN rises ({r.get('wake')})")
+    return bad
 
 
 def main(argv=None) -> int:
