@@ -75,10 +75,6 @@ module Romux
       @p3 = island(:p, lo, x, w('MSP2'), [['SLEEP', l('MSP2')]], ['VBN2', 'IREF'], name: 'TG2P')
       x = island_after(pad_col_after([@n4.x1, @p3.x1].max))
       @p4 = island(:p, lo, x, w('MO3'), [['d1', l('MO3')], ['d1', l('MO4')]], ['d1', 'VDD', 'VBP'], name: 'P4')
-      # MC across the middle: W along y centred on the VDD line
-      x = Romux.snap(@p4.x1 + R['Act_b'] + 2 * R['pSD_c'], R['grid'])
-      @mc = island(:p, lo, x, w('MC'), [['VBP', l('MC')]], ['VDD', 'VDD'], name: 'MC', ybase: MID + w('MC') / 2)
-      @xv = Romux.snap(@mc.x1 + R['NW_c'], R['grid'])
       # ---- upper half
       @u = []
       g = D['edge_margin']
@@ -93,6 +89,13 @@ module Romux
         @u << [isl, g, gr]
         g = gr + SITE_W
       end
+      # MC across the middle: W along y centred on the VDD line
+      # (right of the upper row where its NMOS would sit within NW.d of MC's well)
+      x = Romux.snap(@p4.x1 + R['Act_b'] + 2 * R['pSD_c'], R['grid'])
+      hi = @u.select { |i, _, _| H - (i.y1 - i.y0) - D['n_y0'] < MID + w('MC') / 2 + R['NW_c'] + R['NW_d'] }
+      hi.each { |i, _, gr| x = [x, Romux.snap(gr + D['pad'] / 2 + R['Gat_d'] + R['NW_c'] + R['NW_d'], R['grid'])].max }
+      @mc = island(:p, lo, x, w('MC'), [['VBP', l('MC')]], ['VDD', 'VDD'], name: 'MC', ybase: MID + w('MC') / 2)
+      @xv = Romux.snap(@mc.x1 + R['NW_c'], R['grid'])
       nw = T['nwell']
       lw, lh = thin_load_size(w('MRL'), l('MRL'))
       @wr = Romux.snap([@xv + R['NW_b1'], @u.last[2] + D['strip_w'] / 2 + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
@@ -172,8 +175,8 @@ module Romux
         via(xr, t[3]); m2h(t[3], [ur, xr].min, [ur, xr].max, tag: 'm2:r1')
         m3v(ur, u[1], t[3], tag: 'm3:r1')
       else
-        via(xr, t[3]); m2pad(xr, t[3], :v); m3add.call(xr)
-        m2h(u[1], ur, xr, tag: 'm2:r1')
+        via(xr, t[3]); m2pad(xr, t[3], :up); m3add.call(xr)
+        m2h(u[1], ur, xr, tag: 'm2:r1'); m2pad(xr, u[1], :h)
         m3v(xr, u[1], t[3], tag: 'm3:r1')
       end
       # d1: P4's pad (shared) tied to its d1 strip, Metal3 up to U2's d1 strip
@@ -185,6 +188,7 @@ module Romux
       xm3 = m3_slot([[xd - 3 * SITE_W, xd + 3 * SITE_W]], @m3 + [@u[2][2], @u[3][2]])
       m2h(t[2], xd, xm3, tag: 'm2:d1:lo')
       m1v(x2, u[1], mid(u2)); via(x2, u[1]); m2h(u[1], x2, xm3, tag: 'm2:d1')
+      m2pad((x2 + xm3) / 2, u[1], :h) if (x2 - xm3).abs < 2 * SITE_W
       m3add.call(xm3); m3v(xm3, u[1], t[2], tag: 'm3:d1')
       # VBP: P4's VBP strip, U2's VBP strip, MC's pad (Via1 on the lower VBP track), MRL's pad
       xv0 = sx(@p4, 'VBP'); m1v(xv0, t[1], mid(@p4)); via(xv0, t[1])
