@@ -162,7 +162,7 @@ if __name__ == "__main__":
 
 # ---------------------------------------------------------------- layout of the row
 ROW_TOPS = ("romux_scl_row", "romux_scl_row_mx", "romux_scl_row_fill")
-FILL = "romux_fill_scl_1"
+FILL = "romux_fill_scl_2"
 ROW_DIR = BUILD / "scl_row"
 
 

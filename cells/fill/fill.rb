@@ -29,6 +29,7 @@ module Romux
     end
   end
 
-  ['romux_fill_scl_1', 'romux_fill_scl_2', 'romux_fill_scl_4'].each { |n| CELLS << [FillSCL, n, [n.split('_').last.to_i]] }
+  # (no 1-site one: a site of bias track alone is below the Metal2 min area, M2.d)
+  ['romux_fill_scl_2', 'romux_fill_scl_4'].each { |n| CELLS << [FillSCL, n, [n.split('_').last.to_i]] }
   ['romux_fill_1', 'romux_fill_2', 'romux_fill_4'].each { |n| CELLS << [Fill, n, [n.split('_').last.to_i]] }
 end

@@ -146,7 +146,7 @@ module Romux
       m1v(@gtr, u[0], p1[1]); via(@gtr, u[0]); m2pad(@gtr, u[0], :down)
       bias_strap('VBN1', @gtr, [u[0]], land: false)
       used = [xq1, xq2, xs, @gt, @gtr]
-      xv = m3_slot([[0, @width]], used)
+      xv = m3_slot([[SITE_W, @width - SITE_W]], used)   # clear of a neighbour's columns
       bias_strap('VBP', xv)
     end
   end

@@ -81,7 +81,7 @@ rails, VDD in the middle; taps in every cell, so no tap cell). Generators are
 `cells/<family>/<family>.rb`, one per family with drive as a parameter, run by KLayout
 (`klayout -zz -r`) through `romux/layout.py`. Laid so far: romux_tgmux2_{1,2,4},
 romux_tbufn_1, romux_sclmux2, romux_sclmux4, romux_c2scl, romux_scl2c, romux_fill_{1,2,4},
-the STSCL fillers romux_fill_scl_{1,2,4} (bias tracks, no VDD well) (plus whatever
+the STSCL fillers romux_fill_scl_{2,4} (bias tracks, no VDD well) (plus whatever
 `make cells` lists). `make areas` writes build/layout/areas.md (sites and area of every laid
 cell beside the template's `area_bounds`).
 
@@ -109,7 +109,7 @@ Metal2 in both halves and are joined by Metal3 straps. Fault tags for planted-fa
 omit-variants as `<cell>__<label>` top cells in one GDS (`make scl-faults`).
 
 STSCL row (`romux/scl_row.py`, `layout/scl_row.rb`, `make scl-row`): the cells of `ROW`
-abutted in R0, in MX and with `romux_fill_scl_1` after the first, each instance's pins labelled
+abutted in R0, in MX and with `romux_fill_scl_2` after the first, each instance's pins labelled
 `I<k>_<pin>`; kit DRC (one run), kit LVS against `row_cdl()` (written from the cell list:
 only rails and bias tracks shared), romux's deck; and the chain c2scl -> sclmux2 -> sclmux4 ->
 scl2c with sclbias (`chain_spice()`) in ngspice at typ and slow, woken from SLEEP.
