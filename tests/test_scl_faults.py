@@ -16,7 +16,6 @@ BIAS_CELL = "romux_sclbias"
 DECK_FAULTS = [(MUX4, f"tail_{d}", f"tail:{d}", RULES["tail_stack"]) for d in ("MT2", "MT1")]
 DECK_FAULTS += [(MUX4, f"bias_{n}_{s}", f"bias:{n}:{s}", RULES["bias_track"])
                 for n in deck.bias_nets() for s in ("left", "right")]
-DECK_FAULTS += [(BIAS_CELL, "tie_MRL", "tie:MRL", RULES["well_space"])]
 
 
 @pytest.fixture(scope="module")
@@ -52,3 +51,13 @@ def test_sclmux4_a0p_a1p_swapped_is_named_by_lvs(tmp_path):
     mm = L.lvs_mismatch(tmp_path / "lvs")
     assert mm["devices"], mm
     assert all(n.startswith(("D0", "D1", "S0A")) for n in mm["devices"]), mm
+
+
+def test_sclbias_replica_well_tie_removed_is_named_by_lvs(tmp_path):
+    """The ntap tying the replica load MRL's well to its drain removed: the well floats, so the
+    kit LVS sees MRL's bulk on no net of the schematic and names MRL."""
+    gds = L.build(tmp_path / "f.gds", cells=[BIAS_CELL], omit=["tie:MRL"])
+    r = L.lvs(BIAS_CELL, gds, tmp_path / "lvs")
+    assert not r["match"]
+    mm = L.lvs_mismatch(tmp_path / "lvs")
+    assert "RL" in mm["devices"], mm
