@@ -90,7 +90,10 @@ def build_once() -> Path:
 
 def arrays(lib: Path = LIB) -> Path:
     out = GDS / "romux_drc.gds"
-    klayout("arrays.rb", lib=lib, out=out)
+    from . import scl_row
+    laid = set(laid_cells())
+    row = [c for c in scl_row.ROW] if set(scl_row.ROW + [scl_row.FILL]) <= laid else []
+    klayout("arrays.rb", lib=lib, out=out, row=",".join(row) or None, rowfill=scl_row.FILL)
     return out
 
 
@@ -136,7 +139,7 @@ def drc_library() -> dict:
                 return d
         viol = drc(GDS / "romux_drc.gds", "romux_drc_top", BUILD / "drc" / "library")
         groups = json.loads((GDS / "romux_drc.json").read_text())
-        per = {c: [] for c in laid_cells()}
+        per = {c: [] for c in laid_cells() + ["romux_scl_row"]}
         for v in viol:
             pts = _xy(v["where"])
             for g in groups:

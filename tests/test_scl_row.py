@@ -15,9 +15,11 @@ def row():
 
 
 def test_row_drc_clean(row):
-    gds, _ = row
-    v = L.drc(gds, "romux_scl_rows", S.ROW_DIR / "drc")
-    assert v == [], v[:5]
+    """The rows sit in the library's DRC array (layout/arrays.rb), judged by its one run."""
+    d = L.drc_library()
+    groups = __import__("json").loads((L.GDS / "romux_drc.json").read_text())
+    assert any(g["cells"] == ["romux_scl_row"] for g in groups), "no STSCL row in the DRC array"
+    assert d["per_cell"]["romux_scl_row"] == [], d["per_cell"]["romux_scl_row"][:5]
 
 
 @pytest.mark.parametrize("top", S.ROW_TOPS)
