@@ -101,14 +101,16 @@ X_N load sits in the upper half over the tail, the X_P load in the lower half, N
 vertically and `load_keepout` from both side edges. The NMOS tree is split over both halves;
 nets joining the halves go on Metal3 (Via2 at both ends). Every W/L comes from the family's
 yaml: a tail too tall to sit under its load moves beside it, and a longer one widens the cell.
-romux_sclmux2 is 16 sites (58.1 um2). c2scl's complement inverter and scl2c's mirrors and
+Sites / area (`make areas`): romux_sclmux2 16 / 58.1 um2 (bound 60, template `area_bounds`),
+romux_sclmux4 37 / 134.3, romux_c2scl 20 / 72.6, romux_scl2c 24 / 87.1, romux_sclbias 48 / 174.2 um2. c2scl's complement inverter and scl2c's mirrors and
 inverters sit in a VDD well that matches the CMOS band (c2scl: a band at its left edge; scl2c:
 the lower half, stopping above the ntap). The bias tracks VBN1/VBN2/VBP run full width on
 Metal2 in both halves and are joined by Metal3 straps. Fault tags for planted-fault tests:
 `tie:MLx`, `tail:MTx`, `bias:<net>:left|right`, `strap:<net>`; `layout/faults.rb` draws many
 omit-variants as `<cell>__<label>` top cells in one GDS (`make scl-faults`).
 
-STSCL row (`romux/scl_row.py`, `layout/scl_row.rb`, `make scl-row`): the cells of `ROW`
+STSCL row (`romux/scl_row.py`, `layout/scl_row.rb`, `make scl-row`; the rows also sit in the
+library's DRC array, so the one library DRC run judges them): the cells of `ROW`
 abutted in R0, in MX and with `romux_fill_scl_2` after the first, each instance's pins labelled
 `I<k>_<pin>`; kit DRC (one run), kit LVS against `row_cdl()` (written from the cell list:
 only rails and bias tracks shared), romux's deck; and the chain c2scl -> sclmux2 -> sclmux4 ->
