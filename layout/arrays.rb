@@ -1,7 +1,9 @@
 # DRC library top: every cell alone, every pair abutted on both sides with the second cell in
 # R0, MX and MY, and a filled double row (R0 row under an MX row).
 #   klayout -zz -r layout/arrays.rb -rd lib=build/gds/romux.gds -rd out=build/gds/romux_drc.gds
-#     [-rd planted=FAULTS.gds]
+#     [-rd planted=FAULTS.gds] [-rd pairs_with=a,b]
+# pairs_with: only the pairs in which one of these cells takes part (romux's deck array: its
+# rules concern the drain-tied load wells and bias tracks of the STSCL cells alone)
 # planted: planted-fault cells (tests), each placed alone as <name>__planted in a group of its
 # own marked "planted", so the one DRC run of the library also checks them.
 require_relative 'lib/romux_layout'
@@ -36,9 +38,11 @@ y = 0.0
 x = 0.0
 cells.each { |n| place.call(n, x, y, :r0); group.call([n], x, y, x + w[n], y + h); x += w[n] + gap }
 y += gap
+with = defined?($pairs_with) && $pairs_with ? $pairs_with.split(',') : nil
 cells.each do |a|
   x = 0.0
   cells.each do |b|
+    next if with && !(with.include?(a) || with.include?(b))
     %i[r0 mx my].each do |o|
       place.call(a, x, y, :r0); place.call(b, x + w[a], y, o)          # b right of a
       group.call([a, b], x, y, x + w[a] + w[b], y + h)

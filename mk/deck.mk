@@ -4,7 +4,7 @@
 #   make deck-cases    the rule test layouts only (tests/cases/deck_cases.rb)
 #   make deck-<cell>   one laid cell, e.g. make deck-romux_sclmux2
 DECK_LIB   := build/gds/romux.gds
-DECK_ARRAY := build/gds/romux_drc.gds
+DECK_ARRAY := build/gds/romux_deck.gds
 DECK_CELLS := $(if $(wildcard mk/layout.mk),cells)
 
 .PHONY: deck deck-cases

@@ -99,6 +99,7 @@ def build_once() -> Path:
             build()
             build(PLANTED, cells=[PLANTED_DRC[0]], fault=PLANTED_DRC[1])
             arrays(planted=PLANTED)
+            deck_array()
             stamp.write_text(run)
     return LIB
 
@@ -111,6 +112,22 @@ def arrays(lib: Path = LIB, planted: Path | None = None) -> Path:
     klayout("arrays.rb", lib=lib, out=out, planted=planted, row=",".join(row) or None,
             rowfill=scl_row.FILL)
     return out
+
+
+DECK_ARRAY = GDS / "romux_deck.gds"
+
+
+def deck_array(lib: Path = LIB) -> Path:
+    """romux's deck array: every cell alone, the pairs in which a cell with bias pins (an STSCL
+    cell: load wells, bias tracks, tail stacks) takes part, the filled double row and the STSCL
+    row. CMOS-only pairs carry nothing the deck's rules look at, so they stay in the kit DRC's
+    array only (the deck's cost grows with the square of the pairs)."""
+    from . import scl_row
+    laid = set(laid_cells())
+    row = [c for c in scl_row.ROW] if set(scl_row.ROW + [scl_row.FILL]) <= laid else []
+    klayout("arrays.rb", lib=lib, out=DECK_ARRAY, pairs_with=",".join(bias_cells()) or "none",
+            row=",".join(row) or None, rowfill=scl_row.FILL)
+    return DECK_ARRAY
 
 
 # ---------------------------------------------------------------- DRC
@@ -331,7 +348,7 @@ def main(argv=None) -> int:
     arg = argv[1] if len(argv) > 1 else None
     bad = 0
     if verb in ("cells", "all"):
-        netlists(); build(); arrays()
+        netlists(); build(); arrays(); deck_array()
         print(f"cells: {LIB}")
     if verb in ("drc", "all"):
         if arg:

@@ -124,16 +124,13 @@ STSCL_FAULT_CELL = "romux_sclmux2"
 
 
 def _laid(out: Path):
-    """The layout engineer's library and abutment array, drawn into out/laid by their own
-    scripts (layout/build.rb, layout/arrays.rb), then the deck on each, then planted faults."""
+    """The library and the deck array of this run (romux.layout.build_once), then the deck on
+    each, then planted faults."""
     d = out / "laid"
     d.mkdir(parents=True, exist_ok=True)
-    if not deck.CDL.exists():
-        import subprocess, sys
-        subprocess.run([sys.executable, "-m", "romux.cells"], check=True, cwd=ROOT, capture_output=True)
-    lib, arr = d / "romux.gds", d / "romux_drc.gds"
-    deck.klayout(ROOT / "layout" / "build.rb", "-zz", out=lib)
-    deck.klayout(ROOT / "layout" / "arrays.rb", "-zz", lib=lib, out=arr)
+    from romux import layout as L
+    lib = L.build_once()                 # the library and deck array of this run, built once
+    arr = L.DECK_ARRAY
     res = {"lib": deck.run(lib, d / "romux.json"), "array": deck.run(arr, d / "romux_drc.json")}
     cell = res["lib"].get(STSCL_FAULT_CELL)
     if cell:
