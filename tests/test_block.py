@@ -5,10 +5,8 @@ import re
 import pytest
 
 from romux import block as B
-from romux import cells as C
 
-ROW_KINDS = ("logic", "tristate", "keeper")
-ROW_CELLS = sorted(c.name for c in C.romux_cells() if c.kind in ROW_KINDS)
+ROW_CELLS = B.row_cells()     # every laid row cell (a cell without layout: test_layout_coverage)
 
 
 @pytest.fixture(scope="session")
