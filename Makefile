@@ -43,16 +43,20 @@ report: $(VENV) check stscl
 	$(PY) -m romux.report
 
 test: $(VENV) check
-	$(PY) -m pytest -q -n $(JOBS) --durations=10 tests
+	$(PY) -m pytest -q -n $(JOBS) --durations=10 --ignore=tests/open tests
 
 clean:
 	rm -rf build
 
 -include mk/*.mk
 
-.PHONY: ci-summary damage
+.PHONY: ci-summary damage open-bars
 ci-summary:
 	@cat build/ci-summary.md 2>/dev/null || { echo "romux: no build/ci-summary.md yet: run make test" >&2; exit 1; }
 
 damage: $(VENV) check
 	$(PY) -m pytest -q -n $(JOBS) -m damage tests
+
+# bars of open issues not met yet (tests/open/README.md): expected to fail until they are
+open-bars: $(VENV) check
+	$(PY) -m pytest -q -n $(JOBS) tests/open

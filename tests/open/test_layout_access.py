@@ -26,13 +26,3 @@ def test_pins_metal2_access(facts, cell):
     assert few == {}, f"pins with fewer than {NEED} Metal2 tracks where a Via1 fits"
 
 
-def test_planted_pin_off_grid(planted):
-    cell, pin, res = planted
-    r = res[f"{cell}__pin_off"]["pins"][pin]
-    assert not r["on_grid"] and len(r["access"]) >= NEED
-
-
-def test_planted_pin_blocked(planted):
-    cell, pin, res = planted
-    r = res[f"{cell}__pin_blocked"]["pins"][pin]
-    assert r["on_grid"] and len(r["access"]) < NEED

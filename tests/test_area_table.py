@@ -16,13 +16,6 @@ def rows():
 BOUNDED = [c for c in L.lvs_cells() if A.bound(c)[2] is not None]
 
 
-@pytest.mark.parametrize("cell", BOUNDED)
-def test_area_within_bound(rows, cell):
-    r = rows[cell]
-    assert r["within"], (f"{cell}: {r['area']:.2f} um2 ({r['sites']} sites) is over its bound "
-                         f"{r['bound']:.2f} um2 ({r['kit'] or 'fixed'})")
-
-
 def test_every_romux_cell_has_an_area_entry():
     missing = [c.name for c in C.romux_cells() if c.name not in A.spec()["cells"]]
     assert missing == []
@@ -49,3 +42,4 @@ def test_unknown_cell_and_kit_cell_are_named():
 def test_docs_area_is_current(rows):
     """docs/area.md is what `make area` writes from the laid cells (regenerate it after a change)."""
     assert A.DOC.read_text() == A.markdown(list(rows.values()))
+

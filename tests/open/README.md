@@ -1,0 +1,13 @@
+# Open bars
+
+The checks in this folder state bars of issue 8 that the library does not meet yet; they are
+run by `make open-bars` (not by `make test`, whose CI must stay green to land) and fail until
+the cells are laid to them. Nothing here is lowered or skipped: each test reads its bar from
+the issue's data (`tech/area.yaml`, `tech/template.yaml` pins, the CDL) and names every cell
+that misses it. When a check passes on every cell, it moves back to `tests/`.
+
+| check | bar | cells that miss it (measured) |
+|---|---|---|
+| test_area.py | area (prBoundary) within 1.3x of the kit counterpart (2x for fsmux2) | tgmux2_1 (7 sites, bound 6), tgmux2_2 (8, 7), tinvn_2 (9, 5), tbufn_2 (9, 6), sclmux2 (22, 16) |
+| test_layout_coverage.py | every CDL cell has a layout | tinvn_4, tbufn_4, sclmux4, sclbias, c2scl, scl2c |
+| test_layout_access.py | pins on the 0.48 Metal1 grid with two free Metal2 track crossings | aoimux2_1 (X: one crossing), sclmux2 (X_P off grid) |
