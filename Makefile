@@ -41,6 +41,7 @@ leak125: $(VENV) check
 
 report: $(VENV) check stscl
 	$(PY) -m romux.report
+	$(PY) -m romux.block muxblock --report
 
 test: $(VENV) check
 	$(PY) -m pytest -q -n $(JOBS) --durations=10 --ignore=tests/open tests
