@@ -309,9 +309,14 @@ def _digest(c: dict) -> str:
     files = [c["dir"] / f for f in c["rtl"]] + [c["dir"] / c["sdc"], c["dir"] / "block.yaml",
              FLOW / "synth.tcl", FLOW / "pnr.tcl", FLOW / "mux2_map.v", ROOT / "layout" / "merge.rb",
              ROOT / "tech" / "template.yaml", ROMUX_LEF, ROMUX_LIB, L.LIB, L.CDL, Path(__file__)]
+    from .extract import _structures
     for f in files:
         _need(f)
-        h.update(Path(f).read_bytes())
+        if Path(f).suffix == ".gds":          # content, not the dates KLayout writes on each build
+            for name, (rec, _) in sorted(_structures(Path(f)).items()):
+                h.update(name.encode() + rec)
+        else:
+            h.update(Path(f).read_bytes())
     return h.hexdigest()
 
 
