@@ -41,11 +41,32 @@ ly.top_cells.each do |c|
     end
     d['labels'][n].sort!
   end
-  # obstructions: each metal less its pin shapes
+  # Metal2 a Metal1 pin reaches through a Via1 (the pin's own net): a port of that pin, not an
+  # obstruction, so a router may land on it (d['pin_metal2'][label] = rects)
+  d['pin_metal2'] = {}
+  m2own = RBA::Region.new
+  l1, l1p, lv, l2 = %w[Metal1 Metal1.pin Via1 Metal2].map { |n| ly.find_layer(*L[n]) }
+  if l1 && l1p && lv && l2
+    m1 = RBA::Region.new(c.begin_shapes_rec(l1)).merged
+    v1 = RBA::Region.new(c.begin_shapes_rec(lv))
+    m2 = RBA::Region.new(c.begin_shapes_rec(l2)).merged
+    pinr = RBA::Region.new(c.begin_shapes_rec(l1p))
+    d['labels']['Metal1.text'].each do |name, x, y|
+      next if %w[VDD VSS].include?(name)
+      pt = RBA::Region.new(RBA::Box.new((x / um).round - 1, (y / um).round - 1, (x / um).round + 1, (y / um).round + 1))
+      own = m2.interacting(v1.interacting(m1.interacting(pinr.interacting(pt))))
+      next if own.is_empty?
+      m2own += own
+      boxes = own.decompose_trapezoids_to_region(RBA::Polygon::TD_htrapezoids)
+      (d['pin_metal2'][name] ||= []).concat(boxes.each.map { |p| rect.(p.bbox) }.sort)
+    end
+  end
+  # obstructions: each metal less its pin shapes (and less the pins' own Metal2)
   %w[Metal1 Metal2].each do |n|
     li, lp = ly.find_layer(*L[n]), ly.find_layer(*L["#{n}.pin"])
     reg = li ? RBA::Region.new(c.begin_shapes_rec(li)) : RBA::Region.new
     reg -= RBA::Region.new(c.begin_shapes_rec(lp)) if lp
+    reg -= m2own if n == 'Metal2'
     boxes = reg.merged.decompose_trapezoids_to_region(RBA::Polygon::TD_htrapezoids)
     d['layers']["#{n}.obs"] = boxes.each.map { |p| rect.(p.bbox) }.sort
   end

@@ -10,7 +10,8 @@ into LEF:
 - every pin of the cell's record (cells/<fam>/<fam>.yaml) with DIRECTION and USE, its RECTs the
   GDS pin shapes carrying its label; VDD/VSS (rails) and the STSCL bias tracks SHAPE ABUTMENT;
   differential pins carry the property romux_diff_pair (the pair's logical name);
-- OBS: the rest of Metal1, any Metal2 that is not a pin, all Metal3.
+- a pin's own Metal2 (reached from its Metal1 pin through a Via1) joins its PORT, so a router
+  may land there; OBS: the rest of Metal1, any other Metal2, all Metal3.
 
     python -m romux.lef [--gds build/gds/romux.gds] [--out views/lef/romux.lef]
 
@@ -127,8 +128,9 @@ def macro(cell: str, d: dict) -> list[str]:
             metal = min(m for m, _ in ps[p])
             L += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_n(ga)} LAYER {metal} ;"]
         L.append("    PORT")
+        own = [("Metal2", r) for r in d.get("pin_metal2", {}).get(p, [])]
         for metal in ("Metal1", "Metal2"):
-            rs = sorted(r for m, r in ps[p] if m == metal)
+            rs = sorted(r for m, r in ps[p] + own if m == metal)
             if rs:
                 L.append(f"      LAYER {metal} ;")
                 L += [f"        {_rect(r)}" for r in rs]
@@ -219,7 +221,7 @@ def _within(a, b, tol=1e-4):
 
 
 def check(lef: Path = LEF, gds: Path = LIB, cells=None, sh: dict | None = None) -> list[str]:
-    """Faults of a LEF against the GDS: a pin RECT not on a GDS pin shape of its own net, a
+    """Faults of a LEF against the GDS: a pin RECT not on a GDS pin shape (or the pin's own Metal2) of its own net, a
     SIZE other than the prBoundary, a pin of the cell record missing, a pin without
     DIRECTION/USE, a rail or bias track without SHAPE ABUTMENT. Empty list when it holds."""
     lf, sh = read_lef(lef), sh or shapes(gds)
@@ -249,8 +251,9 @@ def check(lef: Path = LEF, gds: Path = LIB, cells=None, sh: dict | None = None) 
                 bad.append(f"{cell}: pin {p} lacks SHAPE ABUTMENT")
             if not pd["rects"]:
                 bad.append(f"{cell}: pin {p} has no RECT")
+            own = [("Metal2", r) for r in d.get("pin_metal2", {}).get(p, [])]
             for layer, r in pd["rects"]:
-                if not any(m2 == layer and _within(r, g) for m2, g in gp.get(p, [])):
+                if not any(m2 == layer and _within(r, g) for m2, g in gp.get(p, []) + own):
                     bad.append(f"{cell}: pin {p} RECT {layer} {r} lies on no GDS pin shape of net {p}")
     return bad
 

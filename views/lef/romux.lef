@@ -38,6 +38,10 @@ MACRO romux_aoimux2_1
     PORT
       LAYER Metal1 ;
         RECT 0.375 4.18 0.585 6.025 ;
+      LAYER Metal2 ;
+        RECT 0.335 4.94 1.565 5.14 ;
+        RECT 1.365 1.57 1.845 1.86 ;
+        RECT 1.365 1.86 1.565 4.94 ;
     END
   END A1
   PIN S
@@ -48,6 +52,11 @@ MACRO romux_aoimux2_1
     PORT
       LAYER Metal1 ;
         RECT 2.295 1.535 2.505 2.245 ;
+      LAYER Metal2 ;
+        RECT 1.295 5.36 2.21 5.56 ;
+        RECT 2.01 2 2.5 2.2 ;
+        RECT 2.01 2.2 2.21 5.36 ;
+        RECT 2.3 1.57 2.5 2 ;
     END
   END S
   PIN X
@@ -102,16 +111,9 @@ MACRO romux_aoimux2_1
       RECT 2.415 2.425 2.625 2.715 ;
       RECT 2.415 5.7 2.625 6.13 ;
     LAYER Metal2 ;
-      RECT 0.335 4.94 1.565 5.14 ;
       RECT 0.36 1.57 0.56 4.52 ;
       RECT 0.36 4.52 1.045 4.72 ;
       RECT 0.77 2.425 0.97 3.925 ;
-      RECT 1.295 5.36 2.21 5.56 ;
-      RECT 1.365 1.57 1.845 1.86 ;
-      RECT 1.365 1.86 1.565 4.94 ;
-      RECT 2.01 2 2.5 2.2 ;
-      RECT 2.01 2.2 2.21 5.36 ;
-      RECT 2.3 1.57 2.5 2 ;
       RECT 2.42 2.425 2.62 5.99 ;
   END
 END romux_aoimux2_1
@@ -141,6 +143,10 @@ MACRO romux_aoimux2_2
     PORT
       LAYER Metal1 ;
         RECT 0.375 4.18 0.585 6.025 ;
+      LAYER Metal2 ;
+        RECT 0.335 4.94 1.635 5.14 ;
+        RECT 1.435 1.57 1.845 1.86 ;
+        RECT 1.435 1.86 1.635 4.94 ;
     END
   END A1
   PIN S
@@ -151,6 +157,10 @@ MACRO romux_aoimux2_2
     PORT
       LAYER Metal1 ;
         RECT 2.295 1.535 2.505 2.245 ;
+      LAYER Metal2 ;
+        RECT 1.845 4.52 2.045 5.605 ;
+        RECT 2.045 4.52 2.69 4.72 ;
+        RECT 2.49 1.57 2.69 4.52 ;
     END
   END S
   PIN X
@@ -209,15 +219,9 @@ MACRO romux_aoimux2_2
       RECT 2.895 2.425 3.105 2.715 ;
       RECT 2.895 5.7 3.105 6.13 ;
     LAYER Metal2 ;
-      RECT 0.335 4.94 1.635 5.14 ;
       RECT 0.36 1.57 0.56 4.52 ;
       RECT 0.36 4.52 1.015 4.72 ;
       RECT 0.77 2.425 0.97 3.925 ;
-      RECT 1.435 1.57 1.845 1.86 ;
-      RECT 1.435 1.86 1.635 4.94 ;
-      RECT 1.845 4.52 2.045 5.605 ;
-      RECT 2.045 4.52 2.69 4.72 ;
-      RECT 2.49 1.57 2.69 4.52 ;
       RECT 2.9 2.425 3.1 5.99 ;
   END
 END romux_aoimux2_2
@@ -247,6 +251,9 @@ MACRO romux_aoimux2_4
     PORT
       LAYER Metal1 ;
         RECT 0.375 4.18 0.585 6.025 ;
+      LAYER Metal2 ;
+        RECT 0.335 4.94 1.845 5.14 ;
+        RECT 1.645 1.57 1.845 4.94 ;
     END
   END A1
   PIN S
@@ -257,6 +264,9 @@ MACRO romux_aoimux2_4
     PORT
       LAYER Metal1 ;
         RECT 2.295 1.535 2.505 2.245 ;
+      LAYER Metal2 ;
+        RECT 1.295 5.36 3.65 5.56 ;
+        RECT 3.45 1.57 3.65 5.36 ;
     END
   END S
   PIN X
@@ -318,13 +328,9 @@ MACRO romux_aoimux2_4
       RECT 3.855 2.425 4.065 2.715 ;
       RECT 3.855 5.7 4.065 6.13 ;
     LAYER Metal2 ;
-      RECT 0.335 4.94 1.845 5.14 ;
       RECT 0.36 1.57 0.56 4.52 ;
       RECT 0.36 4.52 1.015 4.72 ;
       RECT 0.77 2.425 0.97 3.925 ;
-      RECT 1.295 5.36 3.65 5.56 ;
-      RECT 1.645 1.57 1.845 4.94 ;
-      RECT 3.45 1.57 3.65 5.36 ;
       RECT 3.86 2.425 4.06 5.99 ;
   END
 END romux_aoimux2_4
@@ -438,6 +444,10 @@ MACRO romux_fsmux2_1
     PORT
       LAYER Metal1 ;
         RECT 0.375 4.18 0.585 6.025 ;
+      LAYER Metal2 ;
+        RECT 0.335 4.94 2.045 5.14 ;
+        RECT 1.845 1.57 2.585 1.86 ;
+        RECT 1.845 1.86 2.045 4.94 ;
     END
   END A1
   PIN S
@@ -448,6 +458,9 @@ MACRO romux_fsmux2_1
     PORT
       LAYER Metal1 ;
         RECT 3.255 1.535 3.465 2.245 ;
+      LAYER Metal2 ;
+        RECT 1.775 5.36 3.65 5.56 ;
+        RECT 3.45 1.57 3.65 5.36 ;
     END
   END S
   PIN X
@@ -502,14 +515,9 @@ MACRO romux_fsmux2_1
       RECT 3.855 2.425 4.065 2.715 ;
       RECT 3.855 5.7 4.065 6.13 ;
     LAYER Metal2 ;
-      RECT 0.335 4.94 2.045 5.14 ;
       RECT 0.73 1.57 0.93 4.52 ;
       RECT 0.73 4.52 1.215 4.72 ;
       RECT 1.14 2.425 1.34 3.925 ;
-      RECT 1.775 5.36 3.65 5.56 ;
-      RECT 1.845 1.57 2.585 1.86 ;
-      RECT 1.845 1.86 2.045 4.94 ;
-      RECT 3.45 1.57 3.65 5.36 ;
       RECT 3.86 2.425 4.06 5.99 ;
   END
 END romux_fsmux2_1
@@ -539,6 +547,10 @@ MACRO romux_fsmux2_2
     PORT
       LAYER Metal1 ;
         RECT 0.375 4.18 0.585 6.025 ;
+      LAYER Metal2 ;
+        RECT 0.335 4.94 2.045 5.14 ;
+        RECT 1.845 1.57 2.585 1.86 ;
+        RECT 1.845 1.86 2.045 4.94 ;
     END
   END A1
   PIN S
@@ -549,6 +561,9 @@ MACRO romux_fsmux2_2
     PORT
       LAYER Metal1 ;
         RECT 3.255 1.535 3.465 2.245 ;
+      LAYER Metal2 ;
+        RECT 1.775 5.36 4.61 5.56 ;
+        RECT 4.41 1.57 4.61 5.36 ;
     END
   END S
   PIN X
@@ -611,14 +626,9 @@ MACRO romux_fsmux2_2
       RECT 4.815 2.425 5.025 2.715 ;
       RECT 4.815 5.7 5.025 6.13 ;
     LAYER Metal2 ;
-      RECT 0.335 4.94 2.045 5.14 ;
       RECT 0.73 1.57 0.93 4.52 ;
       RECT 0.73 4.52 1.215 4.72 ;
       RECT 1.14 2.425 1.34 3.925 ;
-      RECT 1.775 5.36 4.61 5.56 ;
-      RECT 1.845 1.57 2.585 1.86 ;
-      RECT 1.845 1.86 2.045 4.94 ;
-      RECT 4.41 1.57 4.61 5.36 ;
       RECT 4.82 2.425 5.02 5.99 ;
   END
 END romux_fsmux2_2
@@ -638,6 +648,8 @@ MACRO romux_keeper_1
     PORT
       LAYER Metal1 ;
         RECT 0.855 0.96 1.065 2.245 ;
+      LAYER Metal2 ;
+        RECT 0.98 2.41 1.18 5.605 ;
     END
   END Z
   PIN VDD
@@ -674,7 +686,6 @@ MACRO romux_keeper_1
       RECT 1.08 2.1 1.185 2.7 ;
     LAYER Metal2 ;
       RECT 0.26 2.795 0.46 5.185 ;
-      RECT 0.98 2.41 1.18 5.605 ;
   END
 END romux_keeper_1
 
@@ -758,6 +769,10 @@ MACRO romux_sclmux2
     PORT
       LAYER Metal1 ;
         RECT 1.875 5.04 2.085 6.56 ;
+      LAYER Metal2 ;
+        RECT 1.835 2.84 6.785 3.04 ;
+        RECT 1.835 4.94 3.505 5.14 ;
+        RECT 1.88 3.04 2.08 4.94 ;
     END
   END X_P
   PIN X_N
@@ -767,6 +782,10 @@ MACRO romux_sclmux2
     PORT
       LAYER Metal1 ;
         RECT 0.855 5.46 1.065 6.56 ;
+      LAYER Metal2 ;
+        RECT 0.815 2.42 2.685 2.62 ;
+        RECT 0.815 5.36 4.525 5.56 ;
+        RECT 0.86 2.62 1.06 5.36 ;
     END
   END X_N
   PIN VBN1
@@ -848,13 +867,7 @@ MACRO romux_sclmux2
       RECT 9.835 4.895 10.045 6.4 ;
       RECT 9.835 6.68 10.045 7.34 ;
     LAYER Metal2 ;
-      RECT 0.815 2.42 2.685 2.62 ;
-      RECT 0.815 5.36 4.525 5.56 ;
-      RECT 0.86 2.62 1.06 5.36 ;
       RECT 1.325 5.78 5.425 5.98 ;
-      RECT 1.835 2.84 6.785 3.04 ;
-      RECT 1.835 4.94 3.505 5.14 ;
-      RECT 1.88 3.04 2.08 4.94 ;
       RECT 3.725 4.52 8.185 4.72 ;
       RECT 6.515 5.36 9.265 5.56 ;
       RECT 8.28 4.94 9 5.14 ;
@@ -881,6 +894,8 @@ MACRO romux_tbufn_1
     PORT
       LAYER Metal1 ;
         RECT 2.295 1.16 2.505 3.085 ;
+      LAYER Metal2 ;
+        RECT 2.3 2.795 2.5 5.545 ;
     END
   END A
   PIN TE_B
@@ -891,6 +906,10 @@ MACRO romux_tbufn_1
     PORT
       LAYER Metal1 ;
         RECT 0.375 0.4 0.585 3.085 ;
+      LAYER Metal2 ;
+        RECT 0.38 2.795 0.58 3.68 ;
+        RECT 0.38 3.68 0.98 3.88 ;
+        RECT 0.78 3.88 0.98 5.99 ;
     END
   END TE_B
   PIN X
@@ -899,6 +918,8 @@ MACRO romux_tbufn_1
     PORT
       LAYER Metal1 ;
         RECT 1.815 1.535 2.025 3.085 ;
+      LAYER Metal2 ;
+        RECT 1.75 2.795 1.95 5.99 ;
     END
   END X
   PIN VDD
@@ -947,12 +968,7 @@ MACRO romux_tbufn_1
       RECT 2.295 5.255 2.505 5.83 ;
       RECT 2.39 0.22 2.6 0.88 ;
     LAYER Metal2 ;
-      RECT 0.38 2.795 0.58 3.68 ;
-      RECT 0.38 3.68 0.98 3.88 ;
-      RECT 0.78 3.88 0.98 5.99 ;
       RECT 1.34 2.375 1.54 5.055 ;
-      RECT 1.75 2.795 1.95 5.99 ;
-      RECT 2.3 2.795 2.5 5.545 ;
   END
 END romux_tbufn_1
 
@@ -981,6 +997,11 @@ MACRO romux_tbufn_2
     PORT
       LAYER Metal1 ;
         RECT 3.735 5.315 3.945 6.025 ;
+      LAYER Metal2 ;
+        RECT 2.335 1.58 2.625 1.78 ;
+        RECT 2.38 1.78 2.58 3.88 ;
+        RECT 2.58 3.68 3.94 3.88 ;
+        RECT 3.74 3.88 3.94 5.955 ;
     END
   END TE_B
   PIN X
@@ -989,6 +1010,10 @@ MACRO romux_tbufn_2
     PORT
       LAYER Metal1 ;
         RECT 1.815 4.475 2.025 5.38 ;
+      LAYER Metal2 ;
+        RECT 1.48 2.795 1.68 3.68 ;
+        RECT 1.48 3.68 2.02 3.88 ;
+        RECT 1.82 3.88 2.02 5.525 ;
     END
   END X
   PIN VDD
@@ -1049,13 +1074,6 @@ MACRO romux_tbufn_2
       RECT 0.38 1.955 0.58 3.68 ;
       RECT 0.38 3.68 1.07 3.88 ;
       RECT 1.07 3.68 1.27 5.955 ;
-      RECT 1.48 2.795 1.68 3.68 ;
-      RECT 1.48 3.68 2.02 3.88 ;
-      RECT 1.82 3.88 2.02 5.525 ;
-      RECT 2.335 1.58 2.625 1.78 ;
-      RECT 2.38 1.78 2.58 3.88 ;
-      RECT 2.58 3.68 3.94 3.88 ;
-      RECT 3.74 3.88 3.94 5.955 ;
   END
 END romux_tbufn_2
 
@@ -1094,6 +1112,11 @@ MACRO romux_tgmux2_1
     PORT
       LAYER Metal1 ;
         RECT 2.295 1.535 2.505 2.245 ;
+      LAYER Metal2 ;
+        RECT 1.62 5.7 1.82 5.745 ;
+        RECT 1.62 5.745 1.82 5.99 ;
+        RECT 1.82 5.745 2.5 5.945 ;
+        RECT 2.3 1.57 2.5 5.745 ;
     END
   END S
   PIN X
@@ -1155,14 +1178,10 @@ MACRO romux_tgmux2_1
       RECT 1.21 4.52 1.5 4.72 ;
       RECT 1.255 3.04 1.455 4.52 ;
       RECT 1.62 4.94 1.82 5.49 ;
-      RECT 1.62 5.7 1.82 5.745 ;
-      RECT 1.62 5.745 1.82 5.99 ;
       RECT 1.72 2.84 1.82 3.04 ;
       RECT 1.765 3.04 1.82 4.94 ;
       RECT 1.82 2.84 2.01 3.04 ;
       RECT 1.82 3.04 1.965 5.14 ;
-      RECT 1.82 5.745 2.5 5.945 ;
-      RECT 2.3 1.57 2.5 5.745 ;
   END
 END romux_tgmux2_1
 
@@ -1201,6 +1220,11 @@ MACRO romux_tgmux2_2
     PORT
       LAYER Metal1 ;
         RECT 2.295 1.535 2.505 2.245 ;
+      LAYER Metal2 ;
+        RECT 1.62 5.7 1.82 5.745 ;
+        RECT 1.62 5.745 1.82 5.99 ;
+        RECT 1.82 5.745 2.5 5.945 ;
+        RECT 2.3 1.57 2.5 5.745 ;
     END
   END S
   PIN X
@@ -1264,14 +1288,10 @@ MACRO romux_tgmux2_2
       RECT 1.21 4.52 1.5 4.72 ;
       RECT 1.255 3.04 1.455 4.52 ;
       RECT 1.62 4.94 1.82 5.49 ;
-      RECT 1.62 5.7 1.82 5.745 ;
-      RECT 1.62 5.745 1.82 5.99 ;
       RECT 1.72 2.84 1.82 3.04 ;
       RECT 1.765 3.04 1.82 4.94 ;
       RECT 1.82 2.84 2.01 3.04 ;
       RECT 1.82 3.04 1.965 5.14 ;
-      RECT 1.82 5.745 2.5 5.945 ;
-      RECT 2.3 1.57 2.5 5.745 ;
   END
 END romux_tgmux2_2
 
@@ -1310,6 +1330,11 @@ MACRO romux_tgmux2_4
     PORT
       LAYER Metal1 ;
         RECT 2.295 1.535 2.505 2.245 ;
+      LAYER Metal2 ;
+        RECT 1.62 5.7 1.82 5.745 ;
+        RECT 1.62 5.745 1.82 5.99 ;
+        RECT 1.82 5.745 2.5 5.945 ;
+        RECT 2.3 1.57 2.5 5.745 ;
     END
   END S
   PIN X
@@ -1377,14 +1402,10 @@ MACRO romux_tgmux2_4
       RECT 1.21 4.52 1.5 4.72 ;
       RECT 1.255 3.04 1.455 4.52 ;
       RECT 1.62 4.94 1.82 5.49 ;
-      RECT 1.62 5.7 1.82 5.745 ;
-      RECT 1.62 5.745 1.82 5.99 ;
       RECT 1.72 2.84 1.82 3.04 ;
       RECT 1.765 3.04 1.82 4.94 ;
       RECT 1.82 2.84 2.01 3.04 ;
       RECT 1.82 3.04 1.965 5.14 ;
-      RECT 1.82 5.745 2.5 5.945 ;
-      RECT 2.3 1.57 2.5 5.745 ;
   END
 END romux_tgmux2_4
 
@@ -1443,6 +1464,8 @@ MACRO romux_tgmux4_1
     PORT
       LAYER Metal1 ;
         RECT 3.735 5.215 3.945 6.5 ;
+      LAYER Metal2 ;
+        RECT 3.74 5.35 4.24 5.64 ;
     END
   END S0
   PIN S1
@@ -1539,7 +1562,6 @@ MACRO romux_tgmux4_1
       RECT 2.755 2.42 4.66 2.62 ;
       RECT 2.755 4.94 2.955 5.56 ;
       RECT 2.955 4.94 5.88 5.14 ;
-      RECT 3.74 5.35 4.24 5.64 ;
       RECT 4.085 4.52 4.375 4.72 ;
       RECT 4.13 4.1 4.33 4.52 ;
       RECT 4.505 5.35 4.735 5.99 ;
@@ -1626,6 +1648,8 @@ MACRO romux_tgmux4_2
     PORT
       LAYER Metal1 ;
         RECT 3.735 5.215 3.945 6.5 ;
+      LAYER Metal2 ;
+        RECT 3.74 5.35 4.24 5.64 ;
     END
   END S0
   PIN S1
@@ -1724,7 +1748,6 @@ MACRO romux_tgmux4_2
       RECT 2.755 2.42 4.66 2.62 ;
       RECT 2.755 4.94 2.955 5.56 ;
       RECT 2.955 4.94 5.88 5.14 ;
-      RECT 3.74 5.35 4.24 5.64 ;
       RECT 4.085 4.52 4.375 4.72 ;
       RECT 4.13 4.1 4.33 4.52 ;
       RECT 4.505 5.35 4.735 5.99 ;
@@ -1771,6 +1794,8 @@ MACRO romux_tinvn_1
     PORT
       LAYER Metal1 ;
         RECT 1.335 1.535 1.545 3.085 ;
+      LAYER Metal2 ;
+        RECT 1.34 2.375 1.54 5.055 ;
     END
   END A
   PIN TE_B
@@ -1781,6 +1806,10 @@ MACRO romux_tinvn_1
     PORT
       LAYER Metal1 ;
         RECT 0.375 0.4 0.585 3.085 ;
+      LAYER Metal2 ;
+        RECT 0.38 2.795 0.58 3.68 ;
+        RECT 0.38 3.68 0.98 3.88 ;
+        RECT 0.78 3.88 0.98 5.99 ;
     END
   END TE_B
   PIN Y
@@ -1789,6 +1818,8 @@ MACRO romux_tinvn_1
     PORT
       LAYER Metal1 ;
         RECT 1.815 1.535 2.025 3.085 ;
+      LAYER Metal2 ;
+        RECT 1.75 2.795 1.95 5.99 ;
     END
   END Y
   PIN VDD
@@ -1827,12 +1858,6 @@ MACRO romux_tinvn_1
       RECT 1.745 2.17 1.815 3.085 ;
       RECT 1.745 3.085 1.955 3.11 ;
       RECT 1.745 5.7 1.955 6.99 ;
-    LAYER Metal2 ;
-      RECT 0.38 2.795 0.58 3.68 ;
-      RECT 0.38 3.68 0.98 3.88 ;
-      RECT 0.78 3.88 0.98 5.99 ;
-      RECT 1.34 2.375 1.54 5.055 ;
-      RECT 1.75 2.795 1.95 5.99 ;
   END
 END romux_tinvn_1
 
@@ -1851,6 +1876,10 @@ MACRO romux_tinvn_2
     PORT
       LAYER Metal1 ;
         RECT 0.375 1.055 0.585 2.245 ;
+      LAYER Metal2 ;
+        RECT 0.38 1.955 0.58 3.68 ;
+        RECT 0.38 3.68 1.07 3.88 ;
+        RECT 1.07 3.68 1.27 5.955 ;
     END
   END A
   PIN TE_B
@@ -1861,6 +1890,9 @@ MACRO romux_tinvn_2
     PORT
       LAYER Metal1 ;
         RECT 3.255 1.535 3.465 3.085 ;
+      LAYER Metal2 ;
+        RECT 3.26 2.795 3.46 3.88 ;
+        RECT 3.46 3.68 3.66 5.955 ;
     END
   END TE_B
   PIN Y
@@ -1869,6 +1901,10 @@ MACRO romux_tinvn_2
     PORT
       LAYER Metal1 ;
         RECT 1.815 4.475 2.025 5.38 ;
+      LAYER Metal2 ;
+        RECT 1.48 2.795 1.68 3.68 ;
+        RECT 1.48 3.68 2.02 3.88 ;
+        RECT 1.82 3.88 2.02 5.525 ;
     END
   END Y
   PIN VDD
@@ -1918,15 +1954,6 @@ MACRO romux_tinvn_2
       RECT 3.455 5.665 3.77 5.955 ;
       RECT 3.575 4 3.785 5.035 ;
       RECT 3.575 6.68 3.785 7.34 ;
-    LAYER Metal2 ;
-      RECT 0.38 1.955 0.58 3.68 ;
-      RECT 0.38 3.68 1.07 3.88 ;
-      RECT 1.07 3.68 1.27 5.955 ;
-      RECT 1.48 2.795 1.68 3.68 ;
-      RECT 1.48 3.68 2.02 3.88 ;
-      RECT 1.82 3.88 2.02 5.525 ;
-      RECT 3.26 2.795 3.46 3.88 ;
-      RECT 3.46 3.68 3.66 5.955 ;
   END
 END romux_tinvn_2
 
