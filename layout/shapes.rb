@@ -13,7 +13,7 @@ res = {}
 rect = ->(b) { [b.left * um, b.bottom * um, b.right * um, b.top * um].map { |v| v.round(4) } }
 ly.top_cells.each do |c|
   d = { 'layers' => {}, 'labels' => {} }
-  %w[prBoundary Metal1 Metal1.pin Metal2 Metal2.pin Metal3].each do |n|
+  %w[prBoundary Metal1 Metal1.pin Metal2 Metal2.pin Metal3 Via1 Via2].each do |n|
     li = ly.find_layer(*L[n])
     reg = li ? RBA::Region.new(c.begin_shapes_rec(li)) : RBA::Region.new
     if n.end_with?('.pin') || n == 'prBoundary'

@@ -11,7 +11,8 @@ into LEF:
   GDS pin shapes carrying its label; VDD/VSS (rails) and the STSCL bias tracks SHAPE ABUTMENT;
   differential pins carry the property romux_diff_pair (the pair's logical name);
 - a pin's own Metal2 (reached from its Metal1 pin through a Via1) joins its PORT, so a router
-  may land there; OBS: the rest of Metal1, any other Metal2, all Metal3.
+  may land there; OBS: the rest of Metal1, any other Metal2, all Metal3, and every Via1 and
+  Via2 (a router via beside a cell's own keeps V1.b instead of overlapping it).
 
     python -m romux.lef [--gds build/gds/romux.gds] [--out views/lef/romux.lef]
 
@@ -136,7 +137,8 @@ def macro(cell: str, d: dict) -> list[str]:
                 L += [f"        {_rect(r)}" for r in rs]
         L += ["    END", f"  END {p}"]
     obs = [(m, d["layers"].get(k, [])) for m, k in
-           (("Metal1", "Metal1.obs"), ("Metal2", "Metal2.obs"), ("Metal3", "Metal3"))]
+           (("Metal1", "Metal1.obs"), ("Via1", "Via1"), ("Metal2", "Metal2.obs"), ("Via2", "Via2"),
+            ("Metal3", "Metal3"))]
     if any(rs for _, rs in obs):
         L.append("  OBS")
         for m, rs in obs:

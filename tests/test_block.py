@@ -30,6 +30,25 @@ def test_rails_on_vss(blk):
 
 
 
+def test_kit_drc_zero(blk):
+    assert blk["drc"] == [], blk["drc"][:5]
+
+def test_kit_lvs_match(blk):
+    assert blk["lvs"]["match"], f"block LVS mismatch, see {blk['lvs']['log']}"
+
+@pytest.mark.damage
+def test_lef_pin_off_damage_caught():
+    """A romux LEF pin moved off its GDS shape: the router reaches the wrong place, and the kit
+    LVS or DRC of the merged block says so."""
+    r = B.run("pinblock", damage="pin_off")
+    assert r["cells"].get("romux_tgmux2_1") == 1
+    lvs_bad = not r["lvs"]["match"]
+    assert lvs_bad or r["drc"], "a LEF pin off its shape was not caught"
+    if lvs_bad:
+        log = open(r["lvs"]["log"]).read()
+        assert "Netlists don't match" in log
+
+
 def test_sta_ran(blk):
     assert blk["worst_slack_ns"] is not None and blk["worst_slack_ns"] > 0
     assert blk["leakage_w"] and blk["leakage_w"] > 0

@@ -18,6 +18,9 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 
 if {[info exists ::env(PLACE_TCL)] && $::env(PLACE_TCL) ne ""} { source $::env(PLACE_TCL) }
 
+global_placement -density 0.55 -pad_left 1 -pad_right 1
+detailed_placement
+optimize_mirroring
 # PDN: Metal1 follow-pins on the kit's rails, vertical TopMetal1 stripes (Metal5 stripes clash
 # with the horizontal follow-pins, PDN-0179)
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -29,10 +32,31 @@ add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
 add_pdn_stripe -grid grid -layer TopMetal1 -width 2.2 -pitch 30.0 -offset 5.0
 add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
 pdngen
+# The stripes' via stacks down to the Metal1 follow-pins must not land on a romux cell: a
+# double-height cell crosses its VDD rail on Metal2 (jumpers), which a stack there would short.
+# The follow-pins run on through the abutting cells and fillers to the next stack.
+set rboxes {}
+foreach inst [[ord::get_db_block] getInsts] {
+  if {[string match romux_* [[$inst getMaster] getName]]} { lappend rboxes [$inst getBBox] }
+}
+set cut 0
+foreach net {VDD VSS} {
+  foreach sw [[[ord::get_db_block] findNet $net] getSWires] {
+    foreach sb [$sw getWires] {
+      if {![$sb isVia]} { continue }
+      set vb $sb
+      foreach r $rboxes {
+        if {[$vb xMax] > [$r xMin] && [$vb xMin] < [$r xMax] && [$vb yMax] > [$r yMin] && [$vb yMin] < [$r yMax]} {
+          odb::dbSBox_destroy $sb
+          incr cut
+          break
+        }
+      }
+    }
+  }
+}
+puts "romux-pdn: $cut via stacks' vias removed over romux cells"
 
-global_placement -density 0.55 -pad_left 1 -pad_right 1
-detailed_placement
-optimize_mirroring
 set cp [catch {check_placement -verbose} msg]
 puts "romux-check-placement: [expr {$cp ? "FAIL $msg" : "clean"}]"
 if {$cp} { exit 2 }
