@@ -101,7 +101,34 @@ def fix_netlist(text: str, cell: str, ports: list[str]) -> str:
         raise ExtractError(f"{cell}: the extracted layout has port(s) {' '.join(extra)} that "
                            f"the CDL lacks (CDL: {' '.join(ports)})")
     lines[i] = f".subckt {cell} {' '.join(ports)}"
-    return "\n".join(lines) + "\n"
+    return "\n".join(canonical(lines, i)) + "\n"
+
+
+def canonical(lines: list[str], i: int) -> list[str]:
+    """The body of the .subckt at line i in one order: Magic writes the same elements in an order
+    (and with C/R numbers) that changes from run to run, and ngspice's sums then differ in the
+    fifth digit. Elements are sorted by what they connect and their values (a capacitor's two
+    nodes in name order), then renumbered per kind."""
+    end = next((j for j in range(i + 1, len(lines)) if lines[j].lower().startswith(".ends")), None)
+    if end is None:
+        raise ExtractError("extracted netlist: .subckt without .ends")
+    body, other = [], []
+    for l in lines[i + 1:end]:
+        f = l.split()
+        if f and f[0][0].upper() in "CRX":
+            if f[0][0].upper() == "C" and len(f) >= 4:
+                f[1:3] = sorted(f[1:3])
+            body.append((f[0][0].upper(), f[1:]))
+        else:
+            other.append(l)
+    body.sort(key=lambda e: (e[0], e[1]))
+    n = {}
+    out = []
+    for kind, rest in body:
+        k = n.get(kind, 0)
+        n[kind] = k + 1
+        out.append(" ".join([f"{kind}{k}"] + rest))
+    return lines[:i + 1] + other + out + lines[end:]
 
 
 def mode_of(path: Path) -> str:

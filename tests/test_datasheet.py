@@ -43,6 +43,7 @@ def test_index_lists_every_cell(written):
 
 def test_planted_unlaid_cell_is_listed_not_laid(tmp_path, monkeypatch):
     hidden = LAID[0]
+    L.build_once()
     monkeypatch.setattr(D, "_laid", lambda: set(L.laid_cells()) - {hidden})
     D.write(docs=tmp_path / "docs", pdf=tmp_path / "pdf")
     line = [l for l in (tmp_path / "docs" / "README.md").read_text().splitlines() if l.startswith(f"| {hidden} |")][0]

@@ -97,6 +97,7 @@ def test_verilog_model_is_current():
 
 
 def test_verilog_has_every_cdl_cell_in_port_order():
+    L.netlists()
     text = V.OUT.read_text()
     for c in C.romux_cells():
         m = re.search(rf"^module {c.name} \(([^)]*)\);", text, re.M)
@@ -190,6 +191,7 @@ def _asymmetric():
     pytest.fail("no laid logic cell with two exchangeable inputs")
 
 
+@pytest.mark.damage
 def test_planted_swapped_inputs_fail(ext_results):
     cell, a, b = _asymmetric()
     bad_net = E.swapped_netlist(cell, a, b)

@@ -54,6 +54,7 @@ def _plant(src, dst, cell, edit):
 PIN_CELL = "romux_tgmux2_1"
 
 
+@pytest.mark.damage
 def test_planted_pin_moved_off_shape(built, tmp_path):
     out, sh = built
     def move(m):       # shift the first RECT of pin S one site to the right

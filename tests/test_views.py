@@ -43,6 +43,7 @@ def test_liberty_byte_identical(regenerated, cn):
     assert new.read_bytes() == old.read_bytes(), f"{old} differs from a regeneration: run make views"
 
 
+@pytest.mark.damage
 def test_planted_halved_delay_fails_equality(regenerated, tmp_path):
     """The byte comparison of test_liberty_byte_identical catches a halved delay."""
     src = regenerated["libs"]["typ"]
@@ -172,6 +173,7 @@ def test_liberty_functions_match_record(regenerated, cn):
     assert liberty.function_faults(regenerated["libs"][cn]) == []
 
 
+@pytest.mark.damage
 def test_planted_swapped_function_caught(regenerated, tmp_path):
     cell = next(c for c in CMOS if liberty.C.get(c).kind == "logic")
     t = regenerated["libs"]["typ"].read_text()
@@ -206,6 +208,7 @@ def test_resimulated_arcs_within_tolerance(resim_faults):
     assert resim_faults == []
 
 
+@pytest.mark.damage
 def test_planted_halved_delay_caught_by_resim(regenerated, tmp_path):
     cell = CMOS[0]
     bad = _halve_delay(regenerated["libs"]["typ"], tmp_path / "halved.lib", cell)
