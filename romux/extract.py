@@ -104,11 +104,22 @@ def fix_netlist(text: str, cell: str, ports: list[str]) -> str:
     return "\n".join(canonical(lines, i)) + "\n"
 
 
+PARASITIC_DIGITS = 4    # significant digits kept of an extracted R or C
+
+
+def _sig(v: str) -> str:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
+    if not m:
+        return v
+    return f"{float(m.group(1)):.{PARASITIC_DIGITS}g}{m.group(2)}"
+
+
 def canonical(lines: list[str], i: int) -> list[str]:
     """The body of the .subckt at line i in one order: Magic writes the same elements in an order
     (and with C/R numbers) that changes from run to run, and ngspice's sums then differ in the
     fifth digit. Elements are sorted by what they connect and their values (a capacitor's two
-    nodes in name order), then renumbered per kind."""
+    nodes in name order), then renumbered per kind; R and C values keep PARASITIC_DIGITS
+    significant digits."""
     end = next((j for j in range(i + 1, len(lines)) if lines[j].lower().startswith(".ends")), None)
     if end is None:
         raise ExtractError("extracted netlist: .subckt without .ends")
@@ -116,6 +127,8 @@ def canonical(lines: list[str], i: int) -> list[str]:
     for l in lines[i + 1:end]:
         f = l.split()
         if f and f[0][0].upper() in "CRX":
+            if f[0][0].upper() in "CR" and len(f) >= 4:
+                f[3] = _sig(f[3])       # Magic's last digit of a parasitic also varies by run
             if f[0][0].upper() == "C" and len(f) >= 4:
                 f[1:3] = sorted(f[1:3])
             body.append((f[0][0].upper(), f[1:]))
