@@ -31,6 +31,21 @@ def _pa(x):
     return "n/a" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x * 1e12:.1f}"
 
 
+DEVICE_OVERHEAD_UM2 = 1.0  # per device: contacts, diffusion ends, spacing (the pre-layout estimate)
+
+
+def area_um2(name):
+    """Pre-layout estimate: device areas plus DEVICE_OVERHEAD_UM2 per device; STSCL adds 1/SHARE
+    of the bias cell (the post-layout table shows the laid area beside it)."""
+    c = checks.lookup(name)
+    if c.kit:
+        return None
+    a = c.area_um2() + DEVICE_OVERHEAD_UM2 * c.device_count()
+    if c.kind == "stscl":
+        a += area_um2("romux_sclbias") / SHARE
+    return a
+
+
 def laid_areas():
     """{cell: prBoundary area um2} of the laid cells (library rebuilt from the generators) and
     {kit cell: LEF area um2}."""
