@@ -5,10 +5,8 @@ The planted faults (tests/cases/template_cases.rb) start from a pin that passes 
 import pytest
 import yaml
 
-from romux import layout as L
 from romux.paths import TECH
 
-CELLS = L.laid_cells()
 T = yaml.safe_load((TECH / "template.yaml").read_text())
 NEED = T["pins"]["min_access"]
 
