@@ -10,8 +10,13 @@
 #            N: VSS -A1- a1b -S-  m   [ VSS -m- X (-m- VSS ...) ]
 #            P: VDD -A1- a1b -sb- m   [ VDD -m- X (-m- VDD ...) ]
 # TG1's pads (S outer, sb inner) share one column after the m riser; Metal2 brings sb and S
-# across the VDD line, and m joins the lower m by Metal2 and the output gate by Metal1 above
-# the pads. Narrow risers (Cnt_a wide Metal1) let a pad sit one pad_off from its gate.
+# across the VDD line (S from the lower pin along its top track, up a column left of the m
+# column, and into the outer pad from the left, so the X pin keeps its tracks). The output
+# gates take m from one Cont on poly under the TG1 m riser, between TG1's split gate pads,
+# by a poly wire under the pad column. The output row's Activ starts Gat_d past the pads'
+# poly and Act_c before its first gate; its first (rail) strip has its full head only at its
+# rail-side contact. The X pin is the grid column at or left of the first X strip, a Metal1
+# stub in the channel. Narrow risers (Cnt_a wide Metal1) let a pad sit one pad_off from its gate.
 require_relative '../../layout/lib/romux_compact_mux2'
 
 module Romux
@@ -52,13 +57,18 @@ module Romux
       @s4 = @s3 + p
       # S pin: first grid column one narrow_gap right of the sb riser
       @spin = snap_up(@s3 + narrow_gap, grid)
-      # upper output inverter: first strip one Gat_d past the inner pad's poly, the first X
-      # strip on the grid
-      u3min = @pc + D['pad'] / 2 + R['Gat_d'] + head
-      @xo = snap_up(u3min + p, grid)
-      @u3 = @xo - p
+      # upper output inverter: its Activ starts Gat_d past the pads' poly and Act_c before the
+      # first gate; the first (rail) strip's full head is drawn at its rail-side contact only,
+      # below the pads. The X pin is the grid column at or left of the first X strip.
+      @lead = @pc + D['pad'] / 2 + R['Gat_d']
+      @u3 = @lead + R['Act_c'] - (R['Cnt_a'] + 2 * R['Cnt_f']) / 2
       @ox = (0..@ng).map { |i| @u3 + i * p }
-      self.width = [@s4 + head, @ox.last + head].max + edge_clear
+      @xo = @ox[1]
+      @xpin = ((@xo + 1e-9) / grid).floor * grid
+      # the output row has no mirror image in the lower half: it stays out of the side-edge
+      # band that must read the same in both halves (template_check edge_rules)
+      band = T['template_check']['edge_rules'].map { |k| R.fetch(k) }.max
+      self.width = [@s4 + head + edge_clear, @ox.last + head + [edge_clear, band].max].max
     end
 
     def routing
@@ -102,10 +112,10 @@ module Romux
       # S: pad at the select inverter's row end, pin, Metal2 up from the pad
       cpad(@ns, 0, @spin, yp, 'S')
       v1(lo, @spin, pin_lo, pin_hi); hpin(lo, 'S', @spin, pin_lo, pin_hi)
-      hvia(lo, @spin, yp)
+      hvia(lo, @spin, trk(1))
       # m and sb to Metal2 on their P strips
       @ym = trk(3)
-      hvia(lo, @x[2], @ym, dir: :h)
+      hvia(lo, @x[2], @ym)
       hvia(lo, @s3, @ym, dir: :h)
       @yp = yp
     end
@@ -141,9 +151,10 @@ module Romux
       hbox('Metal1', up, @pc - D['strip_w'] / 2, @ysbv - land, @pc - D['strip_w'] / 2 + wa, @ysbv + land)
       # output inverter: VSS m X m VSS ...
       nd = (0..@ng).map { |i| i.even? ? 'VSS' : 'X' }
-      @on = row(:n, up, @u3, d['MNO'][:w] / @ng, @l, ['m'] * @ng, nd, name: 'ON',
+      @on = row(:n, up, @u3, d['MNO'][:w] / @ng, @l, ['m'] * @ng, nd, name: 'ON', lead: @lead,
                 cont: nd.each_index.to_h { |i| [i, i.zero? ? { n: 1 } : {}] })
       @op = row(:p, up, @u3, d['MPO'][:w] / @ng, @l, ['m'] * @ng, nd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP',
+                lead: @lead,
                 cont: nd.each_index.to_h { |i| [i, i.zero? ? { n: 1 } : (nd[i] == 'VSS' ? { n: 2 } : {})] })
       @ng.times { |gi| join_gate(@on, @op, gi) }
       xs = []
@@ -155,22 +166,20 @@ module Romux
           rail_strip(@on, x, @on.m1[i]); rail_strip(@op, x, @op.m1[i])
         end
       end
-      hpin(up, 'X', @xo, @on.m1[1][0], @op.m1[1][1])
+      # X pin: on the grid column at or left of the first X strip, in the channel (tracks
+      # trk(0), trk(1)) where the rail strip beside it has no Metal1
+      v1(up, @xpin, pin_lo, pin_hi)
+      hbox('Metal1', up, @xpin, pin_lo, @xo, pin_hi)
+      hpin(up, 'X', @xpin, pin_lo, pin_hi)
       h1(up, trk(1), xs.first - D['strip_w'] / 2, xs.last + D['strip_w'] / 2, tag: 'wire:X') if xs.size > 1
-      # m pad on the first (rail) strip column; m from the TG1 m strip by Metal1 above the
-      # inner pad
+      # m: a Cont on poly under the TG1 m riser, between TG1's split gate pads, and a poly wire
+      # at that height under the pad column to every output gate
       ymp = @yp
-      cpad(@on, 0, @u3, ymp, 'm')
-      if @ng > 1
-        pd = D['pad'] / 2
-        hbox('GatPoly', up, @on.gates.first[1], ymp - pd, @on.gates.last[2], ymp + pd)
-      end
-      yb0 = [ysb[1], @ysbv + land].max + R['M1_b']
-      yb1 = yb0 + R['M1_a']
-      hbox('Metal1', up, @x[2] - R['Cnt_a'] / 2, yb0, @u3 + R['M1_a'] / 2, yb1, tag: 'wire:m')
-      hbox('Metal1', up, @u3 - R['M1_a'] / 2, ymp, @u3 + R['M1_a'] / 2, yb1)
-      v1(up, @x[2], yb0, trk(3))                      # the m strip's Via1 landing meets the bar
-      @ymb = yb1
+      pd = D['pad'] / 2
+      c = R['Cnt_a'] / 2
+      hbox('GatPoly', up, @x[2] - pd, ymp - pd, @on.gates.last[2], ymp + pd)
+      hbox('Cont', up, @x[2] - c, ymp - c, @x[2] + c, ymp + c, tag: 'cont:m:pad')
+      # the TG1 m strip's Via1 (Metal2 from the lower m strip) on its P contacts
     end
 
     # Metal2 across the VDD line (cell coordinates)
@@ -179,17 +188,23 @@ module Romux
       ym_up = H - trk(3)
       # m: lower m strip -> upper m strip
       m2col(@x[2], ym_lo, ym_up, tag: 'm2:m')
-      via(@x[2], ym_up)
+      via(@x[2], ym_up, dir: :v)
       # sb: lower sb strip -> jog -> upper inner pad
       yj = H - trk(2)
       ysb = H - @ysbv
       m2col(@s3, ym_lo, yj, tag: 'm2:sb')
       m2row(yj, @pc, @s3, tag: 'm2:sb')
       m2col(@pc, yj, ysb, tag: 'm2:sb')
-      # S: lower pin -> upper outer pad
+      # S: lower pin -> along its top track -> a column left of the m column, clear of the A1
+      # pin's track landings -> the upper outer pad from the left (the X pin keeps its tracks)
+      keep = R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] + R['M2_a'] / 2
+      xs = @pinx + keep
+      raise "#{@name}: no Metal2 column for S between A1 and m" if xs > @x[2] - R['M2_a'] / 2 - R['M2_b'] - R['M2_a'] / 2 + 1e-9
+      yr = trk(1)
       ys = H - @yp
-      m2col(@spin, @yp, ys, tag: 'm2:S')
-      m2row(ys, @pc, @spin, tag: 'm2:S')
+      m2row(yr, xs, @spin, tag: 'm2:S')
+      m2col(xs, yr, ys, tag: 'm2:S')
+      m2row(ys, xs, @pc, tag: 'm2:S')
     end
   end
 

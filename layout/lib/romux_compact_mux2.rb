@@ -78,12 +78,19 @@ module Romux
     # A contact placed (at:) beyond the gate width widens the Activ under its strip only
     # (dog-bone; needs cgap >= Gat_d + Cnt_c). Contacts default to as many as fit, from the
     # row's outer edge (rail side).
-    def row(kind, half, x0, w, l, gates, diffs, name:, cont: {}, cgap: R['Cnt_f'])
+    # lead: x where the row's Activ starts left of its first gate (at least Act_c before it);
+    # the first strip's full head is then drawn only over its contacts (an L-shaped end that
+    # leaves the channel corner free, e.g. for a gate pad beside the row)
+    def row(kind, half, x0, w, l, gates, diffs, name:, cont: {}, cgap: R['Cnt_f'], lead: nil)
       y0, y1 = kind == :n ? [D['n_y0'], D['n_y0'] + w] : [D['p_y1'] - w, D['p_y1']]
       reg = ->(d) { d.nil? ? R['Gat_b'] : R['Cnt_a'] + 2 * cgap }
       xs = [x0]
       (1...diffs.size).each { |i| xs << xs[-1] + reg.(diffs[i - 1]) / 2 + l + reg.(diffs[i]) / 2 }
-      hbox('Activ', half, xs.first - head, y0, xs.last + head, y1, tag: "activ:#{name}")
+      if lead
+        ga = xs[0] + (diffs[0].nil? ? R['Gat_b'] : R['Cnt_a'] + 2 * cgap) / 2
+        raise "#{@name}: lead of #{name} leaves less than Act.c before its first gate" if ga - lead < R['Act_c'] - 1e-9
+      end
+      hbox('Activ', half, lead || xs.first - head, y0, xs.last + head, y1, tag: "activ:#{name}")
       gx = gates.each_with_index.map do |g, i|
         a = xs[i] + reg.(diffs[i]) / 2
         hbox('GatPoly', half, a, y0 - R['Gat_c'], a + l, y1 + R['Gat_c'], tag: "gate:#{name}")
@@ -100,7 +107,9 @@ module Romux
           hbox('Cont', half, xs[i] - c, yc - c, xs[i] + c, yc + c, tag: "cont:#{net}:#{name}")
         end
         ea, eb = ys.min - c - R['Cnt_c'], ys.max + c + R['Cnt_c']
-        if ea < y0 - 1e-9 || eb > y1 + 1e-9
+        if lead && i.zero?
+          hbox('Activ', half, xs[i] - head, ea, xs[i] + head, eb)
+        elsif ea < y0 - 1e-9 || eb > y1 + 1e-9
           hbox('Activ', half, xs[i] - head, [ea, y0].min, xs[i] + head, [eb, y1].max)
         end
         mw = spec[:narrow] ? c : D['strip_w'] / 2
