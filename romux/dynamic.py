@@ -7,7 +7,9 @@
 - wake-up: STSCL, from SLEEP falling (reference current switched on at the same instant) to
   |X_P-X_N| >= 80% V_SW with the right sign, bias cell and one gate together; tri-state,
   from TE_B falling to the output within 10% of its new rail, the bus held at the opposite
-  level by romux_keeper_1 before; static CMOS cells have no standby state to leave: zero.
+  level by romux_keeper_1 before; a power-gated driver (a SLEEP pin: romux_pgtbufn) from SLEEP
+  falling with TE_B already low, the same way; static CMOS cells have no standby state to
+  leave: zero.
   Charge is the integral of the VDD current (including the reference) over that interval.
 """
 from __future__ import annotations
@@ -23,7 +25,8 @@ from .paths import BUILD
 
 LOAD_F = 10e-15
 INPUT_SLEW = 100e-12
-TRI = ("romux_tbufn_1", "romux_tbufn_2", "romux_tinvn_1", "romux_tinvn_2", "sg13g2_ebufn_2")
+TRI = ("romux_tbufn_1", "romux_tbufn_2", "romux_tinvn_1", "romux_tinvn_2", "sg13g2_ebufn_2",
+       "romux_pgtbufn_1", "romux_pgtbufn_2")
 
 
 def delay_cells():
@@ -107,7 +110,7 @@ def tri_wake_deck(cn):
     vdd = corner(cn)["vdd"]
     tw = 1e-9
     lines = [header(cn, "tri-state wake-up"), f"VTE te 0 PWL(0 {vdd} {tw} {vdd} {tw + INPUT_SLEW} 0)"]
-    ctrl = ["tran 2p 4n"]
+    ctrl = ["tran 2p 8n"]
     for i, name in enumerate(TRI):
         c = C.get(name)
         inv = "not" in c.function[c.outputs[0]]
@@ -116,8 +119,10 @@ def tri_wake_deck(cn):
         conn = []
         for p in c.pins:
             d = c.dirs[p]
+            gated = "SLEEP" in c.inputs      # wakes on SLEEP (the same falling edge), TE_B low
             conn.append(f"d{i}" if d == "power" else "0" if d == "ground" else
-                        "te" if p == "TE_B" else a if p == "A" else f"z{i}")
+                        ("0" if gated else "te") if p == "TE_B" else "te" if p == "SLEEP" else
+                        a if p == "A" else f"z{i}")
         lines.append(f"X{i} {' '.join(conn)} {c.name}")
         lines.append(f"XK{i} z{i} k{i} 0 romux_keeper_1")
         lines.append(f"C{i} z{i} 0 {LOAD_F}")

@@ -47,7 +47,9 @@ def states(cell):
     out = []
     for bits in itertools.product((0, 1), repeat=len(names)):
         st = dict(zip(names, bits))
-        if cell.kind == "tristate" and cell.enabled(st) and st["Z"] != cell.evaluate(st)[cell.outputs[0]]:
+        # the bench holds SLEEP high (standby), so a power-gated driver is disabled in every state
+        en = dict(st, SLEEP=1) if "SLEEP" in cell.inputs else st
+        if cell.kind == "tristate" and cell.enabled(en) and st["Z"] != cell.evaluate(st)[cell.outputs[0]]:
             continue            # enabled: the bus level is the driven value, one state only
         out.append(st)
     return out

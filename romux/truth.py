@@ -44,7 +44,9 @@ CHAIN = C.Cell("bench_c2scl_scl2c", "bench_c2scl_scl2c", "chain", None,
 
 def _states(cell, extra=()):
     names = cell.logical(cell.inputs) if cell.kind != "chain" else ["A"]
-    names = [n for n in names if n != "SLEEP"] + list(extra)
+    # SLEEP of the STSCL cells is driven by the bench; a CMOS cell's SLEEP (the power-gated
+    # driver) is an input of its truth table like any other
+    names = [n for n in names if n != "SLEEP" or cell.kind in ("logic", "tristate")] + list(extra)
     return names, [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
 
 

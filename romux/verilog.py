@@ -5,13 +5,14 @@
 One module per CDL subcircuit, ports in the CDL order:
 - logic cells: `assign` of the record's function (a Python expression, translated);
 - tri-state cells: a `bufif0`/`notif0` (`bufif1`/`notif1` for an active-high enable) primitive
-  on the output, the enable taken from the record's `enable`;
+  on the output, the enable taken from the record's `enable`; a compound enable (romux_pgtbufn:
+  `not TE_B and not SLEEP`, so SLEEP high is Z) becomes an enable wire and a `bufif1`;
 - the keeper (kind keeper): a weak (weak0/weak1) driver holding the last strong 0 or 1 it saw;
 - STSCL cells on their differential pins: a differential input pair X_P/X_N has the logical
   value X_P when X_P != X_N, else x; a differential output X gets X_P = function, X_N = its
   complement; bias pins (dir bias) are ports with no logic;
-- an input named SLEEP that the function does not use is the standby input: high forces every
-  CMOS output to 0 (romux_scl2c);
+- an input named SLEEP that neither the function nor the enable uses is the standby input: high
+  forces every CMOS output to 0 (romux_scl2c);
 - a cell with no function (the bias cell) has its ports and no logic.
 
 The specify block has one path per arc (each logical input to each output). Until a Liberty
@@ -138,7 +139,10 @@ def module(cell, delays: dict | None = None) -> str:
             elif isinstance(en, ast.Name):
                 ctl, lvl = en.id, "1"
             else:
-                raise VerilogError(f"{cell.name}: enable {cell.enable!r} is not a pin or its negation")
+                # a compound enable (the power-gated driver: not TE_B and not SLEEP, so SLEEP
+                # high gives Z): an enable wire and an active-high primitive
+                L.append(f"  wire {o}_en = {_expr(en, cell.name)};")
+                ctl, lvl = f"{o}_en", "1"
             inv = isinstance(tree, ast.UnaryOp) and isinstance(tree.op, ast.Not)
             src = _expr(tree.operand if inv else tree, cell.name)
             if not src.isidentifier():

@@ -37,3 +37,15 @@ def test_stscl_standby_below_one_percent_of_active(cell, corner):
     standby, active = r["cells"][cell]["worst"], r["active"][cell]
     assert active > 0 and standby < 0.01 * active, (
         f"{cell} {corner}: standby {standby * 1e12:.1f} pA, active {active * 1e9:.2f} nA")
+
+
+PG_RATIO = 0.10     # issue 13: a power-gated driver at most 1/10 of tbufn_1 and of ebufn_2
+
+
+@pytest.mark.parametrize("cell", ("romux_pgtbufn_1", "romux_pgtbufn_2"))
+def test_power_gated_driver_tenth_of_rivals(cell):
+    c = leak.results("ff125")["cells"]
+    pg = c[cell]["worst"]
+    for rival in ("romux_tbufn_1", "sg13g2_ebufn_2"):
+        assert pg <= PG_RATIO * c[rival]["worst"], (
+            f"ff125: {cell} worst {pg * 1e12:.0f} pA, {rival} worst {c[rival]['worst'] * 1e12:.0f} pA")

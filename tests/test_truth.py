@@ -25,7 +25,7 @@ def test_truth_table(cell, corner, truth_results):
     part = "stscl" if cell in STSCL else "cmos"
     r = _res(truth_results, corner, part)
     rows = r[part][cell]["rows"]
-    n_in = len([p for p in c.logical(c.inputs) if p != "SLEEP"]) + (1 if c.kind == "tristate" else 0)
+    n_in = len([p for p in c.logical(c.inputs) if p != "SLEEP" or part == "cmos"]) + (1 if c.kind == "tristate" else 0)
     assert len(rows) == 2 ** n_in, "not every input combination was simulated"
     if part == "cmos":
         bad = checks.cmos_failures(c, rows, r["vdd"])
