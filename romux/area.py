@@ -53,10 +53,14 @@ def bound(cell: str, sp: dict | None = None, kit: dict | None = None):
         raise AreaError(f"{cell} has no entry in tech/area.yaml")
     e = sp["cells"][cell] or {}
     if "kit" in e:
-        if e["kit"] not in kit:
-            raise AreaError(f"{cell}: kit cell {e['kit']} is not in {KIT_LEF}")
-        ka = kit[e["kit"]]
-        return e["kit"], ka, e.get("ratio", sp["default_ratio"]) * e.get("scale", 1.0) * ka
+        # one kit cell, or a list of kit cells whose areas add (the kit's way to build a function
+        # it has no cell for: romux_tgmux8 against two mux4_1 and a mux2_1)
+        parts = e["kit"] if isinstance(e["kit"], list) else [e["kit"]]
+        for k in parts:
+            if k not in kit:
+                raise AreaError(f"{cell}: kit cell {k} is not in {KIT_LEF}")
+        ka = sum(kit[k] for k in parts)
+        return " + ".join(parts), ka, e.get("ratio", sp["default_ratio"]) * e.get("scale", 1.0) * ka
     return None, None, e.get("bound_um2")
 
 

@@ -1,6 +1,7 @@
 """Composite rivals measured as used: tri-state drivers sharing one node with a keeper.
 
-They are bench-level subcircuits, not library cells: two romux_tbufn_1 (or tinvn_1) on a
+They are bench-level subcircuits, not library cells (bench_kitmux8 is the kit's 8:1, two
+sg13g2_mux4_1 and a sg13g2_mux2_1, measured beside romux_tgmux8): two romux_tbufn_1 (or tinvn_1) on a
 shared node Z with romux_keeper_1 form a mux2. The enables are decoded from S by a bench
 inverter (a minimum sg13_lv inverter), counted with the composite.
 """
@@ -24,9 +25,25 @@ def _composite(name, driver, out_fn):
     return dataclasses.replace(cell, bench_text=text)
 
 
+def _kit_mux8():
+    """The kit's 8:1: two sg13g2_mux4_1 on A0..A3 and A4..A7 (S0 S1) into a sg13g2_mux2_1 (S2)."""
+    pins = tuple(f"A{i}" for i in range(8)) + ("S0", "S1", "S2", "X", "VDD", "VSS")
+    dirs = {p: "input" for p in pins[:11]} | {"X": "output", "VDD": "power", "VSS": "ground"}
+    name = "bench_kitmux8"
+    cell = Cell(name, name, "logic", None, pins, dirs,
+                {"X": "[A0, A1, A2, A3, A4, A5, A6, A7][4*S2 + 2*S1 + S0]"}, None, (),
+                parts=("sg13g2_mux4_1", "sg13g2_mux4_1", "sg13g2_mux2_1"))
+    text = (f".SUBCKT {name} {' '.join(pins)}\n"
+            "XL m03 A0 A1 A2 A3 S0 S1 VDD VSS sg13g2_mux4_1\n"
+            "XH m47 A4 A5 A6 A7 S0 S1 VDD VSS sg13g2_mux4_1\n"
+            "XO X m03 m47 S2 VDD VSS sg13g2_mux2_1\n.ENDS\n")
+    return dataclasses.replace(cell, bench_text=text)
+
+
 COMPOSITES = {
     c.name: c for c in (
         _composite("bench_tbufmux2", "romux_tbufn_1", "A1 if S else A0"),
         _composite("bench_tinvmux2", "romux_tinvn_1", "1 - (A1 if S else A0)"),
+        _kit_mux8(),
     )
 }

@@ -23,6 +23,7 @@ ROWS = [
     ("STSCL mux4 (+1/16 bias cell)", "romux_sclmux4"), ("kit mux4", "sg13g2_mux4_1"),
     ("tri-state buffer", "romux_tbufn_1"), ("tri-state inverter", "romux_tinvn_1"),
     ("kit tri-state buffer", "sg13g2_ebufn_2"),
+    ("TG mux8", "romux_tgmux8_1"), ("kit mux8 (2 mux4_1 + mux2_1)", "bench_kitmux8"),
     ("power-gated tri-state buffer", "romux_pgtbufn_1"), ("power-gated tri-state buffer, drive 2", "romux_pgtbufn_2"),
 ]
 WAKE_OF = {"bench_tbufmux2": "romux_tbufn_1", "bench_tinvmux2": "romux_tinvn_1"}
@@ -39,8 +40,8 @@ def area_um2(name):
     """Pre-layout estimate: device areas plus DEVICE_OVERHEAD_UM2 per device; STSCL adds 1/SHARE
     of the bias cell (the post-layout table shows the laid area beside it)."""
     c = checks.lookup(name)
-    if c.kit:
-        return None
+    if c.kit or (c.parts and all(checks.lookup(p).kit for p in c.parts)):
+        return None           # kit cells: their LEF area only
     a = c.area_um2() + DEVICE_OVERHEAD_UM2 * c.device_count()
     if c.kind == "stscl":
         a += area_um2("romux_sclbias") / SHARE
@@ -60,6 +61,8 @@ def area_text(name, laid, kit):
     c = checks.lookup(name)
     if c.kit:
         return f"{kit[name]:.1f} (kit LEF)"
+    if c.parts and all(checks.lookup(p).kit for p in c.parts):
+        return f"{sum(kit[p] for p in c.parts):.1f} (kit LEF, sum)"
     if name not in laid or c.parts:
         return "not laid"
     a = laid[name]
@@ -72,7 +75,7 @@ def area_text(name, laid, kit):
 def wake(dyn, name):
     """(time, charge) to leave standby; static CMOS has no standby state: zero."""
     c = checks.lookup(name)
-    if c.kind == "logic" and not c.parts:
+    if c.kind == "logic" and (not c.parts or all(checks.lookup(p).kit for p in c.parts)):
         return 0.0, 0.0
     w = WAKE_OF.get(name, name)
     if w not in dyn["wake_t"]:
