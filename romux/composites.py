@@ -44,6 +44,7 @@ COMPOSITES = {
     c.name: c for c in (
         _composite("bench_tbufmux2", "romux_tbufn_1", "A1 if S else A0"),
         _composite("bench_tinvmux2", "romux_tinvn_1", "1 - (A1 if S else A0)"),
-        _kit_mux8(),
+        # _kit_mux8() joins when romux_tgmux8 does (cells/tgmux8/tgmux8.yaml.wip): its 2048
+        # states need the chunked truth decks and a leakage run not yet proven within the timeouts
     )
 }

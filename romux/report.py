@@ -23,7 +23,6 @@ ROWS = [
     ("STSCL mux4 (+1/16 bias cell)", "romux_sclmux4"), ("kit mux4", "sg13g2_mux4_1"),
     ("tri-state buffer", "romux_tbufn_1"), ("tri-state inverter", "romux_tinvn_1"),
     ("kit tri-state buffer", "sg13g2_ebufn_2"),
-    ("TG mux8", "romux_tgmux8_1"), ("kit mux8 (2 mux4_1 + mux2_1)", "bench_kitmux8"),
     ("power-gated tri-state buffer", "romux_pgtbufn_1"), ("power-gated tri-state buffer, drive 2", "romux_pgtbufn_2"),
 ]
 WAKE_OF = {"bench_tbufmux2": "romux_tbufn_1", "bench_tinvmux2": "romux_tinvn_1"}

@@ -59,7 +59,10 @@ def _groups(cells, extra=lambda c: ()):
     return g
 
 
-def cmos_deck(cn, cells):
+CHUNK = 256    # states per deck: a mux8's 2048 states run as 8 decks in parallel
+
+
+def cmos_deck(cn, cells, ks=None):
     vdd = corner(cn)["vdd"]
     body = [header(cn, "CMOS truth tables")]
     body += [c.bench_text for c in cells if c.bench_text]
@@ -81,7 +84,7 @@ def cmos_deck(cn, cells):
             body.append(f"V{i}_W {_node(i, 'w')} 0 0")
         plans.append((i, c, states))
     nmax = max(len(s) for _, _, s in plans)
-    for k in range(nmax):
+    for k in (ks if ks is not None else range(nmax)):
         for i, c, states in plans:
             st = states[k % len(states)]
             for pin, v in st.items():
@@ -173,6 +176,9 @@ def _collect(res, plans, kind, vdd, lo=None):
     for i, c, states in plans:
         rows = []
         for k, st in enumerate(states):
+            if f"{k}:{i}:{c.outputs[0]}" not in res:     # solved by another chunk's deck
+                rows.append({"state": st, "meas": None})
+                continue
             meas = {o: res[f"{k}:{i}:{o}"] for o in c.outputs}
             if kind == "stscl":
                 meas["ITAIL"] = res[f"{k}:{i}:ITAIL"]
@@ -207,7 +213,12 @@ def _simulate(cn: str) -> dict:
     vdd = corner(cn)["vdd"]
     jobs, plans = {f"keeper_{cn}": keeper_deck(cn)}, {}
     for n, group in _groups(cmos_cells(), lambda c: ("W",) if c.kind == "tristate" else ()).items():
-        jobs[f"truth_cmos{n}_{cn}"], plans[f"truth_cmos{n}_{cn}"] = cmos_deck(cn, group)
+        if n <= CHUNK:
+            jobs[f"truth_cmos{n}_{cn}"], plans[f"truth_cmos{n}_{cn}"] = cmos_deck(cn, group)
+            continue
+        for k0 in range(0, n, CHUNK):
+            name = f"truth_cmos{n}_{k0}_{cn}"
+            jobs[name], plans[name] = cmos_deck(cn, group, range(k0, k0 + CHUNK))
     for n, group in _groups(stscl_cells()).items():
         jobs[f"truth_stscl{n}_{cn}"], plans[f"truth_stscl{n}_{cn}"] = stscl_deck(cn, group)
     runs = run_many(jobs)
@@ -219,7 +230,14 @@ def _simulate(cn: str) -> dict:
         if isinstance(r, SimError):
             out["errors"][part] = out["errors"].get(part, "") + str(r) + "\n"
             continue
-        out[part].update(_collect(r, plan, part, vdd))
+        got = _collect(r, plan, part, vdd)
+        for cell, v in got.items():
+            if cell in out[part]:       # a chunk of a large group: keep the rows it solved
+                for row, new in zip(out[part][cell]["rows"], v["rows"]):
+                    if new["meas"] is not None:
+                        row["meas"] = new["meas"]
+            else:
+                out[part][cell] = v
         if part == "stscl":
             out["bias"] = {k: r[k] for k in ("VBP", "VBN1", "VBN2", "sleep:VBN1", "sleep:VBN2")}
     r = runs[f"keeper_{cn}"]
