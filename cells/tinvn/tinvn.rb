@@ -31,6 +31,7 @@ module Romux
     end
 
     def devices
+      return devices_split if split?
       return devices_multi if fingers > 1
       d = @dv
       l = ->(m) { d[m][:l] }
@@ -42,6 +43,7 @@ module Romux
 
     # lower-half columns: TE_B pin xl, A pin g (between the stack's VDD and Y strips)
     def placement
+      return placement_split if split?
       return placement_multi if fingers > 1
       d = @dv
       sw = D['strip_w']
@@ -75,6 +77,7 @@ module Romux
     end
 
     def routing
+      return routing_split if split?
       return routing_multi if fingers > 1
       t = ->(i) { track(:lower, i) }
       sw = D['strip_w']
@@ -148,7 +151,10 @@ module Romux
 
   CELLS << [TInvN, 'romux_tinvn_1', [1]]
   CELLS << [TInvN, 'romux_tinvn_2', [2]]
+  CELLS << [TInvN, 'romux_tinvn_4', [4]]
 end
+
+require_relative 'tinvn_split'
 
 # Multi-finger output stack (ng_out = 2), one stack row per half:
 #   lower half: PMOS row VDD-A-pa-TE_B-out-TE_B-pa-A-VDD; the two TE_B gates joined by a poly
