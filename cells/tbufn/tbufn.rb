@@ -29,6 +29,7 @@ module Romux
 
     def placement
       super
+      return placement_inv_split if split?
       return placement_inv_multi if fingers > 1
       d = @dv
       sw = D['strip_w']
@@ -47,6 +48,7 @@ module Romux
     end
 
     def routing
+      return routing_split_buf if split?
       return routing_multi_buf if fingers > 1
       t = ->(i) { track(:lower, i) }
       # ab wire just under the X pin column; the stack's ab column starts on it
@@ -77,6 +79,47 @@ module Romux
 
   CELLS << [TBufN, 'romux_tbufn_1', [1]]
   CELLS << [TBufN, 'romux_tbufn_2', [2]]
+  CELLS << [TBufN, 'romux_tbufn_4', [4]]
+end
+
+# Split output stack (ng_out >= 4, cells/tinvn/tinvn_split.rb): the input inverter as an N/P
+# pair left of the lower rows, its ab strips joined across the channel and wired to the
+# stack's data pad (wire:ab); its A pad left of its gate over the VSS/VDD column (the A pin).
+module Romux
+  class TBufN
+    def inv_x0
+      s0 = R['Cnt_c'] + R['Cnt_a'] / 2
+      grid_at_or_above(@eb + s0) - s0
+    end
+
+    def lower_x0
+      inv_x0 + Cell.island_w(*@i1) + R['Act_b']
+    end
+
+    def placement_inv_split
+      d = @dv
+      xi = inv_x0
+      @nI = island(:n, :lower, xi, d['MNI'][:w], [['A', d['MNI'][:l]]], ['VSS', 'ab'], name: 'IN')
+      @pI = island(:p, :lower, xi, d['MPI'][:w], [['A', d['MPI'][:l]]], ['VDD', 'ab'], name: 'IP')
+    end
+
+    def routing_split_buf
+      routing_split
+      pm = R['Cnt_a'] / 2 + R['M1_c1']
+      t = ->(i) { track(:lower, i) }
+      join_gate(@nI, @pI, 0)
+      join_np(@nI, @pI, 'ab')
+      to_rail(@nI, 'VSS'); to_rail(@pI, 'VDD')
+      xp, yc = @lpad
+      xa = sx(@nI, 'VSS')
+      gate_pad(@nI, 0, xa, 'A', yc: yc)
+      y0 = via_reach(t[0], false)
+      y1 = via_reach(t[1], true)
+      m1v(xa, y0, y1)
+      pin('A', xa, y0, y1)
+      box('Metal1', sx(@nI, 'ab'), yc - pm, xp, yc + pm, tag: 'wire:ab')   # the pad's height: no notch
+    end
+  end
 end
 
 # Multi-finger (ng_out = 2): the tinvn two-finger layout, and the input inverter as an N/P pair
