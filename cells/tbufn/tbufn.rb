@@ -87,6 +87,11 @@ end
 # stack's data pad (wire:ab); its A pad left of its gate over the VSS/VDD column (the A pin).
 module Romux
   class TBufN
+    # the split layout from two fingers: the input inverter leaves room at six sites
+    def split?
+      fingers >= 2
+    end
+
     def inv_x0
       s0 = R['Cnt_c'] + R['Cnt_a'] / 2
       grid_at_or_above(@eb + s0) - s0

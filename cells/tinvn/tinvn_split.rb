@@ -62,7 +62,9 @@ module Romux
       wp = d['MPA'][:w] / ng
       # ---- lower
       x0 = lower_x0
-      @doff = sw + R['M1_b']
+      # two fingers: one na and one pa strip, no bars; the rows stay aligned and the na via
+      # moves one strip right (see routing_split)
+      @doff = ng > 2 ? sw + R['M1_b'] : 0.0
       @lN = island(:n, :lower, x0, wn, @ln[0], @ln[1], name: 'LN')
       @lP = island(:p, :lower, x0 + @doff, wp, @lp[0], @lp[1], name: 'LP')
       # ---- upper: an out strip on the pin grid
@@ -119,15 +121,24 @@ module Romux
       m1h((nb[0] + nb[1]) / 2, na.first - sw / 2, na.last + sw / 2, tag: 'wire:na')
       pa.each { |x| m1v(x, (p.y0 + p.y1) / 2, pb[0]) }
       m1h((pb[0] + pb[1]) / 2, pa.first - sw / 2, pa.last + sw / 2, tag: 'wire:pa')
-      # na via on the first na strip, above the bar (clear of the pa bar by the row shift)
-      xnl = na.first
-      raise "#{@name}: na column meets the pa bar" if pa.first - sw / 2 - (xnl + sw / 2) < R['M1_b'] - 1e-9
       ynl = [vmin, nb[1] - vl].max
+      if na.size > 1
+        # na via on the first na strip, above the bar (clear of the pa bar by the row shift)
+        xnl = na.first
+        raise "#{@name}: na column meets the pa bar" if pa.first - sw / 2 - (xnl + sw / 2) < R['M1_b'] - 1e-9
+        xpl = xnl + R['M2_a'] + R['M2_b']
+        ypl = [vmin, (pb[0] + pb[1]) / 2].max
+        raise "#{@name}: pa via off its bar" if xpl < pa.first - 1e-9 || xpl > pa.last + 1e-9
+      else
+        # one na strip under the one pa strip: the na bar runs on to the next strip column,
+        # the na via rises there; the pa via sits high on the pa strip
+        xnl = n.strips[n.strips.index { |net, _| net == 'na' } + 1][1]
+        m1h((nb[0] + nb[1]) / 2, na.first, xnl + sw / 2)
+        xpl = pa.first
+        ypl = t[3]
+        raise "#{@name}: pa via off its strip" if ypl + vl > strip_m1(p.y0, p.y1)[1] + 1e-9
+      end
       m1v(xnl, nb[0], ynl + vl)
-      raise "#{@name}: na via meets the pa bar" if ynl + vl > pb[0] - 1e-9 && false
-      xpl = xnl + R['M2_a'] + R['M2_b']
-      ypl = [vmin, (pb[0] + pb[1]) / 2].max
-      raise "#{@name}: pa via off its bar" if xpl < pa.first - 1e-9 || xpl > pa.last + 1e-9
       # data strap and pad left of the rows
       yc = Romux.snap((n.y1 + p.y0) / 2, R['grid'])
       la = n.gates[0][2] - n.gates[0][1]
@@ -209,14 +220,20 @@ module Romux
       m1v(xnu, uy[@nbar[0]], uy[hnu + vl])
       hpu = [MID - T['rails']['width'] / 2 - R['M1_e'] - vl, (@pbar[0] + @pbar[1]) / 2].min
       hpu = (hpu / R['grid'] + 1e-9).floor * R['grid']
-      xpu = xpl
+      xpu = na.size > 1 ? xpl : nau.last
       raise "#{@name}: upper pa via off its bar" if xpu < nau.first - 1e-9 || xpu > nau.last + 1e-9
       raise "#{@name}: upper pa via too near the na column" if xpu - xnu < R['M2_a'] + R['M2_b'] - 1e-9
       # ================= jumpers
       via(xnl, ynl, dir: :v); via(xnu, uy[hnu], dir: :v)
-      m2_path([[xnl, ynl], [xnl, MID], [xnu, MID], [xnu, uy[hnu]]], tag: 'm2:na')
+      yjn = MID
+      if na.size == 1
+        # the na jog passes over the pa jumper's upper via, below the out pin's tracks
+        e2 = R['V1_a'] / 2 + R['M2_c1']
+        yjn = Romux.snap(uy[hpu] + e2 + R['M2_b'] + R['M2_a'] / 2, R['grid'])
+      end
+      m2_path([[xnl, ynl], [xnl, yjn], [xnu, yjn], [xnu, uy[hnu]]], tag: 'm2:na')
       via(xpl, ypl, dir: :v); via(xpu, uy[hpu], dir: :v)
-      m2_path([[xpl, ypl], [xpu, uy[hpu]]], tag: 'm2:pa')
+      m2_path([[xpl, ypl], [xpl, MID], [xpu, MID], [xpu, uy[hpu]]], tag: 'm2:pa')
     end
 
     def sn_span(isl)
