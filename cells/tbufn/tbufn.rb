@@ -30,7 +30,6 @@ module Romux
     def placement
       super
       return placement_inv_split if split?
-      return placement_inv_multi if fingers > 1
       d = @dv
       sw = D['strip_w']
       ph = D['pad'] / 2
@@ -49,7 +48,6 @@ module Romux
 
     def routing
       return routing_split_buf if split?
-      return routing_multi_buf if fingers > 1
       t = ->(i) { track(:lower, i) }
       # ab wire just under the X pin column; the stack's ab column starts on it
       yab = via_reach(t[0], false) - R['M1_b'] - D['strip_w'] / 2
@@ -127,65 +125,3 @@ module Romux
   end
 end
 
-# Multi-finger (ng_out = 2): the tinvn two-finger layout, and the input inverter as an N/P pair
-# right of the lower PMOS stack: its ab strips joined across the channel, wired to a pad on the
-# stack's A poly strip (wire:ab); its A pad right of the gate (the A pin). TE_B leaves the lower
-# half from a Via1 at the TE_B wire's end; its pin is the enable inverter's pad column above.
-module Romux
-  class TBufN
-    def placement_inv_multi
-      d = @dv
-      sw = D['strip_w']
-      xi = @sP.x1 + R['Act_b']
-      @nI = island(:n, :lower, xi, d['MNI'][:w], [['A', d['MNI'][:l]]], ['ab', 'VSS'], name: 'IN')
-      @pI = island(:p, :lower, xi, d['MPI'][:w], [['A', d['MPI'][:l]]], ['ab', 'VDD'], name: 'IP')
-      @ga = grid_at_or_above(sx(@nI, 'ab') + sw + R['M1_b'])
-      self.width = [width, @ga + sw / 2 + @eb, [@nI.x1, @pI.x1].max + @eb].max
-    end
-
-    # the TE_B wire ends on a Via1 one Metal2 pitch right of the out jumper's jog
-    def te_b_lower(xtb, ytb, _st)
-      sw = D['strip_w']
-      xv = [grid_at_or_above(@xc - sw / 2) + R['M2_a'] + R['M2_b'],
-            @sP.strips[3][1] + sw + R['M1_b']].max             # clear of the pa bar's end
-      m1h(ytb, xtb, xv)
-      [xv, track(:lower, 0)]
-    end
-
-    def te_b_pad_x(x)
-      grid_at_or_above(x)
-    end
-
-    # TE_B pin: the enable inverter's pad column over the two innermost upper tracks
-    def te_b_upper(xtp, _htb)
-      y0 = via_reach(track(:upper, 1), false)
-      y1 = via_reach(track(:upper, 0), true)
-      m1v(xtp, y0, y1)
-      pin('TE_B', xtp, y0, y1)
-    end
-
-    def routing_multi_buf
-      routing_multi
-      sw = D['strip_w']
-      ph = D['pad'] / 2
-      t = ->(i) { track(:lower, i) }
-      join_gate(@nI, @pI, 0)
-      join_np(@nI, @pI, 'ab')
-      to_rail(@nI, 'VSS'); to_rail(@pI, 'VDD')
-      # A: pad right of the gate, the pin column over two lower tracks
-      y0 = via_reach(t[0], false)
-      y1 = via_reach(t[1], true)
-      gate_pad(@nI, 0, @ga, 'A', yc: (y0 + y1) / 2)
-      m1v(@ga, y0, y1)
-      pin('A', @ga, y0, y1)
-      # ab: the stack's A poly strip runs on to a pad Gat.d clear of the inverter's Activ
-      g = @sP.gates
-      xp = @nI.x0 - R['Gat_d'] - ph
-      box('GatPoly', g[3][2], @a_strip[0], xp + ph, @a_strip[1])
-      box('GatPoly', xp - ph, @yac - ph, xp + ph, @yac + ph)
-      poly_cont(xp, @yac, 'ab')
-      pm = R['Cnt_a'] / 2 + R['M1_c1']
-      box('Metal1', xp, @yac - pm, sx(@nI, 'ab'), @yac + pm, tag: 'wire:ab')   # the pad's height: no notch
-    end
-  end
-end
