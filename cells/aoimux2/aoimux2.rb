@@ -1,14 +1,18 @@
 # romux_aoimux2_<drive>: X = S ? A1 : A0, an AOI22 (y = !(A0 !S + A1 S)) and an output inverter.
 #
 # Lower half: the AOI22 in one row of shared diffusion, gates continuous N to P:
-#   N: VSS -sb- n0 -A0- y -A1- n1 -S- VSS        P: p -sb- VDD -A0- p -A1- y -S- p
+#   N: VSS -sb- n0 -A0- y -S- n1 -A1- VSS        P: p -sb- VDD -A0- p -S- y -A1- p
+# (INNER: the second pair's gate beside y; fsmux2 keeps A1 there, N y -A1- n1 -S- VSS.)
 # The only N strip that leaves its row is y (a narrow riser); every gate pad sits in the
 # channel beside its gate, shifted (pad_off) into the free column on its far side, so pads
 # and pins clear the riser. p is joined by a Metal1 bar above the P row; the VDD strip is
-# then reached by Metal2 from the rail. A0 and S pins are in the lower half.
+# then reached by Metal2 from the rail. A0, S and A1 pins are in the lower half (the
+# outer gate's pin on its pad; S's on the grid column right of its pad).
 # Upper half: select inverter [sb, S, VDD|VSS] and output inverter [X, y, VDD|VSS] (its
-# ng_out fingers share the X strips); the A1 pin is a free column left of them.
-# Metal2 crosses the VDD line for sb, S, A1 and y.
+# ng_out fingers share the X strips); only X has a pin there, so Metal2 crosses the VDD
+# line for sb, S (left of X's landings, straight to its upper pad) and y (right of X),
+# and every X track is free. With A1 inner (fsmux2) the A1 pin is a free upper column left
+# of the inverters and Metal2 crosses for sb, S, A1 and y.
 require_relative '../../layout/lib/romux_compact_mux2'
 
 module Romux
@@ -19,6 +23,11 @@ module Romux
     AOI_P = %w[MPA0 MPB0 MPA1 MPB1].freeze
     SEL = %w[MNS MPS].freeze
     OUT = %w[MNO MPO].freeze
+    # the second AOI pair's gate on the y side (third column, pad a1x); the other sits by the
+    # rail strip (fourth column, pad sx). S inner: S crosses the VDD line left of the output
+    # inverter straight to its upper pad, A1's pin sits on its pad and the upper half keeps
+    # no input pin (the X pin's tracks stay free)
+    INNER = 'S'
 
     def devices
       d = @dv
@@ -56,7 +65,19 @@ module Romux
 
     # the AOI row: per logical input K gates in series (nil between them)
     def aoi_gates
-      %w[sb A0 A1 S].flat_map { |g| [g] * k }
+      (%w[sb A0] + [inner, outer]).flat_map { |g| [g] * k }
+    end
+
+    def s_inner?
+      self.class::INNER == 'S'
+    end
+
+    def inner
+      self.class::INNER
+    end
+
+    def outer
+      s_inner? ? 'A1' : 'S'
     end
 
     # the band along each side edge that must be mirror-symmetric about the VDD line
@@ -177,13 +198,18 @@ module Romux
       # pads
       cpads(@n, gis(0), @sbx, yp, 'sb')
       cpads(@n, gis(1), @a0p, yp, 'A0')
-      cpads(@n, gis(2), @a1x, yp, 'A1')
-      cpads(@n, gis(3), @sx, yp, 'S')
+      cpads(@n, gis(2), @a1x, yp, inner)
+      cpads(@n, gis(3), @sx, yp, outer)
       v1(lo, @a0x, pin_lo, pin_hi); hpin(lo, 'A0', @a0x, pin_lo, pin_hi)
-      v1(lo, @sx, pin_lo, pin_hi); hpin(lo, 'S', @sx, pin_lo, pin_hi)
+      v1(lo, @sx, pin_lo, pin_hi); hpin(lo, outer, @sx, pin_lo, pin_hi)
       hvia(lo, @sbv, yp)
       hvia(lo, @a1x, yp)
-      if @s_jog
+      if s_inner?
+        # S pin: the first grid column right of its pad, joined by a bar on the pad row
+        @s3pin = snap_up(@a1x, grid)
+        hbox('Metal1', lo, @a1x, yp - land, @s3pin, yp + land)
+        v1(lo, @s3pin, pin_lo, pin_hi); hpin(lo, 'S', @s3pin, pin_lo, pin_hi)
+      elsif @s_jog
         hvia(lo, @sx, yp, dir: :v)
       else
         hvia(lo, @svx, yp)
@@ -250,6 +276,7 @@ module Romux
         pd = D['pad'] / 2
         hbox('GatPoly', up, @on.gates.first[1], @yp - pd, @on.gates.last[2], @yp + pd)
       end
+      return if s_inner?
       pin_lo = trk(0) - land
       v1(up, @a1pin, pin_lo, T['pins']['y_extent'][1])
       hpin(up, 'A1', @a1pin, pin_lo, T['pins']['y_extent'][1])
@@ -267,6 +294,18 @@ module Romux
       # A1 leaves its pad sideways at once, so its column and row keep a Via1 landing and
       # an M2 space away from the X pin's track crossings
       keep = R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] + R['M2_a'] / 2   # X's Via1 landing to a column
+      if s_inner?
+        # S: from its pad (Via1 at a1x) sideways on the pad row to a column left of X's
+        # landings and no further right than its upper pad, straight up to that pad
+        xj = [@xpin - keep, @a1x, @spx].min
+        m2box(xj - R['M2_a'] / 2, yl - land, @a1x + R['M2_a'] / 2, yl + land, tag: 'm2:S')
+        m2col(xj, yl, ys, tag: 'm2:S')
+        m2row(ys, @spx, xj, tag: 'm2:S')
+        via(@spx, ys, dir: :v)
+        m2col(@ypx, @yv2, H - @yp, tag: 'm2:y')
+        via(@ypx, H - @yp, dir: :v)
+        return
+      end
       # S's column right of X blocks X's tracks below its top when closer than keep: S then
       # crosses X on the lowest upper track (which X gives up) and climbs to its pad left of X
       xs = @xpin - keep

@@ -19,6 +19,7 @@ module Romux
     AOI_P = %w[MPA0a MPA0b MPB0a MPB0b MPA1a MPA1b MPB1a MPB1b].freeze
     SEL = %w[MNSa MPSa].freeze
     OUT = %w[MNOa MPOa].freeze
+    INNER = 'A1'                            # A1 on the y side, S by the rail (its schematic)
 
     def devices
       super
