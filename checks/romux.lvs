@@ -318,6 +318,7 @@ units.each do |u|
           # continuity into an abutting bias cell that carries the same track
           boxes.each_with_index do |(ob, onames), j|
             next if j == i || !onames.include?(nm)
+            next if (ob & bx).area > 0   # one holds the other (a row over its cells): no abutment
             next unless (ob.top > b.bottom && ob.bottom < b.top)
             [b.left, b.right].each do |x|
               next unless (x - ob.left).abs < dbu / 2 || (x - ob.right).abs < dbu / 2

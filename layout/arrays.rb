@@ -74,6 +74,21 @@ if defined?($planted) && $planted
     x += pw + gap
   end
 end
+# the STSCL row (romux/scl_row.py ROW) abutted in R0, in MX and with a filler after the first
+# cell, so the one library DRC run also judges it (group 'romux_scl_row')
+if defined?($row) && $row && !$row.empty?
+  names = $row.split(',')
+  y += 2 * h + gap
+  [[names, :r0], [names, :mx], [[names[0], $rowfill] + names[1..], :r0]].each do |list, o|
+    x = 0.0
+    list.each do |n|
+      raise "arrays: no cell #{n} for the STSCL row" unless w[n]
+      place.call(n, x, y, o); x += w[n]
+    end
+    groups << { 'cells' => ['romux_scl_row'], 'box' => [0.0, y, x, y + h] }
+    y += gap
+  end
+end
 ly.write($out)
 require 'json'
 File.write($out.sub(/\.gds$/, '.json'), JSON.pretty_generate(groups))

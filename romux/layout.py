@@ -2,7 +2,7 @@
 GDS with every abutment, the kit's LVS per cell against build/cdl/romux.cdl, the XOR against
 the kit's cells, and PNGs.
 
-    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | template | nets | png | all
+    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | template | nets | png | areas | all
 
 The kit's run_drc.py / run_lvs.py run under /opt/eda/bin/python (ROMUX_KIT_PYTHON). run_lvs.py
 exits 0 on a mismatch, so the verdict is read from its log.
@@ -106,7 +106,11 @@ def build_once() -> Path:
 
 def arrays(lib: Path = LIB, planted: Path | None = None) -> Path:
     out = GDS / "romux_drc.gds"
-    klayout("arrays.rb", lib=lib, out=out, planted=planted)
+    from . import scl_row
+    laid = set(laid_cells())
+    row = [c for c in scl_row.ROW] if set(scl_row.ROW + [scl_row.FILL]) <= laid else []
+    klayout("arrays.rb", lib=lib, out=out, planted=planted, row=",".join(row) or None,
+            rowfill=scl_row.FILL)
     return out
 
 
@@ -168,7 +172,7 @@ def drc_library() -> dict:
                 return d
         viol = drc(GDS / "romux_drc.gds", "romux_drc_top", BUILD / "drc" / "library")
         groups = json.loads((GDS / "romux_drc.json").read_text())
-        per = {c: [] for c in laid_cells()}
+        per = {c: [] for c in laid_cells() + ["romux_scl_row"]}
         planted = {g["cells"][0]: [] for g in groups if g.get("planted")}
         lib_viol = []
         for v in viol:
@@ -241,6 +245,28 @@ def lvs_names(diff: dict) -> set[str]:
     return out
 
 
+def lvs_mismatch(run_dir: Path) -> dict:
+    """What the kit LVS could not pair, read from its .lvsdb cross-reference: the schematic's
+    device names (without the leading M) and net names whose entries carry a mismatch status."""
+    dbs = sorted(Path(run_dir).glob("*.lvsdb"))
+    if not dbs:
+        raise ChainError(f"no .lvsdb in {run_dir}: did the kit LVS run?")
+    text = dbs[0].read_text()
+    z = text.rfind("\nZ(")
+    if z < 0:
+        raise ChainError(f"{dbs[0]}: no cross-reference section")
+    # the schematic circuit is the last X( before the cross-reference
+    ref = text[text.rfind("\n X(", 0, z):z]
+    names = {"N": {}, "D": {}}
+    for kind, idx, name in re.findall(r"\n  ([ND])\((\d+)(?: [a-z0-9_]+)?\s*\n?\s*I\(([^)]+)\)", ref):
+        names[kind][idx] = name
+    out = {"devices": [], "nets": []}
+    for kind, a, b, st in re.findall(r"\n   ([ND])\((\S+) (\S+) (\d)\)", text[z:]):
+        if st != "1" and b in names[kind]:
+            out["devices" if kind == "D" else "nets"].append(names[kind][b])
+    return out
+
+
 # ---------------------------------------------------------------- XOR, PNG
 def xor(gds: Path = LIB, cells=None, out: Path | None = None) -> dict:
     """Window XOR against every kit cell (layout/xor.rb): {cell: {flagged, closest, lower_bound}}."""
@@ -273,6 +299,36 @@ def label_nets(gds: Path = LIB, out: Path | None = None) -> dict:
     out = out or gds.with_suffix(".nets.json")
     klayout("nets.rb", lib=gds, out=out)
     return json.loads(out.read_text())
+
+
+def areas(gds: Path = LIB) -> dict:
+    """{cell: {sites, width, area}} of every laid cell (prBoundary), written to build/layout/areas.md."""
+    import yaml
+    t = yaml.safe_load((ROOT / "tech" / "template.yaml").read_text())
+    site = t["site"]["width"]
+    js = BUILD / "layout" / "areas.json"
+    js.parent.mkdir(parents=True, exist_ok=True)
+    klayout("areas.rb", lib=gds, out=js)
+    raw = json.loads(js.read_text())
+    out = {c: {"sites": round(v["width"] / site), "width": v["width"],
+               "area": round(v["width"] * v["height"], 2)} for c, v in sorted(raw.items())}
+    bounds = t.get("area_bounds", {})
+    lines = ["| cell | sites | width um | area um2 | bound um2 |", "|---|---|---|---|---|"]
+    lines += [f"| {c} | {v['sites']} | {v['width']:.2f} | {v['area']:.2f} | {bounds.get(c, '')} |"
+              for c, v in out.items()]
+    (BUILD / "layout" / "areas.md").write_text("\n".join(lines) + "\n")
+    return out
+
+
+def area_violations(found: dict, bounds: dict) -> list[str]:
+    """Cells over their area bound (a bound naming a cell that is not laid is an error too)."""
+    bad = []
+    for c, b in bounds.items():
+        if c not in found:
+            bad.append(f"{c}: not laid, so its area bound {b} um2 cannot be checked")
+        elif found[c]["area"] > b + 1e-9:
+            bad.append(f"{c}: {found[c]['area']} um2 > bound {b} um2")
+    return bad
 
 
 def png(gds: Path = LIB, out: Path = BUILD / "png", cells=None) -> Path:
@@ -341,6 +397,10 @@ def main(argv=None) -> int:
             if split:
                 print(f"nets {c}: labels on separate metal: {split}")
             bad |= bool(split)
+    if verb == "areas":
+        build()
+        for c, v in areas().items():
+            print(f"area {c}: {v['sites']} sites, {v['area']} um2")
     if verb == "png":
         build()
         print(f"png: {png(cells=[arg] if arg else None)}")

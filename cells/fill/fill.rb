@@ -14,5 +14,22 @@ module Romux
     end
   end
 
+  # STSCL fillers: rails and ptaps as the STSCL cells (no VDD well), the bias tracks full
+  # width (labelled on one copy: a filler has no room for the straps), so a filled STSCL row
+  # keeps every bias track continuous
+  class FillSCL < Fill
+    def rails
+      w = @width
+      rw = T['rails']['width'] / 2
+      T['rails']['VSS'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VSS') }
+      T['rails']['VDD'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VDD') }
+      taps(ntap: false)
+      box('prBoundary', 0, 0, w, H)
+      bias_tracks(copies: 1)
+    end
+  end
+
+  # (no 1-site one: a site of bias track alone is below the Metal2 min area, M2.d)
+  ['romux_fill_scl_2', 'romux_fill_scl_4'].each { |n| CELLS << [FillSCL, n, [n.split('_').last.to_i]] }
   ['romux_fill_1', 'romux_fill_2', 'romux_fill_4'].each { |n| CELLS << [Fill, n, [n.split('_').last.to_i]] }
 end

@@ -165,9 +165,10 @@ module Romux
     # end caps keep their clearance) and the strips step back from the gates to Gat_d + Cnt_c,
     # so the wide Activ keeps Gat.d from the gate poly.
     # spans: {strip index => [y0, y1]} (half-local) limits that strip's contacts and Metal1 to
-    # a part of the Activ height (a Metal1 bar passes beside its end)
-    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil, spans: {})
-      y0, y1 = kind == :n ? [D['n_y0'], D['n_y0'] + w] : [D['p_y1'] - w, D['p_y1']]
+    # a part of the Activ height (a Metal1 bar passes beside its end); ybase: the row's outer
+    # Activ edge when not the template's (n_y0 / p_y1)
+    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil, spans: {}, ybase: nil)
+      y0, y1 = kind == :n ? [ybase || D['n_y0'], (ybase || D['n_y0']) + w] : [(ybase || D['p_y1']) - w, ybase || D['p_y1']]
       cw = R['Cnt_a'] + 2 * R['Cnt_c']
       neck = w < cw - 1e-9
       cy0, cy1 = !neck ? [y0, y1] : (kind == :n ? [y0, y0 + cw] : [y1 - cw, y1])
@@ -436,14 +437,17 @@ module Romux
     end
 
     # each track in three pieces: the end sites tagged bias:<net>:left|right (planted faults)
-    def bias_tracks
+    # (copies: how many copies of each track carry its label; a filler without straps labels
+    # one, so a label name stays one net by metal alone)
+    def bias_tracks(copies: nil)
       w = @width
       s = T['bias_tracks']['width'] / 2
       BIAS.each do |net|
-        T['bias_tracks'][net].each do |y|
+        T['bias_tracks'][net].each_with_index do |y, ci|
           box('Metal2', 0, y - s, SITE_W, y + s, tag: "bias:#{net}:left")
           box('Metal2', SITE_W, y - s, w - SITE_W, y + s)
           box('Metal2', w - SITE_W, y - s, w, y + s, tag: "bias:#{net}:right")
+          next if copies && ci >= copies
           box('Metal2.pin', 0, y - s, w, y + s)
           text('Metal2.text', net, w / 2, y)
         end
@@ -457,7 +461,7 @@ module Romux
 
     # Metal3 strap at x joining the copies of bias track net; a Via2 on each copy and at each
     # of taps (internal Metal2 track y's, with a horizontal Metal2 landing)
-    def bias_strap(net, x, taps = [])
+    def bias_strap(net, x, taps = [], land: true)
       ys = T['bias_tracks'][net] + taps
       e = R['V2_a'] / 2 + R['V2_c1']
       s = R['M3_a'] / 2
@@ -467,6 +471,7 @@ module Romux
       # the taps carry no label: the strap alone makes them the net (both the kit LVS and
       # romux's deck trace Via2/Metal3), so a missing strap is a mismatch, not a hidden open
       taps.each do |y|
+        next unless land
         box('Metal2', x - h, y - R['M2_a'] / 2, x + h, y + R['M2_a'] / 2)
       end
     end
@@ -520,6 +525,142 @@ module Romux
       to_rail(isl, 'VDD')
       isl
     end
+  end
+
+  # ---- thin drain-tied load: one horizontal PMOS [drain | gate | VDD] (or mirrored) in its own
+  # NWell, the ntap beside the drain (not under it), so the well is only the device's width +
+  # 2 NW.c tall and two loads stack in one cell, NW.b1 apart vertically. Every size from rules.
+  class Cell
+    def thin_tap
+      tw = R['Cnt_a'] + 2 * R['Cnt_c']
+      [tw, [Romux.snap(R['Act_d'] / tw, R['grid']), tw].max]
+    end
+
+    def thin_gap
+      R['pSD_c'] + T['nwell']['ntap_psd_gap']
+    end
+
+    # [well width, well height] of a thin load of width w, length l
+    def thin_load_size(w, l)
+      tw, th = thin_tap
+      isl = Cell.island_w([['VBP', l]], ['d', 'VDD'])
+      [R['NW_e'] + tw + thin_gap + isl + R['NW_c'], [w + 2 * R['NW_c'], th + 2 * R['NW_e']].max]
+    end
+
+    # x offset from the well's left edge to its first Metal1 (tap side or VDD strip side)
+    def thin_m1_left(drain_left)
+      drain_left ? R['NW_e'] + R['Cnt_c'] + R['Cnt_a'] / 2 - D['strip_w'] / 2 :
+        R['NW_c'] + R['Cnt_c'] + R['Cnt_a'] / 2 - D['strip_w'] / 2
+    end
+
+    # draws the load in half (half-local well bottom wy, toward MID), returns
+    # {isl:, drain_x:, vdd_x:, gate: [a, b], pad_y: cell y of the gate pad centre (MID side)}
+    def thin_load(half, wx, wy, w, l, drain, name, drain_left: true)
+      tw, th = thin_tap
+      ww, wh = thin_load_size(w, l)
+      ay0 = wy + (wh - w) / 2
+      if drain_left
+        tx = wx + R['NW_e']
+        x0 = tx + tw + thin_gap
+        diffs = [drain, 'VDD']
+      else
+        x0 = wx + R['NW_c']
+        tx = wx + ww - R['NW_e'] - tw
+        diffs = ['VDD', drain]
+      end
+      isl = island(:p, half, x0, w, [['VBP', l]], diffs, name: name, ybase: ay0 + w)
+      box('NWell', wx, yy(half, wy), wx + ww, yy(half, wy + wh), tag: "nwell:#{name}")
+      ac = ay0 + w / 2
+      hbox('Activ', half, tx, ac - th / 2, tx + tw, ac + th / 2, tag: "tie:#{name}")
+      c = R['Cnt_a'] / 2
+      hbox('Cont', half, tx + tw / 2 - c, ac - c, tx + tw / 2 + c, ac + c, tag: "tie:#{name}")
+      xd = sx(isl, drain)
+      m = c + R['M1_c1']
+      hbox('Metal1', half, [tx + tw / 2, xd].min - D['strip_w'] / 2, ac - m, [tx + tw / 2, xd].max + D['strip_w'] / 2, ac + m)
+      hbox('pSD', half, isl.x0 - R['pSD_c'], ay0 - R['pSD_i'], isl.x1 + R['pSD_c'], ay0 + w + R['pSD_i'])
+      to_rail(isl, 'VDD')
+      _, a, b = isl.gates[0]
+      pyc = ay0 + w + D['pad_clear'] + c
+      { isl: isl, drain_x: xd, vdd_x: sx(isl, 'VDD'), gate: [a, b], pad_yc: pyc, pad_y: yy(half, pyc),
+        x1: wx + ww }
+    end
+  end
+
+  # ---- STSCL routing helpers (romux_sclmux2 and the cells laid like it) ----
+  class Cell
+    def mid(isl)
+      yy(isl.half, (isl.y0 + isl.y1) / 2)
+    end
+
+    def strip_via(isl, net, y, dir: :h)
+      x = sx(isl, net)
+      m1v(x, y, mid(isl))
+      via(x, y, dir: dir)
+      x
+    end
+
+    # a grid column inside a long gate whose pad Metal1 clears both strips
+    def gate_col(isl, gi)
+      _, a, b = isl.gates[gi]
+      off = pad_clear_x + R['Cnt_c'] - R['Cnt_f']
+      x = Romux.snap(a + off)
+      raise "#{@name}: gate #{gi} of #{isl.strips.inspect} too short for a grid pad" if x > b - off + 1e-9
+      x
+    end
+
+    # Via2 + Metal3 down from (x, ya) to (x, yb): a net joining the halves
+    def m3v(x, ya, yb, tag: nil)
+      e = R['V2_a'] / 2 + R['V2_c1']
+      s = R['M3_a'] / 2
+      box('Metal3', x - s, [ya, yb].min - e, x + s, [ya, yb].max + e, tag: tag)
+      via2(x, ya, tag: tag); via2(x, yb, tag: tag)
+    end
+
+    # a Metal2 landing of min area (M2.d) along dir, for a Via1/Via2 that joins no wire
+    # (:down: vertical, from the via toward the VDD line only, clear of the bias tracks)
+    def m2pad(x, y, dir)
+      h = [R['V2_a'] / 2 + R['V2_c1'], R['M2_d'] / R['M2_a'] / 2].max
+      s = R['M2_a'] / 2
+      e = R['V2_a'] / 2 + R['V2_c1']
+      case dir
+      when :v then box('Metal2', x - s, y - h, x + s, y + h)
+      when :h then box('Metal2', x - h, y - s, x + h, y + s)
+      when :left then box('Metal2', x + e - 2 * h, y - s, x + e, y + s)
+      when :up     # wide, as :down, reaching from the via away from the VDD line
+        hw = R['V1_a'] / 2 + R['M2_c1']
+        bot = y - R['V1_a'] / 2 - R['M2_c']
+        box('Metal2', x - hw, bot, x + hw, bot + Romux.snap(R['M2_d'] / (2 * hw), R['grid']))
+      when :down   # wide (end enclosure at the sides), so its top keeps only M2.c over the via
+        hw = R['V1_a'] / 2 + R['M2_c1']
+        top = y + R['V1_a'] / 2 + R['M2_c']
+        box('Metal2', x - hw, top - Romux.snap(R['M2_d'] / (2 * hw), R['grid']), x + hw, top)
+      end
+    end
+
+    # a square Metal2 landing of M2.d area for a stacked Via1/Via2 at (x, y), reaching from the
+    # via toward the VDD line (away from the bias tracks)
+    def m2sq(x, y, half)
+      a = Romux.snap(Math.sqrt(R['M2_d']), R['grid'])
+      e = R['V1_a'] / 2 + R['M2_c']
+      yo = half == :upper ? y + e - a : y - e
+      box('Metal2', x - a / 2, yo, x + a / 2, yo + a)
+    end
+
+    # a Metal3 column inside every gate span (pad poly inside) at M3 pitch from the used ones
+    def m3_slot(spans, used)
+      g = R['grid']
+      p = R['M3_a'] + R['M3_b']
+      off = pad_clear_x + R['Cnt_c'] - R['Cnt_f']     # pad Metal1 clear of both strips
+      lo = spans.map { |a, _| a }.max + off
+      hi = spans.map { |_, b| b }.min - off
+      x = Romux.snap(lo, g)
+      while x <= hi + 1e-9
+        return x if used.all? { |u| (u - x).abs >= p - 1e-9 }
+        x += g
+      end
+      raise "#{@name}: no Metal3 column for a strap within #{spans.inspect}"
+    end
+
   end
 
   # A cell drawn from its family's schematic: FAMILY names cells/<family>/<family>.yaml and

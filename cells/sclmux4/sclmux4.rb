@@ -1,0 +1,185 @@
+# romux_sclmux4: STSCL X = A[S1S0], laid as romux_sclmux2 (thin drain-tied loads in their own
+# NWells NW.b1 apart, the tail under the X_N load, nets across the halves on Metal3).
+# Upper half: [D0 D1] (pads beside each pair) [pad VBN2 | TAIL | pad VBN1] ... [D2 D3] at the
+#   right end, above the S0 pair they feed; the X_N load (tie:MLN) above the tail.
+# Lower half: [S0A: c0 S0_N e0 S0_P c1] [S1: e0 S1_N t S1_P e1] [S0B: c2 S0_N e1 S0_P c3], all
+#   pads inside the long gates; the X_P load (tie:MLP) above S1's first gate, after its pad.
+# X_P: each data-pair group on u0, down on Metal3 to a Metal2-only u4 wire, and the X_P load's
+# drain up to it; X_N: one u3 wire. omit=tail:MT2 (or tail:MT1) bypasses that tail device.
+require_relative '../../layout/lib/romux_layout'
+
+module Romux
+  class SCLMux4 < DeviceCell
+    FAMILY = 'sclmux4'
+
+    def rails
+      scl_rails
+    end
+
+    def devices
+      l = ->(m) { @dv[m][:l] }
+      @dv.each_key { |m| single_finger!(m, m) }
+      @dp = [[[['A0_P', l['MD0P']], ['A0_N', l['MD0N']]], ['X_N', 'c0', 'X_P']],
+             [[['A1_N', l['MD1N']], ['A1_P', l['MD1P']]], ['X_P', 'c1', 'X_N']],
+             [[['A2_P', l['MD2P']], ['A2_N', l['MD2N']]], ['X_N', 'c2', 'X_P']],
+             [[['A3_N', l['MD3N']], ['A3_P', l['MD3P']]], ['X_P', 'c3', 'X_N']]]
+      @s0a = [[['S0_N', l['MS0AN']], ['S0_P', l['MS0AP']]], ['c0', 'e0', 'c1']]
+      @s1 = [[['S1_N', l['MS1N']], ['S1_P', l['MS1P']]], ['e0', 't', 'e1']]
+      @s0b = [[['S0_N', l['MS0BN']], ['S0_P', l['MS0BP']]], ['c2', 'e1', 'c3']]
+      @tl = [[['VBN2', l['MT2']], ['VBN1', l['MT1']]], ['t', nil, 'VSS']]
+    end
+
+    # a data pair with a pad column each side, left pad column at g: [island, left, right]
+    def dpair(i, g)
+      isl = island(:n, :upper, island_after(g), @dv["MD#{i}P"][:w], *@dp[i], name: "D#{i}")
+      [isl, g, pad_col_after(isl.x1)]
+    end
+
+    def dpair_w
+      Romux.snap(Cell.island_w(*@dp[0]) + island_after(0) + pad_clear_x)
+    end
+
+    def placement
+      d = @dv
+      nw = T['nwell']
+      sw = D['strip_w'] / 2
+      # lower half first (it sets the width): S0A, S1, S0B, pads inside the gates
+      @ns0a = island(:n, :lower, island_after(0), d['MS0AP'][:w], *@s0a, name: 'S0A')
+      @ns1 = island(:n, :lower, island_after(pad_col_after(@ns0a.x1)), d['MS1P'][:w], *@s1, name: 'S1')
+      @ns0b = island(:n, :lower, island_after(pad_col_after(@ns1.x1)), d['MS0BP'][:w], *@s0b, name: 'S0B')
+      @pins_lo = [[@ns0a, 0, 'S0_N'], [@ns0a, 1, 'S0_P'], [@ns1, 0, 'S1_N'], [@ns1, 1, 'S1_P'],
+                  [@ns0b, 0, 'S0_N'], [@ns0b, 1, 'S0_P']].map { |isl, gi, net| [isl, gi, gate_col(isl, gi), net] }
+      pw, ph = thin_load_size(d['MLP'][:w], d['MLP'][:l])
+      s1p = @pins_lo[2][2]
+      @wp = Romux.snap([nw['load_keepout'], s1p + sw + R['M1_b'] - thin_m1_left(false)].max, R['grid'])
+      @wp_min = @wp
+      raise "#{@name}: the X_P load does not fit over S1's first gate" if @wp + pw > @pins_lo[3][2] - sw - R['M1_b']
+      @wyl = [nw['y0'], D['n_y0'] + [d['MS0AP'][:w], d['MS1P'][:w], d['MS0BP'][:w]].max + R['NW_d']].max
+      # upper half: D0 D1, the tail under the X_N load, D2 D3 at the right end
+      @g = []
+      @nd = []
+      2.times { |i| isl, a, b = dpair(i, i.zero? ? D['edge_margin'] : @g.last[1] + SITE_W); @nd << isl; @g << [a, b] }
+      gr1 = @g[1][1]
+      @wn = Romux.snap([nw['load_keepout'], gr1 + sw + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
+      lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
+      tw = d['MT2'][:w]
+      raise "#{@name}: MT2 and MT1 differ in width" unless (tw - d['MT1'][:w]).abs < 1e-9
+      wtop = D['n_y0'] + d['MD0P'][:w] + R['NW_d']
+      pad_top = D['n_y0'] + tw + D['pad_clear'] + R['Cnt_a'] / 2 + D['pad'] / 2
+      wt = [wtop, D['n_y0'] + tw + R['NW_d'], pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max
+      under = H - [nw['y0'], wt].max - lh - (@wyl + ph) >= R['NW_b1'] - 1e-9
+      @wyu = [nw['y0'], under ? wt : wtop].max
+      @gt = under ? gr1 + SITE_W : pad_col_after(@wn + lw + R['NW_d'])
+      @nt = island(:n, :upper, island_after(@gt), tw, *@tl, name: 'TAIL', gate_tags: ['tail:MT2', 'tail:MT1'])
+      @gtr = pad_col_after(@nt.x1)
+      vdd_right = @wn + lw - R['NW_c'] - R['Cnt_c'] - R['Cnt_a'] / 2
+      gl2 = [@gtr + 2 * SITE_W, Romux.snap(vdd_right + 2 * sw + R['M1_b'])].max   # X_N pin between
+      lo_w = @ns0b.x1 + island_after(0)
+      blk = 2 * dpair_w + SITE_W
+      gl2 = [gl2, Romux.snap(lo_w) - SITE_W - blk].max
+      2.times { |i| isl, a, b = dpair(i + 2, i.zero? ? gl2 : @g.last[1] + SITE_W); @nd << isl; @g << [a, b] }
+      # the X_P load's gate under the X_N load's gate, so the VBP strap finds a column in both
+      ga = R['NW_e'] + thin_tap[0] + thin_gap + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
+      gb = R['NW_c'] + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
+      @wp = [@wp_min, Romux.snap(@wn + ga - gb, R['grid'])].max
+      raise "#{@name}: the X_P load does not fit over S1's first gate" if @wp + pw > @pins_lo[3][2] - sw - R['M1_b']
+      gap = (H - @wyu - lh) - (@wyl + ph)
+      raise "#{@name}: load wells #{gap.round(3)} um apart (< NW.b1)" if gap < R['NW_b1'] - 1e-9
+      self.width = [@g.last[1] + SITE_W, lo_w, @wn + lw + nw['load_keepout'], @wp + pw + nw['load_keepout']].max
+      @ln = thin_load(:upper, @wn, @wyu, d['MLN'][:w], d['MLN'][:l], 'X_N', 'MLN', drain_left: true)
+      @lp = thin_load(:lower, @wp, @wyl, d['MLP'][:w], d['MLP'][:l], 'X_P', 'MLP', drain_left: false)
+    end
+
+    def routing
+      u = ->(i) { track(:upper, i) }
+      t = ->(i) { track(:lower, i) }
+      e1 = R['V1_a'] / 2 + R['V1_c1']
+      to_rail(@nt, 'VSS')
+      ulo = u[2] - e1
+      %w[A0 A1 A2 A3].each_with_index do |a, i|
+        isl = @nd[i]
+        gl, gr = @g[i]
+        [[0, gl], [1, gr]].each do |gi, x|
+          net = isl.gates[gi][0]
+          py = gate_pad(isl, gi, x, net)
+          m1v(x, ulo, py[1]); pin(net, x, ulo, py[1])
+        end
+      end
+      # S0_N / S0_P: S0B's pads join S0A's pins on t0 / t1 (Metal2 over S1's pins, which
+      # reach up to t3 instead); each pin spans its own wire's track and a free one
+      top = { 'S0_N' => t[2], 'S0_P' => t[3], 'S1_N' => t[3], 'S1_P' => t[3] }
+      wire = { 'S0_N' => t[0], 'S0_P' => t[1] }
+      @pins_lo.each_with_index do |(isl, gi, x, net), k|
+        py = gate_pad(isl, gi, x, net)
+        if k >= 4    # S0B: no pin, a via onto the S0A pin's wire
+          m1v(x, py[0], wire[net]); via(x, wire[net])
+          m2h(wire[net], @pins_lo[k - 4][2], x, tag: "m2:#{net}")
+          next
+        end
+        m1v(x, py[0], top[net] + e1); pin(net, x, py[0], top[net] + e1)
+        via(x, wire[net]) if wire[net]
+      end
+      @m3 = []
+      # X_N: one u3 wire over the four pairs and the X_N load's drain; pin in the empty upper
+      # stretch right of the tail, over u3..u1
+      xn = @nd.map { |isl| strip_via(isl, 'X_N', u[3]) }
+      xdn = @ln[:drain_x]; m1v(xdn, u[3], mid(@ln[:isl])); via(xdn, u[3])
+      xnp = Romux.snap(@gtr + SITE_W)
+      raise "#{@name}: no room for the X_N pin" if xnp > @g[2][0] - SITE_W + 1e-9
+      m2h(u[3], [xn.min, xdn].min, [xn.max, xdn].max, tag: 'm2:X_N')
+      via(xnp, u[3]); m1v(xnp, u[3] - e1, u[1] + e1); pin('X_N', xnp, u[3] - e1, u[1] + e1)
+      @xm = nil
+      # X_P: each group on u0, down on Metal3 to the u4 wire; the load's drain up to it on Metal3;
+      # pin in the lower half right of S1's second pad, over t1..t3
+      xg = [[@nd[0], @nd[1]], [@nd[2], @nd[3]]].map do |a, b|
+        xa = strip_via(a, 'X_P', u[0]); xb = strip_via(b, 'X_P', u[0])
+        m2h(u[0], xa, xb, tag: 'm2:X_P:u0')
+        m3v(xa, u[0], u[4], tag: 'm3:X_P'); @m3 << xa
+        xa
+      end
+      xpp = Romux.snap(@pins_lo[3][2] + SITE_W)
+      raise "#{@name}: no room for the X_P pin" if xpp > @ns1.x1 - SITE_W + 1e-9
+      m2v_between(xpp, t[3], u[4] + R['M2_a'] / 2); via(xpp, t[3], dir: :v)
+      m1v(xpp, t[2] - e1, t[3] + e1); pin('X_P', xpp, t[2] - e1, t[3] + e1)
+      # c0..c3: the data pair's middle strip (u1) down on Metal3 to its S0 pair's strip (t3)
+      [[0, @ns0a, 'c0'], [1, @ns0a, 'c1'], [2, @ns0b, 'c2'], [3, @ns0b, 'c3']].each do |i, s0, net|
+        a = strip_via(@nd[i], net, u[1], dir: :v); m2pad(a, u[1], :v)
+        b = strip_via(s0, net, t[3])
+        m2h(t[3], b, a, tag: "m2:#{net}"); m3v(a, u[1], t[3], tag: "m3:#{net}"); @m3 << a
+      end
+      # e0, e1: S0 pair to S1 on t2
+      [[@ns0a, 'e0'], [@ns0b, 'e1']].each do |s0, net|
+        a = strip_via(s0, net, t[2]); b = strip_via(@ns1, net, t[2])
+        m2h(t[2], a, b, tag: "m2:#{net}")
+      end
+      # t: tail (u0) down on Metal3 to t2, to S1's t strip
+      a = strip_via(@nt, 't', u[0]); m2pad(a, u[0], :down)
+      b = strip_via(@ns1, 't', t[2])
+      m2h(t[2], b, a, tag: 'm2:t'); m3v(a, u[0], t[2], tag: 'm3:t'); @m3 << a
+      # tail gates, as in romux_sclmux2
+      p2 = gate_pad(@nt, 0, @gt, 'VBN2', tag: 'tail:MT2')
+      p1 = gate_pad(@nt, 1, @gtr, 'VBN1', tag: 'tail:MT1')
+      yb2 = T['bias_tracks']['VBN2'].max
+      m1v(@gt, p2[0], yb2); via(@gt, yb2)
+      bias_strap('VBN2', @gt)
+      m1v(@gtr, u[0], p1[1]); via(@gtr, u[0]); m2pad(@gtr, u[0], :down)
+      bias_strap('VBN1', @gtr, [u[0]], land: false)
+      xb = m3_slot([@ln, @lp].map { |ld| ld[:gate] }, @m3 + [@gt, @gtr])
+      py = gate_pad(@ln[:isl], 0, xb, 'VBP', yc: @ln[:pad_yc])
+      m1v(xb, u[2], py[1]); via(xb, u[2]); m2pad(xb, u[2], :h)
+      py = gate_pad(@lp[:isl], 0, xb, 'VBP')
+      y = T['bias_tracks']['VBP'].min
+      m1v(xb, y, py[1]); via(xb, y)
+      bias_strap('VBP', xb, [u[2]], land: false)
+      # the X_P load's drain: via on t3, a Metal2 jog to a free Metal3 column, up to the u4 wire
+      xdp = @lp[:drain_x]; m1v(xdp, t[3], mid(@lp[:isl])); via(xdp, t[3])
+      @xm = m3_slot([[xdp - 2 * SITE_W, xdp + 2 * SITE_W]], @m3 + [@gt, @gtr, xb])
+      m2h(t[3], xdp, @xm); m2pad(@xm, t[3], :h)
+      m3v(@xm, t[3], u[4], tag: 'm3:X_P')
+      m2h(u[4], [xg.min, @xm, xpp].min, [xg.max, @xm, xpp].max, tag: 'm2:X_P')
+
+    end
+  end
+
+  CELLS << [SCLMux4, 'romux_sclmux4', []]
+end

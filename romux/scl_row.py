@@ -1,0 +1,202 @@
+"""The STSCL row (issue 9, item 3): sclbias, c2scl, sclmux2, sclmux4, scl2c abutted in one
+double-height row, and the chain they make.
+
+Netlists are written from the cell list and the cells' records (cells/*/*.yaml), never from
+layout:
+- row_cdl(): the LVS reference of the abutted row: only the nets abutment makes (rails and bias
+  tracks) are shared; every other pin is its own port I<k>_<pin> (the row is not routed).
+- chain_spice(): the chain wired as a circuit: c2scl -> sclmux2 (A0) -> sclmux4 (A0) -> scl2c,
+  biased by sclbias; the other inputs are ports the bench holds.
+
+    python -m romux.scl_row [typ slow]    # the chain bench (ngspice), one deck per corner
+"""
+from __future__ import annotations
+
+import sys
+
+from . import cells as C
+from .ngspice import corner, header, run_many, stscl_op, SimError
+from .paths import BUILD
+
+ROW = ["romux_sclbias", "romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_scl2c"]
+ABUT = ("power", "ground", "bias")          # pin kinds abutment joins along the row
+CHAIN = ["romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_scl2c"]
+
+
+def _cells(names):
+    return [C.get(n) for n in names]
+
+
+def row_ports(names=ROW) -> list[tuple[str, str]]:
+    """(top net, instance pin) of the row, in instance order: shared nets by pin name."""
+    out = []
+    for k, c in enumerate(_cells(names)):
+        for p in c.pins:
+            out.append((p if c.dirs[p] in ABUT else f"I{k}_{p}", p))
+    return out
+
+
+def row_cdl(names=ROW, top="romux_scl_row") -> str:
+    """LVS reference subcircuit of the abutted row (append to build/cdl/romux.cdl)."""
+    nets, lines = [], []
+    for k, c in enumerate(_cells(names)):
+        conn = [p if c.dirs[p] in ABUT else f"I{k}_{p}" for p in c.pins]
+        nets += [n for n in conn if n not in nets]
+        lines.append(f"X{k} {' '.join(conn)} {c.name}")
+    return "\n".join([f".SUBCKT {top} {' '.join(nets)}"] + lines + [".ENDS", ""])
+
+
+def _pair(c, base):
+    return (f"{base}_P", f"{base}_N") if f"{base}_P" in c.pins else None
+
+
+def chain_spice(names=CHAIN, top="romux_scl_chain") -> tuple[str, list[str]]:
+    """The chain as a subcircuit: ports IN OUT SLEEP IREF VSW VDD VSS and, for every input not
+    on the path, <cell>_<pin>. Returns (text, the held input ports)."""
+    cs = _cells(names)
+    if cs[0].kind != "c2scl" or cs[-1].kind != "scl2c":
+        raise C.CellError(f"chain must run from a c2scl to an scl2c cell: {names}")
+    held, lines = [], ["XB IREF VSW SLEEP VBN1 VBN2 VBP VDD VSS romux_sclbias"]
+    prev = None                                  # (P, N) nets of the last differential output
+    for k, c in enumerate(cs):
+        conn = {}
+        first = next((b for b in ("A", "A0") if _pair(c, b) or b in c.pins), None)
+        for p in c.pins:
+            d = c.dirs[p]
+            if d in ("power", "ground", "bias"):
+                conn[p] = {"power": "VDD", "ground": "VSS"}.get(d, p)
+            elif p == "SLEEP":
+                conn[p] = "SLEEP"
+            elif d == "output":
+                conn[p] = "OUT" if k == len(cs) - 1 else f"n{k}_{p}"
+            elif prev is None and p == first:
+                conn[p] = "IN"
+            elif prev is not None and p in (f"{first}_P", f"{first}_N"):
+                conn[p] = prev[0] if p.endswith("_P") else prev[1]
+            else:
+                conn[p] = f"{c.family}_{p}"
+                held.append(conn[p])
+        lines.append(f"X{k} {' '.join(conn[p] for p in c.pins)} {c.name}")
+        if "X_P" in c.pins:
+            prev = (f"n{k}_X_P", f"n{k}_X_N")
+    ports = ["IN", "OUT", "SLEEP", "IREF", "VSW", "VDD", "VSS"] + held
+    return "\n".join([f".SUBCKT {top} {' '.join(ports)}"] + lines + [".ENDS", ""]), held
+
+
+# bench timing (s): SLEEP falls (reference on) at T_WAKE; IN rises at T_UP, falls at T_DOWN
+T_WAKE, T_UP, T_DOWN, T_STOP = 2e-6, 10e-6, 30e-6, 50e-6
+SLEW = 100e-12
+
+
+def chain_deck(cn: str, fault: str | None = None) -> str:
+    """fault='select' holds sclmux2's select at 1 (A1, held at 1, passes): a planted wrong path."""
+    vdd, op = corner(cn)["vdd"], stscl_op()
+    lo = vdd - op["v_sw"]
+    sub, held = chain_spice()
+    lines = [header(cn, "STSCL chain c2scl -> sclmux2 -> sclmux4 -> scl2c", kit_cells=False), sub,
+             f"VDD vdd 0 {vdd}",
+             f"IREF vdd iref PWL(0 0 {T_WAKE} 0 {T_WAKE + 1e-9} {op['i_tail']})",
+             f"VSW vsw 0 {lo}",
+             f"VSL sl 0 PWL(0 {vdd} {T_WAKE} {vdd} {T_WAKE + SLEW} 0)",
+             f"VIN in 0 PWL(0 0 {T_UP} 0 {T_UP + SLEW} {vdd} {T_DOWN} {vdd} {T_DOWN + SLEW} 0)"]
+    # held inputs: selects pass A0 (S=0), the other data inputs at logical 1 -- the opposite of
+    # IN while it is 0, so a wrong selection shows; each _P at its low level, _N high for 0
+    for h in held:
+        pin = h.split("_", 1)[1]
+        base = pin[:-2] if pin.endswith(("_P", "_N")) else pin
+        one = not base.startswith("S") or (fault == "select" and h.startswith("sclmux2_S"))
+        hi_side = pin.endswith("_P") == one
+        lines.append(f"V{h} {h} 0 {vdd if hi_side else lo}")
+    lines.append(f"XC in out sl iref vsw vdd 0 {' '.join(held)} romux_scl_chain")
+    lines.append("Cout out 0 10f")
+    probes = {"sleep": T_WAKE * 0.75, "awake0": T_UP * 0.95, "one": T_DOWN * 0.98, "zero": T_STOP * 0.98}
+    ctrl = [f"tran 20n {T_STOP} 0 50n", "let dd = v(xc.n2_x_p) - v(xc.n2_x_n)"]
+    for k, t in probes.items():
+        ctrl += [f"meas tran out_{k} find v(out) at={t}",
+                 f"meas tran d_{k} find dd at={t}",
+                 f"echo RES out:{k} $&out_{k}", f"echo RES d:{k} $&d_{k}"]
+    ctrl += ["let wake = 0",            # stays 0 (no wake-up) when the measure finds no edge
+             f"meas tran wake when dd={-0.8 * op['v_sw']} fall=1",
+             f"let tw = wake - {T_WAKE}", "echo RES wake $&tw"]
+    lines.append(".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def chain_results(corners=("typ", "slow"), fault: str | None = None) -> dict:
+    tag = f"_{fault}" if fault else ""
+    out = run_many({f"scl_chain{tag}_{cn}": chain_deck(cn, fault) for cn in corners})
+    return {cn: out[f"scl_chain{tag}_{cn}"] for cn in corners}
+
+
+def chain_verdict(cn: str, r: dict) -> list[str]:
+    """What the chain bench got wrong at corner cn (empty: the bit passed, woke and settled)."""
+    vdd, vsw = corner(cn)["vdd"], stscl_op()["v_sw"]
+    bad = []
+    if not r.get("out:sleep", 1) < 0.1 * vdd:
+        bad.append(f"OUT not 0 while asleep ({r.get('out:sleep')})")
+    if not r.get("d:awake0", 0) <= -0.8 * vsw:
+        bad.append(f"sclmux4 not settled to 0 after waking ({r.get('d:awake0')} V)")
+    if not r.get("out:awake0", 1) < 0.1 * vdd:
+        bad.append(f"OUT not 0 after waking ({r.get('out:awake0')})")
+    if not r.get("out:one", 0) > 0.9 * vdd:
+        bad.append(f"OUT did not follow IN to 1 ({r.get('out:one')})")
+    if not r.get("out:zero", 1) < 0.1 * vdd:
+        bad.append(f"OUT did not return to 0 ({r.get('out:zero')})")
+    if not 0 < r.get("wake", -1) < T_UP - T_WAKE:
+        bad.append(f"no wake-up before IN rises ({r.get('wake')})")
+    return bad
+
+
+def main(argv=None) -> int:
+    argv = argv if argv is not None else sys.argv[1:]
+    for cn, r in chain_results(tuple(argv) or ("typ", "slow")).items():
+        if isinstance(r, Exception):
+            raise r
+        print(cn, {k: v for k, v in r.items() if k != "DONE"})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+# ---------------------------------------------------------------- layout of the row
+ROW_TOPS = ("romux_scl_row", "romux_scl_row_mx", "romux_scl_row_fill")
+FILL = "romux_fill_scl_2"
+ROW_DIR = BUILD / "scl_row"
+
+
+def shared_nets(names=ROW) -> list[str]:
+    return sorted({p for c in _cells(names) for p in c.pins if c.dirs[p] in ABUT})
+
+
+def build_row(names=ROW, fill=FILL, out_dir=ROW_DIR):
+    """Row GDS (three top cells, layout/scl_row.rb) and its LVS reference romux.cdl + row.
+    A cell that no generator lays is refused by name."""
+    from . import layout as L
+    missing = [n for n in list(names) + [fill] if n not in L.laid_cells()]
+    if missing:
+        raise L.ChainError(f"the STSCL row needs cells that are not laid: {', '.join(missing)}")
+    lib = L.build_once()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / "row.gds"
+    L.klayout("scl_row.rb", lib=lib, out=gds, cells=",".join(names), fill=fill,
+              shared=",".join(shared_nets(names)))
+    cdl = out_dir / "row.cdl"
+    cdl.write_text(L.CDL.read_text() + "\n" + "".join(row_cdl(names, t) for t in ROW_TOPS))
+    return gds, cdl
+
+
+def row_lvs(gds, cdl, top, run_dir) -> dict:
+    from . import layout as L
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.log"):
+        old.unlink()
+    import subprocess
+    p = subprocess.run([L.KIT_PY, str(L.RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
+                        f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"],
+                       capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    (run_dir / "run.log").write_text(log)
+    return {"match": "Congratulations! Netlists match" in log and "Netlists don't match" not in log,
+            "log": str(run_dir / "run.log")}

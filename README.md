@@ -83,6 +83,8 @@ rails, VDD in the middle; taps in every cell, so no tap cell). Generators are
 (`klayout -zz -r`) through `romux/layout.py`. Which cells are laid, with their sites, area
 and ratio to the kit counterpart, is generated into `docs/area.md` (`make area`; bounds in
 `tech/area.yaml`).
+The STSCL fillers romux_fill_scl_{2,4} carry the bias tracks and no VDD well (the ordinary
+fillers break the tracks: never between STSCL cells).
 
     make cells          # GDS into build/gds/ (never committed)
     make drc            # one kit DRC run (--no_density) over every cell, every pair abutted
@@ -98,11 +100,26 @@ and ratio to the kit counterpart, is generated into `docs/area.md` (`make area`;
     make png            # build/png/
     make drc-romux_tgmux2_1, make lvs-romux_sclmux2, make deck-romux_sclmux2, make png-<cell>
 
-STSCL layout: drain-tied loads sit in the lower half, each alone in its own NWell with an
-ntap tied to its drain (LVS sees the PMOS bulk on the drain net); the NMOS tree is in the
-upper half; the bias tracks VBN1/VBN2/VBP run full width on Metal2 in both halves and are
-joined by Metal3 straps. Fault tags for planted-fault tests: `tie:MLx`, `tail:MTx`,
-`bias:<net>:left|right`, `strap:<net>`.
+STSCL layout: each drain-tied load is a thin well (`Cell#thin_load`: one horizontal PMOS,
+the ntap beside its drain, tied to it by Metal1, so LVS sees the bulk on the drain net); the
+X_N load sits in the upper half over the tail, the X_P load in the lower half, NW.b1 apart
+vertically and `load_keepout` from both side edges. The NMOS tree is split over both halves;
+nets joining the halves go on Metal3 (Via2 at both ends). Every W/L comes from the family's
+yaml: a tail too tall to sit under its load moves beside it, and a longer one widens the cell.
+Sites / area (`make areas`): romux_sclmux2 16 / 58.1 um2 (bound 60, template `area_bounds`),
+romux_sclmux4 37 / 134.3, romux_c2scl 20 / 72.6, romux_scl2c 24 / 87.1, romux_sclbias 48 / 174.2 um2. c2scl's complement inverter and scl2c's mirrors and
+inverters sit in a VDD well that matches the CMOS band (c2scl: a band at its left edge; scl2c:
+the lower half, stopping above the ntap). The bias tracks VBN1/VBN2/VBP run full width on
+Metal2 in both halves and are joined by Metal3 straps. Fault tags for planted-fault tests:
+`tie:MLx`, `tail:MTx`, `bias:<net>:left|right`, `strap:<net>`; `layout/faults.rb` draws many
+omit-variants as `<cell>__<label>` top cells in one GDS (`make scl-faults`).
+
+STSCL row (`romux/scl_row.py`, `layout/scl_row.rb`, `make scl-row`; the rows also sit in the
+library's DRC array, so the one library DRC run judges them): the cells of `ROW`
+abutted in R0, in MX and with `romux_fill_scl_2` after the first, each instance's pins labelled
+`I<k>_<pin>`; kit DRC (one run), kit LVS against `row_cdl()` (written from the cell list:
+only rails and bias tracks shared), romux's deck; and the chain c2scl -> sclmux2 -> sclmux4 ->
+scl2c with sclbias (`chain_spice()`) in ngspice at typ and slow, woken from SLEEP.
 
 romux's own deck (`checks/romux.lvs`, KLayout LVS-mode Ruby, flat extraction as the kit's
 LVS derives devices, rule numbers and IDs from `tech/template.yaml` `romux_deck:`):
