@@ -119,9 +119,14 @@ DECK_ARRAY = GDS / "romux_deck.gds"
 
 def deck_array(lib: Path = LIB) -> Path:
     """romux's deck array: every cell alone, the pairs in which a cell with bias pins (an STSCL
-    cell: load wells, bias tracks, tail stacks) takes part, and the filled double row. CMOS-only pairs carry nothing the deck's rules look at, so they stay in the kit DRC's
+    cell: load wells, bias tracks, tail stacks) takes part, the filled double row and the STSCL
+    row. CMOS-only pairs carry nothing the deck's rules look at, so they stay in the kit DRC's
     array only (the deck's cost grows with the square of the pairs)."""
-    klayout("arrays.rb", lib=lib, out=DECK_ARRAY, pairs_with=",".join(bias_cells()) or "none")
+    from . import scl_row
+    laid = set(laid_cells())
+    row = [c for c in scl_row.ROW] if set(scl_row.ROW + [scl_row.FILL]) <= laid else []
+    klayout("arrays.rb", lib=lib, out=DECK_ARRAY, pairs_with=",".join(bias_cells()) or "none",
+            row=",".join(row) or None, rowfill=scl_row.FILL)
     return DECK_ARRAY
 
 
@@ -177,6 +182,9 @@ def drc_library() -> dict:
         lib_viol = []
         for v in viol:
             c = v.get("cell")
+            if c and ":" in c:          # the kit names a cell variant <cell>:<orientation>
+                c = c.split(":")[0]
+                v = {**v, "cell": c}
             if c in planted or c in per:         # found inside a cell: "where" is in its own coordinates
                 (planted if c in planted else per)[c].append(v)
                 if c in per:

@@ -140,14 +140,14 @@ module Romux
     def rails_and_joins(half, gr, x, n)
       nr, p1, p2, p3 = gr[:n], gr[:p1], gr[:p2], gr[:p3]
       [x[:g0] - C.gs(@l), x[:vss]].each do |xv|
-        m1v(xv, yc(half, 0.0), yc(half, mid(nr)))
+        m1v(xv, yc(half, 0.0), yc(half, lmid(nr)))
       end
-      m1v(x[:g0] - C.gs(@l), MID, yc(half, mid(p1)))
-      m1v(x[:vss], MID, yc(half, mid(p3)))
-      m1v(x[:ab], yc(half, mid(nr)), yc(half, mid(p1)))
-      m1v(x[:mm], yc(half, mid(nr)), yc(half, mid(p2)))
-      m1v(x[:bb], yc(half, mid(nr)), yc(half, mid(p3)))
-      m1v(x[:s], yc(half, mid(nr)), yc(half, mid(p3)))
+      m1v(x[:g0] - C.gs(@l), MID, yc(half, lmid(p1)))
+      m1v(x[:vss], MID, yc(half, lmid(p3)))
+      m1v(x[:ab], yc(half, lmid(nr)), yc(half, lmid(p1)))
+      m1v(x[:mm], yc(half, lmid(nr)), yc(half, lmid(p2)))
+      m1v(x[:bb], yc(half, lmid(nr)), yc(half, lmid(p3)))
+      m1v(x[:s], yc(half, lmid(nr)), yc(half, lmid(p3)))
     end
 
     # pin column range (half-local): clear of the NMOS and PMOS strip Metal1 by M1.b
@@ -228,7 +228,7 @@ module Romux
       m1h(pad_y(p), @xl[:s], @g6, tag: 'wire:s1b')
       t = @t
       [@xL, @xM, @xR].each do |x|
-        m1v(x, mid(n), t[0])
+        m1v(x, lmid(n), t[0])
         via(x, t[0])
         via(x, t[3], dir: :v)
       end
@@ -321,10 +321,10 @@ module Romux
       end
       n.strips.each_with_index do |(net, x), i|
         if net == 'X'
-          m1v(x, yy(up, mid(n)), yy(up, mid(p)))
+          m1v(x, yy(up, lmid(n)), yy(up, lmid(p)))
         else
-          m1v(x, yy(up, 0.0), yy(up, mid(n)))
-          m1v(p.strips[i][1], MID, yy(up, mid(p)))
+          m1v(x, yy(up, 0.0), yy(up, lmid(n)))
+          m1v(p.strips[i][1], MID, yy(up, lmid(p)))
         end
       end
       xs = n.strips.select { |net, _| net == 'X' }.map(&:last)
@@ -332,7 +332,7 @@ module Romux
         yb = strip_m1(n)[1] + R['M1_b'] + D['strip_w'] / 2
         m1h(yy(up, yb), xs.min, xs.max)
       end
-      pin('X', @xX, yy(up, mid(p)), yy(up, mid(n)))
+      pin('X', @xX, yy(up, lmid(p)), yy(up, lmid(n)))
     end
   end
 

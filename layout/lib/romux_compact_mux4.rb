@@ -4,6 +4,7 @@
 # tech/template.yaml, and Via1/Via2/Metal3 helpers for a cell's inner routing.
 # Used by cells/tgmux4/tgmux4.rb; every length comes from the template (no literal here).
 require_relative 'romux_layout'
+require_relative 'romux_compact'
 
 module Romux
   # centre-to-centre distances derived from the rules (um)
@@ -90,7 +91,8 @@ module Romux
       [ys - R['M1_c1'], ys + span + R['M1_c1']]
     end
 
-    def mid(isl)
+    # an island's centre in half-local y (romux_layout.rb's mid gives it in cell y)
+    def lmid(isl)
       (isl.y0 + isl.y1) / 2
     end
 
@@ -99,14 +101,7 @@ module Romux
       hbox('GatPoly', half, x1, y1, x2, y2, tag: tag)
     end
 
-    # Metal2 rectilinear path of M2.a width through points (cell coords); each segment runs half a
-    # width past its ends so corners fill (vias bring their own end enclosure)
-    def m2_path(pts, tag: nil)
-      s = R['M2_a'] / 2
-      pts.each_cons(2) do |(xa, ya), (xb, yb)|
-        box('Metal2', [xa, xb].min - s, [ya, yb].min - s, [xa, xb].max + s, [ya, yb].max + s, tag: tag)
-      end
-    end
+    # m2_path: romux_compact.rb (one definition for every generator)
 
     # Metal3 wire (cell coords) of M3.a width, half a width past its ends
     def m3_path(pts, tag: nil)
