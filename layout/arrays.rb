@@ -1,4 +1,4 @@
-# DRC library top: every cell alone, every pair abutted on both sides with the second cell in
+# DRC library top: every cell alone, every pair (unordered) abutted on both sides with the second cell in
 # R0, MX and MY, and a filled double row (R0 row under an MX row).
 #   klayout -zz -r layout/arrays.rb -rd lib=build/gds/romux.gds -rd out=build/gds/romux_drc.gds
 #     [-rd planted=FAULTS.gds] [-rd pairs_with=a,b]
@@ -39,9 +39,11 @@ x = 0.0
 cells.each { |n| place.call(n, x, y, :r0); group.call([n], x, y, x + w[n], y + h); x += w[n] + gap }
 y += gap
 with = defined?($pairs_with) && $pairs_with ? $pairs_with.split(',') : nil
-cells.each do |a|
+# each unordered pair once: [b a] in R0/MX/MY is [a b] mirrored as a whole (MY swaps the order,
+# MX flips both), which no rule tells apart, so (b, a) would repeat (a, b)
+cells.each_with_index do |a, i|
   x = 0.0
-  cells.each do |b|
+  cells[i..].each do |b|
     next if with && !(with.include?(a) || with.include?(b))
     %i[r0 mx my].each do |o|
       place.call(a, x, y, :r0); place.call(b, x + w[a], y, o)          # b right of a

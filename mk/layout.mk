@@ -1,5 +1,5 @@
 # Layout chain (romux/layout.py): GDS in build/gds/, never committed.
-.PHONY: cells drc lvs xor nets png areas
+.PHONY: cells drc lvs xor nets png
 cells: $(VENV)
 	$(PY) -m romux.layout cells
 drc: $(VENV)
@@ -10,8 +10,6 @@ xor: $(VENV)
 	$(PY) -m romux.layout xor
 nets: $(VENV)
 	$(PY) -m romux.layout nets
-areas: $(VENV)
-	$(PY) -m romux.layout areas
 png: $(VENV)
 	$(PY) -m romux.layout png
 drc-%: $(VENV)

@@ -2,7 +2,7 @@
 GDS with every abutment, the kit's LVS per cell against build/cdl/romux.cdl, the XOR against
 the kit's cells, and PNGs.
 
-    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | template | nets | png | areas | all
+    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | template | nets | png | all
 
 The kit's run_drc.py / run_lvs.py run under /opt/eda/bin/python (ROMUX_KIT_PYTHON). run_lvs.py
 exits 0 on a mismatch, so the verdict is read from its log.
@@ -295,11 +295,16 @@ def bias_cells() -> list[str]:
     return [c for c in laid_cells() if c in lib and bias & set(lib[c].pins)]
 
 
+def bias_track_cells() -> list[str]:
+    """Laid cells that draw the bias tracks: the bias cells and the STSCL fillers (no schematic)."""
+    return bias_cells() + [c for c in laid_cells() if c.startswith("romux_fill_scl")]
+
+
 def template_check(gds: Path = LIB, out: Path | None = None) -> dict:
     """Every cell of gds against tech/template.yaml (layout/template_check.rb):
     {cell: {boundary|rails|edges|bias_band: [message], pins: {net: {x, y, on_grid, access}}}}."""
     out = out or gds.with_suffix(".template.json")
-    return klayout_json("template_check.rb", out, lib=gds, bias=",".join(bias_cells()) or None)
+    return klayout_json("template_check.rb", out, lib=gds, bias=",".join(bias_track_cells()) or None)
 
 
 def label_nets(gds: Path = LIB, out: Path | None = None) -> dict:
@@ -307,36 +312,6 @@ def label_nets(gds: Path = LIB, out: Path | None = None) -> dict:
     out = out or gds.with_suffix(".nets.json")
     klayout("nets.rb", lib=gds, out=out)
     return json.loads(out.read_text())
-
-
-def areas(gds: Path = LIB) -> dict:
-    """{cell: {sites, width, area}} of every laid cell (prBoundary), written to build/layout/areas.md."""
-    import yaml
-    t = yaml.safe_load((ROOT / "tech" / "template.yaml").read_text())
-    site = t["site"]["width"]
-    js = BUILD / "layout" / "areas.json"
-    js.parent.mkdir(parents=True, exist_ok=True)
-    klayout("areas.rb", lib=gds, out=js)
-    raw = json.loads(js.read_text())
-    out = {c: {"sites": round(v["width"] / site), "width": v["width"],
-               "area": round(v["width"] * v["height"], 2)} for c, v in sorted(raw.items())}
-    bounds = t.get("area_bounds", {})
-    lines = ["| cell | sites | width um | area um2 | bound um2 |", "|---|---|---|---|---|"]
-    lines += [f"| {c} | {v['sites']} | {v['width']:.2f} | {v['area']:.2f} | {bounds.get(c, '')} |"
-              for c, v in out.items()]
-    (BUILD / "layout" / "areas.md").write_text("\n".join(lines) + "\n")
-    return out
-
-
-def area_violations(found: dict, bounds: dict) -> list[str]:
-    """Cells over their area bound (a bound naming a cell that is not laid is an error too)."""
-    bad = []
-    for c, b in bounds.items():
-        if c not in found:
-            bad.append(f"{c}: not laid, so its area bound {b} um2 cannot be checked")
-        elif found[c]["area"] > b + 1e-9:
-            bad.append(f"{c}: {found[c]['area']} um2 > bound {b} um2")
-    return bad
 
 
 def png(gds: Path = LIB, out: Path = BUILD / "png", cells=None) -> Path:
@@ -405,10 +380,6 @@ def main(argv=None) -> int:
             if split:
                 print(f"nets {c}: labels on separate metal: {split}")
             bad |= bool(split)
-    if verb == "areas":
-        build()
-        for c, v in areas().items():
-            print(f"area {c}: {v['sites']} sites, {v['area']} um2")
     if verb == "png":
         build()
         print(f"png: {png(cells=[arg] if arg else None)}")

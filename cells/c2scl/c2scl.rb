@@ -10,6 +10,11 @@ module Romux
   class C2SCL < DeviceCell
     FAMILY = 'c2scl'
 
+    # the VDD band's well and implant at the side edges, mirrored into the upper half
+    def edge_mirror_layers
+      %w[pSD]
+    end
+
     def rails
       scl_rails
       vdd_band

@@ -12,6 +12,11 @@ module Romux
   class SCL2C < DeviceCell
     FAMILY = 'scl2c'
 
+    # the VDD band's well and implant at the side edges, mirrored into the upper half
+    def edge_mirror_layers
+      %w[NWell pSD]
+    end
+
     def rails
       scl_rails
       nw = T['nwell']

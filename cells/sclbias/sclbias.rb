@@ -31,6 +31,11 @@ module Romux
       @dv[m][:w]
     end
 
+    # the VDD band's well and implant at the side edges, mirrored into the upper half
+    def edge_mirror_layers
+      %w[NWell pSD]
+    end
+
     def rails
       scl_rails
       nw = T['nwell']

@@ -47,6 +47,7 @@ module Romux
     # ---- the fixed build sequence; subclasses define the step methods ----
     def build
       STEPS.each { |s| send(s) }
+      mirror_edges
       plant_fault if @opts[:fault]
       self
     end
@@ -58,6 +59,28 @@ module Romux
       x = D['edge_margin']
       top = H - T['rails']['width'] / 2 - (R['M1_b'] - 6 * R['grid'])
       m1v(x, top - min_m1_len, top, tag: 'fault:m1_space')
+    end
+
+    # layers whose shapes at the side edges are mirrored about the VDD line (a cell whose
+    # CMOS band sits in one half only: so an MX-flipped cell meets an R0 neighbour as an R0 one)
+    def edge_mirror_layers
+      []
+    end
+
+    # each layer of edge_mirror_layers: its shapes within a minimum-width NWell (NW.a from the
+    # well's overhang) of each side edge, mirrored about MID and added
+    def mirror_edges
+      return if edge_mirror_layers.empty?
+      reach = R['NW_a'] - T['nwell']['x_overhang']
+      w = dbu(@width)
+      big = dbu(H) * 4
+      clip = RBA::Region.new(RBA::Box.new(-big, -big, dbu(reach), big))
+      clip.insert(RBA::Box.new(w - dbu(reach), -big, w + big, big))
+      mir = RBA::Trans.new(RBA::Trans::M0, 0, dbu(H))
+      edge_mirror_layers.each do |n|
+        reg = RBA::Region.new(@cell.shapes(li(n))).merged & clip
+        reg.transformed(mir).each { |p| @cell.shapes(li(n)).insert(p) }
+      end
     end
 
     def pins; end
@@ -447,9 +470,10 @@ module Romux
           box('Metal2', 0, y - s, SITE_W, y + s, tag: "bias:#{net}:left")
           box('Metal2', SITE_W, y - s, w - SITE_W, y + s)
           box('Metal2', w - SITE_W, y - s, w, y + s, tag: "bias:#{net}:right")
-          next if copies && ci >= copies
+          # the pin shape on every copy (an MX-flipped cell's edge matches an R0 one), the label
+          # on the first `copies` only (copies not joined inside the cell carry no second label)
           box('Metal2.pin', 0, y - s, w, y + s)
-          text('Metal2.text', net, w / 2, y)
+          text('Metal2.text', net, w / 2, y) unless copies && ci >= copies
         end
       end
     end

@@ -106,7 +106,7 @@ X_N load sits in the upper half over the tail, the X_P load in the lower half, N
 vertically and `load_keepout` from both side edges. The NMOS tree is split over both halves;
 nets joining the halves go on Metal3 (Via2 at both ends). Every W/L comes from the family's
 yaml: a tail too tall to sit under its load moves beside it, and a longer one widens the cell.
-Sites / area (`make areas`): romux_sclmux2 16 / 58.1 um2 (bound 60, template `area_bounds`),
+Sites / area (`make area`, docs/area.md): romux_sclmux2 16 / 58.1 um2 (bound 60, tech/area.yaml),
 romux_sclmux4 37 / 134.3, romux_c2scl 20 / 72.6, romux_scl2c 24 / 87.1, romux_sclbias 48 / 174.2 um2. c2scl's complement inverter and scl2c's mirrors and
 inverters sit in a VDD well that matches the CMOS band (c2scl: a band at its left edge; scl2c:
 the lower half, stopping above the ntap). The bias tracks VBN1/VBN2/VBP run full width on
