@@ -116,7 +116,7 @@ module Romux
       m2h(t[2], xq2, xb2, tag: 'm2:d2')
       # pair strips: d1, d2 on u1 (landings toward VDD), Metal3 down
       [[xq1, xa, 'd1'], [xq2, xq2, 'd2']].each do |xq, xl, net|
-        m1v(xq, u[1], mid(@nq)); via(xq, u[1]); m2pad(xq, u[1], :down)
+        m1v(xq, u[1], mid(@nq)); via(xq, u[1], dir: :v); m2pad(xq, u[1], :v)   # narrow: input pins keep Via1 room beside
         raise "#{@name}: #{net} Metal3 columns differ" unless (xq - xl).abs < 1e-6
         m3v(xq, u[1], t[2], tag: "m3:#{net}")
       end
@@ -134,7 +134,7 @@ module Romux
       xx = sx(@nd, 'X')
       pin('X', xx, t[0] - e1, t[2] + e1)
       # inputs (upper): A_P, A_N, SLEEP pads, pins over u1, u2
-      ulo = u[2] - e1
+      ulo = u[3] - e1        # the pins reach u3 too: a second Metal2 track a router can land on
       [[@nq, 0, @g0, 'A_P'], [@nq, 1, @gr, 'A_N'], [@ns, 0, @gs, 'SLEEP']].each do |isl, gi, x, net|
         py = gate_pad(isl, gi, x, net)
         m1v(x, ulo, py[1]); pin(net, x, ulo, py[1])

@@ -215,7 +215,7 @@ module Romux
       # U2: rep pad and VSW pad (pin); ot on u0 to U3
       pr2 = gate_pad(u2, 0, g2l, 'rep')
       pv = gate_pad(u2, 1, g2r, 'VSW')
-      m1v(g2r, u[2] - e1, pv[1]); pin('VSW', g2r, u[2] - e1, pv[1])
+      m1v(g2r, u[3] - e1, pv[1]); pin('VSW', g2r, u[3] - e1, pv[1])
       u3, g3l, g3r = @u[2]
       a = strip_via(u2, 'ot', u[0]); b = strip_via(u3, 'ot', u[0]); m2h(u[0], a, b, tag: 'm2:ot')
       # rep on u3: U2's rep pad, U4's rep strip, MRL's drain

@@ -80,7 +80,7 @@ module Romux
       e1 = R['V1_a'] / 2 + R['V1_c1']
       to_rail(@nt, 'VSS')
       # inputs: upper pins from the pad toward VDD over u1, u2; lower pins over t0, t1
-      ulo = u[2] - e1
+      ulo = u[3] - e1        # the pins reach u3 too: a second Metal2 track a router can land on
       [[@nd0, 0, @g0, 'A0_P'], [@nd0, 1, @gr0, 'A0_N'], [@nd1, 0, @gl1, 'A1_N'], [@nd1, 1, @gr1, 'A1_P']].each do |isl, gi, x, net|
         py = gate_pad(isl, gi, x, net)
         m1v(x, ulo, py[1]); pin(net, x, ulo, py[1])
