@@ -76,7 +76,10 @@ def pin_shapes(d: dict, cell: str) -> dict:
 
 def _pins_of(cell: str) -> tuple[list, dict]:
     if cell.startswith("romux_fill"):
-        return list(FILL_PINS), dict(FILL_PINS)
+        pins = dict(FILL_PINS)
+        if cell.startswith("romux_fill_scl"):       # STSCL fillers carry the bias tracks through
+            pins.update({n: "bias" for n in T["bias_tracks"] if n != "width"})
+        return list(pins), pins
     c = C.get(cell)
     return list(c.pins), dict(c.dirs)
 

@@ -470,10 +470,9 @@ module Romux
           box('Metal2', 0, y - s, SITE_W, y + s, tag: "bias:#{net}:left")
           box('Metal2', SITE_W, y - s, w - SITE_W, y + s)
           box('Metal2', w - SITE_W, y - s, w, y + s, tag: "bias:#{net}:right")
-          # the pin shape on every copy (an MX-flipped cell's edge matches an R0 one), the label
-          # on the first `copies` only (copies not joined inside the cell carry no second label)
+          next if copies && ci >= copies
           box('Metal2.pin', 0, y - s, w, y + s)
-          text('Metal2.text', net, w / 2, y) unless copies && ci >= copies
+          text('Metal2.text', net, w / 2, y)
         end
       end
     end
