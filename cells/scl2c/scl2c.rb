@@ -116,7 +116,7 @@ module Romux
       m2h(t[2], xq2, xb2, tag: 'm2:d2')
       # pair strips: d1, d2 on u1 (landings toward VDD), Metal3 down
       [[xq1, xa, 'd1'], [xq2, xq2, 'd2']].each do |xq, xl, net|
-        m1v(xq, u[1], mid(@nq)); via(xq, u[1], dir: :v); m2pad(xq, u[1], :v)   # narrow: input pins keep Via1 room beside
+        m1v(xq, u[1], mid(@nq)); via(xq, u[1]); m2pad(xq, u[1], :down)
         raise "#{@name}: #{net} Metal3 columns differ" unless (xq - xl).abs < 1e-6
         m3v(xq, u[1], t[2], tag: "m3:#{net}")
       end
@@ -134,8 +134,10 @@ module Romux
       xx = sx(@nd, 'X')
       pin('X', xx, t[0] - e1, t[2] + e1)
       # inputs (upper): A_P, A_N, SLEEP pads, pins over u1, u2
-      ulo = u[3] - e1        # the pins reach u3 too: a second Metal2 track a router can land on
-      [[@nq, 0, @g0, 'A_P'], [@nq, 1, @gr, 'A_N'], [@ns, 0, @gs, 'SLEEP']].each do |isl, gi, x, net|
+      # A_P and SLEEP reach u3 too (a second Metal2 track a router can land on); A_N stops at u2:
+      # the d2 column beside it runs down to u1
+      [[@nq, 0, @g0, 'A_P', 3], [@nq, 1, @gr, 'A_N', 2], [@ns, 0, @gs, 'SLEEP', 3]].each do |isl, gi, x, net, k|
+        ulo = u[k] - e1
         py = gate_pad(isl, gi, x, net)
         m1v(x, ulo, py[1]); pin(net, x, ulo, py[1])
       end

@@ -415,6 +415,11 @@ module Romux
     out
   end
 
+  # the pin names of a family's record (cells/<family>/<family>.yaml)
+  def self.pin_names(family)
+    YAML.load_file(File.join(ROOT, 'cells', family, "#{family}.yaml"))['pins'].map { |p| p['name'] }
+  end
+
   class Cell
     # pad column after an island: first grid line at least (pad Metal1 clear of the strips)
     def pad_col_after(x1)
@@ -456,13 +461,15 @@ module Romux
       T['rails']['VDD'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VDD') }
       taps(ntap: false)
       box('prBoundary', 0, 0, w, H)
-      bias_tracks
+      bias_tracks(nets: Romux.pin_names(self.class::FAMILY) & BIAS)
     end
 
     # each track in three pieces: the end sites tagged bias:<net>:left|right (planted faults)
     # (copies: how many copies of each track carry its label; a filler without straps labels
     # one, so a label name stays one net by metal alone)
-    def bias_tracks(copies: nil)
+    # (nets: the tracks that carry a label and pin; the others pass through as metal alone, so a
+    # cell whose record has no such pin (scl2c has no VBP) still continues the track)
+    def bias_tracks(copies: nil, nets: BIAS)
       w = @width
       s = T['bias_tracks']['width'] / 2
       BIAS.each do |net|
@@ -470,7 +477,7 @@ module Romux
           box('Metal2', 0, y - s, SITE_W, y + s, tag: "bias:#{net}:left")
           box('Metal2', SITE_W, y - s, w - SITE_W, y + s)
           box('Metal2', w - SITE_W, y - s, w, y + s, tag: "bias:#{net}:right")
-          next if copies && ci >= copies
+          next if (copies && ci >= copies) || !nets.include?(net)
           box('Metal2.pin', 0, y - s, w, y + s)
           text('Metal2.text', net, w / 2, y)
         end
