@@ -84,7 +84,10 @@ def _cdl_text(cell: str, cdl: Path) -> str:
 def fix_netlist(text: str, cell: str, ports: list[str]) -> str:
     """Strip **FLOATING lines, reorder the .subckt ports of `cell` to `ports` (by name)."""
     text = re.sub(r"\n\+", " ", text)
-    lines = [l for l in text.splitlines() if not l.startswith("**FLOATING")]
+    # whole **FLOATING lines, and the trailing "$ **FLOATING" Magic puts on the capacitor of a
+    # net no device touches (a bias track that only passes through the cell)
+    lines = [re.sub(r"\s*\$\s*\*\*FLOATING.*$", "", l) for l in text.splitlines()
+             if not l.startswith("**FLOATING")]
     head = [i for i, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", l, re.I)]
     if not head:
         raise ExtractError(f"extracted netlist of {cell} has no .subckt {cell} "

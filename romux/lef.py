@@ -76,10 +76,7 @@ def pin_shapes(d: dict, cell: str) -> dict:
 
 def _pins_of(cell: str) -> tuple[list, dict]:
     if cell.startswith("romux_fill"):
-        pins = dict(FILL_PINS)
-        if cell.startswith("romux_fill_scl"):       # STSCL fillers carry the bias tracks through
-            pins.update({n: "bias" for n in T["bias_tracks"] if n != "width"})
-        return list(pins), pins
+        return list(FILL_PINS), dict(FILL_PINS)
     c = C.get(cell)
     return list(c.pins), dict(c.dirs)
 

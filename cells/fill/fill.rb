@@ -15,8 +15,8 @@ module Romux
   end
 
   # STSCL fillers: rails and ptaps as the STSCL cells (no VDD well), the bias tracks full
-  # width (labelled on one copy: a filler has no room for the straps), so a filled STSCL row
-  # keeps every bias track continuous
+  # width as metal alone (no pin or label: a filler has no room for the straps that would make
+  # the two copies one net), so a filled STSCL row keeps every bias track continuous
   class FillSCL < Fill
     def rails
       w = @width
@@ -25,7 +25,7 @@ module Romux
       T['rails']['VDD'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VDD') }
       taps(ntap: false)
       box('prBoundary', 0, 0, w, H)
-      bias_tracks(copies: 1)
+      bias_tracks(nets: [])
     end
   end
 

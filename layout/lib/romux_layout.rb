@@ -465,19 +465,17 @@ module Romux
     end
 
     # each track in three pieces: the end sites tagged bias:<net>:left|right (planted faults)
-    # (copies: how many copies of each track carry its label; a filler without straps labels
-    # one, so a label name stays one net by metal alone)
     # (nets: the tracks that carry a label and pin; the others pass through as metal alone, so a
     # cell whose record has no such pin (scl2c has no VBP) still continues the track)
-    def bias_tracks(copies: nil, nets: BIAS)
+    def bias_tracks(nets: BIAS)
       w = @width
       s = T['bias_tracks']['width'] / 2
       BIAS.each do |net|
-        T['bias_tracks'][net].each_with_index do |y, ci|
+        T['bias_tracks'][net].each do |y|
           box('Metal2', 0, y - s, SITE_W, y + s, tag: "bias:#{net}:left")
           box('Metal2', SITE_W, y - s, w - SITE_W, y + s)
           box('Metal2', w - SITE_W, y - s, w, y + s, tag: "bias:#{net}:right")
-          next if (copies && ci >= copies) || !nets.include?(net)
+          next unless nets.include?(net)
           box('Metal2.pin', 0, y - s, w, y + s)
           text('Metal2.text', net, w / 2, y)
         end
