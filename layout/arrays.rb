@@ -1,4 +1,4 @@
-# DRC library top: every cell alone, every pair abutted on both sides with the second cell in
+# DRC library top: every cell alone, every pair (unordered) abutted on both sides with the second cell in
 # R0, MX and MY, and a filled double row (R0 row under an MX row).
 #   klayout -zz -r layout/arrays.rb -rd lib=build/gds/romux.gds -rd out=build/gds/romux_drc.gds
 #     [-rd planted=FAULTS.gds] [-rd pairs_with=a,b]
@@ -39,9 +39,11 @@ x = 0.0
 cells.each { |n| place.call(n, x, y, :r0); group.call([n], x, y, x + w[n], y + h); x += w[n] + gap }
 y += gap
 with = defined?($pairs_with) && $pairs_with ? $pairs_with.split(',') : nil
-cells.each do |a|
+# each unordered pair once: [b a] in R0/MX/MY is [a b] mirrored as a whole (MY swaps the order,
+# MX flips both), which no rule tells apart, so (b, a) would repeat (a, b)
+cells.each_with_index do |a, i|
   x = 0.0
-  cells.each do |b|
+  cells[i..].each do |b|
     next if with && !(with.include?(a) || with.include?(b))
     %i[r0 mx my].each do |o|
       place.call(a, x, y, :r0); place.call(b, x + w[a], y, o)          # b right of a
@@ -72,6 +74,21 @@ if defined?($planted) && $planted
     top.insert(RBA::DCellInstArray.new(c.cell_index, RBA::DCplxTrans.new(1, 0, false, x, y)))
     groups << { 'cells' => [c.name], 'box' => [x, y, x + pw, y + h], 'planted' => true }
     x += pw + gap
+  end
+end
+# the STSCL row (romux/scl_row.py ROW) abutted in R0, in MX and with a filler after the first
+# cell, so the one library DRC run also judges it (group 'romux_scl_row')
+if defined?($row) && $row && !$row.empty?
+  names = $row.split(',')
+  y += 2 * h + gap
+  [[names, :r0], [names, :mx], [[names[0], $rowfill] + names[1..], :r0]].each do |list, o|
+    x = 0.0
+    list.each do |n|
+      raise "arrays: no cell #{n} for the STSCL row" unless w[n]
+      place.call(n, x, y, o); x += w[n]
+    end
+    groups << { 'cells' => ['romux_scl_row'], 'box' => [0.0, y, x, y + h] }
+    y += gap
   end
 end
 ly.write($out)

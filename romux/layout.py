@@ -106,7 +106,11 @@ def build_once() -> Path:
 
 def arrays(lib: Path = LIB, planted: Path | None = None) -> Path:
     out = GDS / "romux_drc.gds"
-    klayout("arrays.rb", lib=lib, out=out, planted=planted)
+    from . import scl_row
+    laid = set(laid_cells())
+    row = [c for c in scl_row.ROW] if set(scl_row.ROW + [scl_row.FILL]) <= laid else []
+    klayout("arrays.rb", lib=lib, out=out, planted=planted, row=",".join(row) or None,
+            rowfill=scl_row.FILL)
     return out
 
 
@@ -115,9 +119,14 @@ DECK_ARRAY = GDS / "romux_deck.gds"
 
 def deck_array(lib: Path = LIB) -> Path:
     """romux's deck array: every cell alone, the pairs in which a cell with bias pins (an STSCL
-    cell: load wells, bias tracks, tail stacks) takes part, and the filled double row. CMOS-only pairs carry nothing the deck's rules look at, so they stay in the kit DRC's
+    cell: load wells, bias tracks, tail stacks) takes part, the filled double row and the STSCL
+    row. CMOS-only pairs carry nothing the deck's rules look at, so they stay in the kit DRC's
     array only (the deck's cost grows with the square of the pairs)."""
-    klayout("arrays.rb", lib=lib, out=DECK_ARRAY, pairs_with=",".join(bias_cells()) or "none")
+    from . import scl_row
+    laid = set(laid_cells())
+    row = [c for c in scl_row.ROW] if set(scl_row.ROW + [scl_row.FILL]) <= laid else []
+    klayout("arrays.rb", lib=lib, out=DECK_ARRAY, pairs_with=",".join(bias_cells()) or "none",
+            row=",".join(row) or None, rowfill=scl_row.FILL)
     return DECK_ARRAY
 
 
@@ -168,11 +177,14 @@ def drc_library() -> dict:
                 return d
         viol = drc(GDS / "romux_drc.gds", "romux_drc_top", BUILD / "drc" / "library")
         groups = json.loads((GDS / "romux_drc.json").read_text())
-        per = {c: [] for c in laid_cells()}
+        per = {c: [] for c in laid_cells() + ["romux_scl_row"]}
         planted = {g["cells"][0]: [] for g in groups if g.get("planted")}
         lib_viol = []
         for v in viol:
             c = v.get("cell")
+            if c and ":" in c:          # the kit names a cell variant <cell>:<orientation>
+                c = c.split(":")[0]
+                v = {**v, "cell": c}
             if c in planted or c in per:         # found inside a cell: "where" is in its own coordinates
                 (planted if c in planted else per)[c].append(v)
                 if c in per:
@@ -241,6 +253,28 @@ def lvs_names(diff: dict) -> set[str]:
     return out
 
 
+def lvs_mismatch(run_dir: Path) -> dict:
+    """What the kit LVS could not pair, read from its .lvsdb cross-reference: the schematic's
+    device names (without the leading M) and net names whose entries carry a mismatch status."""
+    dbs = sorted(Path(run_dir).glob("*.lvsdb"))
+    if not dbs:
+        raise ChainError(f"no .lvsdb in {run_dir}: did the kit LVS run?")
+    text = dbs[0].read_text()
+    z = text.rfind("\nZ(")
+    if z < 0:
+        raise ChainError(f"{dbs[0]}: no cross-reference section")
+    # the schematic circuit is the last X( before the cross-reference
+    ref = text[text.rfind("\n X(", 0, z):z]
+    names = {"N": {}, "D": {}}
+    for kind, idx, name in re.findall(r"\n  ([ND])\((\d+)(?: [a-z0-9_]+)?\s*\n?\s*I\(([^)]+)\)", ref):
+        names[kind][idx] = name
+    out = {"devices": [], "nets": []}
+    for kind, a, b, st in re.findall(r"\n   ([ND])\((\S+) (\S+) (\d)\)", text[z:]):
+        if st != "1" and b in names[kind]:
+            out["devices" if kind == "D" else "nets"].append(names[kind][b])
+    return out
+
+
 # ---------------------------------------------------------------- XOR, PNG
 def xor(gds: Path = LIB, cells=None, out: Path | None = None) -> dict:
     """Window XOR against every kit cell (layout/xor.rb): {cell: {flagged, closest, lower_bound}}."""
@@ -261,11 +295,16 @@ def bias_cells() -> list[str]:
     return [c for c in laid_cells() if c in lib and bias & set(lib[c].pins)]
 
 
+def bias_track_cells() -> list[str]:
+    """Laid cells that draw the bias tracks: the bias cells and the STSCL fillers (no schematic)."""
+    return bias_cells() + [c for c in laid_cells() if c.startswith("romux_fill_scl")]
+
+
 def template_check(gds: Path = LIB, out: Path | None = None) -> dict:
     """Every cell of gds against tech/template.yaml (layout/template_check.rb):
     {cell: {boundary|rails|edges|bias_band: [message], pins: {net: {x, y, on_grid, access}}}}."""
     out = out or gds.with_suffix(".template.json")
-    return klayout_json("template_check.rb", out, lib=gds, bias=",".join(bias_cells()) or None)
+    return klayout_json("template_check.rb", out, lib=gds, bias=",".join(bias_track_cells()) or None)
 
 
 def label_nets(gds: Path = LIB, out: Path | None = None) -> dict:
