@@ -15,7 +15,7 @@
 module Romux
   class TInvN
     def split?
-      fingers >= 4
+      fingers >= 2
     end
 
     # Metal1 y range (half-local) of a contact strip drawn by #contacts over y0..y1
@@ -66,7 +66,7 @@ module Romux
       # moves one strip right (see routing_split)
       @doff = ng > 2 ? sw + R['M1_b'] : 0.0
       @lN = island(:n, :lower, x0, wn, @ln[0], @ln[1], name: 'LN')
-      @lP = island(:p, :lower, x0 + @doff, wp, @lp[0], @lp[1], name: 'LP')
+      @lP = island(:p, :lower, x0 + @doff, wp, @lp[0], @lp[1], name: 'LP', spans: a_pin_spans(wp))
       # ---- upper: an out strip on the pin grid
       pu = pitch_of(d['MNT'][:l])
       raise "#{@name}: upper strips differ" unless (pu - pitch_of(d['MPT'][:l])).abs < 1e-9
@@ -88,11 +88,48 @@ module Romux
       @uP = island(:p, :upper, xm, wp, @up[0], @up[1], name: 'UP', spans: sp)
       # enable inverter right of the rows
       xi = [@uN.x1, @uP.x1].max + R['Act_b']
+      if swap_upper?
+        # the te pad (Gat.b left of the inverter gate) clears the na stub on the last upper na
+        # strip by M1.b
+        xl = @uN.strips.select { |net, _| net == 'na' }.last[1]
+        xp = xl + sw + R['M1_b'] + R['Gat_b'] + D['pad'] / 2 - (R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f'])
+        xi = [xi, Romux.snap(xp, R['grid'])].max
+      end
       @eN = island(:n, :upper, xi, d['MNE'][:w], [['TE_B', d['MNE'][:l]]], ['te', 'VSS'], name: 'EN')
       @eP = island(:p, :upper, xi, d['MPE'][:w], [['TE_B', d['MPE'][:l]]], ['te', 'VDD'], name: 'EP')
       @xtb = grid_at_or_above(sx(@eN, 'te') + sw + R['M1_b'])      # TE_B pad and pin column
       self.width = [@lN.x1, @lP.x1, @eN.x1, @eP.x1].max + @eb
       self.width = [width, @xtb + D['pad'] / 2 + @eb].max
+    end
+
+    # two fingers: the rows stay aligned, so the A pin (on the first strip column, in the
+    # channel up to the second lower track) meets the first PMOS strip (VDD): that strip's
+    # contacts and Metal1 start M1.b above the pin's top
+    def a_pin_spans(wp)
+      return {} unless data == 'A' && @doff.zero?
+      top = via_reach(track(:lower, 1), true) + R['M1_b']
+      y1 = D['p_y1']
+      y0 = ((top - R['Cnt_a']) / R['grid']).floor * R['grid']
+      y0 += R['grid'] while !on_grid?(strip_m1(y0, y1)[0]) || strip_m1(y0, y1)[0] < top - 1e-9
+      raise "#{@name}: the first PMOS strip keeps no contact above the A pin" if y1 - y0 < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9
+      { 0 => [y0, y1] }
+    end
+
+    # two fingers: the lower na via sits on the strip right of the na strip, the lower pa via
+    # on the pa strip. When the pa jumper's jog at the rail toward the last upper na strip
+    # would meet the na jumper, the upper vias swap ends (na on the last upper na strip, pa on
+    # the bar at the first) and the jumpers run without crossing
+    def swap_upper?
+      return false unless fingers == 2
+      i = @lN.strips.index { |net, _| net == 'na' }
+      xnl = @lN.strips[i + 1][1]
+      xpl = @lP.strips.find { |net, _| net == 'pa' }[1]
+      xlast = @uN.strips.select { |net, _| net == 'na' }.last[1]
+      xnl > xpl && xlast > xnl - R['M2_a'] - R['M2_b']
+    end
+
+    def on_grid?(v)
+      ((v / R['grid']).round * R['grid'] - v).abs < 1e-6
     end
 
     def routing_split
@@ -214,19 +251,22 @@ module Romux
       ty1 = via_reach(track(:upper, 0), true)
       m1v(@xtb, ty0, ty1)
       pin('TE_B', @xtb, ty0, ty1)
-      # na stub on the first upper na strip, pa via on the pa bar
-      xnu = nau.first
+      # na stub on the first upper na strip, pa via on the pa bar; two fingers with the lower
+      # na via right of the lower pa via swap the ends (na on the last upper na strip, pa on
+      # the bar at the first), so the jumpers do not cross
+      swap = swap_upper?
+      xnu = swap ? nau.last : nau.first
       hnu = [vmin, @nbar[1] - vl].max
       m1v(xnu, uy[@nbar[0]], uy[hnu + vl])
       hpu = [MID - T['rails']['width'] / 2 - R['M1_e'] - vl, (@pbar[0] + @pbar[1]) / 2].min
       hpu = (hpu / R['grid'] + 1e-9).floor * R['grid']
-      xpu = na.size > 1 ? xpl : nau.last
+      xpu = na.size > 1 ? xpl : (swap ? nau.first : nau.last)
       raise "#{@name}: upper pa via off its bar" if xpu < nau.first - 1e-9 || xpu > nau.last + 1e-9
-      raise "#{@name}: upper pa via too near the na column" if xpu - xnu < R['M2_a'] + R['M2_b'] - 1e-9
+      raise "#{@name}: upper pa via too near the na column" if (xpu - xnu).abs < R['M2_a'] + R['M2_b'] - 1e-9
       # ================= jumpers
       via(xnl, ynl, dir: :v); via(xnu, uy[hnu], dir: :v)
       yjn = MID
-      if na.size == 1
+      if na.size == 1 && !swap
         # the na jog passes over the pa jumper's upper via, below the out pin's tracks
         e2 = R['V1_a'] / 2 + R['M2_c1']
         yjn = Romux.snap(uy[hpu] + e2 + R['M2_b'] + R['M2_a'] / 2, R['grid'])
