@@ -1,6 +1,7 @@
-# Output stack of four (or more, even) fingers, split by function over the two halves:
+# Output stack of two or more (even) fingers, split by function over the two halves:
 #   lower half: the data devices. NMOS row VSS-A-na-A-VSS-...-VSS, PMOS row VDD-A-pa-A-VDD-...
-#               shifted right by a Metal1 pitch (so the na via column clears the pa bar). The
+#               shifted right by a Metal1 pitch (so the na via column clears the pa bar; two
+#               fingers: rows aligned, the first PMOS strip's contacts start above the A pin). The
 #               A gates meet a poly strap in the channel; its pad (the A pin, or the ab pad in
 #               tbufn) left of the rows. The na strips join on a Metal1 bar over the NMOS row,
 #               the pa strips on one under the PMOS row (both in the channel).
