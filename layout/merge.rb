@@ -27,7 +27,7 @@ raise "merge: #{bad.join('; ')}" unless bad.empty?
 
 # Min-area patches (Mn.d) on the router's via stacks: a via under another leaves an island of
 # the two enclosures only. Each island below the area is stretched along its layer's routing
-# direction, both ends or one end, to the first length that meets the area while keeping the
+# direction (else across it), both ends or one end, to the first length that meets the area while keeping the
 # space to every other shape of the layer; one that cannot be patched stops the merge, named.
 require 'yaml'
 tpl = YAML.load_file(File.join(__dir__, '..', 'tech', 'template.yaml'))
@@ -45,18 +45,45 @@ rp['layers'].each do |name, dir|
   all.with_area(0, min_area - 1, false).each do |poly|
     b = poly.bbox
     others = all - RBA::Region.new(poly)
-    len = dir == 'v' ? b.height : b.width
-    need = snap.call(min_area.to_f / (dir == 'v' ? b.width : b.height) - len)
     ok = nil
-    [[snap.call(need / 2.0), snap.call(need / 2.0)], [need, 0], [0, need]].each do |lo, hi|
-      c = dir == 'v' ? RBA::Box.new(b.left, b.bottom - lo, b.right, b.top + hi)
+    # the routing direction first, then across it (an island hemmed in along its track)
+    [dir, dir == 'v' ? 'h' : 'v'].each do |d|
+      len = d == 'v' ? b.height : b.width
+      need = snap.call(min_area.to_f / (d == 'v' ? b.width : b.height) - len)
+      [[snap.call(need / 2.0), snap.call(need / 2.0)], [need, 0], [0, need]].each do |lo, hi|
+        c = d == 'v' ? RBA::Box.new(b.left, b.bottom - lo, b.right, b.top + hi)
                      : RBA::Box.new(b.left - lo, b.bottom, b.right + hi, b.top)
-      next unless (others & RBA::Region.new(c).sized(space - 1)).is_empty?
-      ok = c
-      break
+        cr = RBA::Region.new(c)
+        next unless (others & cr).is_empty? && cr.separation_check(others, space).is_empty?
+        ok = c
+        break
+      end
+      break if ok
     end
-    raise "merge: #{name} island at #{b} cannot meet #{rp['area']} with #{rp['space']}" unless ok
-    t.shapes(li).insert(ok)
+    if ok
+      t.shapes(li).insert(ok)
+      patched += 1
+      next
+    end
+    # hemmed in: a shape already closer than the space (the router lands a via stack beside a
+    # cell pin's own Metal2 of the same net) is joined to the island across the gap, and the two
+    # together must meet the area; a join across nets is an LVS short, so the kit LVS judges it
+    win = RBA::Region.new(b).sized(space - 1)
+    near = others.interacting(win)
+    joins = (near & win).each.map(&:bbox).map do |n|
+      ylo, yhi = [b.bottom, n.bottom].max, [b.top, n.top].min
+      xlo, xhi = [b.left, n.left].max, [b.right, n.right].min
+      if yhi > ylo
+        n.left >= b.right ? RBA::Box.new(b.right, ylo, n.left, yhi) : RBA::Box.new(n.right, ylo, b.left, yhi)
+      elsif xhi > xlo
+        n.bottom >= b.top ? RBA::Box.new(xlo, b.top, xhi, n.bottom) : RBA::Box.new(xlo, n.top, xhi, b.bottom)
+      end
+    end.compact
+    joined = (RBA::Region.new(poly) + RBA::Region.new(joins.map { |j| RBA::Polygon.new(j) }) + near).merged
+    big = joined.each.find { |q| q.inside?(b.center) || q.bbox.contains?(b.center) }
+    raise "merge: #{name} island at #{b} cannot meet #{rp['area']} with #{rp['space']}" \
+      if joins.empty? || big.nil? || big.area < min_area
+    joins.each { |j| t.shapes(li).insert(j) }
     patched += 1
   end
   puts "merge: #{name}: #{patched} min-area patches"

@@ -184,8 +184,10 @@ def _merge_rb(c: dict, out: Path, lef: Path, gds: Path) -> None:
                              "gds": f"{KIT_SC / 'gds' / 'sg13g2_stdcell.gds'},{L.LIB}", "out": gds})
 
 
-def move_lef_pin(text: str, cell: str = "romux_tgmux2_1", pin: str = "S", dx: float = 0.48) -> str:
-    """Planted damage: one signal pin's RECTs of one macro moved off its GDS shape by dx."""
+def move_lef_pin(text: str, cell: str = "romux_tgmux2_1", pin: str = "A0", dx: float = 0.48) -> str:
+    """Planted damage: one signal pin's RECTs of one macro moved off its GDS shape by dx (A0 one
+    grid column right, still inside the cell: S, with its Metal2, moved either way blocks the
+    router's access to X or A1, and the flow stops before sign-off)."""
     m = re.search(rf"MACRO {cell}\b.*?END {cell}\b", text, re.S)
     if not m:
         raise BlockError(f"block damage: no MACRO {cell} in the LEF")

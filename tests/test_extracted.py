@@ -67,7 +67,7 @@ def test_port_mapping_errors_name_the_port():
     raw = ".subckt romux_tgmux2_1 A0 S A1 X VSS VDD\n**FLOATING junk\nX0 a b c d e\nC9 a 0 0.3f $ **FLOATING\n.ends\n"
     good = X.fix_netlist(raw, "romux_tgmux2_1", ["A0", "A1", "S", "X", "VDD", "VSS"])
     assert ".subckt romux_tgmux2_1 A0 A1 S X VDD VSS" in good and "FLOATING" not in good
-    assert "C9 a 0 0.3f" in good
+    assert "0.3f" in good and "$" not in good
     with pytest.raises(X.ExtractError, match=r"port\(s\) Q of the CDL are missing"):
         X.fix_netlist(raw, "romux_tgmux2_1", ["A0", "A1", "S", "X", "VDD", "VSS", "Q"])
     with pytest.raises(X.ExtractError, match=r"port\(s\) S that\s+the CDL lacks"):

@@ -227,7 +227,9 @@ drivers and the keeper on one shared bus) from RTL to a signed-off GDS in `build
   routing, kit fillers, OpenRCX parasitics and OpenSTA timing, `write_cdl -include_fillers`;
 - KLayout (`layout/merge.rb`): the DEF (alone in its folder) with the romux and kit GDS; the
   router's via stacks leave Metal2..Metal5 islands below Mn.d, each stretched along its
-  routing direction to the area while keeping Mn.b (`tech/template.yaml` `route_patch`);
+  routing direction (else across it) to the area while keeping Mn.b (`tech/template.yaml`
+  `route_patch`); an island the router dropped closer than Mn.b to a cell pin's own Metal2 is
+  joined to it across the gap (same net; the kit LVS would see a join across nets as a short);
 - kit DRC (`--no_density`) and kit LVS (deep) on the merged GDS, the LVS against OpenROAD's CDL
   with the kit and romux subcircuits, verdict from the log; the rail check (every romux cell on
   an even CoreSite row, so its VSS rails sit on VSS follow-pins).
