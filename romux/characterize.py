@@ -116,13 +116,16 @@ def arcs(cell_name: str) -> list[dict]:
     out = c.outputs[0]
     ins = c.inputs
     en = "TE_B" if c.kind == "tristate" else None
-    data = [p for p in ins if p != en]
+    # a power-gated cell's SLEEP is held low (awake) for every arc; it gets its pin capacitance
+    # from an arc of its own with the output disabled
+    hold = {"SLEEP": 0} if "SLEEP" in ins else {}
+    data = [p for p in ins if p != en and p not in hold]
     res = []
     for p in data:
         others = [q for q in data if q != p]
         seen = {}
         for bits in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, bits))
+            side = {**dict(zip(others, bits)), **hold}
             if en:
                 side[en] = 0
             y0 = c.evaluate({**side, p: 0})[out]
@@ -138,7 +141,7 @@ def arcs(cell_name: str) -> list[dict]:
         for v in (1, 0):
             side = None
             for bits in itertools.product((0, 1), repeat=len(data)):
-                s = dict(zip(data, bits))
+                s = {**dict(zip(data, bits)), **hold}
                 if c.evaluate({**s, en: 0})[out] == v:
                     side = s
                     break
@@ -146,6 +149,11 @@ def arcs(cell_name: str) -> list[dict]:
                         "side": side, "level": v})
             res.append({"pin": en, "out": out, "type": "three_state_disable", "sense": "positive_unate",
                         "side": side, "level": v})
+    for p in hold:
+        side = {q: 0 for q in data}
+        if en:
+            side[en] = 1
+        res.append({"pin": p, "out": None, "type": "capacitance", "sense": None, "side": side})
     return res
 
 

@@ -170,12 +170,15 @@ def _leakage(cell, cn) -> tuple[list, float]:
     vdd = corner(cn)["vdd"]
     ins = cell.inputs
     per = {}
+    names = [p for p in ins if p in r["rows"][0]["state"]] if r["rows"] else []
     for row in r["rows"]:
-        key = tuple(row["state"][p] for p in ins if p in row["state"])
+        key = tuple(row["state"][p] for p in names)
         per.setdefault(key, []).append(row["total"] * vdd * 1e12)      # pW
+    # the bench holds a power-gated driver's SLEEP high: its states are the standby ones
+    held = ["SLEEP"] if "SLEEP" in ins and "SLEEP" not in names else []
     states = []
     for key in sorted(per):
-        when = "&".join(p if b else f"!{p}" for p, b in zip(ins, key))
+        when = "&".join([p if b else f"!{p}" for p, b in zip(names, key)] + held)
         states.append((when, float(np.mean(per[key]))))
     return states, float(np.mean([v for _, v in states]))
 
@@ -226,7 +229,9 @@ def cell_group(name: str, res: dict, cn: str, area: float) -> Group:
             pin.attributes += [Attribute("direction", "output"),
                                Attribute("function", EscapedString(function_string(cell, p)))]
             if cell.kind == "tristate":
-                pin.attributes.append(Attribute("three_state", EscapedString("TE_B")))
+                # a power-gated driver is also high impedance while SLEEP is high
+                ts = "TE_B | SLEEP" if "SLEEP" in cell.inputs else "TE_B"
+                pin.attributes.append(Attribute("three_state", EscapedString(ts)))
             pin.attributes += [Attribute("max_capacitance", num(ld[-1])),
                                Attribute("max_transition", num(sl[-1] * K.SET["max_transition_margin"]))]
             _timing(pin, cell, p, arcs, sl, ld, dt, pt)
