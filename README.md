@@ -44,6 +44,7 @@ One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 
 | romux_fsmux2_{1,2} | X = S ? A1 : A0, forced stacks (every device split in two) | A0 A1 S X VDD VSS |
 | romux_tinvn_{1,2,4} | Y = !A when TE_B=0, else Z | A TE_B Y VDD VSS |
 | romux_tbufn_{1,2,4} | X = A when TE_B=0, else Z | A TE_B X VDD VSS |
+| romux_pgtbufn_{1,2} | X = A when TE_B=0 and SLEEP=0, else Z; SLEEP high cuts the gates' supplies (header/footer) | A TE_B SLEEP X VDD VSS |
 | romux_keeper_1 | bus keeper | Z VDD VSS |
 | romux_sclmux2 | STSCL X = S ? A1 : A0 | A0_P A0_N A1_P A1_N S_P S_N X_P X_N VBN1 VBN2 VBP VDD VSS |
 | romux_sclmux4 | STSCL X = A[S1S0] | A0_P .. A3_N S0_P S0_N S1_P S1_N X_P X_N VBN1 VBN2 VBP VDD VSS |
