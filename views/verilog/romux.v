@@ -126,9 +126,9 @@ module romux_pgtbufn_1 (A, TE_B, SLEEP, X, VDD, VSS);
   wire X_en = (~TE_B & ~SLEEP);
   bufif1 (X, A, X_en);
   specify
-    (A => X) = (0.4199:0.4199:0.6484);   // data-arc figure of the delay bench
-    (TE_B => X) = (0.4199:0.4199:0.6484);   // same figure as the data arc (bench measures that one)
-    (SLEEP => X) = (0.4199:0.4199:0.6484);   // same figure as the data arc (bench measures that one)
+    (A => X) = (0.4224:0.4224:0.6643);   // data-arc figure of the delay bench
+    (TE_B => X) = (0.4224:0.4224:0.6643);   // same figure as the data arc (bench measures that one)
+    (SLEEP => X) = (0.4224:0.4224:0.6643);   // same figure as the data arc (bench measures that one)
   endspecify
 endmodule
 
@@ -143,9 +143,9 @@ module romux_pgtbufn_2 (A, TE_B, SLEEP, X, VDD, VSS);
   wire X_en = (~TE_B & ~SLEEP);
   bufif1 (X, A, X_en);
   specify
-    (A => X) = (0.3976:0.3976:0.6078);   // data-arc figure of the delay bench
-    (TE_B => X) = (0.3976:0.3976:0.6078);   // same figure as the data arc (bench measures that one)
-    (SLEEP => X) = (0.3976:0.3976:0.6078);   // same figure as the data arc (bench measures that one)
+    (A => X) = (0.4318:0.4318:0.6607);   // data-arc figure of the delay bench
+    (TE_B => X) = (0.4318:0.4318:0.6607);   // same figure as the data arc (bench measures that one)
+    (SLEEP => X) = (0.4318:0.4318:0.6607);   // same figure as the data arc (bench measures that one)
   endspecify
 endmodule
 
