@@ -8,7 +8,7 @@ that misses it. When a check passes on every cell, it moves back to `tests/`.
 
 | check | bar | cells that miss it (measured) |
 |---|---|---|
-| test_area.py | area (prBoundary) within 1.3x of the kit counterpart (2x for fsmux2) | tinvn_2 (9, 5), tbufn_2 (9, 6), sclmux2 (22, 16) |
-| test_layout_coverage.py | every CDL cell has a layout | tinvn_4, tbufn_4, sclmux4, sclbias, c2scl, scl2c |
-| test_layout_access.py | pins on the 0.48 Metal1 grid with two free Metal2 track crossings | aoimux2_1 (X: one crossing), sclmux2 (X_P off grid) |
+| test_area.py | area (prBoundary) within 1.3x of the kit counterpart (2x for fsmux2) | tinvn_2 (6 sites, bound 5: 1.33x einvn_2) |
+| test_layout_access.py | pins on the 0.48 Metal1 grid with two free Metal2 track crossings | sclmux2 (A0_N, A1_N, A1_P: one crossing), sclmux4 (S1_N), scl2c (A_N), sclbias (VSW: none) |
 
+test_layout_coverage.py (every CDL cell has a layout) passes on every cell and is back in `tests/`.
