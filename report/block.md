@@ -4,15 +4,15 @@
 
 | figure | value |
 |---|---|
-| core area | 12955 um2 |
-| utilization | 42.209 % |
+| core area | 13064 um2 |
+| utilization | 43.568 % |
 | routing violations | 0 |
 | kit DRC (--no_density) | 0 violations |
 | kit LVS | match |
 | romux cells on a VDD follow-pin | 0 |
-| worst slack (5 ns clock, typ, OpenRCX parasitics) | 3.125 ns |
-| total leakage (kit + romux typ Liberty) | 45.50 nW |
-| run time, synthesis to signed-off GDS | 136 s on 8 cores |
+| worst slack (5 ns clock, typ, OpenRCX parasitics) | 3.12 ns |
+| total leakage (kit + romux typ Liberty) | 46.90 nW |
+| run time, synthesis to signed-off GDS | 268 s on 8 cores |
 
 ## Cells per master
 
@@ -24,8 +24,11 @@
 | romux_fsmux2_1 | 1 |
 | romux_fsmux2_2 | 1 |
 | romux_keeper_1 | 1 |
+| romux_pgtbufn_1 | 1 |
+| romux_pgtbufn_2 | 1 |
 | romux_tbufn_1 | 1 |
 | romux_tbufn_2 | 1 |
+| romux_tbufn_4 | 1 |
 | romux_tgmux2_1 | 41 |
 | romux_tgmux2_2 | 1 |
 | romux_tgmux2_4 | 1 |
@@ -33,14 +36,15 @@
 | romux_tgmux4_2 | 1 |
 | romux_tinvn_1 | 1 |
 | romux_tinvn_2 | 1 |
+| romux_tinvn_4 | 1 |
 | module | 1 |
 | sg13g2_dfrbpq_1 | 55 |
-| sg13g2_inv_1 | 28 |
-| sg13g2_nand2_1 | 2 |
-| sg13g2_nand3_1 | 2 |
-| sg13g2_nor2_1 | 2 |
+| sg13g2_inv_1 | 35 |
+| sg13g2_nand2_1 | 4 |
+| sg13g2_nand3_1 | 4 |
+| sg13g2_nor2_1 | 1 |
 | sg13g2_nor2b_1 | 1 |
-| sg13g2_nor3_1 | 1 |
+| sg13g2_nor3_1 | 3 |
 | sg13g2_tiehi | 1 |
 | sg13g2_xnor2_1 | 4 |
 | sg13g2_xor2_1 | 9 |

@@ -6,44 +6,44 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 
 | cell | state | I_VDD | I_in | total |
 |---|---|---|---|---|
-| bench_tbufmux2 | A0=0 A1=0 S=0 | 384.5 | 0.0 | 384.5 |
-| bench_tbufmux2 | A0=0 A1=0 S=1 | 382.6 | 26.1 | 408.7 |
-| bench_tbufmux2 | A0=0 A1=1 S=0 | 426.9 | 12.6 | 439.5 |
-| bench_tbufmux2 | A0=0 A1=1 S=1 | 306.6 | 37.7 | 344.2 |
-| bench_tbufmux2 | A0=1 A1=0 S=0 | 307.5 | 12.6 | 320.1 |
-| bench_tbufmux2 | A0=1 A1=0 S=1 | 425.1 | 38.6 | 463.7 |
-| bench_tbufmux2 | A0=1 A1=1 S=0 | 304.3 | 25.1 | 329.5 |
-| bench_tbufmux2 | A0=1 A1=1 S=1 | 303.4 | 50.2 | 353.6 |
-| bench_tinvmux2 | A0=0 A1=0 S=0 | 238.9 | 0.0 | 238.9 |
-| bench_tinvmux2 | A0=0 A1=0 S=1 | 237.9 | 25.1 | 263.1 |
-| bench_tinvmux2 | A0=0 A1=1 S=0 | 233.4 | 20.2 | 253.7 |
-| bench_tinvmux2 | A0=0 A1=1 S=1 | 350.3 | 47.0 | 397.3 |
-| bench_tinvmux2 | A0=1 A1=0 S=0 | 352.2 | 20.9 | 373.1 |
-| bench_tinvmux2 | A0=1 A1=0 S=1 | 232.5 | 45.3 | 277.9 |
-| bench_tinvmux2 | A0=1 A1=1 S=0 | 301.2 | 41.1 | 342.3 |
-| bench_tinvmux2 | A0=1 A1=1 S=1 | 299.3 | 67.2 | 366.5 |
+| bench_tbufmux2 | A0=0 A1=0 S=0 | 277.9 | 0.0 | 277.9 |
+| bench_tbufmux2 | A0=0 A1=0 S=1 | 276.0 | 26.1 | 302.1 |
+| bench_tbufmux2 | A0=0 A1=1 S=0 | 320.4 | 12.6 | 332.9 |
+| bench_tbufmux2 | A0=0 A1=1 S=1 | 270.6 | 37.7 | 308.2 |
+| bench_tbufmux2 | A0=1 A1=0 S=0 | 271.5 | 12.6 | 284.0 |
+| bench_tbufmux2 | A0=1 A1=0 S=1 | 318.5 | 38.6 | 357.1 |
+| bench_tbufmux2 | A0=1 A1=1 S=0 | 268.3 | 25.1 | 293.4 |
+| bench_tbufmux2 | A0=1 A1=1 S=1 | 267.4 | 50.2 | 317.6 |
+| bench_tinvmux2 | A0=0 A1=0 S=0 | 202.9 | 0.0 | 202.9 |
+| bench_tinvmux2 | A0=0 A1=0 S=1 | 201.9 | 25.1 | 227.0 |
+| bench_tinvmux2 | A0=0 A1=1 S=0 | 197.4 | 20.2 | 217.6 |
+| bench_tinvmux2 | A0=0 A1=1 S=1 | 243.8 | 47.0 | 290.7 |
+| bench_tinvmux2 | A0=1 A1=0 S=0 | 245.6 | 20.9 | 266.5 |
+| bench_tinvmux2 | A0=1 A1=0 S=1 | 196.5 | 45.3 | 241.8 |
+| bench_tinvmux2 | A0=1 A1=1 S=0 | 194.6 | 41.1 | 235.7 |
+| bench_tinvmux2 | A0=1 A1=1 S=1 | 192.7 | 67.2 | 259.9 |
 | romux_aoimux2_1 | A0=0 A1=0 S=0 | 174.6 | 0.0 | 174.6 |
-| romux_aoimux2_1 | A0=0 A1=0 S=1 | 166.0 | 32.8 | 198.8 |
-| romux_aoimux2_1 | A0=0 A1=1 S=0 | 169.3 | 0.0 | 169.3 |
+| romux_aoimux2_1 | A0=0 A1=0 S=1 | 164.1 | 12.6 | 176.6 |
+| romux_aoimux2_1 | A0=0 A1=1 S=0 | 171.2 | 20.2 | 191.5 |
 | romux_aoimux2_1 | A0=0 A1=1 S=1 | 180.2 | 54.7 | 234.9 |
 | romux_aoimux2_1 | A0=1 A1=0 S=0 | 144.8 | 20.8 | 165.6 |
-| romux_aoimux2_1 | A0=1 A1=0 S=1 | 160.7 | 32.8 | 193.5 |
+| romux_aoimux2_1 | A0=1 A1=0 S=1 | 158.7 | 12.6 | 171.3 |
 | romux_aoimux2_1 | A0=1 A1=1 S=0 | 143.6 | 42.5 | 186.0 |
 | romux_aoimux2_1 | A0=1 A1=1 S=1 | 164.6 | 75.0 | 239.5 |
 | romux_aoimux2_2 | A0=0 A1=0 S=0 | 241.4 | 0.0 | 241.4 |
-| romux_aoimux2_2 | A0=0 A1=0 S=1 | 232.8 | 32.8 | 265.6 |
-| romux_aoimux2_2 | A0=0 A1=1 S=0 | 236.1 | 0.0 | 236.1 |
+| romux_aoimux2_2 | A0=0 A1=0 S=1 | 230.9 | 12.6 | 243.4 |
+| romux_aoimux2_2 | A0=0 A1=1 S=0 | 238.1 | 20.2 | 258.3 |
 | romux_aoimux2_2 | A0=0 A1=1 S=1 | 213.6 | 54.7 | 268.3 |
 | romux_aoimux2_2 | A0=1 A1=0 S=0 | 178.2 | 20.8 | 199.0 |
-| romux_aoimux2_2 | A0=1 A1=0 S=1 | 227.5 | 32.8 | 260.3 |
+| romux_aoimux2_2 | A0=1 A1=0 S=1 | 225.6 | 12.6 | 238.1 |
 | romux_aoimux2_2 | A0=1 A1=1 S=0 | 177.0 | 42.5 | 219.4 |
 | romux_aoimux2_2 | A0=1 A1=1 S=1 | 198.0 | 75.0 | 272.9 |
 | romux_aoimux2_4 | A0=0 A1=0 S=0 | 375.1 | 0.0 | 375.1 |
-| romux_aoimux2_4 | A0=0 A1=0 S=1 | 366.5 | 32.8 | 399.3 |
-| romux_aoimux2_4 | A0=0 A1=1 S=0 | 369.8 | 0.0 | 369.8 |
+| romux_aoimux2_4 | A0=0 A1=0 S=1 | 364.5 | 12.6 | 377.1 |
+| romux_aoimux2_4 | A0=0 A1=1 S=0 | 371.7 | 20.2 | 391.9 |
 | romux_aoimux2_4 | A0=0 A1=1 S=1 | 280.4 | 54.7 | 335.1 |
 | romux_aoimux2_4 | A0=1 A1=0 S=0 | 245.0 | 20.8 | 265.8 |
-| romux_aoimux2_4 | A0=1 A1=0 S=1 | 361.2 | 32.8 | 394.0 |
+| romux_aoimux2_4 | A0=1 A1=0 S=1 | 359.2 | 12.6 | 371.8 |
 | romux_aoimux2_4 | A0=1 A1=1 S=0 | 243.8 | 42.5 | 286.2 |
 | romux_aoimux2_4 | A0=1 A1=1 S=1 | 264.8 | 75.0 | 339.8 |
 | romux_c2scl | A=0 | 24.8 | 0.0 | 24.8 |
@@ -64,7 +64,23 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_fsmux2_2 | A0=1 A1=0 S=1 | 136.9 | 21.4 | 158.3 |
 | romux_fsmux2_2 | A0=1 A1=1 S=0 | 111.9 | 21.8 | 133.8 |
 | romux_fsmux2_2 | A0=1 A1=1 S=1 | 104.2 | 43.1 | 147.3 |
-| romux_keeper_1 | - | 143.1 | 0.0 | 143.1 |
+| romux_keeper_1 | - | 36.5 | 0.0 | 36.5 |
+| romux_pgtbufn_1 | A=0 TE_B=0 Z=0 | 34.1 | 3.4 | 37.5 |
+| romux_pgtbufn_1 | A=0 TE_B=0 Z=1 | 28.6 | 7.2 | 35.8 |
+| romux_pgtbufn_1 | A=0 TE_B=1 Z=0 | 34.2 | 16.5 | 50.7 |
+| romux_pgtbufn_1 | A=0 TE_B=1 Z=1 | 28.7 | 20.3 | 49.0 |
+| romux_pgtbufn_1 | A=1 TE_B=0 Z=0 | 23.4 | 16.5 | 39.9 |
+| romux_pgtbufn_1 | A=1 TE_B=0 Z=1 | 17.9 | 20.3 | 38.1 |
+| romux_pgtbufn_1 | A=1 TE_B=1 Z=0 | 23.4 | 28.4 | 51.8 |
+| romux_pgtbufn_1 | A=1 TE_B=1 Z=1 | 17.9 | 32.2 | 50.1 |
+| romux_pgtbufn_2 | A=0 TE_B=0 Z=0 | 35.0 | 3.4 | 38.5 |
+| romux_pgtbufn_2 | A=0 TE_B=0 Z=1 | 28.6 | 9.8 | 38.3 |
+| romux_pgtbufn_2 | A=0 TE_B=1 Z=0 | 35.1 | 16.5 | 51.6 |
+| romux_pgtbufn_2 | A=0 TE_B=1 Z=1 | 28.7 | 22.8 | 51.5 |
+| romux_pgtbufn_2 | A=1 TE_B=0 Z=0 | 24.3 | 16.5 | 40.8 |
+| romux_pgtbufn_2 | A=1 TE_B=0 Z=1 | 17.9 | 22.8 | 40.7 |
+| romux_pgtbufn_2 | A=1 TE_B=1 Z=0 | 24.3 | 28.4 | 52.8 |
+| romux_pgtbufn_2 | A=1 TE_B=1 Z=1 | 17.9 | 34.8 | 52.7 |
 | romux_scl2c | A=0 | 109.7 | 1.0 | 110.7 |
 | romux_scl2c | A=1 | 109.7 | 1.0 | 110.7 |
 | romux_sclbias | IREF=0 VSW=0 | 24.5 | 22.3 | 46.8 |
@@ -367,7 +383,7 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | sg13g2_mux4_1 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=1 | 372.2 | 71.0 | 443.2 |
 | sg13g2_mux4_1 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=0 | 254.4 | 33.5 | 287.9 |
 | sg13g2_mux4_1 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=1 | 266.5 | 51.1 | 317.6 |
-| sg13g2_mux4_1 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 305.5 | 87.5 | 393.0 |
+| sg13g2_mux4_1 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 305.5 | 87.5 | 392.9 |
 | sg13g2_mux4_1 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 299.1 | 123.6 | 422.7 |
 | sg13g2_mux4_1 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 360.9 | 34.1 | 394.9 |
 | sg13g2_mux4_1 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=1 | 324.2 | 69.3 | 393.5 |
@@ -414,44 +430,44 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 
 | cell | state | I_VDD | I_in | total |
 |---|---|---|---|---|
-| bench_tbufmux2 | A0=0 A1=0 S=0 | 1484.5 | 0.0 | 1484.5 |
-| bench_tbufmux2 | A0=0 A1=0 S=1 | 1701.1 | 5.5 | 1706.6 |
-| bench_tbufmux2 | A0=0 A1=1 S=0 | 1919.2 | 2.6 | 1921.8 |
-| bench_tbufmux2 | A0=0 A1=1 S=1 | 1747.1 | 7.7 | 1754.8 |
-| bench_tbufmux2 | A0=1 A1=0 S=0 | 1530.1 | 2.6 | 1532.6 |
-| bench_tbufmux2 | A0=1 A1=0 S=1 | 2135.8 | 8.1 | 2143.9 |
-| bench_tbufmux2 | A0=1 A1=1 S=0 | 1663.5 | 5.1 | 1668.6 |
-| bench_tbufmux2 | A0=1 A1=1 S=1 | 1880.5 | 10.2 | 1890.7 |
-| bench_tinvmux2 | A0=0 A1=0 S=0 | 1079.8 | 0.0 | 1079.8 |
-| bench_tinvmux2 | A0=0 A1=0 S=1 | 1296.9 | 5.1 | 1302.0 |
-| bench_tinvmux2 | A0=0 A1=1 S=0 | 1162.2 | 3.9 | 1166.0 |
-| bench_tinvmux2 | A0=0 A1=1 S=1 | 1767.6 | 9.6 | 1777.3 |
-| bench_tinvmux2 | A0=1 A1=0 S=0 | 1551.0 | 4.1 | 1555.2 |
-| bench_tinvmux2 | A0=1 A1=0 S=1 | 1379.2 | 9.0 | 1388.2 |
-| bench_tinvmux2 | A0=1 A1=1 S=0 | 1332.1 | 8.0 | 1340.0 |
-| bench_tinvmux2 | A0=1 A1=1 S=1 | 1548.7 | 13.5 | 1562.2 |
+| bench_tbufmux2 | A0=0 A1=0 S=0 | 1470.0 | 0.0 | 1470.0 |
+| bench_tbufmux2 | A0=0 A1=0 S=1 | 1686.6 | 5.5 | 1692.2 |
+| bench_tbufmux2 | A0=0 A1=1 S=0 | 1904.7 | 2.6 | 1907.3 |
+| bench_tbufmux2 | A0=0 A1=1 S=1 | 1564.0 | 7.7 | 1571.7 |
+| bench_tbufmux2 | A0=1 A1=0 S=0 | 1347.0 | 2.6 | 1349.5 |
+| bench_tbufmux2 | A0=1 A1=0 S=1 | 2121.3 | 8.1 | 2129.4 |
+| bench_tbufmux2 | A0=1 A1=1 S=0 | 1480.4 | 5.1 | 1485.5 |
+| bench_tbufmux2 | A0=1 A1=1 S=1 | 1697.4 | 10.2 | 1707.6 |
+| bench_tinvmux2 | A0=0 A1=0 S=0 | 896.7 | 0.0 | 896.7 |
+| bench_tinvmux2 | A0=0 A1=0 S=1 | 1113.8 | 5.1 | 1118.9 |
+| bench_tinvmux2 | A0=0 A1=1 S=0 | 979.1 | 3.9 | 982.9 |
+| bench_tinvmux2 | A0=0 A1=1 S=1 | 1753.2 | 9.6 | 1762.8 |
+| bench_tinvmux2 | A0=1 A1=0 S=0 | 1536.5 | 4.1 | 1540.7 |
+| bench_tinvmux2 | A0=1 A1=0 S=1 | 1196.1 | 9.0 | 1205.1 |
+| bench_tinvmux2 | A0=1 A1=1 S=0 | 1317.6 | 8.0 | 1325.6 |
+| bench_tinvmux2 | A0=1 A1=1 S=1 | 1534.2 | 13.5 | 1547.7 |
 | romux_aoimux2_1 | A0=0 A1=0 S=0 | 678.1 | 0.0 | 678.1 |
-| romux_aoimux2_1 | A0=0 A1=0 S=1 | 893.8 | 6.4 | 900.3 |
-| romux_aoimux2_1 | A0=0 A1=1 S=0 | 749.7 | 0.0 | 749.7 |
+| romux_aoimux2_1 | A0=0 A1=0 S=1 | 882.4 | 2.6 | 885.0 |
+| romux_aoimux2_1 | A0=0 A1=1 S=0 | 761.1 | 3.9 | 765.0 |
 | romux_aoimux2_1 | A0=0 A1=1 S=1 | 1204.7 | 11.0 | 1215.7 |
 | romux_aoimux2_1 | A0=1 A1=0 S=0 | 1228.6 | 4.1 | 1232.7 |
-| romux_aoimux2_1 | A0=1 A1=0 S=1 | 965.4 | 6.4 | 971.8 |
+| romux_aoimux2_1 | A0=1 A1=0 S=1 | 954.0 | 2.6 | 956.6 |
 | romux_aoimux2_1 | A0=1 A1=1 S=0 | 1210.5 | 8.5 | 1219.0 |
 | romux_aoimux2_1 | A0=1 A1=1 S=1 | 1199.6 | 14.9 | 1214.5 |
 | romux_aoimux2_2 | A0=0 A1=0 S=0 | 1118.4 | 0.0 | 1118.4 |
-| romux_aoimux2_2 | A0=0 A1=0 S=1 | 1334.1 | 6.4 | 1340.5 |
-| romux_aoimux2_2 | A0=0 A1=1 S=0 | 1190.0 | 0.0 | 1190.0 |
+| romux_aoimux2_2 | A0=0 A1=0 S=1 | 1322.7 | 2.6 | 1325.2 |
+| romux_aoimux2_2 | A0=0 A1=1 S=0 | 1201.4 | 3.9 | 1205.2 |
 | romux_aoimux2_2 | A0=0 A1=1 S=1 | 1327.5 | 11.0 | 1338.4 |
 | romux_aoimux2_2 | A0=1 A1=0 S=0 | 1351.3 | 4.1 | 1355.4 |
-| romux_aoimux2_2 | A0=1 A1=0 S=1 | 1405.7 | 6.4 | 1412.1 |
+| romux_aoimux2_2 | A0=1 A1=0 S=1 | 1394.2 | 2.6 | 1396.8 |
 | romux_aoimux2_2 | A0=1 A1=1 S=0 | 1333.2 | 8.5 | 1341.7 |
 | romux_aoimux2_2 | A0=1 A1=1 S=1 | 1322.4 | 14.9 | 1337.2 |
 | romux_aoimux2_4 | A0=0 A1=0 S=0 | 1998.9 | 0.0 | 1998.9 |
-| romux_aoimux2_4 | A0=0 A1=0 S=1 | 2214.6 | 6.4 | 2221.0 |
-| romux_aoimux2_4 | A0=0 A1=1 S=0 | 2070.5 | 0.0 | 2070.5 |
+| romux_aoimux2_4 | A0=0 A1=0 S=1 | 2203.2 | 2.6 | 2205.7 |
+| romux_aoimux2_4 | A0=0 A1=1 S=0 | 2081.9 | 3.9 | 2085.8 |
 | romux_aoimux2_4 | A0=0 A1=1 S=1 | 1573.2 | 11.0 | 1584.1 |
 | romux_aoimux2_4 | A0=1 A1=0 S=0 | 1597.0 | 4.1 | 1601.1 |
-| romux_aoimux2_4 | A0=1 A1=0 S=1 | 2286.2 | 6.4 | 2292.6 |
+| romux_aoimux2_4 | A0=1 A1=0 S=1 | 2274.8 | 2.6 | 2277.3 |
 | romux_aoimux2_4 | A0=1 A1=1 S=0 | 1578.9 | 8.5 | 1587.4 |
 | romux_aoimux2_4 | A0=1 A1=1 S=1 | 1568.1 | 14.9 | 1582.9 |
 | romux_c2scl | A=0 | 92.8 | 0.0 | 92.8 |
@@ -472,7 +488,23 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_fsmux2_2 | A0=1 A1=0 S=1 | 575.8 | 4.3 | 580.1 |
 | romux_fsmux2_2 | A0=1 A1=1 S=0 | 435.2 | 4.5 | 439.7 |
 | romux_fsmux2_2 | A0=1 A1=1 S=1 | 322.9 | 8.8 | 331.7 |
-| romux_keeper_1 | - | 90.1 | 0.0 | 90.1 |
+| romux_keeper_1 | - | 75.7 | 0.0 | 75.7 |
+| romux_pgtbufn_1 | A=0 TE_B=0 Z=0 | 613.7 | 0.9 | 614.6 |
+| romux_pgtbufn_1 | A=0 TE_B=0 Z=1 | 345.1 | 26.0 | 371.0 |
+| romux_pgtbufn_1 | A=0 TE_B=1 Z=0 | 609.9 | 3.7 | 613.6 |
+| romux_pgtbufn_1 | A=0 TE_B=1 Z=1 | 341.3 | 28.7 | 370.0 |
+| romux_pgtbufn_1 | A=1 TE_B=0 Z=0 | 609.5 | 3.7 | 613.2 |
+| romux_pgtbufn_1 | A=1 TE_B=0 Z=1 | 340.9 | 28.7 | 369.6 |
+| romux_pgtbufn_1 | A=1 TE_B=1 Z=0 | 480.2 | 6.0 | 486.2 |
+| romux_pgtbufn_1 | A=1 TE_B=1 Z=1 | 211.6 | 31.0 | 242.6 |
+| romux_pgtbufn_2 | A=0 TE_B=0 Z=0 | 667.6 | 0.9 | 668.6 |
+| romux_pgtbufn_2 | A=0 TE_B=0 Z=1 | 345.1 | 45.9 | 391.0 |
+| romux_pgtbufn_2 | A=0 TE_B=1 Z=0 | 663.9 | 3.7 | 667.5 |
+| romux_pgtbufn_2 | A=0 TE_B=1 Z=1 | 341.3 | 48.7 | 389.9 |
+| romux_pgtbufn_2 | A=1 TE_B=0 Z=0 | 663.5 | 3.7 | 667.2 |
+| romux_pgtbufn_2 | A=1 TE_B=0 Z=1 | 340.9 | 48.7 | 389.6 |
+| romux_pgtbufn_2 | A=1 TE_B=1 Z=0 | 534.2 | 6.0 | 540.2 |
+| romux_pgtbufn_2 | A=1 TE_B=1 Z=1 | 211.6 | 51.0 | 262.6 |
 | romux_scl2c | A=0 | 826.1 | 0.3 | 826.4 |
 | romux_scl2c | A=1 | 826.1 | 0.3 | 826.4 |
 | romux_sclbias | IREF=0 VSW=0 | 305.2 | 4.7 | 309.9 |
