@@ -127,13 +127,7 @@ module Romux
       xp = strip_via(@nd, 'X_P', u[2]); m2pad(xp, u[2], :left)
       m3v(xp, u[2], t[4], tag: 'm3:X_P'); @m3 << xp
       # tail gates and the VBP strap, as in romux_sclmux2
-      p2 = gate_pad(@nt, 0, @gt, 'VBN2', tag: 'tail:MT2')
-      p1 = gate_pad(@nt, 1, @gtr, 'VBN1', tag: 'tail:MT1')
-      yb2 = T['bias_tracks']['VBN2'].max
-      m1v(@gt, p2[0], yb2); via(@gt, yb2)
-      bias_strap('VBN2', @gt)
-      m1v(@gtr, u[0], p1[1]); via(@gtr, u[0]); m2pad(@gtr, u[0], :down)
-      bias_strap('VBN1', @gtr, [u[0]], land: false)
+      tail_gates(u[0])
       xb = m3_slot([@ln, @lp].map { |ld| ld[:gate] }, @m3 + [@gt, @gtr])
       py = gate_pad(@ln[:isl], 0, xb, 'VBP', yc: @ln[:pad_yc])
       m1v(xb, u[2], py[1]); via(xb, u[2]); m2pad(xb, u[2], :h)

@@ -19,13 +19,7 @@ module Romux
   # the two copies one net), so a filled STSCL row keeps every bias track continuous
   class FillSCL < Fill
     def rails
-      w = @width
-      rw = T['rails']['width'] / 2
-      T['rails']['VSS'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VSS') }
-      T['rails']['VDD'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VDD') }
-      taps(ntap: false)
-      box('prBoundary', 0, 0, w, H)
-      bias_tracks(nets: [])
+      scl_rails(nets: [])
     end
   end
 

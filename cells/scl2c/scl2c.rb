@@ -145,13 +145,7 @@ module Romux
       a = strip_via(@nq, 't', u[0]); b = strip_via(@nt, 't', u[0])
       m2h(u[0], a, b, tag: 'm2:t')
       # tail gates as in romux_sclmux2; VBP only joins its track copies
-      p2 = gate_pad(@nt, 0, @gt, 'VBN2', tag: 'tail:MT2')
-      p1 = gate_pad(@nt, 1, @gtr, 'VBN1', tag: 'tail:MT1')
-      yb2 = T['bias_tracks']['VBN2'].max
-      m1v(@gt, p2[0], yb2); via(@gt, yb2)
-      bias_strap('VBN2', @gt)
-      m1v(@gtr, u[0], p1[1]); via(@gtr, u[0]); m2pad(@gtr, u[0], :down)
-      bias_strap('VBN1', @gtr, [u[0]], land: false)
+      tail_gates(u[0])
       used = [xq1, xq2, xs, @gt, @gtr]
       xv = m3_slot([[SITE_W, @width - SITE_W]], used)   # clear of a neighbour's columns
       bias_strap('VBP', xv)

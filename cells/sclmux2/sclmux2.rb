@@ -123,20 +123,12 @@ module Romux
       a = strip_via(@nt, 't', u[0]); m2pad(a, u[0], :down)
       b = strip_via(@ns, 't', t[2])
       m2h(t[2], b, a, tag: 'm2:t'); m3v(a, u[0], t[2], tag: 'm3:t'); @m3 << a
-      # tail gates: pads to u0, Via2 onto their bias straps (VBN1 one site right of its pad)
-      p2 = gate_pad(@nt, 0, @gt, 'VBN2', tag: 'tail:MT2')
-      p1 = gate_pad(@nt, 1, @gtr, 'VBN1', tag: 'tail:MT1')
-      # VBN2: the pad column is clear up to the upper VBN2 track copy: Via1 onto it
-      yb2 = T['bias_tracks']['VBN2'].max
-      m1v(@gt, p2[0], yb2); via(@gt, yb2)
-      bias_strap('VBN2', @gt)
-      s1 = @gtr
-      m1v(s1, u[0], p1[1]); via(s1, u[0]); m2pad(s1, u[0], :down)
-      bias_strap('VBN1', s1, [u[0]], land: false)
+      # tail gates: pads to u0, Via2 onto their bias straps
+      tail_gates(u[0])
       # load gates: one VBP strap between the t and VBN1 straps (Metal3 pitch). The X_N load's
       # pad faces the VDD line and taps the strap by Via1 + Via2 on u2 (the tail's gate poly may
       # run above it); the X_P load's pad faces the lower edge, Via1 onto the VBP track copy.
-      xb = m3_slot([@ln, @lp].map { |ld| ld[:gate] }, [@m3, xs].flatten + [@gt, s1])
+      xb = m3_slot([@ln, @lp].map { |ld| ld[:gate] }, [@m3, xs].flatten + [@gt, @gtr])
       py = gate_pad(@ln[:isl], 0, xb, 'VBP', yc: @ln[:pad_yc])
       m1v(xb, u[2], py[1]); via(xb, u[2]); m2pad(xb, u[2], :h)
       py = gate_pad(@lp[:isl], 0, xb, 'VBP')

@@ -454,14 +454,28 @@ module Romux
   class Cell
     BIAS = T['bias_tracks'].keys.reject { |k| k == 'width' }
 
-    def scl_rails
+    # the tail island @nt's gates (MT2 on VBN2 at column @gt, MT1 on VBN1 at @gtr): VBN2's pad
+    # column runs clear up to the upper VBN2 track copy (Via1 onto it); VBN1's pad goes down to
+    # the Metal2 track y0, and each gets its Metal3 bias strap
+    def tail_gates(y0)
+      p2 = gate_pad(@nt, 0, @gt, 'VBN2', tag: 'tail:MT2')
+      p1 = gate_pad(@nt, 1, @gtr, 'VBN1', tag: 'tail:MT1')
+      yb2 = T['bias_tracks']['VBN2'].max
+      m1v(@gt, p2[0], yb2); via(@gt, yb2)
+      bias_strap('VBN2', @gt)
+      m1v(@gtr, y0, p1[1]); via(@gtr, y0); m2pad(@gtr, y0, :down)
+      bias_strap('VBN1', @gtr, [y0], land: false)
+    end
+
+    # rails, ptaps, boundary and the bias tracks, labelled for nets (default: the record's bias pins)
+    def scl_rails(nets: Romux.pin_names(self.class::FAMILY) & BIAS)
       w = @width
       rw = T['rails']['width'] / 2
       T['rails']['VSS'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VSS') }
       T['rails']['VDD'].each { |y| box('Metal1', 0, y - rw, w, y + rw, tag: 'rail:VDD') }
       taps(ntap: false)
       box('prBoundary', 0, 0, w, H)
-      bias_tracks(nets: Romux.pin_names(self.class::FAMILY) & BIAS)
+      bias_tracks(nets: nets)
     end
 
     # each track in three pieces: the end sites tagged bias:<net>:left|right (planted faults)
