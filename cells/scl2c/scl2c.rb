@@ -60,7 +60,7 @@ module Romux
       up = :upper
       @g0 = D['edge_margin']
       @nq = island(:n, up, island_after(@g0), d['MQP'][:w], [['A_P', d['MQP'][:l]], ['A_N', d['MQN'][:l]]], ['d1', 't', 'd2'], name: 'Q')
-      @gr = pad_col_after(@nq.x1)
+      @gr = pad_col_after(@nq.x1) + SITE_W   # a site off the pair: d2's Metal2 clears A_N's landings
       @gt = @gr + SITE_W
       tw = d['MT2'][:w]
       raise "#{@name}: MT2 and MT1 differ in width" unless (tw - d['MT1'][:w]).abs < 1e-9
@@ -114,9 +114,10 @@ module Romux
       via(xb2, t[2])
       xq1 = sx(@nq, 'd1'); xq2 = sx(@nq, 'd2')
       m2h(t[2], xq2, xb2, tag: 'm2:d2')
-      # pair strips: d1, d2 on u1 (landings toward VDD), Metal3 down
+      # pair strips: d1, d2 on u1, Metal3 down; d1's landing away from VDD (clear of A_P's u2
+      # landing; the t wire on u0 starts right of it), d2's toward VDD (under the t wire)
       [[xq1, xa, 'd1'], [xq2, xq2, 'd2']].each do |xq, xl, net|
-        m1v(xq, u[1], mid(@nq)); via(xq, u[1]); m2pad(xq, u[1], :down)
+        m1v(xq, u[1], mid(@nq)); via(xq, u[1]); m2pad(xq, u[1], net == 'd1' ? :up : :down)
         raise "#{@name}: #{net} Metal3 columns differ" unless (xq - xl).abs < 1e-6
         m3v(xq, u[1], t[2], tag: "m3:#{net}")
       end
@@ -134,9 +135,9 @@ module Romux
       xx = sx(@nd, 'X')
       pin('X', xx, t[0] - e1, t[2] + e1)
       # inputs (upper): A_P, A_N, SLEEP pads, pins over u1, u2
-      # A_P and SLEEP reach u3 too (a second Metal2 track a router can land on); A_N stops at u2:
-      # the d2 column beside it runs down to u1
-      [[@nq, 0, @g0, 'A_P', 3], [@nq, 1, @gr, 'A_N', 2], [@ns, 0, @gs, 'SLEEP', 3]].each do |isl, gi, x, net, k|
+      # A_P, A_N and SLEEP reach u3 too (a second Metal2 track a router can land on); A_N's pad
+      # sits a site right of the pair, clear of the d2 column's Metal2
+      [[@nq, 0, @g0, 'A_P', 3], [@nq, 1, @gr, 'A_N', 3], [@ns, 0, @gs, 'SLEEP', 3]].each do |isl, gi, x, net, k|
         ulo = u[k] - e1
         py = gate_pad(isl, gi, x, net)
         m1v(x, ulo, py[1]); pin(net, x, ulo, py[1])

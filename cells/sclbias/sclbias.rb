@@ -8,8 +8,9 @@
 # Upper half: [pad IREF | U1: IREF (IREF) r1 (r1) VSS | pad r1] [pad rep | U2: d1 (rep) ot
 #   (VSW) VBP | pad VSW] [pad VBN2 | U3: ot (VBN2) . (VBN1) VSS | pad VBN1]
 #   [pad VBN2 | U4: rep (VBN2) . (VBN1) VSS | pad VBN1]
-# Lower tracks: t0 slb, t1 IREF, t2 SLEEP, t3 the VBN1/VBN2 ties; upper: u0 ot and the VBN1
-# taps, u3 rep. r1, IREF, d1 cross the halves on Metal3; VBN1/VBN2/VBP on their straps.
+# Lower tracks: t0 slb, t1 IREF, t2 SLEEP, t3 the VBN1/VBN2 ties, t4 a d1 jog; upper: u0 ot
+# and the VBN1 taps, u1 d1 (ending left of VSW), u3 rep; u2 free at VSW (U2's VBP strip by
+# Via1 onto the VBP track). r1, IREF, d1 cross the halves on Metal3; VBN1/VBN2/VBP on their straps.
 require_relative '../../layout/lib/romux_layout'
 
 module Romux
@@ -192,9 +193,17 @@ module Romux
       x2 = sx(u2, 'd1')
       xm3 = m3_slot([[xd - 3 * SITE_W, xd + 3 * SITE_W]], @m3 + [@u[2][2], @u[3][2]])
       m2h(t[2], xd, xm3, tag: 'm2:d1:lo')
-      m1v(x2, u[1], mid(u2)); via(x2, u[1]); m2h(u[1], x2, xm3, tag: 'm2:d1')
-      m2pad((x2 + xm3) / 2, u[1], :h) if (x2 - xm3).abs < 2 * SITE_W
-      m3add.call(xm3); m3v(xm3, u[1], t[2], tag: 'm3:d1')
+      # U2's d1 on u1 only as far as a Metal3 column left of the VSW pin (its Metal2 M2.b clear
+      # of a Via1 landing there), down to t4 and over to the column at xm3, down to t2
+      m2e = R['V1_a'] / 2 + R['M2_c1']
+      p3 = R['M3_a'] + R['M3_b']
+      xc = Romux.snap(g2r - 2 * m2e - R['M2_b'], R['grid']) - R['grid']
+      xc -= R['grid'] while xc > x2 && (@m3 + [xm3, @u[2][2], @u[3][2]]).any? { |o| (o - xc).abs < p3 - 1e-9 }
+      raise "#{@name}: no Metal3 column for d1 left of the VSW pin" if xc < x2 + 2 * m2e - 1e-9
+      m1v(x2, u[1], mid(u2)); via(x2, u[1]); m2h(u[1], x2, xc, tag: 'm2:d1')
+      m3add.call(xc); m3v(xc, u[1], t[4], tag: 'm3:d1')
+      m2h(t[4], xc, xm3, tag: 'm2:d1:mid')
+      m3add.call(xm3); m3v(xm3, t[4], t[2], tag: 'm3:d1')
       # VBP: P4's VBP strip, U2's VBP strip, MC's pad (Via1 on the lower VBP track), MRL's pad
       xv0 = sx(@p4, 'VBP'); m1v(xv0, t[1], mid(@p4)); via(xv0, t[1])
       xv = m3_slot([[xv0 - 3 * SITE_W, xv0 + 3 * SITE_W]], @m3 + [@u[2][2], @u[3][2]])
@@ -203,12 +212,13 @@ module Romux
       pm = gate_pad(@mc, 0, Romux.snap((@mc.gates[0][1] + @mc.gates[0][2]) / 2, R['grid']), 'VBP')
       xm = Romux.snap((@mc.gates[0][1] + @mc.gates[0][2]) / 2, R['grid'])
       m1v(xm, yv.min, pm[1]); via(xm, yv.min)
-      xu = sx(u2, 'VBP'); m1v(xu, u[2], mid(u2)); via(xu, u[2])
+      # U2's VBP strip by Via1 straight onto the upper VBP track (u2 stays free at the VSW pin)
+      xu = sx(u2, 'VBP'); m1v(xu, yv.max, mid(u2)); via(xu, yv.max)
       ga, gb = @lr[:gate]
       xl = m3_slot([[ga, gb]], @m3)
       pl = gate_pad(@lr[:isl], 0, xl, 'VBP', yc: @lr[:pad_yc])
       m1v(xl, u[2], pl[1]); via(xl, u[2])
-      m2h(u[2], xu, xl, tag: 'm2:VBP')
+      m2pad(xl, u[2], :h)
       m3add.call(xl)
       bias_strap('VBP', xv, [t[1]], land: false)
       bias_strap('VBP', xl, [u[2]], land: false)

@@ -148,8 +148,19 @@ module Romux
         m2h(t[3], b, a, tag: "m2:#{net}"); m3v(a, u[1], t[3], tag: "m3:#{net}"); @m3 << a
       end
       # e0, e1: S0 pair to S1 on t2
+      # e0's via on S1 sits left of its strip (its Metal1 landing a jog) so the wire's end clears a Via1
+      # landing on the S1_N pin at t2 by M2.b
+      m2e = R['V1_a'] / 2 + R['M2_c1']
       [[@ns0a, 'e0'], [@ns0b, 'e1']].each do |s0, net|
-        a = strip_via(s0, net, t[2]); b = strip_via(@ns1, net, t[2])
+        a = strip_via(s0, net, t[2])
+        b = sx(@ns1, net)
+        m1v(b, t[2], mid(@ns1))
+        if net == 'e0'
+          lim = @pins_lo[2][2] - 2 * m2e - R['M2_b']
+          bv = [b, (lim / R['grid'] + 1e-9).floor * R['grid']].min
+          b = bv
+        end
+        via(b, t[2])
         m2h(t[2], a, b, tag: "m2:#{net}")
       end
       # t: tail (u0) down on Metal3 to t2, to S1's t strip
