@@ -90,7 +90,9 @@ module Romux
         py = gate_pad(@ns, gi, x, net)
         m1v(x, py[0], lhi); pin(net, x, py[0], lhi)
       end
-      # X_N on u3: both data pairs and the X_N load's drain; pin at the right end (lower half)
+      # X_N: both data pairs and the X_N load's drain, each by Via1 on u3 and Metal2 down to a
+      # Metal2-only u4 wire (no pin reaches u4, so u3 stays free between them); pin at the right
+      # end (lower half)
       xn0 = strip_via(@nd0, 'X_N', u[3]); xn1 = strip_via(@nd1, 'X_N', u[3])
       xdn = @ln[:drain_x]; m1v(xdn, u[3], yy(:upper, (@ln[:isl].y0 + @ln[:isl].y1) / 2)); via(xdn, u[3])
       # X_P: both data pairs (u0, each down on Metal3) and the X_P load's drain meet on t4
@@ -106,8 +108,9 @@ module Romux
       xdp = @lp[:drain_x]; m1v(xdp, t[3], yy(:lower, (@lp[:isl].y0 + @lp[:isl].y1) / 2)); via(xdp, t[3])
       m2v_between(xdp, t[3], t[4])
       m2h(t[4], xs.min, xpp, tag: 'm2:X_P')
-      m2h(u[3], xn0, xnp, tag: 'm2:X_N')
-      [[xpp, t[4], 'X_P'], [xnp, u[3], 'X_N']].each do |x, y, net|
+      [xn0, xn1, xdn].each { |x| m2v_between(x, u[4], u[3]) }
+      m2h(u[4], xn0, xnp, tag: 'm2:X_N')
+      [[xpp, t[4], 'X_P'], [xnp, u[4], 'X_N']].each do |x, y, net|
         m2v(x, y, t[3]); via(x, t[3], dir: :v)
         m1v(x, t[1] - e1, t[3] + e1); pin(net, x, t[1] - e1, t[3] + e1)
       end
