@@ -9,6 +9,6 @@ that misses it. When a check passes on every cell, it moves back to `tests/`.
 | check | bar | cells that miss it (measured) |
 |---|---|---|
 | test_area.py | area (prBoundary) within 1.3x of the kit counterpart (2x for fsmux2) | tinvn_2 (6 sites, bound 5: 1.33x einvn_2) |
-| test_layout_access.py | pins on the 0.48 Metal1 grid with two free Metal2 track crossings | sclmux2 (A0_N, A1_N, A1_P: one crossing) |
 
-test_layout_coverage.py (every CDL cell has a layout) passes on every cell and is back in `tests/`.
+test_layout_coverage.py (every CDL cell has a layout) and test_layout_access.py (pins on the 0.48
+Metal1 grid with two free Metal2 track crossings) pass on every cell and are back in `tests/`.
