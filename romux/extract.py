@@ -104,7 +104,40 @@ def fix_netlist(text: str, cell: str, ports: list[str]) -> str:
         raise ExtractError(f"{cell}: the extracted layout has port(s) {' '.join(extra)} that "
                            f"the CDL lacks (CDL: {' '.join(ports)})")
     lines[i] = f".subckt {cell} {' '.join(ports)}"
-    return "\n".join(canonical(lines, i)) + "\n"
+    return "\n".join(canonical(drop_floating(lines, i, ports), i)) + "\n"
+
+
+def drop_floating(lines: list[str], i: int, ports: list[str]) -> list[str]:
+    """Remove the conductors no device and no port reaches (Magic's **FLOATING nets: a bias
+    track that only passes through the cell), with the R and C on them, and name them in a
+    comment. Alone in a cell such a net is a node with no DC path, a singular matrix in every
+    operating point of a deck holding the cell; in a row it is the neighbours' track."""
+    end = next((j for j in range(i + 1, len(lines)) if lines[j].lower().startswith(".ends")), len(lines))
+    live, edges = set(ports), {}
+    for l in lines[i + 1:end]:
+        f = l.split()
+        if not f:
+            continue
+        if f[0][0].upper() == "X":
+            live.update(t for t in f[1:5] if "=" not in t)
+        elif f[0][0].upper() == "R" and len(f) >= 4:
+            edges.setdefault(f[1], set()).add(f[2])
+            edges.setdefault(f[2], set()).add(f[1])
+    todo = list(live)
+    while todo:                     # a node joined by resistors to a live node is live
+        for m in edges.get(todo.pop(), ()):
+            if m not in live:
+                live.add(m)
+                todo.append(m)
+    dead, keep = set(), []
+    for l in lines[i + 1:end]:
+        f = l.split()
+        if f and f[0][0].upper() in "CR" and len(f) >= 4 and not {f[1], f[2]} <= live:
+            dead.update(n for n in f[1:3] if n not in live)
+            continue
+        keep.append(l)
+    note = [f"* romux-extract: floating conductor(s) removed: {' '.join(sorted(dead))}"] if dead else []
+    return lines[:i + 1] + note + keep + lines[end:]
 
 
 PARASITIC_DIGITS = 4    # significant digits kept of an extracted R or C

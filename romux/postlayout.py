@@ -1,7 +1,8 @@
 """Post-layout comparison: the report's benches (romux/leak.py, romux/dynamic.py) run unchanged
 on the extracted netlists, next to their schematic (pre-layout) figures.
 
-The laid romux cells are Magic R+C netlists (romux/extract.py); the kit's mux2_1, mux4_1 and
+The laid romux cells are Magic netlists (romux/extract.py): R+C for the delay benches, devices + C
+for the leakage bench (DC_MODE below says why); the kit's mux2_1, mux4_1 and
 ebufn_2 are extracted by the same extractor from the kit's own GDS. Cells not laid stay
 schematic in the netlist (so that benches sharing a deck still run) but their rows say
 "not laid", never a figure. The benches run in a subprocess with ROMUX_NETLIST /
@@ -80,14 +81,15 @@ def boundary_um2(gds: Path, cell: str) -> float:
 
 
 # ------------------------------------------------------------------ netlists
-def netlists() -> tuple[Path, Path, dict]:
-    """(romux netlist, kit netlist, {cell: extracted path}) for the post-layout benches."""
+def netlists(mode: str = "rc") -> tuple[Path, Path, dict]:
+    """(romux netlist, kit netlist, {cell: extracted path}) for the post-layout benches, from
+    the extraction of the given mode ('rc' for the delay benches, 'c' for leakage: see DC)."""
     from .cells import romux_cells, subckt
     laid = layout.lvs_cells()
-    ext = X.extract_all(laid)
-    kit = {c: X.extract_kit(c) for c in X.KIT_REF}
+    ext = X.extract_all(laid, mode)
+    kit = {c: X.extract_kit(c, mode) for c in X.KIT_REF}
     POST.mkdir(parents=True, exist_ok=True)
-    rom = ["* romux post-layout netlist: extracted laid cells, schematic for the others"]
+    rom = [f"* romux post-layout netlist ({mode}): extracted laid cells, schematic for the others"]
     rom += [f".include {p}" for p in ext.values()]
     rom += [subckt(c, "spice") for c in romux_cells() if c.name not in ext]
     kt = KIT_SPICE.read_text()
@@ -96,13 +98,42 @@ def netlists() -> tuple[Path, Path, dict]:
         if n != 1:
             raise PostError(f"kit cell {c} not found once in {KIT_SPICE}")
     kt += "\n" + "\n".join(f".include {p}" for p in kit.values()) + "\n"
-    rp, kp = POST / "romux_post.spice", POST / "kit_post.spice"
+    tag = "" if mode == "rc" else f"_{mode}"
+    rp, kp = POST / f"romux_post{tag}.spice", POST / f"kit_post{tag}.spice"
     rp.write_text("\n".join(rom) + "\n")
     kp.write_text(kt)
     return rp, kp, {**ext, **kit}
 
 
-def _run_benches(rp: Path, kp: Path, key: str) -> dict:
+# The leakage bench runs on the devices + C extraction: at DC the extracted resistors carry
+# picoamps (nanovolt drops), and the R+C netlists gave the same standby currents within 2.5 %
+# (typ, every state of every cell) in twice the time. The delay benches keep R+C.
+DC_MODE = "c"
+_CODE = {"leak": "from romux import leak as m", "dynamic": "from romux import dynamic as m"}
+
+
+def _bench(kind: str, corners, rp: Path, kp: Path) -> subprocess.Popen:
+    code = ("import json,sys\nfrom concurrent.futures import ThreadPoolExecutor\n"
+            f"{_CODE[kind]}\nC={tuple(corners)!r}\n"
+            "with ThreadPoolExecutor(2) as ex:\n"
+            "    json.dump(dict(zip(C, ex.map(m.results, C))), sys.stdout)\n")
+    env = dict(os.environ, ROMUX_BUILD=str(POST / kind), ROMUX_NETLIST=str(rp), ROMUX_KIT_NETLIST=str(kp))
+    return subprocess.Popen([sys.executable, "-c", code], cwd=ROOT, env=env,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def check_leak(lk: dict) -> None:
+    """Every state's standby current is positive and finite, or the bench is wrong: say which."""
+    bad = [(cn, c, r["state"], r["total"]) for cn, d in lk.items() for c, v in d["cells"].items()
+           if isinstance(v, dict) for r in v.get("rows", ())
+           if not (isinstance(r["total"], float) and 0 < r["total"] < 1e-3)]
+    if bad:
+        cn, c, st, t = bad[0]
+        raise PostError(f"post-layout leakage of {c} at {cn}, state {st}: {t!r} A is not a "
+                        f"standby current ({len(bad)} such states; decks in {POST}/leak/sim)")
+
+
+def _run_benches(nets: dict, key: str) -> dict:
     out = POST / "benches.json"
     if out.exists():
         d = json.loads(out.read_text())
@@ -110,18 +141,15 @@ def _run_benches(rp: Path, kp: Path, key: str) -> dict:
             return d
     for sub in ("leak", "dynamic", "sim", "truth"):
         shutil.rmtree(POST / sub, ignore_errors=True)
-    code = ("import json,sys\nfrom concurrent.futures import ThreadPoolExecutor\n"
-            "from romux import leak, dynamic\n"
-            f"L={LEAK_CORNERS!r}; D={DELAY_CORNERS!r}\n"
-            "with ThreadPoolExecutor(2) as ex:\n"
-            "    lk=dict(zip(L, ex.map(leak.results, L)))\n"
-            "    dy=dict(zip(D, ex.map(dynamic.results, D)))\n"
-            "json.dump({'leak': lk, 'dynamic': dy}, sys.stdout)\n")
-    env = dict(os.environ, ROMUX_BUILD=str(POST), ROMUX_NETLIST=str(rp), ROMUX_KIT_NETLIST=str(kp))
-    p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=env, capture_output=True, text=True)
-    if p.returncode:
-        raise PostError(f"post-layout benches failed:\n{p.stderr[-3000:]}")
-    d = json.loads(p.stdout)
+    procs = {"leak": _bench("leak", LEAK_CORNERS, *nets[DC_MODE][:2]),
+             "dynamic": _bench("dynamic", DELAY_CORNERS, *nets["rc"][:2])}
+    d = {}
+    for kind, p in procs.items():
+        so, se = p.communicate()
+        if p.returncode:
+            raise PostError(f"post-layout {kind} bench failed:\n{se[-3000:]}")
+        d[kind] = json.loads(so)
+    check_leak(d["leak"])
     d["key"] = key
     out.write_text(json.dumps(d))
     return d
@@ -129,14 +157,16 @@ def _run_benches(rp: Path, kp: Path, key: str) -> dict:
 
 def results() -> dict:
     """Post-layout leakage and delay/wake-up results, cached by the netlists' content."""
-    rp, kp, ext = netlists()
+    nets = {m: netlists(m) for m in dict.fromkeys(("rc", DC_MODE))}
     h = hashlib.sha256()
-    for p in [rp, kp, *ext.values()]:
-        h.update(Path(p).read_bytes())
+    for rp, kp, ext in nets.values():
+        for p in [rp, kp, *ext.values()]:
+            h.update(Path(p).read_bytes())
     for m in ("leak.py", "dynamic.py", "ngspice.py", "postlayout.py"):
         h.update((ROOT / "romux" / m).read_bytes())
-    d = _run_benches(rp, kp, h.hexdigest())
-    d["extracted"] = {c: str(p) for c, p in ext.items()}
+    d = _run_benches(nets, h.hexdigest())
+    d["extracted"] = {c: str(p) for c, p in nets["rc"][2].items()}
+    d["extracted_dc"] = {c: str(p) for c, p in nets[DC_MODE][2].items()}
     return d
 
 
@@ -217,10 +247,12 @@ def section(pre_lk: dict, pre_dyn: dict) -> list[str]:
     rows.sort(key=lambda r: r["rank"])
     L = ["## Post-layout ranking (extracted netlists)", "",
          "Every figure is post-layout, with the pre-layout (schematic) figure and the change beside it: "
-         "`post (pre, change)`. Laid romux cells are Magic R+C netlists (`make extract`); the kit's mux2_1, "
+         "`post (pre, change)`. Laid romux cells are Magic netlists (`make extract`): R+C for delay and wake-up, "
+         "devices + C for leakage (at DC the extracted resistors carry pA: R+C gave the same currents within "
+         "2.5% at typ in twice the time); the kit's mux2_1, "
          "mux4_1 and ebufn_2 are extracted by the same extractor from the kit's own GDS. The benches are the "
          "schematic ones (`romux.leak`, `romux.dynamic`) run unchanged on these netlists "
-         "(romux/postlayout.py, decks in build/post/sim/). Ranked by worst-state standby leakage at "
+         "(romux/postlayout.py, decks in build/post/leak/sim/ and build/post/dynamic/sim/). Ranked by worst-state standby leakage at "
          f"{R.RANK_CORNER}, wake-up cost beside it. Area: the laid prBoundary (kit cells: the kit's); "
          "pre-layout area is the device-sum estimate.", "",
          f"Delay: data input, {dynamic.LOAD_F * 1e15:g} fF load, {dynamic.INPUT_SLEW * 1e12:g} ps ramp; "

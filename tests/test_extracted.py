@@ -267,3 +267,24 @@ def test_not_laid_rows_say_so():
         c = C.get(name) if not name.startswith("bench_") else None
         if c is not None and not c.kit and name not in L.lvs_cells():
             assert not ok and note == f"not laid: {name}"
+
+
+def test_floating_conductor_is_dropped_and_named():
+    """A net no device or port reaches (a pass-through track) leaves the netlist with its R and
+    C, named in a comment; nets a resistor joins to a device stay."""
+    from romux import extract as X
+    text = (".subckt c A X VSS\nX0 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\nR0 A A.t0 1\n"
+            "C0 A.t0 VSS 1f\nC1 m2_0_1# VSS 2f\nR1 m2_0_1# m2_0_2# 3\nC2 m2_0_2# X 1f\n.ends\n")
+    out = X.fix_netlist(text, "c", ["A", "X", "VSS"])
+    assert "removed: m2_0_1# m2_0_2#" in out and "m2_0_1# VSS" not in out
+    assert "A.t0" in out and out.count("\nC") == 1 and out.count("\nR") == 1
+
+
+def test_post_layout_leak_sanity_names_the_state():
+    """A standby current that is not positive (an operating point that failed) stops the report
+    and names cell, corner and state."""
+    from romux import postlayout as P
+    lk = {"typ": {"cells": {"romux_x": {"rows": [{"state": {"A": 0}, "total": 1e-10},
+                                                   {"state": {"A": 1}, "total": -2e-8}]}}}}
+    with pytest.raises(P.PostError, match=r"romux_x at typ, state \{'A': 1\}"):
+        P.check_leak(lk)
