@@ -175,6 +175,18 @@ def bias_placements(top)
   out
 end
 
+# the polygons of a region touching a box, from a box tree (RBA::Shapes): a boolean of a small
+# region against them gives what one against the whole region would, without scanning it all
+def local_index(region)
+  sh = RBA::Shapes.new
+  sh.insert(region)
+  lambda do |box|
+    r = RBA::Region.new
+    sh.each_touching(box) { |s| r.insert(s.polygon) }
+    r
+  end
+end
+
 def band(name, y, x0, x1)
   w = BT['width'].to_f
   RBA::DBox.new(x0, y - w / 2, x1, y + w / 2)
@@ -262,21 +274,22 @@ units.each do |u|
     key = key.is_a?(Array) ? key[0] : key.to_s
     by_net[key].insert(p)
   end
-  nw_region = nwell.data
+  nw_near = local_index(nwell.data)
   load_wells = []          # [net name, polygon]
   by_net.each do |key, reg|
     nm = orig.fetch(key, key)
     next if (names_of(nm) & POWER).any?
-    (reg.merged & nw_region).each { |poly| load_wells << [nm, poly] }
+    (reg.merged & nw_near.call(reg.bbox)).each { |poly| load_wells << [nm, poly] }
   end
   if !load_wells.empty?
     loads = RBA::Region.new; load_wells.each { |_, p| loads.insert(p) }
     load_layer = DRC::DRCLayer.new(self, loads)
     others = wells.data
     viol = wells.space(NW_B1.um, props_ne).data       # edge pairs between wells on different nets
+    near_loads = local_index(loads.sized(1))
     viol.each do |ep|
       poly = ep.polygon(0)
-      next unless RBA::Region.new(poly).interacting(loads.sized(1)).count > 0
+      next unless RBA::Region.new(poly).interacting(near_loads.call(poly.bbox)).count > 0
       marks[RID['well_space']] << [poly.to_dtype(LAYOUT.dbu).to_s,
         "NW.b1: drain-tied load well closer than #{NW_B1} um to an NWell on another net (kit rule NW.b1, with source and drain split)"]
     end
@@ -299,9 +312,11 @@ units.each do |u|
   # RX.BT1: bias tracks run the full width of every bias cell and continue into abutting ones
   placements = bias_placements(top)
   unless placements.empty?
-    metal2 = m2.data.merged
+    m2_near = local_index(m2.data.merged)
     dbu = LAYOUT.dbu
     boxes = placements.map { |cell, tr, names| [tr * cell_box(cell), names] }
+    at_x = Hash.new { |h, k| h[k] = [] }    # placements by their left and right edges (dbu)
+    boxes.each_with_index { |(ob, _), j| [ob.left, ob.right].map { |x| (x / dbu).round }.uniq.each { |k| at_x[k] << j } }
     boxes.each_with_index do |(bx, names), i|
       names.each do |nm|
         BT.fetch(nm).each do |yy|
@@ -310,20 +325,23 @@ units.each do |u|
           cell, tr, _ = placements[i]
           cb = cell_box(cell)
           b = tr * band(nm, yy, cb.left, cb.right)
-          miss = RBA::Region.new(b.to_itype(dbu)) - metal2
+          ib = b.to_itype(dbu)
+          miss = RBA::Region.new(ib) - m2_near.call(ib)
           miss.each do |p|
             marks[RID['bias_track']] << [p.to_dtype(dbu).to_s,
               "RX.BT1: bias track #{nm} (Metal2, y=#{yy}) does not run the full width of #{cell.name}"]
           end
           # continuity into an abutting bias cell that carries the same track
-          boxes.each_with_index do |(ob, onames), j|
+          near = [b.left, b.right].flat_map { |x| k = (x / dbu).round; (k - 1..k + 1).flat_map { |kk| at_x.fetch(kk, []) } }
+          near.uniq.sort.each do |j|
+            ob, onames = boxes[j]
             next if j == i || !onames.include?(nm)
             next if (ob & bx).area > 0   # one holds the other (a row over its cells): no abutment
             next unless (ob.top > b.bottom && ob.bottom < b.top)
             [b.left, b.right].each do |x|
               next unless (x - ob.left).abs < dbu / 2 || (x - ob.right).abs < dbu / 2
-              probe = RBA::DBox.new(x - EPS, b.bottom, x + EPS, b.top)
-              gap = RBA::Region.new(probe.to_itype(dbu)) - metal2
+              probe = RBA::DBox.new(x - EPS, b.bottom, x + EPS, b.top).to_itype(dbu)
+              gap = RBA::Region.new(probe) - m2_near.call(probe)
               gap.each do |p|
                 marks[RID['bias_track']] << [p.to_dtype(dbu).to_s,
                   "RX.BT1: bias track #{nm} (Metal2) broken at the abutment of #{cell.name} and #{placements[j][0].name} (x=#{x.round(3)})"]
