@@ -124,14 +124,12 @@ STSCL_FAULT_CELL = "romux_sclmux2"
 
 
 def _laid(out: Path):
-    """The library and the deck array of this run (romux.layout.build_once), then the deck on
-    each, then planted faults."""
+    """The library of this run (romux.layout.build_once), the deck on it, then planted faults."""
     d = out / "laid"
     d.mkdir(parents=True, exist_ok=True)
     from romux import layout as L
     lib = L.build_once()                 # the library and deck array of this run, built once
-    arr = L.DECK_ARRAY
-    res = {"lib": deck.run(lib, d / "romux.json"), "array": deck.run(arr, d / "romux_drc.json")}
+    res = {"lib": deck.run(lib, d / "romux.json")}
     cell = res["lib"].get(STSCL_FAULT_CELL)
     if cell:
         upper = deck.tail_gate_nets()[-1]
@@ -148,6 +146,28 @@ def laid():
     if not (ROOT / "layout" / "build.rb").exists():
         pytest.skip("no layout generators yet (layout/build.rb)")
     return _once("laid", _laid)
+
+
+def _array(out: Path):
+    """The deck array of this run: its own run, which another xdist worker may make meanwhile."""
+    from romux import layout as L
+    L.build_once()
+    return deck.run(L.DECK_ARRAY, out / "laid" / "romux_drc.json")
+
+
+@pytest.fixture(scope="session")
+def laid_array():
+    if not (ROOT / "layout" / "build.rb").exists():
+        pytest.skip("no layout generators yet (layout/build.rb)")
+    return _once("array", _array)
+
+
+# first of the laid checks: the longest single deck run, so that another worker takes the
+# library, the faults and the cases meanwhile
+def test_abutment_array_passes(laid_array):
+    assert laid_array
+    for unit, r in laid_array.items():
+        assert not deck.failed(r), deck.summary({unit: r})
 
 
 @pytest.mark.parametrize("family", FAMILIES)
@@ -168,12 +188,6 @@ def test_laid_stscl_cells_have_their_schematic_tail(laid):
 def test_laid_sclmux2_load_wells_are_seen(laid):
     """NW.b1 and RX.LW1 are not vacuous on the real cell: both drain-tied wells are found."""
     assert laid["lib"][STSCL_FAULT_CELL]["load_wells"] == ["X_N", "X_P"]
-
-
-def test_abutment_array_passes(laid):
-    assert laid["array"]
-    for unit, r in laid["array"].items():
-        assert not deck.failed(r), deck.summary({unit: r})
 
 
 def test_fault_tail_device_bypassed(laid):
