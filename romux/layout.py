@@ -121,7 +121,7 @@ def deck_array(lib: Path = LIB) -> Path:
     """romux's deck array: every cell alone, the pairs in which a cell with bias pins (an STSCL
     cell: load wells, bias tracks, tail stacks) takes part, the filled double row and the STSCL
     row. CMOS-only pairs carry nothing the deck's rules look at, so they stay in the kit DRC's
-    array only (the deck's cost grows with the square of the pairs)."""
+    array only."""
     from . import scl_row
     laid = set(laid_cells())
     row = [c for c in scl_row.ROW] if set(scl_row.ROW + [scl_row.FILL]) <= laid else []
