@@ -56,13 +56,14 @@ def _run(step: str, cmd: list[str], out: Path, env: dict | None = None, cwd: Pat
     if shutil.which(tool) is None and not Path(tool).exists():
         raise BlockError(f"block {step}: tool '{tool}' is not on PATH")
     e = dict(os.environ, **(env or {}))
-    p = subprocess.run(cmd, capture_output=True, text=True, env=e, cwd=cwd)
     log = out / f"{step}.log"
-    log.write_text(p.stdout + p.stderr)
+    with open(log, "w") as f:        # written as the tool runs: a long step can be followed
+        p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, text=True, env=e, cwd=cwd)
+    text = log.read_text()
     if p.returncode:
-        tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
+        tail = "\n".join(text.splitlines()[-15:])
         raise BlockError(f"block {step} failed (exit {p.returncode}), see {log}:\n{tail}")
-    return p.stdout + p.stderr
+    return text
 
 
 def config(name: str) -> dict:
