@@ -14,11 +14,10 @@
 """
 from __future__ import annotations
 
-import fcntl
-import json
 from functools import lru_cache
 
 from . import cells as C
+from . import simcache
 from .composites import COMPOSITES
 from .ngspice import header, run_many, corner, stscl_op, SimError
 from .paths import BUILD
@@ -137,14 +136,13 @@ def tri_wake_deck(cn):
 
 @lru_cache(maxsize=None)
 def results(cn: str = "typ") -> dict:
-    p = BUILD / "dynamic" / f"{cn}.json"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    with open(p.with_suffix(".lock"), "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        if p.exists():
-            return json.loads(p.read_text())
-        runs = run_many({f"delay_cmos_{cn}": cmos_delay_deck(cn), f"stscl_dyn_{cn}": stscl_deck(cn),
-                         f"tri_wake_{cn}": tri_wake_deck(cn)})
+    """Delay and wake-up at one corner, computed once for its inputs (decks, netlists, code)
+    and shared through build/dynamic/<corner>.json."""
+    decks = {f"delay_cmos_{cn}": cmos_delay_deck(cn), f"stscl_dyn_{cn}": stscl_deck(cn),
+             f"tri_wake_{cn}": tri_wake_deck(cn)}
+
+    def compute():
+        runs = run_many(decks)
         out = {"corner": cn, "load_f": LOAD_F, "input_slew": INPUT_SLEW, "vdd": corner(cn)["vdd"],
                "delay": {}, "wake_t": {}, "wake_q": {}, "bench": {}}
         for name, r in runs.items():
@@ -155,8 +153,9 @@ def results(cn: str = "typ") -> dict:
                     kind, cell = k.split(":", 1)
                     out.setdefault(kind, {})[cell] = v
                     out["bench"][f"{kind}:{cell}"] = name
-        p.write_text(json.dumps(out, indent=1))
         return out
+    k = simcache.key(texts=list(decks.values()), code=("dynamic.py",), extra=corner(cn))
+    return simcache.cached(BUILD / "dynamic" / f"{cn}.json", k, compute)
 
 
 if __name__ == "__main__":

@@ -207,10 +207,11 @@ def drc_library() -> dict:
 
 
 # ---------------------------------------------------------------- LVS
-def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None) -> dict:
+def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None, diff: bool = True) -> dict:
     """Kit LVS (deep) of one cell against the generated CDL; verdict from the log. A run that
     gives no verdict (a crash, a missing cell or file) raises ChainError, never passes; on a
-    mismatch, "diff" holds what the comparison found unequal (layout/lvsdb.rb)."""
+    mismatch, "diff" holds what the comparison found unequal (layout/lvsdb.rb), unless the
+    caller needs only the verdict (diff=False: one KLayout run less)."""
     gds = Path(gds)
     if not gds.exists():
         raise ChainError(f"LVS of {cell}: no layout {gds}")
@@ -232,7 +233,7 @@ def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None) -> dict:
         raise ChainError(f"kit LVS of {cell} on {gds} gave no verdict (exit {p.returncode}); "
                          f"see {run_dir / 'run.log'}")
     r = {"cell": cell, "match": yes and not no, "log": str(run_dir / "run.log")}
-    if not r["match"]:
+    if not r["match"] and diff:
         dbs = list(run_dir.glob("*.lvsdb"))
         if not dbs:
             raise ChainError(f"kit LVS of {cell} wrote no .lvsdb; see {run_dir / 'run.log'}")

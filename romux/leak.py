@@ -16,15 +16,15 @@ Conventions (stated in the report):
 """
 from __future__ import annotations
 
-import fcntl
 import itertools
 import json
 import math
 from functools import lru_cache
 
 from . import cells as C
+from . import simcache
 from .composites import COMPOSITES
-from .ngspice import header, run_many, corner, stscl_op, SimError
+from .ngspice import header, run_many, corner, stscl_op, SimError, cores
 from .paths import BUILD
 
 LEAK_CORNERS = ("typ", "slow")
@@ -82,12 +82,13 @@ def _levels(cell, st, vdd, lo):
 OPS = 8   # circuits per session: a cell with N states gets ceil(N/OPS) instances in each
 
 
-def deck(cn: str, reverse: bool = False):
-    """One ngspice session per corner. Its control block loads OPS circuits in turn (source,
-    op, remcirc): in circuit j every cell has ceil(N/OPS) instances holding states j, OPS+j, ...
+def deck(cn: str, reverse: bool = False, pick=None, ops: int = OPS):
+    """One ngspice session per corner. Its control block loads `ops` circuits in turn (source,
+    op, remcirc): in circuit j every cell has ceil(N/ops) instances holding states j, ops+j, ...
     Each circuit is solved from scratch: an op continued from another state's solution after
     `alter` was seen to settle at a point off by nA in this model set, so states never share
-    a solution. Returns (master deck, keys, {file: circuit})."""
+    a solution. `pick(states)` selects the states of a cell (all by default). Returns
+    (keys, {file: circuit}, {file: control lines}); master() groups circuits into sessions."""
     c0, op = corner(cn), stscl_op()
     vdd = c0["vdd"]
     lo = vdd - op["v_sw"]
@@ -95,13 +96,15 @@ def deck(cn: str, reverse: bool = False):
     k = 0
     for c in leak_cells():
         sts = states(c)
+        if pick is not None:
+            sts = pick(sts)
         if reverse:
             sts = sts[::-1]
-        for r in range(math.ceil(len(sts) / OPS)):
-            insts.append((k, c, sts[r * OPS:(r + 1) * OPS]))
+        for r in range(math.ceil(len(sts) / ops)):
+            insts.append((k, c, sts[r * ops:(r + 1) * ops]))
             k += 1
-    files, keys, ctrl = {}, [], []
-    for j in range(OPS):
+    files, keys, ctrls = {}, [], {}
+    for j in range(ops):
         lines = [header(cn, f"standby leakage, circuit {j}")]
         lines += [c.bench_text for c in COMPOSITES.values()]
         # the sleeping bias cell whose lines every standby STSCL gate sees
@@ -143,10 +146,15 @@ def deck(cn: str, reverse: bool = False):
             keys.append((key, c.name, sts[j]))
         lines.append(".end\n")
         files[f"circuit{j}.cir"] = "\n".join(lines)
-        ctrl += [f"source circuit{j}.cir", "op"] + meas + ["remcirc"]
-    master = (f"* standby leakage at corner {cn}: loads circuit0..{OPS - 1}.cir in turn\n"
-              ".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
-    return master, keys, files
+        ctrls[f"circuit{j}.cir"] = [f"source circuit{j}.cir", "op"] + meas + ["remcirc"]
+    return keys, files, ctrls
+
+
+def master(cn: str, names, ctrls) -> str:
+    """A session deck that loads the circuits `names` in turn."""
+    ctrl = [l for n in names for l in ctrls[n]]
+    return (f"* standby leakage at corner {cn}: loads {', '.join(names)} in turn\n"
+            ".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
 
 
 def _active_part(vdd, lo, op):
@@ -195,35 +203,70 @@ def _collect(res, keys):
     return {"cells": summary, "active": active}
 
 
-def _run(cns, reverse=False):
-    jobs, keys = {}, {}
-    for cn in cns:
-        name = f"leak_{cn}" + ("_rev" if reverse else "")
-        master, keys[name], files = deck(cn, reverse)
-        jobs[name] = (master, 600, files)
-    runs = run_many(jobs)
-    out = {}
-    for cn in cns:
-        name = f"leak_{cn}" + ("_rev" if reverse else "")
-        r = runs[name]
+def _sessions(cn, tag, files, ctrls, parts):
+    """Split the circuits of one corner over `parts` ngspice sessions (one per core): every
+    circuit is solved from scratch in any session, so the split changes no figure."""
+    names = list(files)
+    parts = max(1, min(parts, len(names)))
+    jobs = {}
+    for p in range(parts):
+        mine = names[p::parts]
+        jobs[f"{tag}_{p}" if parts > 1 else tag] = (
+            master(cn, mine, ctrls), 600, {n: files[n] for n in mine})
+    return jobs
+
+
+def _simulate(cn, tag, keys, files, ctrls, parts):
+    runs = run_many(_sessions(cn, tag, files, ctrls, parts))
+    res = {}
+    for r in runs.values():
         if isinstance(r, SimError):
             raise r
-        out[cn] = dict(_collect(r, keys[name]), corner=cn, **corner(cn))
-    return out
+        res.update(r)
+    return res
+
+
+def _key(cn, files, ctrls, extra=None):
+    return simcache.key(texts=[files[n] + "\n".join(ctrls[n]) for n in files], code=("leak.py", "cells.py"),
+                        extra={"corner": corner(cn), "op": stscl_op(), "extra": extra,
+                               "states": [(c.name, states(c)) for c in leak_cells()]})
 
 
 @lru_cache(maxsize=None)
 def results(cn: str, reverse: bool = False) -> dict:
-    """Leakage of one corner, simulated once per run and shared through build/leak/."""
-    p = BUILD / "leak" / (f"{cn}" + ("_rev" if reverse else "") + ".json")
-    p.parent.mkdir(parents=True, exist_ok=True)
-    with open(p.with_suffix(".lock"), "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        if p.exists():
-            return json.loads(p.read_text())
-        out = _run((cn,), reverse)[cn]
-        p.write_text(json.dumps(out, indent=1))
+    """Leakage of one corner, simulated once for its inputs and shared through
+    build/leak/<corner>.json (keyed by decks, netlists and code: tests and `make report` share
+    one computation). The circuits run in one session per core."""
+    keys, files, ctrls = deck(cn, reverse)
+    tag = f"leak_{cn}" + ("_rev" if reverse else "")
+
+    def compute():
+        res = _simulate(cn, tag, keys, files, ctrls, cores())
+        return dict(_collect(res, keys), corner=cn, **corner(cn))
+    return simcache.cached(BUILD / "leak" / f"{tag[5:]}.json", _key(cn, files, ctrls), compute)
+
+
+def sample(sts):
+    """The states a re-run re-solves: first, middle and last."""
+    idx = sorted({0, len(sts) // 2, len(sts) - 1})
+    return [sts[i] for i in idx]
+
+
+@lru_cache(maxsize=None)
+def rerun(cn: str = "typ") -> dict:
+    """Reproducibility re-run of a sample: every cell's sample() states, in the opposite order,
+    all in one circuit (other instances beside them, another session than results()).
+    Returns {cell: [{"state", "total", ...}]} like results()["cells"][cell]["rows"]."""
+    keys, files, ctrls = deck(cn, reverse=True, pick=sample, ops=1)
+
+    def compute():
+        res = _simulate(cn, f"leak_{cn}_rerun", keys, files, ctrls, 1)
+        out = {}
+        for k, name, st in keys:
+            iv, ii = res[f"{k}:vdd"], res[f"{k}:in"]
+            out.setdefault(name, []).append({"state": st, "i_vdd": iv, "i_in": ii, "total": iv + ii})
         return out
+    return simcache.cached(BUILD / "leak" / f"{cn}_rerun.json", _key(cn, files, ctrls, "rerun"), compute)
 
 
 def clear_cache():

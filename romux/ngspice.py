@@ -10,6 +10,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 
@@ -59,9 +61,43 @@ _ERR = re.compile(r"(error|fatal|abort|unknown|could not|can't find|not found|si
                   r"too many|no convergence|timestep too small)", re.I)
 
 
-def run(name: str, deck: str, timeout: int = 600, files: dict | None = None) -> dict:
+DURATIONS: dict = {}     # deck name -> seconds ngspice ran (0 when read back from the cache)
+_INPUTS = (".spiceinit", "deck.sp")
+
+
+def run(name: str, deck: str, timeout: int = 600, files: dict | None = None, cache: bool = False) -> dict:
     """Run one deck; returns {key: float} from its RES lines. `files` are written beside it
-    (circuits that the deck's control block loads with `source`)."""
+    (circuits that the deck's control block loads with `source`). With cache, a deck already
+    solved for the same inputs (deck, files, everything they include, the kit's .spiceinit:
+    romux/simcache.py) has its log and output files copied back from build/simcache/."""
+    if cache:
+        from . import simcache
+        k = simcache.key(texts=[deck, *(files or {}).values()], extra=sorted(files or {}))
+        hit = BUILD / "simcache" / k
+        if (hit / "ngspice.log").exists():
+            d = BUILD / "sim" / name
+            shutil.rmtree(d, ignore_errors=True)
+            shutil.copytree(hit, d)
+            shutil.copy(KIT_SPICEINIT, d / ".spiceinit")
+            (d / "deck.sp").write_text(deck)
+            for fname, text in (files or {}).items():
+                (d / fname).write_text(text)
+            DURATIONS[name] = 0.0
+            return _parse(name, (d / "ngspice.log").read_text(), 0)
+        d = BUILD / "sim" / name
+        shutil.rmtree(d, ignore_errors=True)      # only this run's outputs go into the cache
+        res = run(name, deck, timeout, files)
+        tmp = BUILD / "simcache" / f".{k}.{os.getpid()}.{threading.get_ident()}"
+        shutil.rmtree(tmp, ignore_errors=True)
+        tmp.mkdir(parents=True)
+        for f in d.iterdir():
+            if f.is_file() and f.name not in _INPUTS and f.name not in (files or {}):
+                shutil.copy(f, tmp / f.name)
+        try:
+            os.rename(tmp, hit)
+        except OSError:              # another process stored the same deck meanwhile
+            shutil.rmtree(tmp, ignore_errors=True)
+        return res
     for tool in ("ngspice",):
         if shutil.which(tool) is None:
             raise SimError(f"{tool} is not on PATH (install ngspice 45)")
@@ -75,10 +111,16 @@ def run(name: str, deck: str, timeout: int = 600, files: dict | None = None) -> 
         (d / fname).write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1",
                OMP_WAIT_POLICY="passive")   # spinning OpenMP threads starve each other on 2 cores
+    t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
                        text=True, timeout=timeout)
+    DURATIONS[name] = time.time() - t0
     log = p.stdout + p.stderr
     (d / "ngspice.log").write_text(log)
+    return _parse(name, log, p.returncode)
+
+
+def _parse(name: str, log: str, returncode: int) -> dict:
     res = {}
     for line in log.splitlines():
         if line.startswith("RES "):
@@ -89,9 +131,9 @@ def run(name: str, deck: str, timeout: int = 600, files: dict | None = None) -> 
                 raise SimError(f"ngspice deck {name}: unreadable result line {line!r}")
     bad = [l for l in log.splitlines() if _ERR.search(l) and not l.startswith("RES ")
            and "warning" not in l.lower()]
-    if p.returncode != 0 or "DONE" not in res:
+    if returncode != 0 or "DONE" not in res:
         msg = "\n".join(bad[:20]) or "\n".join(log.splitlines()[-20:])
-        raise SimError(f"ngspice failed on deck {name} (build/sim/{name}/deck.sp, exit {p.returncode}):\n{msg}")
+        raise SimError(f"ngspice failed on deck {name} (build/sim/{name}/deck.sp, exit {returncode}):\n{msg}")
     return res
 
 
@@ -100,12 +142,14 @@ def cores() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def run_many(jobs: dict, workers: int | None = None) -> dict:
-    """Run {name: deck or (deck, timeout, files)} in parallel; returns {name: results or SimError}."""
+def run_many(jobs: dict, workers: int | None = None, cache: bool = False) -> dict:
+    """Run {name: deck or (deck, timeout, files)} in parallel, started in the order given;
+    returns {name: results or SimError}. cache: see run()."""
     workers = workers or max(1, min(len(jobs), cores()))
     out = {}
     with ThreadPoolExecutor(workers) as ex:
-        futs = {n: ex.submit(run, n, *(d if isinstance(d, tuple) else (d,))) for n, d in jobs.items()}
+        futs = {n: ex.submit(run, n, *(d if isinstance(d, tuple) else (d, 600, None)), cache=cache)
+                for n, d in jobs.items()}
         for n, f in futs.items():
             try:
                 out[n] = f.result()

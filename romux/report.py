@@ -91,7 +91,8 @@ def leak_of(res, name):
 
 
 def gather():
-    leak.clear_cache()
+    """Leakage, delay/wake-up and truth results: what `make test` already computed for the same
+    inputs is read from build/ (romux/simcache.py keys), the rest simulated here."""
     with ThreadPoolExecutor(max(2, cores())) as ex:
         lk = dict(zip(ALL_LEAK, ex.map(leak.results, ALL_LEAK)))
         dyn = ex.submit(dynamic.results, "typ")

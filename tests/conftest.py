@@ -1,16 +1,17 @@
 import pytest
 import yaml
 
-from romux import truth, leak
+from romux import truth
 from romux import layout as L
 from romux.paths import ROOT, TECH
 
 
 def pytest_sessionstart(session):
-    """The controlling process starts every run from fresh simulations."""
+    """The controlling process starts every run from fresh simulations. Leakage results need no
+    clearing: build/leak/ is keyed by decks, netlists and code (romux/simcache.py), so a stored
+    result is only ever reused for exactly the inputs it was computed from."""
     if not hasattr(session.config, "workerinput"):
         truth.clear_cache()
-        leak.clear_cache()
 
 
 @pytest.fixture(scope="session")

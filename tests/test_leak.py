@@ -1,4 +1,5 @@
 """Milestone 1c proof: the standby leakage bench."""
+import json
 import math
 
 import pytest
@@ -15,11 +16,16 @@ def typ():
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_leakage_positive_finite_reproducible(cell, typ):
-    again = leak.results("typ", reverse=True)    # states solved in the opposite order
     for r in typ["cells"][cell]["rows"]:
         assert math.isfinite(r["total"]) and r["total"] > 0, f"{cell} {r['state']}: {r['total']}"
-    a, b = typ["cells"][cell]["avg"], again["cells"][cell]["avg"]
-    assert abs(a - b) <= 0.01 * a, f"{cell}: {a:.4g} A then {b:.4g} A"
+    # reproducible: a sample of each cell's states (first, middle, last) solved again, in the
+    # opposite order, in another circuit and session; each state within 1% of the full run
+    again = leak.rerun("typ")[cell]
+    assert len(again) == len(leak.sample(typ["cells"][cell]["rows"]))
+    rows = {json.dumps(r["state"], sort_keys=True): r["total"] for r in typ["cells"][cell]["rows"]}
+    for r in again:
+        a, b = rows[json.dumps(r["state"], sort_keys=True)], r["total"]
+        assert abs(a - b) <= 0.01 * a, f"{cell} {r['state']}: {a:.4g} A then {b:.4g} A"
 
 
 @pytest.mark.parametrize("corner", leak.LEAK_CORNERS)

@@ -31,11 +31,29 @@ def _net_count_schematic(cell):
     return len(nets)
 
 
+def _omitted(tmp_path_factory, net):
+    """One library GDS per tag, holding every cell with that tag, its wire:<net> omitted: one
+    KLayout build per tag instead of one per cell (built once per run, shared by the xdist
+    workers). Each cell's LVS below takes it as its top cell, so the other cells change nothing."""
+    import fcntl
+    import os
+    cells = [c for c in CELLS if net in WIRE[C.get(c).family]]
+    d = tmp_path_factory.getbasetemp()
+    d = d.parent if os.environ.get("PYTEST_XDIST_WORKER") else d
+    gds = d / f"omit_{net}.gds"
+    with open(d / f"omit_{net}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if not gds.exists():
+            L.build(d / f"omit_{net}.tmp.gds", cells=cells, omit=[f"wire:{net}"])
+            os.replace(d / f"omit_{net}.tmp.gds", gds)
+    return gds
+
+
 @pytest.mark.damage
 @pytest.mark.parametrize("cell,net", [(c, n) for c in CELLS for n in WIRE[C.get(c).family]])
-def test_wire_tag_opens_its_net(tmp_path, cell, net):
-    gds = L.build(tmp_path / "f.gds", cells=[cell], omit=[f"wire:{net}"])
-    r = L.lvs(cell, gds, tmp_path / "lvs")
+def test_wire_tag_opens_its_net(tmp_path, tmp_path_factory, cell, net):
+    gds = _omitted(tmp_path_factory, net)
+    r = L.lvs(cell, gds, tmp_path / "lvs", diff=False)
     assert not r["match"], f"omitting wire:{net} left {cell} matching"
     assert _net_count_extracted(tmp_path / "lvs", cell) == _net_count_schematic(cell) + 1, (
         f"wire:{net} omitted: expected exactly one net opened")

@@ -1,0 +1,6 @@
+import sys
+
+from .full import main
+
+main()
+sys.exit(0)
