@@ -10,6 +10,7 @@ from ..ngspice import run, run_many
 from ..paths import BUILD
 from .common import *  # noqa: F401,F403
 from .common import _crossings, _eng  # noqa: F401
+from .delay import _inst  # noqa: F401
 
 
 def conv_deck(cn, mode):

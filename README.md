@@ -67,7 +67,7 @@ Per-state currents are in `report/leakage_states.md`. Benches:
 - `romux/leak.py`: standby current of every input state of every cell, one ngspice session
   per corner (the session loads 8 small circuits in turn and solves each from scratch).
 - `romux/dynamic.py`: delay and wake-up (STSCL from SLEEP falling, tri-state from TE_B falling).
-- `romux/stscl.py` (`make stscl`, part of `make report`): the STSCL design study into
+- `romux/stscl/` (one module per study step; `make stscl`, part of `make report`): the STSCL design study into
   `build/stscl/*.csv` and `report/stscl.md`: drain-tied load sweep and n_p fit, operating
   point, bias loop over 15 PVT corners, DC transfer and butterfly noise margin, speed against
   tail current, converters, 200-run mismatch Monte Carlo. `tech/stscl.yaml` holds the
