@@ -243,7 +243,11 @@ def results(cn: str, reverse: bool = False) -> dict:
     def compute():
         res = _simulate(cn, tag, keys, files, ctrls, cores())
         return dict(_collect(res, keys), corner=cn, **corner(cn))
-    return simcache.cached(BUILD / "leak" / f"{tag[5:]}.json", _key(cn, files, ctrls), compute)
+    out = simcache.cached(BUILD / "leak" / f"{tag[5:]}.json", _key(cn, files, ctrls), compute)
+    for s in out["cells"].values():          # JSON keys are strings: the shares are ints
+        if "with_bias" in s:
+            s["with_bias"] = {int(n): v for n, v in s["with_bias"].items()}
+    return out
 
 
 def sample(sts):
