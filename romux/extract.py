@@ -113,7 +113,7 @@ def drop_floating(lines: list[str], i: int, ports: list[str]) -> list[str]:
     comment. Alone in a cell such a net is a node with no DC path, a singular matrix in every
     operating point of a deck holding the cell; in a row it is the neighbours' track."""
     end = next((j for j in range(i + 1, len(lines)) if lines[j].lower().startswith(".ends")), len(lines))
-    live, edges = set(ports), {}
+    live, edges = set(ports) | {"0"}, {}     # ngspice's ground is global
     for l in lines[i + 1:end]:
         f = l.split()
         if not f:
