@@ -2,10 +2,12 @@
 every arc of a CMOS cell on the kit's own table indices (read from the kit's Liberty).
 
 One ngspice session per cell per corner. It loads one small circuit per arc (the cell, its
-side inputs, a load capacitor, one pulse source) and runs every table point of that arc as its
-own transient in a row (`alter` of the load and of the pulse, then `tran`), writing each run's
+side inputs, a load capacitor, one PWL source) and runs every table point of that arc as its
+own transient in a row (`alter` of the load and of the PWL, then `tran`), writing each run's
 waveforms with `wrdata`; Python reads them and measures. Each transient holds one cell, so its
-time steps follow that cell's own edges only.
+time steps follow that cell's own edges only: a tight truncation-error tolerance (trtol,
+tech/characterize.yaml `steps`) makes them fine on the edges, and the maximum step, a sizeable
+fraction of the run, lets the long settle tails go in few steps.
 
 Arcs:
 - combinational: for every input, the side-input states where the output follows it (positive)
@@ -181,13 +183,10 @@ def _circuit(cell, arc, vdd, netlist, k):
         L.append("CL out 0 1f")
     for p, b in (arc["side"] or {}).items():
         L.append(f"V_{p} n_{p.lower()} 0 {vdd * b}")
-    if arc["type"] in ("combinational", "capacitance"):
-        L.append(f"VP inp 0 PULSE(0 {vdd} 1n 1n 1n 1n 10n)")
-    elif arc["type"] == "three_state_enable":
-        L.append(f"VP inp 0 PULSE({vdd} 0 1n 1n 1n 1n 10n)")
+    L.append(f"VP inp 0 PWL(0 0 1n {vdd})")
+    if arc["type"] == "three_state_enable":
         L.append(f".ic v(out)={vdd * (1 - arc['level'])}")
-    else:
-        L.append(f"VP inp 0 PULSE(0 {vdd} 1n 1n 1n 1n 10n)")
+    elif arc["type"] == "three_state_disable":
         L.append(f"RPULL out pull {SET['pull_kohm']}k")
         L.append(f"VPULL pull 0 {vdd * (1 - arc['level'])}")
     return "\n".join(L) + "\n.end\n"
@@ -198,8 +197,30 @@ def _points(cn):
     return [(i, j, s, l) for i, s in enumerate(sl) for j, l in enumerate(ld)]
 
 
+def _schedule(arc, slew, load, vdd):
+    """One table point's transient: the input's PWL corners (ns, V) and the stop time.
+    Combinational (and capacitance): a rise at t0 then a fall at t0 + h; tri-state: one edge."""
+    t0, typ = SET["t0"], arc["type"]
+    lo, hi = (vdd, 0.0) if typ == "three_state_enable" else (0.0, vdd)
+    r, h = _ramp(slew), _half(slew, load, typ)
+    pts = [(0.0, lo), (t0, lo), (t0 + r, hi)]
+    if typ in ("combinational", "capacitance"):
+        return pts + [(t0 + h, hi), (t0 + h + r, lo)], t0 + 2 * h
+    return pts, t0 + h
+
+
+def _pwl(pts):
+    return "[ " + " ".join(f"{t * 1e-9:.9g} {v:.6g}" for t, v in pts) + " ]"
+
+
 def deck(cell: str, cn: str, points=None):
-    """(master deck, {file: circuit}, [(arc k, i, j, file of its waveforms)])."""
+    """(master deck, {file: circuit}, [(arc k, i, j, file of its waveforms)], arcs).
+
+    Every table point is its own transient from its own operating point (a cell may hold a node
+    that takes far longer than `settle` to forget an earlier edge, so points do not share a run).
+    Its time steps: ngspice's truncation-error control with a tight trtol puts them where the
+    waveforms bend (the edges); max_step (a fraction of the run) only bounds the settle tails,
+    except at the pin-capacitance point, whose input charge is integrated over the whole run."""
     c0 = corner(cn)
     vdd = c0["vdd"]
     netlist, _ = netlist_for(cell)
@@ -207,30 +228,22 @@ def deck(cell: str, cn: str, points=None):
     pts = points or _points(cn)
     cells_arcs = arcs(cell)
     for k, arc in enumerate(cells_arcs):
-        files[f"arc{k}.cir"] = _circuit(cell, arc, vdd, netlist, k)
+        st = SET["steps"]["tristate" if arc["type"].startswith("three_state") else "combinational"]
+        files[f"arc{k}.cir"] = f".options trtol={st['trtol']}\n" + _circuit(cell, arc, vdd, netlist, k)
         ctrl.append(f"source arc{k}.cir")
         apts = pts
         if arc["type"] == "capacitance":
             ci = SET["cap_slew_index"]
             apts = [p for p in pts if p[0] == ci and p[1] == 0]
         for i, j, s, load in apts:
-            r, h = _ramp(s), _half(s, load, arc["type"])
-            t0 = SET["t0"]
-            if arc["type"] in ("combinational", "capacitance"):
-                pulse = [0, vdd, t0, r, r, h - r, 4 * h]
-                stop = t0 + 2 * h
-            elif arc["type"] == "three_state_enable":
-                pulse = [vdd, 0, t0, r, r, 2 * h, 4 * h]
-                stop = t0 + h
-            else:
-                pulse = [0, vdd, t0, r, r, 2 * h, 4 * h]
-                stop = t0 + h
+            sched, stop = _schedule(arc, s, load, vdd)
+            # the pin capacitance point: its input charge wants fine steps all along the run
+            step = stop * (SET["steps"]["cap_point_max_step"] if (i, j) == (SET["cap_slew_index"], 0)
+                           else st["max_step"])
             f = f"w{k}_{i}_{j}.txt"
-            step = stop / SET["points_per_run"]
             ctrl += ([f"alter CL = {load * 1e-12:.6g}"] if arc["type"] != "capacitance" else []) + [
-                     "alter @VP[pulse] = [ " + " ".join(f"{v * (1e-9 if n >= 2 else 1):.6g}"
-                                                        for n, v in enumerate(pulse)) + " ]",
-                     f"tran {step:.4g}n {stop:.6g}n",
+                     f"alter @VP[pwl] = {_pwl(sched)}",
+                     f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n",
                      f"wrdata {f} v({'inp' if arc['type'] == 'capacitance' else 'out'}) i(VDD) i(VP) i(VSS)",
                      "destroy all"]
             runs.append((k, i, j, f))
@@ -248,7 +261,7 @@ def deck(cell: str, cn: str, points=None):
 # ---------------------------------------------------------------- measurement
 def _cross(t, v, level, after, rising):
     """First time after `after` where v crosses level in the given direction (interpolated)."""
-    m = t >= after
+    m = t >= after - 1e-6           # ns: the time point on the input's corner may read a hair early
     tt, vv = t[m], v[m]
     s = vv >= level if rising else vv <= level
     idx = np.nonzero(s[1:] & ~s[:-1])[0]
@@ -259,7 +272,7 @@ def _cross(t, v, level, after, rising):
 
 
 def _integ(t, y, a, b):
-    m = (t >= a) & (t <= b)
+    m = (t >= a - 1e-6) & (t <= b + 1e-6)
     return float(np.trapezoid(y[m], t[m])) if m.sum() > 1 else 0.0
 
 
