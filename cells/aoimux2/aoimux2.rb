@@ -56,7 +56,14 @@ module Romux
     # contact-to-gate distance in the AOI row: a strip whose contact sits below a narrow P
     # row widens its Activ there (dog-bone), which needs Gat_d + Cnt_c
     def cgap
-      @wp < 2 * land + R['Cnt_c'] + R['Cnt_a'] ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
+      @wp < 2 * land + R['Cnt_c'] + R['Cnt_a'] || @wn < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9 ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
+    end
+
+    # the select inverter row's contact-to-gate distance: Gat_d + Cnt_c when its gates are
+    # narrower than a contactable strip (dog-bone strips), else Cnt_f
+    def sgap
+      w = [@dv[self.class::SEL[0]][:w], @dv[self.class::SEL[1]][:w]].min
+      w < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9 ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
     end
 
     def narrow_gap
@@ -124,7 +131,7 @@ module Romux
       @a1pin = grid
       u0min = @a1pin + D['strip_w'] + R['M1_b']
       @sd = ['sb'] + [nil] * (k - 1) + ['VSS']
-      su = row_xs(0.0, @l, @sd)
+      su = row_xs(0.0, @l, @sd, cgap: sgap)
       gap = 2 * head + R['Act_b']
       # output fingers: X and rail strips alternate, a rail strip last (the y pad beyond it)
       if stacked?
@@ -223,8 +230,8 @@ module Romux
       up = :upper
       d = @dv
       sel, out = self.class::SEL, self.class::OUT
-      @sn = row(:n, up, @u0, d[sel[0]][:w], @l, ['S'] * k, @sd, name: 'SN')
-      @spr = row(:p, up, @u0, d[sel[1]][:w], @l, ['S'] * k, @sd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'SP')
+      @sn = row(:n, up, @u0, d[sel[0]][:w], @l, ['S'] * k, @sd, name: 'SN', cgap: sgap)
+      @spr = row(:p, up, @u0, d[sel[1]][:w], @l, ['S'] * k, @sd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'SP', cgap: sgap)
       og = ['y'] * (k * @ng)
       rails2 = @od.each_index.select { |i| @od[i] == 'VSS' }.to_h { |i| [i, { n: 2 }] }
       rails1 = stacked? ? rails2.transform_values { { n: 1 } } : {}

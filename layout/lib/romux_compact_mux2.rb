@@ -138,7 +138,9 @@ module Romux
     end
 
     def cont_ys(kind, y0, y1, spec)
-      nmax = ((y1 - y0 - 2 * R['Cnt_c'] + R['Cnt_b']) / cpitch + 1e-9).floor
+      # a gate narrower than a contactable strip still gets one contact (its strip's Activ
+      # widens around it: dog-bone, see row)
+      nmax = [((y1 - y0 - 2 * R['Cnt_c'] + R['Cnt_b']) / cpitch + 1e-9).floor, 1].max
       n = [spec[:n] || nmax, nmax].min
       at = spec[:at] || :outer
       return [at] if at.is_a?(Numeric)
