@@ -1,6 +1,8 @@
-"""Proof of the STSCL operating point (issue 4), re-simulated at typ and slow: the bias loop
+"""Proof of the STSCL operating point (issues 4 and 9), re-simulated at typ and slow: the bias loop
 holds the swing, the sclmux2 noise margin has the stated margin, and the delay at I_tail
-matches the study table in report/stscl.md. Small benches only; `make stscl` runs the study."""
+matches the study table in report/stscl.md; and (issue 9) the 200-run Monte Carlo, the noise
+margin and bias loop over the 15 PVT corners, standby and SLEEP. `make stscl` runs the study."""
+import numpy as np
 import pytest
 
 from romux import stscl as S
@@ -33,3 +35,43 @@ def test_delay_matches_study_table(corner):
     ref = S.table_delay(corner)
     tol = S.study()["delay_tol"]
     assert abs(d / ref - 1) <= tol, f"{corner}: t_pd {d:.3e} s vs table {ref:.3e} s"
+
+
+# ---- issue 9: matching, every-corner noise margin, standby; each re-simulated here
+def test_monte_carlo_swing_and_snm():
+    mc = S.mc_study(tag="stscl_test_mc")
+    vsw, s = S.op()["v_sw"], S.study()
+    assert len(mc) == s["mc_runs"]
+    sw = np.array([m["swing1"] for m in mc])
+    nm = np.array([m["snm"] for m in mc])
+    sw3, nm3 = sw.mean() - 3 * sw.std(ddof=1), nm.mean() - 3 * nm.std(ddof=1)
+    assert sw3 >= s["mc_swing_min_frac"] * vsw, (
+        f"swing mean {sw.mean() * 1e3:.1f} mV sigma {sw.std(ddof=1) * 1e3:.1f} mV: mean - 3 sigma "
+        f"{sw3 * 1e3:.1f} mV < {s['mc_swing_min_frac'] * vsw * 1e3:.0f} mV")
+    assert nm3 > 0, f"SNM mean {nm.mean() * 1e3:.1f} mV sigma {nm.std(ddof=1) * 1e3:.1f} mV: mean - 3 sigma {nm3 * 1e3:.1f} mV"
+
+
+def test_pvt_noise_margin_every_path():
+    vsw, need = S.op()["v_sw"], S.study()["snm_pvt_min_frac"]
+    x = S.transfer_study(S.pvt_corners(), tag="stscl_test_pvt")
+    low = [(c, p, r["snm"]) for c, d in x.items() for p, r in d.items() if r["snm"] < need * vsw]
+    assert len(x) == 15 and all(len(d) == len(S.PATHS) for d in x.values())
+    assert not low, "SNM below " + f"{need:.2f} V_SW: " + ", ".join(f"{c} {p} {v / vsw:.3f}" for c, p, v in low)
+
+
+def test_bias_loop_every_pvt_corner():
+    vsw, tol = S.op()["v_sw"], S.study()["swing_tol"]
+    b = S.bias_study(S.pvt_corners(), tag="stscl_test_pvtbias")
+    bad = [(x["corner"], x["swing"]) for x in b if abs(x["swing"] / vsw - 1) > tol or not x["settled"]]
+    assert len(b) == 15 and not bad, ", ".join(f"{c}: {v * 1e3:.1f} mV" for c, v in bad)
+
+
+def test_standby_and_sleep():
+    s = S.study()
+    r = S.standby_study()
+    assert r["ratio"] <= s["standby_max_ratio"], (
+        f"{r['corner']}: sclmux2 + bias/{r['share']} {r['with_bias'] * 1e9:.3f} nA, "
+        f"sg13g2_mux2_1 {r['kit'] * 1e9:.2f} nA, ratio {r['ratio']:.3f}")
+    for c in S.TAIL_ONLY:
+        v = r["sleep"][c]
+        assert v["active"] > 0 and v["ratio"] < s["sleep_max_frac"], f"{c} slow: SLEEP high {v['ratio']:.2e} of active"
