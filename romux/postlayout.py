@@ -270,13 +270,13 @@ json.dump(out, sys.stdout)
 
 def stscl_results() -> list:
     """romux_sclmux2 (extracted, with the bias cell of the post-layout netlist) in the STSCL
-    delay bench of romux/stscl.py at I_tail x1, x10, x100, typ and slow; cached by content."""
+    delay bench of romux/stscl/speed.py at I_tail x1, x10, x100, typ and slow; cached by content."""
     rp, kp, ext = netlists()
     h = hashlib.sha256(_STSCL_CODE.encode() + repr(ITAIL_MULT).encode())
     for p in [rp, *ext.values()]:
         h.update(Path(p).read_bytes())
-    for m in ("stscl.py", "ngspice.py"):
-        h.update((ROOT / "romux" / m).read_bytes())
+    for m in [*sorted((ROOT / "romux" / "stscl").glob("*.py")), ROOT / "romux" / "ngspice.py"]:
+        h.update(m.read_bytes())
     out = POST / "stscl.json"
     if out.exists():
         d = json.loads(out.read_text())
@@ -297,7 +297,7 @@ def stscl_section() -> list[str]:
     laid = set(layout.lvs_cells())
     bias = "extracted" if "romux_sclbias" in laid else "schematic (romux_sclbias not laid)"
     L = ["## STSCL measured on extracted netlists", "",
-         f"romux/stscl.py's delay bench (a shaper gate, then the gate under test driving one gate (FO1) "
+         f"romux/stscl/speed.py's delay bench (a shaper gate, then the gate under test driving one gate (FO1) "
          f"or four (FO4), and square-wave bursts for the toggle rate: the highest burst frequency whose "
          f"output still swings 80% of 2 V_SW) on the post-layout netlist; bias cell {bias}. Swing: "
          "single-ended, half the settled differential peak-to-peak; tail current: the median supply "

@@ -66,12 +66,16 @@ Per-state currents are in `report/leakage_states.md`. Benches:
 - `romux/leak.py`: standby current of every input state of every cell, one ngspice session
   per corner (the session loads 8 small circuits in turn and solves each from scratch).
 - `romux/dynamic.py`: delay and wake-up (STSCL from SLEEP falling, tri-state from TE_B falling).
-- `romux/stscl.py` (`make stscl`, part of `make report`): the STSCL design study into
-  `build/stscl/*.csv` and `report/stscl.md`: drain-tied load sweep and n_p fit, operating
-  point, bias loop over 15 PVT corners, DC transfer and butterfly noise margin, speed against
-  tail current, converters, 200-run mismatch Monte Carlo. `tech/stscl.yaml` holds the
+- `romux/stscl/` (`make stscl` = `python -m romux.stscl`, part of `make report`): the STSCL design
+  study into `build/stscl/*.csv` and `report/stscl.md`, one module per step: `load` (drain-tied load
+  sweep and n_p fit), `bias` (bias loop over 15 PVT corners), `transfer` (DC transfer and butterfly
+  noise margin of every sclmux2/sclmux4 path), `speed` (speed against tail current, CMOS rivals),
+  `converters`, `montecarlo` (200-run mismatch Monte Carlo with the kit's own agauss mismatch),
+  `standby` (the leakage bench's sclmux2 + 1/16 bias cell against sg13g2_mux2_1, SLEEP against
+  active), `report`; `common` holds the operating point and deck pieces. `tech/stscl.yaml` holds the
   operating point (V_SW is single-ended: output low = VDD - V_SW), the study settings and the
-  proof tolerances.
+  proof tolerances. Sizing (issue 9): the tail is a long 1/4 um current-setting device (VBN1) under a
+  minimum-length off-state switch (VBN2); replica and reference copy it; loads 0.5/4 um.
 
 Only the markdown and small PNGs of `report/` are committed; raw data stays in `build/`.
 
