@@ -62,16 +62,15 @@ module Romux
       lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
       pw, ph = thin_load_size(d['MLP'][:w], d['MLP'][:l])
       @wn = Romux.snap([@xc + R['NW_b1'], @gr + sw + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
-      tw = d['MT2'][:w]
-      raise "#{@name}: MT2 and MT1 differ in width" unless (tw - d['MT1'][:w]).abs < 1e-9
-      @wyl = [nw['y0'], D['n_y0'] + d['MNI'][:w] + R['NW_d']].max
+      tw = [d['MT2'][:w], d['MT1'][:w]].max
+      @wyl = [nw['load_y0'], D['n_y0'] + d['MNI'][:w] + R['NW_d']].max
       wtop = D['n_y0'] + d['MDP'][:w] + R['NW_d']
       pad_top = D['n_y0'] + tw + D['pad_clear'] + R['Cnt_a'] / 2 + D['pad'] / 2
       wt = [wtop, D['n_y0'] + tw + R['NW_d'], pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max
-      under = H - [nw['y0'], wt].max - lh - (@wyl + ph) >= R['NW_b1'] - 1e-9
-      @wyu = [nw['y0'], under ? wt : wtop].max
+      under = H - [nw['load_y0'], wt].max - lh - (@wyl + ph) >= R['NW_b1'] - 1e-9
+      @wyu = [nw['load_y0'], under ? wt : wtop].max
       @gt = under ? @gr + SITE_W : pad_col_after(@wn + lw + R['NW_d'])
-      @nt = island(:n, :upper, island_after(@gt), tw, *@tl, name: 'TAIL', gate_tags: ['tail:MT2', 'tail:MT1'])
+      @nt = island(:n, :upper, island_after(@gt), tw, *@tl, ws: [d['MT2'][:w], d['MT1'][:w]], name: 'TAIL', gate_tags: ['tail:MT2', 'tail:MT1'])
       @gtr = pad_col_after(@nt.x1)
       ga = R['NW_e'] + thin_tap[0] + thin_gap + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
       gb = R['NW_c'] + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']

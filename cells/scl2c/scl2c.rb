@@ -62,10 +62,9 @@ module Romux
       @nq = island(:n, up, island_after(@g0), d['MQP'][:w], [['A_P', d['MQP'][:l]], ['A_N', d['MQN'][:l]]], ['d1', 't', 'd2'], name: 'Q')
       @gr = pad_col_after(@nq.x1) + SITE_W   # a site off the pair: d2's Metal2 clears A_N's landings
       @gt = @gr + SITE_W
-      tw = d['MT2'][:w]
-      raise "#{@name}: MT2 and MT1 differ in width" unless (tw - d['MT1'][:w]).abs < 1e-9
+      tw = [d['MT2'][:w], d['MT1'][:w]].max
       @nt = island(:n, up, island_after(@gt), tw, [['VBN2', d['MT2'][:l]], ['VBN1', d['MT1'][:l]]], ['t', nil, 'VSS'],
-                   name: 'TAIL', gate_tags: ['tail:MT2', 'tail:MT1'])
+                   ws: [d['MT2'][:w], d['MT1'][:w]], name: 'TAIL', gate_tags: ['tail:MT2', 'tail:MT1'])
       @gtr = pad_col_after(@nt.x1)
       @gs = @gtr + SITE_W
       @ns = island(:n, up, island_after(@gs), d['MSL'][:w], [['SLEEP', d['MSL'][:l]]], ['o', 'VSS'], name: 'SL')

@@ -105,7 +105,7 @@ module Romux
       nw = T['nwell']
       lw, lh = thin_load_size(w('MRL'), l('MRL'))
       @wr = Romux.snap([@xv + R['NW_b1'], @u.last[2] + D['strip_w'] / 2 + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
-      @wyr = [nw['y0'], D['n_y0'] + @u.map { |i, _, _| i.y1 - i.y0 }.max + R['NW_d']].max
+      @wyr = [nw['load_y0'], D['n_y0'] + @u.map { |i, _, _| i.y1 - i.y0 }.max + R['NW_d']].max
       self.width = [@wr + lw + nw['load_keepout'], @xv + nw['x_overhang']].max
       @lr = thin_load(up, @wr, @wyr, w('MRL'), l('MRL'), 'rep', 'MRL', drain_left: true)
     end

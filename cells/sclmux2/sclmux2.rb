@@ -41,7 +41,7 @@ module Romux
       lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
       wtop = D['n_y0'] + [d['MD0P'][:w], d['MD1P'][:w]].max + R['NW_d']
       # the tail sits under the load well when its Activ keeps NW.d to it, else beside it
-      under = D['n_y0'] + d['MT2'][:w] + R['NW_d'] <= [wtop, nw['y0']].max + 1e-9 ||
+      under = D['n_y0'] + d['MT2'][:w] + R['NW_d'] <= [wtop, nw['load_y0']].max + 1e-9 ||
               D['n_y0'] + [d['MT2'][:w], d['MT1'][:w]].max + R['NW_d'] + lh <= MID - R['NW_b1'] / 2 - 1e-9
       if under   # the load's gate poly (its Activ - Gat.c) keeps Gat.b from the tail's pad poly
         tw = d['MT2'][:w]
@@ -49,10 +49,9 @@ module Romux
         wtop = [wtop, D['n_y0'] + tw + R['NW_d'],
                 pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max
       end
-      @wyu = [nw['y0'], wtop].max
+      @wyu = [nw['load_y0'], wtop].max
       @gt = under ? @gr0 + SITE_W : pad_col_after(@wn + lw + R['NW_d'])
-      raise "#{@name}: tail wider than MT2/MT1 differ" unless (d['MT2'][:w] - d['MT1'][:w]).abs < 1e-9
-      @nt = island(:n, up, island_after(@gt), d['MT2'][:w], *@tl, name: 'TAIL',
+      @nt = island(:n, up, island_after(@gt), d['MT2'][:w], *@tl, ws: [d['MT2'][:w], d['MT1'][:w]], name: 'TAIL',
                    gate_tags: ['tail:MT2', 'tail:MT1'])
       vdd_right = @wn + lw - R['NW_c'] - R['Cnt_c'] - R['Cnt_a'] / 2
       @gtr = pad_col_after(@nt.x1)
@@ -65,7 +64,7 @@ module Romux
       @gs1 = gate_col(@ns, 1)
       @wp = Romux.snap([nw['load_keepout'], @gs1 + sw + R['M1_b'] - thin_m1_left(false)].max, R['grid'])
       pw, ph = thin_load_size(d['MLP'][:w], d['MLP'][:l])
-      @wyl = [nw['y0'], D['n_y0'] + d['MSP'][:w] + R['NW_d']].max
+      @wyl = [nw['load_y0'], D['n_y0'] + d['MSP'][:w] + R['NW_d']].max
       gap = (H - @wyu - lh) - (@wyl + ph)
       raise "#{@name}: load wells #{gap.round(3)} um apart (< NW.b1)" if gap < R['NW_b1'] - 1e-9
       self.width = [@gr1 + SITE_W, @wn + lw + nw['load_keepout'], @wp + pw + nw['load_keepout'],

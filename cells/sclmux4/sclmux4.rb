@@ -54,7 +54,7 @@ module Romux
       @wp = Romux.snap([nw['load_keepout'], s1p + sw + R['M1_b'] - thin_m1_left(false)].max, R['grid'])
       @wp_min = @wp
       raise "#{@name}: the X_P load does not fit over S1's first gate" if @wp + pw > @pins_lo[3][2] - sw - R['M1_b']
-      @wyl = [nw['y0'], D['n_y0'] + [d['MS0AP'][:w], d['MS1P'][:w], d['MS0BP'][:w]].max + R['NW_d']].max
+      @wyl = [nw['load_y0'], D['n_y0'] + [d['MS0AP'][:w], d['MS1P'][:w], d['MS0BP'][:w]].max + R['NW_d']].max
       # upper half: D0 D1, the tail under the X_N load, D2 D3 at the right end
       @g = []
       @nd = []
@@ -62,15 +62,14 @@ module Romux
       gr1 = @g[1][1]
       @wn = Romux.snap([nw['load_keepout'], gr1 + sw + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
       lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
-      tw = d['MT2'][:w]
-      raise "#{@name}: MT2 and MT1 differ in width" unless (tw - d['MT1'][:w]).abs < 1e-9
+      tw = [d['MT2'][:w], d['MT1'][:w]].max
       wtop = D['n_y0'] + d['MD0P'][:w] + R['NW_d']
       pad_top = D['n_y0'] + tw + D['pad_clear'] + R['Cnt_a'] / 2 + D['pad'] / 2
       wt = [wtop, D['n_y0'] + tw + R['NW_d'], pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max
-      under = H - [nw['y0'], wt].max - lh - (@wyl + ph) >= R['NW_b1'] - 1e-9
-      @wyu = [nw['y0'], under ? wt : wtop].max
+      under = H - [nw['load_y0'], wt].max - lh - (@wyl + ph) >= R['NW_b1'] - 1e-9
+      @wyu = [nw['load_y0'], under ? wt : wtop].max
       @gt = under ? gr1 + SITE_W : pad_col_after(@wn + lw + R['NW_d'])
-      @nt = island(:n, :upper, island_after(@gt), tw, *@tl, name: 'TAIL', gate_tags: ['tail:MT2', 'tail:MT1'])
+      @nt = island(:n, :upper, island_after(@gt), tw, *@tl, ws: [d['MT2'][:w], d['MT1'][:w]], name: 'TAIL', gate_tags: ['tail:MT2', 'tail:MT1'])
       @gtr = pad_col_after(@nt.x1)
       vdd_right = @wn + lw - R['NW_c'] - R['Cnt_c'] - R['Cnt_a'] / 2
       gl2 = [@gtr + 2 * SITE_W, Romux.snap(vdd_right + 2 * sw + R['M1_b'])].max   # X_N pin between

@@ -190,8 +190,15 @@ module Romux
     # spans: {strip index => [y0, y1]} (half-local) limits that strip's contacts and Metal1 to
     # a part of the Activ height (a Metal1 bar passes beside its end); ybase: the row's outer
     # Activ edge when not the template's (n_y0 / p_y1)
-    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil, spans: {}, ybase: nil)
-      y0, y1 = kind == :n ? [ybase || D['n_y0'], (ybase || D['n_y0']) + w] : [(ybase || D['p_y1']) - w, ybase || D['p_y1']]
+    # ws: a width per gate (a stepped island, e.g. a narrow switch over a wide long tail device):
+    # each diffusion is as wide as its wider gate; an uncontacted node between gates of
+    # different widths steps in its middle. w is then ignored.
+    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil, spans: {}, ybase: nil, ws: nil)
+      ws ||= [w] * gates.size
+      w = ws.max
+      base = kind == :n ? (ybase || D['n_y0']) : (ybase || D['p_y1'])
+      yspan = ->(ww) { kind == :n ? [base, base + ww] : [base - ww, base] }
+      y0, y1 = yspan.call(w)
       cw = R['Cnt_a'] + 2 * R['Cnt_c']
       neck = w < cw - 1e-9
       cy0, cy1 = !neck ? [y0, y1] : (kind == :n ? [y0, y0 + cw] : [y1 - cw, y1])
@@ -199,33 +206,52 @@ module Romux
       x = x0
       strips = []
       gx = []
+      segs = []     # [xa, xb, width] of the Activ
       diffs.each_with_index do |net, i|
         first = i.zero?
         last = i == diffs.size - 1
+        xs = x
+        dw = [first ? nil : ws[i - 1], last ? nil : ws[i]].compact.max
         if net
           cx = first ? x + R['Cnt_c'] : x + off
-          strips << [net, cx + R['Cnt_a'] / 2]
-          sy0, sy1 = spans[i] || [cy0, cy1]
+          sy0, sy1 = spans[i] || (dw < w - 1e-9 ? yspan.call(dw) : [cy0, cy1])
+          strips << [net, cx + R['Cnt_a'] / 2, [sy0, sy1]]
           contacts(half, cx, sy0, sy1, net, name)
           hbox('Activ', half, cx - R['Cnt_c'], cy0, cx + R['Cnt_a'] + R['Cnt_c'], cy1) if neck
           x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : off)
+        elsif !first && !last && (ws[i - 1] - ws[i]).abs > 1e-9
+          # a step: the wide part keeps Act.c past its gate, the step Gat.d from the narrow
+          # gate's poly
+          x += [R['Gat_b'], R['Gat_d'] + R['Act_c']].max
         else
           x += R['Gat_b']
         end
+        if !first && !last && !net && (ws[i - 1] - ws[i]).abs > 1e-9
+          xm = ws[i - 1] < ws[i] ? xs + R['Gat_d'] : x - R['Gat_d']
+          segs << [xs, xm, ws[i - 1]] << [xm, x, ws[i]]
+        else
+          segs << [xs, x, dw]
+        end
         next if last
         l = gates[i][1]
-        gx << [gates[i][0], x, x + l]
+        gx << [gates[i][0], x, x + l, ws[i]]
+        segs << [x, x + l, ws[i]]
         x += l
       end
-      hbox('Activ', half, x0, y0, x, y1, tag: "activ:#{name}")
+      if ws.uniq.size == 1
+        hbox('Activ', half, x0, y0, x, y1, tag: "activ:#{name}")
+      else
+        segs.each { |a, b, ww| hbox('Activ', half, a, yspan.call(ww)[0], b, yspan.call(ww)[1], tag: "activ:#{name}") }
+      end
       if kind == :p
         # pSD over the PMOS is drawn as the row band (rails step); nothing here
       end
-      gx.each_with_index do |(_, a, b), i|
+      gx.each_with_index do |(_, a, b, ww), i|
         tg = gate_tags ? gate_tags[i] : "gate:#{name}"
-        hbox('GatPoly', half, a, y0 - R['Gat_c'], b, y1 + R['Gat_c'], tag: tg)
+        ga, gb = yspan.call(ww)
+        hbox('GatPoly', half, a, ga - R['Gat_c'], b, gb + R['Gat_c'], tag: tg)
       end
-      Island.new(kind, half, x0, x, y0, y1, strips, gx, cy0, cy1)
+      Island.new(kind, half, x0, x, y0, y1, strips, gx.map { |g| g[0, 3] }, cy0, cy1)
     end
 
     def contacts(half, cx, y0, y1, net, name)
@@ -634,9 +660,16 @@ module Romux
       yy(isl.half, (isl.y0 + isl.y1) / 2)
     end
 
+    # the centre (cell y) of a strip's contacts
+    def strip_mid(isl, net)
+      s = isl.strips.find { |n, _| n == net }
+      return mid(isl) unless s && s[2]
+      yy(isl.half, (s[2][0] + s[2][1]) / 2)
+    end
+
     def strip_via(isl, net, y, dir: :h)
       x = sx(isl, net)
-      m1v(x, y, mid(isl))
+      m1v(x, y, strip_mid(isl, net))
       via(x, y, dir: dir)
       x
     end
