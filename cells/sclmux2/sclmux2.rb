@@ -59,7 +59,7 @@ module Romux
       @nd1 = island(:n, up, island_after(@gl1), d['MD1P'][:w], *@d1, name: 'D1')
       @gr1 = pad_col_after(@nd1.x1)
       # lower half: the select pair, pads inside its long gates
-      @ns = island(:n, :lower, island_after(0), d['MSP'][:w], *@sl, name: 'SEL')
+      @ns = island(:n, :lower, island_after(0), d['MSP'][:w], *@sl, name: 'SEL', sd_ext: ext_for(d['MSP'][:l], 1.0))
       @gs0 = gate_col(@ns, 0)
       @gs1 = gate_col(@ns, 1)
       @wp = Romux.snap([nw['load_keepout'], @gs1 + sw + R['M1_b'] - thin_m1_left(false)].max, R['grid'])

@@ -11,6 +11,8 @@ require_relative '../../layout/lib/romux_layout'
 module Romux
   class SCLMux4 < DeviceCell
     FAMILY = 'sclmux4'
+    S0_LEFF = 1.0    # diffusion spacing of the S0 pairs as for a 1 um gate (pads inside)
+    S1_LEFF = 1.5    # S1's second diffusion: room for the X_P pin between its pad and e1
 
     def rails
       scl_rails
@@ -44,9 +46,33 @@ module Romux
       nw = T['nwell']
       sw = D['strip_w'] / 2
       # lower half first (it sets the width): S0A, S1, S0B, pads inside the gates
-      @ns0a = island(:n, :lower, island_after(0), d['MS0AP'][:w], *@s0a, name: 'S0A')
-      @ns1 = island(:n, :lower, island_after(pad_col_after(@ns0a.x1)), d['MS1P'][:w], *@s1, name: 'S1')
-      @ns0b = island(:n, :lower, island_after(pad_col_after(@ns1.x1)), d['MS0BP'][:w], *@s0b, name: 'S0B')
+      # the select gates are minimum length: their diffusions are drawn as long as gates of
+      # S0_LEFF would take (pads inside, as the routing expects); S1's first diffusion holds the
+      # X_P load between S1's pads, its second the X_P pin
+      # upper D0 D1 first: the X_N load after them sets where the X_P load goes
+      @g = []
+      @nd = []
+      2.times { |i| isl, a, b = dpair(i, i.zero? ? D['edge_margin'] : @g.last[1] + SITE_W); @nd << isl; @g << [a, b] }
+      gr1 = @g[1][1]
+      @wn = Romux.snap([nw['load_keepout'], gr1 + sw + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
+      ga = R['NW_e'] + thin_tap[0] + thin_gap + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
+      gb = R['NW_c'] + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
+      e0 = ext_for(d['MS0AP'][:l], S0_LEFF)
+      @ns0a = island(:n, :lower, island_after(0), d['MS0AP'][:w], *@s0a, name: 'S0A', sd_ext: e0)
+      pw, = thin_load_size(d['MLP'][:w], d['MLP'][:l])
+      g1 = pad_col_after(@ns0a.x1)
+      se0 = g1 + SITE_W                                  # S1's e0 strip
+      clear = D['strip_w'] + R['M1_b']
+      s1n = Romux.snap(se0 + clear)
+      wp = Romux.snap([nw['load_keepout'], s1n + sw + R['M1_b'] - thin_m1_left(false), @wn + ga - gb].max, R['grid'])
+      pitch = wp + pw + sw + R['M1_b'] + SITE_W - clear - se0   # t strip: S1_P's pad after the load
+      l1 = d['MS1P'][:l]
+      neck = d['MS1P'][:w] < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9
+      off = neck ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
+      x0 = Romux.snap(pitch - 2 * off - R['Cnt_a'] - l1, R['grid'])   # all after the gate: its pad beside it
+      x1 = ext_for(l1, S1_LEFF)
+      @ns1 = island(:n, :lower, island_after(g1), d['MS1P'][:w], *@s1, name: 'S1', sd_ext: [[0.0, x0], x1])
+      @ns0b = island(:n, :lower, island_after(pad_col_after(@ns1.x1)), d['MS0BP'][:w], *@s0b, name: 'S0B', sd_ext: e0)
       @pins_lo = [[@ns0a, 0, 'S0_N'], [@ns0a, 1, 'S0_P'], [@ns1, 0, 'S1_N'], [@ns1, 1, 'S1_P'],
                   [@ns0b, 0, 'S0_N'], [@ns0b, 1, 'S0_P']].map { |isl, gi, net| [isl, gi, gate_col(isl, gi), net] }
       pw, ph = thin_load_size(d['MLP'][:w], d['MLP'][:l])
@@ -56,11 +82,6 @@ module Romux
       raise "#{@name}: the X_P load does not fit over S1's first gate" if @wp + pw > @pins_lo[3][2] - sw - R['M1_b']
       @wyl = [nw['load_y0'], D['n_y0'] + [d['MS0AP'][:w], d['MS1P'][:w], d['MS0BP'][:w]].max + R['NW_d']].max
       # upper half: D0 D1, the tail under the X_N load, D2 D3 at the right end
-      @g = []
-      @nd = []
-      2.times { |i| isl, a, b = dpair(i, i.zero? ? D['edge_margin'] : @g.last[1] + SITE_W); @nd << isl; @g << [a, b] }
-      gr1 = @g[1][1]
-      @wn = Romux.snap([nw['load_keepout'], gr1 + sw + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
       lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
       tw = [d['MT2'][:w], d['MT1'][:w]].max
       wtop = D['n_y0'] + d['MD0P'][:w] + R['NW_d']
@@ -78,8 +99,6 @@ module Romux
       gl2 = [gl2, Romux.snap(lo_w) - SITE_W - blk].max
       2.times { |i| isl, a, b = dpair(i + 2, i.zero? ? gl2 : @g.last[1] + SITE_W); @nd << isl; @g << [a, b] }
       # the X_P load's gate under the X_N load's gate, so the VBP strap finds a column in both
-      ga = R['NW_e'] + thin_tap[0] + thin_gap + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
-      gb = R['NW_c'] + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
       @wp = [@wp_min, Romux.snap(@wn + ga - gb, R['grid'])].max
       raise "#{@name}: the X_P load does not fit over S1's first gate" if @wp + pw > @pins_lo[3][2] - sw - R['M1_b']
       gap = (H - @wyu - lh) - (@wyl + ph)

@@ -190,11 +190,15 @@ module Romux
     # spans: {strip index => [y0, y1]} (half-local) limits that strip's contacts and Metal1 to
     # a part of the Activ height (a Metal1 bar passes beside its end); ybase: the row's outer
     # Activ edge when not the template's (n_y0 / p_y1)
+    # sd_ext: extra diffusion between each gate and its contacted strips (per gate, or per gate
+    # [before, after]) (a minimum-length gate
+    # then gets a grid pad column above it, clear of both strips' Metal1: see Cell#sel_ext)
     # ws: a width per gate (a stepped island, e.g. a narrow switch over a wide long tail device):
     # each diffusion is as wide as its wider gate; an uncontacted node between gates of
     # different widths steps in its middle. w is then ignored.
-    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil, spans: {}, ybase: nil, ws: nil)
+    def island(kind, half, x0, w, gates, diffs, name: nil, gate_tags: nil, spans: {}, ybase: nil, ws: nil, sd_ext: 0.0)
       ws ||= [w] * gates.size
+      ext = (sd_ext.is_a?(Array) ? sd_ext : [sd_ext] * gates.size).map { |e| e.is_a?(Array) ? e : [e, e] }
       w = ws.max
       base = kind == :n ? (ybase || D['n_y0']) : (ybase || D['p_y1'])
       yspan = ->(ww) { kind == :n ? [base, base + ww] : [base - ww, base] }
@@ -213,12 +217,12 @@ module Romux
         xs = x
         dw = [first ? nil : ws[i - 1], last ? nil : ws[i]].compact.max
         if net
-          cx = first ? x + R['Cnt_c'] : x + off
+          cx = first ? x + R['Cnt_c'] : x + off + ext[i - 1][1]
           sy0, sy1 = spans[i] || (dw < w - 1e-9 ? yspan.call(dw) : [cy0, cy1])
           strips << [net, cx + R['Cnt_a'] / 2, [sy0, sy1]]
           contacts(half, cx, sy0, sy1, net, name)
           hbox('Activ', half, cx - R['Cnt_c'], cy0, cx + R['Cnt_a'] + R['Cnt_c'], cy1) if neck
-          x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : off)
+          x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : off + ext[i][0])
         elsif !first && !last && (ws[i - 1] - ws[i]).abs > 1e-9
           # a step: the wide part keeps Act.c past its gate, the step Gat.d from the narrow
           # gate's poly
@@ -679,8 +683,21 @@ module Romux
       _, a, b = isl.gates[gi]
       off = pad_clear_x + R['Cnt_c'] - R['Cnt_f']
       x = Romux.snap(a + off)
-      raise "#{@name}: gate #{gi} of #{isl.strips.inspect} too short for a grid pad" if x > b - off + 1e-9
+      return x if x <= b - off + 1e-9
+      # a short gate in a long diffusion (Cell#island sd_ext): the first grid column right of
+      # the strip before it whose pad Metal1 clears that strip and the one after it
+      clear = D['strip_w'] + R['M1_b']
+      lft = isl.strips.map { |st| st[1] }.select { |v| v < a }.max
+      rgt = isl.strips.map { |st| st[1] }.select { |v| v > b }.min
+      x = Romux.snap((lft || a) + clear)
+      raise "#{@name}: gate #{gi} of #{isl.strips.inspect} has no grid pad column" if rgt && x > rgt - clear + 1e-9
       x
+    end
+
+    # sd_ext that spaces a minimum-length gate's strips as a gate of length l_eff would (the
+    # pads, pins and wires of a layout drawn for that length then fit as they did)
+    def ext_for(l, l_eff)
+      [(l_eff - l) / 2, 0.0].max
     end
 
     # Via2 + Metal3 down from (x, ya) to (x, yb): a net joining the halves
