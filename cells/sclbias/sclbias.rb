@@ -20,8 +20,8 @@ module Romux
     def devices
       @dv.each_key { |m| single_finger!(m, m) }
       same = ->(a, b) { raise "#{@name}: #{a} and #{b} must match in W" unless (@dv[a][:w] - @dv[b][:w]).abs < 1e-9 }
-      same['MK3', 'MNI']; same['MK1', 'MK2']; same['MO3', 'MO4']; same['MA2', 'MA1']
-      same['MO1', 'MO2']; same['MO6', 'MO5']; same['MR2', 'MR1']
+      same['MK3', 'MNI']; same['MK1', 'MK2']; same['MO3', 'MO4']; 
+      same['MO1', 'MO2']
     end
 
     def l(m)
@@ -90,7 +90,8 @@ module Romux
                [%w[MR2 MR1], [['VBN2', l('MR2')], ['VBN1', l('MR1')]], ['rep', nil, 'VSS'], 'U4']]
       specs.each do |devs, gates, diffs, name|
         tags = name == 'U4' ? ['tail:MR2', 'tail:MR1'] : (name == 'U3' ? ['tail:MO6', 'tail:MO5'] : nil)
-        isl = island(:n, up, island_after(g), w(devs[0]), gates, diffs, name: name, gate_tags: tags)
+        isl = island(:n, up, island_after(g), w(devs[0]), gates, diffs, name: name, gate_tags: tags,
+                     ws: devs.map { |m| w(m) })
         gr = pad_col_after(isl.x1)
         @u << [isl, g, gr]
         g = gr + SITE_W
@@ -169,7 +170,7 @@ module Romux
       m1v(sx(ui, 'r1'), yr - sw, mid(ui)); m1h(yr, sx(ui, 'r1') - sw, ur)
       xi = sx(ui, 'IREF')
       raise "#{@name}: U1's IREF strip is not over the IREF wire" unless xi > [a, b].min - 1e-6 && xi < [a, b].max + 1e-6
-      m1v(xi, u[1], mid(ui)); via(xi, u[1]); m2pad(xi, u[1], :down); m3add.call(xi)
+      m1v(xi, u[1], strip_mid(ui, 'IREF')); via(xi, u[1]); m2pad(xi, u[1], :down); m3add.call(xi)
       m3v(xi, u[1], t[1], tag: 'm3:IREF')
       # r1: U1's r1 pad down to u1 and on Metal3 down to TG1's r1 strip: the column at the pad
       # with a jog on t3 when the pad is left of TG1's VBN1 tie, else over on u1 to a column

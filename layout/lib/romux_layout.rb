@@ -216,13 +216,21 @@ module Romux
         last = i == diffs.size - 1
         xs = x
         dw = [first ? nil : ws[i - 1], last ? nil : ws[i]].compact.max
+        # a stepped island's strip narrower than a contact: its own dog-bone
+        sneck = ws.uniq.size > 1 && dw < cw - 1e-9
+        soff = sneck ? R['Gat_d'] + R['Cnt_c'] : off
+        # a contacted step: its contacts keep Cnt.c from the step (Gat.d from the narrow gate)
+        step = !first && !last && (ws[i - 1] - ws[i]).abs > 1e-9
+        sl = step && ws[i - 1] < ws[i] ? [soff, R['Gat_d'] + R['Cnt_c']].max : soff
+        sr = step && ws[i - 1] > ws[i] ? [soff, R['Gat_d'] + R['Cnt_c']].max : soff
         if net
-          cx = first ? x + R['Cnt_c'] : x + off + ext[i - 1][1]
-          sy0, sy1 = spans[i] || (dw < w - 1e-9 ? yspan.call(dw) : [cy0, cy1])
+          cx = first ? x + R['Cnt_c'] : x + sl + ext[i - 1][1]
+          sy0, sy1 = spans[i] || (sneck ? yspan.call(cw) : (dw < w - 1e-9 ? yspan.call(dw) : [cy0, cy1]))
           strips << [net, cx + R['Cnt_a'] / 2, [sy0, sy1]]
           contacts(half, cx, sy0, sy1, net, name)
           hbox('Activ', half, cx - R['Cnt_c'], cy0, cx + R['Cnt_a'] + R['Cnt_c'], cy1) if neck
-          x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : off + ext[i][0])
+          hbox('Activ', half, cx - R['Cnt_c'], sy0, cx + R['Cnt_a'] + R['Cnt_c'], sy1) if sneck
+          x = cx + R['Cnt_a'] + (last ? R['Cnt_c'] : sr + ext[i][0])
         elsif !first && !last && (ws[i - 1] - ws[i]).abs > 1e-9
           # a step: the wide part keeps Act.c past its gate, the step Gat.d from the narrow
           # gate's poly
@@ -230,7 +238,9 @@ module Romux
         else
           x += R['Gat_b']
         end
-        if !first && !last && !net && (ws[i - 1] - ws[i]).abs > 1e-9
+        if !first && !last && (ws[i - 1] - ws[i]).abs > 1e-9
+          # the step keeps Gat.d from the narrow gate's end cap (a contacted strip steps right
+          # beside that gate, its contacts in the wide part)
           xm = ws[i - 1] < ws[i] ? xs + R['Gat_d'] : x - R['Gat_d']
           segs << [xs, xm, ws[i - 1]] << [xm, x, ws[i]]
         else
@@ -254,6 +264,9 @@ module Romux
         tg = gate_tags ? gate_tags[i] : "gate:#{name}"
         ga, gb = yspan.call(ww)
         hbox('GatPoly', half, a, ga - R['Gat_c'], b, gb + R['Gat_c'], tag: tg)
+      end
+      if ws.uniq.size > 1 && ws.min < cw - 1e-9    # a dog-bone strip may reach past the widest gate
+        cy0, cy1 = kind == :n ? [y0, [y1, y0 + cw].max] : [[y0, y1 - cw].min, y1]
       end
       Island.new(kind, half, x0, x, y0, y1, strips, gx.map { |g| g[0, 3] }, cy0, cy1)
     end
