@@ -41,10 +41,11 @@ module Romux
       lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
       wtop = D['n_y0'] + [d['MD0P'][:w], d['MD1P'][:w]].max + R['NW_d']
       # the tail sits under the load well when its Activ keeps NW.d to it, else beside it
-      under = D['n_y0'] + d['MT2'][:w] + R['NW_d'] <= [wtop, nw['load_y0']].max + 1e-9 ||
+      tmax = [d['MT2'][:w], d['MT1'][:w]].max
+      under = D['n_y0'] + tmax + R['NW_d'] <= [wtop, nw['load_y0']].max + 1e-9 ||
               D['n_y0'] + [d['MT2'][:w], d['MT1'][:w]].max + R['NW_d'] + lh <= MID - R['NW_b1'] / 2 - 1e-9
       if under   # the load's gate poly (its Activ - Gat.c) keeps Gat.b from the tail's pad poly
-        tw = d['MT2'][:w]
+        tw = tmax
         pad_top = D['n_y0'] + tw + D['pad_clear'] + R['Cnt_a'] / 2 + D['pad'] / 2
         wtop = [wtop, D['n_y0'] + tw + R['NW_d'],
                 pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max
