@@ -4,7 +4,8 @@
 # drain-tied well (tie:MRL) in the upper half.
 # Lower half: [pad SLEEP | N1: IREF (SLEEP) VSS (SLEEP) slb  under  P1: VDD (SLEEP) slb]
 #   [pads | TG1: r1 (slb/SLEEP) VBN1] [pad | N2: VBN1 (SLEEP) VSS (SLEEP) VBN2]
-#   [pads | TG2: VBN2 (slb/SLEEP) IREF] [P4: d1 (d1) VDD (d1) VBP, pads inside] [MC]
+#   [pads | TG2: VBN2 (slb/SLEEP) IREF] [P4: d1 (d1) VDD (d1) VBP (slb) VDD, pads inside, the
+#   VBP clamp MKP's pad after it] [MC]
 # Upper half: [pad IREF | U1: IREF (IREF) r1 (r1) VSS | pad r1] [pad rep | U2: d1 (rep) ot
 #   (VSW) VBP | pad VSW] [pad VBN2 | U3: ot (VBN2) . (VBN1) VSS | pad VBN1]
 #   [pad VBN2 | U4: rep (VBN2) . (VBN1) VSS | pad VBN1]
@@ -80,7 +81,8 @@ module Romux
       @n4 = island(:n, lo, x, w('MSN2'), [['slb', l('MSN2')]], ['VBN2', 'IREF'], name: 'TG2N')
       @p3 = island(:p, lo, x, w('MSP2'), [['SLEEP', l('MSP2')]], ['VBN2', 'IREF'], name: 'TG2P')
       x = island_after(pad_col_after([@n4.x1, @p3.x1].max))
-      @p4 = island(:p, lo, x, w('MO3'), [['d1', l('MO3')], ['d1', l('MO4')]], ['d1', 'VDD', 'VBP'], name: 'P4')
+      @p4 = island(:p, lo, x, w('MO3'), [['d1', l('MO3')], ['d1', l('MO4')], ['slb', l('MKP')]], ['d1', 'VDD', 'VBP', 'VDD'],
+                   name: 'P4', ws: [w('MO3'), w('MO4'), w('MKP')])
       # ---- upper half
       @u = []
       g = D['edge_margin']
@@ -98,7 +100,7 @@ module Romux
       end
       # MC across the middle: W along y centred on the VDD line
       # (right of the upper row where its NMOS would sit within NW.d of MC's well)
-      x = Romux.snap(@p4.x1 + R['Act_b'] + 2 * R['pSD_c'], R['grid'])
+      x = [Romux.snap(@p4.x1 + R['Act_b'] + 2 * R['pSD_c'], R['grid']), island_after(pad_col_after(@p4.x1))].max
       hi = @u.select { |i, _, _| H - (i.y1 - i.y0) - D['n_y0'] < MID + w('MC') / 2 + R['NW_c'] + R['NW_d'] }
       hi.each { |i, _, gr| x = [x, Romux.snap(gr + D['pad'] / 2 + R['Gat_d'] + R['NW_c'] + R['NW_d'], R['grid'])].max }
       @mc = island(:p, lo, x, w('MC'), [['VBP', l('MC')]], ['VDD', 'VDD'], name: 'MC', ybase: MID + w('MC') / 2)
@@ -123,7 +125,7 @@ module Romux
         @m3 << x
       end
       # rails and local ties
-      to_rail(@n1, 'VSS'); to_rail(@n2, 'VSS'); to_rail(@p1, 'VDD'); to_rail(@p4, 'VDD')
+      to_rail(@n1, 'VSS'); to_rail(@n2, 'VSS'); to_rail(@p1, 'VDD')
       [0, 2, 3].each { |k| to_rail(@u[k][0], 'VSS') }
       m1v(sx(@mc, 'VDD'), MID, mid(@mc))
       @mc.strips.each { |_, x| m1v(x, yy(:lower, @mc.y0 + 0.1), yy(:lower, @mc.y1 - 0.1)) }
@@ -140,8 +142,11 @@ module Romux
       end
       p2 = two_pad(@n2, @g4, 'SLEEP'); m1v(@g4, p2[0], t[2]); via(@g4, t[2]); xs << @g4
       m2h(t[2], xs.min, xs.max, tag: 'm2:SLEEP')
-      # slb on t0: N1/P1's slb strip, TG1/TG2's NMOS pads
+      # slb on t0: N1/P1's slb strip, TG1/TG2's NMOS pads, the VBP clamp's pad (after P4)
       xb = [sx(@n1, 'slb')]; via(xb[0], t[0])
+      gk = pad_col_after(@p4.x1)
+      pk = gate_pad(@p4, 2, gk, 'slb'); m1v(gk, pk[0], t[0]); via(gk, t[0]); xb << gk
+      @p4.strips.each { |n, xv4, sp| m1v(xv4, MID, yy(:lower, (sp[0] + sp[1]) / 2)) if n == 'VDD' }
       [[@n3, @g2], [@n4, @g3]].each do |n, g|
         pp = gate_pad(n, 0, g, 'slb'); m1v(g, pp[0], t[0]); via(g, t[0]); xb << g
       end

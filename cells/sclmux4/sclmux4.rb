@@ -11,8 +11,6 @@ require_relative '../../layout/lib/romux_layout'
 module Romux
   class SCLMux4 < DeviceCell
     FAMILY = 'sclmux4'
-    S0_LEFF = 1.0    # diffusion spacing of the S0 pairs as for a 1 um gate (pads inside)
-    S1_LEFF = 1.5    # S1's second diffusion: room for the X_P pin between its pad and e1
 
     def rails
       scl_rails
@@ -57,21 +55,26 @@ module Romux
       @wn = Romux.snap([nw['load_keepout'], gr1 + sw + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
       ga = R['NW_e'] + thin_tap[0] + thin_gap + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
       gb = R['NW_c'] + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
-      e0 = ext_for(d['MS0AP'][:l], S0_LEFF)
+      # select gates are minimum length in long diffusions: each pad column keeps a Via1 landing
+      # on it M2.b from a landing on either strip (vclear), so the pins keep their tracks
+      vclear = R['V1_a'] + 2 * R['M2_c1'] + R['M2_b']
+      diff_ext = lambda do |dev, pitch|
+        off = d[dev][:w] < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9 ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
+        Romux.snap(pitch - 2 * off - R['Cnt_a'] - d[dev][:l], R['grid'])
+      end
+      e0 = diff_ext.call('MS0AP', 2 * vclear + SITE_W) / 2
       @ns0a = island(:n, :lower, island_after(0), d['MS0AP'][:w], *@s0a, name: 'S0A', sd_ext: e0)
       pw, = thin_load_size(d['MLP'][:w], d['MLP'][:l])
       g1 = pad_col_after(@ns0a.x1)
-      se0 = g1 + SITE_W                                  # S1's e0 strip
-      clear = D['strip_w'] + R['M1_b']
-      s1n = Romux.snap(se0 + clear)
+      # S1_N's pad: right of D1's c1 (the c1 wire on t3 ends before it)
+      s1n = Romux.snap([g1 + SITE_W + vclear, sx(@nd[1], 'c1') + vclear].max)
+      se0 = s1n - vclear                                 # S1's e0 strip
       wp = Romux.snap([nw['load_keepout'], s1n + sw + R['M1_b'] - thin_m1_left(false), @wn + ga - gb].max, R['grid'])
-      pitch = wp + pw + sw + R['M1_b'] + SITE_W - clear - se0   # t strip: S1_P's pad after the load
-      l1 = d['MS1P'][:l]
-      neck = d['MS1P'][:w] < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9
-      off = neck ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
-      x0 = Romux.snap(pitch - 2 * off - R['Cnt_a'] - l1, R['grid'])   # all after the gate: its pad beside it
-      x1 = ext_for(l1, S1_LEFF)
-      @ns1 = island(:n, :lower, island_after(g1), d['MS1P'][:w], *@s1, name: 'S1', sd_ext: [[0.0, x0], x1])
+      s1p = Romux.snap(wp + pw + vclear)                 # S1_P's pad after the X_P load (t strip clears it)
+      x0 = diff_ext.call('MS1P', s1p - vclear - se0)     # all after gate 0: its pad beside it
+      x1 = diff_ext.call('MS1P', 2 * vclear + SITE_W)    # the X_P pin between S1_P's pad and e1
+      first = se0 - R['Cnt_c'] - R['Cnt_a'] / 2
+      @ns1 = island(:n, :lower, first, d['MS1P'][:w], *@s1, name: 'S1', sd_ext: [[0.0, x0], [0.0, x1]])
       @ns0b = island(:n, :lower, island_after(pad_col_after(@ns1.x1)), d['MS0BP'][:w], *@s0b, name: 'S0B', sd_ext: e0)
       @pins_lo = [[@ns0a, 0, 'S0_N'], [@ns0a, 1, 'S0_P'], [@ns1, 0, 'S1_N'], [@ns1, 1, 'S1_P'],
                   [@ns0b, 0, 'S0_N'], [@ns0b, 1, 'S0_P']].map { |isl, gi, net| [isl, gi, gate_col(isl, gi), net] }

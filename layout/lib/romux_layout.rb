@@ -171,7 +171,9 @@ module Romux
       xa, xb = [x1, x2].minmax
       e = R['V1_a'] / 2 + R['M2_c1']
       s = R['M2_a'] / 2
-      box('Metal2', xa - e, y - s, xb + e, y + s, tag: tag)
+      # a short wire grows symmetrically to M2.d
+      g = [Romux.snap((R['M2_d'] / R['M2_a'] - (xb - xa + 2 * e)) / 2, R['grid']), 0].max
+      box('Metal2', xa - e - g, y - s, xb + e + g, y + s, tag: tag)
     end
 
     def m2v(x, y1, y2, tag: nil)
