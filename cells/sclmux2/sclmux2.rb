@@ -28,6 +28,15 @@ module Romux
       @tl = [[['VBN2', l['MT2']], ['VBN1', l['MT1']]], ['t', nil, 'VSS']]
     end
 
+    # the select pair is minimum length in long diffusions: each pad column inside keeps a Via1
+    # landing on it M2.b from a landing on either strip, so the S pins keep their tracks
+    def sel_ext
+      d = @dv['MSP']
+      vclear = R['V1_a'] + 2 * R['M2_c1'] + R['M2_b']
+      off = d[:w] < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9 ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
+      Romux.snap((2 * vclear + SITE_W - 2 * off - R['Cnt_a'] - d[:l]) / 2, R['grid'])
+    end
+
     def placement
       d = @dv
       nw = T['nwell']
@@ -60,7 +69,7 @@ module Romux
       @nd1 = island(:n, up, island_after(@gl1), d['MD1P'][:w], *@d1, name: 'D1')
       @gr1 = pad_col_after(@nd1.x1)
       # lower half: the select pair, pads inside its long gates
-      @ns = island(:n, :lower, island_after(0), d['MSP'][:w], *@sl, name: 'SEL', sd_ext: ext_for(d['MSP'][:l], 1.0))
+      @ns = island(:n, :lower, island_after(0), d['MSP'][:w], *@sl, name: 'SEL', sd_ext: sel_ext)
       @gs0 = gate_col(@ns, 0)
       @gs1 = gate_col(@ns, 1)
       @wp = Romux.snap([nw['load_keepout'], @gs1 + sw + R['M1_b'] - thin_m1_left(false)].max, R['grid'])

@@ -709,12 +709,6 @@ module Romux
       x
     end
 
-    # sd_ext that spaces a minimum-length gate's strips as a gate of length l_eff would (the
-    # pads, pins and wires of a layout drawn for that length then fit as they did)
-    def ext_for(l, l_eff)
-      [(l_eff - l) / 2, 0.0].max
-    end
-
     # Via2 + Metal3 down from (x, ya) to (x, yb): a net joining the halves
     def m3v(x, ya, yb, tag: nil)
       e = R['V2_a'] / 2 + R['V2_c1']
