@@ -91,6 +91,12 @@ module Romux
                [%w[MO6 MO5], [['VBN2', l('MO6')], ['VBN1', l('MO5')]], ['ot', nil, 'VSS'], 'U3'],
                [%w[MR2 MR1], [['VBN2', l('MR2')], ['VBN1', l('MR1')]], ['rep', nil, 'VSS'], 'U4']]
       specs.each do |devs, gates, diffs, name|
+        # MC (W along y across the middle) under the narrow U3, before U4
+        if name == 'U4'
+          place_mc
+          g = [g, Romux.snap(@mc.strips.map { |st| st[1] }.max + D['strip_w'] + R['M1_b']),
+               Romux.snap(@mc.x1 + R['NW_c'] + R['NW_d'] - island_after(0))].max
+        end
         tags = name == 'U4' ? ['tail:MR2', 'tail:MR1'] : (name == 'U3' ? ['tail:MO6', 'tail:MO5'] : nil)
         isl = island(:n, up, island_after(g), w(devs[0]), gates, diffs, name: name, gate_tags: tags,
                      ws: devs.map { |m| w(m) })
@@ -98,12 +104,6 @@ module Romux
         @u << [isl, g, gr]
         g = gr + SITE_W
       end
-      # MC across the middle: W along y centred on the VDD line
-      # (right of the upper row where its NMOS would sit within NW.d of MC's well)
-      x = [Romux.snap(@p4.x1 + R['Act_b'] + 2 * R['pSD_c'], R['grid']), island_after(pad_col_after(@p4.x1))].max
-      hi = @u.select { |i, _, _| H - (i.y1 - i.y0) - D['n_y0'] < MID + w('MC') / 2 + R['NW_c'] + R['NW_d'] }
-      hi.each { |i, _, gr| x = [x, Romux.snap(gr + D['pad'] / 2 + R['Gat_d'] + R['NW_c'] + R['NW_d'], R['grid'])].max }
-      @mc = island(:p, lo, x, w('MC'), [['VBP', l('MC')]], ['VDD', 'VDD'], name: 'MC', ybase: MID + w('MC') / 2)
       @xv = Romux.snap(@mc.x1 + R['NW_c'], R['grid'])
       nw = T['nwell']
       lw, lh = thin_load_size(w('MRL'), l('MRL'))
@@ -111,6 +111,20 @@ module Romux
       @wyr = [nw['load_y0'], D['n_y0'] + @u.map { |i, _, _| i.y1 - i.y0 }.max + R['NW_d']].max
       self.width = [@wr + lw + nw['load_keepout'], @xv + nw['x_overhang']].max
       @lr = thin_load(up, @wr, @wyr, w('MRL'), l('MRL'), 'rep', 'MRL', drain_left: true)
+    end
+
+    # MC across the middle: W along y centred on the VDD line, right of P4 and of the upper
+    # islands placed so far whose NMOS would sit within NW.d of MC's well
+    def place_mc
+      x = [Romux.snap(@p4.x1 + R['Act_b'] + 2 * R['pSD_c'], R['grid']), island_after(pad_col_after(@p4.x1))].max
+      hi = @u.select { |i, _, _| H - (i.y1 - i.y0) - D['n_y0'] < MID + w('MC') / 2 + R['NW_c'] + R['NW_d'] }
+      hi.each { |i, _, gr| x = [x, Romux.snap(gr + D['pad'] / 2 + R['Gat_d'] + R['NW_c'] + R['NW_d'], R['grid'])].max }
+      # the strips' contacts stop a Via1 landing plus M1.b short of the top (U3's VBN1 pad
+      # column may pass over one to the upper u0 track)
+      top = MID + w('MC') / 2
+      cut = R['V1_a'] + R['V1_c1'] + R['M1_b']
+      @mc = island(:p, :lower, x, w('MC'), [['VBP', l('MC')]], ['VDD', 'VDD'], name: 'MC', ybase: top,
+                   spans: { 0 => [top - w('MC'), top - cut], 1 => [top - w('MC'), top - cut] })
     end
 
     def routing
@@ -128,7 +142,7 @@ module Romux
       to_rail(@n1, 'VSS'); to_rail(@n2, 'VSS'); to_rail(@p1, 'VDD')
       [0, 2, 3].each { |k| to_rail(@u[k][0], 'VSS') }
       m1v(sx(@mc, 'VDD'), MID, mid(@mc))
-      @mc.strips.each { |_, x| m1v(x, yy(:lower, @mc.y0 + 0.1), yy(:lower, @mc.y1 - 0.1)) }
+      @mc.strips.each { |_, x, sp| m1v(x, sp[0] + 0.1, sp[1] - 0.1) }
       join_np(@n1, @p1, 'slb')
       join_np(@n3, @p2, 'r1'); join_np(@n3, @p2, 'VBN1')
       join_np(@n4, @p3, 'VBN2'); join_np(@n4, @p3, 'IREF')
