@@ -107,12 +107,16 @@ fillers break the tracks: never between STSCL cells).
 
 STSCL layout: each drain-tied load is a thin well (`Cell#thin_load`: one horizontal PMOS,
 the ntap beside its drain, tied to it by Metal1, so LVS sees the bulk on the drain net); the
-X_N load sits in the upper half over the tail, the X_P load in the lower half, NW.b1 apart
-vertically and `load_keepout` from both side edges. The NMOS tree is split over both halves;
-nets joining the halves go on Metal3 (Via2 at both ends). Every W/L comes from the family's
-yaml: a tail too tall to sit under its load moves beside it, and a longer one widens the cell.
-Sites / area (`make area`, docs/area.md): romux_sclmux2 16 / 58.1 um2 (bound 60, tech/area.yaml),
-romux_sclmux4 37 / 134.3, romux_c2scl 20 / 72.6, romux_scl2c 24 / 87.1, romux_sclbias 48 / 174.2 um2. c2scl's complement inverter and scl2c's mirrors and
+X_N load sits in the upper half over or beside the tail, the X_P load in the lower half, NW.b1
+apart vertically, `load_keepout` from both side edges and `load_y0` (NW.b1/2) from the top and
+bottom edges. The NMOS tree is split over both halves; nets joining the halves go on Metal3
+(Via2 at both ends). Every W/L comes from the family's yaml (issue 9 sizes, docs/stscl_sizing.md):
+the tail is a stepped island (`Cell#island ws:`: the minimum-length MT2 narrow over the long,
+wide MT1, the step in their uncontacted node), minimum-length select gates sit in long
+diffusions (`sd_ext:`) so their pads and pins keep the tracks the routing needs.
+Sites / area (`make area`, docs/area.md): romux_sclmux2 28 / 101.6 um2 (bound 60, tech/area.yaml:
+NOT met at the issue-9 sizes, see docs/stscl_sizing.md), romux_sclmux4 43 / 156.0,
+romux_c2scl 26 / 94.4, romux_scl2c 24 / 87.1, romux_sclbias 70 / 254.0 um2. c2scl's complement inverter and scl2c's mirrors and
 inverters sit in a VDD well that matches the CMOS band (c2scl: a band at its left edge; scl2c:
 the lower half, stopping above the ntap). The bias tracks VBN1/VBN2/VBP run full width on
 Metal2 in both halves and are joined by Metal3 straps. Fault tags for planted-fault tests:

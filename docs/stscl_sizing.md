@@ -1,4 +1,4 @@
-# STSCL sizing for mismatch: measured, not yet in the cells
+# STSCL sizing for mismatch: in the records and the layouts (sclmux2 over its area bound)
 
 The cells in `cells/scl*/` still carry the minimum-length tails (0.5/0.13) that
 `report/stscl.md` shows failing under mismatch. A resizing was simulated that meets every
@@ -43,11 +43,39 @@ only 5-15 mV across them, which is why the lowest PVT margin stuck at 0.10 V_SW.
 
 Cost: FO1 delay at typ from 78 to 143 ns; sclmux2 gate area about 9 um2.
 
-## What landing it takes
+## What landing it took (branch scl-land)
 
-- Generators: tail devices of different width and length, and long devices folded (L along y
-  across a row, or series-free multi-row) so sclmux2 stays within 60 um2.
-- Leakage bench: a SLEEP clamp on VBP or on the replica node in sclbias (one more device), or
-  the bench solving the sleeping bias cell first and passing its node voltages as initial
-  guesses.
-- Then `make stscl`, with the four proofs re-simulated in tests.
+- Records: the sizes above in cells/scl*/ and c2scl/scl2c; sclbias gained **MKP** (PMOS
+  0.15/0.13, VBP to VDD, gate slb): with SLEEP high the OTA's tail is off and VBP, d1, ot and
+  rep floated, so the sleeping bias cell had no well-defined operating point (the leakage bench
+  gave 54 pA or 1.09 nA for it depending on solving order, and the sclmux2/sclmux4 rows that
+  see its lines moved with it). Clamped, forward and reversed solving agree at every leakage
+  corner (typ, slow, tt/ss/ff 125 C). VBP at VDD also turns every gate's load off in standby.
+  `make stscl` re-run with it: swing mean - 3 sigma 0.71 V_SW (bar 0.70), SNM mean - 3 sigma
+  56 mV, lowest SNM 0.21 V_SW, loop error -5.0% (worst, fs 125 C), standby ratio 0.064, SLEEP
+  tails 0.60% / 0.65%: every bar still met.
+- Generators (layout/lib/romux_layout.rb): `island ws:` draws a stepped island (a width per
+  gate; an uncontacted node steps in its middle, a contacted one beside the narrow gate, a strip
+  narrower than a contact is its own dog-bone), `island sd_ext:` long diffusions beside a
+  minimum-length gate (the select pairs: pads and pins where the routing needs them), load
+  wells may leave the VDD band (`nwell.load_y0` = NW.b1/2 from the top and bottom edges, which
+  keeps NW.b1 to any load well of the row above or below). The 4 um loads are drawn straight
+  (L along x) in their thin wells.
+- Areas: sclmux2 28 sites / 101.6 um2 (16 / 58.1 before) -- **over its 60 um2 bound**;
+  sclmux4 43 / 156.0 (37), c2scl 26 / 94.4 (20), scl2c 24 / 87.1 (24), sclbias 70 / 254.0 (48).
+
+## sclmux2 within 60 um2: still open
+
+16 sites (7.68 um) is the only width under the bound. The two 0.5/4 loads need their own
+wells NW.b1 apart and `load_keepout` (2.04 um) from both side edges, which leaves a 3.6 um
+window in x: straight (5.8 um) wells do not fit, so the loads must be folded (a U-shaped
+channel of W 0.5 and area 2 um2 extracts as W 0.5 / L 4.0 in KLayout's mos4 extractor,
+checked: edge length / 2 and area / W), 3.375 x 1.83 um wells stacked at the top and bottom
+of the central window (load_y0 .. load_y0 + 1.83 in each half, NW.b1 apart across the VDD
+line). That leaves the NMOS tree (four 1/0.5 data devices, the 0.3/0.13 select pair, the
+0.5/0.13 and 1/4 tail) two 1.75 um side columns and a 1.48 um band under the VDD rail whose
+contacts fit only in a 0.3 um sliver either side of the rail: the data pairs fit in that band
+(strips contacted below, pads above), MT1 vertical in one side column, but the select pair,
+its pins and the t/c0/c1 routing did not close in the time of this branch. A full-custom
+sclmux2 (or a change of the template's load keep-out, i.e. of how STSCL cells may neighbour
+CMOS cells) is what remains.
