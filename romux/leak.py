@@ -259,9 +259,11 @@ def sample(sts):
 @lru_cache(maxsize=None)
 def rerun(cn: str = "typ") -> dict:
     """Reproducibility re-run of a sample: every cell's sample() states, in the opposite order,
-    all in one circuit (other instances beside them, another session than results()).
+    in three circuits of one state per cell (other neighbours than in results(), another
+    session; one circuit of all the samples had no operating point once the STSCL bias cell
+    was resized: gmin and source stepping failed).
     Returns {cell: [{"state", "total", ...}]} like results()["cells"][cell]["rows"]."""
-    keys, files, ctrls = deck(cn, reverse=True, pick=sample, ops=1)
+    keys, files, ctrls = deck(cn, reverse=True, pick=sample, ops=3)
 
     def compute():
         res = _simulate(cn, f"leak_{cn}_rerun", keys, files, ctrls, 1)

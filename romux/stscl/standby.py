@@ -11,10 +11,11 @@ TAIL_ONLY = ("romux_sclmux2", "romux_sclmux4")   # cells whose supply current is
 
 
 def standby_study():
-    """Fresh simulation (no build/leak cache) of the ranking corner and slow."""
+    """The leakage bench at the ranking corner and slow (its results are cached by content:
+    netlists, settings and code, romux/simcache.py)."""
     from .. import leak
     from ..report import RANK_CORNER, SHARE, leak_of
-    res = leak._run((RANK_CORNER, "slow"))
+    res = {cn: leak.results(cn) for cn in (RANK_CORNER, "slow")}
     r = res[RANK_CORNER]
     mine = leak_of(r, "romux_sclmux2")[1]           # worst state, + worst bias / SHARE
     kit = r["cells"]["sg13g2_mux2_1"]["worst"]
