@@ -4,7 +4,8 @@
 # drain-tied well (tie:MRL) in the upper half.
 # Lower half: [pad SLEEP | N1: IREF (SLEEP) VSS (SLEEP) slb  under  P1: VDD (SLEEP) slb]
 #   [pads | TG1: r1 (slb/SLEEP) VBN1] [pad | N2: VBN1 (SLEEP) VSS (SLEEP) VBN2]
-#   [pads | TG2: VBN2 (slb/SLEEP) IREF] [P4: d1 (d1) VDD (d1) VBP, pads inside] [MC]
+#   [pads | TG2: VBN2 (slb/SLEEP) IREF] [P4: d1 (d1) VDD (d1) VBP (slb) VDD, pads inside, the
+#   VBP clamp MKP's pad after it] [MC]
 # Upper half: [pad IREF | U1: IREF (IREF) r1 (r1) VSS | pad r1] [pad rep | U2: d1 (rep) ot
 #   (VSW) VBP | pad VSW] [pad VBN2 | U3: ot (VBN2) . (VBN1) VSS | pad VBN1]
 #   [pad VBN2 | U4: rep (VBN2) . (VBN1) VSS | pad VBN1]
@@ -20,8 +21,8 @@ module Romux
     def devices
       @dv.each_key { |m| single_finger!(m, m) }
       same = ->(a, b) { raise "#{@name}: #{a} and #{b} must match in W" unless (@dv[a][:w] - @dv[b][:w]).abs < 1e-9 }
-      same['MK3', 'MNI']; same['MK1', 'MK2']; same['MO3', 'MO4']; same['MA2', 'MA1']
-      same['MO1', 'MO2']; same['MO6', 'MO5']; same['MR2', 'MR1']
+      same['MK3', 'MNI']; same['MK1', 'MK2']; same['MO3', 'MO4']; 
+      same['MO1', 'MO2']
     end
 
     def l(m)
@@ -80,7 +81,8 @@ module Romux
       @n4 = island(:n, lo, x, w('MSN2'), [['slb', l('MSN2')]], ['VBN2', 'IREF'], name: 'TG2N')
       @p3 = island(:p, lo, x, w('MSP2'), [['SLEEP', l('MSP2')]], ['VBN2', 'IREF'], name: 'TG2P')
       x = island_after(pad_col_after([@n4.x1, @p3.x1].max))
-      @p4 = island(:p, lo, x, w('MO3'), [['d1', l('MO3')], ['d1', l('MO4')]], ['d1', 'VDD', 'VBP'], name: 'P4')
+      @p4 = island(:p, lo, x, w('MO3'), [['d1', l('MO3')], ['d1', l('MO4')], ['slb', l('MKP')]], ['d1', 'VDD', 'VBP', 'VDD'],
+                   name: 'P4', ws: [w('MO3'), w('MO4'), w('MKP')])
       # ---- upper half
       @u = []
       g = D['edge_margin']
@@ -89,25 +91,40 @@ module Romux
                [%w[MO6 MO5], [['VBN2', l('MO6')], ['VBN1', l('MO5')]], ['ot', nil, 'VSS'], 'U3'],
                [%w[MR2 MR1], [['VBN2', l('MR2')], ['VBN1', l('MR1')]], ['rep', nil, 'VSS'], 'U4']]
       specs.each do |devs, gates, diffs, name|
+        # MC (W along y across the middle) under the narrow U3, before U4
+        if name == 'U4'
+          place_mc
+          g = [g, Romux.snap(@mc.strips.map { |st| st[1] }.max + D['strip_w'] + R['M1_b']),
+               Romux.snap(@mc.x1 + R['NW_c'] + R['NW_d'] - island_after(0))].max
+        end
         tags = name == 'U4' ? ['tail:MR2', 'tail:MR1'] : (name == 'U3' ? ['tail:MO6', 'tail:MO5'] : nil)
-        isl = island(:n, up, island_after(g), w(devs[0]), gates, diffs, name: name, gate_tags: tags)
+        isl = island(:n, up, island_after(g), w(devs[0]), gates, diffs, name: name, gate_tags: tags,
+                     ws: devs.map { |m| w(m) })
         gr = pad_col_after(isl.x1)
         @u << [isl, g, gr]
         g = gr + SITE_W
       end
-      # MC across the middle: W along y centred on the VDD line
-      # (right of the upper row where its NMOS would sit within NW.d of MC's well)
-      x = Romux.snap(@p4.x1 + R['Act_b'] + 2 * R['pSD_c'], R['grid'])
-      hi = @u.select { |i, _, _| H - (i.y1 - i.y0) - D['n_y0'] < MID + w('MC') / 2 + R['NW_c'] + R['NW_d'] }
-      hi.each { |i, _, gr| x = [x, Romux.snap(gr + D['pad'] / 2 + R['Gat_d'] + R['NW_c'] + R['NW_d'], R['grid'])].max }
-      @mc = island(:p, lo, x, w('MC'), [['VBP', l('MC')]], ['VDD', 'VDD'], name: 'MC', ybase: MID + w('MC') / 2)
       @xv = Romux.snap(@mc.x1 + R['NW_c'], R['grid'])
       nw = T['nwell']
       lw, lh = thin_load_size(w('MRL'), l('MRL'))
       @wr = Romux.snap([@xv + R['NW_b1'], @u.last[2] + D['strip_w'] / 2 + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
-      @wyr = [nw['y0'], D['n_y0'] + @u.map { |i, _, _| i.y1 - i.y0 }.max + R['NW_d']].max
+      @wyr = [nw['load_y0'], D['n_y0'] + @u.map { |i, _, _| i.y1 - i.y0 }.max + R['NW_d']].max
       self.width = [@wr + lw + nw['load_keepout'], @xv + nw['x_overhang']].max
       @lr = thin_load(up, @wr, @wyr, w('MRL'), l('MRL'), 'rep', 'MRL', drain_left: true)
+    end
+
+    # MC across the middle: W along y centred on the VDD line, right of P4 and of the upper
+    # islands placed so far whose NMOS would sit within NW.d of MC's well
+    def place_mc
+      x = [Romux.snap(@p4.x1 + R['Act_b'] + 2 * R['pSD_c'], R['grid']), island_after(pad_col_after(@p4.x1))].max
+      hi = @u.select { |i, _, _| H - (i.y1 - i.y0) - D['n_y0'] < MID + w('MC') / 2 + R['NW_c'] + R['NW_d'] }
+      hi.each { |i, _, gr| x = [x, Romux.snap(gr + D['pad'] / 2 + R['Gat_d'] + R['NW_c'] + R['NW_d'], R['grid'])].max }
+      # the strips' contacts stop a Via1 landing plus M1.b short of the top (U3's VBN1 pad
+      # column may pass over one to the upper u0 track)
+      top = MID + w('MC') / 2
+      cut = R['V1_a'] + R['V1_c1'] + R['M1_b']
+      @mc = island(:p, :lower, x, w('MC'), [['VBP', l('MC')]], ['VDD', 'VDD'], name: 'MC', ybase: top,
+                   spans: { 0 => [top - w('MC'), top - cut], 1 => [top - w('MC'), top - cut] })
     end
 
     def routing
@@ -122,10 +139,10 @@ module Romux
         @m3 << x
       end
       # rails and local ties
-      to_rail(@n1, 'VSS'); to_rail(@n2, 'VSS'); to_rail(@p1, 'VDD'); to_rail(@p4, 'VDD')
+      to_rail(@n1, 'VSS'); to_rail(@n2, 'VSS'); to_rail(@p1, 'VDD')
       [0, 2, 3].each { |k| to_rail(@u[k][0], 'VSS') }
       m1v(sx(@mc, 'VDD'), MID, mid(@mc))
-      @mc.strips.each { |_, x| m1v(x, yy(:lower, @mc.y0 + 0.1), yy(:lower, @mc.y1 - 0.1)) }
+      @mc.strips.each { |_, x, sp| m1v(x, sp[0] + 0.1, sp[1] - 0.1) }
       join_np(@n1, @p1, 'slb')
       join_np(@n3, @p2, 'r1'); join_np(@n3, @p2, 'VBN1')
       join_np(@n4, @p3, 'VBN2'); join_np(@n4, @p3, 'IREF')
@@ -139,8 +156,11 @@ module Romux
       end
       p2 = two_pad(@n2, @g4, 'SLEEP'); m1v(@g4, p2[0], t[2]); via(@g4, t[2]); xs << @g4
       m2h(t[2], xs.min, xs.max, tag: 'm2:SLEEP')
-      # slb on t0: N1/P1's slb strip, TG1/TG2's NMOS pads
+      # slb on t0: N1/P1's slb strip, TG1/TG2's NMOS pads, the VBP clamp's pad (after P4)
       xb = [sx(@n1, 'slb')]; via(xb[0], t[0])
+      gk = pad_col_after(@p4.x1)
+      pk = gate_pad(@p4, 2, gk, 'slb'); m1v(gk, pk[0], t[0]); via(gk, t[0]); xb << gk
+      @p4.strips.each { |n, xv4, sp| m1v(xv4, MID, yy(:lower, (sp[0] + sp[1]) / 2)) if n == 'VDD' }
       [[@n3, @g2], [@n4, @g3]].each do |n, g|
         pp = gate_pad(n, 0, g, 'slb'); m1v(g, pp[0], t[0]); via(g, t[0]); xb << g
       end
@@ -169,7 +189,7 @@ module Romux
       m1v(sx(ui, 'r1'), yr - sw, mid(ui)); m1h(yr, sx(ui, 'r1') - sw, ur)
       xi = sx(ui, 'IREF')
       raise "#{@name}: U1's IREF strip is not over the IREF wire" unless xi > [a, b].min - 1e-6 && xi < [a, b].max + 1e-6
-      m1v(xi, u[1], mid(ui)); via(xi, u[1]); m2pad(xi, u[1], :down); m3add.call(xi)
+      m1v(xi, u[1], strip_mid(ui, 'IREF')); via(xi, u[1]); m2pad(xi, u[1], :down); m3add.call(xi)
       m3v(xi, u[1], t[1], tag: 'm3:IREF')
       # r1: U1's r1 pad down to u1 and on Metal3 down to TG1's r1 strip: the column at the pad
       # with a jog on t3 when the pad is left of TG1's VBN1 tie, else over on u1 to a column

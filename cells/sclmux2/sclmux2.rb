@@ -28,6 +28,15 @@ module Romux
       @tl = [[['VBN2', l['MT2']], ['VBN1', l['MT1']]], ['t', nil, 'VSS']]
     end
 
+    # the select pair is minimum length in long diffusions: each pad column inside keeps a Via1
+    # landing on it M2.b from a landing on either strip, so the S pins keep their tracks
+    def sel_ext
+      d = @dv['MSP']
+      vclear = R['V1_a'] + 2 * R['M2_c1'] + R['M2_b']
+      off = d[:w] < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9 ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
+      Romux.snap((2 * vclear + SITE_W - 2 * off - R['Cnt_a'] - d[:l]) / 2, R['grid'])
+    end
+
     def placement
       d = @dv
       nw = T['nwell']
@@ -41,18 +50,18 @@ module Romux
       lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
       wtop = D['n_y0'] + [d['MD0P'][:w], d['MD1P'][:w]].max + R['NW_d']
       # the tail sits under the load well when its Activ keeps NW.d to it, else beside it
-      under = D['n_y0'] + d['MT2'][:w] + R['NW_d'] <= [wtop, nw['y0']].max + 1e-9 ||
+      tmax = [d['MT2'][:w], d['MT1'][:w]].max
+      under = D['n_y0'] + tmax + R['NW_d'] <= [wtop, nw['load_y0']].max + 1e-9 ||
               D['n_y0'] + [d['MT2'][:w], d['MT1'][:w]].max + R['NW_d'] + lh <= MID - R['NW_b1'] / 2 - 1e-9
       if under   # the load's gate poly (its Activ - Gat.c) keeps Gat.b from the tail's pad poly
-        tw = d['MT2'][:w]
+        tw = tmax
         pad_top = D['n_y0'] + tw + D['pad_clear'] + R['Cnt_a'] / 2 + D['pad'] / 2
         wtop = [wtop, D['n_y0'] + tw + R['NW_d'],
                 pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max
       end
-      @wyu = [nw['y0'], wtop].max
+      @wyu = [nw['load_y0'], wtop].max
       @gt = under ? @gr0 + SITE_W : pad_col_after(@wn + lw + R['NW_d'])
-      raise "#{@name}: tail wider than MT2/MT1 differ" unless (d['MT2'][:w] - d['MT1'][:w]).abs < 1e-9
-      @nt = island(:n, up, island_after(@gt), d['MT2'][:w], *@tl, name: 'TAIL',
+      @nt = island(:n, up, island_after(@gt), d['MT2'][:w], *@tl, ws: [d['MT2'][:w], d['MT1'][:w]], name: 'TAIL',
                    gate_tags: ['tail:MT2', 'tail:MT1'])
       vdd_right = @wn + lw - R['NW_c'] - R['Cnt_c'] - R['Cnt_a'] / 2
       @gtr = pad_col_after(@nt.x1)
@@ -60,12 +69,12 @@ module Romux
       @nd1 = island(:n, up, island_after(@gl1), d['MD1P'][:w], *@d1, name: 'D1')
       @gr1 = pad_col_after(@nd1.x1)
       # lower half: the select pair, pads inside its long gates
-      @ns = island(:n, :lower, island_after(0), d['MSP'][:w], *@sl, name: 'SEL')
+      @ns = island(:n, :lower, island_after(0), d['MSP'][:w], *@sl, name: 'SEL', sd_ext: sel_ext)
       @gs0 = gate_col(@ns, 0)
       @gs1 = gate_col(@ns, 1)
       @wp = Romux.snap([nw['load_keepout'], @gs1 + sw + R['M1_b'] - thin_m1_left(false)].max, R['grid'])
       pw, ph = thin_load_size(d['MLP'][:w], d['MLP'][:l])
-      @wyl = [nw['y0'], D['n_y0'] + d['MSP'][:w] + R['NW_d']].max
+      @wyl = [nw['load_y0'], D['n_y0'] + d['MSP'][:w] + R['NW_d']].max
       gap = (H - @wyu - lh) - (@wyl + ph)
       raise "#{@name}: load wells #{gap.round(3)} um apart (< NW.b1)" if gap < R['NW_b1'] - 1e-9
       self.width = [@gr1 + SITE_W, @wn + lw + nw['load_keepout'], @wp + pw + nw['load_keepout'],

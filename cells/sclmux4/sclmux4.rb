@@ -44,9 +44,38 @@ module Romux
       nw = T['nwell']
       sw = D['strip_w'] / 2
       # lower half first (it sets the width): S0A, S1, S0B, pads inside the gates
-      @ns0a = island(:n, :lower, island_after(0), d['MS0AP'][:w], *@s0a, name: 'S0A')
-      @ns1 = island(:n, :lower, island_after(pad_col_after(@ns0a.x1)), d['MS1P'][:w], *@s1, name: 'S1')
-      @ns0b = island(:n, :lower, island_after(pad_col_after(@ns1.x1)), d['MS0BP'][:w], *@s0b, name: 'S0B')
+      # the select gates are minimum length: their diffusions are drawn as long as gates of
+      # S0_LEFF would take (pads inside, as the routing expects); S1's first diffusion holds the
+      # X_P load between S1's pads, its second the X_P pin
+      # upper D0 D1 first: the X_N load after them sets where the X_P load goes
+      @g = []
+      @nd = []
+      2.times { |i| isl, a, b = dpair(i, i.zero? ? D['edge_margin'] : @g.last[1] + SITE_W); @nd << isl; @g << [a, b] }
+      gr1 = @g[1][1]
+      @wn = Romux.snap([nw['load_keepout'], gr1 + sw + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
+      ga = R['NW_e'] + thin_tap[0] + thin_gap + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
+      gb = R['NW_c'] + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
+      # select gates are minimum length in long diffusions: each pad column keeps a Via1 landing
+      # on it M2.b from a landing on either strip (vclear), so the pins keep their tracks
+      vclear = R['V1_a'] + 2 * R['M2_c1'] + R['M2_b']
+      diff_ext = lambda do |dev, pitch|
+        off = d[dev][:w] < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9 ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
+        Romux.snap(pitch - 2 * off - R['Cnt_a'] - d[dev][:l], R['grid'])
+      end
+      e0 = diff_ext.call('MS0AP', 2 * vclear + SITE_W) / 2
+      @ns0a = island(:n, :lower, island_after(0), d['MS0AP'][:w], *@s0a, name: 'S0A', sd_ext: e0)
+      pw, = thin_load_size(d['MLP'][:w], d['MLP'][:l])
+      g1 = pad_col_after(@ns0a.x1)
+      # S1_N's pad: right of D1's c1 (the c1 wire on t3 ends before it)
+      s1n = Romux.snap([g1 + SITE_W + vclear, sx(@nd[1], 'c1') + vclear].max)
+      se0 = s1n - vclear                                 # S1's e0 strip
+      wp = Romux.snap([nw['load_keepout'], s1n + sw + R['M1_b'] - thin_m1_left(false), @wn + ga - gb].max, R['grid'])
+      s1p = Romux.snap(wp + pw + vclear)                 # S1_P's pad after the X_P load (t strip clears it)
+      x0 = diff_ext.call('MS1P', s1p - vclear - se0)     # all after gate 0: its pad beside it
+      x1 = diff_ext.call('MS1P', 2 * vclear + SITE_W)    # the X_P pin between S1_P's pad and e1
+      first = se0 - R['Cnt_c'] - R['Cnt_a'] / 2
+      @ns1 = island(:n, :lower, first, d['MS1P'][:w], *@s1, name: 'S1', sd_ext: [[0.0, x0], [0.0, x1]])
+      @ns0b = island(:n, :lower, island_after(pad_col_after(@ns1.x1)), d['MS0BP'][:w], *@s0b, name: 'S0B', sd_ext: e0)
       @pins_lo = [[@ns0a, 0, 'S0_N'], [@ns0a, 1, 'S0_P'], [@ns1, 0, 'S1_N'], [@ns1, 1, 'S1_P'],
                   [@ns0b, 0, 'S0_N'], [@ns0b, 1, 'S0_P']].map { |isl, gi, net| [isl, gi, gate_col(isl, gi), net] }
       pw, ph = thin_load_size(d['MLP'][:w], d['MLP'][:l])
@@ -54,23 +83,17 @@ module Romux
       @wp = Romux.snap([nw['load_keepout'], s1p + sw + R['M1_b'] - thin_m1_left(false)].max, R['grid'])
       @wp_min = @wp
       raise "#{@name}: the X_P load does not fit over S1's first gate" if @wp + pw > @pins_lo[3][2] - sw - R['M1_b']
-      @wyl = [nw['y0'], D['n_y0'] + [d['MS0AP'][:w], d['MS1P'][:w], d['MS0BP'][:w]].max + R['NW_d']].max
+      @wyl = [nw['load_y0'], D['n_y0'] + [d['MS0AP'][:w], d['MS1P'][:w], d['MS0BP'][:w]].max + R['NW_d']].max
       # upper half: D0 D1, the tail under the X_N load, D2 D3 at the right end
-      @g = []
-      @nd = []
-      2.times { |i| isl, a, b = dpair(i, i.zero? ? D['edge_margin'] : @g.last[1] + SITE_W); @nd << isl; @g << [a, b] }
-      gr1 = @g[1][1]
-      @wn = Romux.snap([nw['load_keepout'], gr1 + sw + R['M1_b'] - thin_m1_left(true)].max, R['grid'])
       lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
-      tw = d['MT2'][:w]
-      raise "#{@name}: MT2 and MT1 differ in width" unless (tw - d['MT1'][:w]).abs < 1e-9
+      tw = [d['MT2'][:w], d['MT1'][:w]].max
       wtop = D['n_y0'] + d['MD0P'][:w] + R['NW_d']
       pad_top = D['n_y0'] + tw + D['pad_clear'] + R['Cnt_a'] / 2 + D['pad'] / 2
       wt = [wtop, D['n_y0'] + tw + R['NW_d'], pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max
-      under = H - [nw['y0'], wt].max - lh - (@wyl + ph) >= R['NW_b1'] - 1e-9
-      @wyu = [nw['y0'], under ? wt : wtop].max
+      under = H - [nw['load_y0'], wt].max - lh - (@wyl + ph) >= R['NW_b1'] - 1e-9
+      @wyu = [nw['load_y0'], under ? wt : wtop].max
       @gt = under ? gr1 + SITE_W : pad_col_after(@wn + lw + R['NW_d'])
-      @nt = island(:n, :upper, island_after(@gt), tw, *@tl, name: 'TAIL', gate_tags: ['tail:MT2', 'tail:MT1'])
+      @nt = island(:n, :upper, island_after(@gt), tw, *@tl, ws: [d['MT2'][:w], d['MT1'][:w]], name: 'TAIL', gate_tags: ['tail:MT2', 'tail:MT1'])
       @gtr = pad_col_after(@nt.x1)
       vdd_right = @wn + lw - R['NW_c'] - R['Cnt_c'] - R['Cnt_a'] / 2
       gl2 = [@gtr + 2 * SITE_W, Romux.snap(vdd_right + 2 * sw + R['M1_b'])].max   # X_N pin between
@@ -79,8 +102,6 @@ module Romux
       gl2 = [gl2, Romux.snap(lo_w) - SITE_W - blk].max
       2.times { |i| isl, a, b = dpair(i + 2, i.zero? ? gl2 : @g.last[1] + SITE_W); @nd << isl; @g << [a, b] }
       # the X_P load's gate under the X_N load's gate, so the VBP strap finds a column in both
-      ga = R['NW_e'] + thin_tap[0] + thin_gap + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
-      gb = R['NW_c'] + R['Cnt_c'] + R['Cnt_a'] + R['Cnt_f']
       @wp = [@wp_min, Romux.snap(@wn + ga - gb, R['grid'])].max
       raise "#{@name}: the X_P load does not fit over S1's first gate" if @wp + pw > @pins_lo[3][2] - sw - R['M1_b']
       gap = (H - @wyu - lh) - (@wyl + ph)

@@ -1,17 +1,13 @@
-"""3. Bias loop: romux_sclbias with one romux_sclmux2, swing, settling, sleep levels."""
+"""Step 3: the bias loop (romux_sclbias + one romux_sclmux2) at any corner."""
 from __future__ import annotations
-
-import math
 
 import numpy as np
 
-from .. import cells as C
-from ..ngspice import run, run_many
-from ..paths import BUILD
 from .common import *  # noqa: F401,F403
-from .common import _crossings, _eng  # noqa: F401
+from .common import _crossings, _eng, _fig, _save  # noqa: F401
 
 
+# ---------------------------------------------------------------------------- 3. bias loop
 T_SLEEP = 20e-6      # SLEEP falls at this time in the bias bench
 T_WIN = 2e-3
 
@@ -38,7 +34,7 @@ def bias_point(cn, tag="stscl_bias"):
     """Bias loop at one corner: VBP, swing, tail current, own current, settling, sleep levels."""
     lib, vdd, temp = named(cn)
     name = f"{tag}_{cn.replace('@', '_')}"
-    return _bias_result(cn, name, run(name, bias_deck(cn), cache=True))
+    return _bias_result(cn, name, run(name, bias_deck(cn)))
 
 
 def _bias_result(cn, name, r):
@@ -59,14 +55,8 @@ def _bias_result(cn, name, r):
             "sleep_vbn1": r["sl_vbn1"], "sleep_vbn2": r["sl_vbn2"], "sleep_ibias": r["sl_ibias"],
             "sleep_igate": r["sl_igate"]}
 
-def bias_jobs(corners):
-    return {f"stscl_bias_{c.replace('@', '_')}": bias_deck(c) for c in corners}
 
-
-def bias_collect(corners, res):
-    return [_bias_result(c, f"stscl_bias_{c.replace('@', '_')}", res[f"stscl_bias_{c.replace('@', '_')}"])
-            for c in corners]
-
-
-def bias_study(corners):
-    return bias_collect(corners, sims(bias_jobs(corners)))
+def bias_study(corners, tag="stscl_bias"):
+    names = {c: f"{tag}_{c.replace('@', '_')}" for c in corners}
+    res = check(run_many({names[c]: bias_deck(c) for c in corners}))
+    return [_bias_result(c, names[c], res[names[c]]) for c in corners]

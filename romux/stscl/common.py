@@ -1,5 +1,4 @@
-"""Shared pieces of the STSCL study: operating point, deck headers and instance helpers,
-wrdata readers, the study's job runner."""
+"""STSCL study: operating point (tech/stscl.yaml), deck pieces shared by every step, output helpers."""
 from __future__ import annotations
 
 import csv
@@ -11,14 +10,11 @@ import numpy as np
 import yaml
 
 from .. import cells as C
-from ..ngspice import run_many, corner, SimError
-from ..paths import BUILD, KIT_SPICE, REPORT, TECH
+from ..ngspice import run, run_many, corner, SimError  # noqa: F401 (the step modules import them from here)
+from ..paths import BUILD, KIT_SPICE, REPORT, TECH  # noqa: F401
 
 OUT = BUILD / "stscl"
 K_B, Q = 1.380649e-23, 1.602176634e-19
-
-__all__ = ["OUT", "K_B", "Q", "ut", "op", "study", "hdr", "named", "pvt_corners", "read_wr", "check",
-           "bias_lines", "mux2", "pair", "static", "driven", "write_csv", "sims", "REPORT"]
 
 
 def ut(temp):
@@ -103,13 +99,6 @@ def driven(n, ctl, vdd):
     return [f"B{n}p {n}p 0 V={cm}+v({ctl})/2", f"B{n}n {n}n 0 V={cm}-v({ctl})/2"]
 
 
-
-def sims(jobs: dict) -> dict:
-    """Run study decks (content-cached: a deck already solved for the same inputs, e.g. by the
-    tests, is read back from build/simcache/ instead of simulated again)."""
-    return check(run_many(jobs, cache=True))
-
-
 def _crossings(t, y, after, rising):
     s = np.sign(y)
     k = np.where((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
@@ -120,7 +109,7 @@ def _crossings(t, y, after, rising):
     return t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
 
 
-
+# ---------------------------------------------------------------------------- the study
 def write_csv(name, rows):
     OUT.mkdir(parents=True, exist_ok=True)
     if not rows:
@@ -133,6 +122,19 @@ def write_csv(name, rows):
             w.writerow({k: (float(v) if isinstance(v, np.floating) else v) for k, v in r.items()})
 
 
+def _fig(name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(1, 2, figsize=(9, 3.4), dpi=80)
+    return plt, fig, ax
+
+
+def _save(plt, fig, name):
+    fig.tight_layout()
+    fig.savefig(REPORT / f"stscl_{name}.png")
+    plt.close(fig)
+
 
 def _eng(x, unit=""):
     if x is None or (isinstance(x, float) and math.isnan(x)):
@@ -143,3 +145,5 @@ def _eng(x, unit=""):
     p = max(-5, min(2, p))
     pre = {-5: "f", -4: "p", -3: "n", -2: "u", -1: "m", 0: "", 1: "k", 2: "M"}[p]
     return f"{x / 10 ** (3 * p):.3g} {pre}{unit}".strip()
+
+

@@ -1,17 +1,15 @@
-"""1. Load device: drain-tied PMOS load sweeps, n_p fit, source-well diode."""
+"""Step 1: the drain-tied load device -- R_SD sweep, n_p fit, source-well diode, slope factors."""
 from __future__ import annotations
 
 import math
 
 import numpy as np
 
-from .. import cells as C
-from ..ngspice import run, run_many
-from ..paths import BUILD
 from .common import *  # noqa: F401,F403
-from .common import _crossings, _eng  # noqa: F401
+from .common import _crossings, _eng, _fig, _save  # noqa: F401
 
 
+# ---------------------------------------------------------------------------- 1. load device
 def load_deck(lib, temp, vdd=1.2):
     s = study()
     L = [hdr(lib, vdd, temp, "drain-tied load sweep"), f"VDD VDD 0 {vdd}",
@@ -81,17 +79,12 @@ def slope_n(vg, i, u, at):
     return float(1 / (u * d[max(k - 2, 0):k + 3].mean()))
 
 
-def load_jobs():
-    s = study()
-    jobs = {}
-    for lib, t in s["load_corners"]:
-        jobs[f"stscl_load_{lib}_{t}"] = load_deck(lib, t)[0]
-    return jobs
-
-
-def load_collect(res=None):
+def load_sweep():
     s, o = study(), op()
-    keys = load_deck(*s["load_corners"][0])[1]
+    jobs, keys = {}, None
+    for lib, t in s["load_corners"]:
+        jobs[f"stscl_load_{lib}_{t}"], keys = load_deck(lib, t)
+    res = check(run_many(jobs))
     rows, fits, ranges, diode, slopes = [], [], [], [], []
     for lib, t in s["load_corners"]:
         name = f"stscl_load_{lib}_{t}"
@@ -147,6 +140,3 @@ def load_collect(res=None):
     return rows, fits, ranges, diode, slopes
 
 
-
-def load_sweep():
-    return load_collect(sims(load_jobs()))

@@ -1,17 +1,13 @@
-"""4. DC transfer and static noise margin."""
+"""Step 4: DC transfer of every sclmux2/sclmux4 path and the butterfly noise margin."""
 from __future__ import annotations
-
-import math
 
 import numpy as np
 
-from .. import cells as C
-from ..ngspice import run, run_many
-from ..paths import BUILD
 from .common import *  # noqa: F401,F403
-from .common import _crossings, _eng  # noqa: F401
+from .common import _crossings, _eng, _fig, _save  # noqa: F401
 
 
+# ---------------------------------------------------------------------------- 4. DC transfer
 PATHS = ("mux2_data", "mux2_sel", "mux4_data", "mux4_s0", "mux4_s1")
 
 
@@ -76,7 +72,7 @@ def _curve_stats(vin, vout, vsw):
 
 def transfer(cn, paths=PATHS, tag="stscl_xfer"):
     name = f"{tag}_{cn.replace('@', '_')}"
-    run(name, transfer_deck(cn, paths), cache=True)
+    run(name, transfer_deck(cn, paths))
     return _transfer_result(cn, name, paths)
 
 
@@ -88,13 +84,8 @@ def _transfer_result(cn, name, paths=PATHS):
         out[p] = dict(_curve_stats(vin, y, op()["v_sw"]), vin=vin, vout=y)
     return out
 
-def transfer_jobs(corners):
-    return {f"stscl_xfer_{c.replace('@', '_')}": transfer_deck(c) for c in corners}
 
-
-def transfer_collect(corners, res=None):
-    return {c: _transfer_result(c, f"stscl_xfer_{c.replace('@', '_')}") for c in corners}
-
-
-def transfer_study(corners):
-    return transfer_collect(corners, sims(transfer_jobs(corners)))
+def transfer_study(corners, tag="stscl_xfer"):
+    names = {c: f"{tag}_{c.replace('@', '_')}" for c in corners}
+    check(run_many({names[c]: transfer_deck(c) for c in corners}))
+    return {c: _transfer_result(c, names[c]) for c in corners}

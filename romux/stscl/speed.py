@@ -1,17 +1,13 @@
-"""5. Speed against tail current (sclmux2 FO1/FO4 delay, toggle rate) and the CMOS rivals."""
+"""Step 5: speed against tail current (sclmux2 FO1/FO4, toggle rate) and the CMOS rivals."""
 from __future__ import annotations
-
-import math
 
 import numpy as np
 
-from .. import cells as C
-from ..ngspice import run, run_many
-from ..paths import BUILD
 from .common import *  # noqa: F401,F403
-from .common import _crossings, _eng  # noqa: F401
+from .common import _crossings, _eng, _fig, _save  # noqa: F401
 
 
+# ---------------------------------------------------------------------------- 5. speed
 C_EST = 3e-15        # F, a first guess of the output node capacitance that scales the benches
 
 
@@ -88,7 +84,7 @@ def _delay_result(cn, itail, name, meta):
 def delay_point(cn, itail, tag="stscl_dly"):
     name = f"{tag}_{cn}_{itail:.3g}"
     deck, meta = delay_deck(cn, itail)
-    run(name, deck, cache=True)
+    run(name, deck)
     return _delay_result(cn, itail, name, meta)
 
 
@@ -98,21 +94,16 @@ def itail_list():
     n = s["itail_per_decade"]
     return [float(f"{x:.3g}") for x in np.logspace(a, b, (b - a) * n + 1)]
 
-def delay_jobs(corners=("typ", "slow")):
-    jobs = {}
-    for cn in corners:
-        for it in itail_list():
-            jobs[f"stscl_dly_{cn}_{it:.3g}"] = delay_deck(cn, it)[0]
-    return jobs
-
-
-def delay_collect(corners=("typ", "slow"), res=None):
-    return [_delay_result(cn, it, f"stscl_dly_{cn}_{it:.3g}", delay_deck(cn, it)[1])
-            for cn in corners for it in itail_list()]
-
 
 def delay_study(corners=("typ", "slow")):
-    return delay_collect(corners, sims(delay_jobs(corners)))
+    jobs, metas = {}, {}
+    for cn in corners:
+        for it in itail_list():
+            name = f"stscl_dly_{cn}_{it:.3g}"
+            jobs[name], metas[name] = delay_deck(cn, it)
+    check(run_many(jobs))
+    return [_delay_result(cn, it, f"stscl_dly_{cn}_{it:.3g}", metas[f"stscl_dly_{cn}_{it:.3g}"])
+            for cn in corners for it in itail_list()]
 
 
 CMOS_RIVALS = ("romux_tgmux2_1", "romux_aoimux2_1", "sg13g2_mux2_1")
@@ -140,11 +131,10 @@ def cmos_deck(cn):
           "echo RES DONE 1", ".endc", ".end"]
     return "\n".join(L) + "\n", T
 
-def cmos_jobs(corners=("typ", "slow")):
-    return {f"stscl_cmos_{cn}": cmos_deck(cn)[0] for cn in corners}
 
-
-def cmos_collect(corners=("typ", "slow"), res=None):
+def cmos_study(corners=("typ", "slow")):
+    jobs = {f"stscl_cmos_{cn}": cmos_deck(cn)[0] for cn in corners}
+    check(run_many(jobs))
     rows = []
     for cn in corners:
         lib, vdd, temp = named(cn)
@@ -164,6 +154,3 @@ def cmos_collect(corners=("typ", "slow"), res=None):
     return rows
 
 
-
-def cmos_study(corners=("typ", "slow")):
-    return cmos_collect(corners, sims(cmos_jobs(corners)))

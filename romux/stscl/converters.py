@@ -1,18 +1,12 @@
-"""6. Converters (romux_c2scl, romux_scl2c) at the operating point."""
+"""Step 6: the converters c2scl and scl2c at the operating point."""
 from __future__ import annotations
 
-import math
-
-import numpy as np
-
-from .. import cells as C
-from ..ngspice import run, run_many
-from ..paths import BUILD
 from .common import *  # noqa: F401,F403
-from .common import _crossings, _eng  # noqa: F401
-from .delay import _inst  # noqa: F401
+from .common import _crossings, _eng, _fig, _save  # noqa: F401
+from .speed import _inst
 
 
+# ---------------------------------------------------------------------------- 6. converters
 def conv_deck(cn, mode):
     """mode 'dc': quasi-static 1 s ramps; mode 'tr': one rising and one falling edge."""
     lib, vdd, temp = named(cn)
@@ -40,11 +34,10 @@ def conv_deck(cn, mode):
     L += ["echo RES DONE 1", ".endc", ".end"]
     return "\n".join(L) + "\n", T
 
-def conv_jobs(corners=("typ", "slow")):
-    return {f"stscl_conv{m}_{cn}": conv_deck(cn, m)[0] for cn in corners for m in ("dc", "tr")}
 
-
-def conv_collect(corners=("typ", "slow"), res=None):
+def conv_study(corners=("typ", "slow")):
+    jobs = {f"stscl_conv{m}_{cn}": conv_deck(cn, m)[0] for cn in corners for m in ("dc", "tr")}
+    check(run_many(jobs))
     out, curves = [], {}
     for cn in corners:
         lib, vdd, temp = named(cn)
@@ -65,6 +58,3 @@ def conv_collect(corners=("typ", "slow"), res=None):
     return out, curves
 
 
-
-def conv_study(corners=("typ", "slow")):
-    return conv_collect(corners, sims(conv_jobs(corners)))

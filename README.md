@@ -67,12 +67,16 @@ Per-state currents are in `report/leakage_states.md`. Benches:
 - `romux/leak.py`: standby current of every input state of every cell, one ngspice session
   per corner (the session loads 8 small circuits in turn and solves each from scratch).
 - `romux/dynamic.py`: delay and wake-up (STSCL from SLEEP falling, tri-state from TE_B falling).
-- `romux/stscl/` (one module per study step; `make stscl`, part of `make report`): the STSCL design study into
-  `build/stscl/*.csv` and `report/stscl.md`: drain-tied load sweep and n_p fit, operating
-  point, bias loop over 15 PVT corners, DC transfer and butterfly noise margin, speed against
-  tail current, converters, 200-run mismatch Monte Carlo. `tech/stscl.yaml` holds the
+- `romux/stscl/` (`make stscl` = `python -m romux.stscl`, part of `make report`): the STSCL design
+  study into `build/stscl/*.csv` and `report/stscl.md`, one module per step: `load` (drain-tied load
+  sweep and n_p fit), `bias` (bias loop over 15 PVT corners), `transfer` (DC transfer and butterfly
+  noise margin of every sclmux2/sclmux4 path), `speed` (speed against tail current, CMOS rivals),
+  `converters`, `montecarlo` (200-run mismatch Monte Carlo with the kit's own agauss mismatch),
+  `standby` (the leakage bench's sclmux2 + 1/16 bias cell against sg13g2_mux2_1, SLEEP against
+  active), `report`; `common` holds the operating point and deck pieces. `tech/stscl.yaml` holds the
   operating point (V_SW is single-ended: output low = VDD - V_SW), the study settings and the
-  proof tolerances.
+  proof tolerances. Sizing (issue 9): the tail is a long 1/4 um current-setting device (VBN1) under a
+  minimum-length off-state switch (VBN2); replica and reference copy it; loads 0.5/4 um.
 
 Only the markdown and small PNGs of `report/` are committed; raw data stays in `build/`.
 
@@ -103,12 +107,16 @@ fillers break the tracks: never between STSCL cells).
 
 STSCL layout: each drain-tied load is a thin well (`Cell#thin_load`: one horizontal PMOS,
 the ntap beside its drain, tied to it by Metal1, so LVS sees the bulk on the drain net); the
-X_N load sits in the upper half over the tail, the X_P load in the lower half, NW.b1 apart
-vertically and `load_keepout` from both side edges. The NMOS tree is split over both halves;
-nets joining the halves go on Metal3 (Via2 at both ends). Every W/L comes from the family's
-yaml: a tail too tall to sit under its load moves beside it, and a longer one widens the cell.
-Sites / area (`make area`, docs/area.md): romux_sclmux2 16 / 58.1 um2 (bound 60, tech/area.yaml),
-romux_sclmux4 37 / 134.3, romux_c2scl 20 / 72.6, romux_scl2c 24 / 87.1, romux_sclbias 48 / 174.2 um2. c2scl's complement inverter and scl2c's mirrors and
+X_N load sits in the upper half over or beside the tail, the X_P load in the lower half, NW.b1
+apart vertically, `load_keepout` from both side edges and `load_y0` (NW.b1/2) from the top and
+bottom edges. The NMOS tree is split over both halves; nets joining the halves go on Metal3
+(Via2 at both ends). Every W/L comes from the family's yaml (issue 9 sizes, docs/stscl_sizing.md):
+the tail is a stepped island (`Cell#island ws:`: the minimum-length MT2 narrow over the long,
+wide MT1, the step in their uncontacted node), minimum-length select gates sit in long
+diffusions (`sd_ext:`) so their pads and pins keep the tracks the routing needs.
+Sites / area (`make area`, docs/area.md): romux_sclmux2 28 / 101.6 um2 (bound 60, tech/area.yaml:
+NOT met at the issue-9 sizes, see docs/stscl_sizing.md), romux_sclmux4 43 / 156.0,
+romux_c2scl 26 / 94.4, romux_scl2c 24 / 87.1, romux_sclbias 70 / 254.0 um2. c2scl's complement inverter and scl2c's mirrors and
 inverters sit in a VDD well that matches the CMOS band (c2scl: a band at its left edge; scl2c:
 the lower half, stopping above the ntap). The bias tracks VBN1/VBN2/VBP run full width on
 Metal2 in both halves and are joined by Metal3 straps. Fault tags for planted-fault tests:
