@@ -80,9 +80,9 @@ module romux_fsmux2_1 (A0, A1, S, X, VDD, VSS);
   inout VSS;
   assign X = (S ? A1 : A0);
   specify
-    (A0 => X) = (0.4503:0.4503:0.7146);   // data-arc figure of the delay bench
-    (A1 => X) = (0.4503:0.4503:0.7146);   // same figure as the data arc (bench measures that one)
-    (S => X) = (0.4503:0.4503:0.7146);   // same figure as the data arc (bench measures that one)
+    (A0 => X) = (0.3961:0.3961:0.6669);   // data-arc figure of the delay bench
+    (A1 => X) = (0.3961:0.3961:0.6669);   // same figure as the data arc (bench measures that one)
+    (S => X) = (0.3961:0.3961:0.6669);   // same figure as the data arc (bench measures that one)
   endspecify
 endmodule
 
@@ -96,9 +96,9 @@ module romux_fsmux2_2 (A0, A1, S, X, VDD, VSS);
   inout VSS;
   assign X = (S ? A1 : A0);
   specify
-    (A0 => X) = (0.5410:0.5410:0.8555);   // data-arc figure of the delay bench
-    (A1 => X) = (0.5410:0.5410:0.8555);   // same figure as the data arc (bench measures that one)
-    (S => X) = (0.5410:0.5410:0.8555);   // same figure as the data arc (bench measures that one)
+    (A0 => X) = (0.4359:0.4359:0.7399);   // data-arc figure of the delay bench
+    (A1 => X) = (0.4359:0.4359:0.7399);   // same figure as the data arc (bench measures that one)
+    (S => X) = (0.4359:0.4359:0.7399);   // same figure as the data arc (bench measures that one)
   endspecify
 endmodule
 
@@ -203,12 +203,12 @@ module romux_sclmux2 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, X_P, X_N, VBN1, VBN2, VB
   assign X_P = X;
   assign X_N = ~X;
   specify
-    (A0_P => X_P) = (213.2320:213.2320:224.1320);   // data-arc figure of the delay bench
-    (A0_P => X_N) = (213.2320:213.2320:224.1320);   // data-arc figure of the delay bench
-    (A1_P => X_P) = (213.2320:213.2320:224.1320);   // same figure as the data arc (bench measures that one)
-    (A1_P => X_N) = (213.2320:213.2320:224.1320);   // same figure as the data arc (bench measures that one)
-    (S_P => X_P) = (213.2320:213.2320:224.1320);   // same figure as the data arc (bench measures that one)
-    (S_P => X_N) = (213.2320:213.2320:224.1320);   // same figure as the data arc (bench measures that one)
+    (A0_P => X_P) = (280.7410:280.7410:279.0860);   // data-arc figure of the delay bench
+    (A0_P => X_N) = (280.7410:280.7410:279.0860);   // data-arc figure of the delay bench
+    (A1_P => X_P) = (280.7410:280.7410:279.0860);   // same figure as the data arc (bench measures that one)
+    (A1_P => X_N) = (280.7410:280.7410:279.0860);   // same figure as the data arc (bench measures that one)
+    (S_P => X_P) = (280.7410:280.7410:279.0860);   // same figure as the data arc (bench measures that one)
+    (S_P => X_N) = (280.7410:280.7410:279.0860);   // same figure as the data arc (bench measures that one)
   endspecify
 endmodule
 
