@@ -64,18 +64,30 @@ Cost: FO1 delay at typ from 78 to 143 ns; sclmux2 gate area about 9 um2.
 - Areas: sclmux2 28 sites / 101.6 um2 (16 / 58.1 before) -- **over its 60 um2 bound**;
   sclmux4 43 / 156.0 (37), c2scl 26 / 94.4 (20), scl2c 24 / 87.1 (24), sclbias 70 / 254.0 (48).
 
-## sclmux2 within 60 um2: still open
+## sclmux2 within 60 um2: not possible at these sizes (kit rule Gat.f)
 
-16 sites (7.68 um) is the only width under the bound. The two 0.5/4 loads need their own
-wells NW.b1 apart and `load_keepout` (2.04 um) from both side edges, which leaves a 3.6 um
-window in x: straight (5.8 um) wells do not fit, so the loads must be folded (a U-shaped
-channel of W 0.5 and area 2 um2 extracts as W 0.5 / L 4.0 in KLayout's mos4 extractor,
-checked: edge length / 2 and area / W), 3.375 x 1.83 um wells stacked at the top and bottom
-of the central window (load_y0 .. load_y0 + 1.83 in each half, NW.b1 apart across the VDD
-line). That leaves the NMOS tree (four 1/0.5 data devices, the 0.3/0.13 select pair, the
-0.5/0.13 and 1/4 tail) two 1.75 um side columns and a 1.48 um band under the VDD rail whose
-contacts fit only in a 0.3 um sliver either side of the rail: the data pairs fit in that band
-(strips contacted below, pads above), MT1 vertical in one side column, but the select pair,
-its pins and the t/c0/c1 routing did not close in the time of this branch. A full-custom
-sclmux2 (or a change of the template's load keep-out, i.e. of how STSCL cells may neighbour
-CMOS cells) is what remains.
+16 sites (7.68 um) is the only width under the bound (17 sites are 61.7 um2). The two 0.5/4
+loads need their own wells NW.b1 apart and `load_keepout` (2.04 um) from both side edges,
+which leaves a 3.6 um x 5.76 um window (x: 2.04 .. 5.64; y: `load_y0` from the top and bottom
+edges).
+
+A rectangular 0.5/4 gate does not fit twice in that window:
+
+- L along x: the well is at least NW.c + Act.c + 4.0 + Act.c + NW.c = 5.08 um wide (5.8 um as
+  the straight thin load is drawn), more than 3.6 um.
+- L along y (5.08 um tall, fits once in 5.76 um): each well is at least W + 2 NW.c = 1.12 um
+  wide, and two side by side need 1.12 + NW.b1 + 1.12 = 4.04 um, more than 3.6 um; stacked,
+  they need 10.2 um of height.
+
+A folded load (U, S or serpentine channel under one gate) is what the earlier analysis
+proposed. It was drawn in full on branch sclmux2-fold (16 sites: two 3.375 x 1.83 um U-channel
+wells stacked in the window, the tail stack with L along y in the left column, the data pairs
+in the right column, the select pair in the band under the VDD rail with its poly running
+under the rail to pads above it). The kit LVS matches it (the U extracts as W 0.5 / L 4.0),
+and the kit DRC is clean except for the two load gates: **Gat.f** ("45-degree and 90-degree
+angles for GatPoly on Activ area are not allowed", sg13g2_maximal.drc: every gate, GatPoly
+and Activ, must be a rectangle). So no folded channel is legal, and a channel split into
+rectangular gates is a series stack (KLayout combines MOS devices only in parallel), i.e. a
+different topology from the record's. At these sizes sclmux2 stays at 28 sites; getting under
+60 um2 needs a change of the record (e.g. the loads' W/L or their own-well topology) or of
+the template's load keep-out. Neither was made here.
