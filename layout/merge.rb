@@ -88,4 +88,30 @@ rp['layers'].each do |name, dir|
   end
   puts "merge: #{name}: #{patched} min-area patches"
 end
+
+# Necks (Mn.a): a router wire that ends on a cell's pin shape offset from it overlaps it by a
+# corner only. The two edges of each width violation lie on one merged polygon (one net): the
+# box spanning them, grown to the width, fills the neck; it must keep the space to every other
+# polygon, else the merge stops, named.
+width = (rules[rp['width']] / dbu).round
+rp['layers'].each_key do |name|
+  li = out.layer(*tpl['layers'][name])
+  all = RBA::Region.new(t.begin_shapes_rec(li)).merged
+  patched = 0
+  all.width_check(width, false, RBA::Metrics::Euclidian).each do |ep|
+    b = ep.bbox
+    gx, gy = [width - b.width, 0].max, [width - b.height, 0].max
+    dn = ->(v) { (v.to_f / grid).floor * grid }     # outward onto the grid (a check's edge
+    c = RBA::Box.new(dn.call(b.left - gx / 2.0), dn.call(b.bottom - gy / 2.0),   # pair ends off it)
+                     snap.call(b.right + gx / 2.0), snap.call(b.top + gy / 2.0))
+    cr = RBA::Region.new(c)
+    own = all.interacting(cr)
+    others = all - own
+    raise "merge: #{name} neck at #{b} cannot be filled (#{own.count} polygons under it)" \
+      unless own.count == 1 && (others & cr).is_empty? && cr.separation_check(others, space).is_empty?
+    t.shapes(li).insert(c)
+    patched += 1
+  end
+  puts "merge: #{name}: #{patched} neck patches"
+end
 out.write($out)
