@@ -31,7 +31,8 @@ from . import layout
 from .paths import BUILD, KIT_SPICE, ROOT, TECH
 
 POST = BUILD / "post"
-LEAK_CORNERS = ("typ", "slow", "ff125")
+TABLE_LEAK_CORNERS = ("typ", "slow", "ff125")
+LEAK_CORNERS = TABLE_LEAK_CORNERS + ("ss125",)   # ss125: the forced-stack bar (fs_section)
 DELAY_CORNERS = ("typ", "slow")
 
 
@@ -233,7 +234,7 @@ def section(pre_lk: dict, pre_dyn: dict) -> list[str]:
         for cn in DELAY_CORNERS:
             d, p = dy[cn]["delay"].get(name), pre_dyn[cn]["delay"].get(name)
             r[f"d_{cn}"] = _cmp(d, p, ps)
-        for cn in LEAK_CORNERS:
+        for cn in TABLE_LEAK_CORNERS:
             (a, w), (pa_, pw) = R.leak_of(lk[cn], name), R.leak_of(pre_lk[cn], name)
             r[f"l_{cn}"] = f"{_cmp(a, pa_, pa)} / {_cmp(w, pw, pa)}"
             if cn == R.RANK_CORNER:
@@ -268,6 +269,27 @@ def section(pre_lk: dict, pre_dyn: dict) -> list[str]:
                  f"not laid | not laid | {note} |")
     L.append("")
     return L
+
+
+# ------------------------------------------------------------------ forced-stack bar
+FS_LEAK_RATIO, FS_DELAY_RATIO = 0.2, 2.0     # issue 13 item 3 (read by tests/test_leak.py, tests/open)
+
+
+def fs_section() -> list[str]:
+    """The forced-stack mux2 against sg13g2_mux2_1 on the extracted netlists: worst-state
+    standby at ss125 (bar: 1/5) and the 10 fF delay at typ of the drive-2 cell (bar: 2x)."""
+    post = results()
+    lk, dy = post["leak"]["ss125"]["cells"], post["dynamic"]["typ"]["delay"]
+    kit_l, kit_d = lk["sg13g2_mux2_1"]["worst"], dy["sg13g2_mux2_1"]
+    L = ["## Forced-stack mux2 against sg13g2_mux2_1 (extracted netlists)", "",
+         f"Worst-state standby at ss125 (bar: at most {FS_LEAK_RATIO:g} of mux2_1's) and the "
+         f"delay at typ with 10 fF (bar for romux_fsmux2_2: within {FS_DELAY_RATIO:g}x of mux2_1's); "
+         "sizes and the leakage-delay sweep in cells/fsmux2/fsmux2.yaml.", "",
+         "| cell | leak ss125 worst | / mux2_1 | delay typ 10 fF | / mux2_1 |", "|---|---|---|---|---|"]
+    for c in ("sg13g2_mux2_1", "romux_fsmux2_1", "romux_fsmux2_2"):
+        L.append(f"| {c} | {lk[c]['worst'] * 1e12:.0f} pA | {lk[c]['worst'] / kit_l:.2f} | "
+                 f"{dy[c] * 1e12:.0f} ps | {dy[c] / kit_d:.2f} |")
+    return L + [""]
 
 
 # ------------------------------------------------------------------ STSCL measured table

@@ -5,6 +5,7 @@ import math
 import pytest
 
 from romux import dynamic, leak
+from romux.postlayout import FS_LEAK_RATIO   # issue 13 item 3: worst state at ss125 at most 1/5 of mux2_1's
 
 CELLS = [c.name for c in leak.leak_cells()]
 
@@ -57,7 +58,6 @@ def test_power_gated_driver_tenth_of_rivals(cell):
             f"ff125: {cell} worst {pg * 1e12:.0f} pA, {rival} worst {c[rival]['worst'] * 1e12:.0f} pA")
 
 
-FS_LEAK_RATIO = 0.20    # issue 13 item 3: forced-stack mux2 worst state at ss125 at most 1/5 of sg13g2_mux2_1's
 
 
 @pytest.mark.parametrize("cell", ("romux_fsmux2_1", "romux_fsmux2_2"))

@@ -3,8 +3,7 @@ within 2x of sg13g2_mux2_1's, beside the leakage bar that tests/test_leak.py hol
 at every size that meets the ss125 leakage bar the forced-stack AOI's 4-high stacks hold the
 delay near 3x (the sweep is in cells/fsmux2/fsmux2.yaml)."""
 from romux import dynamic
-
-FS_DELAY_RATIO = 2.0
+from romux.postlayout import FS_DELAY_RATIO
 
 
 def test_forced_stack_drive2_delay_within_2x_of_kit_mux2():
