@@ -8,40 +8,50 @@ STSCL operating point (tech/stscl.yaml): I_tail = 10 nA, V_SW = 220 mV; the STSC
 
 ## Post-layout ranking (extracted netlists)
 
-Every figure is post-layout, with the pre-layout (schematic) figure and the change beside it: `post (pre, change)`. Laid romux cells are Magic R+C netlists (`make extract`); the kit's mux2_1, mux4_1 and ebufn_2 are extracted by the same extractor from the kit's own GDS. The benches are the schematic ones (`romux.leak`, `romux.dynamic`) run unchanged on these netlists (romux/postlayout.py, decks in build/post/sim/). Ranked by worst-state standby leakage at ff125, wake-up cost beside it. Area: the laid prBoundary (kit cells: the kit's); pre-layout area is the device-sum estimate.
+Every figure is post-layout, with the pre-layout (schematic) figure and the change beside it: `post (pre, change)`. Laid romux cells are Magic netlists (`make extract`): R+C for delay and wake-up, devices + C for leakage (at DC the extracted resistors carry pA: R+C gave the same currents within 2.5% at typ in twice the time); the kit's mux2_1, mux4_1 and ebufn_2 are extracted by the same extractor from the kit's own GDS. The benches are the schematic ones (`romux.leak`, `romux.dynamic`) run unchanged on these netlists (romux/postlayout.py, decks in build/post/leak/sim/ and build/post/dynamic/sim/). Ranked by worst-state standby leakage at ff125, wake-up cost beside it. Area: the laid prBoundary (kit cells: the kit's); pre-layout area is the device-sum estimate.
 
 Delay: data input, 10 fF load, 100 ps ramp; leakage in pA, average / worst state.
 
 | rank | topology | cell | leak ff125 avg / worst | wake-up time (typ) | wake-up energy (typ) | leak typ avg / worst | leak slow avg / worst | delay typ | delay slow | area um2 | note |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | tri-state buffer | romux_tbufn_1 | 44655.9 (22950.3, +95%) / 108698.8 (37387.6, +191%) | 0.39 ns (0.32 ns, +23%) | 38.9 fJ (29.9 fJ, +30%) | -20815.2 (117.6, -17799%) / 154.3 (154.3, +0%) | 19041.5 (658.1, +2793%) / 75498.5 (1030.8, +7224%) | 162 ps (140 ps, +16%) | 243 ps (209 ps, +16%) | 21.8 (8.8, +147%) |  |
-| 2 | tri-state inverter | romux_tinvn_1 | 47799.5 (15854.4, +201%) / 113546.0 (26363.4, +331%) | 0.39 ns (0.32 ns, +21%) | 38.4 fJ (29.9 fJ, +28%) | -27750.2 (84.4, -32973%) / 100.0 (109.0, -8%) | 20660.9 (474.8, +4252%) / 68984.1 (736.4, +9268%) | 120 ps (105 ps, +14%) | 181 ps (158 ps, +15%) | 18.1 (6.6, +173%) |  |
-| 3 | kit tri-state buffer | sg13g2_ebufn_2 | 68437.1 (34654.3, +97%) / 139539.0 (55086.2, +153%) | 0.23 ns (0.21 ns, +13%) | 43.9 fJ (36.7 fJ, +20%) | -32144.6 (187.2, -17268%) / 231.4 (267.1, -13%) | 30857.8 (1052.1, +2833%) / 93641.4 (1939.6, +4728%) | 114 ps (101 ps, +12%) | 166 ps (146 ps, +14%) | 18.1 (pre n/a) |  |
-| 4 | TG mux2 | romux_tgmux2_1 | 60058.6 (38640.7, +55%) / 153265.5 (54715.1, +180%) | 0 (static) | 0 | -20887.8 (183.5, -11482%) / 232.4 (232.4, +0%) | 19093.2 (1127.2, +1594%) / 99268.0 (1466.1, +6671%) | 168 ps (141 ps, +19%) | 257 ps (213 ps, +21%) | 21.8 (13.1, +67%) |  |
-| 5 | forced-stack mux2 | romux_fsmux2_1 | 34909.8 (7589.7, +360%) / 159389.2 (8804.2, +1710%) | 0 (static) | 0 | -26024.9 (103.5, -25247%) / 108.9 (114.0, -4%) | 21551.2 (335.0, +6334%) / 116069.7 (454.8, +25422%) | 521 ps (450 ps, +16%) | 829 ps (715 ps, +16%) | 32.7 (25.4, +29%) |  |
-| 6 | power-gated tri-state buffer | romux_pgtbufn_1 | 43790.6 (2738.2, +1499%) / 169511.2 (3070.0, +5421%) | 3.64 ns (2.77 ns, +32%) | 96.7 fJ (79.7 fJ, +21%) | -39309.5 (44.1, -89217%) / 51.8 (51.8, -0%) | 34684.2 (460.1, +7438%) / 138616.7 (614.6, +22454%) | 432 ps (422 ps, +2%) | 682 ps (664 ps, +3%) | 58.1 (30.1, +93%) |  |
-| 7 | power-gated tri-state buffer, drive 2 | romux_pgtbufn_2 | 46491.5 (3177.6, +1363%) / 181800.8 (3330.6, +5358%) | 3.54 ns (2.69 ns, +32%) | 93.0 fJ (77.6 fJ, +20%) | -41547.2 (45.9, -90688%) / 52.8 (52.8, -0%) | 36883.5 (497.1, +7320%) / 149892.8 (668.6, +22320%) | 417 ps (432 ps, -3%) | 638 ps (661 ps, -3%) | 58.1 (30.4, +91%) |  |
-| 8 | kit mux2 | sg13g2_mux2_1 | 60941.0 (33139.7, +84%) / 184165.7 (43496.8, +323%) | 0 (static) | 0 | -26640.4 (195.2, -13748%) / 216.9 (217.3, -0%) | 24049.0 (969.8, +2380%) / 123020.1 (1371.3, +8871%) | 146 ps (133 ps, +10%) | 221 ps (202 ps, +10%) | 18.1 (pre n/a) |  |
-| 9 | AOI mux2 | romux_aoimux2_1 | 66226.4 (34260.8, +93%) / 196601.7 (44068.9, +346%) | 0 (static) | 0 | -30651.5 (192.5, -16023%) / 239.5 (239.5, -0%) | 26825.1 (1020.8, +2528%) / 129878.6 (1232.7, +10436%) | 142 ps (132 ps, +7%) | 214 ps (200 ps, +7%) | 21.8 (13.3, +64%) |  |
-| 10 | tri-state inverter pair + keeper | bench_tinvmux2 | 77194.5 (47883.2, +61%) / 202458.4 (57472.3, +252%) | 0.39 ns (0.32 ns, +21%) | 38.4 fJ (29.9 fJ, +28%) | -26230.1 (242.8, -10903%) / 290.8 (290.7, +0%) | 23571.6 (1297.5, +1717%) / 121552.3 (1762.8, +6795%) | 191 ps (148 ps, +29%) | 286 ps (218 ps, +31%) | 49.3 (19.6, +151%) |  |
-| 11 | tri-state buffer pair + keeper | bench_tbufmux2 | 91900.2 (62075.5, +48%) / 209572.0 (71664.4, +192%) | 0.39 ns (0.32 ns, +23%) | 38.9 fJ (29.9 fJ, +30%) | -28426.1 (309.2, -9294%) / 357.1 (357.1, -0%) | 26836.2 (1664.1, +1513%) / 131172.0 (2129.4, +6060%) | 236 ps (182 ps, +29%) | 353 ps (270 ps, +31%) | 56.6 (24.0, +136%) |  |
-| 12 | TG mux4 | romux_tgmux4_1 | 131032.0 (74394.8, +76%) / 386808.0 (108311.1, +257%) | 0 (static) | 0 | -53960.9 (350.8, -15482%) / 453.7 (453.7, -0%) | 50475.4 (2268.3, +2125%) / 262333.4 (3014.6, +8602%) | 251 ps (203 ps, +24%) | 395 ps (317 ps, +25%) | 47.2 (28.2, +67%) |  |
-| 13 | STSCL mux2 (+1/16 bias cell) | romux_sclmux2 | 122387.9 (1315.2, +9206%) / 411872.5 (1315.6, +31207%) | 4148.34 ns (387.28 ns, +971%) | 52.7 fJ (8.0 fJ, +562%) | -109634.4 (5.2, -2100170%) / 5.3 (5.2, +1%) | 96360.1 (42.4, +226954%) / 322297.3 (42.5, +759030%) | 316 ns (213 ns, +48%) | 331 ns (224 ns, +47%) | 68.9 (14.3, +382%) |  |
-| 14 | kit mux4 | sg13g2_mux4_1 | 137280.4 (65674.8, +109%) / 454607.0 (95798.0, +375%) | 0 (static) | 0 | -67575.7 (361.9, -18771%) / 454.4 (454.4, +0%) | 60423.8 (2156.7, +2702%) / 316017.6 (3147.7, +9940%) | 247 ps (206 ps, +20%) | 388 ps (322 ps, +20%) | 38.1 (pre n/a) |  |
-| 15 | STSCL mux4 (+1/16 bias cell) | romux_sclmux4 | 265260.9 (1323.0, +19951%) / 981283.9 (1323.6, +74039%) | 5247.83 ns (449.75 ns, +1067%) | 65.8 fJ (9.3 fJ, +607%) | -246947.1 (5.2, -4718071%) / 5.3 (5.2, +1%) | 217326.6 (48.6, +447294%) / 810371.1 (48.6, +1666252%) | n/a | n/a | 145.2 (24.6, +490%) |  |
+| 1 | STSCL mux2 (+1/16 bias cell) | romux_sclmux2 | 2777.2 (2777.5, -0%) / 2777.3 (2777.6, -0%) | 16288.10 ns (4704.73 ns, +246%) | 490.8 fJ (180.2 fJ, +172%) | 10.5 (10.5, -0%) / 10.5 (10.5, -0%) | 85.4 (85.7, -0%) / 85.5 (85.8, -0%) | 420 ns (281 ns, +50%) | 421 ns (279 ns, +51%) | 117.5 (23.5, +399%) |  |
+| 2 | STSCL mux4 (+1/16 bias cell) | romux_sclmux4 | 2782.4 (2781.1, +0%) / 2782.5 (2781.1, +0%) | 18642.30 ns (4914.32 ns, +279%) | 565.2 fJ (189.3 fJ, +199%) | 10.5 (10.5, +0%) / 10.5 (10.5, +0%) | 91.6 (90.4, +1%) / 91.7 (90.5, +1%) | n/a | n/a | 171.9 (33.7, +411%) |  |
+| 3 | power-gated tri-state buffer | romux_pgtbufn_1 | 2737.8 (2738.2, -0%) / 3069.7 (3070.0, -0%) | 3.64 ns (2.77 ns, +32%) | 96.7 fJ (79.7 fJ, +21%) | 44.1 (44.1, -0%) / 51.8 (51.8, -0%) | 459.8 (460.1, -0%) / 614.5 (614.6, -0%) | 432 ps (422 ps, +2%) | 682 ps (664 ps, +3%) | 58.1 (30.1, +93%) |  |
+| 4 | power-gated tri-state buffer, drive 2 | romux_pgtbufn_2 | 3177.2 (3177.6, -0%) / 3330.3 (3330.6, -0%) | 3.54 ns (2.69 ns, +32%) | 93.0 fJ (77.6 fJ, +20%) | 45.9 (45.9, -0%) / 52.8 (52.8, -0%) | 496.7 (497.1, -0%) / 668.5 (668.6, -0%) | 417 ps (432 ps, -3%) | 638 ps (661 ps, -3%) | 58.1 (30.4, +91%) |  |
+| 5 | forced-stack mux2 | romux_fsmux2_1 | 3809.1 (3809.2, -0%) / 4711.5 (4711.8, -0%) | 0 (static) | 0 | 26.2 (26.2, -0%) / 28.8 (28.8, +0%) | 109.5 (109.6, -0%) / 138.1 (138.1, +0%) | 532 ps (396 ps, +34%) | 914 ps (667 ps, +37%) | 32.7 (24.6, +33%) |  |
+| 6 | tri-state inverter | romux_tinvn_1 | 15854.4 (15854.4, -0%) / 26363.4 (26363.4, +0%) | 0.39 ns (0.32 ns, +21%) | 38.4 fJ (29.9 fJ, +28%) | 84.4 (84.4, +0%) / 109.0 (109.0, +0%) | 474.7 (474.8, -0%) / 736.4 (736.4, +0%) | 120 ps (105 ps, +14%) | 181 ps (158 ps, +15%) | 18.1 (6.6, +173%) |  |
+| 7 | tri-state buffer | romux_tbufn_1 | 22950.2 (22950.3, -0%) / 37387.6 (37387.6, +0%) | 0.39 ns (0.32 ns, +23%) | 38.9 fJ (29.9 fJ, +30%) | 117.6 (117.6, -0%) / 154.3 (154.3, -0%) | 658.0 (658.1, -0%) / 1030.8 (1030.8, -0%) | 162 ps (140 ps, +16%) | 243 ps (209 ps, +16%) | 21.8 (8.8, +147%) |  |
+| 8 | kit mux2 | sg13g2_mux2_1 | 33139.5 (33139.7, -0%) / 43496.8 (43496.8, +0%) | 0 (static) | 0 | 195.2 (195.2, -0%) / 217.3 (217.3, -0%) | 969.6 (969.8, -0%) / 1371.3 (1371.3, +0%) | 146 ps (133 ps, +10%) | 221 ps (202 ps, +10%) | 18.1 (pre n/a) |  |
+| 9 | AOI mux2 | romux_aoimux2_1 | 34260.5 (34260.8, -0%) / 44068.9 (44068.9, +0%) | 0 (static) | 0 | 192.5 (192.5, -0%) / 239.5 (239.5, +0%) | 1020.6 (1020.8, -0%) / 1232.6 (1232.7, -0%) | 142 ps (132 ps, +7%) | 214 ps (200 ps, +7%) | 21.8 (13.3, +64%) |  |
+| 10 | TG mux2 | romux_tgmux2_1 | 38640.5 (38640.7, -0%) / 54714.8 (54715.1, -0%) | 0 (static) | 0 | 183.5 (183.5, -0%) / 232.4 (232.4, -0%) | 1127.0 (1127.2, -0%) / 1465.9 (1466.1, -0%) | 168 ps (141 ps, +19%) | 257 ps (213 ps, +21%) | 21.8 (13.1, +67%) |  |
+| 11 | kit tri-state buffer | sg13g2_ebufn_2 | 34653.4 (34654.3, -0%) / 55086.2 (55086.2, +0%) | 0.23 ns (0.21 ns, +13%) | 43.9 fJ (36.7 fJ, +20%) | 187.2 (187.2, -0%) / 266.4 (267.1, -0%) | 1052.1 (1052.1, +0%) / 1939.6 (1939.6, -0%) | 114 ps (101 ps, +12%) | 166 ps (146 ps, +14%) | 18.1 (pre n/a) |  |
+| 12 | tri-state inverter pair + keeper | bench_tinvmux2 | 47883.0 (47883.2, -0%) / 57472.3 (57472.3, +0%) | 0.39 ns (0.32 ns, +21%) | 38.4 fJ (29.9 fJ, +28%) | 242.8 (242.8, -0%) / 290.7 (290.7, +0%) | 1297.4 (1297.5, -0%) / 1762.8 (1762.8, -0%) | 191 ps (148 ps, +29%) | 286 ps (218 ps, +31%) | 49.3 (19.6, +151%) |  |
+| 13 | tri-state buffer pair + keeper | bench_tbufmux2 | 62075.3 (62075.5, -0%) / 71664.4 (71664.4, +0%) | 0.39 ns (0.32 ns, +23%) | 38.9 fJ (29.9 fJ, +30%) | 309.2 (309.2, +0%) / 357.1 (357.1, +0%) | 1664.0 (1664.1, -0%) / 2129.4 (2129.4, -0%) | 236 ps (182 ps, +29%) | 353 ps (270 ps, +31%) | 56.6 (24.0, +136%) |  |
+| 14 | kit mux4 | sg13g2_mux4_1 | 65674.3 (65674.8, -0%) / 95797.5 (95798.0, -0%) | 0 (static) | 0 | 361.9 (361.9, -0%) / 454.4 (454.4, +0%) | 2156.2 (2156.7, -0%) / 3147.6 (3147.7, -0%) | 247 ps (206 ps, +20%) | 388 ps (322 ps, +20%) | 38.1 (pre n/a) |  |
+| 15 | TG mux4 | romux_tgmux4_1 | 74394.3 (74394.8, -0%) / 108310.1 (108311.1, -0%) | 0 (static) | 0 | 350.8 (350.8, -0%) / 453.7 (453.7, +0%) | 2267.9 (2268.3, -0%) / 3014.2 (3014.6, -0%) | 251 ps (203 ps, +24%) | 395 ps (317 ps, +25%) | 47.2 (28.2, +67%) |  |
+
+## Forced-stack mux2 against sg13g2_mux2_1 (extracted netlists)
+
+Worst-state standby at ss125 (bar: at most 0.2 of mux2_1's) and the delay at typ with 10 fF (bar for romux_fsmux2_2: within 2x of mux2_1's); sizes and the leakage-delay sweep in cells/fsmux2/fsmux2.yaml.
+
+| cell | leak ss125 worst | / mux2_1 | delay typ 10 fF | / mux2_1 |
+|---|---|---|---|---|
+| sg13g2_mux2_1 | 1517 pA | 1.00 | 146 ps | 1.00 |
+| romux_fsmux2_1 | 154 pA | 0.10 | 532 ps | 3.65 |
+| romux_fsmux2_2 | 245 pA | 0.16 | 554 ps | 3.79 |
 
 ## STSCL measured on extracted netlists
 
-romux/stscl.py's delay bench (a shaper gate, then the gate under test driving one gate (FO1) or four (FO4), and square-wave bursts for the toggle rate: the highest burst frequency whose output still swings 80% of 2 V_SW) on the post-layout netlist; bias cell extracted. Swing: single-ended, half the settled differential peak-to-peak; tail current: the median supply current of the FO1 gate. Operating point I_tail = 10 nA, V_SW = 220 mV.
+romux/stscl/speed.py's delay bench (a shaper gate, then the gate under test driving one gate (FO1) or four (FO4), and square-wave bursts for the toggle rate: the highest burst frequency whose output still swings 80% of 2 V_SW) on the post-layout netlist; bias cell extracted. Swing: single-ended, half the settled differential peak-to-peak; tail current: the median supply current of the FO1 gate. Operating point I_tail = 10 nA, V_SW = 220 mV.
 
 | cell | corner | I_tail set | swing mV | tail current nA | delay FO1 | delay FO4 | max toggle FO1 | max toggle FO4 |
 |---|---|---|---|---|---|---|---|---|
-| romux_sclmux2 | typ | x1 (10 nA) | 217 | 10.20 | 184.3 ns | 287.4 ns | 956.6 kHz | < 676.4 kHz (slowest burst) |
-| romux_sclmux2 | typ | x10 (100 nA) | 212 | 99.90 | 17.7 ns | 28.4 ns | 9.57 MHz | < 6.76 MHz (slowest burst) |
-| romux_sclmux2 | typ | x100 (1000 nA) | 194 | 976.03 | 2.0 ns | 3.2 ns | < 67.64 MHz (slowest burst) | < 67.64 MHz (slowest burst) |
-| romux_sclmux2 | slow | x1 (10 nA) | 209 | 10.23 | 200.8 ns | 307.2 ns | 956.6 kHz | < 676.4 kHz (slowest burst) |
-| romux_sclmux2 | slow | x10 (100 nA) | 202 | 99.20 | 19.4 ns | 30.5 ns | 6.76 MHz | < 6.76 MHz (slowest burst) |
-| romux_sclmux2 | slow | x100 (1000 nA) | 210 | 957.74 | 2.7 ns | 4.1 ns | 67.64 MHz | < 67.64 MHz (slowest burst) |
+| romux_sclmux2 | typ | x1 (10 nA) | 220 | 10.14 | 294.7 ns | 433.2 ns | 676.4 kHz | < 676.4 kHz (slowest burst) |
+| romux_sclmux2 | typ | x10 (100 nA) | 223 | 100.36 | 30.5 ns | 45.1 ns | < 6.76 MHz (slowest burst) | < 6.76 MHz (slowest burst) |
+| romux_sclmux2 | typ | x100 (1000 nA) | 365 | 995.09 | 5.3 ns | 7.8 ns | < 67.64 MHz (slowest burst) | < 67.64 MHz (slowest burst) |
+| romux_sclmux2 | slow | x1 (10 nA) | 219 | 10.51 | 309.8 ns | 445.8 ns | < 676.4 kHz (slowest burst) | < 676.4 kHz (slowest burst) |
+| romux_sclmux2 | slow | x10 (100 nA) | 244 | 100.25 | 35.6 ns | 51.9 ns | < 6.76 MHz (slowest burst) | < 6.76 MHz (slowest burst) |
+| romux_sclmux2 | slow | x100 (1000 nA) | 423 | 990.62 | 6.6 ns | 9.8 ns | < 67.64 MHz (slowest burst) | < 67.64 MHz (slowest burst) |
 | romux_sclmux4 | typ, slow | x1, x10, x100 | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet |
 | romux_c2scl | typ, slow | x1, x10, x100 | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet |
 | romux_scl2c | typ, slow | x1, x10, x100 | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet |
@@ -50,11 +60,11 @@ romux/stscl.py's delay bench (a shaper gate, then the gate under test driving on
 
 | rank | topology | cell | leak typ avg / worst | leak slow avg / worst | leak tt125 worst | leak ss125 worst | leak ff125 worst | wake-up time | wake-up energy | delay | area um2 | truth typ+slow |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | STSCL mux2 (+1/16 bias cell) | romux_sclmux2 | 5.2 / 5.2 | 42.4 / 42.5 | 271.8 | 45.5 | 1315.6 | 387.28 ns | 8.0 fJ | 213 ns | 68.9 | pass |
-| 2 | STSCL mux4 (+1/16 bias cell) | romux_sclmux4 | 5.2 / 5.2 | 48.6 / 48.6 | 279.0 | 52.2 | 1323.6 | 449.75 ns | 9.3 fJ | n/a | 145.2 | pass |
+| 1 | STSCL mux2 (+1/16 bias cell) | romux_sclmux2 | 10.5 / 10.5 | 85.7 / 85.8 | 648.0 | 92.8 | 2777.6 | 4704.73 ns | 180.2 fJ | 281 ns | 117.5 | pass |
+| 2 | STSCL mux4 (+1/16 bias cell) | romux_sclmux4 | 10.5 / 10.5 | 90.4 / 90.5 | 651.1 | 98.1 | 2781.1 | 4914.32 ns | 189.3 fJ | n/a | 171.9 | pass |
 | 3 | power-gated tri-state buffer | romux_pgtbufn_1 | 44.1 / 51.8 | 460.1 / 614.6 | 1186.8 | 672.7 | 3070.0 | 2.77 ns | 79.7 fJ | 422 ps | 58.1 | pass |
 | 4 | power-gated tri-state buffer, drive 2 | romux_pgtbufn_2 | 45.9 / 52.8 | 497.1 / 668.6 | 1295.9 | 730.3 | 3330.6 | 2.69 ns | 77.6 fJ | 432 ps | 58.1 | pass |
-| 5 | forced-stack mux2 | romux_fsmux2_1 | 103.5 / 114.0 | 335.0 / 454.8 | 1750.4 | 506.3 | 8804.2 | 0 (static) | 0 | 450 ps | 32.7 | pass |
+| 5 | forced-stack mux2 | romux_fsmux2_1 | 26.2 / 28.8 | 109.6 / 138.1 | 751.1 | 154.2 | 4711.8 | 0 (static) | 0 | 396 ps | 32.7 | pass |
 | 6 | tri-state inverter | romux_tinvn_1 | 84.4 / 109.0 | 474.8 / 736.4 | 4946.2 | 814.3 | 26363.4 | 0.32 ns | 29.9 fJ | 105 ps | 18.1 | pass |
 | 7 | tri-state buffer | romux_tbufn_1 | 117.6 / 154.3 | 658.1 / 1030.8 | 6968.8 | 1140.0 | 37387.6 | 0.32 ns | 29.9 fJ | 140 ps | 21.8 | pass |
 | 8 | kit mux2 | sg13g2_mux2_1 | 195.2 / 217.3 | 969.8 / 1371.3 | 8547.9 | 1517.4 | 43496.8 | 0 (static) | 0 | 133 ps | 18.1 (kit LEF) | pass |
@@ -77,11 +87,11 @@ Benches behind each column:
 
 | corner | sclmux2 alone | N=1 | N=16 | N=256 | bias cell alone | sclmux2 active current |
 |---|---|---|---|---|---|---|
-| typ | 2.3 | 49.1 | 5.2 | 2.5 | 46.8 | 10.20 nA |
-| slow | 23.1 | 333.0 | 42.4 | 24.3 | 309.9 | 10.22 nA |
-| tt125 | 168.8 | 1815.7 | 271.7 | 175.2 | 1646.9 | 10.13 nA |
-| ss125 | 24.0 | 368.0 | 45.5 | 25.3 | 344.0 | 10.33 nA |
-| ff125 | 759.5 | 9649.4 | 1315.2 | 794.3 | 8889.9 | 8.63 nA |
+| typ | 7.1 | 61.0 | 10.5 | 7.3 | 53.9 | 10.12 nA |
+| slow | 62.8 | 429.2 | 85.7 | 64.2 | 366.4 | 10.50 nA |
+| tt125 | 514.9 | 2643.3 | 647.9 | 523.2 | 2128.4 | 11.43 nA |
+| ss125 | 67.4 | 473.0 | 92.8 | 69.0 | 405.6 | 10.61 nA |
+| ff125 | 2094.8 | 13018.1 | 2777.5 | 2137.5 | 10923.3 | 12.79 nA |
 
 ## Every cell (pA; average and worst state)
 
@@ -92,16 +102,16 @@ Benches behind each column:
 | romux_aoimux2_1 | 192.5 | 239.5 | 1020.8 | 1232.7 | 6852.9 | 8489.8 | 1130.9 | 1358.3 | 34260.8 | 44068.9 | {'A0': 1, 'A1': 1, 'S': 1} |
 | romux_aoimux2_2 | 242.6 | 272.9 | 1302.3 | 1396.8 | 8878.3 | 9893.5 | 1442.1 | 1545.1 | 44377.8 | 50499.8 | {'A0': 1, 'A1': 1, 'S': 1} |
 | romux_aoimux2_4 | 342.8 | 391.9 | 1865.4 | 2277.3 | 12929.2 | 15754.5 | 2064.5 | 2521.7 | 64612.4 | 81297.8 | {'A0': 0, 'A1': 1, 'S': 0} |
-| romux_c2scl | 36.9 | 49.0 | 203.8 | 314.9 | 1527.6 | 2191.5 | 223.8 | 347.3 | 7864.8 | 11793.8 | {'A': 1} |
-| romux_fsmux2_1 | 103.5 | 114.0 | 335.0 | 454.8 | 1547.7 | 1750.4 | 374.5 | 506.3 | 7589.7 | 8804.2 | {'A0': 0, 'A1': 0, 'S': 1} |
-| romux_fsmux2_2 | 149.8 | 168.3 | 470.6 | 580.1 | 2231.0 | 2806.3 | 525.5 | 644.6 | 10814.8 | 13949.5 | {'A0': 0, 'A1': 0, 'S': 1} |
+| romux_c2scl | 40.9 | 53.0 | 244.8 | 355.9 | 1863.9 | 2527.7 | 268.7 | 392.1 | 9133.7 | 13062.7 | {'A': 1} |
+| romux_fsmux2_1 | 26.2 | 28.8 | 109.6 | 138.1 | 582.1 | 751.1 | 121.7 | 154.2 | 3809.2 | 4711.8 | {'A0': 0, 'A1': 0, 'S': 0} |
+| romux_fsmux2_2 | 47.2 | 53.6 | 166.6 | 222.1 | 854.5 | 1171.0 | 185.4 | 245.4 | 4964.2 | 6556.9 | {'A0': 0, 'A1': 0, 'S': 0} |
 | romux_keeper_1 | 36.5 | 36.5 | 75.7 | 75.7 | 576.9 | 576.9 | 85.8 | 85.8 | 3096.3 | 3096.3 | {} |
 | romux_pgtbufn_1 | 44.1 | 51.8 | 460.1 | 614.6 | 967.7 | 1186.8 | 506.2 | 672.7 | 2738.2 | 3070.0 | {'A': 1, 'TE_B': 1, 'Z': 0} |
 | romux_pgtbufn_2 | 45.9 | 52.8 | 497.1 | 668.6 | 1102.0 | 1295.9 | 545.2 | 730.3 | 3177.6 | 3330.6 | {'A': 1, 'TE_B': 1, 'Z': 0} |
-| romux_scl2c | 110.7 | 110.7 | 826.4 | 826.4 | 5840.4 | 5840.4 | 889.9 | 889.9 | 36040.6 | 36041.2 | {'A': 1} |
-| romux_sclbias | 46.8 | 46.8 | 309.9 | 309.9 | 1646.9 | 1646.9 | 344.0 | 344.0 | 8889.9 | 8889.9 | {'IREF': 0, 'VSW': 1} |
-| romux_sclmux2 | 2.3 | 2.3 | 23.1 | 23.1 | 168.8 | 168.9 | 24.0 | 24.0 | 759.5 | 760.0 | {'A0': 1, 'A1': 0, 'S': 1} |
-| romux_sclmux4 | 2.3 | 2.3 | 29.2 | 29.3 | 175.8 | 176.1 | 30.6 | 30.7 | 767.3 | 767.9 | {'A0': 0, 'A1': 1, 'A2': 1, 'A3': 0, 'S0': 0, 'S1': 1} |
+| romux_scl2c | 122.1 | 122.1 | 907.0 | 907.1 | 6570.6 | 6570.8 | 977.8 | 977.8 | 38934.5 | 38936.2 | {'A': 1} |
+| romux_sclbias | 53.9 | 53.9 | 366.4 | 366.4 | 2128.4 | 2128.4 | 405.6 | 405.6 | 10923.3 | 10923.3 | {'IREF': 0, 'VSW': 0} |
+| romux_sclmux2 | 7.1 | 7.1 | 62.8 | 62.9 | 514.9 | 514.9 | 67.4 | 67.5 | 2094.8 | 2094.9 | {'A0': 0, 'A1': 0, 'S': 1} |
+| romux_sclmux4 | 7.1 | 7.1 | 67.5 | 67.6 | 518.0 | 518.1 | 72.7 | 72.8 | 2098.4 | 2098.4 | {'A0': 0, 'A1': 0, 'A2': 0, 'A3': 0, 'S0': 0, 'S1': 0} |
 | romux_tbufn_1 | 117.6 | 154.3 | 658.1 | 1030.8 | 4473.1 | 6968.8 | 727.0 | 1140.0 | 22950.3 | 37387.6 | {'A': 1, 'TE_B': 1, 'Z': 0} |
 | romux_tbufn_2 | 164.8 | 217.5 | 912.4 | 1472.7 | 6007.4 | 9891.7 | 1008.1 | 1628.3 | 30401.3 | 52724.7 | {'A': 1, 'TE_B': 1, 'Z': 0} |
 | romux_tbufn_4 | 259.3 | 360.9 | 1421.0 | 2481.6 | 9076.1 | 15737.5 | 1570.4 | 2751.6 | 45303.6 | 83398.7 | {'A': 0, 'TE_B': 0, 'Z': 0} |

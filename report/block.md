@@ -5,14 +5,14 @@
 | figure | value |
 |---|---|
 | core area | 13064 um2 |
-| utilization | 43.568 % |
+| utilization | 43.501 % |
 | routing violations | 0 |
 | kit DRC (--no_density) | 0 violations |
 | kit LVS | match |
 | romux cells on a VDD follow-pin | 0 |
-| worst slack (5 ns clock, typ, OpenRCX parasitics) | 3.12 ns |
-| total leakage (kit + romux typ Liberty) | 46.90 nW |
-| run time, synthesis to signed-off GDS | 268 s on 8 cores |
+| worst slack (5 ns clock, typ, OpenRCX parasitics) | 3.127 ns |
+| total leakage (kit + romux typ Liberty) | 46.60 nW |
+| run time, synthesis to signed-off GDS | 311 s on 8 cores |
 
 ## Cells per master
 

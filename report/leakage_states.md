@@ -46,24 +46,24 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_aoimux2_4 | A0=1 A1=0 S=1 | 359.2 | 12.6 | 371.8 |
 | romux_aoimux2_4 | A0=1 A1=1 S=0 | 243.8 | 42.5 | 286.2 |
 | romux_aoimux2_4 | A0=1 A1=1 S=1 | 264.8 | 75.0 | 339.8 |
-| romux_c2scl | A=0 | 24.8 | 0.0 | 24.8 |
-| romux_c2scl | A=1 | 36.4 | 12.6 | 49.0 |
-| romux_fsmux2_1 | A0=0 A1=0 S=0 | 111.1 | 0.0 | 111.1 |
-| romux_fsmux2_1 | A0=0 A1=0 S=1 | 92.6 | 21.4 | 114.0 |
-| romux_fsmux2_1 | A0=0 A1=1 S=0 | 101.2 | 0.0 | 101.2 |
-| romux_fsmux2_1 | A0=0 A1=1 S=1 | 76.3 | 32.6 | 108.9 |
-| romux_fsmux2_1 | A0=1 A1=0 S=0 | 73.6 | 10.7 | 84.3 |
-| romux_fsmux2_1 | A0=1 A1=0 S=1 | 82.7 | 21.4 | 104.1 |
-| romux_fsmux2_1 | A0=1 A1=1 S=0 | 73.6 | 21.8 | 95.4 |
-| romux_fsmux2_1 | A0=1 A1=1 S=1 | 65.9 | 43.1 | 108.9 |
-| romux_fsmux2_2 | A0=0 A1=0 S=0 | 165.3 | 0.0 | 165.3 |
-| romux_fsmux2_2 | A0=0 A1=0 S=1 | 146.9 | 21.4 | 168.3 |
-| romux_fsmux2_2 | A0=0 A1=1 S=0 | 155.4 | 0.0 | 155.4 |
-| romux_fsmux2_2 | A0=0 A1=1 S=1 | 114.7 | 32.6 | 147.3 |
-| romux_fsmux2_2 | A0=1 A1=0 S=0 | 112.0 | 10.7 | 122.7 |
-| romux_fsmux2_2 | A0=1 A1=0 S=1 | 136.9 | 21.4 | 158.3 |
-| romux_fsmux2_2 | A0=1 A1=1 S=0 | 111.9 | 21.8 | 133.8 |
-| romux_fsmux2_2 | A0=1 A1=1 S=1 | 104.2 | 43.1 | 147.3 |
+| romux_c2scl | A=0 | 28.8 | 0.0 | 28.8 |
+| romux_c2scl | A=1 | 40.4 | 12.6 | 53.0 |
+| romux_fsmux2_1 | A0=0 A1=0 S=0 | 28.8 | 0.0 | 28.8 |
+| romux_fsmux2_1 | A0=0 A1=0 S=1 | 24.4 | 4.3 | 28.6 |
+| romux_fsmux2_1 | A0=0 A1=1 S=0 | 27.4 | 0.0 | 27.4 |
+| romux_fsmux2_1 | A0=0 A1=1 S=1 | 19.0 | 6.5 | 25.6 |
+| romux_fsmux2_1 | A0=1 A1=0 S=0 | 19.8 | 2.1 | 22.0 |
+| romux_fsmux2_1 | A0=1 A1=0 S=1 | 22.9 | 4.3 | 27.2 |
+| romux_fsmux2_1 | A0=1 A1=1 S=0 | 19.8 | 4.4 | 24.2 |
+| romux_fsmux2_1 | A0=1 A1=1 S=1 | 17.2 | 8.6 | 25.8 |
+| romux_fsmux2_2 | A0=0 A1=0 S=0 | 53.6 | 0.0 | 53.6 |
+| romux_fsmux2_2 | A0=0 A1=0 S=1 | 49.2 | 4.3 | 53.4 |
+| romux_fsmux2_2 | A0=0 A1=1 S=0 | 52.2 | 0.0 | 52.2 |
+| romux_fsmux2_2 | A0=0 A1=1 S=1 | 36.2 | 6.5 | 42.8 |
+| romux_fsmux2_2 | A0=1 A1=0 S=0 | 37.0 | 2.1 | 39.1 |
+| romux_fsmux2_2 | A0=1 A1=0 S=1 | 47.7 | 4.3 | 52.0 |
+| romux_fsmux2_2 | A0=1 A1=1 S=0 | 37.0 | 4.4 | 41.4 |
+| romux_fsmux2_2 | A0=1 A1=1 S=1 | 34.4 | 8.6 | 43.0 |
 | romux_keeper_1 | - | 36.5 | 0.0 | 36.5 |
 | romux_pgtbufn_1 | A=0 TE_B=0 Z=0 | 34.1 | 3.4 | 37.5 |
 | romux_pgtbufn_1 | A=0 TE_B=0 Z=1 | 28.6 | 7.2 | 35.8 |
@@ -81,84 +81,84 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_pgtbufn_2 | A=1 TE_B=0 Z=1 | 17.9 | 22.8 | 40.7 |
 | romux_pgtbufn_2 | A=1 TE_B=1 Z=0 | 24.3 | 28.4 | 52.8 |
 | romux_pgtbufn_2 | A=1 TE_B=1 Z=1 | 17.9 | 34.8 | 52.7 |
-| romux_scl2c | A=0 | 109.7 | 1.0 | 110.7 |
-| romux_scl2c | A=1 | 109.7 | 1.0 | 110.7 |
-| romux_sclbias | IREF=0 VSW=0 | 24.5 | 22.3 | 46.8 |
-| romux_sclbias | IREF=0 VSW=1 | 24.5 | 22.3 | 46.8 |
-| romux_sclbias | IREF=1 VSW=0 | 24.5 | 22.3 | 46.8 |
-| romux_sclbias | IREF=1 VSW=1 | 24.5 | 22.3 | 46.8 |
-| romux_sclmux2 | A0=0 A1=0 S=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux2 | A0=0 A1=0 S=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux2 | A0=0 A1=1 S=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux2 | A0=0 A1=1 S=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux2 | A0=1 A1=0 S=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux2 | A0=1 A1=0 S=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux2 | A0=1 A1=1 S=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux2 | A0=1 A1=1 S=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 2.3 | -0.0 | 2.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 2.3 | -0.0 | 2.3 |
+| romux_scl2c | A=0 | 121.0 | 1.0 | 122.1 |
+| romux_scl2c | A=1 | 121.0 | 1.0 | 122.1 |
+| romux_sclbias | IREF=0 VSW=0 | 31.6 | 22.3 | 53.9 |
+| romux_sclbias | IREF=0 VSW=1 | 31.6 | 22.3 | 53.9 |
+| romux_sclbias | IREF=1 VSW=0 | 31.6 | 22.3 | 53.9 |
+| romux_sclbias | IREF=1 VSW=1 | 31.6 | 22.3 | 53.9 |
+| romux_sclmux2 | A0=0 A1=0 S=0 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=0 A1=0 S=1 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=0 A1=1 S=0 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=0 A1=1 S=1 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=1 A1=0 S=0 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=1 A1=0 S=1 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=1 A1=1 S=0 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=1 A1=1 S=1 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
 | romux_tbufn_1 | A=0 TE_B=0 Z=0 | 121.0 | 0.0 | 121.0 |
 | romux_tbufn_1 | A=0 TE_B=1 Z=0 | 85.7 | 13.5 | 99.3 |
 | romux_tbufn_1 | A=0 TE_B=1 Z=1 | 74.1 | 28.8 | 102.8 |
@@ -376,7 +376,7 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | sg13g2_mux4_1 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=0 | 320.3 | 34.1 | 354.4 |
 | sg13g2_mux4_1 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=1 | 283.7 | 69.3 | 353.0 |
 | sg13g2_mux4_1 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=0 | 314.8 | 69.3 | 384.2 |
-| sg13g2_mux4_1 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 278.2 | 104.5 | 382.7 |
+| sg13g2_mux4_1 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 278.2 | 104.6 | 382.7 |
 | sg13g2_mux4_1 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=0 | 259.9 | 16.7 | 276.6 |
 | sg13g2_mux4_1 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=1 | 272.0 | 34.4 | 306.4 |
 | sg13g2_mux4_1 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=0 | 329.7 | 52.6 | 382.3 |
@@ -420,7 +420,7 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 282.5 | 51.4 | 333.9 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 276.2 | 87.5 | 363.7 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 278.1 | 86.1 | 364.2 |
-| sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 320.6 | 104.6 | 425.1 |
+| sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 320.6 | 104.5 | 425.1 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 236.5 | 68.2 | 304.7 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 230.1 | 104.3 | 334.4 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 213.3 | 121.1 | 334.4 |
@@ -470,24 +470,24 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_aoimux2_4 | A0=1 A1=0 S=1 | 2274.8 | 2.6 | 2277.3 |
 | romux_aoimux2_4 | A0=1 A1=1 S=0 | 1578.9 | 8.5 | 1587.4 |
 | romux_aoimux2_4 | A0=1 A1=1 S=1 | 1568.1 | 14.9 | 1582.9 |
-| romux_c2scl | A=0 | 92.8 | 0.0 | 92.8 |
-| romux_c2scl | A=1 | 312.3 | 2.6 | 314.9 |
-| romux_fsmux2_1 | A0=0 A1=0 S=0 | 271.5 | 0.0 | 271.5 |
-| romux_fsmux2_1 | A0=0 A1=0 S=1 | 342.2 | 4.3 | 346.5 |
-| romux_fsmux2_1 | A0=0 A1=1 S=0 | 274.1 | 0.0 | 274.1 |
-| romux_fsmux2_1 | A0=0 A1=1 S=1 | 286.1 | 6.7 | 292.8 |
-| romux_fsmux2_1 | A0=1 A1=0 S=0 | 452.6 | 2.2 | 454.8 |
-| romux_fsmux2_1 | A0=1 A1=0 S=1 | 344.8 | 4.3 | 349.2 |
-| romux_fsmux2_1 | A0=1 A1=1 S=0 | 395.0 | 4.5 | 399.5 |
-| romux_fsmux2_1 | A0=1 A1=1 S=1 | 282.7 | 8.8 | 291.5 |
-| romux_fsmux2_2 | A0=0 A1=0 S=0 | 502.4 | 0.0 | 502.4 |
-| romux_fsmux2_2 | A0=0 A1=0 S=1 | 573.2 | 4.3 | 577.5 |
-| romux_fsmux2_2 | A0=0 A1=1 S=0 | 505.1 | 0.0 | 505.1 |
-| romux_fsmux2_2 | A0=0 A1=1 S=1 | 326.3 | 6.7 | 333.1 |
-| romux_fsmux2_2 | A0=1 A1=0 S=0 | 492.8 | 2.2 | 495.0 |
-| romux_fsmux2_2 | A0=1 A1=0 S=1 | 575.8 | 4.3 | 580.1 |
-| romux_fsmux2_2 | A0=1 A1=1 S=0 | 435.2 | 4.5 | 439.7 |
-| romux_fsmux2_2 | A0=1 A1=1 S=1 | 322.9 | 8.8 | 331.7 |
+| romux_c2scl | A=0 | 133.8 | 0.0 | 133.8 |
+| romux_c2scl | A=1 | 353.4 | 2.6 | 355.9 |
+| romux_fsmux2_1 | A0=0 A1=0 S=0 | 111.3 | 0.0 | 111.3 |
+| romux_fsmux2_1 | A0=0 A1=0 S=1 | 120.8 | 1.1 | 121.9 |
+| romux_fsmux2_1 | A0=0 A1=1 S=0 | 115.1 | 0.0 | 115.1 |
+| romux_fsmux2_1 | A0=0 A1=1 S=1 | 70.6 | 1.7 | 72.4 |
+| romux_fsmux2_1 | A0=1 A1=0 S=0 | 137.6 | 0.6 | 138.1 |
+| romux_fsmux2_1 | A0=1 A1=0 S=1 | 124.6 | 1.1 | 125.7 |
+| romux_fsmux2_1 | A0=1 A1=1 S=0 | 118.9 | 1.2 | 120.1 |
+| romux_fsmux2_1 | A0=1 A1=1 S=1 | 69.9 | 2.3 | 72.2 |
+| romux_fsmux2_2 | A0=0 A1=0 S=0 | 207.6 | 0.0 | 207.6 |
+| romux_fsmux2_2 | A0=0 A1=0 S=1 | 217.1 | 1.1 | 218.2 |
+| romux_fsmux2_2 | A0=0 A1=1 S=0 | 211.4 | 0.0 | 211.4 |
+| romux_fsmux2_2 | A0=0 A1=1 S=1 | 88.3 | 1.7 | 90.0 |
+| romux_fsmux2_2 | A0=1 A1=0 S=0 | 155.2 | 0.6 | 155.7 |
+| romux_fsmux2_2 | A0=1 A1=0 S=1 | 220.9 | 1.1 | 222.1 |
+| romux_fsmux2_2 | A0=1 A1=1 S=0 | 136.6 | 1.2 | 137.7 |
+| romux_fsmux2_2 | A0=1 A1=1 S=1 | 87.5 | 2.3 | 89.8 |
 | romux_keeper_1 | - | 75.7 | 0.0 | 75.7 |
 | romux_pgtbufn_1 | A=0 TE_B=0 Z=0 | 613.7 | 0.9 | 614.6 |
 | romux_pgtbufn_1 | A=0 TE_B=0 Z=1 | 345.1 | 26.0 | 371.0 |
@@ -505,84 +505,84 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_pgtbufn_2 | A=1 TE_B=0 Z=1 | 340.9 | 48.7 | 389.6 |
 | romux_pgtbufn_2 | A=1 TE_B=1 Z=0 | 534.2 | 6.0 | 540.2 |
 | romux_pgtbufn_2 | A=1 TE_B=1 Z=1 | 211.6 | 51.0 | 262.6 |
-| romux_scl2c | A=0 | 826.1 | 0.3 | 826.4 |
-| romux_scl2c | A=1 | 826.1 | 0.3 | 826.4 |
-| romux_sclbias | IREF=0 VSW=0 | 305.2 | 4.7 | 309.9 |
-| romux_sclbias | IREF=0 VSW=1 | 305.2 | 4.7 | 309.9 |
-| romux_sclbias | IREF=1 VSW=0 | 305.2 | 4.7 | 309.9 |
-| romux_sclbias | IREF=1 VSW=1 | 305.2 | 4.7 | 309.9 |
-| romux_sclmux2 | A0=0 A1=0 S=0 | 23.1 | -0.0 | 23.1 |
-| romux_sclmux2 | A0=0 A1=0 S=1 | 23.1 | -0.0 | 23.1 |
-| romux_sclmux2 | A0=0 A1=1 S=0 | 23.1 | -0.0 | 23.1 |
-| romux_sclmux2 | A0=0 A1=1 S=1 | 23.1 | -0.0 | 23.1 |
-| romux_sclmux2 | A0=1 A1=0 S=0 | 23.1 | -0.0 | 23.1 |
-| romux_sclmux2 | A0=1 A1=0 S=1 | 23.1 | -0.0 | 23.1 |
-| romux_sclmux2 | A0=1 A1=1 S=0 | 23.1 | -0.0 | 23.1 |
-| romux_sclmux2 | A0=1 A1=1 S=1 | 23.1 | -0.0 | 23.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 29.1 | -0.0 | 29.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 29.1 | -0.0 | 29.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 29.1 | -0.0 | 29.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=1 | 29.1 | -0.0 | 29.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=1 | 29.3 | -0.0 | 29.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=1 | 29.3 | -0.0 | 29.3 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=0 | 29.3 | -0.0 | 29.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=0 | 29.3 | -0.0 | 29.3 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=0 | 29.3 | -0.0 | 29.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=0 | 29.3 | -0.0 | 29.3 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=1 | 29.3 | -0.0 | 29.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 29.2 | -0.0 | 29.2 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 29.3 | -0.0 | 29.3 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 29.1 | -0.0 | 29.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 29.1 | -0.0 | 29.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 29.1 | -0.0 | 29.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 29.1 | -0.0 | 29.1 |
+| romux_scl2c | A=0 | 906.7 | 0.3 | 907.0 |
+| romux_scl2c | A=1 | 906.8 | 0.3 | 907.1 |
+| romux_sclbias | IREF=0 VSW=0 | 361.7 | 4.7 | 366.4 |
+| romux_sclbias | IREF=0 VSW=1 | 361.7 | 4.7 | 366.4 |
+| romux_sclbias | IREF=1 VSW=0 | 361.7 | 4.7 | 366.4 |
+| romux_sclbias | IREF=1 VSW=1 | 361.7 | 4.7 | 366.4 |
+| romux_sclmux2 | A0=0 A1=0 S=0 | 62.8 | -0.0 | 62.8 |
+| romux_sclmux2 | A0=0 A1=0 S=1 | 62.8 | -0.0 | 62.8 |
+| romux_sclmux2 | A0=0 A1=1 S=0 | 62.9 | -0.0 | 62.9 |
+| romux_sclmux2 | A0=0 A1=1 S=1 | 62.9 | -0.0 | 62.9 |
+| romux_sclmux2 | A0=1 A1=0 S=0 | 62.9 | -0.0 | 62.9 |
+| romux_sclmux2 | A0=1 A1=0 S=1 | 62.9 | -0.0 | 62.9 |
+| romux_sclmux2 | A0=1 A1=1 S=0 | 62.8 | -0.0 | 62.8 |
+| romux_sclmux2 | A0=1 A1=1 S=1 | 62.8 | -0.0 | 62.8 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=1 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 67.4 | -0.0 | 67.4 |
 | romux_tbufn_1 | A=0 TE_B=0 Z=0 | 728.6 | 0.0 | 728.6 |
 | romux_tbufn_1 | A=0 TE_B=1 Z=0 | 590.6 | 3.0 | 593.5 |
 | romux_tbufn_1 | A=0 TE_B=1 Z=1 | 367.9 | 119.9 | 487.8 |
