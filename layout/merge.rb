@@ -38,6 +38,7 @@ min_area = (rules[rp['area']] / dbu / dbu).round
 space = (rules[rp['space']] / dbu).round
 grid = (rules['grid'] / dbu).round
 snap = ->(v) { (v.to_f / grid).ceil * grid }
+dn = ->(v) { (v.to_f / grid).floor * grid }
 rp['layers'].each do |name, dir|
   li = out.layer(*tpl['layers'][name])
   all = RBA::Region.new(t.begin_shapes_rec(li)).merged
@@ -101,8 +102,8 @@ rp['layers'].each_key do |name|
   all.width_check(width, false, RBA::Metrics::Euclidian).each do |ep|
     b = ep.bbox
     gx, gy = [width - b.width, 0].max, [width - b.height, 0].max
-    dn = ->(v) { (v.to_f / grid).floor * grid }     # outward onto the grid (a check's edge
-    c = RBA::Box.new(dn.call(b.left - gx / 2.0), dn.call(b.bottom - gy / 2.0),   # pair ends off it)
+    # outward onto the grid: a width check's edge pair may end off it
+    c = RBA::Box.new(dn.call(b.left - gx / 2.0), dn.call(b.bottom - gy / 2.0),
                      snap.call(b.right + gx / 2.0), snap.call(b.top + gy / 2.0))
     cr = RBA::Region.new(c)
     own = all.interacting(cr)

@@ -6,7 +6,7 @@ for the leakage bench (DC_MODE below says why); the kit's mux2_1, mux4_1 and
 ebufn_2 are extracted by the same extractor from the kit's own GDS. Cells not laid stay
 schematic in the netlist (so that benches sharing a deck still run) but their rows say
 "not laid", never a figure. The benches run in a subprocess with ROMUX_NETLIST /
-ROMUX_KIT_NETLIST naming the post-layout netlists and ROMUX_BUILD=build/post, so their decks
+ROMUX_KIT_NETLIST naming the post-layout netlists and ROMUX_BUILD=build/post/<bench>, so their decks
 and caches stay apart from the schematic ones.
 
 Area is the laid prBoundary (tech/template.yaml layers.prBoundary) of the cell in its GDS.
@@ -140,7 +140,7 @@ def _run_benches(nets: dict, key: str) -> dict:
         d = json.loads(out.read_text())
         if d.get("key") == key:
             return d
-    for sub in ("leak", "dynamic", "sim", "truth"):
+    for sub in ("leak", "dynamic"):
         shutil.rmtree(POST / sub, ignore_errors=True)
     procs = {"leak": _bench("leak", LEAK_CORNERS, *nets[DC_MODE][:2]),
              "dynamic": _bench("dynamic", DELAY_CORNERS, *nets["rc"][:2])}
@@ -212,12 +212,11 @@ def _cmp(post, pre, fmt):
     return f"{s} ({fmt(pre)}, {100 * (post / pre - 1):+.0f}%)"
 
 
-def section(pre_lk: dict, pre_dyn: dict) -> list[str]:
+def section(pre_lk: dict, pre_dyn: dict, post: dict) -> list[str]:
     """Markdown lines of the post-layout ranked table. pre_lk: {corner: leak results};
-    pre_dyn: {corner: dynamic results} (schematic)."""
+    pre_dyn: {corner: dynamic results} (schematic); post: results()."""
     from . import report as R
     from . import dynamic
-    post = results()
     lk, dy = post["leak"], post["dynamic"]
     pa = lambda x: f"{x * 1e12:.1f}"
     ps = lambda x: f"{x * 1e12:.0f} ps" if x < 1e-8 else f"{x * 1e9:.0f} ns"
@@ -275,10 +274,10 @@ def section(pre_lk: dict, pre_dyn: dict) -> list[str]:
 FS_LEAK_RATIO, FS_DELAY_RATIO = 0.2, 2.0     # issue 13 item 3 (read by tests/test_leak.py, tests/open)
 
 
-def fs_section() -> list[str]:
+def fs_section(post: dict) -> list[str]:
     """The forced-stack mux2 against sg13g2_mux2_1 on the extracted netlists: worst-state
-    standby at ss125 (bar: 1/5) and the 10 fF delay at typ of the drive-2 cell (bar: 2x)."""
-    post = results()
+    standby at ss125 (bar: 1/5) and the 10 fF delay at typ of the drive-2 cell (bar: 2x).
+    post: results()."""
     lk, dy = post["leak"]["ss125"]["cells"], post["dynamic"]["typ"]["delay"]
     kit_l, kit_d = lk["sg13g2_mux2_1"]["worst"], dy["sg13g2_mux2_1"]
     L = ["## Forced-stack mux2 against sg13g2_mux2_1 (extracted netlists)", "",

@@ -216,7 +216,8 @@ def write(lk, dyn, tr, post=()):
 def main():
     from . import postlayout
     lk, dyn, tr = gather()
-    post = (postlayout.section(lk, {"typ": dyn, "slow": dynamic.results("slow")}) + postlayout.fs_section()
+    pl = postlayout.results()
+    post = (postlayout.section(lk, {"typ": dyn, "slow": dynamic.results("slow")}, pl) + postlayout.fs_section(pl)
             + postlayout.stscl_section())
     p = write(lk, dyn, tr, post)
     print(f"report written: {p}")
