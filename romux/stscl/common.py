@@ -10,10 +10,23 @@ import numpy as np
 import yaml
 
 from .. import cells as C
-from ..ngspice import run, run_many, corner, SimError  # noqa: F401 (the step modules import them from here)
+from .. import ngspice as _ng
+from ..ngspice import corner, SimError  # noqa: F401 (the step modules import them from here)
 from ..paths import BUILD, KIT_SPICE, REPORT, TECH  # noqa: F401
 
 OUT = BUILD / "stscl"
+
+
+# Every STSCL deck is solved once for its inputs: the tests (tests/test_stscl_study.py) and the
+# study (`make stscl`, part of `make report`) share the same decks, so ngspice's output is kept
+# in build/simcache/ keyed by the deck, the files it sources and everything they include
+# (romux/simcache.py), and a deck solved by the tests is read back by the study, not re-run.
+def run(name, deck, timeout=600, files=None):
+    return _ng.run(name, deck, timeout, files, cache=True)
+
+
+def run_many(jobs, workers=None):
+    return _ng.run_many(jobs, workers, cache=True)
 K_B, Q = 1.380649e-23, 1.602176634e-19
 
 

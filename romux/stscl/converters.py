@@ -29,7 +29,10 @@ def conv_deck(cn, mode):
         L += [".control", "tran 2m 1 0 2m", "let dc = v(xp)-v(xn)", "let dd = v(dp)-v(dn)",
               "let ic = i(VC)", "let is = i(VS)", "wrdata cdc.txt v(a) dc v(r) dd v(x) ic is"]
     else:
-        L += [".options reltol=1e-3", ".control", f"tran {e} {4 * T}", "let dc = v(xp)-v(xn)",
+        # maximum step T/2000 (10 ns against edges of 160-230 ns): the truncation-error control
+        # refines the edges; the default (the 1 ns print step) took 80,000 points for the same
+        # delays within 2 % (measured at typ) and 30x the time
+        L += [".options reltol=1e-3", ".control", f"tran {e} {4 * T} 0 {T / 2000:.4g}", "let dc = v(xp)-v(xn)",
               "let dd = v(ep)-v(en)", "wrdata ctr.txt v(a) dc dd v(x)"]
     L += ["echo RES DONE 1", ".endc", ".end"]
     return "\n".join(L) + "\n", T

@@ -40,11 +40,7 @@ def mc_study(tag="stscl_mc"):
     for p in range(parts):
         name = f"{tag}_{p}"
         drv, ckt = mc_files(11 + p, n // parts)
-        d = BUILD / "sim" / name
-        d.mkdir(parents=True, exist_ok=True)
-        (d / "mc.cir").write_text(ckt)
-        (d / "mc.txt").unlink(missing_ok=True)        # the deck appends to it
-        jobs[name] = drv
+        jobs[name] = (drv, 600, {"mc.cir": ckt})      # a run starts in an emptied folder: mc.txt is new
     check(run_many(jobs))
     rows = []
     for p in range(parts):
