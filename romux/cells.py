@@ -133,6 +133,8 @@ def _family_cells(path: Path):
             w = _param(t[6], table, fam, t[0])
             l = _param(t[7], table, fam, t[0])
             ng = int(_param(t[8], table, fam, t[0]))
+            if ng == 0:
+                continue    # a device whose finger count is 0 at this drive is absent from it
             devs.append(Device(t[0], t[1], *t[2:6], float(w), float(l), ng, reason.strip()))
         nets = {n for d in devs for n in (d.d, d.g, d.s, d.b)}
         for p in pins:

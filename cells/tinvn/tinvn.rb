@@ -33,6 +33,7 @@ module Romux
     end
 
     def devices
+      return devices_halves if halves?
       return devices_split if split?
       d = @dv
       l = ->(m) { d[m][:l] }
@@ -44,6 +45,7 @@ module Romux
 
     # lower-half columns: TE_B pin xl, A pin g (between the stack's VDD and Y strips)
     def placement
+      return placement_halves if halves?
       return placement_split if split?
       d = @dv
       sw = D['strip_w']
@@ -77,6 +79,7 @@ module Romux
     end
 
     def routing
+      return routing_halves if halves?
       return routing_split if split?
       t = ->(i) { track(:lower, i) }
       sw = D['strip_w']
@@ -154,3 +157,4 @@ module Romux
 end
 
 require_relative 'tinvn_split'
+require_relative 'tinvn_halves'
