@@ -1,5 +1,7 @@
 # romux_tinvn_<drive>: Y = !A when TE_B = 0, else Z. One output-stack finger (tinvn_1) is drawn
-# here; two or more fingers take the split layout of tinvn_split.rb. Compact, both halves used:
+# here; two whole stacks (the schematic's second stack, ng_2: tinvn_2) take the layout of
+# tinvn_halves.rb, two or more fingers of one stack (tinvn_4) the split layout of
+# tinvn_split.rb. Compact, both halves used:
 #   lower half: the PMOS stack VDD-A-pa-TE_B-Y alone in the PMOS row; the empty NMOS row
 #               below it carries the TE_B gate's pad and wire to its pin. Pins: TE_B left of
 #               the stack, A between the VDD and Y strips (over pa), Y on the Y strip.
@@ -15,8 +17,8 @@ module Romux
   class TInvN < DeviceCell
     FAMILY = 'tinvn'
 
-    # output-stack fingers (the family YAML's ng_out); 1: the layout above, 2 or more: the
-    # split layout (tinvn_split.rb)
+    # output-stack fingers (the family YAML's ng_out); 1: the layout above (or, with a second
+    # stack, tinvn_halves.rb), 2 or more: the split layout (tinvn_split.rb)
     def fingers
       @dv['MPA'][:ng]
     end
