@@ -342,7 +342,12 @@ def _read(path: Path):
 def simulate(pairs, points=None, tag="") -> dict:
     """Run one session per (cell, corner), all in one pool; {(cell, corner): raw result}."""
     jobs, meta = {}, {}
-    for cell, cn in pairs:
+    # longest sessions first (arcs x devices; kit cells by their arcs alone), so that no core
+    # idles at the end of the pool while one long session runs
+    def cost(pair):
+        c = C.get(pair[0])
+        return -(len(arcs(pair[0])) * max(1, c.device_count()))
+    for cell, cn in sorted(pairs, key=cost):
         name = f"char_{cn}_{cell}{tag}"
         master, files, runs, ars = deck(cell, cn, points)
         jobs[name] = (master, 1800, files)

@@ -66,3 +66,16 @@ def test_forced_stack_fifth_of_kit_mux2_at_ss125(cell):
     fs, kit = c[cell]["worst"], c["sg13g2_mux2_1"]["worst"]
     assert fs <= FS_LEAK_RATIO * kit, (
         f"ss125: {cell} worst {fs * 1e12:.0f} pA, sg13g2_mux2_1 worst {kit * 1e12:.0f} pA")
+
+
+def test_forced_stack_fifth_of_kit_mux2_extracted():
+    """Issue 13 item 3 on the extracted netlists (the report's post-layout leakage bench, ss125):
+    one test for both drives, so one process computes the post-layout results, which
+    `make report` then reads back (romux/postlayout.py caches them by the netlists' content)."""
+    from romux import postlayout as P
+    c = P.results()["leak"]["ss125"]["cells"]
+    kit = c["sg13g2_mux2_1"]["worst"]
+    for cell in ("romux_fsmux2_1", "romux_fsmux2_2"):
+        fs = c[cell]["worst"]
+        assert fs <= FS_LEAK_RATIO * kit, (
+            f"ss125 extracted: {cell} worst {fs * 1e12:.0f} pA, sg13g2_mux2_1 worst {kit * 1e12:.0f} pA")
