@@ -1,8 +1,10 @@
 """The area table: every cell has an entry in tech/area.yaml, bounds follow the kit LEF, errors
-name the cell, and docs/area.md is what `make area` writes (the bound itself: tests/open)."""
+name the cell, docs/area.md is what `make area` writes, and every laid CMOS cell (issue 8) is
+within its bound. The STSCL cells' bounds (issue 9) are in tests/open until they are met."""
 import pytest
 
 from romux import area as A
+from romux import characterize as K
 from romux import cells as C
 from romux import layout as L
 
@@ -11,6 +13,16 @@ from romux import layout as L
 def rows():
     L.build_once()
     return {r["cell"]: r for r in A.rows()}
+
+
+CMOS_BOUNDED = [c for c in L.lvs_cells() if A.bound(c)[2] is not None and C.get(c).kind in K.CMOS_KINDS]
+
+
+@pytest.mark.parametrize("cell", CMOS_BOUNDED)
+def test_area_within_bound(rows, cell):
+    r = rows[cell]
+    assert r["within"], (f"{cell}: {r['area']:.2f} um2 ({r['sites']} sites) is over its bound "
+                         f"{r['bound']:.2f} um2 ({r['kit'] or 'fixed'})")
 
 
 

@@ -1,8 +1,9 @@
-"""Area of every laid cell within its bound (tech/area.yaml: kit counterpart from the kit LEF,
-1.3x unless stated), and docs/area.md generated from the same numbers."""
+"""Area of every laid STSCL cell within its bound (tech/area.yaml; issue 9: sclmux2 at most
+60 um2). The CMOS cells' bars (issue 8) are met and checked in tests/test_area_table.py."""
 import pytest
 
 from romux import area as A
+from romux import characterize as K
 from romux import cells as C
 from romux import layout as L
 
@@ -13,7 +14,7 @@ def rows():
     return {r["cell"]: r for r in A.rows()}
 
 
-BOUNDED = [c for c in L.lvs_cells() if A.bound(c)[2] is not None]
+BOUNDED = [c for c in L.lvs_cells() if A.bound(c)[2] is not None and C.get(c).kind not in K.CMOS_KINDS]
 
 
 @pytest.mark.parametrize("cell", BOUNDED)
@@ -21,5 +22,3 @@ def test_area_within_bound(rows, cell):
     r = rows[cell]
     assert r["within"], (f"{cell}: {r['area']:.2f} um2 ({r['sites']} sites) is over its bound "
                          f"{r['bound']:.2f} um2 ({r['kit'] or 'fixed'})")
-
-
