@@ -40,7 +40,8 @@ module Romux
       @t = tr            # half-local track y: 0 1.68 1 2.10 2 2.52 3 2.94 4 3.36
     end
 
-    # x plan of one group (same in both halves up to the select slot); slot: pin sites past B's pin
+    # x plan of one group (same in both halves up to the select slot); slot: pin sites past B's pin,
+    # nil: no select inverter (the group ends with the VSS strip it would share, clear of B's pad)
     def group_x(slot)
       gs = C.gs(@l)
       g = {}
@@ -60,6 +61,11 @@ module Romux
       g[:bb] = g[:pr] + C.brk              # B inverter output
       g[:g3] = g[:bb] + gs                 # B
       g[:pb] = C.grid_up(g[:bb] + C.pj, SITE_W)
+      if slot.nil?
+        g[:vss] = [g[:g3] + gs, g[:pb] + C.pj].max
+        g[:end] = g[:vss] + C.edge
+        return g
+      end
       g[:ps] = g[:pb] + slot * SITE_W      # select inverter pin
       g[:g4] = [g[:pb] + C.pp(@l), g[:ps] + C.pj - gs, g[:g3] + 2 * gs].max
       g[:vss] = (g[:g3] + g[:g4]) / 2
@@ -73,16 +79,18 @@ module Romux
       gs = C.gs(@l)
       l = @l
       e = C.edge
-      gates = [[n[:a], x[:g0], l], ['s0b', x[:g1], l], ['S0', x[:g2], l], [n[:b], x[:g3], l], [n[:sel], x[:g4], l]]
+      sel = n[:sel] ? [[n[:sel], x[:g4], l]] : []
+      gates = [[n[:a], x[:g0], l], ['s0b', x[:g1], l], ['S0', x[:g2], l], [n[:b], x[:g3], l]] + sel
+      sb = n[:sel] ? [[n[:sb], x[:s]]] : []
       nrow = row_island(:n, half, @wn, x[:g0] - gs - e, x[:end], gates,
                         [['VSS', x[:g0] - gs], [n[:ab], x[:ab]], [n[:mm], x[:mm]], [n[:bb], x[:bb]],
-                         ['VSS', x[:vss]], [n[:sb], x[:s]]], name: "#{n[:tag]}N")
+                         ['VSS', x[:vss]]] + sb, name: "#{n[:tag]}N")
       p1 = row_island(:p, half, @wp, x[:g0] - gs - e, x[:ab] + e, [[n[:a], x[:g0], l]],
                       [['VDD', x[:g0] - gs], [n[:ab], x[:ab]]], name: "#{n[:tag]}P1")
       p2 = row_island(:p, half, @wp, x[:pl] - e, x[:pr] + e, [['s0b', x[:g1], l], ['S0', x[:g2], l]],
                       [[n[:bb], x[:pl]], [n[:mm], x[:mm]], [n[:ab], x[:pr]]], name: "#{n[:tag]}P2")
-      p3 = row_island(:p, half, @wp, x[:bb] - e, x[:end], [[n[:b], x[:g3], l], [n[:sel], x[:g4], l]],
-                      [[n[:bb], x[:bb]], ['VDD', x[:vss]], [n[:sb], x[:s]]], name: "#{n[:tag]}P3")
+      p3 = row_island(:p, half, @wp, x[:bb] - e, x[:end], [[n[:b], x[:g3], l]] + sel,
+                      [[n[:bb], x[:bb]], ['VDD', x[:vss]]] + sb, name: "#{n[:tag]}P3")
       # every group gate is one poly from the NMOS to the PMOS row
       nrow.gates.each { |_, a, b| poly(half, a, nrow.y1, b, p1.y0) }
       { n: nrow, p1: p1, p2: p2, p3: p3 }
@@ -95,18 +103,17 @@ module Romux
       @gl = group(:lower, @xl, { a: 'A0', b: 'A1', ab: 'a0b', bb: 'a1b', mm: 'm01', sel: 'S1', sb: 's1b', tag: 'GA' })
       @gu = group(:upper, @xu, { a: 'A2', b: 'A3', ab: 'a2b', bb: 'a3b', mm: 'm23', sel: 'S0', sb: 's0b', tag: 'GB' })
       # second level (lower): N m01 -s1b- m -S1- m23, P m01 -S1- m -s1b- m23
-      @p5 = @xl[:g4] + C.pp(@l)            # s1b pad of the N g5 gate, beside the s1b join
-      @xL = [@xl[:s] + C.brk, @p5 + C.pj].max
-      @g5 = @xL + gs
-      @xM = @g5 + gs
-      @g6 = @xM + gs
-      @xR = @g6 + gs
-      l = @l
-      @n2 = row_island(:n, :lower, @wn, @xL - C.edge, @xR + C.edge, [['s1b', @g5, l], ['S1', @g6, l]],
-                       [['m01', @xL], ['m', @xM], ['m23', @xR]], name: 'L2N')
-      @p2 = row_island(:p, :lower, @wp, @xL - C.edge, @xR + C.edge, [['S1', @g5, l], ['s1b', @g6, l]],
-                       [['m01', @xL], ['m', @xM], ['m23', @xR]], name: 'L2P')
-      # output inverter (upper): m's pad one Metal1 space past the s0b join, X the next grid line
+      lx = level_x(@xl)
+      @p5, @xL, @g5, @xM, @g6, @xR = lx.values_at(:p5, :xL, :g5, :xM, :g6, :xR)
+      @n2, @p2 = level(:lower, lx, %w[m01 m m23], %w[s1b S1], 'L2')
+      output_islands
+      right = [@xR + C.edge, @on.x1].max
+      self.width = right + R['Act_b'] / 2
+    end
+
+    # output inverter (upper): m's pad one Metal1 space past the S0 inverter's s0b join, X the
+    # next grid line, ng_out fingers
+    def output_islands
       @xm = C.grid_up(@xu[:s] + C.pj)
       @xX = C.grid_up(@xm + C.pj, SITE_W)
       go = C.gs(@lo_)
@@ -119,8 +126,31 @@ module Romux
       @op = row_island(:p, :upper, @wpo, x0, strips.last[1] + C.edge, gates,
                        strips.map { |net, xx| [net == 'VSS' ? 'VDD' : net, xx] }, name: 'OP')
       @on.gates.each { |_, a, b| poly(:upper, a, @on.y1, b, @op.y0) }
-      right = [@xR + C.edge, @on.x1].max
-      self.width = right + R['Act_b'] / 2
+    end
+
+    # x plan of a TG pair beside a group's select inverter, whose output (the pair's inverted
+    # select) meets the N g5 pad at p5 and whose gate poly continues as the pair's select bar
+    def level_x(xg)
+      gs = C.gs(@l)
+      v = { p5: xg[:g4] + C.pp(@l) }
+      v[:xL] = [xg[:s] + C.brk, v[:p5] + C.pj].max
+      v[:g5] = v[:xL] + gs
+      v[:xM] = v[:g5] + gs
+      v[:g6] = v[:xM] + gs
+      v[:xR] = v[:g6] + gs
+      v
+    end
+
+    # the pair's two islands: strips nets (left, middle, right), gates sel [inverted, true] on N
+    # (swapped on P)
+    def level(half, lx, nets, sel, tag)
+      l = @l
+      st = [[nets[0], lx[:xL]], [nets[1], lx[:xM]], [nets[2], lx[:xR]]]
+      n = row_island(:n, half, @wn, lx[:xL] - C.edge, lx[:xR] + C.edge, [[sel[0], lx[:g5], l], [sel[1], lx[:g6], l]],
+                     st, name: "#{tag}N")
+      p = row_island(:p, half, @wp, lx[:xL] - C.edge, lx[:xR] + C.edge, [[sel[1], lx[:g5], l], [sel[0], lx[:g6], l]],
+                     st, name: "#{tag}P")
+      [n, p]
     end
 
     # ---------------------------------------------------------------- routing
@@ -147,7 +177,7 @@ module Romux
       m1v(x[:ab], yc(half, lmid(nr)), yc(half, lmid(p1)))
       m1v(x[:mm], yc(half, lmid(nr)), yc(half, lmid(p2)))
       m1v(x[:bb], yc(half, lmid(nr)), yc(half, lmid(p3)))
-      m1v(x[:s], yc(half, lmid(nr)), yc(half, lmid(p3)))
+      m1v(x[:s], yc(half, lmid(nr)), yc(half, lmid(p3))) if x[:s]
     end
 
     # pin column range (half-local): clear of the NMOS and PMOS strip Metal1 by M1.b
@@ -160,7 +190,9 @@ module Romux
       nr = gr[:n]
       lo, hi = pin_range(gr)
       yp = C.grid_down((lo + hi) / 2)
-      [[0, x[:pa], n[:a]], [3, x[:pb], n[:b]], [4, x[:ps], n[:sel]]].each do |gi, xp, net|
+      pads = [[0, x[:pa], n[:a]], [3, x[:pb], n[:b]]]
+      pads << [4, x[:ps], n[:sel]] if n[:sel]
+      pads.each do |gi, xp, net|
         gate_pad(nr, gi, xp, net, yc: yp)
         m1v(xp, yc(half, lo), yc(half, hi))
         pin(net, xp, yc(half, lo), yc(half, hi))
@@ -212,26 +244,41 @@ module Romux
 
     # second level: S1 one poly (inverter gate, P g5, N g6); s1b pads on N g5 (beside the s1b join)
     # and P g6 (a Metal1 bar back to the join); m01, m, m23 strips N to P on Metal2
-    def second_level
-      n, p = @n2, @p2
+    # the select wiring of a TG pair (level_x, level): inverted-select pads on N g5 (p5) and P g6,
+    # joined on Metal1 to the inverter output; the select bar from the inverter gate to N g6,
+    # P g5 from it (bar_to: the bar's right end, when a further pair shares it)
+    def level_gates(half, xg, lx, n, p, sel, bar_to: nil)
       l = @l
-      y5 = gate_pad(n, 0, @p5, 's1b')
-      y6 = gate_pad(p, 1, @g6, 's1b')
+      gate_pad(n, 0, lx[:p5], sel[0])
+      gate_pad(p, 1, lx[:g6], sel[0])
       ypn = pad_y(n) + D['pad'] / 2
       ypp = pad_y(p) - D['pad'] / 2
       yd = C.grid_down((ypn + ypp) / 2)
-      raise "#{@name}: S1 bar has no room" if yd - R['Gat_a'] / 2 - ypn < R['Gat_b'] - 1e-6 || ypp - yd - R['Gat_a'] / 2 < R['Gat_b'] - 1e-6
+      raise "#{@name}: #{sel[1]} bar has no room" if yd - R['Gat_a'] / 2 - ypn < R['Gat_b'] - 1e-6 || ypp - yd - R['Gat_a'] / 2 < R['Gat_b'] - 1e-6
       h = R['Gat_a'] / 2
-      poly(:lower, @xl[:g4] - l / 2, yd - h, @g6 + l / 2, yd + h, tag: 'poly:S1')
-      poly(:lower, @g5 - l / 2, yd, @g5 + l / 2, p.y0)
-      poly(:lower, @g6 - l / 2, n.y1, @g6 + l / 2, yd)
-      m1h(pad_y(p), @xl[:s], @g6, tag: 'wire:s1b')
+      poly(half, xg[:g4] - l / 2, yd - h, (bar_to || lx[:g6]) + l / 2, yd + h, tag: "poly:#{sel[1]}")
+      poly(half, lx[:g5] - l / 2, yd, lx[:g5] + l / 2, p.y0)
+      poly(half, lx[:g6] - l / 2, n.y1, lx[:g6] + l / 2, yd)
+      m1h(yc(half, pad_y(p)), xg[:s], lx[:g6], tag: "wire:#{sel[0]}")
+      yd
+    end
+
+    # a pair's strips: N to Metal2 on track 0, P on track 3 (the columns between are the caller's)
+    def level_vias(half, lx, n)
       t = @t
-      [@xL, @xM, @xR].each do |x|
-        m1v(x, lmid(n), t[0])
-        via(x, t[0])
-        via(x, t[3], dir: :v)
+      [lx[:xL], lx[:xM], lx[:xR]].each do |x|
+        m1v(x, yc(half, lmid(n)), yc(half, t[0]))
+        via(x, yc(half, t[0]))
+        via(x, yc(half, t[3]), dir: :v)
       end
+    end
+
+    def second_level
+      n, p = @n2, @p2
+      lx = { p5: @p5, xL: @xL, g5: @g5, xM: @xM, g6: @g6, xR: @xR }
+      level_gates(:lower, @xl, lx, n, p, %w[s1b S1])
+      level_vias(:lower, lx, n)
+      t = @t
       s = R['M2_a'] / 2
       box('Metal2', @xL - s, t[0], @xL + s, t[3])
       box('Metal2', @xM - s, t[0], @xM + s, t[3])
@@ -247,24 +294,9 @@ module Romux
     def select_routing
       up = :upper
       xl, xu = @xl, @xu
-      raise "#{@name}: groups not aligned" unless (xl[:pl] - xu[:pl]).abs < 1e-6 && (xl[:pr] - xu[:pr]).abs < 1e-6
+      select_columns(xl, xu, @gl)
       lg = C.v1e
       w2 = R['M2_a']
-      a = R['M2_d'] / w2
-      # S0: track 0 pads, Metal2 bars along track 0
-      [@t[0], yy(up, @t[0])].each do |y|
-        stack(xl[:pr], y, xl[:pr] - a / 2, xl[:pr] + a / 2, y - w2 / 2, y + w2 / 2)
-      end
-      m3_path([[xl[:pr], @t[0]], [xl[:pr], yy(up, @t[0])]], tag: 'wire:S0:x')
-      # s0b: high pads, square Metal2 pads ending M2.b before mm's exit
-      ys = shigh(@gl)
-      [[ys, 1], [yy(up, ys), -1]].each do |y, sgn|
-        xb = xl[:pl] + lg
-        side = Romux.snap(Math.sqrt(R['M2_d']), R['grid'])
-        yt = y + sgn * lg
-        stack(xl[:pl], y, xb - side, xb, [yt, yt - sgn * side].min, [yt, yt - sgn * side].max)
-      end
-      m3_path([[xl[:pl], ys], [xl[:pl], yy(up, ys)]], tag: 'wire:s0b:x')
       # S0 inverter pin -> S0: a Via1/Via2 stack on the pin just above mm's Metal2 (M2.b), its
       # Metal2 pad growing right (M2.d), Metal3 to the S0 column
       ys0 = yy(up, @t[2]) + w2 / 2 + R['M2_b'] + lg
@@ -281,6 +313,30 @@ module Romux
       via(xu[:s], y3)
       m2_path([[xu[:s], y3], [xu[:s], y4], [xl[:pl], y4]], tag: 'wire:s0b')
       via2_land(xl[:pl], y4)
+    end
+
+    # the S0 and s0b Metal3 columns joining the TG pads of a lower and an upper group (x plans
+    # xl, xu; gr: the lower group's islands)
+    def select_columns(xl, xu, gr)
+      up = :upper
+      raise "#{@name}: groups not aligned" unless (xl[:pl] - xu[:pl]).abs < 1e-6 && (xl[:pr] - xu[:pr]).abs < 1e-6
+      lg = C.v1e
+      w2 = R['M2_a']
+      a = R['M2_d'] / w2
+      # S0: track 0 pads, Metal2 bars along track 0
+      [@t[0], yy(up, @t[0])].each do |y|
+        stack(xl[:pr], y, xl[:pr] - a / 2, xl[:pr] + a / 2, y - w2 / 2, y + w2 / 2)
+      end
+      m3_path([[xl[:pr], @t[0]], [xl[:pr], yy(up, @t[0])]], tag: 'wire:S0:x')
+      # s0b: high pads, square Metal2 pads ending M2.b before mm's exit
+      ys = shigh(gr)
+      [[ys, 1], [yy(up, ys), -1]].each do |y, sgn|
+        xb = xl[:pl] + lg
+        side = Romux.snap(Math.sqrt(R['M2_d']), R['grid'])
+        yt = y + sgn * lg
+        stack(xl[:pl], y, xb - side, xb, [yt, yt - sgn * side].min, [yt, yt - sgn * side].max)
+      end
+      m3_path([[xl[:pl], ys], [xl[:pl], yy(up, ys)]], tag: 'wire:s0b:x')
     end
 
     # m's via (half-local y): its Metal2 landing below the bias band, its Metal1 M1.b from the
