@@ -235,9 +235,8 @@ def simulate(cn: str, netlists: dict, names: list[str] | None = None, tag: str =
     sc = [c for c in objs if c.kind in KINDS_STSCL]
     jobs, plans = {}, {}
     pre = f"ext{tag}_{cn}"
-    for n, group in truth._groups(cm, lambda c: ("W",) if c.kind == "tristate" else ()).items():
-        deck, plan = truth.cmos_deck(cn, group)
-        jobs[f"{pre}_cmos{n}"], plans[f"{pre}_cmos{n}"] = _swap_header(deck, cn, inc, True), ("cmos", plan)
+    for name, (deck, plan) in (truth.cmos_decks(cn, cm, f"{pre}_cmos") if cm else {}).items():
+        jobs[name], plans[name] = _swap_header(deck, cn, inc, True), ("cmos", plan)
     for n, group in truth._groups(sc).items():
         deck, plan = truth.stscl_deck(cn, group)
         jobs[f"{pre}_stscl{n}"], plans[f"{pre}_stscl{n}"] = _swap_header(deck, cn, inc, False), ("stscl", plan)
@@ -261,8 +260,7 @@ def simulate(cn: str, netlists: dict, names: list[str] | None = None, tag: str =
             for _, c, _s in plan:
                 out["cells"][c.name] = {"error": str(r)}
             continue
-        for name, v in truth._collect(r, plan, part, out["vdd"]).items():
-            out["cells"][name] = v
+        truth._merge(out["cells"], truth._collect(r, plan, part, out["vdd"]))
     for job, c in other.items():
         r = runs[job]
         if isinstance(r, SimError):

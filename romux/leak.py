@@ -79,12 +79,22 @@ def _levels(cell, st, vdd, lo):
     return v
 
 
-OPS = 8   # circuits per session: a cell with N states gets ceil(N/OPS) instances in each
+OPS = 8   # circuits per corner at least: a cell with N states gets ceil(N/ops) instances in each
+CAP = 16  # instances of one cell per circuit at most: a mux8's 2048 states make 128 circuits of 16
+          # (an operating point from scratch grows faster than its circuit: 256 mux8 instances in
+          # one circuit took 106 s, 8 circuits of them overran a session's 600 s on one core)
+PER_SESSION = 16   # circuits per ngspice session at most (sessions queue on the cores)
+
+
+def circuits(sts_max: int, ops: int = OPS) -> int:
+    """Circuits per corner: ops, or more so that no cell has more than CAP instances in one."""
+    return max(ops, math.ceil(sts_max / CAP))
 
 
 def deck(cn: str, reverse: bool = False, pick=None, ops: int = OPS):
-    """One ngspice session per corner. Its control block loads `ops` circuits in turn (source,
-    op, remcirc): in circuit j every cell has ceil(N/ops) instances holding states j, ops+j, ...
+    """The circuits of one corner: `ops` of them (more when a cell would otherwise have more
+    than CAP instances in one, circuits()), each loaded in turn by a session (source, op,
+    remcirc): in circuit j every cell has ceil(N/ops) instances holding states j, ops+j, ...
     Each circuit is solved from scratch: an op continued from another state's solution after
     `alter` was seen to settle at a point off by nA in this model set, so states never share
     a solution. `pick(states)` selects the states of a cell (all by default). Returns
@@ -94,12 +104,16 @@ def deck(cn: str, reverse: bool = False, pick=None, ops: int = OPS):
     lo = vdd - op["v_sw"]
     insts = []       # (k, cell, [states])
     k = 0
+    picked = []
     for c in leak_cells():
         sts = states(c)
         if pick is not None:
             sts = pick(sts)
         if reverse:
             sts = sts[::-1]
+        picked.append((c, sts))
+    ops = circuits(max(len(sts) for _, sts in picked), ops)
+    for c, sts in picked:
         for r in range(math.ceil(len(sts) / ops)):
             insts.append((k, c, sts[r * ops:(r + 1) * ops]))
             k += 1
@@ -207,7 +221,7 @@ def _sessions(cn, tag, files, ctrls, parts):
     """Split the circuits of one corner over `parts` ngspice sessions (one per core): every
     circuit is solved from scratch in any session, so the split changes no figure."""
     names = list(files)
-    parts = max(1, min(parts, len(names)))
+    parts = max(1, min(max(parts, math.ceil(len(names) / PER_SESSION)), len(names)))
     jobs = {}
     for p in range(parts):
         mine = names[p::parts]

@@ -209,16 +209,38 @@ def results(cn: str) -> dict:
         return out
 
 
+def cmos_decks(cn, cells, pre):
+    """{job name: (deck, plan)} of the CMOS truth tables of `cells`: one deck per group of cells
+    with the same number of states, a group of more than CHUNK states split into decks of
+    CHUNK states each (every state still solved; _merge joins the chunks' rows)."""
+    out = {}
+    for n, group in _groups(cells, lambda c: ("W",) if c.kind == "tristate" else ()).items():
+        if n <= CHUNK:
+            out[f"{pre}{n}_{cn}"] = cmos_deck(cn, group)
+            continue
+        for k0 in range(0, n, CHUNK):
+            out[f"{pre}{n}_{k0}_{cn}"] = cmos_deck(cn, group, range(k0, k0 + CHUNK))
+    return out
+
+
+def _merge(into: dict, got: dict):
+    """Add one deck's collected cells to `into`; a chunk of a large group keeps the rows it solved."""
+    for cell, v in got.items():
+        if cell in into:
+            if "rows" not in into[cell]:      # another chunk failed: its error stands
+                continue
+            for row, new in zip(into[cell]["rows"], v["rows"]):
+                if new["meas"] is not None:
+                    row["meas"] = new["meas"]
+        else:
+            into[cell] = v
+
+
 def _simulate(cn: str) -> dict:
     vdd = corner(cn)["vdd"]
     jobs, plans = {f"keeper_{cn}": keeper_deck(cn)}, {}
-    for n, group in _groups(cmos_cells(), lambda c: ("W",) if c.kind == "tristate" else ()).items():
-        if n <= CHUNK:
-            jobs[f"truth_cmos{n}_{cn}"], plans[f"truth_cmos{n}_{cn}"] = cmos_deck(cn, group)
-            continue
-        for k0 in range(0, n, CHUNK):
-            name = f"truth_cmos{n}_{k0}_{cn}"
-            jobs[name], plans[name] = cmos_deck(cn, group, range(k0, k0 + CHUNK))
+    for name, (deck, plan) in cmos_decks(cn, cmos_cells(), "truth_cmos").items():
+        jobs[name], plans[name] = deck, plan
     for n, group in _groups(stscl_cells()).items():
         jobs[f"truth_stscl{n}_{cn}"], plans[f"truth_stscl{n}_{cn}"] = stscl_deck(cn, group)
     runs = run_many(jobs)
@@ -230,14 +252,7 @@ def _simulate(cn: str) -> dict:
         if isinstance(r, SimError):
             out["errors"][part] = out["errors"].get(part, "") + str(r) + "\n"
             continue
-        got = _collect(r, plan, part, vdd)
-        for cell, v in got.items():
-            if cell in out[part]:       # a chunk of a large group: keep the rows it solved
-                for row, new in zip(out[part][cell]["rows"], v["rows"]):
-                    if new["meas"] is not None:
-                        row["meas"] = new["meas"]
-            else:
-                out[part][cell] = v
+        _merge(out[part], _collect(r, plan, part, vdd))
         if part == "stscl":
             out["bias"] = {k: r[k] for k in ("VBP", "VBN1", "VBN2", "sleep:VBN1", "sleep:VBN2")}
     r = runs[f"keeper_{cn}"]
