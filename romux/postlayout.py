@@ -29,6 +29,7 @@ from . import checks
 from . import extract as X
 from . import layout
 from .paths import BUILD, KIT_SPICE, ROOT, TECH
+from .stscl.measured import CELLS as STSCL_CELLS
 
 POST = BUILD / "post"
 TABLE_LEAK_CORNERS = ("typ", "slow", "ff125")
@@ -292,84 +293,105 @@ def fs_section(post: dict) -> list[str]:
 
 
 # ------------------------------------------------------------------ STSCL measured table
-STSCL_CELLS = ("romux_sclmux2", "romux_sclmux4", "romux_c2scl", "romux_scl2c")
-ITAIL_MULT = (1, 10, 100)
+STSCL_CORNERS = ("typ", "slow")
 
-_STSCL_CODE = '''
+_STSCL_CODE = """
 import json, sys
-import numpy as np
-from romux import stscl
-from romux.ngspice import run_many
-jobs, metas = {}, {}
-for cn in ("typ", "slow"):
-    for m in MULTS:
-        it = stscl.op()["i_tail"] * m
-        name = f"post_sclmux2_{cn}_x{m}"
-        jobs[name], metas[name] = stscl.delay_deck(cn, it)
-        metas[name] = (cn, it, m, metas[name])
-stscl.check(run_many(jobs))
-out = []
-for name, (cn, it, m, meta) in metas.items():
-    r = stscl._delay_result(cn, it, name, meta)
-    t, ys = stscl.read_wr(name, "dly.txt")
-    d1 = ys[1][t > meta["T"] / 2]
-    r["swing"] = float(d1.max() - d1.min()) / 2
-    r["mult"] = m
-    r["f_low"] = min(b[0] for b in meta["bursts"])
-    out.append(r)
-json.dump(out, sys.stdout)
-'''
+from romux.stscl import measured
+json.dump(measured.measure(CORNERS, cells=CELLS, tag="post"), sys.stdout)
+"""
 
 
 def stscl_results() -> list:
-    """romux_sclmux2 (extracted, with the bias cell of the post-layout netlist) in the STSCL
-    delay bench of romux/stscl/speed.py at I_tail x1, x10, x100, typ and slow; cached by content."""
+    """The STSCL measured table's rows (romux/stscl/measured.py) on the post-layout netlist, with
+    its bias cell: every laid cell of STSCL_CELLS at typ and slow, I_tail x tech/stscl.yaml
+    measured: itail_mult. Computed once for the netlists' and the bench's content
+    (build/post/stscl.json, under a lock): `make test` computes it, `make report` reads it."""
+    from . import simcache
     rp, kp, ext = netlists()
-    h = hashlib.sha256(_STSCL_CODE.encode() + repr(ITAIL_MULT).encode())
-    for p in [rp, *ext.values()]:
-        h.update(Path(p).read_bytes())
-    for m in [*sorted((ROOT / "romux" / "stscl").glob("*.py")), ROOT / "romux" / "ngspice.py"]:
-        h.update(m.read_bytes())
-    out = POST / "stscl.json"
-    if out.exists():
-        d = json.loads(out.read_text())
-        if d.get("key") == h.hexdigest():
-            return d["rows"]
-    env = dict(os.environ, ROMUX_BUILD=str(POST), ROMUX_NETLIST=str(rp), ROMUX_KIT_NETLIST=str(kp))
-    code = _STSCL_CODE.replace("MULTS", repr(ITAIL_MULT))
-    p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=env, capture_output=True, text=True)
-    if p.returncode:
-        raise PostError(f"post-layout STSCL bench failed:\n{p.stderr[-3000:]}")
-    rows = json.loads(p.stdout)
-    out.write_text(json.dumps({"key": h.hexdigest(), "rows": rows}))
-    return rows
+    cells = tuple(c for c in STSCL_CELLS if c in ext)
+    code = _STSCL_CODE.replace("CORNERS", repr(STSCL_CORNERS)).replace("CELLS", repr(cells))
+    h = hashlib.sha256(code.encode())
+    for p in [rp, kp, *ext.values(), TECH / "stscl.yaml", TECH / "corners.yaml",
+              *sorted((ROOT / "romux" / "stscl").glob("*.py")),
+              *(ROOT / "romux" / m for m in ("ngspice.py", "simcache.py", "cells.py"))]:
+        h.update(str(p).encode() + b"\0" + Path(p).read_bytes())
+
+    def compute():
+        env = dict(os.environ, ROMUX_BUILD=str(POST), ROMUX_NETLIST=str(rp), ROMUX_KIT_NETLIST=str(kp))
+        p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=env, capture_output=True, text=True)
+        if p.returncode:
+            raise PostError(f"post-layout STSCL bench failed (decks in {POST}/sim/post_*):\n{p.stderr[-3000:]}")
+        return json.loads(p.stdout)
+    return simcache.cached(POST / "stscl.json", h.hexdigest(), compute)
+
+
+def _hz(x):
+    return f"{x / 1e6:.3g} MHz" if x >= 1e6 else f"{x / 1e3:.3g} kHz"
+
+
+def _toggle(r, tag):
+    f, b = r[f"fmax_{tag}"], r[f"fmax_{tag}_bound"]
+    if b == "below":
+        return f"< {_hz(f)} (slowest burst)"
+    if b == "above":
+        return f"> {_hz(f)} (fastest burst)"
+    return _hz(f)
 
 
 def stscl_section() -> list[str]:
+    """Markdown lines of the STSCL measured table (stscl_results())."""
     from .ngspice import stscl_op
+    from .stscl import measured as M
+    o, ms = stscl_op(), stscl_op()["measured"]
     laid = set(layout.lvs_cells())
     bias = "extracted" if "romux_sclbias" in laid else "schematic (romux_sclbias not laid)"
+    rows = stscl_results() if any(c in laid for c in STSCL_CELLS) else []
+    a, b = ms["toggle_octaves"]
     L = ["## STSCL measured on extracted netlists", "",
-         f"romux/stscl/speed.py's delay bench (a shaper gate, then the gate under test driving one gate (FO1) "
-         f"or four (FO4), and square-wave bursts for the toggle rate: the highest burst frequency whose "
-         f"output still swings 80% of 2 V_SW) on the post-layout netlist; bias cell {bias}. Swing: "
-         "single-ended, half the settled differential peak-to-peak; tail current: the median supply "
-         "current of the FO1 gate. Operating point I_tail = "
-         f"{stscl_op()['i_tail'] * 1e9:g} nA, V_SW = {stscl_op()['v_sw'] * 1e3:g} mV.", "",
-         "| cell | corner | I_tail set | swing mV | tail current nA | delay FO1 | delay FO4 | max toggle FO1 | max toggle FO4 |",
-         "|---|---|---|---|---|---|---|---|---|"]
+         f"romux/stscl/measured.py on the post-layout netlist (R+C), bias cell {bias} and fed "
+         f"I_tail (its IREF) at x{', x'.join(str(m) for m in ms['itail_mult'])} the operating point "
+         f"(I_tail = {o['i_tail'] * 1e9:g} nA, V_SW = {o['v_sw'] * 1e3:g} mV, tech/stscl.yaml). Each gate under "
+         "test drives one load (FO1) or four (FO4), each load on its own copy of the gate: STSCL outputs "
+         f"drive {M.SCL_LOAD} A0 data inputs (S = 0), romux_scl2c's CMOS output drives {M.CMOS_LOAD} A0 "
+         "inputs (S = 0). Inputs: sclmux2 A0 (S = 0); sclmux4 the A0 data path (S1 = S0 = 0); scl2c A; all "
+         "three driven by an sclmux2 (a real STSCL edge); c2scl's CMOS A driven by sg13g2_mux2_1 (a real "
+         "CMOS edge).", "",
+         "- **Delay**: mean of rise and fall, from the input's 50 % (the differential crossing; c2scl: A "
+         "at VDD/2) to the output's (the differential crossing; scl2c: X at VDD/2), one rising and one "
+         "falling edge far enough apart for every output to settle (checked; a row that has not is run "
+         "again with twice the time).",
+         "- **Swing**: STSCL outputs single-ended, half the settled differential high - low of the FO1 "
+         "output; scl2c the settled high - low of its CMOS output X.",
+         "- **Tail current**: the FO1 gate's own supply current, settled, mean of both input states; "
+         "scl2c with A = 1 only (with A = 0 its output mirror carries a copy of the tail too, so it draws "
+         "twice the tail).",
+         f"- **Max toggle**: square-wave bursts ({M.BURST_PERIODS} periods each, ideal full-swing drive "
+         f"at the input) from 2^{a} to 2^{b} times 1/(2 delay FO1) of the same row, "
+         f"{ms['toggle_per_octave']} per octave. STSCL outputs: the frequency at which the swing reached at "
+         "the end of each half period (just before the next input edge; lowest high minus highest low over "
+         f"the burst's second half) falls through {ms['toggle_frac']:.0%} of the settled swing, interpolated "
+         "in log f between the last burst reaching it and the next, which does not. scl2c's X swings rail to "
+         "rail or not at all: the highest burst frequency at which X still swings (max - min over a burst's "
+         f"second half) {ms['toggle_frac']:.0%} of its settled swing, after a third run splits the "
+         f"bracketing step into {ms['toggle_refine']} (the next burst, "
+         f"1/{ms['toggle_per_octave'] * ms['toggle_refine']} octave higher, does not).", ""]
+    bounds = [r for r in rows for t in ("fo1", "fo4") if r[f"fmax_{t}_bound"]]
+    if bounds:
+        L += [f"{len(bounds)} max-toggle figure(s) below are bounds: the swing curve did not cross "
+              f"{ms['toggle_frac']:.0%} inside the sweep (\"slowest burst\": even the slowest burst falls "
+              "short, the output does not settle within its half period; \"fastest burst\": every burst "
+              "passes); each is so marked.", ""]
+    L += ["| cell | corner | I_tail set | swing mV | tail current nA | delay FO1 | delay FO4 | max toggle FO1 | max toggle FO4 |",
+          "|---|---|---|---|---|---|---|---|---|"]
     t = lambda x: f"{x * 1e9:.1f} ns" if x < 1e-6 else f"{x * 1e6:.2f} us"
-    hz = lambda x: f"{x / 1e6:.2f} MHz" if x >= 1e6 else f"{x / 1e3:.1f} kHz"
-    f = lambda x, lo: hz(x) if x else f"< {hz(lo)} (slowest burst)"
-    if "romux_sclmux2" in laid:
-        for r in stscl_results():
-            L.append(f"| romux_sclmux2 | {r['corner']} | x{r['mult']} ({r['i_tail'] * 1e9:g} nA) | "
-                     f"{r['swing'] * 1e3:.0f} | {abs(r['i_gate']) * 1e9:.2f} | {t(r['tpd_fo1'])} | {t(r['tpd_fo4'])} | "
-                     f"{f(r['fmax_fo1'], r['f_low'])} | {f(r['fmax_fo4'], r['f_low'])} |")
+    for r in rows:
+        sw = f"{r['swing'] * 1e3:.0f}" + (" (CMOS X)" if r["cell"] in M.CMOS_OUT else "")
+        L.append(f"| {r['cell']} | {r['corner']} | x{r['mult']} ({r['i_tail'] * 1e9:g} nA) | {sw} | "
+                 f"{r['i_gate'] * 1e9:.2f} | {t(r['tpd_fo1'])} | {t(r['tpd_fo4'])} | "
+                 f"{_toggle(r, 'fo1')} | {_toggle(r, 'fo4')} |")
     for c in STSCL_CELLS:
-        if c == "romux_sclmux2" and c in laid:
-            continue
-        why = "not laid" if c not in laid else "laid; no extracted bench for this cell yet"
-        L.append(f"| {c} | typ, slow | x1, x10, x100 | {why} | {why} | {why} | {why} | {why} | {why} |")
+        if c not in laid:
+            L.append(f"| {c} | - | - | not laid | not laid | not laid | not laid | not laid | not laid |")
     L.append("")
     return L

@@ -10,7 +10,9 @@ and source stepping at many points of a .dc sweep of a drain-tied load (minutes 
 while a slow transient ramp solves in well under a second with negligible C dV/dt current.
 
 One module per study step: common (operating point, deck pieces), load, bias, transfer, speed,
-converters, montecarlo, standby, report; __main__ runs them in turn.
+converters, montecarlo, standby, report; __main__ runs them in turn. measured (not part of the
+study, not imported here): the per-cell STSCL measured table that romux/postlayout.py runs on the
+extracted netlists.
 """
 from .common import *  # noqa: F401,F403
 from .common import _crossings, _eng  # noqa: F401

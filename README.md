@@ -187,11 +187,15 @@ its delay table is committed in `report/extract_crosscheck.md`.
 Post-layout figures (`make report`): `romux/postlayout.py` writes `build/post/romux_post.spice`
 (extracted laid cells, schematic for the rest) and `build/post/kit_post.spice` (the kit netlist
 with mux2_1, mux4_1 and ebufn_2 replaced by their Magic extraction from the kit GDS), and runs
-the unchanged leakage, delay/wake-up and STSCL delay benches on them in a subprocess with
+the unchanged leakage and delay/wake-up benches and the STSCL measured bench on them in a subprocess with
 `ROMUX_NETLIST`, `ROMUX_KIT_NETLIST` and `ROMUX_BUILD=build/post` (the only hook: the include
 lines of `ngspice.header` and `stscl.hdr`). The report's first table ranks the rivals on these
 with the pre-layout figure and the change beside each; area is the laid prBoundary. Cells not
-laid show "not laid". The STSCL measured table follows it.
+laid show "not laid". The STSCL measured table follows it (`romux/stscl/measured.py`: sclmux2,
+sclmux4, c2scl and scl2c at typ and slow, I_tail x1/x10/x100 (`tech/stscl.yaml` `measured:`):
+swing, tail current, FO1/FO4 delay, and the maximum toggle rate from bursts placed around each
+row's own measured delay; computed once by `make test`, `tests/test_stscl_measured.py`, and read
+back by `make report`).
 
 ## Library views (`make views`)
 
