@@ -42,19 +42,39 @@ Worst-state standby at ss125 (bar: at most 0.2 of mux2_1's) and the delay at typ
 
 ## STSCL measured on extracted netlists
 
-romux/stscl/speed.py's delay bench (a shaper gate, then the gate under test driving one gate (FO1) or four (FO4), and square-wave bursts for the toggle rate: the highest burst frequency whose output still swings 80% of 2 V_SW) on the post-layout netlist; bias cell extracted. Swing: single-ended, half the settled differential peak-to-peak; tail current: the median supply current of the FO1 gate. Operating point I_tail = 10 nA, V_SW = 220 mV.
+romux/stscl/measured.py on the post-layout netlist (R+C), bias cell extracted and fed I_tail (its IREF) at x1, x10, x100 the operating point (I_tail = 10 nA, V_SW = 220 mV, tech/stscl.yaml). Each gate under test drives one load (FO1) or four (FO4), each load on its own copy of the gate: STSCL outputs drive romux_sclmux2 A0 data inputs (S = 0), romux_scl2c's CMOS output drives sg13g2_mux2_1 A0 inputs (S = 0). Inputs: sclmux2 A0 (S = 0); sclmux4 the A0 data path (S1 = S0 = 0); scl2c A; all three driven by an sclmux2 (a real STSCL edge); c2scl's CMOS A driven by sg13g2_mux2_1 (a real CMOS edge).
+
+- **Delay**: mean of rise and fall, from the input's 50 % (the differential crossing; c2scl: A at VDD/2) to the output's (the differential crossing; scl2c: X at VDD/2), one rising and one falling edge far enough apart for every output to settle (checked; a row that has not is run again with twice the time).
+- **Swing**: STSCL outputs single-ended, half the settled differential high - low of the FO1 output; scl2c the settled high - low of its CMOS output X.
+- **Tail current**: the FO1 gate's own supply current, settled, mean of both input states; scl2c with A = 1 only (with A = 0 its output mirror carries a copy of the tail too, so it draws twice the tail).
+- **Max toggle**: square-wave bursts (3 periods each, ideal full-swing drive at the input) from 2^-3 to 2^1 times 1/(2 delay FO1) of the same row, 2 per octave. STSCL outputs: the frequency at which the swing reached at the end of each half period (just before the next input edge; lowest high minus highest low over the burst's second half) falls through 80% of the settled swing, interpolated in log f between the last burst reaching it and the next, which does not. scl2c's X swings rail to rail or not at all: the highest burst frequency at which X still swings (max - min over a burst's second half) 80% of its settled swing, after a third run splits the bracketing step into 8 (the next burst, 1/16 octave higher, does not).
 
 | cell | corner | I_tail set | swing mV | tail current nA | delay FO1 | delay FO4 | max toggle FO1 | max toggle FO4 |
 |---|---|---|---|---|---|---|---|---|
-| romux_sclmux2 | typ | x1 (10 nA) | 220 | 10.14 | 294.7 ns | 433.2 ns | 676.4 kHz | < 676.4 kHz (slowest burst) |
-| romux_sclmux2 | typ | x10 (100 nA) | 223 | 100.36 | 30.5 ns | 45.1 ns | < 6.76 MHz (slowest burst) | < 6.76 MHz (slowest burst) |
-| romux_sclmux2 | typ | x100 (1000 nA) | 365 | 995.09 | 5.3 ns | 7.8 ns | < 67.64 MHz (slowest burst) | < 67.64 MHz (slowest burst) |
-| romux_sclmux2 | slow | x1 (10 nA) | 219 | 10.51 | 309.8 ns | 445.8 ns | < 676.4 kHz (slowest burst) | < 676.4 kHz (slowest burst) |
-| romux_sclmux2 | slow | x10 (100 nA) | 244 | 100.25 | 35.6 ns | 51.9 ns | < 6.76 MHz (slowest burst) | < 6.76 MHz (slowest burst) |
-| romux_sclmux2 | slow | x100 (1000 nA) | 423 | 990.62 | 6.6 ns | 9.8 ns | < 67.64 MHz (slowest burst) | < 67.64 MHz (slowest burst) |
-| romux_sclmux4 | typ, slow | x1, x10, x100 | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet |
-| romux_c2scl | typ, slow | x1, x10, x100 | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet |
-| romux_scl2c | typ, slow | x1, x10, x100 | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet | laid; no extracted bench for this cell yet |
+| romux_sclmux2 | typ | x1 (10 nA) | 220 | 10.12 | 298.9 ns | 436.3 ns | 618 kHz | 383 kHz |
+| romux_sclmux2 | typ | x10 (100 nA) | 222 | 100.30 | 30.8 ns | 45.3 ns | 4.68 MHz | 2.98 MHz |
+| romux_sclmux2 | typ | x100 (1000 nA) | 363 | 995.59 | 5.3 ns | 7.8 ns | 23.7 MHz | 15.3 MHz |
+| romux_sclmux2 | slow | x1 (10 nA) | 217 | 10.51 | 312.5 ns | 448.4 ns | 574 kHz | 372 kHz |
+| romux_sclmux2 | slow | x10 (100 nA) | 242 | 100.17 | 35.7 ns | 51.8 ns | 4.06 MHz | 2.64 MHz |
+| romux_sclmux2 | slow | x100 (1000 nA) | 418 | 993.24 | 6.7 ns | 9.8 ns | 19.9 MHz | 12.9 MHz |
+| romux_sclmux4 | typ | x1 (10 nA) | 219 | 10.12 | 462.9 ns | 607.3 ns | 386 kHz | 280 kHz |
+| romux_sclmux4 | typ | x10 (100 nA) | 221 | 100.23 | 46.9 ns | 62.0 ns | 3.04 MHz | 2.2 MHz |
+| romux_sclmux4 | typ | x100 (1000 nA) | 356 | 994.44 | 8.0 ns | 10.6 ns | 15.8 MHz | 11.6 MHz |
+| romux_sclmux4 | slow | x1 (10 nA) | 212 | 10.48 | 477.2 ns | 615.6 ns | 368 kHz | 275 kHz |
+| romux_sclmux4 | slow | x10 (100 nA) | 238 | 100.03 | 54.4 ns | 71.0 ns | 2.59 MHz | 1.92 MHz |
+| romux_sclmux4 | slow | x100 (1000 nA) | 385 | 990.71 | 9.7 ns | 12.9 ns | 14.6 MHz | 10.7 MHz |
+| romux_c2scl | typ | x1 (10 nA) | 221 | 10.16 | 295.8 ns | 441.5 ns | 678 kHz | 411 kHz |
+| romux_c2scl | typ | x10 (100 nA) | 224 | 100.48 | 31.6 ns | 46.5 ns | 5.12 MHz | 3.13 MHz |
+| romux_c2scl | typ | x100 (1000 nA) | 368 | 996.69 | 5.2 ns | 7.8 ns | 26.9 MHz | 16.9 MHz |
+| romux_c2scl | slow | x1 (10 nA) | 226 | 10.74 | 288.8 ns | 430.9 ns | 672 kHz | 411 kHz |
+| romux_c2scl | slow | x10 (100 nA) | 249 | 100.56 | 33.6 ns | 50.3 ns | 4.72 MHz | 2.92 MHz |
+| romux_c2scl | slow | x100 (1000 nA) | 458 | 994.41 | 6.3 ns | 9.7 ns | 23 MHz | 14.1 MHz |
+| romux_scl2c | typ | x1 (10 nA) | 1200 (CMOS X) | 10.44 | 518.1 ns | 518.1 ns | 1.31 MHz | 1.31 MHz |
+| romux_scl2c | typ | x10 (100 nA) | 1200 (CMOS X) | 101.98 | 56.5 ns | 56.6 ns | 12.5 MHz | 12.5 MHz |
+| romux_scl2c | typ | x100 (1000 nA) | 1200 (CMOS X) | 1006.80 | 8.9 ns | 9.0 ns | 102 MHz | 102 MHz |
+| romux_scl2c | slow | x1 (10 nA) | 1080 (CMOS X) | 11.91 | 464.9 ns | 465.0 ns | 1.34 MHz | 1.34 MHz |
+| romux_scl2c | slow | x10 (100 nA) | 1080 (CMOS X) | 103.81 | 57.8 ns | 57.9 ns | 12.2 MHz | 12.2 MHz |
+| romux_scl2c | slow | x100 (1000 nA) | 1080 (CMOS X) | 1014.33 | 10.0 ns | 10.0 ns | 96.1 MHz | 96.1 MHz |
 
 ## Pre-layout ranking by worst-state standby leakage at ff125 (pA)
 
