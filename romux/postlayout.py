@@ -102,9 +102,19 @@ def netlists(mode: str = "rc") -> tuple[Path, Path, dict]:
     kt += "\n" + "\n".join(f".include {p}" for p in kit.values()) + "\n"
     tag = "" if mode == "rc" else f"_{mode}"
     rp, kp = POST / f"romux_post{tag}.spice", POST / f"kit_post{tag}.spice"
-    rp.write_text("\n".join(rom) + "\n")
-    kp.write_text(kt)
+    _put(rp, "\n".join(rom) + "\n")
+    _put(kp, kt)
     return rp, kp, {**ext, **kit}
+
+
+def _put(path: Path, text: str) -> None:
+    """Write text unless the file holds it already, atomically: a bench of another process
+    (make test runs several under xdist) may be reading the netlist at that moment."""
+    if path.exists() and path.read_text() == text:
+        return
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 # The leakage bench runs on the devices + C extraction: at DC the extracted resistors carry
