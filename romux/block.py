@@ -160,7 +160,7 @@ def pnr(c: dict, out: Path, netlist: Path, damage: str | None = None) -> dict:
         "SDC": str(c["dir"] / c["sdc"]), "PLATFORM": str(PLATFORM), "UTIL": str(c["utilization"]),
         "FILL_CELLS": fill, "MASTERS_CDL": f"{KIT_CDL} {L.CDL}", "OUT": str(out),
         "PLACE_TCL": place, "ROUTE_LAYERS": c["route_layers"],
-        "THREADS": str(os.cpu_count() or 2)})
+        "THREADS": str(len(os.sched_getaffinity(0)))})
     if "romux-check-placement: clean" not in log:
         raise BlockError(f"block pnr: check_placement is not clean, see {out}/pnr.log")
     m = re.findall(r"romux-route-violations: (\d+)", log)
@@ -341,6 +341,7 @@ def ensure(name: str = "muxblock") -> dict:
         r = run(name)
         r["digest"] = dig
         r["total_seconds"] = time.time() - t0
+        r["cores"] = len(os.sched_getaffinity(0))      # taskset and CI limits included
         res.write_text(json.dumps(r, indent=1))
         return r
 
@@ -369,7 +370,7 @@ def write_report(name: str = "muxblock") -> Path:
              f"| worst slack (5 ns clock, typ, OpenRCX parasitics) | {r['worst_slack_ns']} ns |",
              f"| total leakage (kit + romux typ Liberty) | {r['leakage_w'] * 1e9:.2f} nW |"
              if r.get("leakage_w") is not None else "| total leakage | n/a |",
-             f"| run time, synthesis to signed-off GDS | {r.get('total_seconds', 0):.0f} s on {os.cpu_count()} cores |",
+             f"| run time, synthesis to signed-off GDS | {r.get('total_seconds', 0):.0f} s on {r.get('cores', '?')} cores |",
              "", "## Cells per master", "", "| master | count |", "|---|---|"]
     lines += [f"| {k} | {v} |" for k, v in romux.items()]
     lines += [f"| {k} | {v} |" for k, v in kit.items() if "fill" not in k]
