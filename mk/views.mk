@@ -16,7 +16,8 @@ char-%: $(VENV) check netlists
 .PHONY: datasheets
 datasheets: $(VENV) views
 	$(PY) -m romux.datasheet
-# the kit's mux2_1/mux4_1/ebufn_2 through the same characterizer, against the kit's Liberty (build/ only)
+# the kit's mux2_1/mux4_1/ebufn_2 through the same characterizer (build/char/ only), beside our
+# cells and against the kit's Liberty: report/liberty_kit.md (also written by make report)
 .PHONY: kit-compare
 kit-compare: $(VENV) check netlists
-	$(PY) -c "from romux import liberty; print(liberty.kit_compare())"
+	$(PY) -m romux.kitchar

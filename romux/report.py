@@ -184,6 +184,9 @@ def write(lk, dyn, tr, post=()):
     stscl = REPORT / "stscl.md"
     if stscl.exists():
         L += ["STSCL design study: [stscl.md](stscl.md).", ""]
+    if (REPORT / "liberty_kit.md").exists():
+        L += ["Liberty tables of the kit's mux2_1, mux4_1 and ebufn_2 through our characterizer, beside ours "
+              "and against the kit's own Liberty: [liberty_kit.md](liberty_kit.md).", ""]
     (REPORT / "README.md").write_text("\n".join(L))
 
     S = ["# Standby leakage per input state (pA)", "", "Bench: `romux.leak`. I_in counts input sources at a "
@@ -214,7 +217,8 @@ def write(lk, dyn, tr, post=()):
 
 
 def main():
-    from . import postlayout
+    from . import kitchar, postlayout
+    kitchar.write()
     lk, dyn, tr = gather()
     pl = postlayout.results()
     post = (postlayout.section(lk, {"typ": dyn, "slow": dynamic.results("slow")}, pl) + postlayout.fs_section(pl)
