@@ -101,7 +101,28 @@ def markdown(rs: list[dict]) -> str:
         lines.append(f"| {r['cell']} | {_f(r['sites'], 'd')} | {_f(r['area'], '.2f')} | {r['kit'] or '-'} | "
                      f"{_f(r['kit_area'], '.2f')} | {_f(r['ratio'], '.2f')} | {_f(r['bound'], '.2f')} | {w} |")
     lines += ["", f"Not laid yet ({len(unlaid)}): " + (", ".join(unlaid) if unlaid else "none") + "."]
+    lines += stscl_pitch(rs, sp)
     return "\n".join(lines) + "\n"
+
+
+def stscl_pitch(rs: list[dict], sp: dict) -> list[str]:
+    """The laid STSCL cells beside the reference STSCL library's cell pitch (tech/area.yaml)."""
+    ref = sp["stscl_reference_pitch"]
+    lib = C.library()
+    h = yaml.safe_load((TECH / "template.yaml").read_text())["site"]["height"]
+    mine = [r for r in rs if r["cell"] in lib and lib[r["cell"]].kind in sp["stscl_kinds"] and r["area"]]
+    if not mine:
+        return []
+    L = ["", "## STSCL cells beside the reference cell pitch", "",
+         f"Reference: {ref['source']}: cells on a {ref['um']} um vertical pitch. romux STSCL cells are "
+         f"{h} um tall ({h / ref['um']:.2f}x that pitch): two rows of the double-height template, "
+         "with the bias tracks on Metal2 joined by abutment as the reference's bias rails are.", "",
+         "| cell | sites | width um | height um | reference pitch um | height / pitch | area um2 |",
+         "|---|---|---|---|---|---|---|"]
+    for r in mine:
+        w = r["area"] / h
+        L.append(f"| {r['cell']} | {r['sites']} | {w:.2f} | {h} | {ref['um']} | {h / ref['um']:.2f} | {r['area']:.2f} |")
+    return L
 
 
 def main(argv=None) -> int:
