@@ -50,13 +50,17 @@ def _pair(c, base):
     return (f"{base}_P", f"{base}_N") if f"{base}_P" in c.pins else None
 
 
-def chain_spice(names=CHAIN, top="romux_scl_chain") -> tuple[str, list[str]]:
-    """The chain as a subcircuit: ports IN OUT SLEEP IREF VSW VDD VSS and, for every input not
-    on the path, <cell>_<pin>. Returns (text, the held input ports)."""
+def chain_nets(names=CHAIN) -> tuple[list[tuple[C.Cell, dict]], list[str]]:
+    """The chain's connections: sclbias first (IREF VSW SLEEP ports, the bias nets), then
+    c2scl -> ... -> scl2c, each cell's first input pair on the previous differential output.
+    Nets: IN, OUT, SLEEP, IREF, VSW, VDD, VSS, the bias pin names, n<k>_<pin> inside the chain and
+    <family>_<pin> for every input not on the path (held). Returns ([(cell, {pin: net})], held)."""
     cs = _cells(names)
     if cs[0].kind != "c2scl" or cs[-1].kind != "scl2c":
         raise C.CellError(f"chain must run from a c2scl to an scl2c cell: {names}")
-    held, lines = [], ["XB IREF VSW SLEEP VBN1 VBN2 VBP VDD VSS romux_sclbias"]
+    bias = C.get("romux_sclbias")
+    out = [(bias, {p: p for p in bias.pins})]      # its pins are the chain's nets by name
+    held = []
     prev = None                                  # (P, N) nets of the last differential output
     for k, c in enumerate(cs):
         conn = {}
@@ -76,9 +80,28 @@ def chain_spice(names=CHAIN, top="romux_scl_chain") -> tuple[str, list[str]]:
             else:
                 conn[p] = f"{c.family}_{p}"
                 held.append(conn[p])
-        lines.append(f"X{k} {' '.join(conn[p] for p in c.pins)} {c.name}")
+        out.append((c, conn))
         if "X_P" in c.pins:
             prev = (f"n{k}_X_P", f"n{k}_X_N")
+    return out, held
+
+
+def held_level(net: str, fault: str | None = None) -> bool:
+    """The level a held chain input sits at (True: the high side): selects pass A0 (S=0), the
+    other data inputs at logical 1 -- the opposite of IN while it is 0, so a wrong selection
+    shows; each _P high for 1, _N high for 0. fault='select' holds sclmux2's select at 1."""
+    pin = net.split("_", 1)[1]
+    base = pin[:-2] if pin.endswith(("_P", "_N")) else pin
+    one = not base.startswith("S") or (fault == "select" and net.startswith("sclmux2_S"))
+    return pin.endswith("_P") == one
+
+
+def chain_spice(names=CHAIN, top="romux_scl_chain") -> tuple[str, list[str]]:
+    """The chain as a subcircuit: ports IN OUT SLEEP IREF VSW VDD VSS and, for every input not
+    on the path, <cell>_<pin>. Returns (text, the held input ports)."""
+    cells, held = chain_nets(names)
+    lines = [f"X{'B' if k == 0 else k - 1} {' '.join(conn[p] for p in c.pins)} {c.name}"
+             for k, (c, conn) in enumerate(cells)]
     ports = ["IN", "OUT", "SLEEP", "IREF", "VSW", "VDD", "VSS"] + held
     return "\n".join([f".SUBCKT {top} {' '.join(ports)}"] + lines + [".ENDS", ""]), held
 
@@ -99,14 +122,8 @@ def chain_deck(cn: str, fault: str | None = None) -> str:
              f"VSW vsw 0 {lo}",
              f"VSL sl 0 PWL(0 {vdd} {T_WAKE} {vdd} {T_WAKE + SLEW} 0)",
              f"VIN in 0 PWL(0 0 {T_UP} 0 {T_UP + SLEW} {vdd} {T_DOWN} {vdd} {T_DOWN + SLEW} 0)"]
-    # held inputs: selects pass A0 (S=0), the other data inputs at logical 1 -- the opposite of
-    # IN while it is 0, so a wrong selection shows; each _P at its low level, _N high for 0
-    for h in held:
-        pin = h.split("_", 1)[1]
-        base = pin[:-2] if pin.endswith(("_P", "_N")) else pin
-        one = not base.startswith("S") or (fault == "select" and h.startswith("sclmux2_S"))
-        hi_side = pin.endswith("_P") == one
-        lines.append(f"V{h} {h} 0 {vdd if hi_side else lo}")
+    for h in held:                      # held inputs at their level (held_level)
+        lines.append(f"V{h} {h} 0 {vdd if held_level(h, fault) else lo}")
     lines.append(f"XC in out sl iref vsw vdd 0 {' '.join(held)} romux_scl_chain")
     lines.append("Cout out 0 10f")
     probes = {"sleep": T_WAKE * 0.75, "awake0": T_UP * 0.95, "one": T_DOWN * 0.98, "zero": T_STOP * 0.98}
