@@ -43,7 +43,8 @@ rp['layers'].each do |name, dir|
   li = out.layer(*tpl['layers'][name])
   all = RBA::Region.new(t.begin_shapes_rec(li)).merged
   patched = 0
-  all.with_area(0, min_area - 1, false).each do |poly|
+  # each patch joins `all` as it is drawn: the next island keeps the space to it too
+  all.with_area(0, min_area - 1, false).each.to_a.each do |poly|
     b = poly.bbox
     others = all - RBA::Region.new(poly)
     ok = nil
@@ -63,6 +64,7 @@ rp['layers'].each do |name, dir|
     end
     if ok
       t.shapes(li).insert(ok)
+      all = (all + RBA::Region.new(ok)).merged
       patched += 1
       next
     end
@@ -85,6 +87,7 @@ rp['layers'].each do |name, dir|
     raise "merge: #{name} island at #{b} cannot meet #{rp['area']} with #{rp['space']}" \
       if joins.empty? || big.nil? || big.area < min_area
     joins.each { |j| t.shapes(li).insert(j) }
+    all = (all + RBA::Region.new(joins.map { |j| RBA::Polygon.new(j) })).merged
     patched += 1
   end
   puts "merge: #{name}: #{patched} min-area patches"
