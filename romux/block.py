@@ -91,18 +91,93 @@ def row_cells() -> list[str]:
     return sorted(c.name for c in C.romux_cells() if c.kind in ROW_KINDS and c.name in laid)
 
 
-def cells_wrapper(module: str, cells: list[str]) -> str:
+SCL_PORTS = {"SLEEP": "sleep", "IREF": "iref", "VSW": "vsw"}   # chain net -> wrapper port
+TIES = {True: ("sg13g2_tiehi", "L_HI"), False: ("sg13g2_tielo", "L_LO")}   # held level -> kit tie
+
+
+def scl_cells(c: dict) -> list[str]:
+    """The block's STSCL row (block.yaml scl_row: cells in row order); every one must be laid."""
+    row = c.get("scl_row")
+    if not row:
+        return []
+    cells = row.get("cells")
+    if not cells:
+        raise BlockError(f"block.yaml of {c['dir'].name}: scl_row names no cells")
+    laid = set(L.laid_cells())
+    missing = [n for n in cells if n not in laid]
+    if missing:
+        raise BlockError(f"block.yaml of {c['dir'].name}: scl_row cells not laid: {', '.join(missing)}")
+    return cells
+
+
+def scl_sequence(c: dict) -> list[str]:
+    """The STSCL row's masters left to right: its cells, each followed by its filler
+    (block.yaml scl_row fill_after: cell -> romux_fill_scl_<n>)."""
+    scl = scl_cells(c)
+    after = (c.get("scl_row") or {}).get("fill_after") or {}
+    laid = set(L.laid_cells())
+    bad = [f"{k} -> {v}" for k, v in after.items()
+           if k not in scl or not str(v).startswith("romux_fill_scl") or v not in laid]
+    if bad:
+        raise BlockError(f"block.yaml of {c['dir'].name}: scl_row fill_after: {', '.join(bad)} "
+                         "(a row cell -> a laid romux_fill_scl cell)")
+    return [m for n in scl for m in ([n, after[n]] if n in after else [n])]
+
+
+def lef_sizes(lef: Path = ROMUX_LEF) -> dict[str, tuple[float, float]]:
+    return {m.group(1): (float(m.group(2)), float(m.group(3))) for m in
+            re.finditer(r"^MACRO (\S+)\s.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", lef.read_text(), re.M | re.S)}
+
+
+def scl_row_placement(def_file: Path, seq: list[str], lef: Path = ROMUX_LEF) -> list[str]:
+    """What is wrong with the STSCL row in the routed DEF: each master of seq (left to right)
+    once, FIXED, R0 (N), on one y, each abutting the one before (x = previous x + its width)."""
+    d = def_file.read_text()
+    dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", d).group(1))
+    size = lef_sizes(lef)
+    comps = {}
+    for m in re.finditer(r"^\s*- (\S+) (romux_\w+) \+ (\w+) \( (-?\d+) (-?\d+) \) (\w+)", d, re.M):
+        comps.setdefault(m.group(2), []).append((m.group(1), m.group(3), int(m.group(4)), int(m.group(5)), m.group(6)))
+    bad, prev = [], None
+    for k, master in enumerate(seq):
+        got = comps.get(master, [])
+        if master.startswith("romux_fill"):        # one filler per occurrence: the one at x
+            got = [g for g in got if prev is None or g[2] == prev[0]] or got
+        if len(got) < 1 or (not master.startswith("romux_fill") and len(got) != 1):
+            bad.append(f"{master}: {len(got)} instances in the DEF (one expected)")
+            prev = None
+            continue
+        inst, status, x, y, orient = got[0]
+        if status != "FIXED" or orient != "N":
+            bad.append(f"{inst} ({master}): {status} {orient}, expected FIXED N (R0)")
+        if prev is not None and (x, y) != prev:
+            bad.append(f"{inst} ({master}) at ({x / dbu}, {y / dbu}): does not abut the cell before "
+                       f"(expected ({prev[0] / dbu}, {prev[1] / dbu}))")
+        prev = (x + round(size[master][0] * dbu), y)
+    return bad
+
+
+def cells_wrapper(module: str, cells: list[str], scl: list[str] | None = None,
+                  same_as: dict | None = None) -> str:
     """Verilog of a module instancing every given romux row cell once, on slices of its inputs:
     each mux on its own data and select bits, the tri-state drivers on one shared bus (driver k
     enabled when oe_n[0] is low and s[3:0] == k) held by every keeper; y is the parity of the
-    mux outputs. Pins from the records."""
+    mux outputs. Pins from the records.
+    scl (the STSCL row, romux/scl_row.py order): the chain c2scl -> ... -> scl2c of
+    scl_row.chain_nets() with its bias cell, IN on the next data bit, OUT one more parity input,
+    SLEEP/IREF/VSW on the ports sleep/iref/vsw, the bias nets joined by abutment in the layout
+    (wires here), each held input on its own kit tie cell at its level (scl_row.held_level).
+    same_as ({cell: {input: other input}}, block.yaml scl_row same_as): the input (both sides of
+    a differential pair) on the other input's nets, its own tie dropped."""
     from . import cells as C
+    from . import scl_row as R
     recs = [C.get(c) for c in cells]
     drivers = [r for r in recs if r.kind == "tristate"]
-    n_out = sum(1 for r in recs if r.kind == "logic")
+    n_out = sum(1 for r in recs if r.kind == "logic") + (1 if scl else 0)
+    ports = "input wire sleep, input wire iref, input wire vsw, " if scl else ""
     lines = [f"// generated by romux/block.py from the laid cells; do not edit",
              f"module {module} (input wire [63:0] a, input wire [15:0] s, input wire [3:0] oe_n,",
-             "    output wire bus, output wire y);",
+             f"    {ports}output wire bus, output wire y);",
              f"  wire [{max(n_out, 1) - 1}:0] m;"]
     ai = si = yi = 0
     for k, r in enumerate(drivers):
@@ -124,9 +199,49 @@ def cells_wrapper(module: str, cells: list[str]) -> str:
         else:
             conn.append(f".{r.outputs[0]}(bus)")
         lines.append(f"  {r.name} {inst} ({', '.join(conn)});")
+    if scl:
+        chain = [n for n in scl if n != "romux_sclbias"]
+        if "romux_sclbias" not in scl:
+            raise BlockError(f"STSCL row without romux_sclbias: {', '.join(scl)}")
+        nets, held = R.chain_nets(chain)
+        for r, conn in nets:
+            for pin, other in ((same_as or {}).get(r.name) or {}).items():
+                sides = [sfx for sfx in ("", "_P", "_N") if pin + sfx in conn]
+                if not sides or any(other + sfx not in conn for sfx in sides):
+                    raise BlockError(f"scl_row same_as: {r.name} has no input pair {pin} -> {other}")
+                for sfx in sides:
+                    conn[pin + sfx] = conn[other + sfx]
+        used = {n for _, conn in nets for n in conn.values()}
+        held = [h for h in held if h in used]
+        order = {name: k for k, name in enumerate(scl)}
+        wires = sorted({n for _, conn in nets for n in conn.values()}
+                       - {"IN", "OUT", "VDD", "VSS"} - set(SCL_PORTS))
+        lines.append(f"  wire {', '.join('scl_' + w for w in wires)};")
+        for h in held:
+            cell, pin = TIES[R.held_level(h)]
+            lines.append(f"  {cell} u_tie_{h} (.{pin}(scl_{h}));")
+        named = {"IN": f"a[{ai % 64}]", "OUT": f"m[{yi}]", **SCL_PORTS}
+        for r, conn in sorted(nets, key=lambda rc: order[rc[0].name]):
+            pc = [f".{p}({named.get(n, 'scl_' + n)})" for p, n in conn.items() if n not in ("VDD", "VSS")]
+            lines.append(f"  (* keep *) {r.name} u_{r.name.removeprefix('romux_')} ({', '.join(pc)});")
     lines.append("  assign y = ^m;   // every mux output observable at one register")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def scl_stubs(cells: list[str]) -> str:
+    """Black-box Verilog modules of the STSCL cells (no Liberty view: synthesis keeps them as
+    instances); pins from the records, power and ground left out like the Liberty cells', the
+    bias cell's bias pins its outputs."""
+    from . import cells as C
+    out = ["// generated by romux/block.py: STSCL cells as black boxes; do not edit"]
+    for n in cells:
+        r = C.get(n)
+        out_ = lambda p: r.dirs[p] == "output" or (r.kind == "bias" and r.dirs[p] == "bias")
+        ps = [f"{'output' if out_(p) else 'input'} wire {p}" for p in r.pins
+              if r.dirs[p] not in ("power", "ground")]
+        out.append(f"(* blackbox *) module {n} ({', '.join(ps)}); endmodule")
+    return "\n".join(out) + "\n"
 
 
 def synth(c: dict, out: Path) -> Path:
@@ -134,9 +249,15 @@ def synth(c: dict, out: Path) -> Path:
     _need(ROMUX_LIB, KIT_LIB, *[c["dir"] / f for f in c["rtl"]])
     rtl = [str(c["dir"] / f) for f in c["rtl"]]
     if c.get("cells_wrapper"):
+        scl = scl_cells(c)
         w = out / f"{c['cells_wrapper']}.v"
-        w.write_text(cells_wrapper(c["cells_wrapper"], row_cells()))
+        same = (c.get("scl_row") or {}).get("same_as")
+        w.write_text(cells_wrapper(c["cells_wrapper"], row_cells(), scl, same))
         rtl.append(str(w))
+        if scl:
+            st = out / "scl_stubs.v"
+            st.write_text(scl_stubs(scl))
+            rtl.append(str(st))
     _run("synth", ["yosys", "-q", "-l", str(out / "yosys.log"), "-c", str(FLOW / "synth.tcl")], out, env={
         "TOP": c["top"], "RTL": " ".join(rtl),
         "KIT_LIB": str(KIT_LIB), "ROMUX_LIB": str(ROMUX_LIB),
@@ -154,12 +275,20 @@ def pnr(c: dict, out: Path, netlist: Path, damage: str | None = None) -> dict:
         lef = out / "romux_damaged.lef"
         lef.write_text(move_lef_pin(ROMUX_LEF.read_text()))
     fill = " ".join(c["kit_fill"])
+    row = c.get("scl_row") or {}
+    scl_seq = scl_sequence(c)
+    masters_cdl = f"{KIT_CDL} {L.CDL}"
+    fills = sorted({m for m in scl_seq if m.startswith("romux_fill")})
+    if fills:      # write_cdl -include_fillers names them: empty subckts on their LEF pins
+        (out / "fillers.cdl").write_text(filler_cdl(fills, lef))
+        masters_cdl += f" {out / 'fillers.cdl'}"
     log = _run("pnr", ["openroad", "-exit", "-no_init", str(FLOW / "pnr.tcl")], out, env={
         "TOP": c["top"], "NETLIST": str(netlist), "TECH_LEF": str(TECH_LEF),
         "LEFS": f"{KIT_LEF} {lef}", "LIBS": f"{KIT_LIB} {ROMUX_LIB}",
         "SDC": str(c["dir"] / c["sdc"]), "PLATFORM": str(PLATFORM), "UTIL": str(c["utilization"]),
-        "FILL_CELLS": fill, "MASTERS_CDL": f"{KIT_CDL} {L.CDL}", "OUT": str(out),
+        "FILL_CELLS": fill, "MASTERS_CDL": masters_cdl, "OUT": str(out),
         "PLACE_TCL": place, "ROUTE_LAYERS": c["route_layers"],
+        "SCL_ROW": " ".join(scl_seq), "SCL_AT": f"{row.get('row', 0)} {row.get('site', 0)}",
         "THREADS": str(os.cpu_count() or 2)})
     if "romux-check-placement: clean" not in log:
         raise BlockError(f"block pnr: check_placement is not clean, see {out}/pnr.log")
@@ -167,6 +296,19 @@ def pnr(c: dict, out: Path, netlist: Path, damage: str | None = None) -> dict:
     if not m:
         raise BlockError(f"block pnr: the router reported no violation count, see {out}/pnr.log")
     return {"route_violations": int(m[-1]), "lef": str(lef)}
+
+
+def filler_cdl(masters: list[str], lef: Path = ROMUX_LEF) -> str:
+    """Empty subckts of romux fillers (no schematic), on their LEF pins."""
+    t = lef.read_text()
+    out = []
+    for m in masters:
+        body = re.search(rf"^MACRO {m}\s.*?^END {m}\b", t, re.M | re.S)
+        if not body:
+            raise BlockError(f"block: no MACRO {m} in {lef}")
+        pins = re.findall(r"^  PIN (\S+)", body.group(0), re.M)
+        out.append(f".SUBCKT {m} {' '.join(pins)}\n.ENDS\n")
+    return "".join(out)
 
 
 def merge(c: dict, out: Path, lef: Path) -> Path:
@@ -236,7 +378,8 @@ def rails(def_file: Path) -> list[str]:
 def lvs(gds: Path, top: str, out: Path) -> dict:
     cdl = out / f"{top}.full.cdl"
     # OpenROAD's CDL names the masters without defining them: the kit and romux subckts go first
-    cdl.write_text("".join(Path(f).read_text() + "\n" for f in (KIT_CDL, L.CDL, out / f"{top}.cdl")))
+    parts = [KIT_CDL, L.CDL] + [f for f in [out / "fillers.cdl"] if f.exists()] + [out / f"{top}.cdl"]
+    cdl.write_text("".join(Path(f).read_text() + "\n" for f in parts))
     run_dir = out / "lvs"
     run_dir.mkdir(exist_ok=True)
     for f in run_dir.glob("*"):
@@ -251,6 +394,17 @@ def lvs(gds: Path, top: str, out: Path) -> dict:
         raise BlockError(f"block lvs: run_lvs.py gave no verdict (crashed?), see {out}/lvs.log")
     return {"match": "Congratulations! Netlists match" in log and "Netlists don't match" not in log,
             "log": str(out / "lvs.log")}
+
+
+def deck(gds: Path, top: str, out: Path) -> dict:
+    """romux's own deck (checks/romux.lvs) on the block's top: rule ID -> violation messages
+    (RX.BT1: the bias tracks continue across every abutment of the STSCL row)."""
+    from . import deck as D
+    try:
+        units = D.run(gds, out / "deck" / "deck.json", [top])
+    except D.DeckError as e:
+        raise BlockError(f"block deck: {e}") from e
+    return {rid: [v["message"] for v in vs] for u in units.values() for rid, vs in u["violations"].items()}
 
 
 def sta_figures(out: Path) -> dict:
@@ -278,15 +432,22 @@ def run(name: str = "muxblock", damage: str | None = None, out: Path | None = No
     t0 = time.time()
     gds = merge(c, out, Path(r["lef"]))
     t["merge"] = time.time() - t0
+    dfile = out / "def" / f"{c['top']}.def"
     res = {"block": name, "damage": damage, "route_violations": r["route_violations"],
-           "cells": romux_cells_in(out / f"{c['top']}.routed.v"), "rails": rails(out / "def" / f"{c['top']}.def")}
+           "cells": romux_cells_in(out / f"{c['top']}.routed.v"), "rails": rails(dfile)}
+    seq = scl_sequence(c)
+    if seq:
+        res["scl_row"] = {"masters": seq, "placement": scl_row_placement(dfile, seq, Path(r["lef"]))}
     t0 = time.time()
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(2) as ex:
         fd = ex.submit(L.drc, gds, c["top"], out / "drc")
         fl = ex.submit(lvs, gds, c["top"], out)
+        fk = ex.submit(deck, gds, c["top"], out) if seq else None
         res["drc"] = fd.result()
         res["lvs"] = fl.result()
+        if fk:
+            res["scl_row"]["deck"] = fk.result()
     t["signoff"] = time.time() - t0
     res.update(sta_figures(out))
     res["core"] = core_figures(out, c["top"])
@@ -366,6 +527,10 @@ def write_report(name: str = "muxblock") -> Path:
              f"| kit DRC (--no_density) | {len(r['drc'])} violations |",
              f"| kit LVS | {'match' if r['lvs']['match'] else 'MISMATCH'} |",
              f"| romux cells on a VDD follow-pin | {len(r['rails'])} |",
+             *([f"| STSCL row ({len(r['scl_row']['masters'])} cells, abutted) | "
+                f"{len(r['scl_row']['placement'])} placement faults, romux deck "
+                f"{sum(len(v) for v in r['scl_row']['deck'].values())} violations (RX.BT1 bias continuous) |"]
+               if r.get("scl_row") else []),
              f"| worst slack (5 ns clock, typ, OpenRCX parasitics) | {r['worst_slack_ns']} ns |",
              f"| total leakage (kit + romux typ Liberty) | {r['leakage_w'] * 1e9:.2f} nW |"
              if r.get("leakage_w") is not None else "| total leakage | n/a |",
@@ -395,7 +560,9 @@ def main(argv=None) -> int:
         return 1
     print(json.dumps({k: v for k, v in r.items() if k != "drc"}, indent=1))
     print(f"drc violations: {len(r['drc'])}")
-    ok = (not r["drc"] and r["lvs"]["match"] and r["route_violations"] == 0 and not r["rails"])
+    sr = r.get("scl_row") or {}
+    ok = (not r["drc"] and r["lvs"]["match"] and r["route_violations"] == 0 and not r["rails"]
+          and not sr.get("placement") and not any((sr.get("deck") or {}).values()))
     return 0 if ok else 1
 
 

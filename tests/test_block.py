@@ -1,5 +1,6 @@
 """The routed block (issue: a real block): every romux CMOS row cell placed and routed with the
-kit's cells, signed off by the kit's DRC and LVS on the merged GDS; planted damage caught."""
+kit's cells, and the STSCL row placed explicitly and abutted in the same block (issue 12 item 4),
+signed off by the kit's DRC and LVS and romux's deck on the merged GDS; planted damage caught."""
 import re
 
 import pytest
@@ -7,6 +8,7 @@ import pytest
 from romux import block as B
 
 ROW_CELLS = B.row_cells()     # every laid row cell (a cell without layout: test_layout_coverage)
+SCL_SEQ = B.scl_sequence(B.config("muxblock"))   # the STSCL row, fillers included
 
 
 @pytest.fixture(scope="session")
@@ -26,6 +28,72 @@ def test_placement_and_routing_clean(blk):
 
 def test_rails_on_vss(blk):
     assert blk["rails"] == []
+
+
+@pytest.mark.parametrize("cell", B.scl_cells(B.config("muxblock")))
+def test_scl_cell_instanced(blk, cell):
+    assert blk["cells"].get(cell, 0) == 1, f"{cell} is not once in the routed muxblock"
+
+
+def test_scl_row_placed_abutted(blk):
+    """The STSCL row in the block: every cell FIXED in R0 at the place the flow gave it, each
+    abutting the one before (read from the routed DEF)."""
+    assert SCL_SEQ and blk["scl_row"]["masters"] == SCL_SEQ
+    assert blk["scl_row"]["placement"] == []
+
+
+def test_scl_row_bias_continuous(blk):
+    """romux's deck on the merged block: the bias tracks continue across every abutment (RX.BT1)
+    and no other romux rule fails."""
+    d = blk["scl_row"]["deck"]
+    assert "RX.BT1" in d, "the deck did not run RX.BT1 on the block"
+    assert not any(d.values()), {k: v[:3] for k, v in d.items() if v}
+
+
+@pytest.mark.damage
+def test_scl_bias_cut_caught_by_deck(blk):
+    """One bias track of the sclmux4 in the merged block cut at its left edge: romux's deck on the
+    block names the cut and the broken abutment (RX.BT1)."""
+    import subprocess
+    from romux import deck as D
+    out = B.BUILD / "block" / "damage"
+    out.mkdir(parents=True, exist_ok=True)
+    gds = out / "scl_cut.gds"
+    subprocess.run(["klayout", "-zz", "-r", str(B.ROOT / "tests" / "cases" / "cut_bias.rb"),
+                    "-rd", f"in={B.BUILD / 'block' / 'muxblock' / 'muxblock.gds'}", "-rd", f"out={gds}",
+                    "-rd", "cell=romux_sclmux4", "-rd", "net=VBN1",
+                    "-rd", f"template={D.TEMPLATE}"], check=True, capture_output=True)
+    d = B.deck(gds, "muxblock", out)
+    assert any("broken at the abutment of romux_sclmux4" in m for m in d["RX.BT1"]), d["RX.BT1"]
+
+
+def test_scl_row_check_catches_a_gap(blk):
+    """One STSCL cell moved one site right of its neighbour: the placement check names it."""
+    d = (B.BUILD / "block" / "muxblock" / "def" / "muxblock.def").read_text()
+    m = re.search(r"^(\s*- (\S+) romux_sclmux2 \+ FIXED \( )(-?\d+)", d, re.M)
+    assert m, "no FIXED romux_sclmux2 in the DEF"
+    f = B.BUILD / "block" / "damage" / "scl_gap.def"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(d[:m.start(3)] + str(int(m.group(3)) + 480) + d[m.end(3):])
+    bad = B.scl_row_placement(f, SCL_SEQ)
+    assert any(m.group(2) in b and "does not abut" in b for b in bad), bad
+
+
+def test_scl_wrapper_ties_and_bias():
+    """The generated wrapper: the bias nets shared by every STSCL cell, one tie per held input
+    left after same_as, the CMOS ends on the wrapper's ports and data."""
+    c = B.config("muxblock")
+    v = B.cells_wrapper("w", [], B.scl_cells(c), c["scl_row"]["same_as"])
+    for net in ("VBN1", "VBN2"):
+        assert v.count(f"(scl_{net})") == len(B.scl_cells(c))
+    ties = re.findall(r"sg13g2_tie(?:hi|lo) u_tie_(\w+) \(\.L_(?:HI|LO)\(scl_(\w+)\)\)", v)
+    assert ties and all(a == b for a, b in ties)
+    assert len({b for _, b in ties}) == len(ties)
+    for _, net in ties:                    # every tie drives at least one STSCL input
+        assert v.count(f"(scl_{net})") >= 2
+    assert ".SLEEP(sleep)" in v and ".IREF(iref)" in v and ".VSW(vsw)" in v
+    with pytest.raises(B.BlockError, match="no input pair A7"):
+        B.cells_wrapper("w", [], B.scl_cells(c), {"romux_sclmux4": {"A7": "A0"}})
 
 
 

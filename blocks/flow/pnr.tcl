@@ -1,7 +1,9 @@
 # openroad -exit pnr.tcl: floorplan, PDN, placement, routing and fill of one block.
 # Environment: TOP, NETLIST, TECH_LEF, LEFS, LIBS, SDC, PLATFORM (ORFS platform dir, read in
 # place), UTIL, FILL_CELLS, MASTERS_CDL, OUT (folder), PLACE_TCL (optional explicit
-# placement, run before global placement), ROUTE_LAYERS.
+# placement, run before global placement), ROUTE_LAYERS, SCL_ROW (optional: masters of the
+# STSCL row left to right, fillers included, each other master instanced once in the netlist),
+# SCL_AT ("row site": double-height rows from the core's bottom, CoreSite columns from its left).
 set_thread_count [expr {[info exists ::env(THREADS)] ? $::env(THREADS) : 2}]
 foreach l [concat $::env(TECH_LEF) $::env(LEFS)] { read_lef $l }
 foreach l $::env(LIBS) { read_liberty $l }
@@ -17,6 +19,49 @@ source $::env(PLATFORM)/make_tracks.tcl
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
 if {[info exists ::env(PLACE_TCL)] && $::env(PLACE_TCL) ne ""} { source $::env(PLACE_TCL) }
+
+# The STSCL row: abutted in R0 from the given double-height row and column, FIXED before global
+# placement; a filler is created (it is in no netlist). The bias nets (pins USE ANALOG, SHAPE
+# ABUTMENT) are joined by abutment: marked special, the router leaves them alone.
+if {[info exists ::env(SCL_ROW)] && $::env(SCL_ROW) ne ""} {
+  set blk [ord::get_db_block]
+  set db [ord::get_db]
+  set core [$blk getCoreArea]
+  set dbu [$blk getDbUnitsPerMicron]
+  set cs NULL
+  foreach lib [$db getLibs] { if {[set s [$lib findSite CoreSite]] ne "NULL"} { set cs $s } }
+  lassign $::env(SCL_AT) srow scol
+  set x [expr {[$core xMin] + $scol * [$cs getWidth]}]
+  set y [expr {[$core yMin] + 2 * $srow * [$cs getHeight]}]
+  set k 0
+  foreach m $::env(SCL_ROW) {
+    set master [$db findMaster $m]
+    if {$master eq "NULL"} { puts "romux-scl-row: FAIL no master $m in the LEFs"; exit 2 }
+    if {[string match romux_fill_scl* $m]} {
+      set inst [odb::dbInst_create $blk $master scl_fill_$k]
+      incr k
+    } else {
+      set found {}
+      foreach i [$blk getInsts] { if {[[$i getMaster] getName] eq $m} { lappend found $i } }
+      if {[llength $found] != 1} {
+        puts "romux-scl-row: FAIL $m is instanced [llength $found] times in $::env(TOP) (one expected)"
+        exit 2
+      }
+      set inst [lindex $found 0]
+    }
+    place_inst -name [$inst getName] -origin [list [expr {double($x) / $dbu}] [expr {double($y) / $dbu}]] \
+        -orientation R0 -status FIRM
+    puts "romux-scl-row: [$inst getName] $m at [expr {double($x) / $dbu}] [expr {double($y) / $dbu}]"
+    set x [expr {$x + [$master getWidth]}]
+  }
+  set special {}
+  foreach net [$blk getNets] {
+    foreach it [$net getITerms] {
+      if {[[$it getMTerm] getSigType] eq "ANALOG"} { $net setSpecial; lappend special [$net getName]; break }
+    }
+  }
+  puts "romux-scl-row: special nets (joined by abutment): $special"
+}
 
 global_placement -density 0.55 -pad_left 1 -pad_right 1
 detailed_placement

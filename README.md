@@ -225,7 +225,8 @@ than the kit gates that make the same function.
 
 `romux/block.py` takes `blocks/muxblock/` (a registered 4-lane 8:1/4:1 datapath, and a wrapper
 generated from the laid cells that instances every laid CMOS row cell once, the tri-state
-drivers and the keeper on one shared bus) from RTL to a signed-off GDS in `build/block/`:
+drivers and the keeper on one shared bus, and the STSCL row of `block.yaml` `scl_row`) from RTL
+to a signed-off GDS in `build/block/`:
 
 - yosys (`blocks/flow/synth.tcl`): the kit's and romux's typ Liberty; 2:1 selections onto
   romux_tgmux2_1 by `blocks/flow/mux2_map.v`, flip-flops and the rest on kit cells;
@@ -240,8 +241,21 @@ drivers and the keeper on one shared bus) from RTL to a signed-off GDS in `build
   `route_patch`); an island the router dropped closer than Mn.b to a cell pin's own Metal2 is
   joined to it across the gap (same net; the kit LVS would see a join across nets as a short);
 - kit DRC (`--no_density`) and kit LVS (deep) on the merged GDS, the LVS against OpenROAD's CDL
-  with the kit and romux subcircuits, verdict from the log; the rail check (every romux cell on
+  with the kit and romux subcircuits (romux fillers of the STSCL row as empty subcircuits),
+  verdict from the log; romux's deck on the block's top; the rail check (every romux cell on
   an even CoreSite row, so its VSS rails sit on VSS follow-pins).
+
+STSCL row in the block: the wrapper wires `scl_row.chain_nets()` (a registered data bit into
+c2scl A, through sclmux2 and sclmux4, scl2c X one more input of the registered parity; SLEEP of
+sclbias and scl2c from a registered block input; IREF and VSW block ports routed to the bias
+cell; one kit tie per held input at `scl_row.held_level`; `same_as` drives sclmux4 A1 like A0
+and A3 like A2, so the _N pins boxed two by two under one Metal2 strap between the X_N wire and
+the bias band are one net each, which the router joins); the STSCL cells are black boxes to
+yosys (no Liberty). `pnr.tcl` places the row (`SCL_ROW`, `SCL_AT` from `scl_row` row/site,
+`fill_after` may put a romux_fill_scl after a cell) FIXED in R0, abutted, before global
+placement, and marks the bias nets (pins USE ANALOG) special: the router leaves them, abutment
+joins them. The result records the row read back from the DEF (each cell once, FIXED, R0, each
+abutting the one before) and romux's deck on the merged block (RX.BT1: bias continuous).
 
 `make block-report` writes `report/block.md` and `report/block.png` (also part of `make report`).
 The result is built once for its inputs (`build/block/muxblock/result.json`) and shared by the
