@@ -190,6 +190,24 @@ def subckt(cell: Cell, style: str = "cdl") -> str:
     return "\n".join(lines) + "\n"
 
 
+def resized(cell: Cell, widths: dict, name: str) -> Cell:
+    """The cell with the width (um) of each device named in `widths` replaced, its record's other
+    device fields kept, as a bench-level subcircuit `name` (bench_text): a sizing sweep's point.
+    A device the cell lacks, or a width that is not a positive number, is an error naming it."""
+    have = {d.name for d in cell.devices}
+    unknown = [n for n in widths if n not in have]
+    if unknown:
+        raise CellError(f"{cell.name} has no device {', '.join(map(repr, unknown))} "
+                        f"(devices: {' '.join(d.name for d in cell.devices)})")
+    for n, w in widths.items():
+        if isinstance(w, bool) or not isinstance(w, (int, float)) or not w > 0:
+            raise CellError(f"{cell.name}: width {w!r} for device {n} is not a positive number (um)")
+    devs = tuple(dataclasses.replace(d, w=float(widths[d.name])) if d.name in widths else d
+                 for d in cell.devices)
+    out = dataclasses.replace(cell, name=name, devices=devs)
+    return dataclasses.replace(out, bench_text=subckt(out, "spice"))
+
+
 def write_netlists(out: Path = BUILD / "cdl") -> dict:
     """Write build/cdl/romux.cdl (LVS reference) and build/cdl/romux.spice (benches)."""
     out.mkdir(parents=True, exist_ok=True)

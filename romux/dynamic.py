@@ -37,14 +37,17 @@ def _data_pin(c):
     return "A0" if "A0" in c.inputs else "A"
 
 
-def cmos_delay_deck(cn):
+def cmos_delay_deck(cn, cells=None):
+    """The CMOS delay deck for `cells` (delay_cells() by default; a cell with bench_text brings
+    its own subcircuit, as the composites do)."""
+    cells = delay_cells() if cells is None else list(cells)
     vdd = corner(cn)["vdd"]
     t1, t2 = 1e-9, 3e-9
     ramp = (f"PWL(0 0 {t1} 0 {t1 + INPUT_SLEW} {vdd} {t2} {vdd} {t2 + INPUT_SLEW} 0)")
-    lines = [header(cn, "CMOS delay")] + [c.bench_text for c in COMPOSITES.values()]
+    lines = [header(cn, "CMOS delay")] + [c.bench_text for c in cells if c.bench_text]
     lines += [f"VDD VDD 0 {vdd}", f"VIN in 0 {ramp}"]
     ctrl = [f"tran 2p 5n"]
-    for i, c in enumerate(delay_cells()):
+    for i, c in enumerate(cells):
         dp = _data_pin(c)
         conn = []
         for p in c.pins:

@@ -91,8 +91,9 @@ def circuits(sts_max: int, ops: int = OPS) -> int:
     return max(ops, math.ceil(sts_max / CAP))
 
 
-def deck(cn: str, reverse: bool = False, pick=None, ops: int = OPS):
-    """The circuits of one corner: `ops` of them (more when a cell would otherwise have more
+def deck(cn: str, reverse: bool = False, pick=None, ops: int = OPS, cells=None):
+    """The circuits of one corner, for `cells` (leak_cells() by default; a cell with bench_text
+    brings its own subcircuit, as the composites do): `ops` of them (more when a cell would otherwise have more
     than CAP instances in one, circuits()), each loaded in turn by a session (source, op,
     remcirc): in circuit j every cell has ceil(N/ops) instances holding states j, ops+j, ...
     Each circuit is solved from scratch: an op continued from another state's solution after
@@ -105,7 +106,8 @@ def deck(cn: str, reverse: bool = False, pick=None, ops: int = OPS):
     insts = []       # (k, cell, [states])
     k = 0
     picked = []
-    for c in leak_cells():
+    cells = leak_cells() if cells is None else list(cells)
+    for c in cells:
         sts = states(c)
         if pick is not None:
             sts = pick(sts)
@@ -120,14 +122,14 @@ def deck(cn: str, reverse: bool = False, pick=None, ops: int = OPS):
     files, keys, ctrls = {}, [], {}
     for j in range(ops):
         lines = [header(cn, f"standby leakage, circuit {j}")]
-        lines += [c.bench_text for c in COMPOSITES.values()]
+        lines += [c.bench_text for c in cells if c.bench_text]
         # the sleeping bias cell whose lines every standby STSCL gate sees
         lines += [f"VDDB vddb 0 {vdd}", f"VSWB vswb 0 {lo}", f"VSLB slb 0 {vdd}",
                   "XBS 0 vswb slb bn1 bn2 bp vddb 0 romux_sclbias"]
         meas = []
         if j == 0:
-            lines += _active_part(vdd, lo, op)
-            for c in leak_cells():
+            lines += _active_part(vdd, lo, op, cells)
+            for c in cells:
                 if c.kind in STSCL_KINDS:
                     meas += [f"let a = -i(VA_{c.name})", f"echo RES active:{c.name} $&a"]
             meas += ["let a = -i(VDDA)-i(VSWA)", "echo RES active:romux_sclbias $&a"]
@@ -171,11 +173,11 @@ def master(cn: str, names, ctrls) -> str:
             ".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
 
 
-def _active_part(vdd, lo, op):
+def _active_part(vdd, lo, op, cells):
     """An active bias cell and one active copy of each STSCL cell: the active currents."""
     lines = [f"VDDA vdda 0 {vdd}", f"IREFA vdda irefa {op['i_tail']}", f"VSWA vswa 0 {lo}",
              "VSLA sla 0 0", "XBA irefa vswa sla avbn1 avbn2 avbp vdda 0 romux_sclbias"]
-    for c in leak_cells():
+    for c in cells:
         if c.kind not in STSCL_KINDS:
             continue
         st = states(c)[-1]
@@ -217,7 +219,7 @@ def _collect(res, keys):
     return {"cells": summary, "active": active}
 
 
-def _sessions(cn, tag, files, ctrls, parts):
+def sessions(cn, tag, files, ctrls, parts):
     """Split the circuits of one corner over `parts` ngspice sessions (one per core): every
     circuit is solved from scratch in any session, so the split changes no figure."""
     names = list(files)
@@ -231,13 +233,25 @@ def _sessions(cn, tag, files, ctrls, parts):
 
 
 def _simulate(cn, tag, keys, files, ctrls, parts):
-    runs = run_many(_sessions(cn, tag, files, ctrls, parts))
+    runs = run_many(sessions(cn, tag, files, ctrls, parts))
     res = {}
     for r in runs.values():
         if isinstance(r, SimError):
             raise r
         res.update(r)
     return res
+
+
+def collect(runs, keys) -> dict:
+    """{"cells": {cell: rows, avg, worst, worst_state, min}, "active": ...} from the run_many
+    results of the sessions() of a deck(), for a caller that batches them with other decks (a
+    failed session raises its SimError)."""
+    res = {}
+    for r in runs:
+        if isinstance(r, SimError):
+            raise r
+        res.update(r)
+    return _collect(res, keys)
 
 
 def _key(cn, files, ctrls, extra=None):
