@@ -17,6 +17,7 @@ help:
 	@echo "make truth     - truth tables at typ and slow only"
 	@echo "make leak      - standby leakage at typ and slow; make leak125: tt/ss/ff at 1.20 V 125 C"
 	@echo "make check     - is every tool and the kit where romux expects it"
+	@echo "make fsweep    - the forced-stack mux2 leakage-delay sweep (report/fsmux2_sweep.md)"
 
 check:
 	@bash scripts/check_env.sh
@@ -39,7 +40,7 @@ leak: $(VENV) check
 leak125: $(VENV) check
 	$(PY) -m romux.leak tt125 ss125 ff125
 
-report: $(VENV) check stscl
+report: $(VENV) check stscl fsweep
 	$(PY) -m romux.report
 	$(PY) -m romux.block muxblock --report
 

@@ -1,0 +1,5 @@
+# Forced-stack mux2 leakage-delay sweep (issue 13 item 3): build/fsweep/*.csv,
+# report/fsmux2_sweep.md and .png (points in cells/fsmux2/fsmux2.yaml sweep:)
+.PHONY: fsweep
+fsweep: $(VENV) check
+	$(PY) -m romux.fsweep
