@@ -181,7 +181,7 @@ def results(sp=None) -> dict:
         if bad:
             raise bad[0]
         return {"runs": runs, "seconds": time.time() - t0,
-                "deck_seconds": sum(DURATIONS.get(n, 0.0) for n in jobs)}
+                "deck_seconds": {n: DURATIONS.get(n) for n in jobs}}
     k = simcache.key(texts=texts, code=("leak.py", "dynamic.py", "cells.py"),
                      extra={"leak": corner(sp["leak_corner"]), "delay": corner(sp["delay_corner"])})
     stored = simcache.cached(OUT / "runs.json", k, compute)
