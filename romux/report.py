@@ -184,6 +184,9 @@ def write(lk, dyn, tr, post=()):
     stscl = REPORT / "stscl.md"
     if stscl.exists():
         L += ["STSCL design study: [stscl.md](stscl.md).", ""]
+    if (REPORT / "fsmux2_sweep.md").exists():
+        L += ["Forced-stack mux2 sizing sweep (leakage against delay, `make fsweep`): "
+              "[fsmux2_sweep.md](fsmux2_sweep.md).", ""]
     (REPORT / "README.md").write_text("\n".join(L))
 
     S = ["# Standby leakage per input state (pA)", "", "Bench: `romux.leak`. I_in counts input sources at a "

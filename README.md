@@ -17,7 +17,7 @@ it and how to get it. Benches set `PDK=ihp-sg13g2` themselves (the machine defau
 another kit) and run beside a copy of the kit's `libs.tech/ngspice/.spiceinit`.
 
 Smaller verbs: `make netlists`, `make truth`, `make leak` (typ and slow), `make leak125`
-(tt, ss, ff at 1.20 V 125 C), `make check`, `make help`.
+(tt, ss, ff at 1.20 V 125 C), `make fsweep` (forced-stack sizing sweep), `make check`, `make help`.
 One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 S=1 --corner slow`.
 
 ## Tree
@@ -77,6 +77,17 @@ Per-state currents are in `report/leakage_states.md`. Benches:
   operating point (V_SW is single-ended: output low = VDD - V_SW), the study settings and the
   proof tolerances. Sizing (issue 9): the tail is a long 1/4 um current-setting device (VBN1) under a
   minimum-length off-state switch (VBN2); replica and reference copy it; loads 0.5/4 um.
+- `romux/fsweep.py` (`make fsweep`, part of `make report`): the forced-stack mux2's leakage-delay
+  sweep (issue 13 item 3). Its points sit in the family record (`cells/fsmux2/fsmux2.yaml` `sweep:`:
+  axes of device names, grids of N/P widths); each point is the drive-2 record with those devices
+  resized (`romux.cells.resized`), run beside sg13g2_mux2_1 on the leakage bench at ss125 and the
+  delay bench at typ, unchanged (`leak.deck`/`dynamic.cmos_delay_deck` take a cell list). The
+  cells are split over leakage sessions and delay decks (`cells_per_deck`, with the reason: a
+  state's operating point from scratch grows faster than its circuit), all in one `run_many`
+  batch, stored by content in `build/fsweep/runs.json`. The sweep's mux2_1 and the record's
+  drives must give the library benches' own figures (`self_check`). Output: `build/fsweep/points.csv`, `reference.csv`,
+  `report/fsmux2_sweep.md` (Pareto front, every point, the lowest delay under the leakage bar
+  against the 2x bar) and `report/fsmux2_sweep.png`.
 
 Only the markdown and small PNGs of `report/` are committed; raw data stays in `build/`.
 
