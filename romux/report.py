@@ -187,6 +187,9 @@ def write(lk, dyn, tr, post=()):
     if (REPORT / "liberty_kit.md").exists():
         L += ["Liberty tables of the kit's mux2_1, mux4_1 and ebufn_2 through our characterizer, beside ours "
               "and against the kit's own Liberty: [liberty_kit.md](liberty_kit.md).", ""]
+    if (REPORT / "fsmux2_sweep.md").exists():
+        L += ["Forced-stack mux2 sizing sweep (leakage against delay, `make fsweep`): "
+              "[fsmux2_sweep.md](fsmux2_sweep.md).", ""]
     (REPORT / "README.md").write_text("\n".join(L))
 
     S = ["# Standby leakage per input state (pA)", "", "Bench: `romux.leak`. I_in counts input sources at a "
