@@ -335,12 +335,12 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_tinvn_1 | A=1 TE_B=0 Z=0 | 79.0 | 20.9 | 99.9 |
 | romux_tinvn_1 | A=1 TE_B=1 Z=0 | 44.4 | 33.8 | 78.2 |
 | romux_tinvn_1 | A=1 TE_B=1 Z=1 | 32.7 | 49.0 | 81.8 |
-| romux_tinvn_2 | A=0 TE_B=0 Z=1 | 55.9 | 63.4 | 119.3 |
-| romux_tinvn_2 | A=0 TE_B=1 Z=0 | 157.7 | 14.5 | 172.2 |
-| romux_tinvn_2 | A=0 TE_B=1 Z=1 | 67.6 | 20.6 | 88.1 |
-| romux_tinvn_2 | A=1 TE_B=0 Z=0 | 137.5 | 42.3 | 179.9 |
-| romux_tinvn_2 | A=1 TE_B=1 Z=0 | 56.1 | 55.6 | 111.7 |
-| romux_tinvn_2 | A=1 TE_B=1 Z=1 | 32.7 | 86.0 | 118.8 |
+| romux_tinvn_2 | A=0 TE_B=0 Z=1 | 56.4 | 63.8 | 120.3 |
+| romux_tinvn_2 | A=0 TE_B=1 Z=0 | 158.2 | 14.5 | 172.7 |
+| romux_tinvn_2 | A=0 TE_B=1 Z=1 | 68.0 | 20.6 | 88.6 |
+| romux_tinvn_2 | A=1 TE_B=0 Z=0 | 137.0 | 41.8 | 178.8 |
+| romux_tinvn_2 | A=1 TE_B=1 Z=0 | 56.1 | 55.0 | 111.1 |
+| romux_tinvn_2 | A=1 TE_B=1 Z=1 | 32.7 | 85.5 | 118.2 |
 | romux_tinvn_4 | A=0 TE_B=0 Z=1 | 90.3 | 126.3 | 216.5 |
 | romux_tinvn_4 | A=0 TE_B=1 Z=0 | 282.2 | 16.4 | 298.6 |
 | romux_tinvn_4 | A=0 TE_B=1 Z=1 | 101.9 | 28.6 | 130.5 |
@@ -420,7 +420,7 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 282.5 | 51.4 | 333.9 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 276.2 | 87.5 | 363.7 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 278.1 | 86.1 | 364.2 |
-| sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 320.6 | 104.5 | 425.1 |
+| sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 320.6 | 104.6 | 425.1 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 236.5 | 68.2 | 304.7 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 230.1 | 104.3 | 334.4 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 213.3 | 121.1 | 334.4 |
@@ -510,7 +510,7 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_sclbias | IREF=0 VSW=0 | 361.7 | 4.7 | 366.4 |
 | romux_sclbias | IREF=0 VSW=1 | 361.7 | 4.7 | 366.4 |
 | romux_sclbias | IREF=1 VSW=0 | 361.7 | 4.7 | 366.4 |
-| romux_sclbias | IREF=1 VSW=1 | 361.7 | 4.7 | 366.4 |
+| romux_sclbias | IREF=1 VSW=1 | 361.6 | 4.7 | 366.4 |
 | romux_sclmux2 | A0=0 A1=0 S=0 | 62.8 | -0.0 | 62.8 |
 | romux_sclmux2 | A0=0 A1=0 S=1 | 62.8 | -0.0 | 62.8 |
 | romux_sclmux2 | A0=0 A1=1 S=0 | 62.9 | -0.0 | 62.9 |
@@ -759,12 +759,12 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_tinvn_1 | A=1 TE_B=0 Z=0 | 652.2 | 4.1 | 656.4 |
 | romux_tinvn_1 | A=1 TE_B=1 Z=0 | 514.5 | 6.8 | 521.3 |
 | romux_tinvn_1 | A=1 TE_B=1 Z=1 | 291.8 | 123.8 | 415.6 |
-| romux_tinvn_2 | A=0 TE_B=0 Z=1 | 83.6 | 222.8 | 306.4 |
-| romux_tinvn_2 | A=0 TE_B=1 Z=0 | 1174.9 | 3.4 | 1178.3 |
-| romux_tinvn_2 | A=0 TE_B=1 Z=1 | 303.2 | 60.8 | 364.0 |
-| romux_tinvn_2 | A=1 TE_B=0 Z=0 | 1232.3 | 8.3 | 1240.7 |
-| romux_tinvn_2 | A=1 TE_B=1 Z=0 | 737.1 | 11.2 | 748.3 |
-| romux_tinvn_2 | A=1 TE_B=1 Z=1 | 291.8 | 244.8 | 536.7 |
+| romux_tinvn_2 | A=0 TE_B=0 Z=1 | 83.7 | 223.4 | 307.1 |
+| romux_tinvn_2 | A=0 TE_B=1 Z=0 | 1175.1 | 3.4 | 1178.5 |
+| romux_tinvn_2 | A=0 TE_B=1 Z=1 | 303.3 | 61.1 | 364.4 |
+| romux_tinvn_2 | A=1 TE_B=0 Z=0 | 1232.3 | 8.2 | 1240.5 |
+| romux_tinvn_2 | A=1 TE_B=1 Z=0 | 737.1 | 11.1 | 748.2 |
+| romux_tinvn_2 | A=1 TE_B=1 Z=1 | 291.8 | 245.0 | 536.8 |
 | romux_tinvn_4 | A=0 TE_B=0 Z=1 | 94.8 | 445.2 | 540.0 |
 | romux_tinvn_4 | A=0 TE_B=1 Z=0 | 2057.9 | 4.2 | 2062.1 |
 | romux_tinvn_4 | A=0 TE_B=1 Z=1 | 314.4 | 119.0 | 433.4 |
