@@ -4,8 +4,10 @@
 #   right end, above the S0 pair they feed; the X_N load (tie:MLN) above the tail.
 # Lower half: [S0A: c0 S0_N e0 S0_P c1] [S1: e0 S1_N t S1_P e1] [S0B: c2 S0_N e1 S0_P c3], all
 #   pads inside the long gates; the X_P load (tie:MLP) above S1's first gate, after its pad.
-# X_P: each data-pair group on u0, down on Metal3 to a Metal2-only u4 wire, and the X_P load's
-# drain up to it; X_N: one u3 wire. omit=tail:MT2 (or tail:MT1) bypasses that tail device.
+# X_P: each data-pair group joined on Metal3 along u0 (Metal2 pads at its two strips only), down
+# on Metal3 to a Metal2-only u4 wire, and the X_P load's drain up to it; X_N: one u3 wire. The u3
+# and u4 wires sit lowered so the data pins between the X_N wire and the VBP track keep two
+# tracks (u2, u1) where a router's minimum-area (M2.d) Metal2 pad fits. omit=tail:MT2 (or tail:MT1) bypasses that tail device.
 require_relative '../../layout/lib/romux_layout'
 
 module Romux
@@ -115,6 +117,12 @@ module Romux
       u = ->(i) { track(:upper, i) }
       t = ->(i) { track(:lower, i) }
       e1 = R['V1_a'] / 2 + R['V1_c1']
+      # the X_N wire (u3) and the X_P wire under it (u4) lowered until a Via1's Metal2 end (M2.c1)
+      # on u2 clears the X_N wire by M2.b: a router pad on a data pin may then reach down to u2
+      low = R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] - (u[2] - u[3] - R['M2_a'] / 2)
+      low = [(low / R['grid'] - 1e-9).ceil * R['grid'], 0].max
+      y3 = u[3] - low
+      y4 = u[4] - low
       to_rail(@nt, 'VSS')
       ulo = u[2] - e1
       %w[A0 A1 A2 A3].each_with_index do |a, i|
@@ -143,24 +151,28 @@ module Romux
       @m3 = []
       # X_N: one u3 wire over the four pairs and the X_N load's drain; pin in the empty upper
       # stretch right of the tail, over u3..u1
-      xn = @nd.map { |isl| strip_via(isl, 'X_N', u[3]) }
-      xdn = @ln[:drain_x]; m1v(xdn, u[3], mid(@ln[:isl])); via(xdn, u[3])
+      xn = @nd.map { |isl| strip_via(isl, 'X_N', y3) }
+      xdn = @ln[:drain_x]; m1v(xdn, y3, mid(@ln[:isl])); via(xdn, y3)
       xnp = Romux.snap(@gtr + SITE_W)
       raise "#{@name}: no room for the X_N pin" if xnp > @g[2][0] - SITE_W + 1e-9
-      m2h(u[3], [xn.min, xdn].min, [xn.max, xdn].max, tag: 'm2:X_N')
-      via(xnp, u[3]); m1v(xnp, u[3] - e1, u[1] + e1); pin('X_N', xnp, u[3] - e1, u[1] + e1)
+      m2h(y3, [xn.min, xdn].min, [xn.max, xdn].max, tag: 'm2:X_N')
+      via(xnp, y3); m1v(xnp, y3 - e1, u[1] + e1); pin('X_N', xnp, y3 - e1, u[1] + e1)
       @xm = nil
-      # X_P: each group on u0, down on Metal3 to the u4 wire; the load's drain up to it on Metal3;
+      # X_P: each group joined on Metal3 along u0 (a Metal2 wire there would box the pair's _N
+      # pins under it), down on Metal3 to the u4 wire; the load's drain up to it on Metal3;
       # pin in the lower half right of S1's second pad, over t1..t3
+      e2 = R['V2_a'] / 2 + R['V2_c1']
       xg = [[@nd[0], @nd[1]], [@nd[2], @nd[3]]].map do |a, b|
         xa = strip_via(a, 'X_P', u[0]); xb = strip_via(b, 'X_P', u[0])
-        m2h(u[0], xa, xb, tag: 'm2:X_P:u0')
-        m3v(xa, u[0], u[4], tag: 'm3:X_P'); @m3 << xa
+        [xa, xb].each { |x| m2pad(x, u[0], :down) }
+        via2(xb, u[0], tag: 'm3:X_P:u0')
+        box('Metal3', xa - e2, u[0] - R['M3_a'] / 2, xb + e2, u[0] + R['M3_a'] / 2, tag: 'm3:X_P:u0')
+        m3v(xa, u[0], y4, tag: 'm3:X_P'); @m3 << xa
         xa
       end
       xpp = Romux.snap(@pins_lo[3][2] + SITE_W)
       raise "#{@name}: no room for the X_P pin" if xpp > @ns1.x1 - SITE_W + 1e-9
-      m2v_between(xpp, t[3], u[4] + R['M2_a'] / 2); via(xpp, t[3], dir: :v)
+      m2v_between(xpp, t[3], y4 + R['M2_a'] / 2); via(xpp, t[3], dir: :v)
       m1v(xpp, t[2] - e1, t[3] + e1); pin('X_P', xpp, t[2] - e1, t[3] + e1)
       # c0..c3: the data pair's middle strip (u1) down on Metal3 to its S0 pair's strip (t3)
       [[0, @ns0a, 'c0'], [1, @ns0a, 'c1'], [2, @ns0b, 'c2'], [3, @ns0b, 'c3']].each do |i, s0, net|
@@ -201,8 +213,8 @@ module Romux
       xdp = @lp[:drain_x]; m1v(xdp, t[3], mid(@lp[:isl])); via(xdp, t[3])
       @xm = m3_slot([[xdp - 2 * SITE_W, xdp + 2 * SITE_W]], @m3 + [@gt, @gtr, xb])
       m2h(t[3], xdp, @xm); m2pad(@xm, t[3], :h)
-      m3v(@xm, t[3], u[4], tag: 'm3:X_P')
-      m2h(u[4], [xg.min, @xm, xpp].min, [xg.max, @xm, xpp].max, tag: 'm2:X_P')
+      m3v(@xm, t[3], y4, tag: 'm3:X_P')
+      m2h(y4, [xg.min, @xm, xpp].min, [xg.max, @xm, xpp].max, tag: 'm2:X_P')
 
     end
   end
