@@ -157,8 +157,7 @@ def scl_row_placement(def_file: Path, seq: list[str], lef: Path = ROMUX_LEF) -> 
     return bad
 
 
-def cells_wrapper(module: str, cells: list[str], scl: list[str] | None = None,
-                  same_as: dict | None = None) -> str:
+def cells_wrapper(module: str, cells: list[str], scl: list[str] | None = None) -> str:
     """Verilog of a module instancing every given romux row cell once, on slices of its inputs:
     each mux on its own data and select bits, the tri-state drivers on one shared bus (driver k
     enabled when oe_n[0] is low and s[3:0] == k) held by every keeper; y is the parity of the
@@ -166,9 +165,7 @@ def cells_wrapper(module: str, cells: list[str], scl: list[str] | None = None,
     scl (the STSCL row, romux/scl_row.py order): the chain c2scl -> ... -> scl2c of
     scl_row.chain_nets() with its bias cell, IN on the next data bit, OUT one more parity input,
     SLEEP/IREF/VSW on the ports sleep/iref/vsw, the bias nets joined by abutment in the layout
-    (wires here), each held input on its own kit tie cell at its level (scl_row.held_level).
-    same_as ({cell: {input: other input}}, block.yaml scl_row same_as): the input (both sides of
-    a differential pair) on the other input's nets, its own tie dropped."""
+    (wires here), each held input on its own kit tie cell at its level (scl_row.held_level)."""
     from . import cells as C
     from . import scl_row as R
     recs = [C.get(c) for c in cells]
@@ -204,15 +201,6 @@ def cells_wrapper(module: str, cells: list[str], scl: list[str] | None = None,
         if "romux_sclbias" not in scl:
             raise BlockError(f"STSCL row without romux_sclbias: {', '.join(scl)}")
         nets, held = R.chain_nets(chain)
-        for r, conn in nets:
-            for pin, other in ((same_as or {}).get(r.name) or {}).items():
-                sides = [sfx for sfx in ("", "_P", "_N") if pin + sfx in conn]
-                if not sides or any(other + sfx not in conn for sfx in sides):
-                    raise BlockError(f"scl_row same_as: {r.name} has no input pair {pin} -> {other}")
-                for sfx in sides:
-                    conn[pin + sfx] = conn[other + sfx]
-        used = {n for _, conn in nets for n in conn.values()}
-        held = [h for h in held if h in used]
         order = {name: k for k, name in enumerate(scl)}
         wires = sorted({n for _, conn in nets for n in conn.values()}
                        - {"IN", "OUT", "VDD", "VSS"} - set(SCL_PORTS))
@@ -251,8 +239,7 @@ def synth(c: dict, out: Path) -> Path:
     if c.get("cells_wrapper"):
         scl = scl_cells(c)
         w = out / f"{c['cells_wrapper']}.v"
-        same = (c.get("scl_row") or {}).get("same_as")
-        w.write_text(cells_wrapper(c["cells_wrapper"], row_cells(), scl, same))
+        w.write_text(cells_wrapper(c["cells_wrapper"], row_cells(), scl))
         rtl.append(str(w))
         if scl:
             st = out / "scl_stubs.v"

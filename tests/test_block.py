@@ -80,10 +80,10 @@ def test_scl_row_check_catches_a_gap(blk):
 
 
 def test_scl_wrapper_ties_and_bias():
-    """The generated wrapper: the bias nets shared by every STSCL cell, one tie per held input
-    left after same_as, the CMOS ends on the wrapper's ports and data."""
+    """The generated wrapper: the bias nets shared by every STSCL cell, one tie per held input,
+    the CMOS ends on the wrapper's ports and data."""
     c = B.config("muxblock")
-    v = B.cells_wrapper("w", [], B.scl_cells(c), c["scl_row"]["same_as"])
+    v = B.cells_wrapper("w", [], B.scl_cells(c))
     for net in ("VBN1", "VBN2"):
         assert v.count(f"(scl_{net})") == len(B.scl_cells(c))
     ties = re.findall(r"sg13g2_tie(?:hi|lo) u_tie_(\w+) \(\.L_(?:HI|LO)\(scl_(\w+)\)\)", v)
@@ -92,8 +92,6 @@ def test_scl_wrapper_ties_and_bias():
     for _, net in ties:                    # every tie drives at least one STSCL input
         assert v.count(f"(scl_{net})") >= 2
     assert ".SLEEP(sleep)" in v and ".IREF(iref)" in v and ".VSW(vsw)" in v
-    with pytest.raises(B.BlockError, match="no input pair A7"):
-        B.cells_wrapper("w", [], B.scl_cells(c), {"romux_sclmux4": {"A7": "A0"}})
 
 
 

@@ -109,7 +109,8 @@ fillers break the tracks: never between STSCL cells).
     make xor            # window XOR (Activ/GatPoly/Metal1) of each half, mirrored or not, against
                         # every kit cell slid on the site grid: no window may copy one (template xor:)
     make template       # each cell against the template (boundary, rails, edge symmetry, bias band)
-                        # and its pins' router access (x grid, Metal2 tracks with room for a Via1)
+                        # and its pins' router access (x grid, Metal2 tracks with room for a Via1
+                        # and a minimum-area (M2.d) Metal2 pad along the router's Metal2 direction)
     make area           # docs/area.md: sites, area, kit counterpart and bound of every laid cell
     make nets           # each Metal2 label name is one net by metal alone
     make deck           # romux's own deck on the rule cases, every laid cell and the array
@@ -269,9 +270,8 @@ to a signed-off GDS in `build/block/`:
 STSCL row in the block: the wrapper wires `scl_row.chain_nets()` (a registered data bit into
 c2scl A, through sclmux2 and sclmux4, scl2c X one more input of the registered parity; SLEEP of
 sclbias and scl2c from a registered block input; IREF and VSW block ports routed to the bias
-cell; one kit tie per held input at `scl_row.held_level`; `same_as` drives sclmux4 A1 like A0
-and A3 like A2, so the _N pins boxed two by two under one Metal2 strap between the X_N wire and
-the bias band are one net each, which the router joins); the STSCL cells are black boxes to
+cell; one kit tie per held input at `scl_row.held_level`, every input on its own nets); the
+STSCL cells are black boxes to
 yosys (no Liberty). `pnr.tcl` places the row (`SCL_ROW`, `SCL_AT` from `scl_row` row/site,
 `fill_after` may put a romux_fill_scl after a cell) FIXED in R0, abutted, before global
 placement, and marks the bias nets (pins USE ANALOG) special: the router leaves them, abutment
