@@ -4,7 +4,8 @@
 #   right end, above the S0 pair they feed; the X_N load (tie:MLN) above the tail.
 # Lower half: [S0A: c0 S0_N e0 S0_P c1] [S1: e0 S1_N t S1_P e1] [S0B: c2 S0_N e1 S0_P c3], all
 #   pads inside the long gates; the X_P load (tie:MLP) above S1's first gate, after its pad.
-# X_P: each data-pair group joined on Metal3 along u0 (Metal2 pads at its two strips only), down
+# X_P: each data-pair group joined on Metal3 along u0 (horizontal Metal2 pads at its two strips
+# only, clear of the data pins' u1 landings), down
 # on Metal3 to a Metal2-only u4 wire, and the X_P load's drain up to it; X_N: one u3 wire. The u3
 # and u4 wires sit lowered so the data pins between the X_N wire and the VBP track keep two
 # tracks (u2, u1) where a router's minimum-area (M2.d) Metal2 pad fits. omit=tail:MT2 (or tail:MT1) bypasses that tail device.
@@ -164,7 +165,7 @@ module Romux
       e2 = R['V2_a'] / 2 + R['V2_c1']
       xg = [[@nd[0], @nd[1]], [@nd[2], @nd[3]]].map do |a, b|
         xa = strip_via(a, 'X_P', u[0]); xb = strip_via(b, 'X_P', u[0])
-        [xa, xb].each { |x| m2pad(x, u[0], :down) }
+        [xa, xb].each { |x| m2pad(x, u[0], :h) }
         via2(xb, u[0], tag: 'm3:X_P:u0')
         box('Metal3', xa - e2, u[0] - R['M3_a'] / 2, xb + e2, u[0] + R['M3_a'] / 2, tag: 'm3:X_P:u0')
         m3v(xa, u[0], y4, tag: 'm3:X_P'); @m3 << xa
