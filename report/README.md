@@ -15,7 +15,7 @@ Delay: data input, 10 fF load, 100 ps ramp; leakage in pA, average / worst state
 | rank | topology | cell | leak ff125 avg / worst | wake-up time (typ) | wake-up energy (typ) | leak typ avg / worst | leak slow avg / worst | delay typ | delay slow | area um2 | note |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | STSCL mux2 (+1/16 bias cell) | romux_sclmux2 | 2777.2 (2777.5, -0%) / 2777.3 (2777.6, -0%) | 16288.10 ns (4704.73 ns, +246%) | 490.8 fJ (180.2 fJ, +172%) | 10.5 (10.5, -0%) / 10.5 (10.5, -0%) | 85.4 (85.7, -0%) / 85.5 (85.8, -0%) | 420 ns (281 ns, +50%) | 421 ns (279 ns, +51%) | 117.5 (23.5, +399%) |  |
-| 2 | STSCL mux4 (+1/16 bias cell) | romux_sclmux4 | 2782.4 (2781.1, +0%) / 2782.5 (2781.1, +0%) | 18642.30 ns (4914.32 ns, +279%) | 565.2 fJ (189.3 fJ, +199%) | 10.5 (10.5, +0%) / 10.5 (10.5, +0%) | 91.6 (90.4, +1%) / 91.7 (90.5, +1%) | n/a | n/a | 171.9 (33.7, +411%) |  |
+| 2 | STSCL mux4 (+1/16 bias cell) | romux_sclmux4 | 2782.4 (2781.1, +0%) / 2782.5 (2781.1, +0%) | 18620.50 ns (4914.32 ns, +279%) | 564.2 fJ (189.3 fJ, +198%) | 10.5 (10.5, +0%) / 10.5 (10.5, +0%) | 91.6 (90.4, +1%) / 91.7 (90.5, +1%) | n/a | n/a | 171.9 (33.7, +411%) |  |
 | 3 | power-gated tri-state buffer | romux_pgtbufn_1 | 2737.8 (2738.2, -0%) / 3069.7 (3070.0, -0%) | 3.64 ns (2.77 ns, +32%) | 96.7 fJ (79.7 fJ, +21%) | 44.1 (44.1, -0%) / 51.8 (51.8, -0%) | 459.8 (460.1, -0%) / 614.5 (614.6, -0%) | 432 ps (422 ps, +2%) | 682 ps (664 ps, +3%) | 58.1 (30.1, +93%) |  |
 | 4 | power-gated tri-state buffer, drive 2 | romux_pgtbufn_2 | 3177.2 (3177.6, -0%) / 3330.3 (3330.6, -0%) | 3.54 ns (2.69 ns, +32%) | 93.0 fJ (77.6 fJ, +20%) | 45.9 (45.9, -0%) / 52.8 (52.8, -0%) | 496.7 (497.1, -0%) / 668.5 (668.6, -0%) | 417 ps (432 ps, -3%) | 638 ps (661 ps, -3%) | 58.1 (30.4, +91%) |  |
 | 5 | forced-stack mux2 | romux_fsmux2_1 | 3809.1 (3809.2, -0%) / 4711.5 (4711.8, -0%) | 0 (static) | 0 | 26.2 (26.2, -0%) / 28.8 (28.8, +0%) | 109.5 (109.6, -0%) / 138.1 (138.1, +0%) | 532 ps (396 ps, +34%) | 914 ps (667 ps, +37%) | 32.7 (24.6, +33%) |  |
@@ -57,12 +57,12 @@ romux/stscl/measured.py on the post-layout netlist (R+C), bias cell extracted an
 | romux_sclmux2 | slow | x1 (10 nA) | 217 | 10.51 | 312.5 ns | 448.4 ns | 574 kHz | 372 kHz |
 | romux_sclmux2 | slow | x10 (100 nA) | 242 | 100.17 | 35.7 ns | 51.8 ns | 4.06 MHz | 2.64 MHz |
 | romux_sclmux2 | slow | x100 (1000 nA) | 418 | 993.24 | 6.7 ns | 9.8 ns | 19.9 MHz | 12.9 MHz |
-| romux_sclmux4 | typ | x1 (10 nA) | 219 | 10.12 | 462.9 ns | 607.3 ns | 386 kHz | 280 kHz |
-| romux_sclmux4 | typ | x10 (100 nA) | 221 | 100.23 | 46.9 ns | 62.0 ns | 3.04 MHz | 2.2 MHz |
-| romux_sclmux4 | typ | x100 (1000 nA) | 356 | 994.44 | 8.0 ns | 10.6 ns | 15.8 MHz | 11.6 MHz |
-| romux_sclmux4 | slow | x1 (10 nA) | 212 | 10.48 | 477.2 ns | 615.6 ns | 368 kHz | 275 kHz |
-| romux_sclmux4 | slow | x10 (100 nA) | 238 | 100.03 | 54.4 ns | 71.0 ns | 2.59 MHz | 1.92 MHz |
-| romux_sclmux4 | slow | x100 (1000 nA) | 385 | 990.71 | 9.7 ns | 12.9 ns | 14.6 MHz | 10.7 MHz |
+| romux_sclmux4 | typ | x1 (10 nA) | 219 | 10.12 | 461.4 ns | 605.6 ns | 387 kHz | 281 kHz |
+| romux_sclmux4 | typ | x10 (100 nA) | 221 | 100.24 | 46.8 ns | 61.9 ns | 3.05 MHz | 2.2 MHz |
+| romux_sclmux4 | typ | x100 (1000 nA) | 356 | 994.46 | 8.0 ns | 10.5 ns | 15.9 MHz | 11.6 MHz |
+| romux_sclmux4 | slow | x1 (10 nA) | 212 | 10.48 | 475.8 ns | 614.1 ns | 369 kHz | 276 kHz |
+| romux_sclmux4 | slow | x10 (100 nA) | 238 | 100.03 | 54.2 ns | 70.8 ns | 2.59 MHz | 1.92 MHz |
+| romux_sclmux4 | slow | x100 (1000 nA) | 385 | 990.72 | 9.7 ns | 12.9 ns | 14.7 MHz | 10.7 MHz |
 | romux_c2scl | typ | x1 (10 nA) | 221 | 10.16 | 295.8 ns | 441.5 ns | 678 kHz | 411 kHz |
 | romux_c2scl | typ | x10 (100 nA) | 224 | 100.48 | 31.6 ns | 46.5 ns | 5.12 MHz | 3.13 MHz |
 | romux_c2scl | typ | x100 (1000 nA) | 368 | 996.69 | 5.2 ns | 7.8 ns | 26.9 MHz | 16.9 MHz |

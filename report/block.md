@@ -4,16 +4,16 @@
 
 | figure | value |
 |---|---|
-| core area | 15568 um2 |
-| utilization | 39.484 % |
+| core area | 15627 um2 |
+| utilization | 39.635 % |
 | routing violations | 0 |
 | kit DRC (--no_density) | 0 violations |
 | kit LVS | match |
 | romux cells on a VDD follow-pin | 0 |
 | STSCL row (5 cells, abutted) | 0 placement faults, romux deck 0 violations (RX.BT1 bias continuous) |
 | worst slack (5 ns clock, typ, OpenRCX parasitics) | 3.127 ns |
-| total leakage (kit + romux typ Liberty) | 48.00 nW |
-| run time, synthesis to signed-off GDS | 265 s on 2 cores |
+| total leakage (kit + romux typ Liberty) | 48.20 nW |
+| run time, synthesis to signed-off GDS | 267 s on 2 cores |
 
 ## Cells per master
 
@@ -51,8 +51,8 @@
 | sg13g2_nor2_1 | 1 |
 | sg13g2_nor2b_1 | 1 |
 | sg13g2_nor3_1 | 3 |
-| sg13g2_tiehi | 6 |
-| sg13g2_tielo | 5 |
+| sg13g2_tiehi | 8 |
+| sg13g2_tielo | 7 |
 | sg13g2_xnor2_1 | 8 |
 | sg13g2_xor2_1 | 6 |
 
