@@ -125,8 +125,10 @@ def scl_sequence(c: dict) -> list[str]:
 
 
 def lef_sizes(lef: Path = ROMUX_LEF) -> dict[str, tuple[float, float]]:
-    return {m.group(1): (float(m.group(2)), float(m.group(3))) for m in
-            re.finditer(r"^MACRO (\S+)\s.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", lef.read_text(), re.M | re.S)}
+    """{macro: (width, height)} from the LEF's SIZE (romux.lef.read_lef)."""
+    from .lef import read_lef
+    return {n: tuple(float(v) for v in m["size"].split(" BY "))
+            for n, m in read_lef(lef)["macros"].items() if "size" in m}
 
 
 def scl_row_placement(def_file: Path, seq: list[str], lef: Path = ROMUX_LEF) -> list[str]:
