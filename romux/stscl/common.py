@@ -112,6 +112,21 @@ def driven(n, ctl, vdd):
     return [f"B{n}p {n}p 0 V={cm}+v({ctl})/2", f"B{n}n {n}n 0 V={cm}-v({ctl})/2"]
 
 
+def bursts_pwl(freqs, lo, hi, periods):
+    """Square-wave bursts for a toggle-rate bench: at each frequency (ascending) `periods`
+    periods of hi then lo, edges 1/50 of a half period, starting at lo. Returns the PWL corners
+    [(t, v)] and the bursts [(f, t_start, t_end)]."""
+    pts, tcur, bursts = [(0, lo)], 0.0, []
+    for f in freqs:
+        hp, t0 = 0.5 / f, tcur
+        for _ in range(periods):
+            for lvl in (hi, lo):
+                pts += [(tcur + hp / 50, lvl), (tcur + hp, lvl)]
+                tcur += hp
+        bursts.append((f, t0, tcur))
+    return pts, bursts
+
+
 def _crossings(t, y, after, rising):
     s = np.sign(y)
     k = np.where((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]

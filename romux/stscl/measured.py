@@ -35,14 +35,14 @@ import numpy as np
 
 from .common import *  # noqa: F401,F403
 from .common import _crossings
-from .speed import C_EST
+from .speed import fo4_guess
 
 CELLS = ("romux_sclmux2", "romux_sclmux4", "romux_c2scl", "romux_scl2c")
 CMOS_IN, CMOS_OUT = {"romux_c2scl"}, {"romux_scl2c"}
 SCL_LOAD, CMOS_LOAD = "romux_sclmux2", "sg13g2_mux2_1"
 PATH = {"romux_sclmux2": "A0 (S = 0)", "romux_sclmux4": "A0 (S1 = S0 = 0)",
         "romux_c2scl": "A", "romux_scl2c": "A"}
-# delay round: a first guess of the FO4 delay (speed.py's C_EST per output) sets the time scale;
+# delay round: a first guess of the FO4 delay (speed.fo4_guess) sets the time scale;
 # the edges sit GAP guesses apart; maximum time step the gap / STEPS_PER_GAP, the truncation-error
 # control refines the edges. Settling is checked, never assumed: a row whose output still moves
 # is run again with the gap doubled, up to SETTLE_TRIES runs.
@@ -110,17 +110,12 @@ def _head(cell, cn, itail, what):
     return L, vdd
 
 
-def time_scale(itail):
-    """A first guess of an FO4 delay, for the delay round's time scale only."""
-    return 0.7 * op()["v_sw"] * 4 * C_EST / itail
-
-
 def delay_deck(cell, cn, itail, stretch=1):
     """Round 1: the input steps up at t1 and down at t2, GAP x stretch time scales apart;
     returns (deck, meta)."""
     L, vdd = _head(cell, cn, itail, "delay")
     vsw = op()["v_sw"]
-    gap = GAP * stretch * time_scale(itail)
+    gap = GAP * stretch * fo4_guess(itail)
     t1, t2, tend = gap / 4, gap / 4 + gap, gap / 4 + 2 * gap
     e = gap / 1000                                  # ideal source edge, before the shaper
     lo, hi = (0, vdd) if cell in CMOS_IN else (-vsw, vsw)
@@ -193,14 +188,8 @@ def toggle_deck(cell, cn, itail, freqs):
     L, vdd = _head(cell, cn, itail, "toggle")
     vsw = op()["v_sw"]
     lo, hi = (0, vdd) if cell in CMOS_IN else (-vsw, vsw)
-    pts, tcur, bursts = [(0, lo)], 0.0, []
-    for f in freqs:
-        hp, t0 = 0.5 / f, tcur
-        for _ in range(BURST_PERIODS):
-            for lvl in (hi, lo):
-                pts += [(tcur + hp / 50, lvl), (tcur + hp, lvl)]
-                tcur += hp
-        bursts.append((f, t0, tcur))
+    pts, bursts = bursts_pwl(freqs, lo, hi, BURST_PERIODS)
+    tcur = bursts[-1][2]
     L += ["VT t 0 PWL(" + " ".join(f"{x:.6e} {v}" for x, v in pts) + ")"]
     if cell in CMOS_IN:
         a = "t"

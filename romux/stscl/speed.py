@@ -11,11 +11,15 @@ from .common import _crossings, _eng, _fig, _save  # noqa: F401
 C_EST = 3e-15        # F, a first guess of the output node capacitance that scales the benches
 
 
+def fo4_guess(itail):
+    """A rough FO4 delay (C_EST on each output), for a bench's time scale only."""
+    return 0.7 * op()["v_sw"] * 4 * C_EST / itail
+
+
 def delay_deck(cn, itail):
     lib, vdd, temp = named(cn)
-    o = op()
-    vsw = o["v_sw"]
-    td = 0.7 * vsw * 4 * C_EST / itail          # rough FO4 delay, for the time scale only
+    vsw = op()["v_sw"]
+    td = fo4_guess(itail)
     T = 30 * td
     e = T / 200
     zero = pair("zero")
@@ -31,15 +35,8 @@ def delay_deck(cn, itail):
     # toggle-rate bursts, ideal drive: square waves from f0/8 to 8 f0 in half-octaves
     f0 = 1 / (4 * td)
     freqs = f0 * 2.0 ** (np.arange(-2, 7) / 2)
-    pts, tcur, bursts = [(0, -vsw)], 0.0, []
-    for f in freqs:
-        hp = 0.5 / f
-        t0 = tcur
-        for c in range(3):
-            for lvl in (vsw, -vsw):
-                pts += [(tcur + hp / 50, lvl), (tcur + hp, lvl)]
-                tcur += hp
-        bursts.append((f, t0, tcur))
+    pts, bursts = bursts_pwl(freqs, -vsw, vsw, 3)
+    tcur = bursts[-1][2]
     L += ["VT t 0 PWL(" + " ".join(f"{a:.6e} {b}" for a, b in pts) + ")"]
     L += driven("tin", "t", vdd)
     L += [mux2("T1", pair("tin"), zero, zero, pair("u1")), mux2("TL1", pair("u1"), zero, zero, pair("w1"))]
