@@ -23,7 +23,7 @@ import yaml
 from . import area as A
 from . import characterize as K
 from .extract import KIT_REF
-from .liberty import LibertyError, table_value
+from .liberty import LibertyError, table_values
 from .paths import REPORT, TECH
 
 DS = yaml.safe_load((TECH / "datasheet.yaml").read_text())
@@ -88,7 +88,6 @@ def against_kit(char: dict, cn: str, cells=KIT_REF, arcs=None) -> tuple[list[str
     every combinational arc of each cell (or the one arc `arcs(result)` picks), against the kit's
     Liberty of the corner."""
     kit = K.kit_library(cn)
-    sl, ld = K.indices(cn)
     L = [f"## Our characterizer against the kit's Liberty ({cn})", "",
          "(ours - kit) / kit over every point of each table, every combinational arc; each sense of a "
          "non_unate pin (a select) is its own arc here, against the kit's one table for that pin.", "",
@@ -97,13 +96,13 @@ def against_kit(char: dict, cn: str, cells=KIT_REF, arcs=None) -> tuple[list[str
     for cell in cells:
         res = char[cell]
         picked = [arcs(res)] if arcs else [a for a in res["arcs"] if a["type"] == "combinational"]
+        ours_of = [(a, _tables(a, cn)) for a in picked]
         for kind in KINDS:
             rels, mid = [], None
-            for a in picked:
-                ours = _tables(a, cn)[kind]
+            for a, t in ours_of:
+                ours = t[kind]
                 try:
-                    ref = np.array([[table_value(kit, cell, a["out"], a["pin"], kind, i, j)
-                                     for j in range(len(ld))] for i in range(len(sl))])
+                    ref = table_values(kit, cell, a["out"], a["pin"], kind)
                 except (LibertyError, AssertionError):
                     continue
                 rels.append((ours - ref) / np.abs(ref))

@@ -340,9 +340,9 @@ def read(lib_file: Path) -> Group:
     return parse_liberty(Path(lib_file).read_text())
 
 
-def table_value(lib: Group, cell: str, out: str, related: str, kind: str, i: int, j: int,
-                timing_type: str = "combinational") -> float:
-    """One entry of a timing table (kind: cell_rise, rise_transition, ...) of a parsed library."""
+def table_values(lib: Group, cell: str, out: str, related: str, kind: str,
+                 timing_type: str = "combinational") -> np.ndarray:
+    """A whole timing table (kind: cell_rise, rise_transition, ...) of a parsed library."""
     for cg in lib.get_groups("cell"):
         if str(cg.args[0]).strip('"') != cell:
             continue
@@ -352,8 +352,14 @@ def table_value(lib: Group, cell: str, out: str, related: str, kind: str, i: int
             for tg in pg.get_groups("timing"):
                 rp = tg.get("related_pin")
                 if str(rp).strip('"') == related and str(tg.get("timing_type")) == timing_type:
-                    return float(tg.get_group(kind).get_array("values")[i][j])
+                    return np.array(tg.get_group(kind).get_array("values"), dtype=float)
     raise LibertyError(f"no {timing_type} {kind} table {related} -> {out} in cell {cell}")
+
+
+def table_value(lib: Group, cell: str, out: str, related: str, kind: str, i: int, j: int,
+                timing_type: str = "combinational") -> float:
+    """One entry of a timing table of a parsed library (table_values)."""
+    return float(table_values(lib, cell, out, related, kind, timing_type)[i][j])
 
 
 def resim_faults(lib_file: Path, cn: str, cells=None, point=(3, 3)) -> list[str]:
