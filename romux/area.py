@@ -3,7 +3,6 @@ writes docs/area.md. Laid area from each cell's prBoundary in the library GDS; k
 the kit LEF's SIZE; counterparts and bounds from tech/area.yaml."""
 from __future__ import annotations
 
-import re
 import sys
 from pathlib import Path
 
@@ -29,10 +28,8 @@ def kit_areas(lef: Path = KIT_LEF) -> dict:
     """{macro: area um2} from the LEF's SIZE w BY h."""
     if not lef.exists():
         raise AreaError(f"kit LEF not found: {lef}")
-    out = {}
-    for m, w, h in re.findall(r"MACRO\s+(\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S):
-        out[m] = float(w) * float(h)
-    return out
+    from .lef import sizes
+    return {m: w * h for m, (w, h) in sizes(lef).items()}
 
 
 def outlines(gds: Path = L.LIB) -> dict:

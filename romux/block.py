@@ -124,19 +124,13 @@ def scl_sequence(c: dict) -> list[str]:
     return [m for n in scl for m in ([n, after[n]] if n in after else [n])]
 
 
-def lef_sizes(lef: Path = ROMUX_LEF) -> dict[str, tuple[float, float]]:
-    """{macro: (width, height)} from the LEF's SIZE (romux.lef.read_lef)."""
-    from .lef import read_lef
-    return {n: tuple(float(v) for v in m["size"].split(" BY "))
-            for n, m in read_lef(lef)["macros"].items() if "size" in m}
-
-
 def scl_row_placement(def_file: Path, seq: list[str], lef: Path = ROMUX_LEF) -> list[str]:
     """What is wrong with the STSCL row in the routed DEF: each master of seq (left to right)
     once, FIXED, R0 (N), on one y, each abutting the one before (x = previous x + its width)."""
     d = def_file.read_text()
     dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", d).group(1))
-    size = lef_sizes(lef)
+    from .lef import sizes
+    size = sizes(lef)
     comps = {}
     for m in re.finditer(r"^\s*- (\S+) (romux_\w+) \+ (\w+) \( (-?\d+) (-?\d+) \) (\w+)", d, re.M):
         comps.setdefault(m.group(2), []).append((m.group(1), m.group(3), int(m.group(4)), int(m.group(5)), m.group(6)))

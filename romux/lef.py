@@ -218,6 +218,12 @@ def read_lef(path: Path) -> dict:
     return out
 
 
+def sizes(path: Path) -> dict[str, tuple[float, float]]:
+    """{macro: (width, height)} from each MACRO's SIZE (read_lef)."""
+    return {n: tuple(float(v) for v in m["size"].split(" BY "))
+            for n, m in read_lef(path)["macros"].items() if "size" in m}
+
+
 def _within(a, b, tol=1e-4):
     return a[0] >= b[0] - tol and a[1] >= b[1] - tol and a[2] <= b[2] + tol and a[3] <= b[3] + tol
 
