@@ -150,20 +150,19 @@ def groups(cells, n, what) -> list[list]:
 
 
 def decks(sp):
-    """({leak session names: their keys}, run_many jobs, the texts that key the stored result): one
-    leakage session per leakage group (its own circuits, romux.leak.deck; instance numbers, and so
-    result keys, restart in each group), one delay deck per delay group."""
+    """({leak deck names: their plan}, run_many jobs, the texts that key the stored result): the
+    leakage decks of each leakage group (romux.leak.deck; instance numbers, and so result keys,
+    restart in each group), one delay deck per delay group."""
     cells, per = bench_cells(sp), sp["cells_per_deck"]
     keys, jobs, texts = {}, {}, []
     for g, cs in enumerate(groups(cells, per["delay"], "delay")):
         jobs[f"fsweep_delay{g:02d}"] = d = dynamic.cmos_delay_deck(sp["delay_corner"], cells=cs)
         texts.append(d)
     for g, cs in enumerate(groups(cells, per["leak"], "leak")):
-        k, files, ctrls = leak.deck(sp["leak_corner"], cells=cs)
-        ss = leak.sessions(sp["leak_corner"], f"fsweep_leak{g:02d}", files, ctrls, 1)
-        keys[tuple(ss)] = k
+        ss, plan = leak.deck(sp["leak_corner"], cells=cs, tag=f"fsweep_leak{g:02d}_")
+        keys[tuple(ss)] = plan
         jobs.update(ss)
-        texts += [files[n] + "\n".join(ctrls[n]) for n in files]
+        texts += list(ss.values())
     return keys, jobs, texts
 
 
@@ -182,7 +181,7 @@ def results(sp=None) -> dict:
             raise bad[0]
         return {"runs": runs, "seconds": time.time() - t0,
                 "deck_seconds": {n: DURATIONS.get(n) for n in jobs}}
-    k = simcache.key(texts=texts, code=("leak.py", "dynamic.py", "cells.py"),
+    k = simcache.key(texts=texts, code=("leak.py", "sweep.py", "dynamic.py", "cells.py"),
                      extra={"leak": corner(sp["leak_corner"]), "delay": corner(sp["delay_corner"])})
     stored = simcache.cached(OUT / "runs.json", k, compute)
     runs = stored["runs"]

@@ -1,8 +1,9 @@
-"""Standby leakage bench: every input state of every cell, one ngspice session per corner.
+"""Standby leakage bench: every input state of every cell, a few ngspice decks per corner.
 
-Each (cell, state) pair is its own instance with its own VDD source and input sources, and
-the whole library is solved in one operating point: one session, no per-state processes,
-and no state depends on the solution of the one before it.
+Each cell is one instance with its own VDD source, swept over all its input states (one DC
+sweep per group of cells with the same number of state bits, romux/sweep.py); a sample of
+states is solved again from scratch, one instance per state, by rerun() as the check that
+the sweep finds the states' own solutions.
 
 Conventions (stated in the report):
 - I_VDD: current delivered by the cell's VDD source.
@@ -16,15 +17,13 @@ Conventions (stated in the report):
 """
 from __future__ import annotations
 
-import itertools
 import json
-import math
 from functools import lru_cache
 
 from . import cells as C
-from . import simcache
+from . import simcache, sweep
 from .composites import COMPOSITES
-from .ngspice import header, run_many, corner, stscl_op, SimError, cores
+from .ngspice import header, run_many, corner, stscl_op, SimError
 from .paths import BUILD
 
 LEAK_CORNERS = ("typ", "slow")
@@ -40,13 +39,16 @@ def leak_cells():
     return cells + list(COMPOSITES.values())
 
 
-def states(cell):
+def bits(cell) -> list[str]:
+    """The state bits of a cell: its logical inputs but SLEEP, and Z (the bus level) for a
+    tri-state output."""
     names = [n for n in cell.logical(cell.inputs) if n != "SLEEP"]
-    if cell.kind == "tristate":
-        names.append("Z")
+    return names + ["Z"] if cell.kind == "tristate" else names
+
+
+def states(cell):
     out = []
-    for bits in itertools.product((0, 1), repeat=len(names)):
-        st = dict(zip(names, bits))
+    for st in sweep.names_states(bits(cell)):
         # the bench holds SLEEP high (standby), so a power-gated driver is disabled in every state
         en = dict(st, SLEEP=1) if "SLEEP" in cell.inputs else st
         if cell.kind == "tristate" and cell.enabled(en) and st["Z"] != cell.evaluate(st)[cell.outputs[0]]:
@@ -74,103 +76,89 @@ def _levels(cell, st, vdd, lo):
             v[p] = vdd if b else 0.0
     if cell.kind == "tristate":
         v[cell.outputs[0]] = vdd * st["Z"]
-    if cell.kind == "keeper":
-        pass
     return v
 
 
-OPS = 8   # circuits per corner at least: a cell with N states gets ceil(N/ops) instances in each
-CAP = 16  # instances of one cell per circuit at most: a mux8's 2048 states make 128 circuits of 16
-          # (an operating point from scratch grows faster than its circuit: 256 mux8 instances in
-          # one circuit took 106 s, 8 circuits of them overran a session's 600 s on one core)
-PER_SESSION = 16   # circuits per ngspice session at most (sessions queue on the cores)
+def _bit_of(cell, pin):
+    """The state bit a source pin follows (None: held at one level)."""
+    if cell.kind == "bias" or pin == "SLEEP":
+        return None
+    if cell.kind == "tristate" and pin == cell.outputs[0]:
+        return "Z"
+    return pin[:-2] if pin.endswith(("_P", "_N")) else pin
 
 
-def circuits(sts_max: int, ops: int = OPS) -> int:
-    """Circuits per corner: ops, or more so that no cell has more than CAP instances in one."""
-    return max(ops, math.ceil(sts_max / CAP))
+def _conn(c, k):
+    conn = []
+    for p in c.pins:
+        d = c.dirs[p]
+        if d == "power":
+            conn.append(f"d{k}")
+        elif d == "ground":
+            conn.append("0")
+        elif d == "bias" and c.kind != "bias":
+            conn.append({"VBN1": "bn1", "VBN2": "bn2", "VBP": "bp"}[p])
+        elif p == "IREF":
+            conn.append(f"n{k}_iref")       # reference current switched off: pin left open
+        else:
+            conn.append(f"n{k}_{p.lower()}")
+    return f"X{k} {' '.join(conn)} {c.name}"
 
 
-def deck(cn: str, reverse: bool = False, pick=None, ops: int = OPS, cells=None):
-    """The circuits of one corner, for `cells` (leak_cells() by default; a cell with bench_text
-    brings its own subcircuit, as the composites do): `ops` of them (more when a cell would otherwise have more
-    than CAP instances in one, circuits()), each loaded in turn by a session (source, op,
-    remcirc): in circuit j every cell has ceil(N/ops) instances holding states j, ops+j, ...
-    Each circuit is solved from scratch: an op continued from another state's solution after
-    `alter` was seen to settle at a point off by nA in this model set, so states never share
-    a solution. `pick(states)` selects the states of a cell (all by default). Returns
-    (keys, {file: circuit}, {file: control lines}); master() groups circuits into sessions."""
+def _sleeping_bias(vdd, lo):
+    """The sleeping bias cell whose lines every standby STSCL gate sees."""
+    return [f"VDDB vddb 0 {vdd}", f"VSWB vswb 0 {lo}", f"VSLB slb 0 {vdd}",
+            "XBS 0 vswb slb bn1 bn2 bp vddb 0 romux_sclbias"]
+
+
+def deck(cn: str, cells=None, tag: str = "leak"):
+    """The standby benches of one corner for `cells` (leak_cells() by default; a cell with
+    bench_text brings its own subcircuit, as the composites do): one DC-sweep deck
+    (romux/sweep.py) per group of cells with the same number of state bits (split by
+    sweep.batches), each cell one
+    instance with its own VDD source swept over every state; a tri-state cell's states where
+    the bus source would fight its own enabled driver are swept through and not kept. With
+    STSCL cells, one more deck solves an active bias cell and one active copy of each.
+    Returns ({job: deck text}, plan) for run_many and collect()."""
     c0, op = corner(cn), stscl_op()
     vdd = c0["vdd"]
     lo = vdd - op["v_sw"]
-    insts = []       # (k, cell, [states])
-    k = 0
-    picked = []
     cells = leak_cells() if cells is None else list(cells)
+    groups = {}
     for c in cells:
-        sts = states(c)
-        if pick is not None:
-            sts = pick(sts)
-        if reverse:
-            sts = sts[::-1]
-        picked.append((c, sts))
-    ops = circuits(max(len(sts) for _, sts in picked), ops)
-    for c, sts in picked:
-        for r in range(math.ceil(len(sts) / ops)):
-            insts.append((k, c, sts[r * ops:(r + 1) * ops]))
+        groups.setdefault(2 ** len(bits(c)), []).append(c)
+    jobs, plan = {}, []
+    k = 0
+    for n, j, group in sweep.batches(groups):
+        lines = [header(cn, f"standby leakage, cells of {n} states"), sweep.index_source()]
+        lines += [c.bench_text for c in group if c.bench_text]
+        lines += _sleeping_bias(vdd, lo)
+        reads = []
+        for c in group:
+            names = bits(c)
+            zero, one = (_sources(c, {b: v for b in names}, vdd, lo) for v in (0, 1))
+            lines += [_conn(c, k), f"V{k} d{k} 0 {vdd}"]
+            for p in zero:
+                b, node = _bit_of(c, p), f"n{k}_{p.lower()}"
+                lines += ([f"V{k}_{p} {node} 0 {zero[p]}"] if b is None else
+                          sweep.source(f"V{k}_{p}", node, names, b, zero[p], one[p]))
+                reads.append((k, p, f"-i(V{k}_{p})"))
+            reads.append((k, "vdd", f"-i(V{k})"))
+            plan.append((k, c, [(sweep.index(names, st), st) for st in states(c)]))
             k += 1
-    files, keys, ctrls = {}, [], {}
-    for j in range(ops):
-        lines = [header(cn, f"standby leakage, circuit {j}")]
-        lines += [c.bench_text for c in cells if c.bench_text]
-        # the sleeping bias cell whose lines every standby STSCL gate sees
-        lines += [f"VDDB vddb 0 {vdd}", f"VSWB vswb 0 {lo}", f"VSLB slb 0 {vdd}",
-                  "XBS 0 vswb slb bn1 bn2 bp vddb 0 romux_sclbias"]
+        ctrl = sweep.control(n, reads)
+        jobs[f"{tag}{n}_{j}"] = ("\n".join(lines) + "\n.control\n" + "\n".join(ctrl)
+                             + "\necho RES DONE 1\n.endc\n.end\n")
+    if any(c.kind in STSCL_KINDS for c in cells):
+        lines = [header(cn, "active STSCL currents")] + _active_part(vdd, lo, op, cells)
         meas = []
-        if j == 0:
-            lines += _active_part(vdd, lo, op, cells)
-            for c in cells:
-                if c.kind in STSCL_KINDS:
-                    meas += [f"let a = -i(VA_{c.name})", f"echo RES active:{c.name} $&a"]
-            meas += ["let a = -i(VDDA)-i(VSWA)", "echo RES active:romux_sclbias $&a"]
-        for k, c, sts in insts:
-            if j >= len(sts):
-                continue
-            conn = []
-            for p in c.pins:
-                d = c.dirs[p]
-                if d == "power":
-                    conn.append(f"d{k}")
-                elif d == "ground":
-                    conn.append("0")
-                elif d == "bias" and c.kind != "bias":
-                    conn.append({"VBN1": "bn1", "VBN2": "bn2", "VBP": "bp"}[p])
-                elif p == "IREF":
-                    conn.append(f"n{k}_iref")       # reference current switched off: pin left open
-                else:
-                    conn.append(f"n{k}_{p.lower()}")
-            lines.append(f"X{k} {' '.join(conn)} {c.name}")
-            lines.append(f"V{k} d{k} 0 {vdd}")
-            src = _sources(c, sts[j], vdd, lo)
-            for p, val in src.items():
-                lines.append(f"V{k}_{p} n{k}_{p.lower()} 0 {val}")
-            hi = [p for p, val in src.items() if val > 0]
-            key = f"{k}.{j}"
-            meas += [f"let a = -i(V{k})", f"echo RES {key}:vdd $&a",
-                     "let a = " + (" + ".join(f"-i(V{k}_{p})" for p in hi) if hi else "0"),
-                     f"echo RES {key}:in $&a"]
-            keys.append((key, c.name, sts[j]))
-        lines.append(".end\n")
-        files[f"circuit{j}.cir"] = "\n".join(lines)
-        ctrls[f"circuit{j}.cir"] = [f"source circuit{j}.cir", "op"] + meas + ["remcirc"]
-    return keys, files, ctrls
-
-
-def master(cn: str, names, ctrls) -> str:
-    """A session deck that loads the circuits `names` in turn."""
-    ctrl = [l for n in names for l in ctrls[n]]
-    return (f"* standby leakage at corner {cn}: loads {', '.join(names)} in turn\n"
-            ".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
+        for c in cells:
+            if c.kind in STSCL_KINDS:
+                meas += [f"let a = -i(VA_{c.name})", f"echo RES active:{c.name} $&a"]
+        meas += ["let a = -i(VDDA)-i(VSWA)", "echo RES active:romux_sclbias $&a"]
+        jobs[f"{tag}active"] = ("\n".join(lines) + "\n.control\nop\n" + "\n".join(meas)
+                                 + "\necho RES DONE 1\n.endc\n.end\n")
+    return jobs, (cn, plan)
 
 
 def _active_part(vdd, lo, op, cells):
@@ -200,11 +188,24 @@ def _sources(cell, st, vdd, lo):
     return _levels(cell, st, vdd, lo)
 
 
-def _collect(res, keys):
+def _row(res, key, c, st, vdd, lo):
+    """One state's currents from the results of key (instance.state): I_VDD, and I_in from the
+    sources at a non-zero level."""
+    src = _sources(c, st, vdd, lo)
+    iv = res[f"{key}:vdd"]
+    ii = sum(res[f"{key}:{p}"] for p, val in src.items() if val > 0)
+    return {"state": st, "i_vdd": iv, "i_in": ii, "total": iv + ii}
+
+
+def _collect(res, plan):
+    cn, entries = plan
+    vdd = corner(cn)["vdd"]
+    lo = vdd - stscl_op()["v_sw"]
     out = {}
-    for k, name, st in sorted(keys, key=lambda t: (t[1], json.dumps(t[2], sort_keys=True))):
-        iv, ii = res[f"{k}:vdd"], res[f"{k}:in"]
-        out.setdefault(name, []).append({"state": st, "i_vdd": iv, "i_in": ii, "total": iv + ii})
+    for k, c, sts in entries:
+        out.setdefault(c.name, []).extend(_row(res, f"{k}.{i}", c, st, vdd, lo) for i, st in sts)
+    for rows in out.values():
+        rows.sort(key=lambda r: json.dumps(r["state"], sort_keys=True))
     summary = {}
     for name, rows in out.items():
         tot = [r["total"] for r in rows]
@@ -219,59 +220,34 @@ def _collect(res, keys):
     return {"cells": summary, "active": active}
 
 
-def sessions(cn, tag, files, ctrls, parts):
-    """Split the circuits of one corner over `parts` ngspice sessions (one per core): every
-    circuit is solved from scratch in any session, so the split changes no figure."""
-    names = list(files)
-    parts = max(1, min(max(parts, math.ceil(len(names) / PER_SESSION)), len(names)))
-    jobs = {}
-    for p in range(parts):
-        mine = names[p::parts]
-        jobs[f"{tag}_{p}" if parts > 1 else tag] = (
-            master(cn, mine, ctrls), 600, {n: files[n] for n in mine})
-    return jobs
-
-
-def _simulate(cn, tag, keys, files, ctrls, parts):
-    runs = run_many(sessions(cn, tag, files, ctrls, parts))
-    res = {}
-    for r in runs.values():
-        if isinstance(r, SimError):
-            raise r
-        res.update(r)
-    return res
-
-
-def collect(runs, keys) -> dict:
+def collect(runs, plan) -> dict:
     """{"cells": {cell: rows, avg, worst, worst_state, min}, "active": ...} from the run_many
-    results of the sessions() of a deck(), for a caller that batches them with other decks (a
-    failed session raises its SimError)."""
+    results of a deck()'s jobs, for a caller that batches them with other decks (a failed deck
+    raises its SimError)."""
     res = {}
     for r in runs:
         if isinstance(r, SimError):
             raise r
         res.update(r)
-    return _collect(res, keys)
+    return _collect(res, plan)
 
 
-def _key(cn, files, ctrls, extra=None):
-    return simcache.key(texts=[files[n] + "\n".join(ctrls[n]) for n in files], code=("leak.py", "cells.py"),
+def _key(cn, texts, extra=None):
+    return simcache.key(texts=texts, code=("leak.py", "sweep.py", "cells.py"),
                         extra={"corner": corner(cn), "op": stscl_op(), "extra": extra,
                                "states": [(c.name, states(c)) for c in leak_cells()]})
 
 
 @lru_cache(maxsize=None)
-def results(cn: str, reverse: bool = False) -> dict:
+def results(cn: str) -> dict:
     """Leakage of one corner, simulated once for its inputs and shared through
     build/leak/<corner>.json (keyed by decks, netlists and code: tests and `make report` share
-    one computation). The circuits run in one session per core."""
-    keys, files, ctrls = deck(cn, reverse)
-    tag = f"leak_{cn}" + ("_rev" if reverse else "")
+    one computation). The decks run in parallel, one per core."""
+    jobs, plan = deck(cn, tag=f"leak_{cn}_")
 
     def compute():
-        res = _simulate(cn, tag, keys, files, ctrls, cores())
-        return dict(_collect(res, keys), corner=cn, **corner(cn))
-    out = simcache.cached(BUILD / "leak" / f"{tag[5:]}.json", _key(cn, files, ctrls), compute)
+        return dict(collect(run_many(jobs).values(), plan), corner=cn, **corner(cn))
+    out = simcache.cached(BUILD / "leak" / f"{cn}.json", _key(cn, list(jobs.values())), compute)
     for s in out["cells"].values():          # JSON keys are strings: the shares are ints
         if "with_bias" in s:
             s["with_bias"] = {int(n): v for n, v in s["with_bias"].items()}
@@ -284,23 +260,54 @@ def sample(sts):
     return [sts[i] for i in idx]
 
 
+def fresh_deck(cn: str, cells=None):
+    """Each cell's sample() states solved from scratch, in the opposite order: circuit j holds
+    one instance of every cell in its j-th state from the end, and is solved by an operating
+    point of its own (ngspice loads the circuits in turn: source, op, remcirc) -- no sweep, no
+    state continued from another's solution, other neighbours than in deck(). Returns
+    ({job: (session deck, timeout, circuit files)}, plan)."""
+    c0, op = corner(cn), stscl_op()
+    vdd = c0["vdd"]
+    lo = vdd - op["v_sw"]
+    cells = leak_cells() if cells is None else list(cells)
+    picked = [(c, sample(states(c))[::-1]) for c in cells]
+    files, plan, ctrl = {}, [], []
+    for j in range(max(len(sts) for _, sts in picked)):
+        lines = [header(cn, f"standby leakage from scratch, circuit {j}")]
+        lines += [c.bench_text for c in cells if c.bench_text]
+        lines += _sleeping_bias(vdd, lo)
+        meas = []
+        for k, (c, sts) in enumerate(picked):
+            if j >= len(sts):
+                continue
+            lines += [_conn(c, k), f"V{k} d{k} 0 {vdd}"]
+            src = _sources(c, sts[j], vdd, lo)
+            for p, val in src.items():
+                lines.append(f"V{k}_{p} n{k}_{p.lower()} 0 {val}")
+            for p in list(src) + [None]:
+                what, v = (p, f"V{k}_{p}") if p else ("vdd", f"V{k}")
+                meas += [f"let a = -i({v})", f"echo RES {k}.{j}:{what} $&a"]
+            plan.append((k, c, [(j, sts[j])]))
+        files[f"circuit{j}.cir"] = "\n".join(lines) + "\n.end\n"
+        ctrl += [f"source circuit{j}.cir", "op"] + meas + ["remcirc"]
+    session = (f"* standby leakage from scratch at corner {cn}\n.control\n" + "\n".join(ctrl)
+               + "\necho RES DONE 1\n.endc\n.end\n")
+    return {f"leak_{cn}_fresh": (session, 600, files)}, (cn, plan)
+
+
 @lru_cache(maxsize=None)
 def rerun(cn: str = "typ") -> dict:
-    """Reproducibility re-run of a sample: every cell's sample() states, in the opposite order,
-    in three circuits of one state per cell (other neighbours than in results(), another
-    session; one circuit of all the samples had no operating point once the STSCL bias cell
-    was resized: gmin and source stepping failed).
+    """Reproducibility re-run of a sample: every cell's sample() states solved from scratch
+    (fresh_deck: no sweep, another session, other neighbours).
     Returns {cell: [{"state", "total", ...}]} like results()["cells"][cell]["rows"]."""
-    keys, files, ctrls = deck(cn, reverse=True, pick=sample, ops=3)
+    jobs, plan = fresh_deck(cn)
+    (session, _t, files), = jobs.values()
 
     def compute():
-        res = _simulate(cn, f"leak_{cn}_rerun", keys, files, ctrls, 1)
-        out = {}
-        for k, name, st in keys:
-            iv, ii = res[f"{k}:vdd"], res[f"{k}:in"]
-            out.setdefault(name, []).append({"state": st, "i_vdd": iv, "i_in": ii, "total": iv + ii})
-        return out
-    return simcache.cached(BUILD / "leak" / f"{cn}_rerun.json", _key(cn, files, ctrls, "rerun"), compute)
+        res = collect(run_many(jobs).values(), plan)["cells"]
+        return {name: s["rows"] for name, s in res.items()}
+    return simcache.cached(BUILD / "leak" / f"{cn}_rerun.json",
+                           _key(cn, [session, *files.values()], "rerun"), compute)
 
 
 def clear_cache():

@@ -2,7 +2,8 @@
 
 Every deck is written to build/sim/<name>/, beside a copy of the kit's .spiceinit, and run
 with PDK=ihp-sg13g2 (the machine's default PDK names another kit). A deck reports values
-with lines "RES <key> <value>"; a failed run raises SimError carrying ngspice's own lines.
+with lines "RES <key> <value>" (a vector: "RESV <prefix>:<what> <values>", romux/sweep.py); a
+failed run raises SimError carrying ngspice's own lines.
 """
 from __future__ import annotations
 
@@ -123,13 +124,20 @@ def run(name: str, deck: str, timeout: int = 600, files: dict | None = None, cac
 def _parse(name: str, log: str, returncode: int) -> dict:
     res = {}
     for line in log.splitlines():
-        if line.startswith("RES "):
+        if line.startswith("RESV "):        # a vector: "RESV <prefix>:<what> v0 v1 ..." (romux/sweep.py)
+            parts = line.split()
+            prefix, _, what = parts[1].partition(":")
+            try:
+                res.update({f"{prefix}.{k}:{what}": float(v) for k, v in enumerate(parts[2:])})
+            except ValueError:
+                raise SimError(f"ngspice deck {name}: unreadable result line {line[:200]!r}")
+        elif line.startswith("RES "):
             parts = line.split()
             try:
                 res[parts[1]] = float(parts[2])
             except (IndexError, ValueError):
                 raise SimError(f"ngspice deck {name}: unreadable result line {line!r}")
-    bad = [l for l in log.splitlines() if _ERR.search(l) and not l.startswith("RES ")
+    bad = [l for l in log.splitlines() if _ERR.search(l) and not l.startswith(("RES ", "RESV "))
            and "warning" not in l.lower()]
     if returncode != 0 or "DONE" not in res:
         msg = "\n".join(bad[:20]) or "\n".join(log.splitlines()[-20:])

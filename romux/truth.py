@@ -1,6 +1,7 @@
 """Truth-table benches: every input combination of every cell, one ngspice session per
-corner and bench kind (static CMOS + tri-state DC, STSCL DC with the bias cell, keeper
-transient). Results are cached per corner in build/truth/<corner>.json.
+corner, bench kind (static CMOS + tri-state DC, STSCL DC with the bias cell, keeper
+transient) and number of input states; the DC benches sweep the states (romux/sweep.py).
+Results are cached per corner in build/truth/<corner>.json.
 """
 from __future__ import annotations
 
@@ -10,6 +11,7 @@ import json
 from functools import lru_cache
 
 from . import cells as C
+from . import sweep
 from .composites import COMPOSITES
 from .ngspice import header, run_many, corner, stscl_op, SimError
 from .paths import BUILD
@@ -59,15 +61,13 @@ def _groups(cells, extra=lambda c: ()):
     return g
 
 
-CHUNK = 256    # states per deck: a mux8's 2048 states run as 8 decks in parallel
-
-
-def cmos_deck(cn, cells, ks=None):
+def cmos_deck(cn, cells):
+    """One DC sweep (romux/sweep.py) over the states of `cells` (all with as many states)."""
     vdd = corner(cn)["vdd"]
-    body = [header(cn, "CMOS truth tables")]
+    body = [header(cn, "CMOS truth tables"), sweep.index_source()]
     body += [c.bench_text for c in cells if c.bench_text]
     body.append(f"VDD VDD 0 {vdd}")
-    ctrl, plans = [], []
+    plans, reads = [], []
     for i, c in enumerate(cells):
         tri = c.kind == "tristate"
         names, states = _states(c, ("W",) if tri else ())
@@ -77,23 +77,14 @@ def cmos_deck(cn, cells, ks=None):
             conn.append("VDD" if d == "power" else "0" if d == "ground" else _node(i, p))
         body.append(f"X{i} {' '.join(conn)} {c.name}")
         for p in c.inputs:
-            body.append(f"V{i}_{p} {_node(i, p)} 0 0")
+            body += sweep.source(f"V{i}_{p}", _node(i, p), names, p, 0, vdd)
         if tri:
             out = c.outputs[0]
             body.append(f"R{i}w {_node(i, out)} {_node(i, 'w')} {R_WEAK}")
-            body.append(f"V{i}_W {_node(i, 'w')} 0 0")
+            body += sweep.source(f"V{i}_W", _node(i, "w"), names, "W", 0, vdd)
+        reads += [(i, o, f"v({_node(i, o)})") for o in c.outputs]
         plans.append((i, c, states))
-    nmax = max(len(s) for _, _, s in plans)
-    for k in (ks if ks is not None else range(nmax)):
-        for i, c, states in plans:
-            st = states[k % len(states)]
-            for pin, v in st.items():
-                ctrl.append(f"alter V{i}_{pin} = {vdd if v else 0}")
-        ctrl.append("op")
-        for i, c, states in plans:
-            if k < len(states):
-                for o in c.outputs:
-                    ctrl.append(f"echo RES {k}:{i}:{o} $&{_node(i, o)}")
+    ctrl = sweep.control(max(len(s) for _, _, s in plans), reads)
     body.append(".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
     return "\n".join(body), plans
 
@@ -124,8 +115,9 @@ def stscl_deck(cn, cells):
     body = [header(cn, "STSCL truth tables", kit_cells=False)]
     body += [c.bench_text for c in cells if c.bench_text]
     body += [f"VDD VDD 0 {vdd}", f"IREF VDD iref {op['i_tail']}", f"VSW vsw 0 {lo}",
-             "VSL sleep 0 0", "XB iref vsw sleep VBN1 VBN2 VBP VDD 0 romux_sclbias"]
-    plans, ctrl = [], []
+             "VSL sleep 0 0", "XB iref vsw sleep VBN1 VBN2 VBP VDD 0 romux_sclbias",
+             sweep.index_source()]
+    plans, reads = [], []
     for i, c in enumerate(cells):
         names, states = _states(c)
         conn = []
@@ -136,33 +128,17 @@ def stscl_deck(cn, cells):
         body.append(f"X{i} {' '.join(conn)} {c.name}")
         body.append(f"VG{i} g{i} 0 0")
         for p in c.inputs:
-            if p != "SLEEP":
-                body.append(f"V{i}_{p} {_node(i, p)} 0 {vdd}")
+            if p == "SLEEP":
+                continue
+            base = p[:-2] if p.endswith(("_P", "_N")) else p
+            v0, v1 = (lo, vdd) if p.endswith("_P") else (vdd, lo) if p.endswith("_N") else (0, vdd)
+            body += sweep.source(f"V{i}_{p}", _node(i, p), names, base, v0, v1)
+        reads += [(i, o, f"v({_node(i, o)})") for o in c.outputs]
+        reads.append((i, "ITAIL", f"-i(VG{i})"))
         plans.append((i, c, states))
-    nmax = max(len(s) for _, _, s in plans)
-    for k in range(nmax):
-        for i, c, states in plans:
-            st = states[k % len(states)]
-            for p in c.inputs:
-                if p == "SLEEP":
-                    continue
-                base = p[:-2] if p.endswith(("_P", "_N")) else p
-                v = st[base]
-                if p.endswith("_P"):
-                    val = vdd if v else lo
-                elif p.endswith("_N"):
-                    val = lo if v else vdd
-                else:
-                    val = vdd if v else 0
-                ctrl.append(f"alter V{i}_{p} = {val}")
-        ctrl.append("op")
-        for i, c, states in plans:
-            if k < len(states):
-                for o in c.outputs:
-                    ctrl.append(f"echo RES {k}:{i}:{o} $&{_node(i, o)}")
-                ctrl.append(f"let t{i} = -i(VG{i})")
-                ctrl.append(f"echo RES {k}:{i}:ITAIL $&t{i}")
-    ctrl += ["echo RES VBP $&vbp", "echo RES VBN1 $&vbn1", "echo RES VBN2 $&vbn2",
+    ctrl = sweep.control(max(len(s) for _, _, s in plans), reads)
+    ctrl += ["let b = vbp[0]", "echo RES VBP $&b", "let b = vbn1[0]", "echo RES VBN1 $&b",
+             "let b = vbn2[0]", "echo RES VBN2 $&b",
              f"alter VSL = {vdd}", "alter IREF = 0", "op"]
     for i, c, _ in plans:
         ctrl += [f"let s{i} = -i(VG{i})", f"echo RES sleep:{i}:ITAIL $&s{i}"]
@@ -175,13 +151,11 @@ def _collect(res, plans, kind, vdd, lo=None):
     out = {}
     for i, c, states in plans:
         rows = []
-        for k, st in enumerate(states):
-            if f"{k}:{i}:{c.outputs[0]}" not in res:     # solved by another chunk's deck
-                rows.append({"state": st, "meas": None})
-                continue
-            meas = {o: res[f"{k}:{i}:{o}"] for o in c.outputs}
+        for st in states:
+            k = sweep.index(list(st), st)          # the state's sweep point
+            meas = {o: res[f"{i}.{k}:{o}"] for o in c.outputs}
             if kind == "stscl":
-                meas["ITAIL"] = res[f"{k}:{i}:ITAIL"]
+                meas["ITAIL"] = res[f"{i}.{k}:ITAIL"]
             rows.append({"state": st, "meas": meas})
         out[c.name] = {"kind": c.kind, "rows": rows}
         if kind == "stscl":
@@ -210,30 +184,16 @@ def results(cn: str) -> dict:
 
 
 def cmos_decks(cn, cells, pre):
-    """{job name: (deck, plan)} of the CMOS truth tables of `cells`: one deck per group of cells
-    with the same number of states, a group of more than CHUNK states split into decks of
-    CHUNK states each (every state still solved; _merge joins the chunks' rows)."""
-    out = {}
-    for n, group in _groups(cells, lambda c: ("W",) if c.kind == "tristate" else ()).items():
-        if n <= CHUNK:
-            out[f"{pre}{n}_{cn}"] = cmos_deck(cn, group)
-            continue
-        for k0 in range(0, n, CHUNK):
-            out[f"{pre}{n}_{k0}_{cn}"] = cmos_deck(cn, group, range(k0, k0 + CHUNK))
-    return out
+    """{job name: (deck, plan)} of the CMOS truth tables of `cells`: the decks (sweep.batches)
+    of each group of cells with the same number of states."""
+    groups = _groups(cells, lambda c: ("W",) if c.kind == "tristate" else ())
+    return {f"{pre}{n}_{j}_{cn}": cmos_deck(cn, group) for n, j, group in sweep.batches(groups)}
 
 
-def _merge(into: dict, got: dict):
-    """Add one deck's collected cells to `into`; a chunk of a large group keeps the rows it solved."""
-    for cell, v in got.items():
-        if cell in into:
-            if "rows" not in into[cell]:      # another chunk failed: its error stands
-                continue
-            for row, new in zip(into[cell]["rows"], v["rows"]):
-                if new["meas"] is not None:
-                    row["meas"] = new["meas"]
-        else:
-            into[cell] = v
+def stscl_decks(cn, cells, pre):
+    """{job name: (deck, plan)} of the STSCL truth tables of `cells` (each deck with its own
+    bias cell), split as cmos_decks."""
+    return {f"{pre}{n}_{j}_{cn}": stscl_deck(cn, group) for n, j, group in sweep.batches(_groups(cells))}
 
 
 def _simulate(cn: str) -> dict:
@@ -241,8 +201,8 @@ def _simulate(cn: str) -> dict:
     jobs, plans = {f"keeper_{cn}": keeper_deck(cn)}, {}
     for name, (deck, plan) in cmos_decks(cn, cmos_cells(), "truth_cmos").items():
         jobs[name], plans[name] = deck, plan
-    for n, group in _groups(stscl_cells()).items():
-        jobs[f"truth_stscl{n}_{cn}"], plans[f"truth_stscl{n}_{cn}"] = stscl_deck(cn, group)
+    for name, (deck, plan) in stscl_decks(cn, stscl_cells(), "truth_stscl").items():
+        jobs[name], plans[name] = deck, plan
     runs = run_many(jobs)
     out = {"corner": cn, "vdd": vdd, "v_sw": stscl_op()["v_sw"], "errors": {},
            "cmos": {}, "stscl": {}}
@@ -252,7 +212,7 @@ def _simulate(cn: str) -> dict:
         if isinstance(r, SimError):
             out["errors"][part] = out["errors"].get(part, "") + str(r) + "\n"
             continue
-        _merge(out[part], _collect(r, plan, part, vdd))
+        out[part].update(_collect(r, plan, part, vdd))
         if part == "stscl":
             out["bias"] = {k: r[k] for k in ("VBP", "VBN1", "VBN2", "sleep:VBN1", "sleep:VBN2")}
     r = runs[f"keeper_{cn}"]

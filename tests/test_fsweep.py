@@ -53,7 +53,7 @@ def test_decks_carry_the_point_sizes(sp):
     using = [t for t in texts if re.search(r"^X\S* .* fsweep_00$", t, re.M)]
     assert any("CMOS delay" in t for t in using) and any("standby leakage" in t for t in using)
     assert all(sub in t for t in using)
-    assert {c for ks in keys.values() for _, c, _ in ks} == {sp["reference"], "fsweep_00"}
+    assert {c.name for _cn, plan in keys.values() for _, c, _ in plan} == {sp["reference"], "fsweep_00"}
 
 
 def test_unknown_device_is_named():

@@ -64,8 +64,11 @@ Per-state currents are in `report/leakage_states.md`. Benches:
 
 - `romux/truth.py`: full truth tables (typ, slow); tri-state outputs proven high-impedance
   against a 1 MOhm weak source; STSCL cells biased by `romux_sclbias`; keeper hold transient.
-- `romux/leak.py`: standby current of every input state of every cell, one ngspice session
-  per corner (the session loads 8 small circuits in turn and solves each from scratch).
+- `romux/leak.py`: standby current of every input state of every cell. Like the truth tables,
+  each cell is one instance swept over its states in one DC sweep (`romux/sweep.py`: a swept
+  index, a behavioural source per input reading its bit, states in Gray-code order); a sample
+  of each cell's states is solved again from scratch, an instance per state, and must agree
+  within 1 %.
 - `romux/dynamic.py`: delay and wake-up (STSCL from SLEEP falling, tri-state from TE_B falling).
 - `romux/stscl/` (`make stscl` = `python -m romux.stscl`, part of `make report`): the STSCL design
   study into `build/stscl/*.csv` and `report/stscl.md`, one module per step: `load` (drain-tied load
