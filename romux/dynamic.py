@@ -88,8 +88,8 @@ def stscl_deck(cn):
             "echo RES delay:romux_sclmux2 $&dd"]
     # wake-up: a bias cell and one gate on their own supply, so the charge is theirs alone;
     # every select and data input at 1, so X = 1 for both muxes
-    for g in ("romux_sclmux2", "romux_sclmux4"):
-        c = C.get(g)
+    for c in (c for c in C.library().values() if c.kind == "stscl"):
+        g = c.name
         ins = " ".join("hi" if p.endswith("_P") else "lo" for p in c.inputs)
         lines += [f"VDD_{g} d_{g} 0 {vdd}",
                   f"IREF_{g} d_{g} r_{g} PWL(0 0 {tw} 0 {tw + 1e-9} {itail})",

@@ -202,8 +202,11 @@ def _collect(res, plan):
     vdd = corner(cn)["vdd"]
     lo = vdd - stscl_op()["v_sw"]
     out = {}
+    gates = set()
     for k, c, sts in entries:
         out.setdefault(c.name, []).extend(_row(res, f"{k}.{i}", c, st, vdd, lo) for i, st in sts)
+        if c.kind == "stscl":
+            gates.add(c.name)
     for rows in out.values():
         rows.sort(key=lambda r: json.dumps(r["state"], sort_keys=True))
     summary = {}
@@ -214,9 +217,8 @@ def _collect(res, plan):
                          "worst_state": worst["state"], "min": min(tot)}
     active = {k.split(":", 1)[1]: v for k, v in res.items() if k.startswith("active:")}
     bias = summary.get("romux_sclbias", {}).get("avg", float("nan"))
-    for g in ("romux_sclmux2", "romux_sclmux4"):
-        if g in summary:
-            summary[g]["with_bias"] = {n: summary[g]["avg"] + bias / n for n in BIAS_SHARES}
+    for g in sorted(gates):
+        summary[g]["with_bias"] = {n: summary[g]["avg"] + bias / n for n in BIAS_SHARES}
     return {"cells": summary, "active": active}
 
 

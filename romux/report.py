@@ -161,7 +161,7 @@ def write(lk, dyn, tr, post=()):
           f"{dynamic.INPUT_SLEW * 1e12:g} ps ramp, mean of both edges at 50%) and build/sim/stscl_dyn_typ "
           "(STSCL: differential A0 step, same load per output, zero crossing), typ corner.",
           "- wake-up: `romux.dynamic` decks build/sim/stscl_dyn_typ (SLEEP falling with the reference switched on, "
-          "bias cell and one sclmux2 or sclmux4 on its own supply, to 80% V_SW) and build/sim/tri_wake_typ (TE_B falling, bus held opposite by "
+          "bias cell and one STSCL mux on its own supply, to 80% V_SW) and build/sim/tri_wake_typ (TE_B falling, bus held opposite by "
           "romux_keeper_1, to 90% of the rail); energy = VDD x charge drawn from VDD. Static CMOS cells have no standby "
           "state: zero by construction. The composites use their driver's figure.",
           "- area: the laid cell's prBoundary in the library GDS (`make cells`; per cell with its kit counterpart "

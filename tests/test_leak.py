@@ -38,7 +38,7 @@ def test_forced_stack_beats_aoi(drive, corner):
 
 
 @pytest.mark.parametrize("corner", leak.LEAK_CORNERS)
-@pytest.mark.parametrize("cell", ("romux_sclmux2", "romux_sclmux4"))
+@pytest.mark.parametrize("cell", [c.name for c in leak.leak_cells() if c.kind == "stscl"])
 def test_stscl_standby_below_one_percent_of_active(cell, corner):
     r = leak.results(corner)
     standby, active = r["cells"][cell]["worst"], r["active"][cell]

@@ -72,6 +72,6 @@ def test_standby_and_sleep():
     assert r["ratio"] <= s["standby_max_ratio"], (
         f"{r['corner']}: sclmux2 + bias/{r['share']} {r['with_bias'] * 1e9:.3f} nA, "
         f"sg13g2_mux2_1 {r['kit'] * 1e9:.2f} nA, ratio {r['ratio']:.3f}")
-    for c in S.TAIL_ONLY:
+    for c in S.stscl_cells(("stscl",)):          # the gates: supply current is the tail's alone
         v = r["sleep"][c]
         assert v["active"] > 0 and v["ratio"] < s["sleep_max_frac"], f"{c} slow: SLEEP high {v['ratio']:.2e} of active"

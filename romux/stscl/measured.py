@@ -16,9 +16,9 @@ I_tail) in each:
 3. refine (CMOS output only, which swings rail to rail or not at all): bursts that split the
    bracketing step into `toggle_refine`.
 
-Cells, inputs and loads:
-- romux_sclmux2: data input A0 (S = 0), driven by an sclmux2 (the shaper, a real STSCL edge).
-- romux_sclmux4: the A0 data path (S1 = S0 = 0), driven by an sclmux2.
+Cells (every STSCL cell of the library), inputs and loads:
+- the muxes (kind stscl: sclmux2, sclmux4, sclmux8): the A0 data path, every select at 0,
+  driven by an sclmux2 (the shaper, a real STSCL edge).
 - romux_c2scl: CMOS input A, driven by sg13g2_mux2_1 (a real CMOS edge).
 - romux_scl2c: STSCL input A, driven by an sclmux2; CMOS output X.
 STSCL outputs drive sclmux2 A0 data inputs (S = 0); scl2c's CMOS output drives sg13g2_mux2_1
@@ -37,11 +37,19 @@ from .common import *  # noqa: F401,F403
 from .common import _crossings
 from .speed import fo4_guess
 
-CELLS = ("romux_sclmux2", "romux_sclmux4", "romux_c2scl", "romux_scl2c")
+CELLS = tuple(c.name for c in C.library().values() if c.kind in ("stscl", "c2scl", "scl2c"))
 CMOS_IN, CMOS_OUT = {"romux_c2scl"}, {"romux_scl2c"}
 SCL_LOAD, CMOS_LOAD = "romux_sclmux2", "sg13g2_mux2_1"
-PATH = {"romux_sclmux2": "A0 (S = 0)", "romux_sclmux4": "A0 (S1 = S0 = 0)",
-        "romux_c2scl": "A", "romux_scl2c": "A"}
+
+
+def _selects(c):
+    return sorted((p for p in c.logical(c.inputs) if p.startswith("S") and p != "SLEEP"), reverse=True)
+
+
+def path(cell):
+    """The measured path of a cell, as the table states it."""
+    c = C.get(cell)
+    return f"A0 ({' = '.join(_selects(c))} = 0)" if c.kind == "stscl" else "A"
 # delay round: a first guess of the FO4 delay (speed.fo4_guess) sets the time scale;
 # the edges sit GAP guesses apart; maximum time step the gap / STEPS_PER_GAP, the truncation-error
 # control refines the edges. Settling is checked, never assumed: a row whose output still moves
@@ -71,12 +79,12 @@ def _dut(cell, name, a, y, vdd):
     """The gate under test: a is its input (a pair, or a CMOS node for c2scl), y its output."""
     zero = pair("zero")
     nets = {"VBN1": "VBN1", "VBN2": "VBN2", "VBP": "VBP", "VDD": vdd, "VSS": "0"}
-    if cell == "romux_sclmux2":
-        return mux2(name, a, zero, zero, y, vdd)
-    if cell == "romux_sclmux4":
+    c = C.get(cell) if cell in CELLS else None
+    if c is not None and c.kind == "stscl":            # a mux: the A0 path, every other input 0
         nets.update({"A0_P": a[0], "A0_N": a[1], "X_P": y[0], "X_N": y[1]})
-        for p in ("A1", "A2", "A3", "S0", "S1"):
-            nets.update({f"{p}_P": zero[0], f"{p}_N": zero[1]})
+        for p in c.logical(c.inputs):
+            if p != "A0":
+                nets.update({f"{p}_P": zero[0], f"{p}_N": zero[1]})
     elif cell == "romux_c2scl":
         nets.update({"A": a, "X_P": y[0], "X_N": y[1]})
     elif cell == "romux_scl2c":
@@ -150,7 +158,7 @@ def delay_result(cell, cn, itail, name, meta):
     t, (da, y1, y4, ig) = read_wr(name, "dly.txt")
     t1, t2, tend, gap = meta["t1"], meta["t2"], meta["tend"], meta["gap"]
     w = gap / 10                                    # settled windows: the last tenth before an edge
-    out = {"cell": cell, "corner": cn, "i_tail": itail, "path": PATH[cell]}
+    out = {"cell": cell, "corner": cn, "i_tail": itail, "path": path(cell)}
     for tag, y in (("fo1", y1), ("fo4", y4)):
         lo, hi = _level(t, y, t1 - w, t1), _level(t, y, t2 - w, t2)
         full = hi - lo

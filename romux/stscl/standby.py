@@ -6,8 +6,10 @@ from __future__ import annotations
 
 from .common import *  # noqa: F401,F403
 
-STSCL_CELLS = ("romux_sclmux2", "romux_sclmux4", "romux_c2scl", "romux_scl2c")
-TAIL_ONLY = ("romux_sclmux2", "romux_sclmux4")   # cells whose supply current is the tail's alone
+def stscl_cells(kinds=("stscl", "c2scl", "scl2c")):
+    """The library's STSCL cells of these kinds (kind stscl: the gates, whose supply current is
+    the tail's alone)."""
+    return tuple(c.name for c in C.library().values() if c.kind in kinds)
 
 
 def standby_study():
@@ -21,7 +23,7 @@ def standby_study():
     kit = r["cells"]["sg13g2_mux2_1"]["worst"]
     s = res["slow"]
     sleep = {c: {"standby": s["cells"][c]["worst"], "active": s["active"][c],
-                 "ratio": s["cells"][c]["worst"] / s["active"][c]} for c in STSCL_CELLS}
+                 "ratio": s["cells"][c]["worst"] / s["active"][c]} for c in stscl_cells()}
     return {"corner": RANK_CORNER, "share": SHARE, "sclmux2": r["cells"]["romux_sclmux2"]["worst"],
             "bias": r["cells"]["romux_sclbias"]["worst"], "with_bias": mine, "kit": kit,
             "ratio": mine / kit, "sleep": sleep}
