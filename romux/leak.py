@@ -12,6 +12,7 @@ Conventions (stated in the report):
 - total = I_VDD + I_in.
 - Tri-state cells: the output is held by an ideal source at the bus level: the driven value
   when enabled, each bus level (an extra state bit Z) when disabled; its current counts in I_in.
+  The keeper alone: its node held the same way at each level it keeps.
 - STSCL cells: in standby (SLEEP high, reference current off), bias lines from a sleeping
   romux_sclbias; the bias cell itself is measured on its own and shared over N gates.
 """
@@ -39,11 +40,15 @@ def leak_cells():
     return cells + list(COMPOSITES.values())
 
 
+HELD = ("tristate", "keeper")   # kinds whose output the bench holds at the bus level (state bit Z)
+
+
 def bits(cell) -> list[str]:
     """The state bits of a cell: its logical inputs but SLEEP, and Z (the bus level) for a
-    tri-state output."""
+    tri-state output or a keeper's node (a keeper alone has two stable points: an operating
+    point picks one by chance, so each is held by the bus source)."""
     names = [n for n in cell.logical(cell.inputs) if n != "SLEEP"]
-    return names + ["Z"] if cell.kind == "tristate" else names
+    return names + ["Z"] if cell.kind in HELD else names
 
 
 def states(cell):
@@ -74,7 +79,7 @@ def _levels(cell, st, vdd, lo):
             v[p] = lo if b else vdd
         else:
             v[p] = vdd if b else 0.0
-    if cell.kind == "tristate":
+    if cell.kind in HELD:
         v[cell.outputs[0]] = vdd * st["Z"]
     return v
 
@@ -83,7 +88,7 @@ def _bit_of(cell, pin):
     """The state bit a source pin follows (None: held at one level)."""
     if cell.kind == "bias" or pin == "SLEEP":
         return None
-    if cell.kind == "tristate" and pin == cell.outputs[0]:
+    if cell.kind in HELD and pin == cell.outputs[0]:
         return "Z"
     return pin[:-2] if pin.endswith(("_P", "_N")) else pin
 
