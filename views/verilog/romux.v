@@ -258,6 +258,77 @@ module romux_sclmux4 (A0_P, A0_N, A1_P, A1_N, A2_P, A2_N, A3_P, A3_N, S0_P, S0_N
   endspecify
 endmodule
 
+// romux_sclmux8: stscl, X = [A0, A1, A2, A3, A4, A5, A6, A7][4*S2 + 2*S1 + S0]
+module romux_sclmux8 (A0_P, A0_N, A1_P, A1_N, A2_P, A2_N, A3_P, A3_N, A4_P, A4_N, A5_P, A5_N, A6_P, A6_N, A7_P, A7_N, S0_P, S0_N, S1_P, S1_N, S2_P, S2_N, X_P, X_N, VBN1, VBN2, VBP, VDD, VSS);
+  input A0_P;
+  input A0_N;
+  input A1_P;
+  input A1_N;
+  input A2_P;
+  input A2_N;
+  input A3_P;
+  input A3_N;
+  input A4_P;
+  input A4_N;
+  input A5_P;
+  input A5_N;
+  input A6_P;
+  input A6_N;
+  input A7_P;
+  input A7_N;
+  input S0_P;
+  input S0_N;
+  input S1_P;
+  input S1_N;
+  input S2_P;
+  input S2_N;
+  output X_P;
+  output X_N;
+  inout VBN1;
+  inout VBN2;
+  inout VBP;
+  inout VDD;
+  inout VSS;
+  wire A0 = (A0_P ^ A0_N) ? A0_P : 1'bx;   // differential input
+  wire A1 = (A1_P ^ A1_N) ? A1_P : 1'bx;   // differential input
+  wire A2 = (A2_P ^ A2_N) ? A2_P : 1'bx;   // differential input
+  wire A3 = (A3_P ^ A3_N) ? A3_P : 1'bx;   // differential input
+  wire A4 = (A4_P ^ A4_N) ? A4_P : 1'bx;   // differential input
+  wire A5 = (A5_P ^ A5_N) ? A5_P : 1'bx;   // differential input
+  wire A6 = (A6_P ^ A6_N) ? A6_P : 1'bx;   // differential input
+  wire A7 = (A7_P ^ A7_N) ? A7_P : 1'bx;   // differential input
+  wire S0 = (S0_P ^ S0_N) ? S0_P : 1'bx;   // differential input
+  wire S1 = (S1_P ^ S1_N) ? S1_P : 1'bx;   // differential input
+  wire S2 = (S2_P ^ S2_N) ? S2_P : 1'bx;   // differential input
+  wire X = ((4 * S2 + 2 * S1 + S0) == 0 ? A0 : ((4 * S2 + 2 * S1 + S0) == 1 ? A1 : ((4 * S2 + 2 * S1 + S0) == 2 ? A2 : ((4 * S2 + 2 * S1 + S0) == 3 ? A3 : ((4 * S2 + 2 * S1 + S0) == 4 ? A4 : ((4 * S2 + 2 * S1 + S0) == 5 ? A5 : ((4 * S2 + 2 * S1 + S0) == 6 ? A6 : A7)))))));
+  assign X_P = X;
+  assign X_N = ~X;
+  specify
+    (A0_P => X_P) = (0);   // not measured by the delay bench yet
+    (A0_P => X_N) = (0);   // not measured by the delay bench yet
+    (A1_P => X_P) = (0);   // not measured by the delay bench yet
+    (A1_P => X_N) = (0);   // not measured by the delay bench yet
+    (A2_P => X_P) = (0);   // not measured by the delay bench yet
+    (A2_P => X_N) = (0);   // not measured by the delay bench yet
+    (A3_P => X_P) = (0);   // not measured by the delay bench yet
+    (A3_P => X_N) = (0);   // not measured by the delay bench yet
+    (A4_P => X_P) = (0);   // not measured by the delay bench yet
+    (A4_P => X_N) = (0);   // not measured by the delay bench yet
+    (A5_P => X_P) = (0);   // not measured by the delay bench yet
+    (A5_P => X_N) = (0);   // not measured by the delay bench yet
+    (A6_P => X_P) = (0);   // not measured by the delay bench yet
+    (A6_P => X_N) = (0);   // not measured by the delay bench yet
+    (A7_P => X_P) = (0);   // not measured by the delay bench yet
+    (A7_P => X_N) = (0);   // not measured by the delay bench yet
+    (S0_P => X_P) = (0);   // not measured by the delay bench yet
+    (S0_P => X_N) = (0);   // not measured by the delay bench yet
+    (S1_P => X_P) = (0);   // not measured by the delay bench yet
+    (S1_P => X_N) = (0);   // not measured by the delay bench yet
+    (S2_P => X_P) = (0);   // not measured by the delay bench yet
+    (S2_P => X_N) = (0);   // not measured by the delay bench yet
+  endspecify
+endmodule
+
 // romux_tbufn_1: tristate, X = A, enabled when not TE_B
 module romux_tbufn_1 (A, TE_B, X, VDD, VSS);
   input A;
