@@ -42,6 +42,68 @@ module Romux
       Romux.snap(Cell.island_w(*@dp[0]) + island_after(0) + pad_clear_x)
     end
 
+    # the data pins: each pair's two gate pads (left and right pad columns), pins from the pad
+    # toward VDD over u1 and u2; pairs: [[island, [left column, right column]], ...]
+    def data_pins(pairs)
+      e1 = R['V1_a'] / 2 + R['V1_c1']
+      ulo = track(:upper, 2) - e1
+      pairs.each do |isl, cols|
+        cols.each_with_index do |x, gi|
+          net = isl.gates[gi][0]
+          py = gate_pad(isl, gi, x, net)
+          m1v(x, ulo, py[1]); pin(net, x, ulo, py[1])
+        end
+      end
+    end
+
+    # the X_N wire (u3) and the X_P wire under it (u4) lowered until a Via1's Metal2 end (M2.c1)
+    # on u2 clears the X_N wire by M2.b: a router pad on a data pin may then reach down to u2
+    def xn_xp_tracks
+      u = ->(i) { track(:upper, i) }
+      low = R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] - (u[2] - u[3] - R['M2_a'] / 2)
+      low = [(low / R['grid'] - 1e-9).ceil * R['grid'], 0].max
+      [u[3] - low, u[4] - low]
+    end
+
+    # X_P of data-pair groups [[a, b], ...] (a left of b): joined on Metal3 along u0 (a Metal2
+    # wire there would box the pairs' _N pins under it; horizontal Metal2 pads at the two strips
+    # only), down on Metal3 from a's strip to the X_P wire at y4. Returns a's strips.
+    def xp_groups(groups, y4)
+      u0 = track(:upper, 0)
+      e2 = R['V2_a'] / 2 + R['V2_c1']
+      groups.map do |a, b|
+        xa = strip_via(a, 'X_P', u0); xb = strip_via(b, 'X_P', u0)
+        [xa, xb].each { |x| m2pad(x, u0, :h) }
+        via2(xb, u0, tag: 'm3:X_P:u0')
+        box('Metal3', xa - e2, u0 - R['M3_a'] / 2, xb + e2, u0 + R['M3_a'] / 2, tag: 'm3:X_P:u0')
+        m3v(xa, u0, y4, tag: 'm3:X_P'); @m3 << xa
+        xa
+      end
+    end
+
+    # c nets [[data pair, S0 pair, net], ...]: the data pair's middle strip (u1) down on Metal3
+    # to its S0 pair's strip (t3)
+    def c_drops(list)
+      u1 = track(:upper, 1)
+      t3 = track(:lower, 3)
+      list.each do |dp, s0, net|
+        a = strip_via(dp, net, u1, dir: :v); m2pad(a, u1, :v)
+        b = strip_via(s0, net, t3)
+        m2h(t3, b, a, tag: "m2:#{net}"); m3v(a, u1, t3, tag: "m3:#{net}"); @m3 << a
+      end
+    end
+
+    # the X_N load well's bottom (half-local): [beside the tail (NW.d from the data pairs),
+    # over the tail (NW.d from it, its gate poly Gat.b from the tail's pad poly)]
+    def xn_load_y
+      d = @dv
+      _, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
+      tw = [d['MT2'][:w], d['MT1'][:w]].max
+      wtop = D['n_y0'] + d['MD0P'][:w] + R['NW_d']
+      pad_top = D['n_y0'] + tw + D['pad_clear'] + R['Cnt_a'] / 2 + D['pad'] / 2
+      [wtop, [wtop, D['n_y0'] + tw + R['NW_d'], pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max]
+    end
+
     def placement
       d = @dv
       nw = T['nwell']
@@ -90,9 +152,7 @@ module Romux
       # upper half: D0 D1, the tail under the X_N load, D2 D3 at the right end
       lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
       tw = [d['MT2'][:w], d['MT1'][:w]].max
-      wtop = D['n_y0'] + d['MD0P'][:w] + R['NW_d']
-      pad_top = D['n_y0'] + tw + D['pad_clear'] + R['Cnt_a'] / 2 + D['pad'] / 2
-      wt = [wtop, D['n_y0'] + tw + R['NW_d'], pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max
+      wtop, wt = xn_load_y
       under = H - [nw['load_y0'], wt].max - lh - (@wyl + ph) >= R['NW_b1'] - 1e-9
       @wyu = [nw['load_y0'], under ? wt : wtop].max
       @gt = under ? gr1 + SITE_W : pad_col_after(@wn + lw + R['NW_d'])
@@ -118,23 +178,9 @@ module Romux
       u = ->(i) { track(:upper, i) }
       t = ->(i) { track(:lower, i) }
       e1 = R['V1_a'] / 2 + R['V1_c1']
-      # the X_N wire (u3) and the X_P wire under it (u4) lowered until a Via1's Metal2 end (M2.c1)
-      # on u2 clears the X_N wire by M2.b: a router pad on a data pin may then reach down to u2
-      low = R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] - (u[2] - u[3] - R['M2_a'] / 2)
-      low = [(low / R['grid'] - 1e-9).ceil * R['grid'], 0].max
-      y3 = u[3] - low
-      y4 = u[4] - low
+      y3, y4 = xn_xp_tracks
       to_rail(@nt, 'VSS')
-      ulo = u[2] - e1
-      %w[A0 A1 A2 A3].each_with_index do |a, i|
-        isl = @nd[i]
-        gl, gr = @g[i]
-        [[0, gl], [1, gr]].each do |gi, x|
-          net = isl.gates[gi][0]
-          py = gate_pad(isl, gi, x, net)
-          m1v(x, ulo, py[1]); pin(net, x, ulo, py[1])
-        end
-      end
+      data_pins(@nd.zip(@g))
       # S0_N / S0_P: S0B's pads join S0A's pins on t0 / t1 (Metal2 over S1's pins, which
       # reach up to t3 instead); each pin spans its own wire's track and a free one
       top = { 'S0_N' => t[2], 'S0_P' => t[3], 'S1_N' => t[3], 'S1_P' => t[3] }
@@ -162,25 +208,13 @@ module Romux
       # X_P: each group joined on Metal3 along u0 (a Metal2 wire there would box the pair's _N
       # pins under it), down on Metal3 to the u4 wire; the load's drain up to it on Metal3;
       # pin in the lower half right of S1's second pad, over t1..t3
-      e2 = R['V2_a'] / 2 + R['V2_c1']
-      xg = [[@nd[0], @nd[1]], [@nd[2], @nd[3]]].map do |a, b|
-        xa = strip_via(a, 'X_P', u[0]); xb = strip_via(b, 'X_P', u[0])
-        [xa, xb].each { |x| m2pad(x, u[0], :h) }
-        via2(xb, u[0], tag: 'm3:X_P:u0')
-        box('Metal3', xa - e2, u[0] - R['M3_a'] / 2, xb + e2, u[0] + R['M3_a'] / 2, tag: 'm3:X_P:u0')
-        m3v(xa, u[0], y4, tag: 'm3:X_P'); @m3 << xa
-        xa
-      end
+      xg = xp_groups([[@nd[0], @nd[1]], [@nd[2], @nd[3]]], y4)
       xpp = Romux.snap(@pins_lo[3][2] + SITE_W)
       raise "#{@name}: no room for the X_P pin" if xpp > @ns1.x1 - SITE_W + 1e-9
       m2v_between(xpp, t[3], y4 + R['M2_a'] / 2); via(xpp, t[3], dir: :v)
       m1v(xpp, t[2] - e1, t[3] + e1); pin('X_P', xpp, t[2] - e1, t[3] + e1)
       # c0..c3: the data pair's middle strip (u1) down on Metal3 to its S0 pair's strip (t3)
-      [[0, @ns0a, 'c0'], [1, @ns0a, 'c1'], [2, @ns0b, 'c2'], [3, @ns0b, 'c3']].each do |i, s0, net|
-        a = strip_via(@nd[i], net, u[1], dir: :v); m2pad(a, u[1], :v)
-        b = strip_via(s0, net, t[3])
-        m2h(t[3], b, a, tag: "m2:#{net}"); m3v(a, u[1], t[3], tag: "m3:#{net}"); @m3 << a
-      end
+      c_drops([[@nd[0], @ns0a, 'c0'], [@nd[1], @ns0a, 'c1'], [@nd[2], @ns0b, 'c2'], [@nd[3], @ns0b, 'c3']])
       # e0, e1: S0 pair to S1 on t2
       # e0's via on S1 sits left of its strip (its Metal1 landing a jog) so the wire's end clears a Via1
       # landing on the S1_N pin at t2 by M2.b

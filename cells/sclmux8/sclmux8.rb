@@ -60,8 +60,8 @@ module Romux
     end
 
     # a minimum-length select island whose first strip sits at x and whose strips are pitch
-    # apart (long diffusions beside both gates: pads inside); after: a longer last diffusion
-    # (the second gate's far side), as a strip pitch
+    # apart (long diffusions beside both gates: pads inside); last_pitch: the last strip that
+    # far from the middle one instead (a long diffusion after the second gate)
     def sel_island(x, spec, devs, name, pitch: SEL_PITCH, last_pitch: nil)
       e = devs.map do |dv|
         Romux.snap((pitch - 2 * sel_off(dv) - R['Cnt_a'] - @dv[dv][:l]) / 2, R['grid'])
@@ -82,12 +82,6 @@ module Romux
     def strip_after(isl)
       last = isl.strips.last[1]
       [isl.x1 + R['Act_b'] + R['Cnt_c'] + R['Cnt_a'] / 2, last + m1_clear].max
-    end
-
-    # a data pair (SCLMux4#dpair) of record index i with its left pad column at g
-    def dpair_at(i, g)
-      isl = island(:n, :upper, island_after(g), @dv["MD#{i}P"][:w], *@dp[i], name: "D#{i}")
-      [isl, g, pad_col_after(isl.x1)]
     end
 
     # a data pair's c strip (its middle strip), relative to its left pad column
@@ -144,18 +138,15 @@ module Romux
         lo, hi = windows[k]
         g = [g, Romux.snap(lo - co)].max if lo
         raise "#{@name}: no column for D#{i}'s c drop (#{(g + co).round(3)} > #{hi.round(3)})" if hi && g + co > hi + 1e-9
-        isl, a, b = dpair_at(i, g)
+        isl, a, b = dpair(i, g)
         @nd[i] = isl
         @g[i] = [a, b]
         g = b + SITE_W
       end
       # tail and X_N load over the S2 pair: the tail's t strip over S2's middle strip
-      lw, lh = thin_load_size(d['MLN'][:w], d['MLN'][:l])
+      lw, = thin_load_size(d['MLN'][:w], d['MLN'][:l])
       tw = [d['MT2'][:w], d['MT1'][:w]].max
-      wtop = D['n_y0'] + d['MD0P'][:w] + R['NW_d']
-      pad_top = D['n_y0'] + tw + D['pad_clear'] + R['Cnt_a'] / 2 + D['pad'] / 2
-      wt = [wtop, D['n_y0'] + tw + R['NW_d'], pad_top + R['Gat_b'] + R['Gat_c'] - (lh - d['MLN'][:w]) / 2].max
-      @wyu = [nw['load_y0'], wt].max
+      @wyu = [nw['load_y0'], xn_load_y[1]].max                   # over the tail
       gr = @g[3][1]
       @gt = gr + SITE_W
       # the t drop (Metal3 at S2's middle strip) keeps M3 pitch from the VBN2 strap at @gt
@@ -169,12 +160,13 @@ module Romux
       g = [@gtr + 2 * SITE_W, Romux.snap(vdd_right + 2 * sw + R['M1_b'])].max   # X_N pin between
       # ---- upper half, right tree (D7 D6 D5 D4) ----
       [7, 6, 5, 4].each do |i|
-        isl, a, b = dpair_at(i, g)
+        isl, a, b = dpair(i, g)
         @nd[i] = isl
         @g[i] = [a, b]
         g = b + SITE_W
       end
       drop = ->(i) { @g[i][0] + co }
+      raise "#{@name}: D7's c drop over f1's jog" if drop.call(7) < rj.call(sx(@ns2, 'f1')) - 1e-9
       # ---- lower half, right tree, each island placed by the drops above it ----
       # S0D: its c7 wire clear of f1's jog at S2's right strip, its c6 strip right of D7's drop
       x = [strip_after(@ns2), rj.call(sx(@ns2, 'f1')), rj.call(drop.call(7)) - 2 * SEL_PITCH].max
@@ -201,22 +193,9 @@ module Romux
       u = ->(i) { track(:upper, i) }
       t = ->(i) { track(:lower, i) }
       e1 = R['V1_a'] / 2 + R['V1_c1']
-      e2 = R['V2_a'] / 2 + R['V2_c1']
-      low = R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] - (u[2] - u[3] - R['M2_a'] / 2)
-      low = [(low / R['grid'] - 1e-9).ceil * R['grid'], 0].max
-      y3 = u[3] - low
-      y4 = u[4] - low
+      y3, y4 = xn_xp_tracks
       to_rail(@nt, 'VSS')
-      # data pins, as in romux_sclmux4
-      ulo = u[2] - e1
-      @order.each do |i|
-        isl = @nd[i]
-        [[0, @g[i][0]], [1, @g[i][1]]].each do |gi, x|
-          net = isl.gates[gi][0]
-          py = gate_pad(isl, gi, x, net)
-          m1v(x, ulo, py[1]); pin(net, x, ulo, py[1])
-        end
-      end
+      data_pins(@order.map { |i| [@nd[i], @g[i]] })
       # select pins: S0A (S0_N on t0, S0_P on t1), S1A, S2; each spans its tracks and a free one
       [[@ns0a, 0, @pads0[0], 'S0_N', t[0], t[2]], [@ns0a, 1, @pads0[1], 'S0_P', t[1], t[3]],
        [@ns1a, 0, @pads1[0], 'S1_N', nil, t[3]], [@ns1a, 1, @pads1[1], 'S1_P', nil, t[3]],
@@ -249,14 +228,7 @@ module Romux
       m2h(y3, [xn.min, xdn].min, [xn.max, xdn].max, tag: 'm2:X_N')
       via(xnp, y3); m1v(xnp, y3 - e1, u[1] + e1); pin('X_N', xnp, y3 - e1, u[1] + e1)
       # X_P: each group joined on Metal3 along u0, down on Metal3 to the y4 wire (SCLMux4)
-      xg = [[0, 1], [2, 3], [7, 6], [5, 4]].map do |a, b|
-        xa = strip_via(@nd[a], 'X_P', u[0]); xb = strip_via(@nd[b], 'X_P', u[0])
-        [xa, xb].each { |x| m2pad(x, u[0], :h) }
-        via2(xb, u[0], tag: 'm3:X_P:u0')
-        box('Metal3', xa - e2, u[0] - R['M3_a'] / 2, xb + e2, u[0] + R['M3_a'] / 2, tag: 'm3:X_P:u0')
-        m3v(xa, u[0], y4, tag: 'm3:X_P'); @m3 << xa
-        xa
-      end
+      xg = xp_groups([[0, 1], [2, 3], [7, 6], [5, 4]].map { |a, b| [@nd[a], @nd[b]] }, y4)
       # the X_P load's drain: Via1 on t3 and Metal3 up to the y4 wire
       xdp = @lp[:drain_x]; m1v(xdp, t[3], mid(@lp[:isl])); via(xdp, t[3])
       m2pad(xdp, t[3], :h); m3v(xdp, t[3], y4, tag: 'm3:X_P'); @m3 << xdp
@@ -264,13 +236,9 @@ module Romux
       m2v_between(@xpp, t[3], y4 + R['M2_a'] / 2); via(@xpp, t[3], dir: :v)
       m1v(@xpp, t[2] - e1, t[3] + e1); pin('X_P', @xpp, t[2] - e1, t[3] + e1)
       m2h(y4, [xg.min, xdp].min, @xpp, tag: 'm2:X_P')
-      # c0..c7: the data pair's middle strip (u1) down on Metal3 to its S0 pair's strip (t3)
-      [[0, @ns0a], [1, @ns0a], [2, @ns0b], [3, @ns0b], [7, @ns0d], [6, @ns0d], [5, @ns0c], [4, @ns0c]].each do |i, s0|
-        net = "c#{i}"
-        a = strip_via(@nd[i], net, u[1], dir: :v); m2pad(a, u[1], :v)
-        b = strip_via(s0, net, t[3])
-        m2h(t[3], b, a, tag: "m2:#{net}"); m3v(a, u[1], t[3], tag: "m3:#{net}"); @m3 << a
-      end
+      # c0..c7: each data pair's middle strip down on Metal3 to its S0 pair's strip (SCLMux4)
+      c_drops([[0, @ns0a], [1, @ns0a], [2, @ns0b], [3, @ns0b], [7, @ns0d], [6, @ns0d], [5, @ns0c],
+               [4, @ns0c]].map { |i, s0| [@nd[i], s0, "c#{i}"] })
       # e nets on t2, between a select pair's outer strip and its S0 pair's middle strip
       [[@ns0a, @ns1a, 'e0'], [@ns1a, @ns0b, 'e1'], [@ns0d, @ns1b, 'e3'], [@ns1b, @ns0c, 'e2']].each do |a, b, net|
         xa = strip_via(a, net, t[2]); xb = strip_via(b, net, t[2])
