@@ -237,9 +237,8 @@ def simulate(cn: str, netlists: dict, names: list[str] | None = None, tag: str =
     pre = f"ext{tag}_{cn}"
     for name, (deck, plan) in (truth.cmos_decks(cn, cm, f"{pre}_cmos") if cm else {}).items():
         jobs[name], plans[name] = _swap_header(deck, cn, inc, True), ("cmos", plan)
-    for n, group in truth._groups(sc).items():
-        deck, plan = truth.stscl_deck(cn, group)
-        jobs[f"{pre}_stscl{n}"], plans[f"{pre}_stscl{n}"] = _swap_header(deck, cn, inc, False), ("stscl", plan)
+    for name, (deck, plan) in (truth.stscl_decks(cn, sc, f"{pre}_stscl") if sc else {}).items():
+        jobs[name], plans[name] = _swap_header(deck, cn, inc, False), ("stscl", plan)
     other = {}
     for c in objs:
         if c.kind == "keeper":

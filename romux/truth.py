@@ -60,6 +60,8 @@ def _groups(cells, extra=lambda c: ()):
 
 
 CHUNK = 256    # states per deck: a mux8's 2048 states run as 8 decks in parallel
+STSCL_CHUNK = 64   # an STSCL state costs ~0.25 s (schematic) to ~1 s (extracted R+C): an
+                   # sclmux8's 2048 states as 32 decks; 256 of them extracted overran 600 s on a busy machine
 
 
 def cmos_deck(cn, cells, ks=None):
@@ -117,7 +119,7 @@ def keeper_deck(cn):
     return "\n".join(d) + "\n"
 
 
-def stscl_deck(cn, cells):
+def stscl_deck(cn, cells, ks=None):
     c0 = corner(cn)
     vdd, op = c0["vdd"], stscl_op()
     lo = vdd - op["v_sw"]
@@ -140,7 +142,7 @@ def stscl_deck(cn, cells):
                 body.append(f"V{i}_{p} {_node(i, p)} 0 {vdd}")
         plans.append((i, c, states))
     nmax = max(len(s) for _, _, s in plans)
-    for k in range(nmax):
+    for k in (ks if ks is not None else range(nmax)):
         for i, c, states in plans:
             st = states[k % len(states)]
             for p in c.inputs:
@@ -223,6 +225,20 @@ def cmos_decks(cn, cells, pre):
     return out
 
 
+def stscl_decks(cn, cells, pre):
+    """{job name: (deck, plan)} of the STSCL truth tables of `cells`, split as cmos_decks: a
+    group of more than STSCL_CHUNK states in decks of STSCL_CHUNK states (an sclmux8's 2048
+    sequential operating points in one deck overran the 600 s deck timeout)."""
+    out = {}
+    for n, group in _groups(cells).items():
+        if n <= STSCL_CHUNK:
+            out[f"{pre}{n}_{cn}"] = stscl_deck(cn, group)
+            continue
+        for k0 in range(0, n, STSCL_CHUNK):
+            out[f"{pre}{n}_{k0}_{cn}"] = stscl_deck(cn, group, range(k0, k0 + STSCL_CHUNK))
+    return out
+
+
 def _merge(into: dict, got: dict):
     """Add one deck's collected cells to `into`; a chunk of a large group keeps the rows it solved."""
     for cell, v in got.items():
@@ -241,8 +257,8 @@ def _simulate(cn: str) -> dict:
     jobs, plans = {f"keeper_{cn}": keeper_deck(cn)}, {}
     for name, (deck, plan) in cmos_decks(cn, cmos_cells(), "truth_cmos").items():
         jobs[name], plans[name] = deck, plan
-    for n, group in _groups(stscl_cells()).items():
-        jobs[f"truth_stscl{n}_{cn}"], plans[f"truth_stscl{n}_{cn}"] = stscl_deck(cn, group)
+    for name, (deck, plan) in stscl_decks(cn, stscl_cells(), "truth_stscl").items():
+        jobs[name], plans[name] = deck, plan
     runs = run_many(jobs)
     out = {"corner": cn, "vdd": vdd, "v_sw": stscl_op()["v_sw"], "errors": {},
            "cmos": {}, "stscl": {}}
