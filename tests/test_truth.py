@@ -57,3 +57,20 @@ def test_keeper_holds(corner, truth_results):
     vdd = truth_results[corner]["vdd"]
     assert k["zmin"] > 0.9 * vdd, f"keeper lost the 1 while both drivers were off: min {k['zmin']:.3f} V"
     assert k["zmax"] < 0.1 * vdd, f"keeper lost the 0 while both drivers were off: max {k['zmax']:.3f} V"
+
+
+def test_stscl_decks_split_large_groups():
+    """An STSCL group of more than STSCL_CHUNK states (sclmux8: 2048) runs as decks of
+    STSCL_CHUNK states that together solve each state once; smaller groups keep one deck."""
+    import re
+    from romux import truth
+    decks = truth.stscl_decks("typ", truth.stscl_cells(), "t")
+    big = {n: d for n, d in decks.items() if n.startswith("t2048_")}
+    assert len(big) == 2048 // truth.STSCL_CHUNK
+    seen = []
+    for deck, plan in big.values():
+        assert [c.name for _, c, _ in plan] == ["romux_sclmux8"]
+        seen += [int(k) for k in re.findall(r"^echo RES (\d+):0:X_P ", deck, re.M)]
+    assert sorted(seen) == list(range(2048))
+    small = [n for n in decks if not n.startswith("t2048_")]
+    assert all(re.fullmatch(r"t\d+_typ", n) for n in small), small
