@@ -109,11 +109,14 @@ def page(cell: str, libs: dict, macros: dict, png: Path | None) -> tuple[str, di
         cr, cf = caps.get(p, (None, None))
         L.append(f"| {p} | {c.dirs[p]} | {'' if cr is None else _fmt(cr * 1e3)} | {'' if cf is None else _fmt(cf * 1e3)} |")
     L += ["", "## Standby leakage per input state", "", "| state | typ (pA) | slow (pA) |", "|---|---|---|"]
-    lk = {cn: {str(r["state"]): r["total"] for r in leak.results(cn)["cells"].get(cell, {}).get("rows", [])}
-          for cn in ("typ", "slow")}
-    for st in lk["typ"]:
-        name = " ".join(f"{k}={v}" for k, v in eval(st).items()) or "-"
-        L.append(f"| {name} | {lk['typ'][st] * 1e12:.4g} | {lk['slow'].get(st, float('nan')) * 1e12:.4g} |")
+    rows = {cn: leak.results(cn)["cells"].get(cell, {}).get("rows", []) for cn in ("typ", "slow")}
+    slow = {str(r["state"]): r["total"] for r in rows["slow"]}
+    typ, note = leak.shown(rows["typ"])         # a cell of many states: its highest at typ
+    for r in typ:
+        name = " ".join(f"{k}={v}" for k, v in r["state"].items()) or "-"
+        L.append(f"| {name} | {r['total'] * 1e12:.4g} | {slow.get(str(r['state']), float('nan')) * 1e12:.4g} |")
+    if note:
+        L += ["", f"typ: {note}."]
     data = {"cell": cell, "timing": []}
     if cmos and K.arcs(cell) and K.arcs(cell)[0]["type"] != "capacitance":
         rows = _timing_rows(libs["typ"], cell)

@@ -261,6 +261,21 @@ def results(cn: str) -> dict:
     return out
 
 
+TABLE_MAX, TABLE_TOP = 64, 8   # a printed per-state table: every state up to TABLE_MAX, else the TABLE_TOP highest
+
+
+def shown(rows):
+    """The rows a printed per-state table lists and a note on the rest: every state of a cell
+    with at most TABLE_MAX of them; else its TABLE_TOP highest, the note giving the count and
+    the min, mean and max (every state stays in build/leak/<corner>.json)."""
+    if len(rows) <= TABLE_MAX:
+        return rows, ""
+    tot = [r["total"] for r in rows]
+    top = sorted(rows, key=lambda r: r["total"], reverse=True)[:TABLE_TOP]
+    return top, (f"{len(rows)} states, the {TABLE_TOP} highest shown; min {min(tot) * 1e12:.4g}, "
+                 f"mean {sum(tot) / len(tot) * 1e12:.4g}, max {max(tot) * 1e12:.4g} pA")
+
+
 def sample(sts):
     """The states a re-run re-solves: first, middle and last."""
     idx = sorted({0, len(sts) // 2, len(sts) - 1})

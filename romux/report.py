@@ -21,6 +21,7 @@ ROWS = [
     ("tri-state inverter pair + keeper", "bench_tinvmux2"), ("STSCL mux2 (+1/16 bias cell)", "romux_sclmux2"),
     ("kit mux2", "sg13g2_mux2_1"), ("TG mux4", "romux_tgmux4_1"),
     ("STSCL mux4 (+1/16 bias cell)", "romux_sclmux4"), ("kit mux4", "sg13g2_mux4_1"),
+    ("STSCL mux8 (+1/16 bias cell)", "romux_sclmux8"), ("kit 8:1 (two mux4_1 + mux2_1)", "bench_kitmux8"),
     ("tri-state buffer", "romux_tbufn_1"), ("tri-state inverter", "romux_tinvn_1"),
     ("kit tri-state buffer", "sg13g2_ebufn_2"),
     ("power-gated tri-state buffer", "romux_pgtbufn_1"), ("power-gated tri-state buffer, drive 2", "romux_pgtbufn_2"),
@@ -197,9 +198,12 @@ def write(lk, dyn, tr, post=()):
     for cn in leak.LEAK_CORNERS:
         S += [f"## {cn}", "", "| cell | state | I_VDD | I_in | total |", "|---|---|---|---|---|"]
         for name, s in lk[cn]["cells"].items():
-            for r in s["rows"]:
+            rows, note = leak.shown(s["rows"])
+            for r in rows:
                 st = " ".join(f"{k}={v}" for k, v in r["state"].items()) or "-"
                 S.append(f"| {name} | {st} | {_pa(r['i_vdd'])} | {_pa(r['i_in'])} | {_pa(r['total'])} |")
+            if note:
+                S.append(f"| {name} | ({note}) | | | |")
         S.append("")
     (REPORT / "leakage_states.md").write_text("\n".join(S))
 

@@ -1,11 +1,11 @@
-"""The STSCL row (issue 9, item 3): sclbias, c2scl, sclmux2, sclmux4, scl2c abutted in one
+"""The STSCL row (issue 9, item 3): sclbias, c2scl, sclmux2, sclmux4, sclmux8, scl2c abutted in one
 double-height row, and the chain they make.
 
 Netlists are written from the cell list and the cells' records (cells/*/*.yaml), never from
 layout:
 - row_cdl(): the LVS reference of the abutted row: only the nets abutment makes (rails and bias
   tracks) are shared; every other pin is its own port I<k>_<pin> (the row is not routed).
-- chain_spice(): the chain wired as a circuit: c2scl -> sclmux2 (A0) -> sclmux4 (A0) -> scl2c,
+- chain_spice(): the chain wired as a circuit: c2scl -> sclmux2 (A0) -> sclmux4 (A0) -> sclmux8 (A0) -> scl2c,
   biased by sclbias; the other inputs are ports the bench holds.
 
     python -m romux.scl_row [typ slow]    # the chain bench (ngspice), one deck per corner
@@ -18,9 +18,9 @@ from . import cells as C
 from .ngspice import corner, header, run_many, stscl_op, SimError
 from .paths import BUILD
 
-ROW = ["romux_sclbias", "romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_scl2c"]
+ROW = ["romux_sclbias", "romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_sclmux8", "romux_scl2c"]
 ABUT = ("power", "ground", "bias")          # pin kinds abutment joins along the row
-CHAIN = ["romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_scl2c"]
+CHAIN = ["romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_sclmux8", "romux_scl2c"]
 
 
 def _cells(names):
@@ -106,8 +106,10 @@ def chain_spice(names=CHAIN, top="romux_scl_chain") -> tuple[str, list[str]]:
     return "\n".join([f".SUBCKT {top} {' '.join(ports)}"] + lines + [".ENDS", ""]), held
 
 
-# bench timing (s): SLEEP falls (reference on) at T_WAKE; IN rises at T_UP, falls at T_DOWN
-T_WAKE, T_UP, T_DOWN, T_STOP = 2e-6, 10e-6, 30e-6, 50e-6
+# bench timing (s): SLEEP falls (reference on) at T_WAKE; IN rises at T_UP, falls at T_DOWN.
+# The chain wakes in 8.0-8.3 us (typ, slow: sclmux8's deep stack is the last to settle), so
+# IN waits 18 us after SLEEP falls.
+T_WAKE, T_UP, T_DOWN, T_STOP = 2e-6, 20e-6, 40e-6, 60e-6
 SLEW = 100e-12
 
 
@@ -116,7 +118,9 @@ def chain_deck(cn: str, fault: str | None = None) -> str:
     vdd, op = corner(cn)["vdd"], stscl_op()
     lo = vdd - op["v_sw"]
     sub, held = chain_spice()
-    lines = [header(cn, "STSCL chain c2scl -> sclmux2 -> sclmux4 -> scl2c", kit_cells=False), sub,
+    last = len(CHAIN) - 2                # the last STSCL stage (its output feeds scl2c)
+    title = "STSCL chain " + " -> ".join(n.removeprefix("romux_") for n in CHAIN)
+    lines = [header(cn, title, kit_cells=False), sub,
              f"VDD vdd 0 {vdd}",
              f"IREF vdd iref PWL(0 0 {T_WAKE} 0 {T_WAKE + 1e-9} {op['i_tail']})",
              f"VSW vsw 0 {lo}",
@@ -127,7 +131,7 @@ def chain_deck(cn: str, fault: str | None = None) -> str:
     lines.append(f"XC in out sl iref vsw vdd 0 {' '.join(held)} romux_scl_chain")
     lines.append("Cout out 0 10f")
     probes = {"sleep": T_WAKE * 0.75, "awake0": T_UP * 0.95, "one": T_DOWN * 0.98, "zero": T_STOP * 0.98}
-    ctrl = [f"tran 20n {T_STOP} 0 50n", "let dd = v(xc.n2_x_p) - v(xc.n2_x_n)"]
+    ctrl = [f"tran 20n {T_STOP} 0 50n", f"let dd = v(xc.n{last}_x_p) - v(xc.n{last}_x_n)"]
     for k, t in probes.items():
         ctrl += [f"meas tran out_{k} find v(out) at={t}",
                  f"meas tran d_{k} find dd at={t}",
@@ -152,7 +156,7 @@ def chain_verdict(cn: str, r: dict) -> list[str]:
     if not r.get("out:sleep", 1) < 0.1 * vdd:
         bad.append(f"OUT not 0 while asleep ({r.get('out:sleep')})")
     if not r.get("d:awake0", 0) <= -0.8 * vsw:
-        bad.append(f"sclmux4 not settled to 0 after waking ({r.get('d:awake0')} V)")
+        bad.append(f"{CHAIN[-2].removeprefix('romux_')} not settled to 0 after waking ({r.get('d:awake0')} V)")
     if not r.get("out:awake0", 1) < 0.1 * vdd:
         bad.append(f"OUT not 0 after waking ({r.get('out:awake0')})")
     if not r.get("out:one", 0) > 0.9 * vdd:
