@@ -486,8 +486,8 @@ module romux_tinvn_2 (A, TE_B, Y, VDD, VSS);
   inout VSS;
   notif0 (Y, A, TE_B);
   specify
-    (A => Y) = (0.0756:0.0756:0.1098);   // data-arc figure of the delay bench
-    (TE_B => Y) = (0.0756:0.0756:0.1098);   // same figure as the data arc (bench measures that one)
+    (A => Y) = (0.0810:0.0810:0.1189);   // data-arc figure of the delay bench
+    (TE_B => Y) = (0.0810:0.0810:0.1189);   // same figure as the data arc (bench measures that one)
   endspecify
 endmodule
 
