@@ -277,7 +277,7 @@ to a signed-off GDS in `build/block/`:
   an even CoreSite row, so its VSS rails sit on VSS follow-pins).
 
 STSCL row in the block: the wrapper wires `scl_row.chain_nets()` (a registered data bit into
-c2scl A, through sclmux2 and sclmux4, scl2c X one more input of the registered parity; SLEEP of
+c2scl A, through sclmux2, sclmux4 and sclmux8, scl2c X one more input of the registered parity; SLEEP of
 sclbias and scl2c from a registered block input; IREF and VSW block ports routed to the bias
 cell; one kit tie per held input at `scl_row.held_level`, every input on its own nets); the
 STSCL cells are black boxes to
