@@ -108,15 +108,31 @@ def keeper_deck(cn):
     return "\n".join(d) + "\n"
 
 
+BIAS = ("VBN1", "VBN2", "VBP")
+
+
+def _hold_bias(tag=""):
+    """Solve the circuit, then hold each gate bias line at the bias cell's output, echoed as
+    RES <tag><line> (in the operating point's plot: a later sweep's plot does not see it)."""
+    out = ["op"]
+    for b in BIAS:
+        out += [f"let h = v({b.lower()[1:]})", f"alter VH{b} = $&h", f"echo RES {tag}{b} $&h"]
+    return out
+
+
 def stscl_deck(cn, cells):
     c0 = corner(cn)
     vdd, op = c0["vdd"], stscl_op()
     lo = vdd - op["v_sw"]
     body = [header(cn, "STSCL truth tables", kit_cells=False)]
     body += [c.bench_text for c in cells if c.bench_text]
+    # the bias cell's outputs (bn1 bn2 bp) reach the gates' bias pins through ideal sources set
+    # to them by an operating point of the bias cell alone: the gates draw gate leakage only from
+    # these lines, and the bias loop, solved once, no longer re-converges at every state (Newton
+    # took about twice the iterations with the loop in every point)
     body += [f"VDD VDD 0 {vdd}", f"IREF VDD iref {op['i_tail']}", f"VSW vsw 0 {lo}",
-             "VSL sleep 0 0", "XB iref vsw sleep VBN1 VBN2 VBP VDD 0 romux_sclbias",
-             sweep.index_source()]
+             "VSL sleep 0 0", "XB iref vsw sleep bn1 bn2 bp VDD 0 romux_sclbias",
+             *(f"VH{b} {b} 0 0" for b in BIAS), sweep.index_source()]
     plans, reads = [], []
     for i, c in enumerate(cells):
         names, states = _states(c)
@@ -136,13 +152,10 @@ def stscl_deck(cn, cells):
         reads += [(i, o, f"v({_node(i, o)})") for o in c.outputs]
         reads.append((i, "ITAIL", f"-i(VG{i})"))
         plans.append((i, c, states))
-    ctrl = sweep.control(max(len(s) for _, _, s in plans), reads)
-    ctrl += ["let b = vbp[0]", "echo RES VBP $&b", "let b = vbn1[0]", "echo RES VBN1 $&b",
-             "let b = vbn2[0]", "echo RES VBN2 $&b",
-             f"alter VSL = {vdd}", "alter IREF = 0", "op"]
+    ctrl = _hold_bias() + sweep.control(max(len(s) for _, _, s in plans), reads)
+    ctrl += [f"alter VSL = {vdd}", "alter IREF = 0"] + _hold_bias("sleep:") + ["op"]
     for i, c, _ in plans:
         ctrl += [f"let s{i} = -i(VG{i})", f"echo RES sleep:{i}:ITAIL $&s{i}"]
-    ctrl += ["echo RES sleep:VBN1 $&vbn1", "echo RES sleep:VBN2 $&vbn2"]
     body.append(".control\n" + "\n".join(ctrl) + "\necho RES DONE 1\n.endc\n.end\n")
     return "\n".join(body), plans
 
