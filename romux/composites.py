@@ -1,7 +1,7 @@
 """Composite rivals measured as used: tri-state drivers sharing one node with a keeper.
 
 They are bench-level subcircuits, not library cells (bench_kitmux8 is the kit's 8:1, two
-sg13g2_mux4_1 and a sg13g2_mux2_1, measured beside romux_sclmux8): two romux_tbufn_1 (or tinvn_1) on a
+sg13g2_mux4_1 and a sg13g2_mux2_1, measured beside romux_tgmux8): two romux_tbufn_1 (or tinvn_1) on a
 shared node Z with romux_keeper_1 form a mux2. The enables are decoded from S by a bench
 inverter (a minimum sg13_lv inverter), counted with the composite.
 """
@@ -44,6 +44,7 @@ COMPOSITES = {
     c.name: c for c in (
         _composite("bench_tbufmux2", "romux_tbufn_1", "A1 if S else A0"),
         _composite("bench_tinvmux2", "romux_tinvn_1", "1 - (A1 if S else A0)"),
-        _kit_mux8(),
+        # _kit_mux8() joins when romux_tgmux8 does (cells/tgmux8/tgmux8.yaml.wip): its 2048
+        # states need the chunked truth decks and a leakage run not yet proven within the timeouts
     )
 }

@@ -21,7 +21,6 @@ ROWS = [
     ("tri-state inverter pair + keeper", "bench_tinvmux2"), ("STSCL mux2 (+1/16 bias cell)", "romux_sclmux2"),
     ("kit mux2", "sg13g2_mux2_1"), ("TG mux4", "romux_tgmux4_1"),
     ("STSCL mux4 (+1/16 bias cell)", "romux_sclmux4"), ("kit mux4", "sg13g2_mux4_1"),
-    ("STSCL mux8 (+1/16 bias cell)", "romux_sclmux8"), ("kit 8:1 (two mux4_1 + mux2_1)", "bench_kitmux8"),
     ("tri-state buffer", "romux_tbufn_1"), ("tri-state inverter", "romux_tinvn_1"),
     ("kit tri-state buffer", "sg13g2_ebufn_2"),
     ("power-gated tri-state buffer", "romux_pgtbufn_1"), ("power-gated tri-state buffer, drive 2", "romux_pgtbufn_2"),

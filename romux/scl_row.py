@@ -1,11 +1,11 @@
-"""The STSCL row (issue 9, item 3): sclbias, c2scl, sclmux2, sclmux4, sclmux8, scl2c abutted in one
+"""The STSCL row (issue 9, item 3): sclbias, c2scl, sclmux2, sclmux4, scl2c abutted in one
 double-height row, and the chain they make.
 
 Netlists are written from the cell list and the cells' records (cells/*/*.yaml), never from
 layout:
 - row_cdl(): the LVS reference of the abutted row: only the nets abutment makes (rails and bias
   tracks) are shared; every other pin is its own port I<k>_<pin> (the row is not routed).
-- chain_spice(): the chain wired as a circuit: c2scl -> sclmux2 (A0) -> sclmux4 (A0) -> sclmux8 (A0) -> scl2c,
+- chain_spice(): the chain wired as a circuit: c2scl -> sclmux2 (A0) -> sclmux4 (A0) -> scl2c,
   biased by sclbias; the other inputs are ports the bench holds.
 
     python -m romux.scl_row [typ slow]    # the chain bench (ngspice), one deck per corner
@@ -18,9 +18,9 @@ from . import cells as C
 from .ngspice import corner, header, run_many, stscl_op, SimError
 from .paths import BUILD
 
-ROW = ["romux_sclbias", "romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_sclmux8", "romux_scl2c"]
+ROW = ["romux_sclbias", "romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_scl2c"]
 ABUT = ("power", "ground", "bias")          # pin kinds abutment joins along the row
-CHAIN = ["romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_sclmux8", "romux_scl2c"]
+CHAIN = ["romux_c2scl", "romux_sclmux2", "romux_sclmux4", "romux_scl2c"]
 
 
 def _cells(names):
@@ -106,10 +106,8 @@ def chain_spice(names=CHAIN, top="romux_scl_chain") -> tuple[str, list[str]]:
     return "\n".join([f".SUBCKT {top} {' '.join(ports)}"] + lines + [".ENDS", ""]), held
 
 
-# bench timing (s): SLEEP falls (reference on) at T_WAKE; IN rises at T_UP, falls at T_DOWN.
-# The chain wakes in 8.0-8.3 us (typ, slow: sclmux8's deep stack is the last to settle), so
-# IN waits 18 us after SLEEP falls.
-T_WAKE, T_UP, T_DOWN, T_STOP = 2e-6, 20e-6, 40e-6, 60e-6
+# bench timing (s): SLEEP falls (reference on) at T_WAKE; IN rises at T_UP, falls at T_DOWN
+T_WAKE, T_UP, T_DOWN, T_STOP = 2e-6, 10e-6, 30e-6, 50e-6
 SLEW = 100e-12
 
 

@@ -48,7 +48,6 @@ One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 
 | romux_keeper_1 | bus keeper | Z VDD VSS |
 | romux_sclmux2 | STSCL X = S ? A1 : A0 | A0_P A0_N A1_P A1_N S_P S_N X_P X_N VBN1 VBN2 VBP VDD VSS |
 | romux_sclmux4 | STSCL X = A[S1S0] | A0_P .. A3_N S0_P S0_N S1_P S1_N X_P X_N VBN1 VBN2 VBP VDD VSS |
-| romux_sclmux8 | STSCL X = A[S2S1S0], one tail (headroom: `report/sclmux8_headroom.md`) | A0_P .. A7_N S0_P .. S2_N X_P X_N VBN1 VBN2 VBP VDD VSS |
 | romux_sclbias | bias: IREF (reference current in), VSW (= VDD - V_SW), SLEEP (high = standby) -> VBN1 VBN2 VBP | IREF VSW SLEEP VBN1 VBN2 VBP VDD VSS |
 | romux_c2scl | CMOS A -> STSCL X | A X_P X_N VBN1 VBN2 VBP VDD VSS |
 | romux_scl2c | STSCL A -> CMOS X; SLEEP high forces X=0 while the tails are off | A_P A_N SLEEP X VBN1 VBN2 VDD VSS |
@@ -130,13 +129,14 @@ bottom edges. The NMOS tree is split over both halves; nets joining the halves g
 the tail is a stepped island (`Cell#island ws:`: the minimum-length MT2 narrow over the long,
 wide MT1, the step in their uncontacted node), minimum-length select gates sit in long
 diffusions (`sd_ext:`) so their pads and pins keep the tracks the routing needs.
-romux_sclmux8 (an `SCLMux4` subclass) puts the tail and the X_N load over the S2 pair in the
+romux_sclmux8 (parked, `cells/sclmux8/*.wip`: laid, kit DRC and LVS clean, but its 2048 STSCL
+states do not fit the CI time; an `SCLMux4` subclass) puts the tail and the X_N load over the S2 pair in the
 middle, the A0..A3 tree left and the A4..A7 tree right (islands in mirror order), the X_P load over
 S0A's long diffusion at the left keep-out; the second S1 pair takes S1_N/S1_P from the first
 pair's pads over two nested GatPoly bars above the lower pad row, so no Metal2 track carries S1
 across the middle; f0/f1 (S1 pairs to S2) run on the Metal2-only t4.
 Sites / area (`make area`, docs/area.md): romux_sclmux2 28 / 101.6 um2 (bound 60, tech/area.yaml:
-NOT met at the issue-9 sizes, see docs/stscl_sizing.md), romux_sclmux4 43 / 156.0, romux_sclmux8 78 / 283.0,
+NOT met at the issue-9 sizes, see docs/stscl_sizing.md), romux_sclmux4 43 / 156.0, (parked) romux_sclmux8 78 / 283.0,
 romux_c2scl 26 / 94.4, romux_scl2c 24 / 87.1, romux_sclbias 70 / 254.0 um2. c2scl's complement inverter and scl2c's mirrors and
 inverters sit in a VDD well that matches the CMOS band (c2scl: a band at its left edge; scl2c:
 the lower half, stopping above the ntap). The bias tracks VBN1/VBN2/VBP run full width on
@@ -277,7 +277,7 @@ to a signed-off GDS in `build/block/`:
   an even CoreSite row, so its VSS rails sit on VSS follow-pins).
 
 STSCL row in the block: the wrapper wires `scl_row.chain_nets()` (a registered data bit into
-c2scl A, through sclmux2, sclmux4 and sclmux8, scl2c X one more input of the registered parity; SLEEP of
+c2scl A, through sclmux2 and sclmux4, scl2c X one more input of the registered parity; SLEEP of
 sclbias and scl2c from a registered block input; IREF and VSW block ports routed to the bias
 cell; one kit tie per held input at `scl_row.held_level`, every input on its own nets); the
 STSCL cells are black boxes to
