@@ -118,4 +118,35 @@ rp['layers'].each_key do |name|
   end
   puts "merge: #{name}: #{patched} neck patches"
 end
+# Notches (Mn.b inside one polygon): a router wire that ends beside a cell's Metal2 of its own
+# net, offset from it, leaves a slot narrower than the space between the two. Each slot is
+# filled between its two edges, over the stretch where they face each other; the fill must keep
+# the space to every other polygon, else the merge stops, named.
+rp['layers'].each_key do |name|
+  li = out.layer(*tpl['layers'][name])
+  all = RBA::Region.new(t.begin_shapes_rec(li)).merged
+  patched = 0
+  all.notch_check(space, false, RBA::Metrics::Projection).each do |ep|
+    a, b = ep.first, ep.second
+    c = if a.dx.zero? && b.dx.zero?        # vertical edges: the slot runs in y
+          ylo = [[a.y1, a.y2].min, [b.y1, b.y2].min].max
+          yhi = [[a.y1, a.y2].max, [b.y1, b.y2].max].min
+          RBA::Box.new([a.x1, b.x1].min, ylo, [a.x1, b.x1].max, yhi) if yhi > ylo
+        elsif a.dy.zero? && b.dy.zero?
+          xlo = [[a.x1, a.x2].min, [b.x1, b.x2].min].max
+          xhi = [[a.x1, a.x2].max, [b.x1, b.x2].max].min
+          RBA::Box.new(xlo, [a.y1, b.y1].min, xhi, [a.y1, b.y1].max) if xhi > xlo
+        end
+    raise "merge: #{name} notch at #{ep.bbox} is not between two parallel edges" unless c
+    cr = RBA::Region.new(c)
+    own = all.interacting(cr)
+    others = all - own
+    raise "merge: #{name} notch at #{c} cannot be filled (#{own.count} polygons at it)" \
+      unless own.count == 1 && cr.separation_check(others, space).is_empty?
+    t.shapes(li).insert(c)
+    all = (all + cr).merged
+    patched += 1
+  end
+  puts "merge: #{name}: #{patched} notch fills"
+end
 out.write($out)
