@@ -101,6 +101,37 @@ foreach net {VDD VSS} {
   }
 }
 puts "romux-pdn: $cut via stacks' vias removed over romux cells"
+# Every Metal1 follow-pin keeps a via stack to its stripes: a run of romux cells as wide as the
+# core (the STSCL row) takes every stack off its rail, which is then an island (the kit LVS
+# finds VDD or VSS split in two)
+set bare {}
+set blk [ord::get_db_block]
+set um [$blk getDbUnitsPerMicron]
+foreach net {VDD VSS} {
+  set rails {}
+  set vias {}
+  foreach sw [[$blk findNet $net] getSWires] {
+    foreach sb [$sw getWires] {
+      if {[$sb isVia]} {
+        lappend vias $sb
+      } elseif {[[$sb getTechLayer] getName] eq "Metal1"} {
+        lappend rails $sb
+      }
+    }
+  }
+  foreach r $rails {
+    set held 0
+    foreach v $vias {
+      if {[$v xMax] > [$r xMin] && [$v xMin] < [$r xMax] && [$v yMax] > [$r yMin] && [$v yMin] < [$r yMax]} {
+        set held 1
+        break
+      }
+    }
+    if {!$held} { lappend bare "$net y=[expr {double([$r yMin] + [$r yMax]) / 2 / $um}]" }
+  }
+}
+puts "romux-pdn: follow-pins without a via stack: [expr {[llength $bare] ? $bare : 0}]"
+if {[llength $bare]} { exit 2 }
 
 set cp [catch {check_placement -verbose} msg]
 puts "romux-check-placement: [expr {$cp ? "FAIL $msg" : "clean"}]"
