@@ -6,22 +6,16 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 
 | cell | state | I_VDD | I_in | total |
 |---|---|---|---|---|
-| bench_tbufmux2 | A0=0 A1=0 S=0 | 277.9 | 0.0 | 277.9 |
-| bench_tbufmux2 | A0=0 A1=0 S=1 | 276.0 | 26.1 | 302.1 |
-| bench_tbufmux2 | A0=0 A1=1 S=0 | 320.4 | 12.6 | 332.9 |
-| bench_tbufmux2 | A0=0 A1=1 S=1 | 270.6 | 37.7 | 308.2 |
-| bench_tbufmux2 | A0=1 A1=0 S=0 | 271.5 | 12.6 | 284.0 |
-| bench_tbufmux2 | A0=1 A1=0 S=1 | 318.5 | 38.6 | 357.1 |
-| bench_tbufmux2 | A0=1 A1=1 S=0 | 268.3 | 25.1 | 293.4 |
-| bench_tbufmux2 | A0=1 A1=1 S=1 | 267.4 | 50.2 | 317.6 |
-| bench_tinvmux2 | A0=0 A1=0 S=0 | 202.9 | 0.0 | 202.9 |
-| bench_tinvmux2 | A0=0 A1=0 S=1 | 201.9 | 25.1 | 227.0 |
-| bench_tinvmux2 | A0=0 A1=1 S=0 | 197.4 | 20.2 | 217.6 |
-| bench_tinvmux2 | A0=0 A1=1 S=1 | 243.8 | 47.0 | 290.7 |
-| bench_tinvmux2 | A0=1 A1=0 S=0 | 245.6 | 20.9 | 266.5 |
-| bench_tinvmux2 | A0=1 A1=0 S=1 | 196.5 | 45.3 | 241.8 |
-| bench_tinvmux2 | A0=1 A1=1 S=0 | 194.6 | 41.1 | 235.7 |
-| bench_tinvmux2 | A0=1 A1=1 S=1 | 192.7 | 67.2 | 259.9 |
+| romux_keeper_1 | Z=0 | 36.5 | 0.0 | 36.5 |
+| romux_keeper_1 | Z=1 | 22.1 | 22.0 | 44.1 |
+| romux_c2scl | A=0 | 28.8 | 0.0 | 28.8 |
+| romux_c2scl | A=1 | 40.4 | 12.6 | 53.0 |
+| romux_scl2c | A=0 | 121.0 | 1.0 | 122.1 |
+| romux_scl2c | A=1 | 121.0 | 1.0 | 122.1 |
+| romux_sclbias | IREF=0 VSW=0 | 31.6 | 22.3 | 53.9 |
+| romux_sclbias | IREF=0 VSW=1 | 31.6 | 22.3 | 53.9 |
+| romux_sclbias | IREF=1 VSW=0 | 31.6 | 22.3 | 53.9 |
+| romux_sclbias | IREF=1 VSW=1 | 31.6 | 22.3 | 53.9 |
 | romux_aoimux2_1 | A0=0 A1=0 S=0 | 174.6 | 0.0 | 174.6 |
 | romux_aoimux2_1 | A0=0 A1=0 S=1 | 164.1 | 12.6 | 176.6 |
 | romux_aoimux2_1 | A0=0 A1=1 S=0 | 171.2 | 20.2 | 191.5 |
@@ -46,8 +40,6 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_aoimux2_4 | A0=1 A1=0 S=1 | 359.2 | 12.6 | 371.8 |
 | romux_aoimux2_4 | A0=1 A1=1 S=0 | 243.8 | 42.5 | 286.2 |
 | romux_aoimux2_4 | A0=1 A1=1 S=1 | 264.8 | 75.0 | 339.8 |
-| romux_c2scl | A=0 | 28.8 | 0.0 | 28.8 |
-| romux_c2scl | A=1 | 40.4 | 12.6 | 53.0 |
 | romux_fsmux2_1 | A0=0 A1=0 S=0 | 28.8 | 0.0 | 28.8 |
 | romux_fsmux2_1 | A0=0 A1=0 S=1 | 24.4 | 4.3 | 28.6 |
 | romux_fsmux2_1 | A0=0 A1=1 S=0 | 27.4 | 0.0 | 27.4 |
@@ -64,119 +56,6 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_fsmux2_2 | A0=1 A1=0 S=1 | 47.7 | 4.3 | 52.0 |
 | romux_fsmux2_2 | A0=1 A1=1 S=0 | 37.0 | 4.4 | 41.4 |
 | romux_fsmux2_2 | A0=1 A1=1 S=1 | 34.4 | 8.6 | 43.0 |
-| romux_keeper_1 | - | 36.5 | 0.0 | 36.5 |
-| romux_pgtbufn_1 | A=0 TE_B=0 Z=0 | 34.1 | 3.4 | 37.5 |
-| romux_pgtbufn_1 | A=0 TE_B=0 Z=1 | 28.6 | 7.2 | 35.8 |
-| romux_pgtbufn_1 | A=0 TE_B=1 Z=0 | 34.2 | 16.5 | 50.7 |
-| romux_pgtbufn_1 | A=0 TE_B=1 Z=1 | 28.7 | 20.3 | 49.0 |
-| romux_pgtbufn_1 | A=1 TE_B=0 Z=0 | 23.4 | 16.5 | 39.9 |
-| romux_pgtbufn_1 | A=1 TE_B=0 Z=1 | 17.9 | 20.3 | 38.1 |
-| romux_pgtbufn_1 | A=1 TE_B=1 Z=0 | 23.4 | 28.4 | 51.8 |
-| romux_pgtbufn_1 | A=1 TE_B=1 Z=1 | 17.9 | 32.2 | 50.1 |
-| romux_pgtbufn_2 | A=0 TE_B=0 Z=0 | 35.0 | 3.4 | 38.5 |
-| romux_pgtbufn_2 | A=0 TE_B=0 Z=1 | 28.6 | 9.8 | 38.3 |
-| romux_pgtbufn_2 | A=0 TE_B=1 Z=0 | 35.1 | 16.5 | 51.6 |
-| romux_pgtbufn_2 | A=0 TE_B=1 Z=1 | 28.7 | 22.8 | 51.5 |
-| romux_pgtbufn_2 | A=1 TE_B=0 Z=0 | 24.3 | 16.5 | 40.8 |
-| romux_pgtbufn_2 | A=1 TE_B=0 Z=1 | 17.9 | 22.8 | 40.7 |
-| romux_pgtbufn_2 | A=1 TE_B=1 Z=0 | 24.3 | 28.4 | 52.8 |
-| romux_pgtbufn_2 | A=1 TE_B=1 Z=1 | 17.9 | 34.8 | 52.7 |
-| romux_scl2c | A=0 | 121.0 | 1.0 | 122.1 |
-| romux_scl2c | A=1 | 121.0 | 1.0 | 122.1 |
-| romux_sclbias | IREF=0 VSW=0 | 31.6 | 22.3 | 53.9 |
-| romux_sclbias | IREF=0 VSW=1 | 31.6 | 22.3 | 53.9 |
-| romux_sclbias | IREF=1 VSW=0 | 31.6 | 22.3 | 53.9 |
-| romux_sclbias | IREF=1 VSW=1 | 31.6 | 22.3 | 53.9 |
-| romux_sclmux2 | A0=0 A1=0 S=0 | 7.0 | 0.1 | 7.1 |
-| romux_sclmux2 | A0=0 A1=0 S=1 | 7.0 | 0.1 | 7.1 |
-| romux_sclmux2 | A0=0 A1=1 S=0 | 7.0 | 0.1 | 7.1 |
-| romux_sclmux2 | A0=0 A1=1 S=1 | 7.0 | 0.1 | 7.1 |
-| romux_sclmux2 | A0=1 A1=0 S=0 | 7.0 | 0.1 | 7.1 |
-| romux_sclmux2 | A0=1 A1=0 S=1 | 7.0 | 0.1 | 7.1 |
-| romux_sclmux2 | A0=1 A1=1 S=0 | 7.0 | 0.1 | 7.1 |
-| romux_sclmux2 | A0=1 A1=1 S=1 | 7.0 | 0.1 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
-| romux_tbufn_1 | A=0 TE_B=0 Z=0 | 121.0 | 0.0 | 121.0 |
-| romux_tbufn_1 | A=0 TE_B=1 Z=0 | 85.7 | 13.5 | 99.3 |
-| romux_tbufn_1 | A=0 TE_B=1 Z=1 | 74.1 | 28.8 | 102.8 |
-| romux_tbufn_1 | A=1 TE_B=0 Z=1 | 71.5 | 44.5 | 116.0 |
-| romux_tbufn_1 | A=1 TE_B=1 Z=0 | 128.2 | 26.1 | 154.3 |
-| romux_tbufn_1 | A=1 TE_B=1 Z=1 | 83.1 | 29.1 | 112.2 |
-| romux_tbufn_2 | A=0 TE_B=0 Z=0 | 201.0 | 0.0 | 201.0 |
-| romux_tbufn_2 | A=0 TE_B=1 Z=0 | 118.2 | 14.5 | 132.7 |
-| romux_tbufn_2 | A=0 TE_B=1 Z=1 | 94.8 | 45.0 | 139.9 |
-| romux_tbufn_2 | A=1 TE_B=0 Z=1 | 88.7 | 75.9 | 164.6 |
-| romux_tbufn_2 | A=1 TE_B=1 Z=0 | 190.5 | 27.0 | 217.5 |
-| romux_tbufn_2 | A=1 TE_B=1 Z=1 | 100.3 | 33.1 | 133.4 |
-| romux_tbufn_4 | A=0 TE_B=0 Z=0 | 360.9 | 0.0 | 360.9 |
-| romux_tbufn_4 | A=0 TE_B=1 Z=0 | 183.2 | 16.5 | 199.7 |
-| romux_tbufn_4 | A=0 TE_B=1 Z=1 | 136.4 | 77.5 | 213.9 |
-| romux_tbufn_4 | A=1 TE_B=0 Z=1 | 123.0 | 138.8 | 261.8 |
-| romux_tbufn_4 | A=1 TE_B=1 Z=0 | 315.0 | 29.0 | 343.9 |
-| romux_tbufn_4 | A=1 TE_B=1 Z=1 | 134.6 | 41.2 | 175.8 |
 | romux_tgmux2_1 | A0=0 A1=0 S=0 | 141.9 | 0.0 | 141.9 |
 | romux_tgmux2_1 | A0=0 A1=0 S=1 | 153.6 | 12.6 | 166.1 |
 | romux_tgmux2_1 | A0=0 A1=1 S=0 | 195.7 | 12.6 | 208.2 |
@@ -201,6 +80,96 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_tgmux2_4 | A0=1 A1=0 S=1 | 407.1 | 25.8 | 432.9 |
 | romux_tgmux2_4 | A0=1 A1=1 S=0 | 234.1 | 25.1 | 259.2 |
 | romux_tgmux2_4 | A0=1 A1=1 S=1 | 232.5 | 50.9 | 283.4 |
+| sg13g2_mux2_1 | A0=0 A1=0 S=0 | 177.4 | 0.0 | 177.4 |
+| sg13g2_mux2_1 | A0=0 A1=0 S=1 | 169.1 | 34.6 | 203.7 |
+| sg13g2_mux2_1 | A0=0 A1=1 S=0 | 172.1 | 0.0 | 172.1 |
+| sg13g2_mux2_1 | A0=0 A1=1 S=1 | 161.0 | 56.3 | 217.3 |
+| sg13g2_mux2_1 | A0=1 A1=0 S=0 | 169.9 | 21.1 | 191.0 |
+| sg13g2_mux2_1 | A0=1 A1=0 S=1 | 163.8 | 34.6 | 198.4 |
+| sg13g2_mux2_1 | A0=1 A1=1 S=0 | 145.5 | 42.2 | 187.7 |
+| sg13g2_mux2_1 | A0=1 A1=1 S=1 | 137.2 | 76.8 | 214.0 |
+| romux_pgtbufn_1 | A=0 TE_B=0 Z=0 | 34.1 | 3.4 | 37.5 |
+| romux_pgtbufn_1 | A=0 TE_B=0 Z=1 | 28.6 | 7.2 | 35.8 |
+| romux_pgtbufn_1 | A=0 TE_B=1 Z=0 | 34.2 | 16.5 | 50.7 |
+| romux_pgtbufn_1 | A=0 TE_B=1 Z=1 | 28.7 | 20.3 | 49.0 |
+| romux_pgtbufn_1 | A=1 TE_B=0 Z=0 | 23.4 | 16.5 | 39.9 |
+| romux_pgtbufn_1 | A=1 TE_B=0 Z=1 | 17.9 | 20.3 | 38.1 |
+| romux_pgtbufn_1 | A=1 TE_B=1 Z=0 | 23.4 | 28.4 | 51.8 |
+| romux_pgtbufn_1 | A=1 TE_B=1 Z=1 | 17.9 | 32.2 | 50.1 |
+| romux_pgtbufn_2 | A=0 TE_B=0 Z=0 | 35.0 | 3.4 | 38.5 |
+| romux_pgtbufn_2 | A=0 TE_B=0 Z=1 | 28.6 | 9.8 | 38.3 |
+| romux_pgtbufn_2 | A=0 TE_B=1 Z=0 | 35.1 | 16.5 | 51.6 |
+| romux_pgtbufn_2 | A=0 TE_B=1 Z=1 | 28.7 | 22.8 | 51.5 |
+| romux_pgtbufn_2 | A=1 TE_B=0 Z=0 | 24.3 | 16.5 | 40.8 |
+| romux_pgtbufn_2 | A=1 TE_B=0 Z=1 | 17.9 | 22.8 | 40.7 |
+| romux_pgtbufn_2 | A=1 TE_B=1 Z=0 | 24.3 | 28.4 | 52.8 |
+| romux_pgtbufn_2 | A=1 TE_B=1 Z=1 | 17.9 | 34.8 | 52.7 |
+| romux_tbufn_1 | A=0 TE_B=0 Z=0 | 121.0 | 0.0 | 121.0 |
+| romux_tbufn_1 | A=0 TE_B=1 Z=0 | 85.7 | 13.5 | 99.3 |
+| romux_tbufn_1 | A=0 TE_B=1 Z=1 | 74.1 | 28.8 | 102.8 |
+| romux_tbufn_1 | A=1 TE_B=0 Z=1 | 71.5 | 44.5 | 116.0 |
+| romux_tbufn_1 | A=1 TE_B=1 Z=0 | 128.2 | 26.1 | 154.3 |
+| romux_tbufn_1 | A=1 TE_B=1 Z=1 | 83.1 | 29.1 | 112.2 |
+| romux_tbufn_2 | A=0 TE_B=0 Z=0 | 201.0 | 0.0 | 201.0 |
+| romux_tbufn_2 | A=0 TE_B=1 Z=0 | 118.2 | 14.5 | 132.7 |
+| romux_tbufn_2 | A=0 TE_B=1 Z=1 | 94.8 | 45.0 | 139.9 |
+| romux_tbufn_2 | A=1 TE_B=0 Z=1 | 88.7 | 75.9 | 164.6 |
+| romux_tbufn_2 | A=1 TE_B=1 Z=0 | 190.5 | 27.0 | 217.5 |
+| romux_tbufn_2 | A=1 TE_B=1 Z=1 | 100.3 | 33.1 | 133.4 |
+| romux_tbufn_4 | A=0 TE_B=0 Z=0 | 360.9 | 0.0 | 360.9 |
+| romux_tbufn_4 | A=0 TE_B=1 Z=0 | 183.2 | 16.5 | 199.7 |
+| romux_tbufn_4 | A=0 TE_B=1 Z=1 | 136.4 | 77.5 | 213.9 |
+| romux_tbufn_4 | A=1 TE_B=0 Z=1 | 123.0 | 138.8 | 261.8 |
+| romux_tbufn_4 | A=1 TE_B=1 Z=0 | 315.0 | 29.0 | 343.9 |
+| romux_tbufn_4 | A=1 TE_B=1 Z=1 | 134.6 | 41.2 | 175.8 |
+| romux_tinvn_1 | A=0 TE_B=0 Z=1 | 38.7 | 31.9 | 70.7 |
+| romux_tinvn_1 | A=0 TE_B=1 Z=0 | 95.5 | 13.5 | 109.0 |
+| romux_tinvn_1 | A=0 TE_B=1 Z=1 | 50.4 | 16.6 | 67.0 |
+| romux_tinvn_1 | A=1 TE_B=0 Z=0 | 79.0 | 20.9 | 99.9 |
+| romux_tinvn_1 | A=1 TE_B=1 Z=0 | 44.4 | 33.8 | 78.2 |
+| romux_tinvn_1 | A=1 TE_B=1 Z=1 | 32.7 | 49.0 | 81.8 |
+| romux_tinvn_2 | A=0 TE_B=0 Z=1 | 56.4 | 63.8 | 120.3 |
+| romux_tinvn_2 | A=0 TE_B=1 Z=0 | 158.2 | 14.5 | 172.7 |
+| romux_tinvn_2 | A=0 TE_B=1 Z=1 | 68.0 | 20.6 | 88.6 |
+| romux_tinvn_2 | A=1 TE_B=0 Z=0 | 137.0 | 41.8 | 178.8 |
+| romux_tinvn_2 | A=1 TE_B=1 Z=0 | 56.1 | 55.0 | 111.1 |
+| romux_tinvn_2 | A=1 TE_B=1 Z=1 | 32.7 | 85.5 | 118.2 |
+| romux_tinvn_4 | A=0 TE_B=0 Z=1 | 90.3 | 126.3 | 216.5 |
+| romux_tinvn_4 | A=0 TE_B=1 Z=0 | 282.2 | 16.4 | 298.6 |
+| romux_tinvn_4 | A=0 TE_B=1 Z=1 | 101.9 | 28.6 | 130.5 |
+| romux_tinvn_4 | A=1 TE_B=0 Z=0 | 254.5 | 85.2 | 339.8 |
+| romux_tinvn_4 | A=1 TE_B=1 Z=0 | 79.4 | 99.2 | 178.6 |
+| romux_tinvn_4 | A=1 TE_B=1 Z=1 | 32.7 | 160.0 | 192.8 |
+| sg13g2_ebufn_2 | A=0 TE_B=0 Z=0 | 267.1 | 0.0 | 267.1 |
+| sg13g2_ebufn_2 | A=0 TE_B=1 Z=0 | 136.6 | 17.6 | 154.2 |
+| sg13g2_ebufn_2 | A=0 TE_B=1 Z=1 | 70.2 | 46.1 | 116.4 |
+| sg13g2_ebufn_2 | A=1 TE_B=0 Z=1 | 146.1 | 84.9 | 231.0 |
+| sg13g2_ebufn_2 | A=1 TE_B=1 Z=0 | 157.8 | 36.5 | 194.3 |
+| sg13g2_ebufn_2 | A=1 TE_B=1 Z=1 | 82.4 | 78.1 | 160.4 |
+| romux_sclmux2 | A0=0 A1=0 S=0 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=0 A1=0 S=1 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=0 A1=1 S=0 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=0 A1=1 S=1 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=1 A1=0 S=0 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=1 A1=0 S=1 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=1 A1=1 S=0 | 7.0 | 0.1 | 7.1 |
+| romux_sclmux2 | A0=1 A1=1 S=1 | 7.0 | 0.1 | 7.1 |
+| bench_tbufmux2 | A0=0 A1=0 S=0 | 277.9 | 0.0 | 277.9 |
+| bench_tbufmux2 | A0=0 A1=0 S=1 | 276.0 | 26.1 | 302.1 |
+| bench_tbufmux2 | A0=0 A1=1 S=0 | 320.4 | 12.6 | 332.9 |
+| bench_tbufmux2 | A0=0 A1=1 S=1 | 270.6 | 37.7 | 308.2 |
+| bench_tbufmux2 | A0=1 A1=0 S=0 | 271.5 | 12.6 | 284.0 |
+| bench_tbufmux2 | A0=1 A1=0 S=1 | 318.5 | 38.6 | 357.1 |
+| bench_tbufmux2 | A0=1 A1=1 S=0 | 268.3 | 25.1 | 293.4 |
+| bench_tbufmux2 | A0=1 A1=1 S=1 | 267.4 | 50.2 | 317.6 |
+| bench_tinvmux2 | A0=0 A1=0 S=0 | 202.9 | 0.0 | 202.9 |
+| bench_tinvmux2 | A0=0 A1=0 S=1 | 201.9 | 25.1 | 227.0 |
+| bench_tinvmux2 | A0=0 A1=1 S=0 | 197.4 | 20.2 | 217.6 |
+| bench_tinvmux2 | A0=0 A1=1 S=1 | 243.8 | 47.0 | 290.7 |
+| bench_tinvmux2 | A0=1 A1=0 S=0 | 245.6 | 20.9 | 266.5 |
+| bench_tinvmux2 | A0=1 A1=0 S=1 | 196.5 | 45.3 | 241.8 |
+| bench_tinvmux2 | A0=1 A1=1 S=0 | 194.6 | 41.1 | 235.7 |
+| bench_tinvmux2 | A0=1 A1=1 S=1 | 192.7 | 67.2 | 259.9 |
 | romux_tgmux4_1 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 230.0 | 0.0 | 230.0 |
 | romux_tgmux4_1 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 241.6 | 12.6 | 254.2 |
 | romux_tgmux4_1 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 241.6 | 12.6 | 254.2 |
@@ -329,38 +298,6 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_tgmux4_2 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 279.2 | 76.0 | 355.2 |
 | romux_tgmux4_2 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 266.0 | 89.2 | 355.2 |
 | romux_tgmux4_2 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 264.4 | 114.9 | 379.4 |
-| romux_tinvn_1 | A=0 TE_B=0 Z=1 | 38.7 | 31.9 | 70.7 |
-| romux_tinvn_1 | A=0 TE_B=1 Z=0 | 95.5 | 13.5 | 109.0 |
-| romux_tinvn_1 | A=0 TE_B=1 Z=1 | 50.4 | 16.6 | 67.0 |
-| romux_tinvn_1 | A=1 TE_B=0 Z=0 | 79.0 | 20.9 | 99.9 |
-| romux_tinvn_1 | A=1 TE_B=1 Z=0 | 44.4 | 33.8 | 78.2 |
-| romux_tinvn_1 | A=1 TE_B=1 Z=1 | 32.7 | 49.0 | 81.8 |
-| romux_tinvn_2 | A=0 TE_B=0 Z=1 | 56.4 | 63.8 | 120.3 |
-| romux_tinvn_2 | A=0 TE_B=1 Z=0 | 158.2 | 14.5 | 172.7 |
-| romux_tinvn_2 | A=0 TE_B=1 Z=1 | 68.0 | 20.6 | 88.6 |
-| romux_tinvn_2 | A=1 TE_B=0 Z=0 | 137.0 | 41.8 | 178.8 |
-| romux_tinvn_2 | A=1 TE_B=1 Z=0 | 56.1 | 55.0 | 111.1 |
-| romux_tinvn_2 | A=1 TE_B=1 Z=1 | 32.7 | 85.5 | 118.2 |
-| romux_tinvn_4 | A=0 TE_B=0 Z=1 | 90.3 | 126.3 | 216.5 |
-| romux_tinvn_4 | A=0 TE_B=1 Z=0 | 282.2 | 16.4 | 298.6 |
-| romux_tinvn_4 | A=0 TE_B=1 Z=1 | 101.9 | 28.6 | 130.5 |
-| romux_tinvn_4 | A=1 TE_B=0 Z=0 | 254.5 | 85.2 | 339.8 |
-| romux_tinvn_4 | A=1 TE_B=1 Z=0 | 79.4 | 99.2 | 178.6 |
-| romux_tinvn_4 | A=1 TE_B=1 Z=1 | 32.7 | 160.0 | 192.8 |
-| sg13g2_ebufn_2 | A=0 TE_B=0 Z=0 | 267.1 | 0.0 | 267.1 |
-| sg13g2_ebufn_2 | A=0 TE_B=1 Z=0 | 136.6 | 17.6 | 154.2 |
-| sg13g2_ebufn_2 | A=0 TE_B=1 Z=1 | 70.2 | 46.1 | 116.4 |
-| sg13g2_ebufn_2 | A=1 TE_B=0 Z=1 | 146.1 | 84.9 | 231.0 |
-| sg13g2_ebufn_2 | A=1 TE_B=1 Z=0 | 157.8 | 36.5 | 194.3 |
-| sg13g2_ebufn_2 | A=1 TE_B=1 Z=1 | 82.4 | 78.1 | 160.4 |
-| sg13g2_mux2_1 | A0=0 A1=0 S=0 | 177.4 | 0.0 | 177.4 |
-| sg13g2_mux2_1 | A0=0 A1=0 S=1 | 169.1 | 34.6 | 203.7 |
-| sg13g2_mux2_1 | A0=0 A1=1 S=0 | 172.1 | 0.0 | 172.1 |
-| sg13g2_mux2_1 | A0=0 A1=1 S=1 | 161.0 | 56.3 | 217.3 |
-| sg13g2_mux2_1 | A0=1 A1=0 S=0 | 169.9 | 21.1 | 191.0 |
-| sg13g2_mux2_1 | A0=1 A1=0 S=1 | 163.8 | 34.6 | 198.4 |
-| sg13g2_mux2_1 | A0=1 A1=1 S=0 | 145.5 | 42.2 | 187.7 |
-| sg13g2_mux2_1 | A0=1 A1=1 S=1 | 137.2 | 76.8 | 214.0 |
 | sg13g2_mux4_1 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 265.4 | 0.0 | 265.4 |
 | sg13g2_mux4_1 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 277.5 | 17.6 | 295.2 |
 | sg13g2_mux4_1 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 277.5 | 17.6 | 295.2 |
@@ -425,27 +362,85 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 230.1 | 104.3 | 334.4 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 213.3 | 121.1 | 334.4 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 207.0 | 157.1 | 364.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 6.9 | 0.2 | 7.1 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 6.9 | 0.2 | 7.1 |
 
 ## slow
 
 | cell | state | I_VDD | I_in | total |
 |---|---|---|---|---|
-| bench_tbufmux2 | A0=0 A1=0 S=0 | 1470.0 | 0.0 | 1470.0 |
-| bench_tbufmux2 | A0=0 A1=0 S=1 | 1686.6 | 5.5 | 1692.2 |
-| bench_tbufmux2 | A0=0 A1=1 S=0 | 1904.7 | 2.6 | 1907.3 |
-| bench_tbufmux2 | A0=0 A1=1 S=1 | 1564.0 | 7.7 | 1571.7 |
-| bench_tbufmux2 | A0=1 A1=0 S=0 | 1347.0 | 2.6 | 1349.5 |
-| bench_tbufmux2 | A0=1 A1=0 S=1 | 2121.3 | 8.1 | 2129.4 |
-| bench_tbufmux2 | A0=1 A1=1 S=0 | 1480.4 | 5.1 | 1485.5 |
-| bench_tbufmux2 | A0=1 A1=1 S=1 | 1697.4 | 10.2 | 1707.6 |
-| bench_tinvmux2 | A0=0 A1=0 S=0 | 896.7 | 0.0 | 896.7 |
-| bench_tinvmux2 | A0=0 A1=0 S=1 | 1113.8 | 5.1 | 1118.9 |
-| bench_tinvmux2 | A0=0 A1=1 S=0 | 979.1 | 3.9 | 982.9 |
-| bench_tinvmux2 | A0=0 A1=1 S=1 | 1753.2 | 9.6 | 1762.8 |
-| bench_tinvmux2 | A0=1 A1=0 S=0 | 1536.5 | 4.1 | 1540.7 |
-| bench_tinvmux2 | A0=1 A1=0 S=1 | 1196.1 | 9.0 | 1205.1 |
-| bench_tinvmux2 | A0=1 A1=1 S=0 | 1317.6 | 8.0 | 1325.6 |
-| bench_tinvmux2 | A0=1 A1=1 S=1 | 1534.2 | 13.5 | 1547.7 |
+| romux_keeper_1 | Z=0 | 75.7 | 0.0 | 75.7 |
+| romux_keeper_1 | Z=1 | 167.5 | 138.0 | 305.4 |
+| romux_c2scl | A=0 | 133.8 | 0.0 | 133.8 |
+| romux_c2scl | A=1 | 353.4 | 2.6 | 355.9 |
+| romux_scl2c | A=0 | 906.7 | 0.3 | 907.0 |
+| romux_scl2c | A=1 | 906.8 | 0.3 | 907.1 |
+| romux_sclbias | IREF=0 VSW=0 | 361.7 | 4.7 | 366.4 |
+| romux_sclbias | IREF=0 VSW=1 | 361.7 | 4.7 | 366.4 |
+| romux_sclbias | IREF=1 VSW=0 | 361.7 | 4.7 | 366.4 |
+| romux_sclbias | IREF=1 VSW=1 | 361.7 | 4.7 | 366.4 |
 | romux_aoimux2_1 | A0=0 A1=0 S=0 | 678.1 | 0.0 | 678.1 |
 | romux_aoimux2_1 | A0=0 A1=0 S=1 | 882.4 | 2.6 | 885.0 |
 | romux_aoimux2_1 | A0=0 A1=1 S=0 | 761.1 | 3.9 | 765.0 |
@@ -470,8 +465,6 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_aoimux2_4 | A0=1 A1=0 S=1 | 2274.8 | 2.6 | 2277.3 |
 | romux_aoimux2_4 | A0=1 A1=1 S=0 | 1578.9 | 8.5 | 1587.4 |
 | romux_aoimux2_4 | A0=1 A1=1 S=1 | 1568.1 | 14.9 | 1582.9 |
-| romux_c2scl | A=0 | 133.8 | 0.0 | 133.8 |
-| romux_c2scl | A=1 | 353.4 | 2.6 | 355.9 |
 | romux_fsmux2_1 | A0=0 A1=0 S=0 | 111.3 | 0.0 | 111.3 |
 | romux_fsmux2_1 | A0=0 A1=0 S=1 | 120.8 | 1.1 | 121.9 |
 | romux_fsmux2_1 | A0=0 A1=1 S=0 | 115.1 | 0.0 | 115.1 |
@@ -488,119 +481,6 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_fsmux2_2 | A0=1 A1=0 S=1 | 220.9 | 1.1 | 222.1 |
 | romux_fsmux2_2 | A0=1 A1=1 S=0 | 136.6 | 1.2 | 137.7 |
 | romux_fsmux2_2 | A0=1 A1=1 S=1 | 87.5 | 2.3 | 89.8 |
-| romux_keeper_1 | - | 75.7 | 0.0 | 75.7 |
-| romux_pgtbufn_1 | A=0 TE_B=0 Z=0 | 613.7 | 0.9 | 614.6 |
-| romux_pgtbufn_1 | A=0 TE_B=0 Z=1 | 345.1 | 26.0 | 371.0 |
-| romux_pgtbufn_1 | A=0 TE_B=1 Z=0 | 609.9 | 3.7 | 613.6 |
-| romux_pgtbufn_1 | A=0 TE_B=1 Z=1 | 341.3 | 28.7 | 370.0 |
-| romux_pgtbufn_1 | A=1 TE_B=0 Z=0 | 609.5 | 3.7 | 613.2 |
-| romux_pgtbufn_1 | A=1 TE_B=0 Z=1 | 340.9 | 28.7 | 369.6 |
-| romux_pgtbufn_1 | A=1 TE_B=1 Z=0 | 480.2 | 6.0 | 486.2 |
-| romux_pgtbufn_1 | A=1 TE_B=1 Z=1 | 211.6 | 31.0 | 242.6 |
-| romux_pgtbufn_2 | A=0 TE_B=0 Z=0 | 667.6 | 0.9 | 668.6 |
-| romux_pgtbufn_2 | A=0 TE_B=0 Z=1 | 345.1 | 45.9 | 391.0 |
-| romux_pgtbufn_2 | A=0 TE_B=1 Z=0 | 663.9 | 3.7 | 667.5 |
-| romux_pgtbufn_2 | A=0 TE_B=1 Z=1 | 341.3 | 48.7 | 389.9 |
-| romux_pgtbufn_2 | A=1 TE_B=0 Z=0 | 663.5 | 3.7 | 667.2 |
-| romux_pgtbufn_2 | A=1 TE_B=0 Z=1 | 340.9 | 48.7 | 389.6 |
-| romux_pgtbufn_2 | A=1 TE_B=1 Z=0 | 534.2 | 6.0 | 540.2 |
-| romux_pgtbufn_2 | A=1 TE_B=1 Z=1 | 211.6 | 51.0 | 262.6 |
-| romux_scl2c | A=0 | 906.7 | 0.3 | 907.0 |
-| romux_scl2c | A=1 | 906.8 | 0.3 | 907.1 |
-| romux_sclbias | IREF=0 VSW=0 | 361.7 | 4.7 | 366.4 |
-| romux_sclbias | IREF=0 VSW=1 | 361.7 | 4.7 | 366.4 |
-| romux_sclbias | IREF=1 VSW=0 | 361.7 | 4.7 | 366.4 |
-| romux_sclbias | IREF=1 VSW=1 | 361.6 | 4.7 | 366.4 |
-| romux_sclmux2 | A0=0 A1=0 S=0 | 62.8 | -0.0 | 62.8 |
-| romux_sclmux2 | A0=0 A1=0 S=1 | 62.8 | -0.0 | 62.8 |
-| romux_sclmux2 | A0=0 A1=1 S=0 | 62.9 | -0.0 | 62.9 |
-| romux_sclmux2 | A0=0 A1=1 S=1 | 62.9 | -0.0 | 62.9 |
-| romux_sclmux2 | A0=1 A1=0 S=0 | 62.9 | -0.0 | 62.9 |
-| romux_sclmux2 | A0=1 A1=0 S=1 | 62.9 | -0.0 | 62.9 |
-| romux_sclmux2 | A0=1 A1=1 S=0 | 62.8 | -0.0 | 62.8 |
-| romux_sclmux2 | A0=1 A1=1 S=1 | 62.8 | -0.0 | 62.8 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 67.4 | -0.0 | 67.4 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 67.4 | -0.0 | 67.4 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 67.4 | -0.0 | 67.4 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=1 | 67.4 | -0.0 | 67.4 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 67.4 | -0.0 | 67.4 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 67.4 | -0.0 | 67.4 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 67.4 | -0.0 | 67.4 |
-| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 67.4 | -0.0 | 67.4 |
-| romux_tbufn_1 | A=0 TE_B=0 Z=0 | 728.6 | 0.0 | 728.6 |
-| romux_tbufn_1 | A=0 TE_B=1 Z=0 | 590.6 | 3.0 | 593.5 |
-| romux_tbufn_1 | A=0 TE_B=1 Z=1 | 367.9 | 119.9 | 487.8 |
-| romux_tbufn_1 | A=1 TE_B=0 Z=1 | 369.8 | 114.2 | 484.0 |
-| romux_tbufn_1 | A=1 TE_B=1 Z=0 | 1025.3 | 5.5 | 1030.8 |
-| romux_tbufn_1 | A=1 TE_B=1 Z=1 | 589.4 | 34.4 | 623.8 |
-| romux_tbufn_2 | A=0 TE_B=0 Z=0 | 1312.9 | 0.0 | 1312.9 |
-| romux_tbufn_2 | A=0 TE_B=1 Z=0 | 817.2 | 3.4 | 820.6 |
-| romux_tbufn_2 | A=0 TE_B=1 Z=1 | 371.9 | 237.0 | 608.9 |
-| romux_tbufn_2 | A=1 TE_B=0 Z=1 | 375.4 | 225.3 | 600.7 |
-| romux_tbufn_2 | A=1 TE_B=1 Z=0 | 1466.7 | 5.9 | 1472.7 |
-| romux_tbufn_2 | A=1 TE_B=1 Z=1 | 595.0 | 63.4 | 658.4 |
-| romux_tbufn_4 | A=0 TE_B=0 Z=0 | 2481.6 | 0.0 | 2481.6 |
-| romux_tbufn_4 | A=0 TE_B=1 Z=0 | 1270.4 | 4.2 | 1274.6 |
-| romux_tbufn_4 | A=0 TE_B=1 Z=1 | 379.8 | 471.5 | 851.3 |
-| romux_tbufn_4 | A=1 TE_B=0 Z=1 | 386.6 | 447.7 | 834.4 |
-| romux_tbufn_4 | A=1 TE_B=1 Z=0 | 2349.7 | 6.8 | 2356.5 |
-| romux_tbufn_4 | A=1 TE_B=1 Z=1 | 606.2 | 121.6 | 727.8 |
 | romux_tgmux2_1 | A0=0 A1=0 S=0 | 662.3 | 0.0 | 662.3 |
 | romux_tgmux2_1 | A0=0 A1=0 S=1 | 881.9 | 2.6 | 884.5 |
 | romux_tgmux2_1 | A0=0 A1=1 S=0 | 1241.4 | 2.6 | 1244.0 |
@@ -625,6 +505,96 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_tgmux2_4 | A0=1 A1=0 S=1 | 2781.5 | 5.4 | 2786.9 |
 | romux_tgmux2_4 | A0=1 A1=1 S=0 | 1447.8 | 5.1 | 1452.9 |
 | romux_tgmux2_4 | A0=1 A1=1 S=1 | 1664.6 | 10.5 | 1675.1 |
+| sg13g2_mux2_1 | A0=0 A1=0 S=0 | 688.2 | 0.0 | 688.2 |
+| sg13g2_mux2_1 | A0=0 A1=0 S=1 | 929.5 | 6.8 | 936.3 |
+| sg13g2_mux2_1 | A0=0 A1=1 S=0 | 759.8 | 0.0 | 759.8 |
+| sg13g2_mux2_1 | A0=0 A1=1 S=1 | 1360.1 | 11.2 | 1371.3 |
+| sg13g2_mux2_1 | A0=1 A1=0 S=0 | 1119.0 | 4.2 | 1123.2 |
+| sg13g2_mux2_1 | A0=1 A1=0 S=1 | 1001.1 | 6.8 | 1007.9 |
+| sg13g2_mux2_1 | A0=1 A1=1 S=0 | 803.2 | 8.5 | 811.7 |
+| sg13g2_mux2_1 | A0=1 A1=1 S=1 | 1044.5 | 15.2 | 1059.7 |
+| romux_pgtbufn_1 | A=0 TE_B=0 Z=0 | 613.7 | 0.9 | 614.6 |
+| romux_pgtbufn_1 | A=0 TE_B=0 Z=1 | 345.1 | 26.0 | 371.0 |
+| romux_pgtbufn_1 | A=0 TE_B=1 Z=0 | 609.9 | 3.7 | 613.6 |
+| romux_pgtbufn_1 | A=0 TE_B=1 Z=1 | 341.3 | 28.7 | 370.0 |
+| romux_pgtbufn_1 | A=1 TE_B=0 Z=0 | 609.5 | 3.7 | 613.2 |
+| romux_pgtbufn_1 | A=1 TE_B=0 Z=1 | 340.9 | 28.7 | 369.6 |
+| romux_pgtbufn_1 | A=1 TE_B=1 Z=0 | 480.2 | 6.0 | 486.2 |
+| romux_pgtbufn_1 | A=1 TE_B=1 Z=1 | 211.6 | 31.0 | 242.6 |
+| romux_pgtbufn_2 | A=0 TE_B=0 Z=0 | 667.6 | 0.9 | 668.6 |
+| romux_pgtbufn_2 | A=0 TE_B=0 Z=1 | 345.1 | 45.9 | 391.0 |
+| romux_pgtbufn_2 | A=0 TE_B=1 Z=0 | 663.9 | 3.7 | 667.5 |
+| romux_pgtbufn_2 | A=0 TE_B=1 Z=1 | 341.3 | 48.7 | 389.9 |
+| romux_pgtbufn_2 | A=1 TE_B=0 Z=0 | 663.5 | 3.7 | 667.2 |
+| romux_pgtbufn_2 | A=1 TE_B=0 Z=1 | 340.9 | 48.7 | 389.6 |
+| romux_pgtbufn_2 | A=1 TE_B=1 Z=0 | 534.2 | 6.0 | 540.2 |
+| romux_pgtbufn_2 | A=1 TE_B=1 Z=1 | 211.6 | 51.0 | 262.6 |
+| romux_tbufn_1 | A=0 TE_B=0 Z=0 | 728.6 | 0.0 | 728.6 |
+| romux_tbufn_1 | A=0 TE_B=1 Z=0 | 590.6 | 3.0 | 593.5 |
+| romux_tbufn_1 | A=0 TE_B=1 Z=1 | 367.9 | 119.9 | 487.8 |
+| romux_tbufn_1 | A=1 TE_B=0 Z=1 | 369.8 | 114.2 | 484.0 |
+| romux_tbufn_1 | A=1 TE_B=1 Z=0 | 1025.3 | 5.5 | 1030.8 |
+| romux_tbufn_1 | A=1 TE_B=1 Z=1 | 589.4 | 34.4 | 623.8 |
+| romux_tbufn_2 | A=0 TE_B=0 Z=0 | 1312.9 | 0.0 | 1312.9 |
+| romux_tbufn_2 | A=0 TE_B=1 Z=0 | 817.2 | 3.4 | 820.6 |
+| romux_tbufn_2 | A=0 TE_B=1 Z=1 | 371.9 | 237.0 | 608.9 |
+| romux_tbufn_2 | A=1 TE_B=0 Z=1 | 375.4 | 225.3 | 600.7 |
+| romux_tbufn_2 | A=1 TE_B=1 Z=0 | 1466.7 | 5.9 | 1472.7 |
+| romux_tbufn_2 | A=1 TE_B=1 Z=1 | 595.0 | 63.4 | 658.4 |
+| romux_tbufn_4 | A=0 TE_B=0 Z=0 | 2481.6 | 0.0 | 2481.6 |
+| romux_tbufn_4 | A=0 TE_B=1 Z=0 | 1270.4 | 4.2 | 1274.6 |
+| romux_tbufn_4 | A=0 TE_B=1 Z=1 | 379.8 | 471.5 | 851.3 |
+| romux_tbufn_4 | A=1 TE_B=0 Z=1 | 386.6 | 447.7 | 834.4 |
+| romux_tbufn_4 | A=1 TE_B=1 Z=0 | 2349.7 | 6.8 | 2356.5 |
+| romux_tbufn_4 | A=1 TE_B=1 Z=1 | 606.2 | 121.6 | 727.8 |
+| romux_tinvn_1 | A=0 TE_B=0 Z=1 | 78.0 | 111.7 | 189.7 |
+| romux_tinvn_1 | A=0 TE_B=1 Z=0 | 733.4 | 3.0 | 736.4 |
+| romux_tinvn_1 | A=0 TE_B=1 Z=1 | 297.6 | 31.8 | 329.4 |
+| romux_tinvn_1 | A=1 TE_B=0 Z=0 | 652.2 | 4.1 | 656.4 |
+| romux_tinvn_1 | A=1 TE_B=1 Z=0 | 514.5 | 6.8 | 521.3 |
+| romux_tinvn_1 | A=1 TE_B=1 Z=1 | 291.8 | 123.8 | 415.6 |
+| romux_tinvn_2 | A=0 TE_B=0 Z=1 | 83.7 | 223.4 | 307.1 |
+| romux_tinvn_2 | A=0 TE_B=1 Z=0 | 1175.1 | 3.4 | 1178.5 |
+| romux_tinvn_2 | A=0 TE_B=1 Z=1 | 303.3 | 61.1 | 364.4 |
+| romux_tinvn_2 | A=1 TE_B=0 Z=0 | 1232.3 | 8.2 | 1240.5 |
+| romux_tinvn_2 | A=1 TE_B=1 Z=0 | 737.1 | 11.1 | 748.2 |
+| romux_tinvn_2 | A=1 TE_B=1 Z=1 | 291.8 | 245.0 | 536.8 |
+| romux_tinvn_4 | A=0 TE_B=0 Z=1 | 94.8 | 445.2 | 540.0 |
+| romux_tinvn_4 | A=0 TE_B=1 Z=0 | 2057.9 | 4.2 | 2062.1 |
+| romux_tinvn_4 | A=0 TE_B=1 Z=1 | 314.4 | 119.0 | 433.4 |
+| romux_tinvn_4 | A=1 TE_B=0 Z=0 | 2392.5 | 16.8 | 2409.3 |
+| romux_tinvn_4 | A=1 TE_B=1 Z=0 | 1182.4 | 20.0 | 1202.4 |
+| romux_tinvn_4 | A=1 TE_B=1 Z=1 | 291.8 | 487.2 | 779.0 |
+| sg13g2_ebufn_2 | A=0 TE_B=0 Z=0 | 1102.2 | 0.0 | 1102.2 |
+| sg13g2_ebufn_2 | A=0 TE_B=1 Z=0 | 945.1 | 3.6 | 948.7 |
+| sg13g2_ebufn_2 | A=0 TE_B=1 Z=1 | 491.1 | 215.0 | 706.1 |
+| sg13g2_ebufn_2 | A=1 TE_B=0 Z=1 | 510.3 | 249.4 | 759.7 |
+| sg13g2_ebufn_2 | A=1 TE_B=1 Z=0 | 1931.9 | 7.7 | 1939.6 |
+| sg13g2_ebufn_2 | A=1 TE_B=1 Z=1 | 779.6 | 76.7 | 856.4 |
+| romux_sclmux2 | A0=0 A1=0 S=0 | 62.8 | -0.0 | 62.8 |
+| romux_sclmux2 | A0=0 A1=0 S=1 | 62.8 | -0.0 | 62.8 |
+| romux_sclmux2 | A0=0 A1=1 S=0 | 62.9 | -0.0 | 62.9 |
+| romux_sclmux2 | A0=0 A1=1 S=1 | 62.9 | -0.0 | 62.9 |
+| romux_sclmux2 | A0=1 A1=0 S=0 | 62.9 | -0.0 | 62.9 |
+| romux_sclmux2 | A0=1 A1=0 S=1 | 62.9 | -0.0 | 62.9 |
+| romux_sclmux2 | A0=1 A1=1 S=0 | 62.8 | -0.0 | 62.8 |
+| romux_sclmux2 | A0=1 A1=1 S=1 | 62.8 | -0.0 | 62.8 |
+| bench_tbufmux2 | A0=0 A1=0 S=0 | 1470.0 | 0.0 | 1470.0 |
+| bench_tbufmux2 | A0=0 A1=0 S=1 | 1686.6 | 5.5 | 1692.2 |
+| bench_tbufmux2 | A0=0 A1=1 S=0 | 1904.7 | 2.6 | 1907.3 |
+| bench_tbufmux2 | A0=0 A1=1 S=1 | 1564.0 | 7.7 | 1571.7 |
+| bench_tbufmux2 | A0=1 A1=0 S=0 | 1347.0 | 2.6 | 1349.5 |
+| bench_tbufmux2 | A0=1 A1=0 S=1 | 2121.3 | 8.1 | 2129.4 |
+| bench_tbufmux2 | A0=1 A1=1 S=0 | 1480.4 | 5.1 | 1485.5 |
+| bench_tbufmux2 | A0=1 A1=1 S=1 | 1697.4 | 10.2 | 1707.6 |
+| bench_tinvmux2 | A0=0 A1=0 S=0 | 896.7 | 0.0 | 896.7 |
+| bench_tinvmux2 | A0=0 A1=0 S=1 | 1113.8 | 5.1 | 1118.9 |
+| bench_tinvmux2 | A0=0 A1=1 S=0 | 979.1 | 3.9 | 982.9 |
+| bench_tinvmux2 | A0=0 A1=1 S=1 | 1753.2 | 9.6 | 1762.8 |
+| bench_tinvmux2 | A0=1 A1=0 S=0 | 1536.5 | 4.1 | 1540.7 |
+| bench_tinvmux2 | A0=1 A1=0 S=1 | 1196.1 | 9.0 | 1205.1 |
+| bench_tinvmux2 | A0=1 A1=1 S=0 | 1317.6 | 8.0 | 1325.6 |
+| bench_tinvmux2 | A0=1 A1=1 S=1 | 1534.2 | 13.5 | 1547.7 |
 | romux_tgmux4_1 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 890.0 | 0.0 | 890.0 |
 | romux_tgmux4_1 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 1109.5 | 2.6 | 1112.1 |
 | romux_tgmux4_1 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 1109.5 | 2.6 | 1112.1 |
@@ -753,38 +723,6 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | romux_tgmux4_2 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 2675.6 | 15.6 | 2691.2 |
 | romux_tgmux4_2 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 2672.8 | 18.4 | 2691.2 |
 | romux_tgmux4_2 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 2889.5 | 23.8 | 2913.4 |
-| romux_tinvn_1 | A=0 TE_B=0 Z=1 | 78.0 | 111.7 | 189.7 |
-| romux_tinvn_1 | A=0 TE_B=1 Z=0 | 733.4 | 3.0 | 736.4 |
-| romux_tinvn_1 | A=0 TE_B=1 Z=1 | 297.6 | 31.8 | 329.4 |
-| romux_tinvn_1 | A=1 TE_B=0 Z=0 | 652.2 | 4.1 | 656.4 |
-| romux_tinvn_1 | A=1 TE_B=1 Z=0 | 514.5 | 6.8 | 521.3 |
-| romux_tinvn_1 | A=1 TE_B=1 Z=1 | 291.8 | 123.8 | 415.6 |
-| romux_tinvn_2 | A=0 TE_B=0 Z=1 | 83.7 | 223.4 | 307.1 |
-| romux_tinvn_2 | A=0 TE_B=1 Z=0 | 1175.1 | 3.4 | 1178.5 |
-| romux_tinvn_2 | A=0 TE_B=1 Z=1 | 303.3 | 61.1 | 364.4 |
-| romux_tinvn_2 | A=1 TE_B=0 Z=0 | 1232.3 | 8.2 | 1240.5 |
-| romux_tinvn_2 | A=1 TE_B=1 Z=0 | 737.1 | 11.1 | 748.2 |
-| romux_tinvn_2 | A=1 TE_B=1 Z=1 | 291.8 | 245.0 | 536.8 |
-| romux_tinvn_4 | A=0 TE_B=0 Z=1 | 94.8 | 445.2 | 540.0 |
-| romux_tinvn_4 | A=0 TE_B=1 Z=0 | 2057.9 | 4.2 | 2062.1 |
-| romux_tinvn_4 | A=0 TE_B=1 Z=1 | 314.4 | 119.0 | 433.4 |
-| romux_tinvn_4 | A=1 TE_B=0 Z=0 | 2392.5 | 16.8 | 2409.3 |
-| romux_tinvn_4 | A=1 TE_B=1 Z=0 | 1182.4 | 20.0 | 1202.4 |
-| romux_tinvn_4 | A=1 TE_B=1 Z=1 | 291.8 | 487.2 | 779.0 |
-| sg13g2_ebufn_2 | A=0 TE_B=0 Z=0 | 1102.2 | 0.0 | 1102.2 |
-| sg13g2_ebufn_2 | A=0 TE_B=1 Z=0 | 945.1 | 3.6 | 948.7 |
-| sg13g2_ebufn_2 | A=0 TE_B=1 Z=1 | 491.1 | 215.0 | 706.1 |
-| sg13g2_ebufn_2 | A=1 TE_B=0 Z=1 | 510.3 | 249.4 | 759.7 |
-| sg13g2_ebufn_2 | A=1 TE_B=1 Z=0 | 1931.9 | 7.7 | 1939.6 |
-| sg13g2_ebufn_2 | A=1 TE_B=1 Z=1 | 779.6 | 76.7 | 856.4 |
-| sg13g2_mux2_1 | A0=0 A1=0 S=0 | 688.2 | 0.0 | 688.2 |
-| sg13g2_mux2_1 | A0=0 A1=0 S=1 | 929.5 | 6.8 | 936.3 |
-| sg13g2_mux2_1 | A0=0 A1=1 S=0 | 759.8 | 0.0 | 759.8 |
-| sg13g2_mux2_1 | A0=0 A1=1 S=1 | 1360.1 | 11.2 | 1371.3 |
-| sg13g2_mux2_1 | A0=1 A1=0 S=0 | 1119.0 | 4.2 | 1123.2 |
-| sg13g2_mux2_1 | A0=1 A1=0 S=1 | 1001.1 | 6.8 | 1007.9 |
-| sg13g2_mux2_1 | A0=1 A1=1 S=0 | 803.2 | 8.5 | 811.7 |
-| sg13g2_mux2_1 | A0=1 A1=1 S=1 | 1044.5 | 15.2 | 1059.7 |
 | sg13g2_mux4_1 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 903.4 | 0.0 | 903.4 |
 | sg13g2_mux4_1 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 1191.9 | 3.6 | 1195.4 |
 | sg13g2_mux4_1 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 1191.9 | 3.6 | 1195.4 |
@@ -849,3 +787,67 @@ Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 2449.5 | 20.8 | 2470.2 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 2446.2 | 24.0 | 2470.2 |
 | sg13g2_mux4_1 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 2730.8 | 31.5 | 2762.3 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=0 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=0 S1=1 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=0 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=0 S0=1 S1=1 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=0 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=0 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=0 A2=1 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=0 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=0 A1=1 A2=1 A3=1 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=0 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=0 A3=1 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=0 A2=1 A3=1 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=0 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=0 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=0 A3=1 S0=1 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=0 S1=1 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=0 | 67.5 | -0.0 | 67.5 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=0 S0=1 S1=1 | 67.6 | -0.0 | 67.6 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=0 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=0 S1=1 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=0 | 67.4 | -0.0 | 67.4 |
+| romux_sclmux4 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 67.4 | -0.0 | 67.4 |
