@@ -98,6 +98,17 @@ end
 # box spanning them, grown to the width, fills the neck; it must keep the space to every other
 # polygon, else the merge stops, named.
 width = (rules[rp['width']] / dbu).round
+# a fill box c on layer li: it must touch one merged polygon of `all` (its own net) and keep the
+# space to every other, else the merge stops, named (what, where)
+fill = lambda do |li, all, c, what, where|
+  cr = RBA::Region.new(c)
+  own = all.interacting(cr)
+  others = all - own
+  raise "merge: #{what} at #{where} cannot be filled (#{own.count} polygons at it)" \
+    unless own.count == 1 && (others & cr).is_empty? && cr.separation_check(others, space).is_empty?
+  t.shapes(li).insert(c)
+  (all + cr).merged
+end
 rp['layers'].each_key do |name|
   li = out.layer(*tpl['layers'][name])
   all = RBA::Region.new(t.begin_shapes_rec(li)).merged
@@ -108,12 +119,7 @@ rp['layers'].each_key do |name|
     # outward onto the grid: a width check's edge pair may end off it
     c = RBA::Box.new(dn.call(b.left - gx / 2.0), dn.call(b.bottom - gy / 2.0),
                      snap.call(b.right + gx / 2.0), snap.call(b.top + gy / 2.0))
-    cr = RBA::Region.new(c)
-    own = all.interacting(cr)
-    others = all - own
-    raise "merge: #{name} neck at #{b} cannot be filled (#{own.count} polygons under it)" \
-      unless own.count == 1 && (others & cr).is_empty? && cr.separation_check(others, space).is_empty?
-    t.shapes(li).insert(c)
+    fill.call(li, all, c, "#{name} neck", b)
     patched += 1
   end
   puts "merge: #{name}: #{patched} neck patches"
@@ -138,13 +144,7 @@ rp['layers'].each_key do |name|
           RBA::Box.new(xlo, [a.y1, b.y1].min, xhi, [a.y1, b.y1].max) if xhi > xlo
         end
     raise "merge: #{name} notch at #{ep.bbox} is not between two parallel edges" unless c
-    cr = RBA::Region.new(c)
-    own = all.interacting(cr)
-    others = all - own
-    raise "merge: #{name} notch at #{c} cannot be filled (#{own.count} polygons at it)" \
-      unless own.count == 1 && cr.separation_check(others, space).is_empty?
-    t.shapes(li).insert(c)
-    all = (all + cr).merged
+    all = fill.call(li, all, c, "#{name} notch", c)
     patched += 1
   end
   puts "merge: #{name}: #{patched} notch fills"

@@ -30,6 +30,17 @@ class CellError(KeyError):
         return self.args[0]
 
 
+def base(pin: str) -> str:
+    """The logical name of a pin: A0_P and A0_N are A0, any other pin is itself."""
+    return pin[:-2] if pin.endswith(("_P", "_N")) else pin
+
+
+def levels(pin: str, vdd: float, lo: float) -> tuple[float, float]:
+    """(voltage for logic 0, for logic 1) at an input pin: a CMOS pin 0 / VDD; an STSCL pin
+    swings between lo (= VDD - V_SW) and VDD, the _P side high for 1, the _N side low."""
+    return (lo, vdd) if pin.endswith("_P") else (vdd, lo) if pin.endswith("_N") else (0.0, vdd)
+
+
 @dataclasses.dataclass(frozen=True)
 class Device:
     name: str
@@ -71,9 +82,8 @@ class Cell:
         """Logical names of differential pins (A0_P, A0_N -> A0), order kept."""
         out = []
         for p in pins:
-            base = p[:-2] if p.endswith(("_P", "_N")) else p
-            if base not in out:
-                out.append(base)
+            if base(p) not in out:
+                out.append(base(p))
         return out
 
     def pin(self, name):

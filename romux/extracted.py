@@ -147,8 +147,7 @@ def verilog_expect(names: list[str], model: Path = VERILOG) -> dict:
                     body.append(f"    w{i} = {v};")
                     continue
                 for p in c.inputs:
-                    base = p[:-2] if p.endswith(("_P", "_N")) else p
-                    if base == name:
+                    if C.base(p) == name:
                         body.append(f"    i{i}_{p} = {1 - v if p.endswith('_N') else v};")
             body.append("    #1;")
             for o in c.outputs:

@@ -69,16 +69,9 @@ def _levels(cell, st, vdd, lo):
         if p == "SLEEP":
             v[p] = vdd
             continue
-        base = p[:-2] if p.endswith(("_P", "_N")) else p
         if cell.kind == "bias":
             continue
-        b = st[base]
-        if p.endswith("_P"):
-            v[p] = vdd if b else lo
-        elif p.endswith("_N"):
-            v[p] = lo if b else vdd
-        else:
-            v[p] = vdd if b else 0.0
+        v[p] = C.levels(p, vdd, lo)[st[C.base(p)]]
     if cell.kind in HELD:
         v[cell.outputs[0]] = vdd * st["Z"]
     return v
@@ -90,7 +83,7 @@ def _bit_of(cell, pin):
         return None
     if cell.kind in HELD and pin == cell.outputs[0]:
         return "Z"
-    return pin[:-2] if pin.endswith(("_P", "_N")) else pin
+    return C.base(pin)
 
 
 def _conn(c, k):

@@ -91,7 +91,7 @@ def held_level(net: str, fault: str | None = None) -> bool:
     other data inputs at logical 1 -- the opposite of IN while it is 0, so a wrong selection
     shows; each _P high for 1, _N high for 0. fault='select' holds sclmux2's select at 1."""
     pin = net.split("_", 1)[1]
-    base = pin[:-2] if pin.endswith(("_P", "_N")) else pin
+    base = C.base(pin)
     one = not base.startswith("S") or (fault == "select" and net.startswith("sclmux2_S"))
     return pin.endswith("_P") == one
 

@@ -6,7 +6,6 @@ Results are cached per corner in build/truth/<corner>.json.
 from __future__ import annotations
 
 import fcntl
-import itertools
 import json
 from functools import lru_cache
 
@@ -49,7 +48,7 @@ def _states(cell, extra=()):
     # SLEEP of the STSCL cells is driven by the bench; a CMOS cell's SLEEP (the power-gated
     # driver) is an input of its truth table like any other
     names = [n for n in names if n != "SLEEP" or cell.kind in ("logic", "tristate")] + list(extra)
-    return names, [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+    return names, sweep.names_states(names)
 
 
 def _groups(cells, extra=lambda c: ()):
@@ -146,9 +145,7 @@ def stscl_deck(cn, cells):
         for p in c.inputs:
             if p == "SLEEP":
                 continue
-            base = p[:-2] if p.endswith(("_P", "_N")) else p
-            v0, v1 = (lo, vdd) if p.endswith("_P") else (vdd, lo) if p.endswith("_N") else (0, vdd)
-            body += sweep.source(f"V{i}_{p}", _node(i, p), names, base, v0, v1)
+            body += sweep.source(f"V{i}_{p}", _node(i, p), names, C.base(p), *C.levels(p, vdd, lo))
         reads += [(i, o, f"v({_node(i, o)})") for o in c.outputs]
         reads.append((i, "ITAIL", f"-i(VG{i})"))
         plans.append((i, c, states))

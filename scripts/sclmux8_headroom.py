@@ -11,6 +11,7 @@ mid node tm, the on path's inner nodes, the tail current and the output swing.
 """
 import os
 import sys
+from pathlib import Path
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from romux import cells as C                      # noqa: E402
@@ -18,13 +19,13 @@ from romux import stscl as S                      # noqa: E402
 from romux.ngspice import run_many, SimError      # noqa: E402
 
 M8, M4 = "romux_sclmux8", "romux_sclmux4"
-PARKED = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "sclmux8", "sclmux8.yaml.wip")
+PARKED = Path(__file__).resolve().parent.parent / "cells" / "sclmux8" / "sclmux8.yaml.wip"
 
 
 def record(name):
     """A library cell, or sclmux8 from its parked record."""
     if name == M8 and name not in C.library():
-        (c,) = C._family_cells(C.Path(PARKED))
+        (c,) = C._family_cells(PARKED)
         return c
     return C.get(name)
 CRIT = {"vds_ut": 4, "itail_frac": 0.9, "swing_frac": 0.8}

@@ -35,6 +35,12 @@ def ut(temp):
 
 
 @lru_cache(maxsize=None)
+def stscl_cells(kinds=("stscl", "c2scl", "scl2c")) -> tuple:
+    """The library's STSCL cells of these kinds, in library order (kind stscl: the gates, whose
+    supply current is the tail's alone)."""
+    return tuple(c.name for c in C.library().values() if c.kind in kinds)
+
+
 def op() -> dict:
     return yaml.safe_load((TECH / "stscl.yaml").read_text())
 

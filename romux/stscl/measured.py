@@ -37,7 +37,7 @@ from .common import *  # noqa: F401,F403
 from .common import _crossings
 from .speed import fo4_guess
 
-CELLS = tuple(c.name for c in C.library().values() if c.kind in ("stscl", "c2scl", "scl2c"))
+CELLS = stscl_cells()
 CMOS_IN, CMOS_OUT = {"romux_c2scl"}, {"romux_scl2c"}
 SCL_LOAD, CMOS_LOAD = "romux_sclmux2", "sg13g2_mux2_1"
 

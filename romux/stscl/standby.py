@@ -6,11 +6,6 @@ from __future__ import annotations
 
 from .common import *  # noqa: F401,F403
 
-def stscl_cells(kinds=("stscl", "c2scl", "scl2c")):
-    """The library's STSCL cells of these kinds (kind stscl: the gates, whose supply current is
-    the tail's alone)."""
-    return tuple(c.name for c in C.library().values() if c.kind in kinds)
-
 
 def standby_study():
     """The leakage bench at the ranking corner and slow (its results are cached by content:
