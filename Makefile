@@ -2,12 +2,18 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# A wrong kit stops every verb here before anything runs, with one line naming it
+# (romux.paths.kit_error, the check every `python -m romux.<module>` makes too).
+KIT_ERROR := $(shell cd $(CURDIR) && PDK='$(PDK)' python3 -c 'import romux.paths as p; print(p.kit_error() or "")' 2>&1)
+ifneq ($(KIT_ERROR),)
+$(error romux: $(KIT_ERROR))
+endif
 export PDK := ihp-sg13g2
 PY := .venv/bin/python
 VENV := .venv/.done
 JOBS ?= $(shell nproc)
 
-.PHONY: all test report check netlists truth leak leak125 clean help
+.PHONY: all test report check kit-check netlists truth leak leak125 clean help unmet release
 all: test
 
 help:
@@ -18,9 +24,14 @@ help:
 	@echo "make leak      - standby leakage at typ and slow; make leak125: tt/ss/ff at 1.20 V 125 C"
 	@echo "make check     - is every tool and the kit where romux expects it"
 	@echo "make fsweep    - the forced-stack mux2 leakage-delay sweep (report/fsmux2_sweep.md)"
+	@echo "make unmet     - the one list of unmet figures (tech/brief.yaml against the last make test)"
+	@echo "make release   - tag a release; refused, naming the rows, while that list holds any"
 
 check:
 	@bash scripts/check_env.sh
+
+kit-check:
+	@:
 
 $(VENV): requirements.txt
 	@bash scripts/check_env.sh
@@ -44,8 +55,21 @@ report: $(VENV) check stscl fsweep
 	$(PY) -m romux.report
 	$(PY) -m romux.block muxblock --report
 
+# Every test, the open bars of tests/open too, in one run whose results (build/junit/test.xml)
+# `make unmet` reads. The open bars may fail (their rows stay on the list); romux.unmet --gate
+# fails the run on any other failure, on an open bar that passes and on a stale tech/brief.yaml.
 test: $(VENV) check
-	$(PY) -m pytest -q -n $(JOBS) --durations=10 --ignore=tests/open tests
+	@mkdir -p build/junit && rm -f build/junit/*.xml
+	$(PY) -m pytest -q -n $(JOBS) --durations=10 --junitxml=build/junit/test.xml tests; \
+	  $(PY) -m romux.unmet --gate $$?
+
+# the one list of unmet figures, from the results of the last run (never re-run); build/unmet.md
+unmet: $(VENV)
+	@$(PY) -m romux.unmet
+
+# a release tag (tech/brief.yaml release:), refused while the list holds a row
+release: $(VENV)
+	$(PY) -m romux.unmet --release
 
 clean:
 	rm -rf build
@@ -59,6 +83,7 @@ ci-summary:
 damage: $(VENV) check
 	$(PY) -m pytest -q -n $(JOBS) -m damage tests
 
-# bars of open issues not met yet (tests/open/README.md): expected to fail until they are
+# bars of open issues not met yet (tests/open/README.md), alone: they fail until they are met
+# (make test runs them too, and keeps their rows on the list)
 open-bars: $(VENV) check
 	$(PY) -m pytest -q -n $(JOBS) tests/open

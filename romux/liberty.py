@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import copy
 import itertools
+import re
 from pathlib import Path
 
 import numpy as np
@@ -388,3 +389,38 @@ def resim_faults(lib_file: Path, cn: str, cells=None, point=(3, 3)) -> list[str]
                     bad.append(f"{name}: {kind} {a['pin']}->{a['out']} at slew {sl[i]} load {ld[j]}: "
                                f"Liberty {t}, re-simulated {v:.5g} (off by more than {tol:.0%})")
     return bad
+
+
+def first_difference(new: Path, old: Path) -> str | None:
+    """Where two Liberty files first differ, named as a reader of the library would: the cell,
+    pin, timing arc (related_pin, timing_type) and table or attribute, with the two lines; None
+    when they are equal byte for byte."""
+    a, b = Path(new).read_text().splitlines(), Path(old).read_text().splitlines()
+    if a == b and Path(new).read_bytes() == Path(old).read_bytes():
+        return None
+    k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+    stack = []                                       # [header, {attribute: value}] of open groups
+    for line in a[:k + 1]:
+        s = line.strip()
+        if s.endswith("{"):
+            stack.append([s[:-1].strip(), {}])
+        elif s == "}":
+            stack and stack.pop()
+        elif stack and ":" in s and s.endswith(";"):
+            key, val = (p.strip() for p in s[:-1].split(":", 1))
+            stack[-1][1][key] = val.strip('"')
+    where = []
+    for head, attrs in stack[1:]:                    # below the library group
+        m = re.match(r"(\w+)\s*\((.*)\)", head)
+        kind, arg = (m.group(1), m.group(2).strip()) if m else (head, "")
+        if kind == "cell":
+            where.append(arg)
+        elif kind == "timing":
+            where.append("timing (" + ", ".join(f"{x} {attrs[x]}" for x in ("related_pin", "timing_type")
+                                                if x in attrs) + ")")
+        else:
+            where.append(f"{kind} {arg}".strip())
+    line_a = a[k].strip() if k < len(a) else "(end of file)"
+    line_b = b[k].strip() if k < len(b) else "(end of file)"
+    return (f"{' / '.join(where) or 'library header'}: line {k + 1} differs "
+            f"({line_a!r} against the committed {line_b!r})")

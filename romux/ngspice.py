@@ -32,7 +32,20 @@ def corners() -> dict:
 
 
 def corner(name: str) -> dict:
+    """A corner: a tech/corners.yaml name, or 'mos_xx@T', a PVT corner of the STSCL study
+    (tech/stscl.yaml study: pvt: its VDD, the kit section mos_xx at T degC)."""
     cs = corners()
+    if "@" in name:
+        lib, t = name.split("@", 1)
+        pvt = stscl_op()["study"]["pvt"]
+        try:
+            temp = float(t)
+        except ValueError:
+            temp = None
+        if lib not in pvt["libs"] or temp is None:
+            raise SimError(f"unknown corner {name!r} (PVT corners are mos_xx@T with mos_xx one of "
+                           f"{', '.join(pvt['libs'])})")
+        return {"lib": lib, "vdd": pvt["vdd"], "temp": temp}
     if name not in cs:
         raise SimError(f"unknown corner {name!r} (tech/corners.yaml has: {', '.join(cs)})")
     return cs[name]

@@ -64,14 +64,12 @@ _PHASES = {}
 
 
 def pytest_runtest_logreport(report):
-    r = _PHASES.setdefault(report.nodeid, {"seconds": 0.0, "failed": False, "skipped": False})
+    """Nothing is skipped in this suite: a skipped item counts as a failure (romux.unmet --gate
+    fails the run on it too)."""
+    r = _PHASES.setdefault(report.nodeid, {"seconds": 0.0, "failed": False})
     r["seconds"] += report.duration or 0.0
-    xpass = hasattr(report, "wasxfail") and report.passed and report.when == "call"
-    xfail = hasattr(report, "wasxfail") and report.skipped
-    if (report.failed and not xfail) or xpass:
+    if report.failed or report.skipped:
         r["failed"] = True
-    if report.skipped and not xfail:
-        r["skipped"] = True
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
@@ -79,16 +77,16 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     from romux.paths import BUILD
     rows = {}
     for nodeid, r in _PHASES.items():
-        c = rows.setdefault(nodeid.split("[")[0], {"items": 0, "failed": 0, "skipped": 0, "seconds": 0.0})
+        c = rows.setdefault(nodeid.split("[")[0], {"items": 0, "failed": 0, "seconds": 0.0})
         c["items"] += 1
         c["failed"] += r["failed"]
-        c["skipped"] += r["skipped"]
         c["seconds"] += r["seconds"]
     if not rows:
         return
     lines = ["| check | items | result | seconds |", "|---|---|---|---|"]
     for check, c in sorted(rows.items(), key=lambda kv: -kv[1]["seconds"]):
-        res = f"FAIL ({c['failed']})" if c["failed"] else ("skipped" if c["skipped"] == c["items"] else "pass")
+        res = ("pass" if not c["failed"] else f"open bar, unmet ({c['failed']})"
+               if check.startswith("tests/open/") else f"FAIL ({c['failed']})")
         lines.append(f"| {check} | {c['items']} | {res} | {c['seconds']:.1f} |")
     text = "\n".join(lines) + "\n"
     BUILD.mkdir(parents=True, exist_ok=True)

@@ -8,6 +8,7 @@ import warnings
 import pytest
 
 from romux import cells as C
+from romux import checks
 from romux import extract as X
 from romux import extracted as E
 from romux import layout as L
@@ -259,14 +260,27 @@ def test_laid_boundary_area():
         P.boundary_um2(L.LIB, "romux_nosuchcell")
 
 
-def test_not_laid_rows_say_so():
+def test_not_laid_rows_say_so(monkeypatch):
+    """Every report row whose cells are laid is laid; with romux_tbufn_1 planted as unlaid, its own
+    row and the composite built on it say "not laid", every other row is unchanged."""
     from romux import postlayout as P
     from romux import report as R
+    before = {name: P._laid(name) for _, name in R.ROWS}
+    assert all(ok and not note.startswith("not laid") for ok, note in before.values()), before
+    gone = "romux_tbufn_1"
+    rest = [c for c in L.lvs_cells() if c != gone]
+    monkeypatch.setattr(P.layout, "lvs_cells", lambda: rest)
+    hit = []
     for _, name in R.ROWS:
-        ok, note = P._laid(name)
         c = C.get(name) if not name.startswith("bench_") else None
-        if c is not None and not c.kit and name not in L.lvs_cells():
-            assert not ok and note == f"not laid: {name}"
+        uses = name == gone or gone in ((c.parts if c else None) or checks.lookup(name).parts or ())
+        ok, note = P._laid(name)
+        if uses:
+            hit.append(name)
+            assert not ok and note == f"not laid: {gone}", (name, ok, note)
+        else:
+            assert (ok, note) == before[name], name
+    assert set(hit) == {gone, "bench_tbufmux2"}, hit
 
 
 def test_floating_conductor_is_dropped_and_named():

@@ -141,10 +141,15 @@ def _laid(out: Path):
     return res
 
 
+def _need_generators():
+    """The laid checks need the layout generators: without them they fail, naming what is missing."""
+    if not (ROOT / "layout" / "build.rb").exists():
+        pytest.fail("layout/build.rb (the library's layout generator) is missing: no cell can be laid")
+
+
 @pytest.fixture(scope="session")
 def laid():
-    if not (ROOT / "layout" / "build.rb").exists():
-        pytest.skip("no layout generators yet (layout/build.rb)")
+    _need_generators()
     return _once("laid", _laid)
 
 
@@ -157,8 +162,7 @@ def _array(out: Path):
 
 @pytest.fixture(scope="session")
 def laid_array():
-    if not (ROOT / "layout" / "build.rb").exists():
-        pytest.skip("no layout generators yet (layout/build.rb)")
+    _need_generators()
     return _once("array", _array)
 
 

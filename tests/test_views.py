@@ -40,15 +40,20 @@ def test_liberty_byte_identical(regenerated, cn):
     new = regenerated["libs"][cn]
     old = VIEWS / "lib" / new.name
     assert old.exists(), f"{old} is not committed"
-    assert new.read_bytes() == old.read_bytes(), f"{old} differs from a regeneration: run make views"
+    diff = liberty.first_difference(new, old)
+    assert diff is None, f"{old} differs from a regeneration (run make views): {diff}"
 
 
 @pytest.mark.damage
 def test_planted_halved_delay_fails_equality(regenerated, tmp_path):
-    """The byte comparison of test_liberty_byte_identical catches a halved delay."""
+    """The comparison of test_liberty_byte_identical catches a halved delay and names the cell
+    and the table that differ."""
     src = regenerated["libs"]["typ"]
-    bad = _halve_delay(src, tmp_path / src.name)
-    assert bad.read_bytes() != (VIEWS / "lib" / src.name).read_bytes()
+    cell = CMOS[0]
+    bad = _halve_delay(src, tmp_path / src.name, cell)
+    diff = liberty.first_difference(bad, VIEWS / "lib" / src.name)
+    assert diff is not None and diff.startswith(f"{cell} / pin "), diff
+    assert " / timing (related_pin " in diff and diff.split(": line")[0].split(" / ")[-1].startswith("cell_rise "), diff
 
 
 def _halve_delay(src, dst, cell=None):
@@ -191,8 +196,7 @@ def test_planted_swapped_function_caught(regenerated, tmp_path):
 def test_verilog_models_hook():
     """views/verilog/romux.v (the Verilog models) is checked here once it is on this branch."""
     v = VIEWS / "verilog" / "romux.v"
-    if not v.exists():
-        pytest.skip("views/verilog/romux.v not present yet: functions are checked against cells/*/*.yaml")
+    assert v.exists(), "views/verilog/romux.v is missing: run make verilog and commit it"
     text = v.read_text()
     for c in CMOS:
         assert re.search(rf"module\s+{c}\b", text), f"{c} has no Verilog model"

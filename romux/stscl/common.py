@@ -64,9 +64,6 @@ def hdr(lib, vdd, temp, title, kit_cells=False):
 
 def named(cn):
     """(lib, vdd, temp) of a corner: a tech/corners.yaml name, or 'mos_xx@T' (VDD of the study)."""
-    if "@" in cn:
-        lib, t = cn.split("@")
-        return lib, study()["pvt"]["vdd"], float(t)
     c = corner(cn)
     return c["lib"], c["vdd"], c["temp"]
 
