@@ -5,8 +5,5 @@ import sys
 # Python locates the module, sys.argv[0] is "-m" (it becomes the module's path afterwards), so
 # this runs for command-line use only, never for an import from a test or another program.
 if sys.argv[:1] == ["-m"]:
-    from .paths import kit_error
-    _err = kit_error()
-    if _err:
-        print(f"romux: {_err}", file=sys.stderr)
-        raise SystemExit(2)
+    from .paths import require_kit
+    require_kit()

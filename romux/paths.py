@@ -28,3 +28,12 @@ def kit_error(env=None) -> str | None:
     if pdk and pdk != KIT_NAME and not (root / pdk).is_dir():
         return f"PDK={pdk} is no kit under {root}: romux runs on {KIT_NAME} (export PDK={KIT_NAME})"
     return None
+
+
+def require_kit() -> None:
+    """Stop a command-line entry point on a wrong kit, with the one line of kit_error."""
+    err = kit_error()
+    if err:
+        import sys
+        print(f"romux: {err}", file=sys.stderr)
+        raise SystemExit(2)

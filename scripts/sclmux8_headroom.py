@@ -14,6 +14,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from romux.paths import require_kit               # noqa: E402
+require_kit()
 from romux import cells as C                      # noqa: E402
 from romux import stscl as S                      # noqa: E402
 from romux.ngspice import run_many, SimError      # noqa: E402

@@ -101,7 +101,7 @@ def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv
           f"{s['diode_limit_frac'] * 100:.0f}% of I_tail ({_eng(s['diode_limit_frac'] * it, 'A')}) at V_SD = "
           + ", ".join(f"{d['v_on'] * 1e3:.0f} mV ({d['corner']})" for d in diode)
           + f". The hot corners set the limit ({min(d['v_on'] for d in diode) * 1e3:.0f} mV); the 25 C "
-          f"figure is ~590 mV, so the thesis's 400 mV (AMS 180 nm, room temperature) does not carry over to 125 C. "
+          f"figure is ~590 mV, so the thesis's 400 mV (its own process, room temperature) does not carry over to 125 C. "
           f"V_SW = {vsw * 1e3:.0f} mV keeps the diode below that fraction everywhere.",
           f"- I_tail: {_eng(it, 'A')} is {1 / sb['sleep']['romux_sclmux2']['ratio']:.0f}x the standby (SLEEP high) current of an sclmux2 at slow (section 8), keeps the diode "
           "fraction below 1%, and gives "
@@ -181,9 +181,9 @@ def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv
                  f"{_eng(x['p_leak'], 'W')} | {_eng(p, 'W')} ({_eng(fclk, 'Hz')}) | {_eng(p * x['tpd'], 'J')} |")
     M += ["", "Reference figures from other processes (not comparable one to one):", "",
           "| source | process | figure |", "|---|---|---|",
-          "| Neue, thesis 5.2/5.6 | AMS 180 nm, 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |",
-          "| Neue, thesis 5.1 | AMS 180 nm | clock rates of a few hundred Hz at the minimum (pA) tail current |",
-          "| Fischer/Kraft slides | 0.25 um, 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |",
+          "| Neue, thesis 5.2/5.6 | the thesis's own process, ../shared/reference/000_7530c63280b8f9fa.txt, 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |",
+          "| Neue, thesis 5.1 | the thesis's own process, ../shared/reference/000_7530c63280b8f9fa.txt | clock rates of a few hundred Hz at the minimum (pA) tail current |",
+          "| Fischer/Kraft slides | the slides' own process, ../shared/reference/001_85776b2de8804af6.txt, 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |",
           ""]
     # converters
     M += ["## 6. Converters at the operating point", "",

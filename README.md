@@ -17,7 +17,8 @@ it and how to get it. Benches set `PDK=ihp-sg13g2` themselves (the machine defau
 another kit) and run beside a copy of the kit's `libs.tech/ngspice/.spiceinit`.
 
 Smaller verbs: `make netlists`, `make truth`, `make leak` (typ and slow), `make leak125`
-(tt, ss, ff at 1.20 V 125 C), `make fsweep` (forced-stack sizing sweep), `make check`, `make help`.
+(tt, ss, ff at 1.20 V 125 C), `make fsweep` (forced-stack sizing sweep), `make check`, `make help`,
+`make unmet` (the list of unmet figures from the last `make test`), `make release`.
 One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 S=1 --corner slow`.
 
 ## Tree
@@ -292,9 +293,34 @@ The result is built once for its inputs (`build/block/muxblock/result.json`) and
 tests and the report. `make block-pinblock` runs the one-cell block that the planted LEF-pin
 damage uses.
 
-## CI
+## CI and the list of unmet figures
 
-`.ci/run` runs `make test`, then `make report`, and prints the per-check table
-(`build/ci-summary.md`, `make ci-summary`: items, pass/fail and seconds of every check).
-`make damage` runs only the planted-damage tests (pytest marker `damage`). `make open-bars`
-runs the bars of open issues that the library does not meet yet (`tests/open/README.md`).
+`.ci/run` checks the kit (`make kit-check`), runs `make test`, then `make report`, records each
+phase's seconds, exit status and core count as `ci::make-test`, `ci::make-report` and
+`ci::total` (`build/junit/ci-*.xml`), prints the per-check table (`build/ci-summary.md`,
+`make ci-summary`: items, pass/fail and seconds of every check) and ends with the one list of
+unmet figures and its row count (`make unmet`).
+
+`tech/brief.yaml` holds every deliverable of the brief as one row naming the tests that prove
+it: each cell at every drive (a family's chain of tests by kind: layout, LVS, extraction,
+leakage, views, block), the kit's cells and composites in the same benches, each study figure,
+each view, each CI check and damage class, each planted fault, each bar the issues set, and
+the brief's demands that later issues build. `make unmet` (`romux/unmet.py`) reads the results
+of the last `make test` (`build/junit/test.xml`, pytest's junit XML, never re-run) and the CI
+phases, and lists every row whose tests did not all pass (an open bar with its measured figure
+and the cells that miss it), every row no test proves yet (the parked tgmux8 and sclmux8, the
+kit 8:1 composite, ...), and every time row over its bound or not measured on its cores; it
+writes `build/unmet.md` too. `make release` refuses, naming the rows, while the list holds one.
+
+`make test` runs every test, the open bars of `tests/open/` too (`tests/open/README.md`), in one
+pytest session; the open bars may fail (their rows stay on the list), and `romux.unmet --gate`
+then fails the run on any failure or skip outside `tests/open`, on an open bar that passes (it
+moves into `tests/`), on an open bar that crashes instead of failing its assertion or that no
+row names, on a row naming a test the run does not have, and on a CDL cell without a row.
+Nothing is skipped. `make open-bars` runs the open bars alone; `make damage` only the
+planted-damage tests (pytest marker `damage`).
+
+A wrong kit stops every entry point (each make verb, `python -m romux.<module>`, the scripts,
+`.ci/run`) with one line naming it: `PDK` naming no kit under `$PDK_ROOT` (`PDK=nokit`), or a
+`PDK_ROOT` that holds no ihp-sg13g2 (`romux.paths.kit_error`). `PDK` may name another kit this
+machine has (its default does): romux sets `PDK=ihp-sg13g2` for its own runs.

@@ -6,7 +6,7 @@ Benches: ngspice 45 with the kit's PSP models (cornerMOSlv.lib). Slow sweeps are
 ## Operating point (tech/stscl.yaml)
 
 - **I_tail = 10 nA**, **V_SW = 220 mV** (single-ended: output low = VDD - V_SW; differential +-220 mV), loads W/L = 0.5/4.0 um drain-tied.
-- V_SW limit: the load's source-well diode (well on the output) carries 1% of I_tail (100 pA) at V_SD = 575 mV (mos_tt@25), 576 mV (mos_ss@25), 573 mV (mos_ff@25), 691 mV (mos_tt@-40), 216 mV (mos_tt@125), 220 mV (mos_ss@125), 210 mV (mos_ff@125). The hot corners set the limit (210 mV); the 25 C figure is ~590 mV, so the thesis's 400 mV (AMS 180 nm, room temperature) does not carry over to 125 C. V_SW = 220 mV keeps the diode below that fraction everywhere.
+- V_SW limit: the load's source-well diode (well on the output) carries 1% of I_tail (100 pA) at V_SD = 575 mV (mos_tt@25), 576 mV (mos_ss@25), 573 mV (mos_ff@25), 691 mV (mos_tt@-40), 216 mV (mos_tt@125), 220 mV (mos_ss@125), 210 mV (mos_ff@125). The hot corners set the limit (210 mV); the 25 C figure is ~590 mV, so the thesis's 400 mV (its own process, room temperature) does not carry over to 125 C. V_SW = 220 mV keeps the diode below that fraction everywhere.
 - I_tail: 10 nA is 167x the standby (SLEEP high) current of an sclmux2 at slow (section 8), keeps the diode fraction below 1%, and gives t_pd = 143 ns (FO1) / 235 ns (FO4) at typ, 12 nW per gate. The speed table below scales it: delay ~ 1/I_tail from 1 nA to ~1 uA.
 
 ## 1. Load device
@@ -224,9 +224,9 @@ Reference figures from other processes (not comparable one to one):
 
 | source | process | figure |
 |---|---|---|
-| Neue, thesis 5.2/5.6 | AMS 180 nm, 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |
-| Neue, thesis 5.1 | AMS 180 nm | clock rates of a few hundred Hz at the minimum (pA) tail current |
-| Fischer/Kraft slides | 0.25 um, 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |
+| Neue, thesis 5.2/5.6 | the thesis's own process, ../shared/reference/000_7530c63280b8f9fa.txt, 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |
+| Neue, thesis 5.1 | the thesis's own process, ../shared/reference/000_7530c63280b8f9fa.txt | clock rates of a few hundred Hz at the minimum (pA) tail current |
+| Fischer/Kraft slides | the slides' own process, ../shared/reference/001_85776b2de8804af6.txt, 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |
 
 ## 6. Converters at the operating point
 

@@ -1,15 +1,20 @@
 # Open bars
 
-The checks in this folder state bars of open issues (9, 13) that the library does not meet yet; they are
-run by `make open-bars` (not by `make test`, whose CI must stay green to land) and fail until
-the cells are laid to them. Nothing here is lowered or skipped: each test reads its bar from
-the issue's data (`tech/area.yaml`, `tech/template.yaml` pins, the CDL) and names every cell
-that misses it. When a check passes on every cell, it moves back to `tests/`.
+Each test here states a bar the library does not meet yet, one test a bar, reading its bar from
+the data that sets it (`tech/area.yaml`, `tech/stscl.yaml`, `romux.checks`, `romux.postlayout`)
+and failing with its measured figure and the cells that miss it. Nothing here is lowered or
+skipped.
 
-| check | bar | cells that miss it (measured) |
-|---|---|---|
-| test_area.py | STSCL cells within their area bound (issue 9: sclmux2 at most 60 um2); the CMOS cells' bound (issue 8) is met and checked in tests/test_area_table.py | sclmux2 at the issue-9 mismatch sizes (28 sites, 101.6 um2, bound 60 um2: the two 0.5/4 loads in their own wells leave no room; docs/stscl_sizing.md) |
-| test_fsmux2_delay.py | issue 13 item 3: romux_fsmux2_2 10 fF delay at typ within 2x of sg13g2_mux2_1 | fsmux2_2 (436 ps against 133 ps: 3.3x; its leakage bar is met and tested in tests/test_leak.py; no size meeting the leakage bar is faster than 2.97x: report/fsmux2_sweep.md) |
+They run in `make test`, in the same pytest session as every other test (so they share its
+simulations), and `make open-bars` runs them alone. Their failures do not fail CI: each is the
+proof named by a row of `tech/brief.yaml`, and that row stays on the list of unmet figures that
+`make unmet` prints (CI prints it at the end of every run) with the failure's figure. What does
+fail CI (`romux.unmet --gate`): an open bar that passes (it moves into `tests/` and its row off
+the list), an open bar that fails by anything but its assertion (a bar must measure, not crash),
+and an open bar that no row of `tech/brief.yaml` names.
 
-test_layout_coverage.py (every CDL cell has a layout) and test_layout_access.py (pins on the 0.48
-Metal1 grid with two free Metal2 track crossings) pass on every cell and are back in `tests/`.
+| test | bar | brief row | misses (measured) |
+|---|---|---|---|
+| test_area.py | every laid STSCL cell within its area bound (issue 9: sclmux2 at most 60 um2) | bar area sclmux2 | sclmux2: 101.6 um2 (28 sites) at the issue-9 mismatch sizes; the two 0.5/4 loads in their own wells leave no room (docs/stscl_sizing.md) |
+| test_fsmux2_delay.py | issue 13: romux_fsmux2_2's 10 fF delay at typ within 2x of sg13g2_mux2_1's, both extracted | bar forced-stack delay | 554 ps against 146 ps: 3.79x (3.3x pre-layout; no size meeting the leakage bar is faster than 2.97x pre-layout: report/fsmux2_sweep.md) |
+| test_stscl_swing.py | issue 2/21: the STSCL truth table (swing at least 0.8 V_SW, CMOS outputs within 10 % of the rails) at every bench corner: tech/corners.yaml and the 15 PVT corners | bar STSCL swing every corner | romux_sclmux4 at ff125: 0.78 V_SW (48 of 64 states); romux_scl2c (and the c2scl -> scl2c chain) at ff125: X stays at 0 V with A = 1 |
