@@ -33,6 +33,7 @@ JUNIT = BUILD / "junit"
 OUT = BUILD / "unmet.md"
 OPEN = "tests/open/"                       # the open bars: they run, and may fail, in make test
 CI_PHASES = ("make-test", "make-report", "total")   # what .ci/run records (ci::<phase>)
+SHOWN = 8                                  # failing tests shown under a row; the rest counted
 
 
 class BriefError(Exception):
@@ -119,7 +120,7 @@ def matches(selector: str, ids) -> list[str]:
 
 def first_line(msg: str) -> str:
     line = next((s for s in msg.splitlines() if s.strip()), "")
-    return re.sub(r"^(AssertionError|Failed):\s*", "", line.strip())[:600]
+    return re.sub(r"^(AssertionError|Failed):\s*", "", line.strip())[:800]
 
 
 # ------------------------------------------------------------------ judging
@@ -203,7 +204,9 @@ def render(unmet: list[dict], res_files=()) -> str:
          "yet (`make unmet`; read from " + (", ".join(res_files) or "build/junit/*.xml") + ").", ""]
     for r in unmet:
         L.append(f"- **{r['id']}** ({r['source']}): {r['what']} -- {r['why']}")
-        L += [f"  - {d}" for d in r["details"]]
+        L += [f"  - {d}" for d in r["details"][:SHOWN]]
+        if len(r["details"]) > SHOWN:
+            L.append(f"  - and {len(r['details']) - SHOWN} more (build/junit/)")
     L += ["", f"{len(unmet)} unmet rows."]
     return "\n".join(L) + "\n"
 

@@ -37,7 +37,10 @@ def modules() -> list[str]:
 def _bad_envs(tmp_path):
     empty = tmp_path / "pdk"
     empty.mkdir(exist_ok=True)
-    base = {k: v for k, v in os.environ.items() if k not in ("PDK", "PDK_ROOT")}
+    # as a user's shell has it: no kit variables, and none of a calling make's (under make test,
+    # MAKEFLAGS would make the sub-make print its directory)
+    drop = ("PDK", "PDK_ROOT", "MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+    base = {k: v for k, v in os.environ.items() if k not in drop}
     return {"nokit": (dict(base, PDK="nokit"), "PDK=nokit"),
             "no ihp-sg13g2": (dict(base, PDK_ROOT=str(empty)), f"PDK_ROOT={empty}")}
 

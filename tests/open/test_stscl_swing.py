@@ -45,9 +45,9 @@ def test_stscl_truth_every_corner():
             if w and (cname not in worst or w[0] < worst[cname][0]):
                 worst[cname] = (w[0], cn)
             bad = checks.stscl_failures(c, r["rows"], vdd, v_sw)
-            if bad:
+            if bad:                                  # swing misses first, then CMOS outputs
                 what = f"{w[0]:.2f} V_SW in {w[1]}" if w else bad[0].removeprefix(cname + " ")
-                misses.append(f"{cname} at {cn}: {what} ({len(bad)} states miss)")
+                misses.append((w is None, f"{cname} at {cn}: {what} ({len(bad)} states miss)"))
     assert len({cn for cn, _ in plans.values()}) >= 17 and worst, "not every corner was run"
-    assert not misses, "; ".join(misses) + " | lowest swing of each cell: " + ", ".join(
+    assert not misses, "; ".join(m for _, m in sorted(misses)) + " | lowest swing of each cell: " + ", ".join(
         f"{c} {v:.2f} V_SW at {cn}" for c, (v, cn) in sorted(worst.items()))
