@@ -25,6 +25,14 @@ def test_unknown_corner_is_named():
         bench.op_point("romux_tgmux2_1", {"A0": 0, "A1": 1, "S": 0}, "tipical")
 
 
+@pytest.mark.parametrize("name", ["mos_xx@25", "mos_tt@hot"])
+def test_unknown_pvt_corner_is_named(name):
+    from romux.ngspice import corner, stscl_op
+    assert corner("mos_ff@125") == {"lib": "mos_ff", "vdd": stscl_op()["study"]["pvt"]["vdd"], "temp": 125.0}
+    with pytest.raises(SimError, match=f"'{name}'"):
+        corner(name)
+
+
 def test_ngspice_failure_shows_its_own_lines():
     deck = header("typ", "broken") + "X1 a b c d no_such_model_xyz w=1u l=1u\n.control\nop\necho RES DONE 1\n.endc\n.end\n"
     with pytest.raises(SimError) as e:
