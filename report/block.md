@@ -13,7 +13,7 @@
 | STSCL row (5 cells, abutted) | 0 placement faults, romux deck 0 violations (RX.BT1 bias continuous) |
 | worst slack (5 ns clock, typ, OpenRCX parasitics) | 3.127 ns |
 | total leakage (kit + romux typ Liberty) | 48.20 nW |
-| run time, synthesis to signed-off GDS | 272 s on 2 cores |
+| run time, synthesis to signed-off GDS | 166 s on 2 cores |
 
 ## Cells per master
 
