@@ -395,9 +395,10 @@ def first_difference(new: Path, old: Path) -> str | None:
     """Where two Liberty files first differ, named as a reader of the library would: the cell,
     pin, timing arc (related_pin, timing_type) and table or attribute, with the two lines; None
     when they are equal byte for byte."""
-    a, b = Path(new).read_text().splitlines(), Path(old).read_text().splitlines()
-    if a == b and Path(new).read_bytes() == Path(old).read_bytes():
+    raw_a, raw_b = Path(new).read_bytes(), Path(old).read_bytes()
+    if raw_a == raw_b:
         return None
+    a, b = raw_a.decode().splitlines(), raw_b.decode().splitlines()
     k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
     stack = []                                       # [header, {attribute: value}] of open groups
     for line in a[:k + 1]:

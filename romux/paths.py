@@ -1,5 +1,6 @@
 """Where things live. Every path the project uses is derived here."""
 import os
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -7,7 +8,8 @@ CELLS = ROOT / "cells"
 TECH = ROOT / "tech"
 BUILD = Path(os.environ.get("ROMUX_BUILD", ROOT / "build"))
 REPORT = ROOT / "report"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+DEFAULT_PDK_ROOT = "/opt/pdk"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT))
 KIT = PDK_ROOT / "ihp-sg13g2"
 KIT_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
@@ -20,7 +22,7 @@ def kit_error(env=None) -> str | None:
     under $PDK_ROOT and sets PDK=ihp-sg13g2 for its own runs, so $PDK may name another kit of
     this machine (the machine's default does); a name that is no kit here is a mistake."""
     env = os.environ if env is None else env
-    root = Path(env.get("PDK_ROOT", "/opt/pdk"))
+    root = Path(env.get("PDK_ROOT", DEFAULT_PDK_ROOT))
     if not (root / KIT_NAME).is_dir():
         return (f"PDK_ROOT={root} holds no {KIT_NAME} kit: set PDK_ROOT to the folder that holds "
                 f"{KIT_NAME} (git clone https://github.com/IHP-GmbH/IHP-Open-PDK)")
@@ -34,6 +36,5 @@ def require_kit() -> None:
     """Stop a command-line entry point on a wrong kit, with the one line of kit_error."""
     err = kit_error()
     if err:
-        import sys
         print(f"romux: {err}", file=sys.stderr)
         raise SystemExit(2)
