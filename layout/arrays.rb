@@ -1,11 +1,9 @@
 # DRC library top: every cell alone, every pair (unordered) abutted on both sides with the second cell in
 # R0, MX and MY, and a filled double row (R0 row under an MX row).
 #   klayout -zz -r layout/arrays.rb -rd lib=build/gds/romux.gds -rd out=build/gds/romux_drc.gds
-#     [-rd planted=FAULTS.gds] [-rd pairs_with=a,b]
+#     [-rd pairs_with=a,b]
 # pairs_with: only the pairs in which one of these cells takes part (romux's deck array: its
 # rules concern the drain-tied load wells and bias tracks of the STSCL cells alone)
-# planted: planted-fault cells (tests), each placed alone as <name>__planted in a group of its
-# own marked "planted", so the one DRC run of the library also checks them.
 require_relative 'lib/romux_layout'
 
 ly = RBA::Layout.new
@@ -61,20 +59,6 @@ end
   x = 0.0
   (cells + cells.reverse).each { |n| place.call(n, x, y + dy, o); x += w[n] }
   group.call(cells, 0.0, y + dy, x, y + dy + h)
-end
-if defined?($planted) && $planted
-  pl = RBA::Layout.new
-  pl.read($planted)
-  y += 2 * h + gap
-  x = 0.0
-  pl.top_cells.map(&:name).sort.each do |n|
-    c = ly.create_cell("#{n}__planted")
-    c.copy_tree(pl.cell(n))
-    pw = pl.cell(n).dbbox_per_layer(pl.layer(*Romux::T['layers']['prBoundary'])).width
-    top.insert(RBA::DCellInstArray.new(c.cell_index, RBA::DCplxTrans.new(1, 0, false, x, y)))
-    groups << { 'cells' => [c.name], 'box' => [x, y, x + pw, y + h], 'planted' => true }
-    x += pw + gap
-  end
 end
 # the STSCL row (romux/scl_row.py ROW) abutted in R0, in MX and with a filler after the first
 # cell, so the one library DRC run also judges it (group 'romux_scl_row')

@@ -19,7 +19,6 @@ import yaml
 from .paths import BUILD, ROOT, TECH
 
 DECK = ROOT / "checks" / "romux.lvs"
-DAMAGE = ROOT / "checks" / "damage.rb"
 CASES_RB = ROOT / "tests" / "cases" / "deck_cases.rb"
 TEMPLATE = TECH / "template.yaml"
 CDL = BUILD / "cdl" / "romux.cdl"
@@ -81,13 +80,6 @@ def run(gds: Path, out_json: Path, cells=None, cdl=(CDL,)) -> dict:
 def failed(unit: dict) -> set:
     """The rule IDs a unit violates."""
     return {rid for rid, v in unit["violations"].items() if v}
-
-
-def damage(gds: Path, out: Path, faults: list[str]) -> Path:
-    """Write damaged, flattened copies (see checks/damage.rb for the fault specs)."""
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    klayout(DAMAGE, "-zz", input=gds, out=out, faults=";".join(faults), template=TEMPLATE)
-    return Path(out)
 
 
 def summary(results: dict) -> list[str]:

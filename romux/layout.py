@@ -28,10 +28,6 @@ LYP = KIT / "libs.tech/klayout/tech/sg13g2.lyp"
 GDS = BUILD / "gds"
 LIB = GDS / "romux.gds"
 CDL = BUILD / "cdl" / "romux.cdl"
-# a planted DRC fault (cell, build fault option), checked in the library's one DRC run as
-# <cell>__planted (drc_library()["planted"]); tests assert the rule it breaks
-PLANTED = GDS / "romux_planted.gds"
-PLANTED_DRC = ("romux_tgmux2_1", "m1_space")
 LAYOUT = ROOT / "layout"
 
 
@@ -72,11 +68,10 @@ def klayout_json(script, out: Path, **rd):
     return json.loads(out.read_text())
 
 
-def build(out: Path = LIB, cells=None, omit=None, swap=None, fault=None) -> Path:
-    """Write the library (or the named cells) to out; options plant faults for tests."""
+def build(out: Path = LIB, cells=None) -> Path:
+    """Write the library (or the named cells) to out."""
     out.parent.mkdir(parents=True, exist_ok=True)
-    klayout("build.rb", out=out, cells=",".join(cells) if cells else None,
-            omit=",".join(omit) if omit else None, swap=swap, fault=fault)
+    klayout("build.rb", out=out, cells=",".join(cells) if cells else None)
     return out
 
 
@@ -97,19 +92,18 @@ def build_once() -> Path:
         if not (stamp.exists() and stamp.read_text() == run and LIB.exists()):
             netlists()
             build()
-            build(PLANTED, cells=[PLANTED_DRC[0]], fault=PLANTED_DRC[1])
-            arrays(planted=PLANTED)
+            arrays()
             deck_array()
             stamp.write_text(run)
     return LIB
 
 
-def arrays(lib: Path = LIB, planted: Path | None = None) -> Path:
+def arrays(lib: Path = LIB) -> Path:
     out = GDS / "romux_drc.gds"
     from . import scl_row
     laid = set(laid_cells())
     row = [c for c in scl_row.ROW] if set(scl_row.ROW + [scl_row.FILL]) <= laid else []
-    klayout("arrays.rb", lib=lib, out=out, planted=planted, row=",".join(row) or None,
+    klayout("arrays.rb", lib=lib, out=out, row=",".join(row) or None,
             rowfill=scl_row.FILL)
     return out
 
@@ -144,15 +138,35 @@ def drc(gds: Path, top: str, run_dir: Path) -> list[dict]:
     dbs = list(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise ChainError(f"kit DRC wrote no report for {top}; see {run_dir}/run.log")
+    return [v for db in dbs for v in read_lyrdb(db, top)]
+
+
+def read_lyrdb(db: Path, top: str) -> list[dict]:
+    """The violations [{rule, cell, where}] of one KLayout report database. A report that cannot
+    be read (missing, empty, not XML, without its items section, an item without its rule) is an
+    error naming the file, never zero violations."""
+    db = Path(db)
+    if not db.exists():
+        raise ChainError(f"DRC report {db} is missing")
+    if not db.read_bytes().strip():
+        raise ChainError(f"DRC report {db} is empty")
+    try:
+        root = ET.parse(db).getroot()
+    except ET.ParseError as e:
+        raise ChainError(f"DRC report {db} is not readable XML: {e}") from e
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise ChainError(f"DRC report {db} has no items section: the run did not finish")
     out = []
-    for db in dbs:
-        items = ET.parse(db).getroot().find("items")
-        for it in items if items is not None else []:
-            vals = it.find("values")
-            cell = it.find("cell")
-            out.append({"rule": it.find("category").text.strip("'"),
-                        "cell": cell.text if cell is not None else top,
-                        "where": vals[0].text if vals is not None and len(vals) else ""})
+    for it in items:
+        cat = it.find("category")
+        if cat is None or not (cat.text or "").strip("'"):
+            raise ChainError(f"DRC report {db}: an item without its rule")
+        vals = it.find("values")
+        cell = it.find("cell")
+        out.append({"rule": cat.text.strip("'"),
+                    "cell": cell.text if cell is not None and cell.text else top,
+                    "where": vals[0].text if vals is not None and len(vals) else ""})
     return out
 
 
@@ -163,8 +177,7 @@ def _xy(where: str):
 
 def drc_library() -> dict:
     """One kit DRC run on the library top (every cell alone, every abutment, the filled double
-    row, and the planted fault PLANTED_DRC alone); violations mapped to the cells of the group
-    they fall in ("per_cell"); those of the planted cell under "planted", not in "violations".
+    row, the STSCL row); violations mapped to the cells of the group they fall in ("per_cell").
     Cached per build."""
     build_once()
     res = BUILD / "drc" / "library.json"
@@ -178,29 +191,21 @@ def drc_library() -> dict:
         viol = drc(GDS / "romux_drc.gds", "romux_drc_top", BUILD / "drc" / "library")
         groups = json.loads((GDS / "romux_drc.json").read_text())
         per = {c: [] for c in laid_cells() + ["romux_scl_row"]}
-        planted = {g["cells"][0]: [] for g in groups if g.get("planted")}
-        lib_viol = []
         for v in viol:
             c = v.get("cell")
             if c and ":" in c:          # the kit names a cell variant <cell>:<orientation>
                 c = c.split(":")[0]
                 v = {**v, "cell": c}
-            if c in planted or c in per:         # found inside a cell: "where" is in its own coordinates
-                (planted if c in planted else per)[c].append(v)
-                if c in per:
-                    lib_viol.append(v)
+            if c in per:                # found inside a cell: "where" is in its own coordinates
+                per[c].append(v)
                 continue
             pts = _xy(v["where"])
-            in_lib = False
             for g in groups:
                 x0, y0, x1, y1 = g["box"]
                 if any(x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1 for x, y in pts):
                     for c in g["cells"]:
-                        (planted if g.get("planted") else per).setdefault(c, []).append(v)
-                    in_lib |= not g.get("planted")
-            if in_lib or not any(v in p for p in planted.values()):
-                lib_viol.append(v)
-        d = {"stamp": stamp, "violations": lib_viol, "per_cell": per, "planted": planted}
+                        per.setdefault(c, []).append(v)
+        d = {"stamp": stamp, "violations": viol, "per_cell": per}
         res.parent.mkdir(parents=True, exist_ok=True)
         res.write_text(json.dumps(d, indent=1))
         return d

@@ -72,6 +72,21 @@ def pytest_runtest_logreport(report):
         r["failed"] = True
 
 
+def _damage_classes(phases: dict) -> list[str]:
+    """One row per damage class (the `damage ...` rows of tech/brief.yaml): its planted faults'
+    tests in this run, caught or not; a class none of whose tests ran says so."""
+    from romux import unmet
+    lines = ["| damage class | planted faults (tests) | caught |", "|---|---|---|"]
+    for r in unmet.load():
+        if not r["id"].startswith("damage "):
+            continue
+        hit = [i for sel in r["tests"] for i in unmet.matches(sel, phases)]
+        bad = [i for i in hit if phases[i]["failed"]]
+        res = "not run" if not hit else f"FAIL ({len(bad)} of {len(hit)})" if bad else f"all {len(hit)}"
+        lines.append(f"| {r['id'][7:]}: {r['what']} | {len(hit)} | {res} |")
+    return lines
+
+
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
     from pathlib import Path
     from romux.paths import BUILD
@@ -88,6 +103,7 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         res = ("pass" if not c["failed"] else f"open bar, unmet ({c['failed']})"
                if check.startswith("tests/open/") else f"FAIL ({c['failed']})")
         lines.append(f"| {check} | {c['items']} | {res} | {c['seconds']:.1f} |")
+    lines += ["", *_damage_classes(_PHASES)]
     text = "\n".join(lines) + "\n"
     BUILD.mkdir(parents=True, exist_ok=True)
     (Path(BUILD) / "ci-summary.md").write_text(text)

@@ -3,8 +3,9 @@ faults that must make the chain fail (the XOR against the kit's cells: test_layo
 import pytest
 import yaml
 
+from faults import FaultError, plant
 from romux import layout as L
-from romux.paths import TECH
+from romux.paths import ROOT, TECH
 
 CELLS = L.laid_cells()
 LVS_CELLS = L.lvs_cells()
@@ -53,29 +54,31 @@ def test_lvs(lib, cell):
 
 
 # ---------------------------------------------------------------- planted faults
-def test_fault_tgmux2_inputs_swapped(tmp_path):
-    gds = L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], swap="A0:A1")
+# Each is a patch of tests/faults/ applied to a copy of this run's library (faults.plant).
+def test_fault_tgmux2_inputs_swapped(lib, tmp_path):
+    gds = plant("labels_swapped", lib, tmp_path / "f.gds", cell="romux_tgmux2_1", a="A0", b="A1")
     r = L.lvs("romux_tgmux2_1", gds, tmp_path / "lvs")
     assert not r["match"]
     assert {(x["layout"].upper(), x["schematic"].upper()) for x in r["diff"]["renamed"]} == {("A0", "A1"), ("A1", "A0")}
 
 
-def test_unknown_omit_tag_is_refused(tmp_path):
-    with pytest.raises(L.ChainError):
-        L.build(tmp_path / "f.gds", cells=["romux_tgmux2_1"], omit=["cont:nonet:pad"])
+def test_unknown_tag_is_refused(lib, tmp_path):
+    """A fault whose tag names no shape would be silently harmless: the patch refuses it."""
+    with pytest.raises(FaultError, match="no shape tagged cont:nonet:pad in romux_tgmux2_1"):
+        plant("contact_removed", lib, tmp_path / "f.gds", cell="romux_tgmux2_1", net="nonet")
 
 
-def test_fault_load_well_tie_removed(tmp_path):
+def test_fault_load_well_tie_removed(lib, tmp_path):
     """The ntap that ties MLP's well to its drain X_P removed: the load's bulk floats, LVS fails."""
-    gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["tie:MLP"])
+    gds = plant("well_tie_removed", lib, tmp_path / "f.gds", cell="romux_sclmux2", device="MLP")
     r = L.lvs("romux_sclmux2", gds, tmp_path / "lvs")
     assert not r["match"]
     assert {"MLP", "X_P"} <= L.lvs_names(r["diff"]), r["diff"]
 
 
-def test_fault_tail_device_bypassed(tmp_path):
+def test_fault_tail_device_bypassed(lib, tmp_path):
     """The upper tail device's gate removed (its source and drain one diffusion): LVS fails."""
-    gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["tail:MT2"])
+    gds = plant("tail_gate_removed", lib, tmp_path / "f.gds", cell="romux_sclmux2", device="MT2")
     r = L.lvs("romux_sclmux2", gds, tmp_path / "lvs")
     assert not r["match"]
     assert "MT2" in L.lvs_names(r["diff"]), r["diff"]
@@ -87,19 +90,42 @@ def test_same_named_labels_are_one_metal_net(lib):
     assert {c: v for c, v in split.items() if v} == {}
 
 
-def test_fault_bias_strap_removed(tmp_path):
+def test_fault_bias_strap_removed(lib, tmp_path):
     """The Metal3 strap joining VBN1's track copies and the tail gate's tap removed: the tap is
     unlabelled, so the kit LVS sees the tail gate cut off; the metal-only check sees the track
     copies split."""
-    gds = L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=["strap:VBN1"])
+    gds = plant("bias_strap_removed", lib, tmp_path / "f.gds", cell="romux_sclmux2", net="VBN1")
     assert L.label_nets(gds)["romux_sclmux2"]["VBN1"] > 1
     r = L.lvs("romux_sclmux2", gds, tmp_path / "lvs")
     assert not r["match"]
     assert "VBN1" in {x["schematic"].upper() for x in r["diff"]["renamed"]}, r["diff"]
 
 
-def test_stscl_tags_for_the_deck(tmp_path):
-    """Every name tag the deck engineer's planted faults use exists (build refuses unknown ones)."""
-    tags = ["tie:MLP", "tie:MLN", "tail:MT1", "tail:MT2"]
-    tags += [f"bias:{n}:{s}" for n in ("VBN1", "VBN2", "VBP") for s in ("left", "right")]
-    L.build(tmp_path / "f.gds", cells=["romux_sclmux2"], omit=tags)
+def test_stscl_tags_for_the_deck(lib, tmp_path):
+    """The library carries every shape tag the STSCL faults look for: each fault applies to a
+    copy (a patch that finds no tagged shape raises)."""
+    gds = lib
+    for k, d in enumerate(("MT1", "MT2")):
+        gds = plant("tail_gate_removed", gds, tmp_path / f"t{k}.gds", cell="romux_sclmux2", device=d,
+                    **{"as": f"romux_sclmux2__tail_{d}"})
+    for d in ("MLP", "MLN"):
+        gds = plant("well_tie_removed", gds, tmp_path / f"w{d}.gds", cell="romux_sclmux2", device=d,
+                    **{"as": f"romux_sclmux2__tie_{d}"})
+    for n in ("VBN1", "VBN2", "VBP"):
+        for s in ("left", "right"):
+            gds = plant("bias_end_cut", gds, tmp_path / f"b{n}{s}.gds", cell="romux_sclmux2", net=n,
+                        side=s, **{"as": f"romux_sclmux2__bias_{n}_{s}"})
+
+
+def test_product_build_writes_no_planted_cell(lib):
+    """The library and both arrays hold product cells only: every top cell of the library is a
+    registered generator cell, and the arrays place nothing else."""
+    import json
+    import subprocess
+    out = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / "cell_names.rb"),
+                          "-rd", f"gds={lib}"], capture_output=True, text=True, check=True).stdout
+    assert sorted(out.split()) == sorted(CELLS)
+    for arr in ("romux_drc.json", "romux_deck.json"):
+        groups = json.loads((L.GDS / arr).read_text())
+        assert {c for g in groups for c in g["cells"]} <= set(CELLS) | {"romux_scl_row"}, arr
+        assert not any(k not in ("cells", "box") for g in groups for k in g), arr

@@ -124,20 +124,25 @@ STSCL_FAULT_CELL = "romux_sclmux2"
 
 
 def _laid(out: Path):
-    """The library of this run (romux.layout.build_once), the deck on it, then planted faults."""
+    """The library of this run (romux.layout.build_once), the deck on it, then planted faults:
+    tests/faults/ patches on a copy of it, each on a renamed copy of STSCL_FAULT_CELL (the upper
+    tail device's gate removed; the right end of the first bias track cut)."""
+    from faults import plant
+    from romux import cells as C
+    from romux import layout as L
     d = out / "laid"
     d.mkdir(parents=True, exist_ok=True)
-    from romux import layout as L
     lib = L.build_once()                 # the library and deck array of this run, built once
     res = {"lib": deck.run(lib, d / "romux.json")}
-    cell = res["lib"].get(STSCL_FAULT_CELL)
-    if cell:
+    if res["lib"].get(STSCL_FAULT_CELL):
         upper = deck.tail_gate_nets()[-1]
-        box = next(t["box"] for t in cell["tail_devices"] if t["gate"] == upper)
-        bias = deck.bias_nets()[0]
-        faults = deck.damage(lib, d / "faults.gds", [f"tail:{STSCL_FAULT_CELL}:{','.join(map(str, box))}",
-                                                     f"bias:{STSCL_FAULT_CELL}:{bias}"])
-        res["faults"] = deck.run(faults, d / "faults.json")
+        dev = [x.name for x in C.get(STSCL_FAULT_CELL).devices if x.g == upper]
+        assert len(dev) == 1, f"{STSCL_FAULT_CELL}: one tail device on {upper}, not {dev}"
+        gds = plant("tail_gate_removed", lib, d / "faults_tail.gds", cell=STSCL_FAULT_CELL,
+                    device=dev[0], **{"as": f"{STSCL_FAULT_CELL}__tail"})
+        gds = plant("bias_end_cut", gds, d / "faults.gds", cell=STSCL_FAULT_CELL,
+                    net=deck.bias_nets()[0], side="right", **{"as": f"{STSCL_FAULT_CELL}__bias"})
+        res["faults"] = deck.run(gds, d / "faults.json", [f"{STSCL_FAULT_CELL}__{k}" for k in ("tail", "bias")])
     return res
 
 

@@ -1,8 +1,10 @@
-"""Compact tri-state and keeper layouts (tinvn, tbufn, keeper families): the 'wire:<net>' tags of internal nodes (planted faults: omitting the tagged
-Metal1 opens that net, so the kit LVS fails and the extracted layout has one net more than the
+"""Compact tri-state and keeper layouts (tinvn, tbufn, keeper families): the 'wire:<net>' tags of
+internal nodes (planted faults, tests/faults/wire_cut.rb on a copy: deleting the tagged Metal1
+opens that net, so the kit LVS fails and the extracted layout has one net more than the
 schematic)."""
 import pytest
 
+from faults import plant
 from romux import cells as C
 from romux import layout as L
 
@@ -32,9 +34,9 @@ def _net_count_schematic(cell):
 
 
 def _omitted(tmp_path_factory, net):
-    """One library GDS per tag, holding every cell with that tag, its wire:<net> omitted: one
-    KLayout build per tag instead of one per cell (built once per run, shared by the xdist
-    workers). Each cell's LVS below takes it as its top cell, so the other cells change nothing."""
+    """One copy of the library per tag, every cell with that tag cut there (one patch per tag
+    instead of one per cell, made once per run and shared by the xdist workers). Each cell's LVS
+    below takes it as its top cell, so the other cells change nothing."""
     import fcntl
     import os
     cells = [c for c in CELLS if net in WIRE[C.get(c).family]]
@@ -44,7 +46,7 @@ def _omitted(tmp_path_factory, net):
     with open(d / f"omit_{net}.lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
         if not gds.exists():
-            L.build(d / f"omit_{net}.tmp.gds", cells=cells, omit=[f"wire:{net}"])
+            plant("wire_cut", L.build_once(), d / f"omit_{net}.tmp.gds", cell=",".join(cells), net=net)
             os.replace(d / f"omit_{net}.tmp.gds", gds)
     return gds
 

@@ -4,8 +4,8 @@ require_relative '../../layout/lib/romux_layout'
 
 module Romux
   class Fill < Cell
-    def initialize(layout, name, opts = {}, sites = 1)
-      super(layout, name, opts)
+    def initialize(layout, name, sites = 1)
+      super(layout, name)
       @sites = sites
     end
 

@@ -8,7 +8,7 @@
 # Signal pins sit on the Metal1 x grid and each spans two free Metal2 tracks; nets joining
 # the halves go down on Metal3 (Via2 at both ends). Bias tracks run full width in both halves
 # (Cell#bias_tracks); Metal3 straps join each pair, the tail gates and the load gates tap them.
-# omit=tail:MT2 (or tail:MT1) removes that tail device's gate: a bypassed tail device.
+# The tail gates are tagged tail:MT2 and tail:MT1 (a test deletes one in a copy: a bypassed tail device).
 require_relative '../../layout/lib/romux_layout'
 
 module Romux

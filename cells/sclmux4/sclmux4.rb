@@ -8,7 +8,7 @@
 # only, clear of the data pins' u1 landings), down
 # on Metal3 to a Metal2-only u4 wire, and the X_P load's drain up to it; X_N: one u3 wire. The u3
 # and u4 wires sit lowered so the data pins between the X_N wire and the VBP track keep two
-# tracks (u2, u1) where a router's minimum-area (M2.d) Metal2 pad fits. omit=tail:MT2 (or tail:MT1) bypasses that tail device.
+# tracks (u2, u1) where a router's minimum-area (M2.d) Metal2 pad fits. The tail gates are tagged tail:MT2 and tail:MT1.
 require_relative '../../layout/lib/romux_layout'
 
 module Romux

@@ -4,8 +4,9 @@
 # sequence of named steps (Cell#build): pins, devices, rails, placement, routing, labels.
 # All lengths are um; every number comes from the template.
 #
-# Named shapes: every shape may carry a tag ("cont:<net>:<i>", "tie:MLP", "bias:VBN1:left"...).
-# The option omit=<tag,tag> skips those shapes; planted-fault tests and the romux deck use it.
+# Named shapes: a shape may carry a tag ("cont:<net>:<i>", "tie:MLP", "bias:VBN1:left"...),
+# written to the GDS as a property (tech/template.yaml shape_tags) so that a test script can find
+# it in a copy (tests/faults/); the generators draw every shape, tagged or not.
 require 'yaml'
 
 module Romux
@@ -17,6 +18,7 @@ module Romux
   H = T['site']['height']
   MID = H / 2.0
   D = T['devices']
+  TAG_KEY = T['shape_tags']['property']   # GDS property attribute of a shape's tag
 
   def self.snap(v, g = SITE_W)
     (v / g - 1e-9).ceil * g
@@ -29,17 +31,14 @@ module Romux
   Island = Struct.new(:kind, :half, :x0, :x1, :y0, :y1, :strips, :gates, :cy0, :cy1)
 
   class Cell
-    attr_reader :name, :layout, :cell, :opts, :tags
+    attr_reader :name, :layout, :cell
 
     STEPS = %i[pins devices placement rails routing labels].freeze
 
-    def initialize(layout, name, opts = {})
+    def initialize(layout, name)
       @layout = layout
       @name = name
-      @opts = opts
-      @omit = (opts[:omit] || '').split(',').map(&:strip)
       @cell = layout.create_cell(name)
-      @tags = Hash.new(0)
       @pins = []
       @width = nil
     end
@@ -48,17 +47,7 @@ module Romux
     def build
       STEPS.each { |s| send(s) }
       mirror_edges
-      plant_fault if @opts[:fault]
       self
-    end
-
-    # planted fault for the chain's tests: fault=m1_space puts a Metal1 bar below the top VSS
-    # rail, closer than M1.b (by 6 grid steps)
-    def plant_fault
-      return unless @opts[:fault] == 'm1_space'
-      x = D['edge_margin']
-      top = H - T['rails']['width'] / 2 - (R['M1_b'] - 6 * R['grid'])
-      m1v(x, top - min_m1_len, top, tag: 'fault:m1_space')
     end
 
     # layers whose shapes at the side edges are mirrored about the VDD line (a cell whose
@@ -78,7 +67,9 @@ module Romux
       clip.insert(RBA::Box.new(w - dbu(reach), -big, w + big, big))
       mir = RBA::Trans.new(RBA::Trans::M0, 0, dbu(H))
       edge_mirror_layers.each do |n|
-        reg = RBA::Region.new(@cell.shapes(li(n))).merged & clip
+        # the shapes as geometry alone (a Region of the cell's own shapes would keep their tag
+        # properties and merge only equally tagged pieces)
+        reg = RBA::Region.new(@cell.begin_shapes_rec(li(n))).merged & clip
         reg.transformed(mir).each { |p| @cell.shapes(li(n)).insert(p) }
       end
     end
@@ -112,13 +103,10 @@ module Romux
     end
 
     def box(layer, x1, y1, x2, y2, tag: nil)
-      if tag
-        @tags[tag] += 1
-        return if @omit.include?(tag)
-      end
       xa, xb = [x1, x2].minmax
       ya, yb = [y1, y2].minmax
-      @cell.shapes(li(layer)).insert(RBA::Box.new(dbu(xa), dbu(ya), dbu(xb), dbu(yb)))
+      s = @cell.shapes(li(layer)).insert(RBA::Box.new(dbu(xa), dbu(ya), dbu(xb), dbu(yb)))
+      s.set_property(TAG_KEY, tag) if tag
     end
 
     def hbox(layer, half, x1, y1, x2, y2, tag: nil)
@@ -310,7 +298,7 @@ module Romux
 
     # gate pad: Cont on a GatPoly pad at (xp, pad_y), a poly stub back to gate gi of island isl
     # (the gate poly is stretched to the stub). Returns the pad's Metal1 y range (cell coords).
-    # tag: names the poly that crosses the device (with the island's gate_tags, omitting both
+    # tag: names the poly that crosses the device (with the island's gate_tags; deleting both
     # removes the transistor: its source and drain become one diffusion)
     def gate_pad(isl, gi, xp, net, yc: nil, tag: nil)
       half = isl.half
@@ -408,9 +396,8 @@ module Romux
     def labels
       sw = D['strip_w'] / 2
       @pins.each do |net, x, y1, y2, layer|
-        lab = (@opts[:swap] || {})[net] || net
         box("#{layer}.pin", x - sw, y1, x + sw, y2)
-        text("#{layer}.text", lab, x, (y1 + y2) / 2)
+        text("#{layer}.text", net, x, (y1 + y2) / 2)
       end
       rw = T['rails']['width'] / 2
       T['rails']['VSS'].each do |y|
@@ -422,18 +409,6 @@ module Romux
         text('Metal1.text', 'VDD', @width / 2, y)
       end
     end
-  end
-
-  # ---- command line: klayout -zz -r cells/<fam>/<fam>.rb -rd out=... -rd drive=... ----
-  def self.opts_from_globals
-    o = {}
-    o[:omit] = $omit if defined?($omit) && $omit
-    if defined?($swap) && $swap
-      a, b = $swap.split(':')
-      o[:swap] = { a => b, b => a }
-    end
-    o[:fault] = $fault if defined?($fault) && $fault
-    o
   end
 
   # write one or more cells to a GDS
@@ -523,7 +498,7 @@ module Romux
       bias_tracks(nets: nets)
     end
 
-    # each track in three pieces: the end sites tagged bias:<net>:left|right (planted faults)
+    # each track in three pieces: the end sites tagged bias:<net>:left|right (so a test can cut one)
     # (nets: the tracks that carry a label and pin; the others pass through as metal alone, so a
     # cell whose record has no such pin (scl2c has no VBP) still continues the track)
     def bias_tracks(nets: BIAS)
@@ -768,8 +743,8 @@ module Romux
   # the sizes of the given drive are read from it (single_finger! guards the generators that
   # draw every device in one finger).
   class DeviceCell < Cell
-    def initialize(layout, name, opts = {}, drive = nil)
-      super(layout, name, opts)
+    def initialize(layout, name, drive = nil)
+      super(layout, name)
       @dv = drive ? Romux.devices(self.class::FAMILY, drive) : Romux.devices(self.class::FAMILY)
     end
 

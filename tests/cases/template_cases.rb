@@ -1,4 +1,4 @@
-# Planted template faults for layout/template_check.rb: damaged, flattened copies of one laid
+# Deliberate test bugs (planted template faults) for layout/template_check.rb: damaged, flattened copies of one laid
 # cell, each top cell named <cell>__<case>. Every number from tech/template.yaml.
 #
 #   klayout -zz -r tests/cases/template_cases.rb -rd input=LIB.gds -rd cell=romux_aoimux2_1 \
