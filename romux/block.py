@@ -1,7 +1,7 @@
 """The routed-block proof: `make block` takes blocks/<name>/ from RTL to a signed-off GDS in
 build/block/<name>/.
 
-    python -m romux.block [name] [--damage pin_off]
+    python -m romux.block [name] [--report]
 
 Steps (each logs to <out>/<step>.log; a failed step raises BlockError naming it and its log):
 synth (yosys, kit + romux typ Liberty), pnr (OpenROAD: floorplan on CoreSite with romux_dh as an
@@ -37,7 +37,7 @@ KIT_LIB = KIT_SC / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_LEF = KIT_SC / "lef" / "sg13g2_stdcell.lef"
 TECH_LEF = KIT_SC / "lef" / "sg13g2_tech.lef"
 KIT_CDL = KIT_SC / "cdl" / "sg13g2_stdcell.cdl"
-ROMUX_LEF = VIEWS / "lef" / "romux.lef"
+ROMUX_LEF = VIEWS / "lef" / "romux.lef"     # read at each call: pnr, merge and the checks use it
 ROMUX_LIB = VIEWS / "lib" / "romux_typ_1p20V_25C.lib"
 
 
@@ -124,9 +124,11 @@ def scl_sequence(c: dict) -> list[str]:
     return [m for n in scl for m in ([n, after[n]] if n in after else [n])]
 
 
-def scl_row_placement(def_file: Path, seq: list[str], lef: Path = ROMUX_LEF) -> list[str]:
+def scl_row_placement(def_file: Path, seq: list[str], lef: Path | None = None) -> list[str]:
     """What is wrong with the STSCL row in the routed DEF: each master of seq (left to right)
-    once, FIXED, R0 (N), on one y, each abutting the one before (x = previous x + its width)."""
+    once, FIXED, R0 (N), on one y, each abutting the one before (x = previous x + its width).
+    Widths from lef (default ROMUX_LEF)."""
+    lef = lef or ROMUX_LEF
     d = def_file.read_text()
     dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", d).group(1))
     from .lef import sizes
@@ -249,14 +251,13 @@ def synth(c: dict, out: Path) -> Path:
     return net
 
 
-def pnr(c: dict, out: Path, netlist: Path, damage: str | None = None) -> dict:
-    _need(ROMUX_LEF, TECH_LEF, KIT_LEF, PLATFORM / "make_tracks.tcl")
-    (out / "def").mkdir(exist_ok=True)
+def pnr(c: dict, out: Path, netlist: Path) -> dict:
+    """OpenROAD on the synthesized netlist with the kit's LEF and ROMUX_LEF (the one romux LEF
+    this run reads; returned as "lef" for the merge and the checks)."""
     lef = ROMUX_LEF
+    _need(lef, TECH_LEF, KIT_LEF, PLATFORM / "make_tracks.tcl")
+    (out / "def").mkdir(exist_ok=True)
     place = ""
-    if damage == "pin_off":
-        lef = out / "romux_damaged.lef"
-        lef.write_text(move_lef_pin(ROMUX_LEF.read_text()))
     fill = " ".join(c["kit_fill"])
     row = c.get("scl_row") or {}
     scl_seq = scl_sequence(c)
@@ -281,8 +282,9 @@ def pnr(c: dict, out: Path, netlist: Path, damage: str | None = None) -> dict:
     return {"route_violations": int(m[-1]), "lef": str(lef)}
 
 
-def filler_cdl(masters: list[str], lef: Path = ROMUX_LEF) -> str:
-    """Empty subckts of romux fillers (no schematic), on their LEF pins."""
+def filler_cdl(masters: list[str], lef: Path | None = None) -> str:
+    """Empty subckts of romux fillers (no schematic), on their LEF pins (lef: default ROMUX_LEF)."""
+    lef = lef or ROMUX_LEF
     t = lef.read_text()
     out = []
     for m in masters:
@@ -308,36 +310,6 @@ def _merge_rb(c: dict, out: Path, lef: Path, gds: Path) -> None:
     L.klayout("merge.rb", **{"def": out / "def" / f"{c['top']}.def", "top": c["top"],
                              "lefs": f"{TECH_LEF},{KIT_LEF},{lef}", "map": PLATFORM / "sg13g2.map",
                              "gds": f"{KIT_SC / 'gds' / 'sg13g2_stdcell.gds'},{L.LIB}", "out": gds})
-
-
-def move_lef_pin(text: str, cell: str = "romux_tgmux2_1", pin: str = "A0", dx: float = 0.48) -> str:
-    """Planted damage: one signal pin's RECTs of one macro moved off its GDS shape by dx (A0 one
-    grid column right, still inside the cell: S, with its Metal2, moved either way blocks the
-    router's access to X or A1, and the flow stops before sign-off)."""
-    m = re.search(rf"MACRO {cell}\b.*?END {cell}\b", text, re.S)
-    if not m:
-        raise BlockError(f"block damage: no MACRO {cell} in the LEF")
-    body = m.group(0)
-    p = re.search(rf"PIN {pin}\b.*?END {pin}\b", body, re.S)
-    if not p:
-        raise BlockError(f"block damage: no PIN {pin} in MACRO {cell}")
-
-    def shift(r):
-        v = [float(x) for x in r.group(1).split()]
-        return "RECT " + " ".join(f"{x + (dx if i % 2 == 0 else 0):.3f}" for i, x in enumerate(v)) + " ;"
-    moved = re.sub(r"RECT\s+([-\d.\s]+?)\s*;", shift, p.group(0))
-    return text.replace(body, body.replace(p.group(0), moved))
-
-
-def shift_to_single_row(def_text: str) -> tuple[str, str]:
-    """Planted damage: the first romux component moved up by one CoreSite row (3.78 um), so its
-    VSS rails sit on VDD follow-pins. Returns (damaged DEF, instance name)."""
-    dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", def_text).group(1))
-    m = re.search(r"^(\s*- (\S+) romux_\w+ .*?\( (-?\d+) )(-?\d+)( \))", def_text, re.M)
-    if not m:
-        raise BlockError("block damage: no romux component in the DEF")
-    y = int(m.group(4)) + round(3.78 * dbu)
-    return def_text[:m.start()] + m.group(1) + str(y) + m.group(5) + def_text[m.end():], m.group(2)
 
 
 def rails(def_file: Path) -> list[str]:
@@ -399,9 +371,10 @@ def sta_figures(out: Path) -> dict:
             "leakage_w": float(tot.group(3)) if tot else None}
 
 
-def run(name: str = "muxblock", damage: str | None = None, out: Path | None = None) -> dict:
+def run(name: str = "muxblock", out: Path | None = None) -> dict:
+    """The whole flow of blocks/<name>/ into out (default build/block/<name>/), from scratch."""
     c = config(name)
-    out = out or BUILD / "block" / (name + (f"-{damage}" if damage else ""))
+    out = out or BUILD / "block" / name
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
@@ -410,13 +383,13 @@ def run(name: str = "muxblock", damage: str | None = None, out: Path | None = No
     net = synth(c, out)
     t["synth"] = time.time() - t0
     t0 = time.time()
-    r = pnr(c, out, net, damage)
+    r = pnr(c, out, net)
     t["pnr"] = time.time() - t0
     t0 = time.time()
     gds = merge(c, out, Path(r["lef"]))
     t["merge"] = time.time() - t0
     dfile = out / "def" / f"{c['top']}.def"
-    res = {"block": name, "damage": damage, "route_violations": r["route_violations"],
+    res = {"block": name, "lef": r["lef"], "route_violations": r["route_violations"],
            "cells": romux_cells_in(out / f"{c['top']}.routed.v"), "rails": rails(dfile)}
     seq = scl_sequence(c)
     if seq:
@@ -531,14 +504,13 @@ def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="romux.block")
     ap.add_argument("name", nargs="?", default="muxblock")
-    ap.add_argument("--damage", choices=["pin_off"])
     ap.add_argument("--report", action="store_true", help="write report/block.md")
     a = ap.parse_args(argv)
     try:
         if a.report:
             print(write_report(a.name))
             return 0
-        r = run(a.name, a.damage) if a.damage else ensure(a.name)
+        r = ensure(a.name)
     except BlockError as e:
         print(e, file=sys.stderr)
         return 1

@@ -29,7 +29,6 @@ import fcntl
 import hashlib
 import itertools
 import json
-import re
 import shutil
 import subprocess
 from functools import lru_cache
@@ -91,23 +90,6 @@ def _swap_header(deck: str, cn: str, inc: str, kit_cells: bool) -> str:
     if sch not in deck:
         raise ExtractedError("bench deck lacks the schematic include it should replace")
     return deck.replace(sch, inc, 1)
-
-
-def swapped_netlist(cell: str, a: str, b: str, src: Path | None = None) -> Path:
-    """A planted fault: the extracted netlist of `cell` with ports a and b exchanged."""
-    src = src or X.extract(cell)
-    text = src.read_text()
-    head = re.search(rf"^\.subckt {re.escape(cell)} (.*)$", text, re.M)
-    ports = head.group(1).split()
-    for p in (a, b):
-        if p not in ports:
-            raise ExtractedError(f"{cell} has no port {p!r} (ports: {' '.join(ports)})")
-    i, j = ports.index(a), ports.index(b)
-    ports[i], ports[j] = ports[j], ports[i]
-    out = BUILD / "pex" / "fault" / f"{cell}__{a}_{b}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text.replace(head.group(0), f".subckt {cell} {' '.join(ports)}", 1))
-    return out
 
 
 # ------------------------------------------------------------------ Verilog expectation

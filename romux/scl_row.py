@@ -86,13 +86,12 @@ def chain_nets(names=CHAIN) -> tuple[list[tuple[C.Cell, dict]], list[str]]:
     return out, held
 
 
-def held_level(net: str, fault: str | None = None) -> bool:
+def held_level(net: str) -> bool:
     """The level a held chain input sits at (True: the high side): selects pass A0 (S=0), the
     other data inputs at logical 1 -- the opposite of IN while it is 0, so a wrong selection
-    shows; each _P high for 1, _N high for 0. fault='select' holds sclmux2's select at 1."""
+    shows; each _P high for 1, _N high for 0."""
     pin = net.split("_", 1)[1]
-    base = C.base(pin)
-    one = not base.startswith("S") or (fault == "select" and net.startswith("sclmux2_S"))
+    one = not C.base(pin).startswith("S")
     return pin.endswith("_P") == one
 
 
@@ -111,8 +110,10 @@ T_WAKE, T_UP, T_DOWN, T_STOP = 2e-6, 10e-6, 30e-6, 50e-6
 SLEW = 100e-12
 
 
-def chain_deck(cn: str, fault: str | None = None) -> str:
-    """fault='select' holds sclmux2's select at 1 (A1, held at 1, passes): a planted wrong path."""
+def chain_deck(cn: str) -> str:
+    """The chain bench at corner cn: the chain woken from SLEEP at T_WAKE, IN up at T_UP and down
+    at T_DOWN, every held input at its level (held_level); RES lines: OUT and the last STSCL
+    stage's differential output at each probe time, and the wake-up time."""
     vdd, op = corner(cn)["vdd"], stscl_op()
     lo = vdd - op["v_sw"]
     sub, held = chain_spice()
@@ -125,7 +126,7 @@ def chain_deck(cn: str, fault: str | None = None) -> str:
              f"VSL sl 0 PWL(0 {vdd} {T_WAKE} {vdd} {T_WAKE + SLEW} 0)",
              f"VIN in 0 PWL(0 0 {T_UP} 0 {T_UP + SLEW} {vdd} {T_DOWN} {vdd} {T_DOWN + SLEW} 0)"]
     for h in held:                      # held inputs at their level (held_level)
-        lines.append(f"V{h} {h} 0 {vdd if held_level(h, fault) else lo}")
+        lines.append(f"V{h} {h} 0 {vdd if held_level(h) else lo}")
     lines.append(f"XC in out sl iref vsw vdd 0 {' '.join(held)} romux_scl_chain")
     lines.append("Cout out 0 10f")
     probes = {"sleep": T_WAKE * 0.75, "awake0": T_UP * 0.95, "one": T_DOWN * 0.98, "zero": T_STOP * 0.98}
@@ -141,10 +142,16 @@ def chain_deck(cn: str, fault: str | None = None) -> str:
     return "\n".join(lines)
 
 
-def chain_results(corners=("typ", "slow"), fault: str | None = None) -> dict:
-    tag = f"_{fault}" if fault else ""
-    out = run_many({f"scl_chain{tag}_{cn}": chain_deck(cn, fault) for cn in corners})
-    return {cn: out[f"scl_chain{tag}_{cn}"] for cn in corners}
+def chain_run(decks: dict, name: str = "scl_chain") -> dict:
+    """Run chain bench decks {corner: deck text} in ngspice, one session each in
+    build/sim/<name>_<corner>; returns {corner: measured dict (RES lines) or SimError}."""
+    out = run_many({f"{name}_{cn}": deck for cn, deck in decks.items()})
+    return {cn: out[f"{name}_{cn}"] for cn in decks}
+
+
+def chain_results(corners=("typ", "slow")) -> dict:
+    """The chain bench (chain_deck) at each corner: {corner: measured dict or SimError}."""
+    return chain_run({cn: chain_deck(cn) for cn in corners})
 
 
 def chain_verdict(cn: str, r: dict) -> list[str]:

@@ -1,11 +1,16 @@
 """The routed block (issue: a real block): every romux CMOS row cell placed and routed with the
 kit's cells, and the STSCL row placed explicitly and abutted in the same block (issue 12 item 4),
-signed off by the kit's DRC and LVS and romux's deck on the merged GDS; planted damage caught."""
+signed off by the kit's DRC and LVS and romux's deck on the merged GDS; planted damage caught.
+Each planted fault is a file of tests/faults/ applied to a copy of a built artifact (the LEF, the
+routed DEF, the merged GDS); the flow itself runs as users get it."""
 import re
 
 import pytest
 
+from faults import FaultError, plant
 from romux import block as B
+
+MUXBLOCK = B.BUILD / "block" / "muxblock"
 
 ROW_CELLS = B.row_cells()     # every laid row cell (a cell without layout: test_layout_coverage)
 SCL_SEQ = B.scl_sequence(B.config("muxblock"))   # the STSCL row, fillers included
@@ -52,31 +57,27 @@ def test_scl_row_bias_continuous(blk):
 
 @pytest.mark.damage
 def test_scl_bias_cut_caught_by_deck(blk):
-    """One bias track of the sclmux4 in the merged block cut at its left edge: romux's deck on the
-    block names the cut and the broken abutment (RX.BT1)."""
-    import subprocess
+    """One bias track of the sclmux4 in the merged block cut at its left edge (fault cut_bias on a
+    copy of the merged GDS): romux's deck on the block names the cut and the broken abutment
+    (RX.BT1)."""
     from romux import deck as D
-    out = B.BUILD / "block" / "damage"
-    out.mkdir(parents=True, exist_ok=True)
-    gds = out / "scl_cut.gds"
-    subprocess.run(["klayout", "-zz", "-r", str(B.ROOT / "tests" / "cases" / "cut_bias.rb"),
-                    "-rd", f"in={B.BUILD / 'block' / 'muxblock' / 'muxblock.gds'}", "-rd", f"out={gds}",
-                    "-rd", "cell=romux_sclmux4", "-rd", "net=VBN1",
-                    "-rd", f"template={D.TEMPLATE}"], check=True, capture_output=True)
+    out = B.BUILD / "block" / "faults" / "cut_bias"
+    gds = plant("cut_bias", MUXBLOCK / "muxblock.gds", out / "scl_cut.gds",
+                cell="romux_sclmux4", net="VBN1", template=D.TEMPLATE)
     d = B.deck(gds, "muxblock", out)
     assert any("broken at the abutment of romux_sclmux4" in m for m in d["RX.BT1"]), d["RX.BT1"]
 
 
-def test_scl_row_check_catches_a_gap(blk):
-    """One STSCL cell moved one site right of its neighbour: the placement check names it."""
-    d = (B.BUILD / "block" / "muxblock" / "def" / "muxblock.def").read_text()
-    m = re.search(r"^(\s*- (\S+) romux_sclmux2 \+ FIXED \( )(-?\d+)", d, re.M)
+def test_scl_row_check_catches_a_gap(blk, tmp_path):
+    """One STSCL cell moved one site right of its neighbour (fault def_scl_gap on a copy of the
+    routed DEF): the placement check names it."""
+    good = MUXBLOCK / "def" / "muxblock.def"
+    m = re.search(r"^\s*- (\S+) romux_sclmux2 \+ FIXED ", good.read_text(), re.M)
     assert m, "no FIXED romux_sclmux2 in the DEF"
-    f = B.BUILD / "block" / "damage" / "scl_gap.def"
-    f.parent.mkdir(parents=True, exist_ok=True)
-    f.write_text(d[:m.start(3)] + str(int(m.group(3)) + 480) + d[m.end(3):])
+    assert B.scl_row_placement(good, SCL_SEQ) == [], "the unpatched DEF must pass"
+    f = plant("def_scl_gap", good, tmp_path / "scl_gap.def", cell="romux_sclmux2")
     bad = B.scl_row_placement(f, SCL_SEQ)
-    assert any(m.group(2) in b and "does not abut" in b for b in bad), bad
+    assert any(m.group(1) in b and "does not abut" in b for b in bad), bad
 
 
 def test_scl_wrapper_ties_and_bias():
@@ -103,10 +104,22 @@ def test_kit_lvs_match(blk):
     assert blk["lvs"]["match"], f"block LVS mismatch, see {blk['lvs']['log']}"
 
 @pytest.mark.damage
-def test_lef_pin_off_damage_caught():
-    """A romux LEF pin moved off its GDS shape: the router reaches the wrong place, and the kit
-    LVS or DRC of the merged block says so."""
-    r = B.run("pinblock", damage="pin_off")
+def test_lef_pin_off_damage_caught(monkeypatch):
+    """A romux LEF pin moved off its GDS shape (fault lef_pin_off on a copy of views/lef/romux.lef,
+    the flow unchanged, pointed at the copy): the router reaches the wrong place, and the kit LVS
+    or DRC of the merged block says so."""
+    out = B.BUILD / "block" / "faults" / "lef_pin_off"
+    good = B.ROMUX_LEF.read_text()
+    lef = plant("lef_pin_off", B.ROMUX_LEF, out.parent / "lef_pin_off.lef",
+                cell="romux_tgmux2_1", pin="A0", dx=0.48)
+    monkeypatch.setattr(B, "ROMUX_LEF", lef)
+    r = B.run("pinblock", out=out)
+    # the damaged copy is the one LEF the run read: OpenROAD (pnr.log) and the merge and checks
+    # (the run's recorded lef); the view itself is untouched
+    assert r["lef"] == str(lef)
+    log = (out / "pnr.log").read_text()
+    assert str(lef) in log and str(B.VIEWS / "lef") not in log, "OpenROAD did not read the damaged copy alone"
+    assert B.VIEWS.joinpath("lef", "romux.lef").read_text() == good
     assert r["cells"].get("romux_tgmux2_1") == 1
     lvs_bad = not r["lvs"]["match"]
     assert lvs_bad or r["drc"], "a LEF pin off its shape was not caught"
@@ -121,13 +134,17 @@ def test_sta_ran(blk):
 
 
 @pytest.mark.damage
-def test_single_row_damage_caught_by_rail_check(blk):
-    """A double-height cell moved by one CoreSite row puts its VSS rails on VDD follow-pins."""
-    d = (B.BUILD / "block" / "muxblock" / "def" / "muxblock.def").read_text()
-    bad, inst = B.shift_to_single_row(d)
-    f = B.BUILD / "block" / "damage" / "single_row.def"
-    f.parent.mkdir(parents=True, exist_ok=True)
-    f.write_text(bad)
+def test_single_row_damage_caught_by_rail_check(blk, tmp_path):
+    """A double-height cell moved by one CoreSite row (fault def_romux_up_one_row on a copy of the
+    routed DEF) puts its VSS rails on VDD follow-pins."""
+    good = MUXBLOCK / "def" / "muxblock.def"
+    assert B.rails(good) == [], "the unpatched DEF must pass"
+    f = plant("def_romux_up_one_row", good, tmp_path / "single_row.def")
+    comp = r"^\s*- (\S+) romux_\w+ .*$"
+    moved = set(re.findall(comp, f.read_text(), re.M)) ^ set(re.findall(comp, good.read_text(), re.M))
+    moved = {re.match(r"\s*- (\S+)", line).group(1) for line in moved}
+    assert len(moved) == 1, moved
+    inst = moved.pop()
     found = B.rails(f)
     assert len(found) == 1 and found[0].startswith(inst) and "VDD follow-pins" in found[0]
 
@@ -139,6 +156,10 @@ def test_missing_input_is_named(tmp_path, monkeypatch):
         B.synth(B.config("pinblock"), tmp_path)
 
 
-def test_move_lef_pin_names_missing_pin():
-    with pytest.raises(B.BlockError, match="no PIN Q"):
-        B.move_lef_pin(B.ROMUX_LEF.read_text(), "romux_tgmux2_1", "Q")
+def test_move_lef_pin_names_missing_pin(tmp_path):
+    """The lef_pin_off fault refuses a pin or a macro it cannot find, naming it."""
+    with pytest.raises(FaultError, match="no PIN Q in MACRO romux_tgmux2_1"):
+        plant("lef_pin_off", B.ROMUX_LEF, tmp_path / "x.lef", cell="romux_tgmux2_1", pin="Q")
+    with pytest.raises(FaultError, match="no MACRO romux_nosuch"):
+        plant("lef_pin_off", B.ROMUX_LEF, tmp_path / "x.lef", cell="romux_nosuch", pin="A0")
+    assert not (tmp_path / "x.lef").exists()

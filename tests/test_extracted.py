@@ -1,5 +1,6 @@
 """Milestone 2c: extraction of every laid cell (Magic R+C), the Verilog models, and the extracted
-truth tables judged against the Verilog model, with planted faults that must fail."""
+truth tables judged against the Verilog model, with planted faults that must fail (files of
+tests/faults/ applied to copies of the extracted or schematic netlists)."""
 import re
 import shutil
 import subprocess
@@ -7,6 +8,7 @@ import warnings
 
 import pytest
 
+from faults import plant
 from romux import cells as C
 from romux import checks
 from romux import extract as X
@@ -194,9 +196,11 @@ def _asymmetric():
 
 
 @pytest.mark.damage
-def test_planted_swapped_inputs_fail(ext_results):
+def test_planted_swapped_inputs_fail(ext_results, tmp_path):
+    """Fault pex_ports_swapped on a copy of an asymmetric cell's extracted netlist."""
     cell, a, b = _asymmetric()
-    bad_net = E.swapped_netlist(cell, a, b)
+    bad_net = plant("pex_ports_swapped", X.extract(cell), tmp_path / f"{cell}__{a}_{b}.spice",
+                    cell=cell, a=a, b=b)
     res = E.simulate("typ", {cell: str(bad_net)}, [cell], tag="fault")
     exp = E.verilog_expect([cell])
     fails = E.failures(cell, res, exp)
@@ -216,29 +220,28 @@ def test_planted_swapped_inputs_fail(ext_results):
     assert not E.failures(cell, ext_results["typ"]), "the unswapped netlist must pass"
 
 
-def test_planted_keeper_without_feedback_fails():
-    """A 'keeper' that only loads Z (no feedback) must fail the hold test, and say so."""
+def test_planted_keeper_without_feedback_fails(tmp_path):
+    """A 'keeper' that only loads Z (no feedback: fault keeper_no_feedback on a copy of the
+    keeper's schematic subcircuit) must fail the hold test, and say so."""
     k = C.get("romux_keeper_1")
-    p = BUILD / "extracted" / "fault_keeper.spice"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(f".subckt {k.name} {' '.join(k.pins)}\nR1 Z VSS 1g\n.ends\n")
+    good = tmp_path / "keeper_sch.spice"
+    good.write_text(C.subckt(k, "spice"))
+    p = plant("keeper_no_feedback", good, tmp_path / "fault_keeper.spice")
     res = E.simulate("typ", {k.name: str(p)}, tag="faultkeeper")
     bad = E.failures(k.name, res)
     assert any("started at 1" in b and "does not hold" in b for b in bad), bad
 
 
-def test_planted_bias_fault_fails():
+def test_planted_bias_fault_fails(tmp_path):
     """The bias DC test: the schematic cell passes against itself; with IREF and VSW exchanged
-    it must fail on the bias voltages."""
+    (fault bias_iref_vsw_swapped on a copy of its schematic subcircuit) it must fail on the bias
+    voltages."""
     b = C.get("romux_sclbias")
-    good = BUILD / "extracted" / "bias_sch.spice"
-    good.parent.mkdir(parents=True, exist_ok=True)
+    good = tmp_path / "bias_sch.spice"
     good.write_text(C.subckt(b, "spice"))
     res = E.simulate("typ", {b.name: str(good)}, tag="biasgood")
     assert E.failures(b.name, res) == []
-    bad = good.with_name("bias_swapped.spice")
-    bad.write_text(C.subckt(b, "spice").replace(".SUBCKT romux_sclbias IREF VSW",
-                                                ".SUBCKT romux_sclbias VSW IREF", 1))
+    bad = plant("bias_iref_vsw_swapped", good, tmp_path / "bias_swapped.spice")
     res = E.simulate("typ", {b.name: str(bad)}, tag="biasfault")
     fails = E.failures(b.name, res)
     assert any("extracted vs" in f for f in fails), fails

@@ -4,6 +4,7 @@ written from the cell list, romux's deck (RX.BT1: every bias track continuous), 
 c2scl -> sclmux2 -> sclmux4 -> scl2c in ngspice at typ and slow, woken from SLEEP."""
 import pytest
 
+from faults import plant
 from romux import deck, layout as L, scl_row as S
 
 CORNERS = ("typ", "slow")
@@ -61,8 +62,13 @@ def test_chain_passes_a_bit_and_wakes(chain, cn):
     assert S.chain_verdict(cn, r) == []
 
 
-def test_chain_wrong_select_is_caught():
-    """sclmux2's select held at 1 passes A1 (held at 1): OUT is 1 before IN rises."""
-    r = S.chain_results(("typ",), fault="select")["typ"]
+def test_chain_wrong_select_is_caught(tmp_path):
+    """sclmux2's select held at 1 (fault scl_chain_select_high on a copy of the chain bench deck)
+    passes A1 (held at 1): OUT is 1 before IN rises."""
+    good = tmp_path / "scl_chain_typ.sp"
+    good.write_text(S.chain_deck("typ"))
+    bad_deck = plant("scl_chain_select_high", good, tmp_path / "scl_chain_select_high_typ.sp")
+    r = S.chain_run({"typ": bad_deck.read_text()}, name="scl_chain_select_high")["typ"]
+    assert not isinstance(r, Exception), r
     bad = S.chain_verdict("typ", r)
     assert any("OUT not 0 after waking" in b for b in bad), bad
