@@ -140,7 +140,7 @@ def test_single_row_damage_caught_by_rail_check(blk, tmp_path):
     good = MUXBLOCK / "def" / "muxblock.def"
     assert B.rails(good) == [], "the unpatched DEF must pass"
     f = plant("def_romux_up_one_row", good, tmp_path / "single_row.def")
-    comp = r"^\s*- (\S+) romux_\w+ .*$"
+    comp = r"^\s*- \S+ romux_\w+ .*$"         # one line per placed romux component
     moved = set(re.findall(comp, f.read_text(), re.M)) ^ set(re.findall(comp, good.read_text(), re.M))
     moved = {re.match(r"\s*- (\S+)", line).group(1) for line in moved}
     assert len(moved) == 1, moved

@@ -9,7 +9,7 @@ product code to having no fault switch.
 
 | fault | artifact | what it breaks | test | caught by, and why |
 |---|---|---|---|---|
-| `lef_pin_off.py` | copy of `views/lef/romux.lef` | romux_tgmux2_1's A0 pin RECTs moved 0.48 um right, off the GDS pin | `tests/test_block.py::test_lef_pin_off_damage_caught` | kit LVS (or DRC) of the merged pinblock: `romux.block.ROMUX_LEF` is pointed at the copy, so OpenROAD routes to the moved pin, the merge reads the same LEF, and the wire lands beside the real A0 shape ("Netlists don't match"). `test_move_lef_pin_names_missing_pin`: the patch refuses a pin or macro it cannot find, naming it |
+| `lef_pin_off.py` | copy of `views/lef/romux.lef` | romux_tgmux2_1's A0 pin RECTs moved 0.48 um right, off the GDS pin | `tests/test_block.py::test_lef_pin_off_damage_caught` | kit LVS (or DRC; the test accepts either) of the merged pinblock: `romux.block.ROMUX_LEF` is pointed at the copy (OpenROAD, the merge and the checks all read it; the run records it as `lef`), so the router takes A0's wire to the moved place, not to the cell's A0 shape, and the kit LVS says "Netlists don't match" (DRC clean). `test_move_lef_pin_names_missing_pin`: the patch refuses a pin or macro it cannot find, naming it |
 | `def_romux_up_one_row.py` | copy of the routed muxblock DEF | the first romux component moved up one CoreSite row (3.78 um) | `tests/test_block.py::test_single_row_damage_caught_by_rail_check` | `romux.block.rails`: that instance sits on an odd CoreSite row, so "its VSS rails sit on VDD follow-pins"; the unpatched DEF passes |
 | `def_scl_gap.py` | copy of the routed muxblock DEF | the FIXED romux_sclmux2 moved one site (0.48 um) right | `tests/test_block.py::test_scl_row_check_catches_a_gap` | `romux.block.scl_row_placement`: the moved instance "does not abut the cell before"; the unpatched DEF passes |
 | `cut_bias.rb` | copy of the merged muxblock GDS | romux_sclmux4's lower VBN1 bias track loses its first 0.1 um of Metal2 | `tests/test_block.py::test_scl_bias_cut_caught_by_deck` | romux's deck on the block, RX.BT1: the track is "broken at the abutment of romux_sclmux4" |
