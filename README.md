@@ -151,7 +151,9 @@ library's DRC array, so the one library DRC run judges them): the cells of `ROW`
 abutted in R0, in MX and with `romux_fill_scl_2` after the first, each instance's pins labelled
 `I<k>_<pin>`; kit DRC (one run), kit LVS against `row_cdl()` (written from the cell list:
 only rails and bias tracks shared), romux's deck; and the chain c2scl -> sclmux2 -> sclmux4 ->
-scl2c with sclbias (`chain_spice()`) in ngspice at typ and slow, woken from SLEEP.
+scl2c with sclbias (`chain_spice()`) in ngspice at typ and slow, woken from SLEEP, judged by
+`chain_verdict()`; a copy of the typ deck with sclmux2's select held at 1
+(`tests/faults/scl_chain_select_high.py`) must fail it.
 
 romux's own deck (`checks/romux.lvs`, KLayout LVS-mode Ruby, flat extraction as the kit's
 LVS derives devices, rule numbers and IDs from `tech/template.yaml` `romux_deck:`):
@@ -198,9 +200,10 @@ source where the model gives Z, STSCL differential outputs at least 80% of V_SW 
 cell extracted once laid (schematic until then). The keeper gets a hold test (set by a strong
 driver, released with 10 MOhm to the other rail: holds within 10% after 1 us; 10 kOhm to the
 other rail then overrides it), the bias cell a DC test (VBN1, VBN2, VBP within 20 mV of the
-schematic cell; SLEEP pulls VBN1/VBN2 below 10 mV). Planted faults: an asymmetric cell with
-two inputs exchanged fails on exactly the states where the model's output changes; a keeper
-without feedback and a bias cell with IREF/VSW exchanged fail.
+schematic cell; SLEEP pulls VBN1/VBN2 below 10 mV). Planted faults (`tests/faults/`, each applied
+to a copy of a netlist): an asymmetric cell's extracted netlist with two inputs exchanged fails on
+exactly the states where the model's output changes; a keeper without feedback and a bias cell
+with IREF/VSW exchanged (copies of their schematic subcircuits) fail.
 
 Cross-check: klayout-pex (kpex 0.6, `--2.5D --mode RC`) needs Python 3.12; `make kpex-venv`
 makes `build/kpex-venv` from the first of `/root/.pyenv/versions/3.12*/bin/python` or
@@ -291,8 +294,11 @@ abutting the one before) and romux's deck on the merged block (RX.BT1: bias cont
 
 `make block-report` writes `report/block.md` and `report/block.png` (also part of `make report`).
 The result is built once for its inputs (`build/block/muxblock/result.json`) and shared by the
-tests and the report. `make block-pinblock` runs the one-cell block that the planted LEF-pin
-damage uses.
+tests and the report. `make block-pinblock` runs the one-cell block of `blocks/pinblock/`;
+`tests/test_block.py` runs the same flow on it with `ROMUX_LEF` pointed at a copy of the LEF with
+one pin moved off its shape (`tests/faults/lef_pin_off.py`), which the kit LVS or DRC must catch.
+The other block faults patch copies of the routed DEF (rail check, STSCL row placement) and of the
+merged GDS (romux's deck, RX.BT1).
 
 ## CI and the list of unmet figures
 

@@ -17,3 +17,11 @@ product code to having no fault switch.
 | `tail_gate_removed` | library GDS | a tail device's gate poly (sclmux2 MT2; sclmux4 MT2, MT1), source and drain one diffusion | test_layout::test_fault_tail_device_bypassed, test_romux_deck::test_fault_tail_device_bypassed, test_scl_faults::test_deck_fault[tail_*] | kit LVS names MT2; romux's deck fails RX.TS1 alone (a tail stack shorter than the CDL's) |
 | `bias_strap_removed` | library GDS | sclmux2's VBN1 Metal3 strap and its Via2s | test_layout::test_fault_bias_strap_removed | the metal-only label check counts VBN1 more than once; kit LVS pairs VBN1 with an unlabelled net |
 | `bias_end_cut` | library GDS | one end site of a bias track (sclmux4: VBN1, VBN2, VBP at each edge; sclmux2: VBN1 right) | test_scl_faults::test_deck_fault[bias_*], test_romux_deck::test_fault_bias_segment_deleted | romux's deck fails RX.BT1 alone (a track short of the cell's full width) |
+| `lef_pin_off` | copy of `views/lef/romux.lef` | romux_tgmux2_1's A0 pin RECTs moved 0.48 um right, off the GDS pin | `tests/test_block.py::test_lef_pin_off_damage_caught` | kit LVS (or DRC; the test accepts either) of the merged pinblock: `romux.block.ROMUX_LEF` is pointed at the copy (OpenROAD, the merge and the checks all read it; the run records it as `lef`), so the router takes A0's wire to the moved place, not to the cell's A0 shape, and the kit LVS says "Netlists don't match" (DRC clean). `test_move_lef_pin_names_missing_pin`: the patch refuses a pin or macro it cannot find, naming it |
+| `def_romux_up_one_row` | copy of the routed muxblock DEF | the first romux component moved up one CoreSite row (3.78 um) | `tests/test_block.py::test_single_row_damage_caught_by_rail_check` | `romux.block.rails`: that instance sits on an odd CoreSite row, so "its VSS rails sit on VDD follow-pins"; the unpatched DEF passes |
+| `def_scl_gap` | copy of the routed muxblock DEF | the FIXED romux_sclmux2 moved one site (0.48 um) right | `tests/test_block.py::test_scl_row_check_catches_a_gap` | `romux.block.scl_row_placement`: the moved instance "does not abut the cell before"; the unpatched DEF passes |
+| `cut_bias` | copy of the merged muxblock GDS | romux_sclmux4's lower VBN1 bias track loses its first 0.1 um of Metal2 | `tests/test_block.py::test_scl_bias_cut_caught_by_deck` | romux's deck on the block, RX.BT1: the track is "broken at the abutment of romux_sclmux4" |
+| `pex_ports_swapped` | copy of an extracted netlist `build/pex/<cell>.spice` | two ports of the first asymmetric laid logic cell exchanged in its `.subckt` line | `tests/test_extracted.py::test_planted_swapped_inputs_fail` | the extracted truth table against the Verilog model fails on exactly the states where the model's output changes when the two inputs are exchanged; the unpatched netlist passes |
+| `keeper_no_feedback` | copy of romux_keeper_1's schematic subcircuit | the keeper's devices replaced by 1 GOhm from Z to VSS (no feedback) | `tests/test_extracted.py::test_planted_keeper_without_feedback_fails` | the keeper hold test: set to 1 and released with 10 MOhm to VSS, Z "does not hold" |
+| `bias_iref_vsw_swapped` | copy of romux_sclbias's schematic subcircuit | IREF and VSW exchanged in its `.SUBCKT` line | `tests/test_extracted.py::test_planted_bias_fault_fails` | the bias DC test: VBN1/VBN2/VBP off the unchanged schematic cell's by more than 20 mV ("extracted vs ... schematic"); the unpatched copy passes |
+| `scl_chain_select_high` | copy of the STSCL chain bench deck (`scl_row.chain_deck("typ")`) | sclmux2's held select at 1 (S_P high) instead of 0 | `tests/test_scl_row.py::test_chain_wrong_select_is_caught` | `scl_row.chain_verdict`: sclmux2 passes A1 (held at 1), so OUT is 1 before IN rises: "OUT not 0 after waking" |
