@@ -2,10 +2,13 @@
 GDS with every abutment, the kit's LVS per cell against build/cdl/romux.cdl, the XOR against
 the kit's cells, and PNGs.
 
-    python -m romux.layout cells | drc [cell] | lvs [cell] | xor | template | nets | png | all
+    python -m romux.layout cells | drc [cell] | lvs [cell] | lvs-ports [cell] | xor | template
+                           | nets | png | all
 
 The kit's run_drc.py / run_lvs.py run under /opt/eda/bin/python (ROMUX_KIT_PYTHON). run_lvs.py
-exits 0 on a mismatch, so the verdict is read from its log.
+exits 0 on a mismatch, so the verdict is read from its log. lvs-ports is the positional LVS
+(lvs_ports): every cell's CDL .SUBCKT line judged by position against the Verilog module's
+port order, in one kit LVS run.
 """
 from __future__ import annotations
 
@@ -15,6 +18,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
@@ -207,22 +211,23 @@ def drc_library() -> dict:
 
 
 # ---------------------------------------------------------------- LVS
-def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None, diff: bool = True) -> dict:
-    """Kit LVS (deep) of one cell against the generated CDL; verdict from the log. A run that
-    gives no verdict (a crash, a missing cell or file) raises ChainError, never passes; on a
-    mismatch, "diff" holds what the comparison found unequal (layout/lvsdb.rb), unless the
-    caller needs only the verdict (diff=False: one KLayout run less)."""
-    gds = Path(gds)
+def _kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, what: str) -> dict:
+    """One kit LVS run (deep mode, the kit's strict port mode: --ignore_top_ports_mismatch is
+    never passed) of top in gds against cdl; the verdict read from its log. A run that gives no
+    verdict (a crash, a missing cell or file) raises ChainError naming `what`, never passes."""
+    gds, cdl = Path(gds), Path(cdl)
     if not gds.exists():
-        raise ChainError(f"LVS of {cell}: no layout {gds}")
-    netlists()
-    run_dir = run_dir or BUILD / "lvs" / cell
+        raise ChainError(f"LVS of {what}: no layout {gds}")
+    if not cdl.exists():
+        raise ChainError(f"LVS of {what}: no CDL {cdl}")
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in [*run_dir.glob("*.log"), *run_dir.glob("*.lvsdb")]:   # an old verdict is never this run's
         old.unlink()
-    p = subprocess.run([KIT_PY, str(RUN_LVS), f"--layout={gds}", f"--netlist={CDL}",
-                        f"--topcell={cell}", "--run_mode=deep", f"--run_dir={run_dir}"],
+    t0 = time.monotonic()
+    p = subprocess.run([KIT_PY, str(RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
+                        f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"],
                        capture_output=True, text=True)
+    seconds = time.monotonic() - t0
     log = p.stdout + p.stderr
     for f in sorted(run_dir.glob("*.log")):
         log += f.read_text(errors="replace")
@@ -230,14 +235,34 @@ def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None, diff: bool = Tr
     yes = "Congratulations! Netlists match" in log
     no = "Netlists don't match" in log
     if yes == no:
-        raise ChainError(f"kit LVS of {cell} on {gds} gave no verdict (exit {p.returncode}); "
+        raise ChainError(f"kit LVS of {what} on {gds} gave no verdict (exit {p.returncode}); "
                          f"see {run_dir / 'run.log'}")
-    r = {"cell": cell, "match": yes and not no, "log": str(run_dir / "run.log")}
+    return {"match": yes, "log": str(run_dir / "run.log"), "seconds": round(seconds, 1)}
+
+
+def _lvsdb_diff(run_dir: Path, what: str) -> dict:
+    """layout/lvsdb.rb on the run's .lvsdb: what the comparison found unequal."""
+    dbs = list(Path(run_dir).glob("*.lvsdb"))
+    if not dbs:
+        raise ChainError(f"kit LVS of {what} wrote no .lvsdb; see {Path(run_dir) / 'run.log'}")
+    return klayout_json("lvsdb.rb", Path(run_dir) / "diff.json", db=dbs[0])
+
+
+def lvs(cell: str, gds: Path = LIB, run_dir: Path | None = None, diff: bool = True,
+        cdl: Path = CDL) -> dict:
+    """Kit LVS (deep) of one cell against cdl (default the generated build/cdl/romux.cdl,
+    regenerated first; tests pass a damaged copy); verdict from the log. A run that gives no
+    verdict (a crash, a missing cell or file) raises ChainError, never passes; on a mismatch,
+    "diff" holds what the comparison found unequal (layout/lvsdb.rb: unpaired nets, devices and
+    pins, relabelled nets, and device pairs whose W or L differ, with both sizes), unless the
+    caller needs only the verdict (diff=False: one KLayout run less)."""
+    cdl = Path(cdl)
+    if cdl == CDL:
+        netlists()
+    run_dir = run_dir or BUILD / "lvs" / cell
+    r = {"cell": cell, **_kit_lvs(gds, cdl, cell, run_dir, cell)}
     if not r["match"] and diff:
-        dbs = list(run_dir.glob("*.lvsdb"))
-        if not dbs:
-            raise ChainError(f"kit LVS of {cell} wrote no .lvsdb; see {run_dir / 'run.log'}")
-        r["diff"] = klayout_json("lvsdb.rb", run_dir / "diff.json", db=dbs[0])
+        r["diff"] = _lvsdb_diff(run_dir, cell)
     return r
 
 
@@ -254,26 +279,300 @@ def lvs_names(diff: dict) -> set[str]:
     return out
 
 
+# an .lvsdb (KLayout's short form) as a tree: each "K(" opens a node [K, [args]], a bare "("
+# (a coordinate pair, or "()" for the missing side of a pair) a node with head ""
+_LVSDB_TOKEN = re.compile(r"([A-Za-z]*)\(|\)|'(?:[^'\\]|\\.)*'|[^\s()']+")
+
+
+def _lvsdb_tree(text: str) -> list:
+    root = ["", []]
+    stack = [root]
+    for m in _LVSDB_TOKEN.finditer(text):
+        if m.group(1) is not None:
+            node = [m.group(1), []]
+            stack[-1][1].append(node)
+            stack.append(node)
+        elif m.group() == ")":
+            if len(stack) == 1:
+                raise ChainError("lvsdb: unbalanced ')'")
+            stack.pop()
+        else:
+            stack[-1][1].append(m.group())
+    return root[1]
+
+
+def _kids(node, head):
+    return [a for a in node[1] if isinstance(a, list) and a[0] == head]
+
+
+def _lvsdb_circuits(section) -> dict:
+    """{circuit name: {"N": {idx: name}, "D": {idx: {"name", "params"}}}} of a J( or H( section."""
+    out = {}
+    for x in _kids(section, "X"):
+        nets, devs = {}, {}
+        for n in _kids(x, "N"):
+            i = _kids(n, "I")
+            nets[n[1][0]] = i[0][1][0] if i and i[0][1] else None
+        for d in _kids(x, "D"):
+            i = _kids(d, "I")
+            params = {e[1][0]: float(e[1][1]) for e in _kids(d, "E") if len(e[1]) >= 2}
+            devs[d[1][0]] = {"name": i[0][1][0] if i and i[0][1] else None, "params": params}
+        out[x[1][0]] = {"N": nets, "D": devs}
+    return out
+
+
 def lvs_mismatch(run_dir: Path) -> dict:
     """What the kit LVS could not pair, read from its .lvsdb cross-reference: the schematic's
-    device names (without the leading M) and net names whose entries carry a mismatch status."""
+    device names (without the leading M) and net names whose entries carry a mismatch status,
+    and "parameters": the device pairs the comparer paired although their sizes differ (status
+    W), each {"device": schematic name, "layout": {"W", "L"}, "schematic": {"W", "L"}} (um);
+    those devices are under "devices" too."""
     dbs = sorted(Path(run_dir).glob("*.lvsdb"))
     if not dbs:
         raise ChainError(f"no .lvsdb in {run_dir}: did the kit LVS run?")
-    text = dbs[0].read_text()
-    z = text.rfind("\nZ(")
-    if z < 0:
-        raise ChainError(f"{dbs[0]}: no cross-reference section")
-    # the schematic circuit is the last X( before the cross-reference
-    ref = text[text.rfind("\n X(", 0, z):z]
-    names = {"N": {}, "D": {}}
-    for kind, idx, name in re.findall(r"\n  ([ND])\((\d+)(?: [a-z0-9_]+)?\s*\n?\s*I\(([^)]+)\)", ref):
-        names[kind][idx] = name
-    out = {"devices": [], "nets": []}
-    for kind, a, b, st in re.findall(r"\n   ([ND])\((\S+) (\S+) (\d)\)", text[z:]):
-        if st != "1" and b in names[kind]:
-            out["devices" if kind == "D" else "nets"].append(names[kind][b])
+    tree = _lvsdb_tree(dbs[0].read_text())
+    sec = {n[0]: n for n in tree if isinstance(n, list)}
+    missing = [k for k, what in (("J", "layout netlist"), ("H", "schematic netlist"),
+                                 ("Z", "cross-reference")) if k not in sec]
+    if missing:
+        raise ChainError(f"{dbs[0]}: no {', '.join(missing)} section")
+    lay, ref = _lvsdb_circuits(sec["J"]), _lvsdb_circuits(sec["H"])
+    out = {"devices": [], "nets": [], "parameters": []}
+    for pair in _kids(sec["Z"], "X"):
+        la, sa = pair[1][0], pair[1][1]
+        lc = lay.get(la, {"N": {}, "D": {}}) if isinstance(la, str) else {"N": {}, "D": {}}
+        sc = ref.get(sa, {"N": {}, "D": {}}) if isinstance(sa, str) else {"N": {}, "D": {}}
+        for z in _kids(pair, "Z"):
+            for e in z[1]:
+                if not isinstance(e, list) or e[0] not in ("N", "D") or len(e[1]) < 3:
+                    continue
+                a, b, st = e[1][0], e[1][1], e[1][2]
+                if st in ("1", "S") or not isinstance(b, str):   # a match, a skip, no schematic side
+                    continue
+                if e[0] == "N":
+                    if sc["N"].get(b):
+                        out["nets"].append(sc["N"][b])
+                    continue
+                sd = sc["D"].get(b)
+                if not sd or not sd["name"]:
+                    continue
+                out["devices"].append(sd["name"])
+                ld = lc["D"].get(a) if isinstance(a, str) else None
+                if st == "W" and ld:
+                    keys = [k for k in ("W", "L") if k in ld["params"] and k in sd["params"]]
+                    out["parameters"].append({
+                        "device": sd["name"],
+                        "layout": {k: round(ld["params"][k], 9) for k in keys},
+                        "schematic": {k: round(sd["params"][k], 9) for k in keys}})
     return out
+
+
+# ---------------------------------------------------------------- positional LVS
+VERILOG = ROOT / "views" / "verilog" / "romux.v"
+PORTS_TOP = "romux_lvs_ports"
+# The kit deck's deep-mode pwell is each cell's extent less its wells, the wrapper's own extent
+# included, so in a wrapper holding several cells the pwell joins every instance's ptaps: VSS of
+# all instances is one net of the layout. That net is labelled with this one name at every
+# instance's VSS pin, and the reference connects this one net at VSS's position of every X line.
+SUBSTRATE = "VSS"
+SUPPLIES = ("VDD", "VSS")
+
+
+def verilog_ports(path: Path = VERILOG) -> dict[str, list[str]]:
+    """{module: [port, ...]}, each module's port list in its order (views/verilog/romux.v,
+    written by romux/verilog.py)."""
+    path = Path(path)
+    if not path.exists():
+        raise ChainError(f"positional LVS: no Verilog models {path} (make verilog)")
+    return {m: [p.strip() for p in ports.split(",") if p.strip()]
+            for m, ports in re.findall(r"(?m)^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;", path.read_text())}
+
+
+def cdl_pins(text: str) -> dict[str, list[str]]:
+    """{subcircuit: [pin, ...]} of a CDL's .SUBCKT lines (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", text)
+    return {m.group(1): m.group(2).split()
+            for m in re.finditer(r"(?im)^\.SUBCKT[ \t]+(\S+)[ \t]*([^\n]*)$", text)}
+
+
+def port_order(cell: str, ports: list[str], line_pins) -> list[str]:
+    """The positions the positional LVS judges a cell's CDL line by: the Verilog module's ports
+    in the module's order; after them the pins of the cell's CDL .SUBCKT line that the module
+    lacks, VDD and VSS first (in that order), then the others in alphabetical order. Only the
+    set of the line's pins is read, never their order, so the order under test never decides
+    a position. (romux/verilog.py writes every pin, VDD and VSS too, as a port, so today the
+    module's list is the whole order.)"""
+    extra = [p for p in line_pins if p not in ports]
+    return list(ports) + [p for p in SUPPLIES if p in extra] + sorted(p for p in extra if p not in SUPPLIES)
+
+
+def _ports_label(k: int, j: int, pin: str) -> str:
+    return SUBSTRATE if pin == SUBSTRATE else f"I{k}_P{j}"
+
+
+def _swap_message(cell: str, order: list[str], moves: list[tuple[str, str]]) -> str:
+    """moves: (pin, position's pin): the CDL line holds `pin` where the module has the other."""
+    src = VERILOG.relative_to(ROOT)
+    moves = sorted(set(moves), key=lambda m: (order.index(m[1]) if m[1] in order else 1e9, m[0]))
+    pins = sorted({p for m in moves for p in m}, key=lambda p: order.index(p) if p in order else 1e9)
+    if len(moves) == 2 and len(pins) == 2 and {moves[0], moves[1]} == {(pins[0], pins[1]), (pins[1], pins[0])}:
+        return f"{cell}: pins {pins[0]} and {pins[1]} swapped on the CDL .SUBCKT line (against the port order of {src})"
+    return (f"{cell}: the CDL .SUBCKT line is not in the port order of {src}: "
+            + ", ".join(f"{p} at {q}'s position" for p, q in moves))
+
+
+def _ports_verdict(diff: dict, spec: list[dict], top: str) -> dict:
+    """Map a failed positional run's diff back to its cells: {cell: message} of every cell a
+    difference names (its labels I<k>_P<j>, its own circuit), "" for the others."""
+    lab = {}
+    order = {s["cell"]: s["pins"] for s in spec}
+    for s in spec:
+        for pin, text in zip(s["pins"], s["labels"]):
+            if text != SUBSTRATE:
+                lab[text.upper()] = (s["cell"], pin)
+
+    def who(name):
+        if not name:
+            return None
+        n = str(name).upper()
+        return (None, SUBSTRATE) if n == SUBSTRATE else lab.get(n)
+
+    moves = {s["cell"]: [] for s in spec}
+    nets = {s["cell"]: [] for s in spec}
+    own = {s["cell"]: [] for s in spec}
+    substrate = False
+    for r in diff["renamed"]:
+        if r["circuit"] != top:
+            continue
+        a, b = who(r["layout"]), who(r["schematic"])
+        cells = {x[0] for x in (a, b) if x and x[0]}
+        for c in cells:
+            if a and b:
+                moves[c].append((a[1], b[1]))
+            else:
+                nets[c].append(f"{r['layout'] or r['schematic']} unlabelled")
+    for kind in ("nets", "pins"):
+        for r in diff[kind]:
+            if r["circuit"] != top:
+                own.setdefault(r["circuit"], []).append(f"{kind[:-1]} {r['schematic'] or r['layout']}")
+                continue
+            for side in (r["layout"], r["schematic"]):
+                w = who(side)
+                if w and w[0]:
+                    nets[w[0]].append(f"{side} ({w[1]})")
+                elif w:
+                    substrate = True
+    for r in diff["devices"]:
+        if r["circuit"] != top:
+            own.setdefault(r["circuit"], []).append(
+                f"device {r['schematic'] or r['layout']}" + (f" ({r['message']})" if r.get("message") else ""))
+    out = {}
+    for c in order:
+        parts = []
+        status = diff["circuits"].get(c, "Match")
+        if status != "Match" or own.get(c):
+            parts.append(f"{c}: its own circuit does not match the CDL (status {status}"
+                         + (": " + ", ".join(own.get(c, [])) if own.get(c) else "") + ")")
+        if moves[c]:
+            parts.append(_swap_message(c, order[c], moves[c]))
+        if nets[c]:
+            sub = f", and {SUBSTRATE} (the substrate net every instance shares)" if substrate else ""
+            parts.append(f"{c}: nets that do not match: {', '.join(sorted(set(nets[c])))}{sub}")
+        out[c] = "; ".join(parts)
+    if not any(out.values()):
+        out = {c: f"{c}: positional LVS of {top} failed and no difference names this cell or any "
+                  f"other (circuit status {diff['circuits'].get(top)})" for c in order}
+    elif diff["circuits"].get(top) not in ("Match", "NoMatch"):
+        bad = sorted(c for c, m in out.items() if m)
+        for c in order:
+            out[c] = out[c] or (f"{c}: not judged: {top} was not compared "
+                                f"({diff['circuits'].get(top)}) because {', '.join(bad)} failed")
+    return out
+
+
+def lvs_ports(cells=None, cdl: Path = CDL, gds: Path = LIB, run_dir: Path | None = None) -> dict:
+    """Positional LVS: every cell's CDL .SUBCKT line judged by position, which the kit's own
+    top-level comparison (pins paired by name) never does. One wrapper top (layout/lvs_ports.rb)
+    holds one instance of each cell, with top-level labels I<k>_P<j> on the pin shapes of the
+    k-th cell's j-th port in port_order() (the Verilog module's order) and SUBSTRATE on each VSS
+    pin; the reference is a copy of cdl with `.SUBCKT <top> ...` / `X<k> I<k>_P1 .. <cell>` /
+    `.ENDS` appended, so the X line joins I<k>_P<j> to the j-th pin of the cell's CDL line. One
+    kit LVS run (strict port mode) judges every cell: a swap on a CDL line makes the wrapper's
+    nets pair with other names, and the diff names the cell and the pins (_ports_verdict).
+    Returns {"match", "top", "log", "seconds", "cells": {cell: {"ok", "order", "message"}}};
+    a cell that cannot be wrapped (no module, a port not on its CDL line, a pin without a
+    label) fails with a message, and a run that gives no verdict raises ChainError."""
+    cells = list(cells) if cells else lvs_cells()
+    cdl = Path(cdl)
+    if cdl == CDL:
+        netlists()
+    if not cdl.exists():
+        raise ChainError(f"positional LVS: no CDL {cdl}")
+    top = f"{cells[0]}_wrap" if len(cells) == 1 else PORTS_TOP
+    run_dir = Path(run_dir or BUILD / "lvs_ports" / top)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    modules = verilog_ports()
+    text = cdl.read_text()
+    lines = cdl_pins(text)
+    if top in lines:
+        raise ChainError(f"positional LVS: {cdl} has a subcircuit {top} already")
+    res, spec = {}, []
+    for k, c in enumerate(cells):
+        if c not in lines:
+            res[c] = {"ok": False, "order": [], "message": f"{c}: no .SUBCKT {c} in {cdl}"}
+            continue
+        if c not in modules:
+            res[c] = {"ok": False, "order": [], "message": f"{c}: no module {c} in {VERILOG.relative_to(ROOT)}"}
+            continue
+        order = port_order(c, modules[c], lines[c])
+        lacks = [p for p in order if p not in lines[c]]
+        if lacks:
+            res[c] = {"ok": False, "order": order,
+                      "message": f"{c}: port(s) {', '.join(lacks)} of the Verilog module not on the CDL .SUBCKT line"}
+            continue
+        spec.append({"cell": c, "pins": order, "labels": [_ports_label(k, j, p) for j, p in enumerate(order, 1)]})
+        res[c] = {"ok": None, "order": order, "message": ""}
+    out = {"match": False, "top": top, "log": None, "seconds": None, "cells": res}
+    if not spec:
+        return out
+    (run_dir / "spec.json").write_text(json.dumps(spec, indent=1))
+    wrap = run_dir / f"{top}.gds"
+    left = klayout_json("lvs_ports.rb", run_dir / "left_out.json", lib=gds, gds=wrap, top=top,
+                        spec=run_dir / "spec.json")
+    for c, why in left.items():
+        res[c].update(ok=False, message=f"{c}: {why}")
+    spec = [s for s in spec if s["cell"] not in left]
+    if not spec:
+        return out
+    ports = [t for s in spec for t in s["labels"] if t != SUBSTRATE] + [SUBSTRATE]
+    ref = [f".SUBCKT {top} {' '.join(ports)}"]
+    ref += [f"X{k} {' '.join(s['labels'])} {s['cell']}" for k, s in enumerate(spec)]
+    (run_dir / "reference.cdl").write_text(text.rstrip("\n") + "\n\n" + "\n".join(ref) + "\n.ENDS\n")
+    run = _kit_lvs(wrap, run_dir / "reference.cdl", top, run_dir, f"the positional wrapper {top}")
+    out.update(log=run["log"], seconds=run["seconds"])
+    msgs = {s["cell"]: "" for s in spec} if run["match"] else _ports_verdict(_lvsdb_diff(run_dir, top), spec, top)
+    for c, m in msgs.items():
+        res[c].update(ok=not m, message=m)
+    out["match"] = all(r["ok"] for r in res.values())
+    return out
+
+
+def lvs_ports_library() -> dict:
+    """lvs_ports() of every laid cell against the generated CDL, run once per build (xdist-safe:
+    the first process holds the lock and runs, the others read its result)."""
+    build_once()
+    res = BUILD / "lvs_ports" / "library.json"
+    res.parent.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / "lvs_ports.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        stamp = (GDS / "built.stamp").read_text()
+        if res.exists():
+            d = json.loads(res.read_text())
+            if d.get("stamp") == stamp:
+                return d
+        d = {"stamp": stamp, **lvs_ports()}
+        res.write_text(json.dumps(d, indent=1))
+        return d
 
 
 # ---------------------------------------------------------------- XOR, PNG
@@ -347,6 +646,14 @@ def main(argv=None) -> int:
             r = lvs(c)
             print(f"lvs {c}: {'match' if r['match'] else 'MISMATCH'} ({r['log']})")
             bad |= not r["match"]
+    if verb in ("lvs-ports", "all"):
+        if verb == "lvs-ports":
+            build()
+        r = lvs_ports([arg] if arg else None)
+        for c, x in r["cells"].items():
+            print(f"lvs-ports {c}: {'match' if x['ok'] else 'MISMATCH ' + x['message']}")
+        print(f"lvs-ports {r['top']}: {'match' if r['match'] else 'MISMATCH'} in {r['seconds']} s ({r['log']})")
+        bad |= not r["match"]
     if verb in ("xor", "all"):
         for c, r in xor().items():
             if r["flagged"]:
