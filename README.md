@@ -110,6 +110,8 @@ fillers break the tracks: never between STSCL cells).
     make drc            # one kit DRC run (--no_density) over every cell, every pair abutted
                         # in R0/MX/MY and a filled double row
     make lvs            # kit LVS, deep mode, against build/cdl/romux.cdl; verdict read from the log
+    make lvs-ports      # positional LVS: every cell's CDL .SUBCKT line against the Verilog port
+                        # order, one kit LVS run over a wrapper holding every cell
     make xor            # window XOR (Activ/GatPoly/Metal1) of each half, mirrored or not, against
                         # every kit cell slid on the site grid: no window may copy one (template xor:)
     make template       # each cell against the template (boundary, rails, edge symmetry, bias band)
@@ -151,6 +153,26 @@ abutted in R0, in MX and with `romux_fill_scl_2` after the first, each instance'
 `I<k>_<pin>`; kit DRC (one run), kit LVS against `row_cdl()` (written from the cell list:
 only rails and bias tracks shared), romux's deck; and the chain c2scl -> sclmux2 -> sclmux4 ->
 scl2c with sclbias (`chain_spice()`) in ngspice at typ and slow, woken from SLEEP.
+
+Positional LVS (`romux.layout.lvs_ports`, `layout/lvs_ports.rb`, `make lvs-ports`): the kit LVS
+of a cell pairs the top cell's pins by name, so two pins swapped on the CDL's `.SUBCKT` line
+(the body unchanged) still match, while every positional user of the line (OpenROAD's
+`write_cdl` block netlist, a SPICE bench) wires them wrong. One wrapper top holds one instance of
+every laid cell, 10 um apart, with top-level labels `I<k>_P<j>` (on Metal1.text/Metal2.text, at
+the cell's own label of that pin, on its pin shape) in the port order of the cell's module in
+`views/verilog/romux.v`, never the CDL's; pins a module lacks would follow its ports (VDD, VSS,
+then alphabetically; today every module lists every pin). The deck's deep-mode pwell spans the
+wrapper and joins every instance's VSS, so VSS is one net labelled `VSS` at each instance. The
+reference is a copy of the CDL with `.SUBCKT romux_lvs_ports ...` and one `X<k> I<k>_P1 .. <cell>`
+line per cell; one kit LVS run (strict port mode, 12-14 s on 2 cores) judges all 24 cells, and
+its diff is mapped back to each cell and pin (a swap names both pins: `romux_aoimux2_1: pins A0
+and S swapped on the CDL .SUBCKT line ...`). Damage tests swap A0<->A1 and A0<->S of
+romux_aoimux2_1 on a CDL copy (`tests/faults/cdl_ports_swapped.py`) and run the one-cell wrapper.
+`lvs(cell, cdl=...)` takes the CDL to compare against: one device's W or L moved by one CDL step
+(0.001 um) up or down fails, and `layout/lvsdb.rb` and `lvs_mismatch` name the device with its
+layout and schematic W and L (the comparer pairs it with status MatchWithWarning). The kit deck
+sets no tolerance for its MOS classes, so KLayout's default applies: W and L equal within a
+relative 1e-6; half of it passes and twice it fails (`tests/test_lvs_device_size.py`).
 
 romux's own deck (`checks/romux.lvs`, KLayout LVS-mode Ruby, flat extraction as the kit's
 LVS derives devices, rule numbers and IDs from `tech/template.yaml` `romux_deck:`):
