@@ -332,8 +332,8 @@ def lvs_mismatch(run_dir: Path) -> dict:
         raise ChainError(f"no .lvsdb in {run_dir}: did the kit LVS run?")
     tree = _lvsdb_tree(dbs[0].read_text())
     sec = {n[0]: n for n in tree if isinstance(n, list)}
-    missing = [k for k, what in (("J", "layout netlist"), ("H", "schematic netlist"),
-                                 ("Z", "cross-reference")) if k not in sec]
+    missing = [f"{what} ({k}()" for k, what in (("J", "layout netlist"), ("H", "schematic netlist"),
+                                                ("Z", "cross-reference")) if k not in sec]
     if missing:
         raise ChainError(f"{dbs[0]}: no {', '.join(missing)} section")
     lay, ref = _lvsdb_circuits(sec["J"]), _lvsdb_circuits(sec["H"])
@@ -349,8 +349,8 @@ def lvs_mismatch(run_dir: Path) -> dict:
                 a, b, st = e[1][0], e[1][1], e[1][2]
                 if st in ("1", "S") or not isinstance(b, str):   # a match, a skip, no schematic side
                     continue
-                if e[0] == "N":
-                    if sc["N"].get(b):
+                if e[0] == "N":        # a net paired with a warning (W) is an ambiguity resolved
+                    if st != "W" and sc["N"].get(b):
                         out["nets"].append(sc["N"][b])
                     continue
                 sd = sc["D"].get(b)

@@ -27,7 +27,7 @@ One cell at a glance: `.venv/bin/python -m romux.bench romux_tgmux2_1 A0=0 A1=1 
 |---|---|
 | `cells/<family>/<family>.yaml` | one record per cell family: pins in order with their direction, the logic function, the drive table and the schematic as device lines, each with its sizing reason. The CDL (LVS reference) and the ngspice netlist are generated from it (`build/cdl/romux.cdl`, `romux.spice`), never from layout. Layout generators sit beside it. |
 | `tech/` | data every generator, bench and check reads: corners (`corners.yaml`), STSCL operating point (`stscl.yaml`), the double-height layout template with the kit rule values it answers to (`template.yaml`, picture in `docs/template.png`); the brief, one row per deliverable with the tests that prove it (`brief.yaml`, `make unmet`) |
-| `layout/` | KLayout Ruby generator library (`lib/romux_layout.rb`), `build.rb` (library GDS), `arrays.rb` (abutment array for DRC), `xor.rb` (window XOR against the kit cells), `template_check.rb` (cell against template, pin access), `outline.rb` (prBoundary sizes), `nets.rb` (same-named labels are one metal net), `png.rb`, `template_png.rb` |
+| `layout/` | KLayout Ruby generator library (`lib/romux_layout.rb`), `build.rb` (library GDS), `arrays.rb` (abutment array for DRC), `xor.rb` (window XOR against the kit cells), `template_check.rb` (cell against template, pin access), `outline.rb` (prBoundary sizes), `nets.rb` (same-named labels are one metal net), `lvs_ports.rb` (the positional LVS wrapper), `lvsdb.rb` (what an LVS run found unequal), `png.rb`, `template_png.rb` |
 | `checks/` | romux's own KLayout deck (`romux.lvs`) and `damage.rb` (planted faults) |
 | `romux/` | Python drivers: metadata, ngspice runner, benches, checks, report |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` kit-derived ones |
