@@ -61,8 +61,9 @@ def m1_space(lib, tmp_path_factory):
 @pytest.mark.damage
 def test_fault_metal1_spacing(m1_space):
     """A Metal1 bar closer than M1.b to the top VSS rail (tests/faults/m1_space.rb) in a copy of
-    romux_tgmux2_1, which is clean in the library's own DRC run: the kit DRC names M1.b and only it."""
-    assert L.drc_library()["per_cell"][SPACING_CELL] == []
+    romux_tgmux2_1: the kit DRC names M1.b and only it. The must-pass side is the cell as built,
+    clean alone and abutted in the library's own DRC run (test_layout.py::test_drc_and_abutment),
+    not waited for here: that run takes minutes and this test would hold a worker idle."""
     v, _ = m1_space
     assert v and {x["rule"] for x in v} == {"M1.b"}, v
 
