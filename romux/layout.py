@@ -179,40 +179,50 @@ def _xy(where: str):
     return list(zip(nums[0::2], nums[1::2]))
 
 
-def drc_library() -> dict:
-    """One kit DRC run on the library top (every cell alone, every abutment, the filled double
-    row, the STSCL row); violations mapped to the cells of the group they fall in ("per_cell").
-    Cached per build."""
+def _once_per_build(name: str, compute) -> dict:
+    """compute() once per library build (xdist-safe): the first process holds the lock and runs
+    it, the others read its result, stored with the build's stamp in build/<name>/library.json."""
     build_once()
-    res = BUILD / "drc" / "library.json"
-    with open(BUILD / "drc.lock", "w") as lk:
+    res = BUILD / name / "library.json"
+    res.parent.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / f"{name}.lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
         stamp = (GDS / "built.stamp").read_text()
         if res.exists():
             d = json.loads(res.read_text())
             if d.get("stamp") == stamp:
                 return d
-        viol = drc(GDS / "romux_drc.gds", "romux_drc_top", BUILD / "drc" / "library")
-        groups = json.loads((GDS / "romux_drc.json").read_text())
-        per = {c: [] for c in laid_cells() + ["romux_scl_row"]}
-        for v in viol:
-            c = v.get("cell")
-            if c and ":" in c:          # the kit names a cell variant <cell>:<orientation>
-                c = c.split(":")[0]
-                v = {**v, "cell": c}
-            if c in per:                # found inside a cell: "where" is in its own coordinates
-                per[c].append(v)
-                continue
-            pts = _xy(v["where"])
-            for g in groups:
-                x0, y0, x1, y1 = g["box"]
-                if any(x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1 for x, y in pts):
-                    for c in g["cells"]:
-                        per.setdefault(c, []).append(v)
-        d = {"stamp": stamp, "violations": viol, "per_cell": per}
-        res.parent.mkdir(parents=True, exist_ok=True)
+        d = {"stamp": stamp, **compute()}
         res.write_text(json.dumps(d, indent=1))
         return d
+
+
+def drc_library() -> dict:
+    """One kit DRC run on the library top (every cell alone, every abutment, the filled double
+    row, the STSCL row); violations mapped to the cells of the group they fall in ("per_cell").
+    Run once per build."""
+    return _once_per_build("drc", _drc_library)
+
+
+def _drc_library() -> dict:
+    viol = drc(GDS / "romux_drc.gds", "romux_drc_top", BUILD / "drc" / "library")
+    groups = json.loads((GDS / "romux_drc.json").read_text())
+    per = {c: [] for c in laid_cells() + ["romux_scl_row"]}
+    for v in viol:
+        c = v.get("cell")
+        if c and ":" in c:          # the kit names a cell variant <cell>:<orientation>
+            c = c.split(":")[0]
+            v = {**v, "cell": c}
+        if c in per:                # found inside a cell: "where" is in its own coordinates
+            per[c].append(v)
+            continue
+        pts = _xy(v["where"])
+        for g in groups:
+            x0, y0, x1, y1 = g["box"]
+            if any(x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1 for x, y in pts):
+                for c in g["cells"]:
+                    per.setdefault(c, []).append(v)
+    return {"violations": viol, "per_cell": per}
 
 
 # ---------------------------------------------------------------- LVS
@@ -563,21 +573,8 @@ def lvs_ports(cells=None, cdl: Path = CDL, gds: Path = LIB, run_dir: Path | None
 
 
 def lvs_ports_library() -> dict:
-    """lvs_ports() of every laid cell against the generated CDL, run once per build (xdist-safe:
-    the first process holds the lock and runs, the others read its result)."""
-    build_once()
-    res = BUILD / "lvs_ports" / "library.json"
-    res.parent.mkdir(parents=True, exist_ok=True)
-    with open(BUILD / "lvs_ports.lock", "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        stamp = (GDS / "built.stamp").read_text()
-        if res.exists():
-            d = json.loads(res.read_text())
-            if d.get("stamp") == stamp:
-                return d
-        d = {"stamp": stamp, **lvs_ports()}
-        res.write_text(json.dumps(d, indent=1))
-        return d
+    """lvs_ports() of every laid cell against the generated CDL, run once per build."""
+    return _once_per_build("lvs_ports", lvs_ports)
 
 
 # ---------------------------------------------------------------- XOR, PNG

@@ -197,9 +197,9 @@ def _asymmetric():
 
 @pytest.mark.damage
 def test_planted_swapped_inputs_fail(ext_results, tmp_path):
-    """Fault pex_ports_swapped on a copy of an asymmetric cell's extracted netlist."""
+    """Fault ports_swapped on a copy of an asymmetric cell's extracted netlist."""
     cell, a, b = _asymmetric()
-    bad_net = plant("pex_ports_swapped", X.extract(cell), tmp_path / f"{cell}__{a}_{b}.spice",
+    bad_net = plant("ports_swapped", X.extract(cell), tmp_path / f"{cell}__{a}_{b}.spice",
                     cell=cell, a=a, b=b)
     res = E.simulate("typ", {cell: str(bad_net)}, [cell], tag="fault")
     exp = E.verilog_expect([cell])
@@ -234,14 +234,14 @@ def test_planted_keeper_without_feedback_fails(tmp_path):
 
 def test_planted_bias_fault_fails(tmp_path):
     """The bias DC test: the schematic cell passes against itself; with IREF and VSW exchanged
-    (fault bias_iref_vsw_swapped on a copy of its schematic subcircuit) it must fail on the bias
+    (fault ports_swapped on a copy of its schematic subcircuit) it must fail on the bias
     voltages."""
     b = C.get("romux_sclbias")
     good = tmp_path / "bias_sch.spice"
     good.write_text(C.subckt(b, "spice"))
     res = E.simulate("typ", {b.name: str(good)}, tag="biasgood")
     assert E.failures(b.name, res) == []
-    bad = plant("bias_iref_vsw_swapped", good, tmp_path / "bias_swapped.spice")
+    bad = plant("ports_swapped", good, tmp_path / "bias_swapped.spice", cell=b.name, a="IREF", b="VSW")
     res = E.simulate("typ", {b.name: str(bad)}, tag="biasfault")
     fails = E.failures(b.name, res)
     assert any("extracted vs" in f for f in fails), fails

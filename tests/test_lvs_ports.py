@@ -35,7 +35,7 @@ def test_swapped_ports_fail(tmp_path, a, b):
     """Two pins of romux_aoimux2_1 swapped on its CDL line (A0<->A1, A0<->S): the positional run
     fails and names the cell and both pins."""
     L.build_once()
-    bad = plant("cdl_ports_swapped", L.netlists(), tmp_path / "bad.cdl", cell=CELL, a=a, b=b)
+    bad = plant("ports_swapped", L.netlists(), tmp_path / "bad.cdl", cell=CELL, a=a, b=b)
     r = L.lvs_ports([CELL], cdl=bad, run_dir=tmp_path / "lvs")
     assert not r["match"], f"{a}<->{b} swapped on {CELL}'s CDL line passed ({r['log']})"
     assert r["cells"][CELL]["message"] == (

@@ -170,7 +170,7 @@ reference is a copy of the CDL with `.SUBCKT romux_lvs_ports ...` and one `X<k> 
 line per cell; one kit LVS run (strict port mode, 12-14 s on 2 cores) judges all 24 cells, and
 its diff is mapped back to each cell and pin (a swap names both pins: `romux_aoimux2_1: pins A0
 and S swapped on the CDL .SUBCKT line ...`). Damage tests swap A0<->A1 and A0<->S of
-romux_aoimux2_1 on a CDL copy (`tests/faults/cdl_ports_swapped.py`) and run the one-cell wrapper.
+romux_aoimux2_1 on a CDL copy (`tests/faults/ports_swapped.py`) and run the one-cell wrapper.
 `lvs(cell, cdl=...)` takes the CDL to compare against: one device's W or L moved by one CDL step
 (0.001 um) up or down fails, and `layout/lvsdb.rb` and `lvs_mismatch` name the device with its
 layout and schematic W and L (the comparer pairs it with status MatchWithWarning). The kit deck
