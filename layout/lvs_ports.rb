@@ -1,5 +1,5 @@
 # Positional LVS wrapper: one top cell holding one instance of each named cell, side by side
-# with a gap (no shape of one touches another), and on each instance's pin shapes one top-level
+# with a gap (tech/template.yaml lvs_ports: no shape of one touches another), and on each instance's pin shapes one top-level
 # label per port, whose text the driver chooses (romux/layout.py lvs_ports: I<k>_P<j> for the
 # j-th port of the k-th cell in the Verilog module's order). A top-level label names the net of
 # the shape it sits on, so the kit LVS compares the instance's pins under these names against a
@@ -21,7 +21,7 @@ raise "lvs_ports: empty spec #{$spec}" if spec.empty?
 src = RBA::Layout.new
 src.read($lib)
 L = Romux::T['layers']
-gap = (10.0 / src.dbu).round     # 10 um between instances
+gap = (Romux::T['lvs_ports']['gap'] / src.dbu).round     # tech/template.yaml lvs_ports
 metals = %w[Metal1 Metal2].map do |m|
   [m, src.layer(*L["#{m}.text"]), src.layer(*L["#{m}.pin"])]
 end

@@ -42,6 +42,19 @@ def test_swapped_ports_fail(tmp_path, a, b):
         f"{CELL}: pins {a} and {b} swapped on the CDL .SUBCKT line (against the port order of {VERILOG})")
 
 
+@pytest.mark.damage
+def test_one_swapped_cell_fails_alone_in_the_library_run(tmp_path):
+    """The whole library's positional run on a CDL copy with A0<->A1 swapped on romux_aoimux2_1's
+    line alone: that cell fails, named with both pins, and every other cell still passes."""
+    L.build_once()
+    bad = plant("ports_swapped", L.netlists(), tmp_path / "bad.cdl", cell=CELL, a="A0", b="A1")
+    r = L.lvs_ports(cdl=bad, run_dir=tmp_path / "lvs")
+    assert not r["match"] and sorted(r["cells"]) == sorted(CELLS), r["log"]
+    assert r["cells"][CELL]["message"] == (
+        f"{CELL}: pins A0 and A1 swapped on the CDL .SUBCKT line (against the port order of {VERILOG})")
+    assert {c: x["message"] for c, x in r["cells"].items() if c != CELL and not x["ok"]} == {}
+
+
 # ---------------------------------------------------------------- the order and the errors
 def test_port_order_takes_the_module_order_and_a_fixed_tail():
     """Pins the module lacks follow its ports: VDD, VSS, then the rest alphabetically; the CDL

@@ -161,7 +161,7 @@ Positional LVS (`romux.layout.lvs_ports`, `layout/lvs_ports.rb`, `make lvs-ports
 of a cell pairs the top cell's pins by name, so two pins swapped on the CDL's `.SUBCKT` line
 (the body unchanged) still match, while every positional user of the line (OpenROAD's
 `write_cdl` block netlist, a SPICE bench) wires them wrong. One wrapper top holds one instance of
-every laid cell, 10 um apart, with top-level labels `I<k>_P<j>` (on Metal1.text/Metal2.text, at
+every laid cell, 10 um apart (`tech/template.yaml` `lvs_ports`), with top-level labels `I<k>_P<j>` (on Metal1.text/Metal2.text, at
 the cell's own label of that pin, on its pin shape) in the port order of the cell's module in
 `views/verilog/romux.v`, never the CDL's; pins a module lacks would follow its ports (VDD, VSS,
 then alphabetically; today every module lists every pin). The deck's deep-mode pwell spans the
