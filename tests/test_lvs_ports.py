@@ -4,7 +4,7 @@ the line (the body unchanged) still match, while every positional user of the li
 netlist from OpenROAD's write_cdl, a SPICE bench) wires them wrong. Here one wrapper top holds
 one instance of each cell with top-level labels I<k>_P<j> on its pins in the Verilog module's
 port order (views/verilog/romux.v), against a copy of the CDL with one X line per cell: one kit
-LVS run (strict port mode) for the library, one per planted swap."""
+LVS run (strict port mode) for the library, one more for the planted swaps."""
 import pytest
 
 from faults import plant
@@ -29,30 +29,26 @@ def test_positional_lvs(positional, cell):
 
 
 # ---------------------------------------------------------------- planted swaps
-@pytest.mark.damage
-@pytest.mark.parametrize("a,b", [("A0", "A1"), ("A0", "S")], ids=["data-data", "data-select"])
-def test_swapped_ports_fail(tmp_path, a, b):
-    """Two pins of romux_aoimux2_1 swapped on its CDL line (A0<->A1, A0<->S): the positional run
-    fails and names the cell and both pins."""
-    L.build_once()
-    bad = plant("ports_swapped", L.netlists(), tmp_path / "bad.cdl", cell=CELL, a=a, b=b)
-    r = L.lvs_ports([CELL], cdl=bad, run_dir=tmp_path / "lvs")
-    assert not r["match"], f"{a}<->{b} swapped on {CELL}'s CDL line passed ({r['log']})"
-    assert r["cells"][CELL]["message"] == (
-        f"{CELL}: pins {a} and {b} swapped on the CDL .SUBCKT line (against the port order of {VERILOG})")
+# One library run on a CDL copy with two lines damaged: a data/data pair on one cell and a
+# data/select pair on another; each fails, named with both pins, and every other cell passes.
+SWAPS = {CELL: ("A0", "A1"), "romux_tgmux2_1": ("A0", "S")}
 
 
 @pytest.mark.damage
-def test_one_swapped_cell_fails_alone_in_the_library_run(tmp_path):
-    """The whole library's positional run on a CDL copy with A0<->A1 swapped on romux_aoimux2_1's
-    line alone: that cell fails, named with both pins, and every other cell still passes."""
+def test_swapped_ports_fail_and_the_rest_pass(tmp_path):
+    """romux_aoimux2_1's A0<->A1 and romux_tgmux2_1's A0<->S swapped on their CDL lines (bodies
+    unchanged): the positional run over the whole library fails exactly these two cells, each
+    message naming the cell and both pins."""
     L.build_once()
-    bad = plant("ports_swapped", L.netlists(), tmp_path / "bad.cdl", cell=CELL, a="A0", b="A1")
+    bad = L.netlists()
+    for k, (cell, (a, b)) in enumerate(SWAPS.items()):
+        bad = plant("ports_swapped", bad, tmp_path / f"bad{k}.cdl", cell=cell, a=a, b=b)
     r = L.lvs_ports(cdl=bad, run_dir=tmp_path / "lvs")
     assert not r["match"] and sorted(r["cells"]) == sorted(CELLS), r["log"]
-    assert r["cells"][CELL]["message"] == (
-        f"{CELL}: pins A0 and A1 swapped on the CDL .SUBCKT line (against the port order of {VERILOG})")
-    assert {c: x["message"] for c, x in r["cells"].items() if c != CELL and not x["ok"]} == {}
+    for cell, (a, b) in SWAPS.items():
+        assert r["cells"][cell]["message"] == (
+            f"{cell}: pins {a} and {b} swapped on the CDL .SUBCKT line (against the port order of {VERILOG})")
+    assert {c: x["message"] for c, x in r["cells"].items() if c not in SWAPS and not x["ok"]} == {}
 
 
 # ---------------------------------------------------------------- the order and the errors

@@ -167,15 +167,19 @@ the cell's own label of that pin, on its pin shape) in the port order of the cel
 then alphabetically; today every module lists every pin). The deck's deep-mode pwell spans the
 wrapper and joins every instance's VSS, so VSS is one net labelled `VSS` at each instance. The
 reference is a copy of the CDL with `.SUBCKT romux_lvs_ports ...` and one `X<k> I<k>_P1 .. <cell>`
-line per cell; one kit LVS run (strict port mode, 12-14 s on 2 cores) judges all 24 cells, and
+line per cell; one kit LVS run (strict port mode, 12-14 s alone on 2 cores) judges all 24 cells, and
 its diff is mapped back to each cell and pin (a swap names both pins: `romux_aoimux2_1: pins A0
-and S swapped on the CDL .SUBCKT line ...`). Damage tests swap A0<->A1 and A0<->S of
-romux_aoimux2_1 on a CDL copy (`tests/faults/ports_swapped.py`) and run the one-cell wrapper.
+and S swapped on the CDL .SUBCKT line ...`). The damage test swaps A0<->A1 of romux_aoimux2_1
+and A0<->S of romux_tgmux2_1 on one CDL copy (`tests/faults/ports_swapped.py`) and runs the
+library's wrapper on it: those two cells fail, each named with both pins, and the others pass.
 `lvs(cell, cdl=...)` takes the CDL to compare against: one device's W or L moved by one CDL step
 (0.001 um) up or down fails, and `layout/lvsdb.rb` and `lvs_mismatch` name the device with its
 layout and schematic W and L (the comparer pairs it with status MatchWithWarning). The kit deck
 sets no tolerance for its MOS classes, so KLayout's default applies: W and L equal within a
-relative 1e-6; half of it passes and twice it fails (`tests/test_lvs_device_size.py`).
+relative 1e-6; half of it passes and twice it fails (`tests/test_lvs_device_size.py`: the four
+one-step moves and the twice-tolerance move, one device in each of five cells of one CDL copy,
+judged by one positional run of the library: exactly those cells fail, each naming its device
+with both sizes; the half-tolerance move passes the cell's own LVS).
 
 romux's own deck (`checks/romux.lvs`, KLayout LVS-mode Ruby, flat extraction as the kit's
 LVS derives devices, rule numbers and IDs from `tech/template.yaml` `romux_deck:`):

@@ -23,5 +23,5 @@ product code to having no fault switch.
 | `cut_bias` | copy of the merged muxblock GDS | romux_sclmux4's lower VBN1 bias track loses its first 0.1 um of Metal2 | `tests/test_block.py::test_scl_bias_cut_caught_by_deck` | romux's deck on the block, RX.BT1: the track is "broken at the abutment of romux_sclmux4" |
 | `keeper_no_feedback` | copy of romux_keeper_1's schematic subcircuit | the keeper's devices replaced by 1 GOhm from Z to VSS (no feedback) | `tests/test_extracted.py::test_planted_keeper_without_feedback_fails` | the keeper hold test: set to 1 and released with 10 MOhm to VSS, Z "does not hold" |
 | `scl_chain_select_high` | copy of the STSCL chain bench deck (`scl_row.chain_deck("typ")`) | sclmux2's held select at 1 (S_P high) instead of 0 | `tests/test_scl_row.py::test_chain_wrong_select_is_caught` | `scl_row.chain_verdict`: sclmux2 passes A1 (held at 1), so OUT is 1 before IN rises: "OUT not 0 after waking" |
-| `ports_swapped` | a copy of `build/cdl/romux.cdl`; of an extracted netlist `build/pex/<cell>.spice`; of romux_sclbias's schematic subcircuit | (cell, a, b) two ports change places on the cell's `.SUBCKT` line, the body unchanged: every positional user of the line (a block netlist, a SPICE bench) wires them wrong | `tests/test_lvs_ports.py::test_swapped_ports_fail` (romux_aoimux2_1: A0<->A1, A0<->S); `tests/test_extracted.py::test_planted_swapped_inputs_fail` (the first asymmetric laid logic cell); `tests/test_extracted.py::test_planted_bias_fault_fails` (IREF<->VSW) | CDL: the positional LVS (`romux.layout.lvs_ports`): the wrapper's labels sit on the pins in the Verilog port order and its reference's X line connects the CDL line by position, so the wrapper's nets pair under each other's names and the kit's strict port mode fails; the message names the cell and both pins (the cell's own kit LVS pairs a top cell's pins by name and still matches). Extracted netlist: its truth table against the Verilog model fails on exactly the states where the model's output changes when the two inputs are exchanged; the unpatched netlist passes. Bias cell: the bias DC test, VBN1/VBN2/VBP off the unchanged schematic cell's by more than 20 mV ("extracted vs ... schematic"); the unpatched copy passes |
-| `cdl_device_size` | a copy of `build/cdl/romux.cdl` | (cell, device, param, step) one device's W or L moved by step um (one 0.001 um step of the CDL up or down): the schematic's size no longer the layout's | `tests/test_lvs_device_size.py::test_one_step_fails_and_names_the_device` (MNA0 of romux_aoimux2_1, W and L, +-0.001 um), `::test_twice_the_tolerance_fails`; must pass: `::test_inside_the_tolerance_passes` (W and L +0.5e-6 relative) | the kit LVS: W and L are compared within KLayout's default relative 1e-6 (the kit deck sets no MOS tolerance), a step is 1.35e-3 of W and 7.7e-3 of L; the pair is marked MatchWithWarning, which `layout/lvsdb.rb` and `lvs_mismatch` list with both sizes |
+| `ports_swapped` | a copy of `build/cdl/romux.cdl`; of an extracted netlist `build/pex/<cell>.spice`; of romux_sclbias's schematic subcircuit | (cell, a, b) two ports change places on the cell's `.SUBCKT` line, the body unchanged: every positional user of the line (a block netlist, a SPICE bench) wires them wrong | `tests/test_lvs_ports.py::test_swapped_ports_fail_and_the_rest_pass` (romux_aoimux2_1 A0<->A1 and romux_tgmux2_1 A0<->S on one copy, in the library run); `tests/test_extracted.py::test_planted_swapped_inputs_fail` (the first asymmetric laid logic cell); `tests/test_extracted.py::test_planted_bias_fault_fails` (IREF<->VSW) | CDL: the positional LVS (`romux.layout.lvs_ports`): the wrapper's labels sit on the pins in the Verilog port order and its reference's X line connects the CDL line by position, so the wrapper's nets pair under each other's names and the kit's strict port mode fails; the message names the cell and both pins (the cell's own kit LVS pairs a top cell's pins by name and still matches). Extracted netlist: its truth table against the Verilog model fails on exactly the states where the model's output changes when the two inputs are exchanged; the unpatched netlist passes. Bias cell: the bias DC test, VBN1/VBN2/VBP off the unchanged schematic cell's by more than 20 mV ("extracted vs ... schematic"); the unpatched copy passes |
+| `cdl_device_size` | a copy of `build/cdl/romux.cdl` | (cell, device, param, step) one device's W or L moved by step um (one 0.001 um step of the CDL up or down): the schematic's size no longer the layout's | `tests/test_lvs_device_size.py::test_each_step_fails_and_names_its_device` (one copy, one device a cell: aoimux2_1 MNA0 W +0.001, tgmux2_1 MPO W -0.001, tinvn_1 MNA L +0.001, tbufn_1 MPA L -0.001 um, keeper_1 MPS W up by twice the tolerance; one positional LVS run of the library, every other cell passes); must pass: `::test_inside_the_tolerance_passes` (MNA0 W and L +0.5e-6 relative) | the kit LVS: W and L are compared within KLayout's default relative 1e-6 (the kit deck sets no MOS tolerance), a step is 1.35e-3 of W and 7.7e-3 of L; the pair is marked MatchWithWarning, which `layout/lvsdb.rb` and `lvs_mismatch` list with both sizes |
