@@ -24,7 +24,7 @@ help:
 	@echo "make leak      - standby leakage at typ and slow; make leak125: tt/ss/ff at 1.20 V 125 C"
 	@echo "make check     - is every tool and the kit where romux expects it"
 	@echo "make fsweep    - the forced-stack mux2 leakage-delay sweep (report/fsmux2_sweep.md)"
-	@echo "make unmet     - the one list of unmet figures (tech/brief.yaml against the last make test)"
+	@echo "make unmet     - the one list of unmet figures (tech/spec.yaml against the last make test)"
 	@echo "make release   - tag a release; refused, naming the rows, while that list holds any"
 
 check:
@@ -57,7 +57,7 @@ report: $(VENV) check stscl fsweep
 
 # Every test, the open bars of tests/open too, in one run whose results (build/junit/test.xml)
 # `make unmet` reads. The open bars may fail (their rows stay on the list); romux.unmet --gate
-# fails the run on any other failure, on an open bar that passes and on a stale tech/brief.yaml.
+# fails the run on any other failure, on an open bar that passes and on a stale tech/spec.yaml.
 test: $(VENV) check
 	@mkdir -p build/junit && rm -f build/junit/*.xml
 	$(PY) -m pytest -q -n $(JOBS) --durations=10 --junitxml=build/junit/test.xml tests; \
@@ -67,7 +67,7 @@ test: $(VENV) check
 unmet: $(VENV)
 	@$(PY) -m romux.unmet
 
-# a release tag (tech/brief.yaml release:), refused while the list holds a row
+# a release tag (tech/spec.yaml release:), refused while the list holds a row
 release: $(VENV)
 	$(PY) -m romux.unmet --release
 

@@ -1,10 +1,10 @@
-"""The one list of unmet figures: tech/brief.yaml judged on this run's own results.
+"""The one list of unmet figures: tech/spec.yaml judged on this run's own results.
 
-Every deliverable of the brief is a row of tech/brief.yaml that names the tests proving it.
+Every deliverable of the specification is a row of tech/spec.yaml that names the tests proving it.
 A row is met when every test it names ran in this run and passed (a time row also within its
 bound, measured on the cores it names). Every other row is on the list: a proof that failed
 (an open bar with its measured figure, from its assertion), a proof that did not run, and a
-row with no test at all (a cell, view or check of the brief not built yet).
+row with no test at all (a cell, view or check of the specification not built yet).
 
 Results come from the run's junit XML files in build/junit/ (pytest's `--junitxml`, and the
 phases `.ci/run` records: `ci::make-test`, `ci::make-report`, `ci::total`); nothing is re-run.
@@ -12,7 +12,7 @@ phases `.ci/run` records: `ci::make-test`, `ci::make-report`, `ci::total`); noth
     python -m romux.unmet            # print the list and write build/unmet.md (make unmet)
     python -m romux.unmet --gate RC  # after make test's pytest (exit status RC): fail on any
                                      # failure outside tests/open, on an open bar that passes
-                                     # and on a brief that names a test this run does not have
+                                     # and on a specification row naming a test this run does not have
     python -m romux.unmet --release  # refuse, naming the rows, while the list holds one
 """
 from __future__ import annotations
@@ -28,32 +28,34 @@ import yaml
 
 from .paths import BUILD, ROOT, TECH
 
-BRIEF = TECH / "brief.yaml"
+SPEC = TECH / "spec.yaml"
 JUNIT = BUILD / "junit"
 OUT = BUILD / "unmet.md"
+SPEC_NAME = "tech/spec.yaml"
 OPEN = "tests/open/"                       # the open bars: they run, and may fail, in make test
 CI_PHASES = ("make-test", "make-report", "total")   # what .ci/run records (ci::<phase>)
 SHOWN = 8                                  # failing tests shown under a row; the rest counted
 
 
-class BriefError(Exception):
-    """tech/brief.yaml (or a file given in its place) is malformed."""
+class SpecError(Exception):
+    """tech/spec.yaml (or a file given in its place) is malformed."""
 
 
-# ------------------------------------------------------------------ the brief
+# ------------------------------------------------------------------ the specification
 def _expand(chains: dict, name: str, seen=()) -> list[str]:
     if name not in chains:
-        raise BriefError(f"brief: no chain {name!r} (chains: {', '.join(chains)})")
+        raise SpecError(f"{SPEC_NAME}: no chain {name!r} (chains: {', '.join(chains)})")
     if name in seen:
-        raise BriefError(f"brief: chain {name!r} includes itself")
+        raise SpecError(f"{SPEC_NAME}: chain {name!r} includes itself")
     out = []
     for t in chains[name]:
         out += _expand(chains, t[6:], seen + (name,)) if t.startswith("chain:") else [t]
     return out
 
 
-def load(path: Path = BRIEF) -> list[dict]:
-    """Every row of the brief: {id, what, source, tests, [max_seconds, cores], [parked]}.
+def load(path: Path = SPEC) -> list[dict]:
+    """Every row of the specification: {id, what, source, tests, [max_seconds, cores], [parked]}.
+    Each row's `source` must be a section of the file's `sections:`.
     A family's cells become one row each, its chain's tests with {cell} and {family} filled in;
     a parked family's cells are rows with no test (their reason in `parked`)."""
     d = yaml.safe_load(Path(path).read_text())
@@ -62,7 +64,7 @@ def load(path: Path = BRIEF) -> list[dict]:
     for fam, f in d.get("families", {}).items():
         tests = _expand(chains, f["chain"])
         for cell in f["cells"]:
-            row = {"id": f"cell {cell}", "what": f"{cell}: {f['what']}", "source": f.get("source", "brief"),
+            row = {"id": f"cell {cell}", "what": f"{cell}: {f['what']}", "source": f.get("source", "cells"),
                    "tests": [] if f.get("parked") else [t.format(cell=cell, family=fam) for t in tests]}
             if f.get("parked"):
                 row["parked"] = f["parked"]
@@ -70,12 +72,17 @@ def load(path: Path = BRIEF) -> list[dict]:
     for r in d.get("rows", []):
         missing = {"id", "what", "source"} - set(r)
         if missing:
-            raise BriefError(f"brief: row {r.get('id', r)!r} lacks {', '.join(sorted(missing))}")
+            raise SpecError(f"{path}: row {r.get('id', r)!r} lacks {', '.join(sorted(missing))}")
         rows.append(dict(r, tests=list(r.get("tests") or [])))
+    sections = d.get("sections") or {}
+    for r in rows:
+        if r["source"] not in sections:
+            raise SpecError(f"{path}: row {r['id']!r} names source {r['source']!r}, which is no section "
+                            f"of its `sections:` ({', '.join(sections) or 'none'})")
     ids = [r["id"] for r in rows]
     dup = sorted({i for i in ids if ids.count(i) > 1})
     if dup:
-        raise BriefError(f"brief: row ids named twice: {', '.join(dup)}")
+        raise SpecError(f"{path}: row ids named twice: {', '.join(dup)}")
     return rows
 
 
@@ -96,7 +103,7 @@ def results(junit: Path = JUNIT) -> dict:
         try:
             root = ET.parse(f).getroot()
         except ET.ParseError as e:
-            raise BriefError(f"{f}: not a junit XML file ({e})") from None
+            raise SpecError(f"{f}: not a junit XML file ({e})") from None
         for tc in root.iter("testcase"):
             bad = next((e for e in tc if e.tag in ("failure", "error", "skipped")), None)
             outcome = "passed" if bad is None else {"failure": "failed"}.get(bad.tag, bad.tag)
@@ -160,7 +167,7 @@ def judge(rows: list[dict], res: dict) -> list[dict]:
 
 
 def problems(rows: list[dict], res: dict, cells=None) -> list[str]:
-    """What makes the list stale, each a reason for CI to fail: a test the brief names that this
+    """What makes the list stale, each a reason for CI to fail: a test the specification names that this
     run does not have; an open bar that passes (it moves into tests/); an open bar that failed
     other than by its assertion (a bar must measure, not crash); an open bar no row names; a
     cell of the CDL with no row."""
@@ -184,11 +191,11 @@ def problems(rows: list[dict], res: dict, cells=None) -> list[str]:
         elif x["outcome"] != "failed" or not x["message"].startswith("AssertionError"):
             out.append(f"open bar {i} did not measure ({x['outcome']}): {first_line(x['message'])}")
         if i not in named:
-            out.append(f"open bar {i} is named by no row of tech/brief.yaml")
+            out.append(f"open bar {i} is named by no row of tech/spec.yaml")
     have = {r["id"][5:] for r in rows if r["id"].startswith("cell ")}
     for c in cells or ():
         if c not in have:
-            out.append(f"{c} (in the CDL) has no row in tech/brief.yaml")
+            out.append(f"{c} (in the CDL) has no row in tech/spec.yaml")
     return out
 
 
@@ -200,7 +207,7 @@ def failures_outside_open(res: dict) -> list[str]:
 # ------------------------------------------------------------------ output
 def render(unmet: list[dict], res_files=()) -> str:
     L = [f"# Unmet figures: {len(unmet)} rows", "",
-         "Every row of tech/brief.yaml whose proof did not pass in this run, or that has no test "
+         "Every row of tech/spec.yaml whose proof did not pass in this run, or that has no test "
          "yet (`make unmet`; read from " + (", ".join(res_files) or "build/junit/*.xml") + ").", ""]
     for r in unmet:
         L.append(f"- **{r['id']}** ({r['source']}): {r['what']} -- {r['why']}")
@@ -218,16 +225,16 @@ def cdl_cells() -> list[str]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m romux.unmet", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--brief", type=Path, default=BRIEF)
+    ap.add_argument("--spec", type=Path, default=SPEC)
     ap.add_argument("--junit", type=Path, default=JUNIT)
     ap.add_argument("--out", type=Path, default=OUT)
     ap.add_argument("--gate", type=int, metavar="RC", help="judge make test's pytest run (its exit status)")
     ap.add_argument("--release", metavar="TAG", nargs="?", const="", help="cut a release tag when the list is empty")
     a = ap.parse_args(argv)
     try:
-        rows = load(a.brief)
+        rows = load(a.spec)
         res = results(a.junit)
-    except (BriefError, FileNotFoundError) as e:
+    except (SpecError, FileNotFoundError) as e:
         print(f"romux: {e}", file=sys.stderr)
         return 2
     unmet = judge(rows, res)
@@ -247,8 +254,8 @@ def main(argv=None) -> int:
             for r in unmet:
                 print(f"romux:   {r['id']} -- {r['why']}", file=sys.stderr)
             return 1
-        tag = a.release or yaml.safe_load(a.brief.read_text())["release"]
-        subprocess.run(["git", "tag", "-a", tag, "-m", f"romux {tag}: tech/brief.yaml met in full"],
+        tag = a.release or yaml.safe_load(a.spec.read_text())["release"]
+        subprocess.run(["git", "tag", "-a", tag, "-m", f"romux {tag}: tech/spec.yaml met in full"],
                        cwd=ROOT, check=True)
         print(f"romux: tagged {tag}")
         return 0

@@ -73,7 +73,7 @@ def pytest_runtest_logreport(report):
 
 
 def _damage_classes(phases: dict) -> list[str]:
-    """One row per damage class (the `damage ...` rows of tech/brief.yaml): its planted faults'
+    """One row per damage class (the `damage ...` rows of tech/spec.yaml): its planted faults'
     tests in this run, caught or not; a class none of whose tests ran says so."""
     from romux import unmet
     lines = ["| damage class | planted faults (tests) | caught |", "|---|---|---|"]

@@ -1,5 +1,5 @@
-"""The one list of unmet figures (romux/unmet.py, tech/brief.yaml): a failing proof brings its row
-onto the list and a passing one takes it off; a row with no test stays on it; a stale brief (a
+"""The one list of unmet figures (romux/unmet.py, tech/spec.yaml): a failing proof brings its row
+onto the list and a passing one takes it off; a row with no test stays on it; a stale specification (a
 test that does not exist), an open bar that passes and an open bar that crashes fail the gate;
 `make release` refuses, naming the rows. The results are junit files written here in tmp_path,
 in the form pytest and .ci/run write them."""
@@ -15,6 +15,7 @@ from romux.paths import ROOT
 PG = "tests/test_leak.py::test_power_gated_driver_tenth_of_rivals"
 PG_IDS = [f"{PG}[romux_pgtbufn_1]", f"{PG}[romux_pgtbufn_2]"]
 OPEN_AREA = "tests/open/test_area.py::test_stscl_cells_within_their_area_bound"
+SECTIONS = "sections: {test: a section for these cases}\n"
 
 
 def junit(path, cases: dict, name="test.xml"):
@@ -47,7 +48,7 @@ def _ids(unmet):
     return {r["id"] for r in unmet}
 
 
-def test_the_brief_loads_every_cell_of_the_cdl(rows):
+def test_the_spec_loads_every_cell_of_the_cdl(rows):
     cells = {r["id"][5:]: r for r in rows if r["id"].startswith("cell ")}
     assert not [c for c in U.cdl_cells() if c not in cells], "CDL cells without a row"
     assert cells["romux_tgmux2_1"]["tests"] and "tests/test_layout.py::test_lvs[romux_tgmux2_1]" in cells["romux_tgmux2_1"]["tests"]
@@ -95,20 +96,44 @@ def test_time_rows_hold_their_bound_on_their_cores(rows, tmp_path):
     assert elsewhere["ci under 30 minutes"]["why"] == "not measured on its cores"
 
 
-def test_a_brief_naming_no_test_fails_the_gate(tmp_path):
-    brief = tmp_path / "brief.yaml"
-    brief.write_text("rows:\n  - {id: a, what: a, source: test, tests: [tests/test_leak.py::test_no_such_test]}\n"
+def test_a_spec_naming_no_test_fails_the_gate(tmp_path):
+    spec = tmp_path / "spec.yaml"
+    spec.write_text(SECTIONS + "rows:\n  - {id: a, what: a, source: test, tests: [tests/test_leak.py::test_no_such_test]}\n"
                      "  - {id: b, what: b, source: test, tests: ['ci::make-tset']}\n")
     res = U.results(junit(tmp_path / "j", {PG_IDS[0]: "passed"}))
-    p = U.problems(U.load(brief), res)
+    p = U.problems(U.load(spec), res)
     assert "a: names tests/test_leak.py::test_no_such_test, which is no test of this run" in p
     assert any(x.startswith("b: names ci::make-tset, which .ci/run does not record") for x in p), p
 
 
+def test_every_row_names_a_section_of_the_spec(rows):
+    sections = U.yaml.safe_load(U.SPEC.read_text())["sections"]
+    assert {r["source"] for r in rows} <= set(sections)
+    assert {"cells", "views", "CI", "next release"} <= set(sections)
+
+
+def test_a_row_whose_source_is_no_section_is_refused(tmp_path):
+    spec = tmp_path / "spec.yaml"
+    row = "rows:\n  - {id: a, what: a, source: %s, tests: [tests/test_unmet.py]}\n"
+    spec.write_text(SECTIONS + row % "test")
+    assert [r["source"] for r in U.load(spec)] == ["test"]
+    spec.write_text(SECTIONS + row % "issue 7")
+    with pytest.raises(U.SpecError, match=r"row 'a' names source 'issue 7', which is no section .*\(test\)"):
+        U.load(spec)
+    spec.write_text(row % "test")
+    with pytest.raises(U.SpecError, match=r"no section of its `sections:` \(none\)"):
+        U.load(spec)
+
+
+def test_a_missing_spec_is_named(tmp_path):
+    p = _run(["--spec", str(tmp_path / "nospec.yaml"), "--junit", str(tmp_path)])
+    assert p.returncode == 2 and str(tmp_path / "nospec.yaml") in p.stderr, p.stderr
+
+
 def test_open_bars_that_pass_or_crash_fail_the_gate(tmp_path):
-    brief = tmp_path / "brief.yaml"
-    brief.write_text(f"rows:\n  - {{id: area, what: a, source: test, tests: [{OPEN_AREA}]}}\n")
-    rows = U.load(brief)
+    spec = tmp_path / "spec.yaml"
+    spec.write_text(SECTIONS + f"rows:\n  - {{id: area, what: a, source: test, tests: [{OPEN_AREA}]}}\n")
+    rows = U.load(spec)
     passing = U.problems(rows, U.results(junit(tmp_path / "p", {OPEN_AREA: "passed"})))
     assert passing == [f"open bar {OPEN_AREA} passes: move it into tests/ and its row off the list"]
     crash = U.problems(rows, U.results(junit(tmp_path / "c", {OPEN_AREA: ("failed", "KeyError: 'romux_x'")})))
@@ -118,10 +143,10 @@ def test_open_bars_that_pass_or_crash_fail_the_gate(tmp_path):
     orphan = "tests/open/test_other.py::test_bar"
     p = U.problems(rows, U.results(junit(tmp_path / "o", {OPEN_AREA: ("failed", "AssertionError: x"),
                                                           orphan: ("failed", "AssertionError: y")})))
-    assert p == [f"open bar {orphan} is named by no row of tech/brief.yaml"]
+    assert p == [f"open bar {orphan} is named by no row of tech/spec.yaml"]
     assert U.problems(rows, U.results(junit(tmp_path / "x", {})), cells=["romux_new_1"]) == [
         f"area: names {OPEN_AREA}, which is no test of this run",
-        "romux_new_1 (in the CDL) has no row in tech/brief.yaml"]
+        "romux_new_1 (in the CDL) has no row in tech/spec.yaml"]
 
 
 def test_failures_outside_the_open_bars_fail_the_gate(tmp_path):

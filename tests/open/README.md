@@ -7,14 +7,17 @@ skipped.
 
 They run in `make test`, in the same pytest session as every other test (so they share its
 simulations), and `make open-bars` runs them alone. Their failures do not fail CI: each is the
-proof named by a row of `tech/brief.yaml`, and that row stays on the list of unmet figures that
+proof named by a row of `tech/spec.yaml`, and that row stays on the list of unmet figures that
 `make unmet` prints (CI prints it at the end of every run) with the failure's figure. What does
 fail CI (`romux.unmet --gate`): an open bar that passes (it moves into `tests/` and its row off
 the list), an open bar that fails by anything but its assertion (a bar must measure, not crash),
-and an open bar that no row of `tech/brief.yaml` names.
+and an open bar that no row of `tech/spec.yaml` names.
 
-| test | bar | brief row | misses (measured) |
+| test | bar | spec row | what misses |
 |---|---|---|---|
-| test_area.py | every laid STSCL cell within its area bound (issue 9: sclmux2 at most 60 um2) | bar area sclmux2 | sclmux2: 101.6 um2 (28 sites) at the issue-9 mismatch sizes; the two 0.5/4 loads in their own wells leave no room (docs/stscl_sizing.md) |
-| test_fsmux2_delay.py | issue 13: romux_fsmux2_2's 10 fF delay at typ within 2x of sg13g2_mux2_1's, both extracted | bar forced-stack delay | 554 ps against 146 ps: 3.79x (3.3x pre-layout; no size meeting the leakage bar is faster than 2.97x pre-layout: report/fsmux2_sweep.md) |
-| test_stscl_swing.py | issue 2/21: the STSCL truth table (swing at least 0.8 V_SW, CMOS outputs within 10 % of the rails) at every bench corner: tech/corners.yaml and the 15 PVT corners | bar STSCL swing every corner | romux_sclmux4 at ff125: 0.78 V_SW (48 of 64 states); romux_scl2c (and the c2scl -> scl2c chain) at ff125: X stays at 0 V with A = 1 |
+| test_area.py | every laid STSCL cell within its area bound (`tech/area.yaml`: romux_sclmux2 at most 60 um2) | bar area sclmux2 | romux_sclmux2 at its mismatch sizes: its two 0.5/4 loads in their own wells leave no room under the bound (docs/stscl_sizing.md) |
+| test_fsmux2_delay.py | romux_fsmux2_2's 10 fF delay at typ within 2x of sg13g2_mux2_1's, both extracted | bar forced-stack delay | no size meeting the leakage bar is within 2x (report/fsmux2_sweep.md) |
+| test_stscl_swing.py | the STSCL truth table (swing at least 0.8 V_SW, CMOS outputs within 10 % of the rails) at every bench corner: tech/corners.yaml and the 15 PVT corners | bar STSCL swing every corner | romux_sclmux4's swing and romux_scl2c's output at ff125 |
+
+The measured figures are not typed here: each CI run prints them in its list of unmet figures
+(`make unmet`, `build/unmet.md`), from the failing assertion of that run.
