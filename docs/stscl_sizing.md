@@ -1,93 +1,69 @@
-# STSCL sizing for mismatch: in the records and the layouts (sclmux2 over its area bound)
+# STSCL sizing for mismatch: why the records hold their sizes (sclmux2 over its area bound)
 
-The cells in `cells/scl*/` still carry the minimum-length tails (0.5/0.13) that
-`report/stscl.md` shows failing under mismatch. A resizing was simulated that meets every
-figure of the STSCL milestone; it is not in the cell records yet, because (1) the STSCL layout
-generators assume equal-width tail devices and draw every device with L along x, so a 4 um
-device does not fit sclmux2's 60 um2, and (2) the leakage bench's operating point of the
-sleeping bias cell does not converge reliably at the new sizes (typ forwards and reversed gave
-54 pA against 1.09 nA for sclbias; slow and the 125 C corners solved both ways).
+Written by hand; it holds no measured figure of its own. The sizes are the family records'
+(`cells/scl*/*.yaml`, `cells/c2scl`, `cells/scl2c`, each device line with its reason); the
+figures they give are in `report/stscl.md` (section 7, mismatch and sizing; section 8, standby;
+`make stscl`) and the areas in `docs/area.md` (`make area`), each page naming the run that made
+it on its first lines. The arithmetic of the last section uses only the template's values
+(`tech/template.yaml`) and the kit's rules.
 
-## Why the tail's lower device sets the mismatch
+## Why the tail's lower device is the long one
 
-Turning each group's mismatch off in turn: the VBN1 (lower) tail device, a mirror of the
-reference diode MA1, gives 53 mV of swing sigma; the VBN2 (upper) device, a cascode, 3 mV. So
-the lower device is made long (it sets the current), the upper stays minimum length (with SLEEP
-high it alone sets the off current: the reverse short-channel effect makes a long off device
-leak about 30x more).
+The tail is a two-device stack. Its VBN1 device is a mirror of the bias cell's reference diode
+MA1 and sets the current; the VBN2 device above it is a cascode when on and the off-state
+switch when SLEEP is high. In weak inversion a threshold offset moves the current
+exponentially, so the current-setting device is the long, wide one (its threshold sigma falls
+with the square root of its gate area: the per-device table of `report/stscl.md` section 7),
+with the same W/L in the replica (MR1) and the reference (MA1), so that the replica copies the
+tail's current without relying on the kit's W/L scaling of long devices.
 
-At nA a minimum-length device needs about 150 mV more gate voltage than one at L >= 0.5 um, so
-the old tree had its order backwards: the select pairs (long) sat under data pairs (short) with
-only 5-15 mV across them, which is why the lowest PVT margin stuck at 0.10 V_SW.
+The VBN2 device stays minimum length: with SLEEP high both tail gates are at VSS, the long
+device below pulls the middle node to VSS and the short VBN2 device alone sets the off current
+(sg13_lv's reverse short-channel effect: a long off device leaks more than a short one).
 
-## The sizes (W/L um) and what they gave
+The same effect sets the order of the tree: at nA a minimum-length device needs the most gate
+voltage, so the select pairs are minimum length and the data pairs long, which leaves the lower
+pairs a drain-source voltage above 4 U_T (`report/stscl.md` section 4). The loads and the OTA
+inputs of the bias cell are long for the same reason as the tail (their offset adds to the
+swing the loop copies).
 
-| devices | now | proposed | reason |
-|---|---|---|---|
-| MT1 (all four cells), MA1, MR1 | 0.5/0.13 | 1/4 | sets the current; Vt sigma 15.3 -> 1.9 mV; replica and reference the same W/L (a scaled 2/8 replica was 50% off) |
-| MT2, MA2, MR2 | 0.5/0.13 | 0.5/0.13 | off switch |
-| MO5 / MO6 | 0.15/0.13 | 0.3/4 / 0.15/0.13 | OTA tail follows the tail's length |
-| loads MLP/MLN, replica MRL | 0.3/1 | 0.5/4 | loads alone gave 22 mV of swing sigma |
-| MO1/MO2 (OTA inputs) | 0.5/0.5 | 1/2 | OTA offset adds to the swing |
-| data pairs (mux2, mux4) | 1/0.13 | 1/0.5 | tree order |
-| select S, S0, S1 | 0.3/1, 0.3/1, 0.15/4 | 0.3/0.13, 0.3/0.13, 0.15/0.13 | tree order |
+The sleeping bias cell holds a standby clamp (sclbias MKP, VBP to VDD, gate slb): with the
+OTA's tail off, VBP and the OTA's nodes floated and the operating point of the sleeping cell
+was ill-defined (the solution depended on the order the states were solved in); with the clamp
+VBP has one level, and VBP at VDD also turns every gate's load off in standby. The leakage bench
+solves a sample of every cell's states again from scratch and must agree within 1 %
+(`tests/test_leak.py`).
 
-| figure (kit mismatch models, 200 runs, tt 25 C; 15 PVT corners) | now | proposed | bar |
-|---|---|---|---|
-| swing mean / sigma / mean - 3 sigma | 201 / 83 / -49 mV | 221 / 18 / 165 mV (0.75 V_SW) | >= 0.7 V_SW |
-| SNM mean / sigma / mean - 3 sigma | 73 / 38 / -42 mV | 105 / 15 / 60 mV | > 0 |
-| lowest SNM, every sclmux2/sclmux4 path, 15 corners | 0.10 V_SW | 0.21 V_SW (mux4 data, ff 125 C) | >= 0.15 V_SW |
-| bias loop swing error, worst corner | within 10% | -8.8% (ff 125 C) | within 10% |
-| standby, sclmux2 + 1/16 bias, ff 125 C worst state | 1.3 nA (0.030 of mux2_1) | 2.86 nA (0.066) | <= 0.10 |
-| SLEEP high, tail current at slow | < 0.3% | 0.60% (mux2), 0.65% (mux4) | < 1% |
+What the layout generators do for these sizes (`layout/lib/romux_layout.rb`): `island ws:`
+draws a stepped island (a width per gate; an uncontacted node steps in its middle, a contacted
+one beside the narrow gate, a strip narrower than a contact is its own dog-bone);
+`island sd_ext:` draws long diffusions beside a minimum-length gate (the select pairs: pads and
+pins where the routing needs them); load wells may leave the VDD band (`nwell.load_y0`, NW.b1/2
+from the top and bottom edges, which keeps NW.b1 to any load well of the row above or below).
+The long loads are drawn straight (L along x) in their thin wells.
 
-Cost: FO1 delay at typ from 78 to 143 ns; sclmux2 gate area about 9 um2.
+## sclmux2 within its area bound: not possible at the record's load size (kit rule Gat.f)
 
-## What landing it took (branch scl-land)
-
-- Records: the sizes above in cells/scl*/ and c2scl/scl2c; sclbias gained **MKP** (PMOS
-  0.15/0.13, VBP to VDD, gate slb): with SLEEP high the OTA's tail is off and VBP, d1, ot and
-  rep floated, so the sleeping bias cell had no well-defined operating point (the leakage bench
-  gave 54 pA or 1.09 nA for it depending on solving order, and the sclmux2/sclmux4 rows that
-  see its lines moved with it). Clamped, forward and reversed solving agree at every leakage
-  corner (typ, slow, tt/ss/ff 125 C). VBP at VDD also turns every gate's load off in standby.
-  `make stscl` re-run with it: swing mean - 3 sigma 0.71 V_SW (bar 0.70), SNM mean - 3 sigma
-  56 mV, lowest SNM 0.21 V_SW, loop error -5.0% (worst, fs 125 C), standby ratio 0.064, SLEEP
-  tails 0.60% / 0.65%: every bar still met.
-- Generators (layout/lib/romux_layout.rb): `island ws:` draws a stepped island (a width per
-  gate; an uncontacted node steps in its middle, a contacted one beside the narrow gate, a strip
-  narrower than a contact is its own dog-bone), `island sd_ext:` long diffusions beside a
-  minimum-length gate (the select pairs: pads and pins where the routing needs them), load
-  wells may leave the VDD band (`nwell.load_y0` = NW.b1/2 from the top and bottom edges, which
-  keeps NW.b1 to any load well of the row above or below). The 4 um loads are drawn straight
-  (L along x) in their thin wells.
-- Areas: sclmux2 28 sites / 101.6 um2 (16 / 58.1 before) -- **over its 60 um2 bound**;
-  sclmux4 43 / 156.0 (37), c2scl 26 / 94.4 (20), scl2c 24 / 87.1 (24), sclbias 70 / 254.0 (48).
-
-## sclmux2 within 60 um2: not possible at these sizes (kit rule Gat.f)
-
-16 sites (7.68 um) is the only width under the bound (17 sites are 61.7 um2). The two 0.5/4
-loads need their own wells NW.b1 apart and `load_keepout` (2.04 um) from both side edges,
-which leaves a 3.6 um x 5.76 um window (x: 2.04 .. 5.64; y: `load_y0` from the top and bottom
-edges).
+The bound is `tech/area.yaml` `romux_sclmux2: {bound_um2: 60}`. A site is 0.48 x 7.56 um, so
+16 sites (7.68 um, 58.06 um2) is the widest cell under it; 17 sites are 61.69 um2. The two
+loads (0.5/4, the record's MLP and MLN) need their own wells NW.b1 (1.80 um) apart and
+`load_keepout` (2.04 um) from both side edges, which leaves a window 7.68 - 2 x 2.04 = 3.60 um
+wide and 7.56 - 2 x `load_y0` (0.90 um) = 5.76 um tall.
 
 A rectangular 0.5/4 gate does not fit twice in that window:
 
-- L along x: the well is at least NW.c + Act.c + 4.0 + Act.c + NW.c = 5.08 um wide (5.8 um as
-  the straight thin load is drawn), more than 3.6 um.
-- L along y (5.08 um tall, fits once in 5.76 um): each well is at least W + 2 NW.c = 1.12 um
-  wide, and two side by side need 1.12 + NW.b1 + 1.12 = 4.04 um, more than 3.6 um; stacked,
-  they need 10.2 um of height.
+- L along x: a well is at least NW.c + Act.c + 4.00 + Act.c + NW.c = 0.31 + 0.23 + 4.00 +
+  0.23 + 0.31 = 5.08 um wide, more than 3.60 um.
+- L along y (5.08 um tall, so one fits in 5.76 um): a well is at least W + 2 NW.c = 1.12 um
+  wide, and two side by side need 1.12 + 1.80 + 1.12 = 4.04 um, more than 3.60 um; stacked,
+  they need twice 5.08 um plus 1.80 um of height, more than 5.76 um.
 
-A folded load (U, S or serpentine channel under one gate) is what the earlier analysis
-proposed. It was drawn in full on branch sclmux2-fold (16 sites: two 3.375 x 1.83 um U-channel
-wells stacked in the window, the tail stack with L along y in the left column, the data pairs
-in the right column, the select pair in the band under the VDD rail with its poly running
-under the rail to pads above it). The kit LVS matches it (the U extracts as W 0.5 / L 4.0),
-and the kit DRC is clean except for the two load gates: **Gat.f** ("45-degree and 90-degree
-angles for GatPoly on Activ area are not allowed", sg13g2_maximal.drc: every gate, GatPoly
-and Activ, must be a rectangle). So no folded channel is legal, and a channel split into
-rectangular gates is a series stack (KLayout combines MOS devices only in parallel), i.e. a
-different topology from the record's. At these sizes sclmux2 stays at 28 sites; getting under
-60 um2 needs a change of the record (e.g. the loads' W/L or their own-well topology) or of
-the template's load keep-out. Neither was made here.
+A folded channel (U, S or serpentine under one gate) would fit, but the kit's rule Gat.f
+forbids it: every gate, GatPoly over Activ, must be a rectangle ("45-degree and 90-degree
+angles for GatPoly on Activ area are not allowed", sg13g2_maximal.drc). A channel split into
+rectangular gates is a series stack (KLayout combines MOS devices only in parallel), a different
+topology from the record's. So sclmux2 keeps its width at these sizes and the row `bar area
+sclmux2` of `tech/spec.yaml` stays on the list of unmet figures (the open bar
+`tests/open/test_area.py` measures it on every run); getting under the bound needs a change of
+the record (the loads' W/L or their own-well topology) or of the template's load keep-out.
+Neither is made.
