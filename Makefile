@@ -83,7 +83,7 @@ ci-summary:
 damage: $(VENV) check
 	$(PY) -m pytest -q -n $(JOBS) -m damage tests
 
-# bars of open issues not met yet (tests/open/README.md), alone: they fail until they are met
+# the open bars, not met yet (tests/open/README.md), alone: they fail until they are met
 # (make test runs them too, and keeps their rows on the list)
 open-bars: $(VENV) check
 	$(PY) -m pytest -q -n $(JOBS) tests/open

@@ -1,4 +1,4 @@
-# STSCL row (issue 9): the row layout, its kit DRC/LVS, romux's deck, and the chain in ngspice.
+# STSCL row ([spec: composite STSCL chain]): the row layout, its kit DRC/LVS, romux's deck, and the chain in ngspice.
 #   make scl-row       tests/test_scl_row.py
 #   make scl-faults    tests/test_scl_faults.py (planted faults on the STSCL cells)
 .PHONY: scl-row scl-faults

@@ -1,4 +1,4 @@
-# STSCL design study (issue 4): build/stscl/*.csv, report/stscl.md, report/stscl_*.png
+# STSCL design study (the `study STSCL ...` rows of tech/spec.yaml): build/stscl/*.csv, report/stscl.md, report/stscl_*.png
 .PHONY: stscl
 stscl: $(VENV) check
 	$(PY) -m romux.stscl

@@ -1,4 +1,4 @@
-# Library views (issue 11): views/lef/romux.lef (romux/lef.py from the library GDS) and
+# Library views (the `view ...` rows of tech/spec.yaml): views/lef/romux.lef (romux/lef.py from the library GDS) and
 # views/lib/romux_<corner>.lib (romux/liberty.py, characterized by romux/characterize.py).
 #   make views         LEF and the three Liberty corners (committed; never typed)
 #   make lef           the LEF only

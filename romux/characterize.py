@@ -70,7 +70,7 @@ def netlist_for(cell: str) -> tuple[str, str]:
     cells: the kit's stdcell spice) is characterized, and the source says so."""
     c = C.get(cell)
     try:
-        from . import extract as X      # the extractor; absent until its branch is merged
+        from . import extract as X      # the extractor (romux/extract.py); without it the schematic is characterized
     except ImportError:
         X = None
     if X is not None:

@@ -5,9 +5,9 @@ from . import cells as C
 from .composites import COMPOSITES
 from .truth import CHAIN
 
-CMOS_MARGIN = 0.10     # CMOS output within 10% of the rail
-SWING_MIN = 0.80       # STSCL |X_P - X_N| at least 80% of V_SW
-SLEEP_MAX = 0.01       # STSCL tail current in standby below 1% of active
+CMOS_MARGIN = 0.10     # [spec: bar CMOS levels] CMOS output within 10% of the rail
+SWING_MIN = 0.80       # [spec: bar STSCL swing every corner] STSCL |X_P - X_N| at least 80% of V_SW
+SLEEP_MAX = 0.01       # [spec: study STSCL standby] STSCL tail current in standby below 1% of active
 
 
 def lookup(name):

@@ -49,8 +49,8 @@ R_HOLD = "10meg"       # keeper test: leakage-like load to the opposite rail whi
 R_OVERRIDE = "10k"     # keeper test: a driver about as strong as a minimum tri-state
 R_FORCE = 100          # Ohm, the strong driver that sets the level first
 T_FORCE, T_HOLD, T_END = 20e-9, 1e-6, 2e-6   # s, release, hold read-out, override read-out
-BIAS_TOL = 0.02        # V, extracted bias voltages against the schematic cell's
-SLEEP_BIAS_MAX = 0.01  # V, VBN1/VBN2 in standby
+BIAS_TOL = 0.02        # [spec: ci extracted] V, extracted bias voltages against the schematic cell's
+SLEEP_BIAS_MAX = 0.01  # [spec: ci extracted] V, VBN1/VBN2 in standby
 
 
 class ExtractedError(RuntimeError):

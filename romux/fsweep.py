@@ -1,4 +1,4 @@
-"""Forced-stack mux2 leakage-delay sweep (issue 13 item 3): `make fsweep`, part of `make report`.
+"""Forced-stack mux2 leakage-delay sweep ([spec: study forced-stack sweep]): `make fsweep`, part of `make report`.
 
 The points are in the family's record (cells/fsmux2/fsmux2.yaml, `sweep:`): each is the `base`
 drive's record with every device of an axis set to the point's widths (romux.cells.resized).
@@ -10,8 +10,8 @@ the content of the decks, everything they include and the bench code (romux/simc
 `make report` pays for it once.
 
 Output: build/fsweep/points.csv, build/fsweep/reference.csv, report/fsmux2_sweep.md and
-report/fsmux2_sweep.png. The bars are issue 13's (romux/postlayout.py FS_LEAK_RATIO,
-FS_DELAY_RATIO).
+report/fsmux2_sweep.png. The bars are [spec: bar forced-stack leakage] and [spec: bar forced-stack delay]
+(romux/postlayout.py FS_LEAK_RATIO, FS_DELAY_RATIO).
 """
 from __future__ import annotations
 
@@ -222,7 +222,7 @@ def pareto(rows):
 
 
 def study(sp=None, res=None) -> dict:
-    """Every point as a ratio to the reference, against issue 13's bars; the Pareto front, the
+    """Every point as a ratio to the reference, against the forced-stack bars; the Pareto front, the
     fastest point under the leakage bar, the fastest point of all, the points meeting both bars."""
     from .postlayout import FS_LEAK_RATIO, FS_DELAY_RATIO
     sp = sp or spec()
@@ -329,7 +329,7 @@ def write_md(st, sp):
          f"leakage over every input state (romux.leak) at {sp['leak_corner']} ({lc['lib']} {lc['vdd']} V "
          f"{lc['temp']} C) and the delay bench (romux.dynamic: A0, {dynamic.LOAD_F * 1e15:g} fF, "
          f"{dynamic.INPUT_SLEW * 1e12:g} ps ramp, mean of both edges) at {sp['delay_corner']}.", "",
-         f"{ref['cell']}: {ref['leak'] * 1e12:.0f} pA, {ref['delay'] * 1e12:.0f} ps. Bars (issue 13 item 3): "
+         f"{ref['cell']}: {ref['leak'] * 1e12:.0f} pA, {ref['delay'] * 1e12:.0f} ps. Bars ([spec: bar forced-stack leakage], [spec: bar forced-stack delay]): "
          f"leakage at most {bars['leak']:g}x ({bars['leak'] * ref['leak'] * 1e12:.0f} pA), romux_{FAMILY}_2's "
          f"delay within {bars['delay']:g}x ({bars['delay'] * ref['delay'] * 1e12:.0f} ps).", ""]
     if st["both"]:

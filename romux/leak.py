@@ -254,7 +254,7 @@ def results(cn: str) -> dict:
     return out
 
 
-TABLE_MAX, TABLE_TOP = 64, 8   # a printed per-state table: every state up to TABLE_MAX, else the TABLE_TOP highest
+TABLE_MAX, TABLE_TOP = 64, 8   # [spec: view datasheets] a printed per-state table: every state up to TABLE_MAX, else the TABLE_TOP highest
 
 
 def shown(rows):

@@ -224,7 +224,7 @@ def sizes(path: Path) -> dict[str, tuple[float, float]]:
             for n, m in read_lef(path)["macros"].items() if "size" in m}
 
 
-def _within(a, b, tol=1e-4):
+def _within(a, b, tol=1e-4):     # um [spec: view LEF]: a LEF pin lies on its GDS pin shape
     return a[0] >= b[0] - tol and a[1] >= b[1] - tol and a[2] <= b[2] + tol and a[3] <= b[3] + tol
 
 

@@ -282,7 +282,9 @@ def section(pre_lk: dict, pre_dyn: dict, post: dict) -> list[str]:
 
 
 # ------------------------------------------------------------------ forced-stack bar
-FS_LEAK_RATIO, FS_DELAY_RATIO = 0.2, 2.0     # issue 13 item 3 (read by tests/test_leak.py, tests/open)
+# the forced-stack bars (read by tests/test_leak.py, tests/open)
+FS_LEAK_RATIO = 0.2     # [spec: bar forced-stack leakage] worst state at ss125 at most 1/5 of sg13g2_mux2_1's
+FS_DELAY_RATIO = 2.0    # [spec: bar forced-stack delay] fsmux2_2's 10 fF delay at typ within 2x of sg13g2_mux2_1's
 
 
 def fs_section(post: dict) -> list[str]:

@@ -12,7 +12,7 @@ from .paths import REPORT
 
 ALL_LEAK = leak.LEAK_CORNERS + leak.HOT_CORNERS
 RANK_CORNER = "ff125"      # the worst case a standby budget must hold
-SHARE = 16                 # STSCL gates per bias cell in the ranking row
+SHARE = 16                 # [spec: study STSCL standby] STSCL gates per bias cell in the ranking row
 
 # topology rows: (label, cell, leakage key) - composites and STSCL-with-bias included
 ROWS = [

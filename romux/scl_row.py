@@ -1,4 +1,4 @@
-"""The STSCL row (issue 9, item 3): sclbias, c2scl, sclmux2, sclmux4, scl2c abutted in one
+"""The STSCL row ([spec: composite STSCL chain]): sclbias, c2scl, sclmux2, sclmux4, scl2c abutted in one
 double-height row, and the chain they make.
 
 Netlists are written from the cell list and the cells' records (cells/*/*.yaml), never from
@@ -158,6 +158,8 @@ def chain_verdict(cn: str, r: dict) -> list[str]:
     """What the chain bench got wrong at corner cn (empty: the bit passed, woke and settled)."""
     vdd, vsw = corner(cn)["vdd"], stscl_op()["v_sw"]
     bad = []
+    # levels as the truth tables judge them: CMOS within 10 % of a rail [spec: bar CMOS levels],
+    # the STSCL pair at least 0.8 V_SW apart [spec: bar STSCL swing every corner]
     if not r.get("out:sleep", 1) < 0.1 * vdd:
         bad.append(f"OUT not 0 while asleep ({r.get('out:sleep')})")
     if not r.get("d:awake0", 0) <= -0.8 * vsw:

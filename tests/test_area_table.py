@@ -1,6 +1,6 @@
 """The area table: every cell has an entry in tech/area.yaml, bounds follow the kit LEF, errors
-name the cell, docs/area.md is what `make area` writes, and every laid CMOS cell (issue 8) is
-within its bound. The STSCL cells' bounds (issue 9) are in tests/open until they are met."""
+name the cell, docs/area.md is what `make area` writes, and every laid CMOS cell ([spec: bar area CMOS]) is
+within its bound. The STSCL cells' bounds ([spec: bar area sclmux2]) are in tests/open until they are met."""
 import pytest
 
 from romux import area as A

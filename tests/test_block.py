@@ -1,8 +1,8 @@
-"""The routed block (issue: a real block): every romux CMOS row cell placed and routed with the
-kit's cells, and the STSCL row placed explicitly and abutted in the same block (issue 12 item 4),
+"""The routed block ([spec: ci block], [spec: fault block]): every romux CMOS row cell placed and routed with the
+kit's cells, and the STSCL row placed explicitly and abutted in the same block,
 signed off by the kit's DRC and LVS and romux's deck on the merged GDS; planted damage caught.
 Each planted fault is a file of tests/faults/ applied to a copy of a built artifact (the LEF, the
-routed DEF, the merged GDS); the flow itself runs as users get it."""
+routed DEF, the merged GDS); the flow itself runs as shipped."""
 import re
 
 import pytest

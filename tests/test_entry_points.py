@@ -1,4 +1,4 @@
-"""A wrong kit stops every entry point with one line naming it (issue 21): each make verb, each
+"""A wrong kit stops every entry point with one line naming it ([spec: ci bad input named]): each make verb, each
 `python -m romux.<module>`, the scripts and .ci/run, given PDK=nokit (a kit name this machine
 does not have) or a PDK_ROOT that holds no ihp-sg13g2. make stops while it reads the Makefile
 (romux.paths.kit_error), `python -m romux.<module>` on importing romux, before either does any

@@ -1,4 +1,4 @@
-"""Milestone 2c: extraction of every laid cell (Magic R+C), the Verilog models, and the extracted
+"""[spec: ci extracted], [spec: view Verilog]: extraction of every laid cell (Magic R+C), the Verilog models, and the extracted
 truth tables judged against the Verilog model, with planted faults that must fail (files of
 tests/faults/ applied to copies of the extracted or schematic netlists)."""
 import re

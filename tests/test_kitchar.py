@@ -1,4 +1,4 @@
-"""The kit's cells through romux's own characterizer (issue 11 item 2): sg13g2_mux2_1 extracted
+"""The kit's cells through romux's own characterizer ([spec: study kit characterized alike], [spec: bar kit agreement]): sg13g2_mux2_1 extracted
 from the kit's GDS and characterized like every romux cell, into build/char/ only (never into our
 Liberty), on the kit's index points, its data-arc delays close to the kit's own Liberty; a table
 halved on purpose is seen. make report characterizes mux4_1 and ebufn_2 too (romux/kitchar.py,
@@ -11,7 +11,7 @@ from romux import kitchar
 from romux.paths import ROOT
 
 KIT = "sg13g2_mux2_1"
-TOL = K.SET["kit_agreement"]
+TOL = K.SET["kit_agreement"]      # [spec: bar kit agreement] (tech/characterize.yaml)
 
 
 @pytest.fixture(scope="module")

@@ -11,7 +11,7 @@ from romux import layout as L
 from romux.paths import ROOT, TECH
 
 CELLS = L.laid_cells()
-FRAC = yaml.safe_load((TECH / "template.yaml").read_text())["xor"]["min_fraction"]
+FRAC = yaml.safe_load((TECH / "template.yaml").read_text())["xor"]["min_fraction"]   # [spec: ci XOR]
 
 
 @pytest.fixture(scope="session")

@@ -1,11 +1,11 @@
-"""Milestone 1c proof: the standby leakage bench."""
+"""The standby leakage bench ([spec: study leakage bench]) and the leakage bars it judges."""
 import json
 import math
 
 import pytest
 
 from romux import dynamic, leak
-from romux.postlayout import FS_LEAK_RATIO   # issue 13 item 3: worst state at ss125 at most 1/5 of mux2_1's
+from romux.postlayout import FS_LEAK_RATIO   # [spec: bar forced-stack leakage] worst state at ss125 at most 1/5 of mux2_1's
 
 CELLS = [c.name for c in leak.leak_cells()]
 
@@ -26,7 +26,8 @@ def test_leakage_positive_finite_reproducible(cell, typ):
     rows = {json.dumps(r["state"], sort_keys=True): r["total"] for r in typ["cells"][cell]["rows"]}
     for r in again:
         a, b = rows[json.dumps(r["state"], sort_keys=True)], r["total"]
-        assert abs(a - b) <= 0.01 * a, f"{cell} {r['state']}: {a:.4g} A then {b:.4g} A"
+        assert abs(a - b) <= 0.01 * a, (   # [spec: study leakage bench] reproducible within 1 %
+            f"{cell} {r['state']}: {a:.4g} A then {b:.4g} A")
 
 
 @pytest.mark.parametrize("corner", leak.LEAK_CORNERS)
@@ -42,11 +43,11 @@ def test_forced_stack_beats_aoi(drive, corner):
 def test_stscl_standby_below_one_percent_of_active(cell, corner):
     r = leak.results(corner)
     standby, active = r["cells"][cell]["worst"], r["active"][cell]
-    assert active > 0 and standby < 0.01 * active, (
+    assert active > 0 and standby < 0.01 * active, (   # [spec: study STSCL standby] standby under 1 % of active
         f"{cell} {corner}: standby {standby * 1e12:.1f} pA, active {active * 1e9:.2f} nA")
 
 
-PG_RATIO = 0.10     # issue 13: a power-gated driver at most 1/10 of tbufn_1 and of ebufn_2
+PG_RATIO = 0.10     # [spec: bar power-gated driver] a power-gated driver at most 1/10 of tbufn_1 and of ebufn_2
 
 
 @pytest.mark.parametrize("cell", ("romux_pgtbufn_1", "romux_pgtbufn_2"))
@@ -69,7 +70,7 @@ def test_forced_stack_fifth_of_kit_mux2_at_ss125(cell):
 
 
 def test_forced_stack_fifth_of_kit_mux2_extracted():
-    """Issue 13 item 3 on the extracted netlists (the report's post-layout leakage bench, ss125):
+    """[spec: bar forced-stack leakage] on the extracted netlists (the report's post-layout leakage bench, ss125):
     one test for both drives, so one process computes the post-layout results, which
     `make report` then reads back (romux/postlayout.py caches them by the netlists' content)."""
     from romux import postlayout as P

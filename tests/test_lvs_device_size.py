@@ -16,8 +16,8 @@ from romux import cells as C
 from romux import layout as L
 
 CELL = "romux_aoimux2_1"
-STEP = 0.001                  # um, the CDL's resolution
-MOS_TOL = 1e-6                # KLayout's default relative tolerance (see the module docstring)
+STEP = 0.001                  # [spec: damage device size] um, the CDL's resolution
+MOS_TOL = 1e-6                # [spec: damage device size] KLayout's default relative tolerance (see the module docstring)
 # One CDL copy, one device moved in each of five cells: one step up and down in W and in L, and
 # one by twice the tolerance. Judged by one kit LVS run over the whole library (the positional
 # wrapper, romux.layout.lvs_ports), in which each cell is compared with its own subcircuit. One

@@ -1,4 +1,4 @@
-"""The STSCL row (issue 9, item 3): sclbias, c2scl, sclmux2, sclmux4, scl2c abutted, in R0, in
+"""The STSCL row ([spec: composite STSCL chain]): sclbias, c2scl, sclmux2, sclmux4, scl2c abutted, in R0, in
 MX and with a filler; kit DRC (one run over the three rows), kit LVS against the row CDL
 written from the cell list, romux's deck (RX.BT1: every bias track continuous), and the chain
 c2scl -> sclmux2 -> sclmux4 -> scl2c in ngspice at typ and slow, woken from SLEEP."""

@@ -1,4 +1,4 @@
-"""The STSCL measured table (issue 10 item 5) on the extracted netlists with the extracted bias
+"""The STSCL measured table ([spec: study STSCL measured table]) on the extracted netlists with the extracted bias
 cell: every STSCL cell has rows at typ and slow for every I_tail multiple, the swing at the
 operating point holds the truth-table bar, and the FO1 maximum toggle rate is a measured
 frequency. One computation (romux/postlayout.py stscl_results(), cached by content under a lock)

@@ -1,6 +1,7 @@
-"""Proof of the STSCL operating point (issues 4 and 9), re-simulated at typ and slow: the bias loop
+"""Proof of the STSCL operating point ([spec: study STSCL bias loop], [spec: study STSCL transfer],
+[spec: study STSCL speed]), re-simulated at typ and slow: the bias loop
 holds the swing, the sclmux2 noise margin has the stated margin, and the delay at I_tail
-matches the study table in report/stscl.md; and (issue 9) the 200-run Monte Carlo, the noise
+matches the study table in report/stscl.md; and ([spec: study STSCL mismatch], [spec: study STSCL standby]) the 200-run Monte Carlo, the noise
 margin and bias loop over the 15 PVT corners, standby and SLEEP. `make stscl` runs the study."""
 import numpy as np
 import pytest
@@ -17,6 +18,7 @@ def test_bias_loop_holds_swing(corner):
     assert abs(b["swing"] / vsw - 1) <= tol, (
         f"{corner}: swing {b['swing'] * 1e3:.1f} mV, V_SW {vsw * 1e3:.0f} mV +-{tol:.0%}")
     assert b["settled"], f"{corner}: bias loop not settled {b['settle_s']:.3g} s after SLEEP fell"
+    # [spec: study STSCL bias loop] SLEEP high: both tail references below 50 mV
     assert max(b["sleep_vbn1"], b["sleep_vbn2"]) < 0.05, f"{corner}: SLEEP leaves tail refs up"
 
 
@@ -37,7 +39,8 @@ def test_delay_matches_study_table(corner):
     assert abs(d / ref - 1) <= tol, f"{corner}: t_pd {d:.3e} s vs table {ref:.3e} s"
 
 
-# ---- issue 9: matching, every-corner noise margin, standby; each re-simulated here
+# ---- matching, every-corner noise margin, standby; each re-simulated here
+# ([spec: study STSCL mismatch], [spec: study STSCL transfer], [spec: study STSCL bias loop], [spec: study STSCL standby])
 def test_monte_carlo_swing_and_snm():
     mc = S.mc_study(tag="stscl_test_mc")
     vsw, s = S.op()["v_sw"], S.study()

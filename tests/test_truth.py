@@ -1,4 +1,4 @@
-"""Milestone 1a proof: full truth tables of every cell at typ and slow."""
+"""Full truth tables of every cell at typ and slow (each cell's row; [spec: bar CMOS levels])."""
 import pytest
 
 from romux import cells as C
@@ -39,6 +39,7 @@ def test_truth_table(cell, corner, truth_results):
 def test_stscl_sleep_cuts_tail(cell, corner, truth_results):
     r = _res(truth_results, corner, "stscl")["stscl"][cell]
     active = min(abs(row["meas"]["ITAIL"]) for row in r["rows"])
+    # [spec: study STSCL standby] the active tail at least half of I_tail; SLEEP cuts it below SLEEP_MAX
     assert active > 0.5 * stscl_op()["i_tail"], f"{cell}: active tail current {active:.3g} A"
     assert abs(r["sleep_itail"]) < checks.SLEEP_MAX * active, (
         f"{cell}: standby {abs(r['sleep_itail']):.3g} A vs active {active:.3g} A")
@@ -47,7 +48,7 @@ def test_stscl_sleep_cuts_tail(cell, corner, truth_results):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bias_sleep_pulls_tail_refs_low(corner, truth_results):
     b = _res(truth_results, corner, "stscl")["bias"]
-    assert b["sleep:VBN1"] < 0.01 and b["sleep:VBN2"] < 0.01, b
+    assert b["sleep:VBN1"] < 0.01 and b["sleep:VBN2"] < 0.01, b    # V [spec: cell romux_sclbias]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -55,5 +56,6 @@ def test_keeper_holds(corner, truth_results):
     k = truth_results[corner]["keeper"]
     assert isinstance(k, dict), k
     vdd = truth_results[corner]["vdd"]
+    # [spec: bar CMOS levels] the held bus within 10 % of its rail
     assert k["zmin"] > 0.9 * vdd, f"keeper lost the 1 while both drivers were off: min {k['zmin']:.3f} V"
     assert k["zmax"] < 0.1 * vdd, f"keeper lost the 0 while both drivers were off: max {k['zmax']:.3f} V"

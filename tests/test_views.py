@@ -194,7 +194,8 @@ def test_planted_swapped_function_caught(regenerated, tmp_path):
 
 
 def test_verilog_models_hook():
-    """views/verilog/romux.v (the Verilog models) is checked here once it is on this branch."""
+    """views/verilog/romux.v (the Verilog models) is committed and has a module for every CMOS cell
+    ([spec: view Verilog])."""
     v = VIEWS / "verilog" / "romux.v"
     assert v.exists(), "views/verilog/romux.v is missing: run make verilog and commit it"
     text = v.read_text()

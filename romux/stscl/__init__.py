@@ -1,4 +1,4 @@
-"""STSCL design study on sg13_lv (issue 4): load device, operating point, bias loop, DC
+"""STSCL design study on sg13_lv (the `study STSCL ...` rows of tech/spec.yaml): load device, operating point, bias loop, DC
 transfer and noise margin, speed against tail current, converters, mismatch.
 
 `python -m romux.stscl` (romux/stscl/__main__.py) runs everything into build/stscl/*.csv and writes report/stscl.md

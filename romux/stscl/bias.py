@@ -46,6 +46,7 @@ def _bias_result(cn, name, r):
     r["ibias"], r["igate"] = float(ys[7][late].mean()), float(ys[8][late].mean())
     fin = sw[-1]
     after = t > T_SLEEP
+    # settled [spec: study STSCL bias loop]: within 2 % of the final swing before 0.8 of the window
     out = np.where(after & (abs(sw - fin) > 0.02 * abs(fin)))[0]
     settle = (t[out[-1]] - T_SLEEP) if len(out) else 0.0
     return {"corner": cn, "lib": lib, "vdd": vdd, "temp": temp, "vbp": r["vbp"],

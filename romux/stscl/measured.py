@@ -55,7 +55,7 @@ def path(cell):
 # control refines the edges. Settling is checked, never assumed: a row whose output still moves
 # is run again with the gap doubled, up to SETTLE_TRIES runs.
 GAP, STEPS_PER_GAP, SETTLE_TRIES = 60, 100, 4
-SETTLE_TOL = 0.01      # settled: the output moves less than this fraction of its swing in the gap's last fifth
+SETTLE_TOL = 0.01      # [spec: study STSCL measured table] settled: the output moves less than this fraction of its swing in the gap's last fifth
 BURST_PERIODS = 3      # periods per burst; peak-to-peak over its second half
 
 

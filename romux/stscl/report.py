@@ -181,9 +181,9 @@ def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv
                  f"{_eng(x['p_leak'], 'W')} | {_eng(p, 'W')} ({_eng(fclk, 'Hz')}) | {_eng(p * x['tpd'], 'J')} |")
     M += ["", "Reference figures from other processes (not comparable one to one):", "",
           "| source | process | figure |", "|---|---|---|",
-          "| Neue, thesis 5.2/5.6 | the thesis's own process, ../shared/reference/000_7530c63280b8f9fa.txt, 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |",
-          "| Neue, thesis 5.1 | the thesis's own process, ../shared/reference/000_7530c63280b8f9fa.txt | clock rates of a few hundred Hz at the minimum (pA) tail current |",
-          "| Fischer/Kraft slides | the slides' own process, ../shared/reference/001_85776b2de8804af6.txt, 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |",
+          "| Design of a standard cell library in STSCL technology (diploma thesis), sections 5.6 (gain, SNM) and 5.5 (safe V_SW) | the thesis's own process (AMS 180 nm), 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |",
+          "| Design of a standard cell library in STSCL technology (diploma thesis), section 5.1 | the thesis's own process (AMS 180 nm) | clock rates of a few hundred Hz at the minimum (pA) tail current |",
+          "| Low swing differential logic for mixed signal applications (slides), 'Signal Levels and Supply Voltage', 'Clocking Frequency', 'Design study: 16 bit counter' | the slides' own process (0.25 um), 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |",
           ""]
     # converters
     M += ["## 6. Converters at the operating point", "",
@@ -209,7 +209,7 @@ def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv
           "the replica load (the loop copies the replica's swing, not the gate's): in weak inversion a "
           "threshold offset dVt moves the current by dVt/(n U_T), and the drain-tied load turns that into "
           "swing. The OTA offset adds directly. Hence the sizes below.", ""]
-    M += ["### Sizing for matching and standby (issue 9)", "",
+    M += ["### Sizing for matching and standby", "",
           "| device | role | W/L (um) | gate area (um2) | sigma_Vt, kit (mV) |", "|---|---|---|---|---|"]
     for cell, dev, role in (("romux_sclmux2", "MT1", "tail, VBN1: sets the current"),
                             ("romux_sclmux2", "MT2", "tail, VBN2: off-state switch, cascode when on"),
@@ -243,7 +243,7 @@ def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv
     M += ["## Proof (tests/test_stscl_study.py)", "",
           f"At typ and slow: swing within {s['swing_tol'] * 100:.0f}% of V_SW; sclmux2 SNM (data and select) "
           f"at least {s['snm_min_frac']:.2f} V_SW = {s['snm_min_frac'] * vsw * 1e3:.0f} mV; the delay "
-          f"at I_tail re-simulated within {s['delay_tol'] * 100:.0f}% of this table. Issue 9, each re-simulated: "
+          f"at I_tail re-simulated within {s['delay_tol'] * 100:.0f}% of this table. Matching, every corner and standby, each re-simulated: "
           f"Monte Carlo swing mean - 3 sigma at least {s['mc_swing_min_frac']:.2f} V_SW ({(sm - 3 * ss_) / vsw:.2f} here) "
           f"and SNM mean - 3 sigma above 0 ({(nm - 3 * ns) * 1e3:.0f} mV); lowest SNM over every path and the "
           f"{len(pvt_corners())} PVT corners at least {s['snm_pvt_min_frac']:.2f} V_SW ({_pvt_min(xrows) / vsw:.2f} here); "

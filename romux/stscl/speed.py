@@ -70,7 +70,7 @@ def _delay_result(cn, itail, name, meta):
             if m.sum() < 4:
                 continue
             p2p = y[m].max() - y[m].min()
-            if p2p >= 0.8 * 2 * vsw:
+            if p2p >= 0.8 * 2 * vsw:       # [spec: study STSCL speed] toggling: 0.8 of the full swing
                 fmax = f
         out[f"fmax_{tag}"] = fmax
     out["p_gate"] = vdd * itail

@@ -1,6 +1,6 @@
-"""Bar (issue 9): every laid STSCL cell within its area bound (tech/area.yaml; romux_sclmux2 at
-most 60 um2). The CMOS cells' bounds (issue 8) are met and checked in tests/test_area_table.py.
-Not met: sclmux2 at the issue-9 mismatch sizes (28 sites, 101.6 um2: the two 0.5/4 loads in
+"""Bar ([spec: bar area sclmux2]): every laid STSCL cell within its area bound (tech/area.yaml; romux_sclmux2 at
+most 60 um2). The CMOS cells' bounds ([spec: bar area CMOS]) are met and checked in tests/test_area_table.py.
+Not met: sclmux2 at its mismatch sizes ([spec: study STSCL mismatch]) (28 sites, 101.6 um2: the two 0.5/4 loads in
 their own wells leave no room; docs/stscl_sizing.md)."""
 from romux import area as A
 from romux import characterize as K

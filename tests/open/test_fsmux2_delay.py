@@ -1,4 +1,4 @@
-"""Bar (issue 13 item 3): romux_fsmux2_2's delay at 10 fF at typ within 2x of sg13g2_mux2_1's,
+"""Bar ([spec: bar forced-stack delay]): romux_fsmux2_2's delay at 10 fF at typ within 2x of sg13g2_mux2_1's,
 both extracted (the post-layout delay bench of romux/postlayout.py, the report's figure), beside
 the leakage bar that tests/test_leak.py holds. Not met: at every size that meets the ss125
 leakage bar the forced-stack AOI's 4-high stacks hold the delay near 3x pre-layout, 3.8x

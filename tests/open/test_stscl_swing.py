@@ -1,4 +1,4 @@
-"""Bar (issue 2, issue 21): every STSCL cell's truth table holds at every corner the benches run,
+"""Bar ([spec: bar STSCL swing every corner]): every STSCL cell's truth table holds at every corner the benches run,
 tech/corners.yaml's and the STSCL study's 15 PVT corners (tech/stscl.yaml study: pvt), not at typ
 and slow alone: |X_P - X_N| at least 0.8 V_SW with the right sign in every input state, CMOS
 outputs within 10 % of the rails (romux.checks, the judgement of tests/test_truth.py), on the

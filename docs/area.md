@@ -38,7 +38,7 @@ Not laid yet (0): none.
 
 ## STSCL cells beside the reference cell pitch
 
-Reference: Neue 2015, STSCL library (../shared/reference/000_7530c63280b8f9fa.txt), ch. 9: cells on a 7.42 um vertical pitch. romux STSCL cells are 7.56 um tall (1.02x that pitch): two rows of the double-height template, with the bias tracks on Metal2 joined by abutment as the reference's bias rails are.
+Reference: Design of a standard cell library in STSCL technology (diploma thesis), section 9: cells on a 7.42 um vertical pitch. romux STSCL cells are 7.56 um tall (1.02x that pitch): two rows of the double-height template, with the bias tracks on Metal2 joined by abutment as the reference's bias rails are.
 
 | cell | sites | width um | height um | reference pitch um | height / pitch | area um2 |
 |---|---|---|---|---|---|---|

@@ -224,9 +224,9 @@ Reference figures from other processes (not comparable one to one):
 
 | source | process | figure |
 |---|---|---|
-| Neue, thesis 5.2/5.6 | the thesis's own process, ../shared/reference/000_7530c63280b8f9fa.txt, 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |
-| Neue, thesis 5.1 | the thesis's own process, ../shared/reference/000_7530c63280b8f9fa.txt | clock rates of a few hundred Hz at the minimum (pA) tail current |
-| Fischer/Kraft slides | the slides' own process, ../shared/reference/001_85776b2de8804af6.txt, 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |
+| Design of a standard cell library in STSCL technology (diploma thesis), sections 5.6 (gain, SNM) and 5.5 (safe V_SW) | the thesis's own process (AMS 180 nm), 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |
+| Design of a standard cell library in STSCL technology (diploma thesis), section 5.1 | the thesis's own process (AMS 180 nm) | clock rates of a few hundred Hz at the minimum (pA) tail current |
+| Low swing differential logic for mixed signal applications (slides), 'Signal Levels and Supply Voltage', 'Clocking Frequency', 'Design study: 16 bit counter' | the slides' own process (0.25 um), 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |
 
 ## 6. Converters at the operating point
 
@@ -252,7 +252,7 @@ c2scl: A (CMOS) to differential X, loaded by one sclmux2 input; scl2c: different
 
 Swing here is half the differential range of one gate in the loop. Its spread is the tail current mismatch between each gate and the bias replica plus the load mismatch between the gate and the replica load (the loop copies the replica's swing, not the gate's): in weak inversion a threshold offset dVt moves the current by dVt/(n U_T), and the drain-tied load turns that into swing. The OTA offset adds directly. Hence the sizes below.
 
-### Sizing for matching and standby (issue 9)
+### Sizing for matching and standby
 
 | device | role | W/L (um) | gate area (um2) | sigma_Vt, kit (mV) |
 |---|---|---|---|---|
@@ -284,7 +284,7 @@ sclmux2 and sclmux4 draw their tail current alone: limit 1%. The converters' fig
 
 ## Proof (tests/test_stscl_study.py)
 
-At typ and slow: swing within 10% of V_SW; sclmux2 SNM (data and select) at least 0.20 V_SW = 44 mV; the delay at I_tail re-simulated within 20% of this table. Issue 9, each re-simulated: Monte Carlo swing mean - 3 sigma at least 0.70 V_SW (0.71 here) and SNM mean - 3 sigma above 0 (56 mV); lowest SNM over every path and the 15 PVT corners at least 0.15 V_SW (0.21 here); bias loop swing within 10% in all of them; standby ratio at most 0.10 (0.064); SLEEP-high tails below 1% at slow.
+At typ and slow: swing within 10% of V_SW; sclmux2 SNM (data and select) at least 0.20 V_SW = 44 mV; the delay at I_tail re-simulated within 20% of this table. Matching, every corner and standby, each re-simulated: Monte Carlo swing mean - 3 sigma at least 0.70 V_SW (0.71 here) and SNM mean - 3 sigma above 0 (56 mV); lowest SNM over every path and the 15 PVT corners at least 0.15 V_SW (0.21 here); bias loop swing within 10% in all of them; standby ratio at most 0.10 (0.064); SLEEP-high tails below 1% at slow.
 
 | proof figure | corner | value |
 |---|---|---|
