@@ -252,7 +252,7 @@ def test_constant_limit_rule_garbled_is_named():
 
 
 def test_foreign_terms_rule():
-    assert foreign_terms("a.md", "a pull-down branch; see ../shared/reference/INDEX.md; an issue tracker") == []
+    assert foreign_terms("a.md", "a pull-down branch; see ../shared/reference/INDEX.md; a 9-site cell") == []
     text = "ok\n" + "see Iss" + "ue 13 item 3\n" + "MILE" + "STONE 2c; the " + "bri" + "ef\n" + \
         "../shared/" + "reference/000_x.txt\n"
     assert [b.split(": ")[0] for b in foreign_terms("a.md", text)] == ["a.md:2", "a.md:3", "a.md:3", "a.md:4"]
@@ -261,7 +261,7 @@ def test_foreign_terms_rule():
 def test_reference_names_rule(tmp_path):
     docs = ["thesis-a.txt", "slides-b.txt"]
     assert reference_names("a.md", "Design of a library (diploma thesis), section 9; INDEX.md; thesis-ab.txt", docs) == []
-    assert reference_names("a.md", "x\n(../shared/reference/thesis-a.txt)\nslides-b, 3\n", docs) == [
+    assert reference_names("a.md", "x\n(../shared/" + "reference/thesis-a.txt)\nslides-b, 3\n", docs) == [
         "a.md:2: names thesis-a.txt", "a.md:3: names slides-b"]
 
 
