@@ -117,8 +117,8 @@ def test_a_row_whose_source_is_no_section_is_refused(tmp_path):
     row = "rows:\n  - {id: a, what: a, source: %s, tests: [tests/test_unmet.py]}\n"
     spec.write_text(SECTIONS + row % "test")
     assert [r["source"] for r in U.load(spec)] == ["test"]
-    spec.write_text(SECTIONS + row % "issue 7")
-    with pytest.raises(U.SpecError, match=r"row 'a' names source 'issue 7', which is no section .*\(test\)"):
+    spec.write_text(SECTIONS + row % "ninth")
+    with pytest.raises(U.SpecError, match=r"row 'a' names source 'ninth', which is no section .*\(test\)"):
         U.load(spec)
     spec.write_text(row % "test")
     with pytest.raises(U.SpecError, match=r"no section of its `sections:` \(none\)"):
