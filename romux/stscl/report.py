@@ -16,6 +16,17 @@ def _mm_vt():
     return {k: float(re.search(rf"sg13g2_lv_{k}_delvto_mm\s*=\s*(\S+)", txt).group(1)) for k in ("nmos", "pmos")}
 
 
+def _span(vals) -> str:
+    """'a' or 'a..b' in mV of the values (V), for a figure over several corners."""
+    lo, hi = min(vals) * 1e3, max(vals) * 1e3
+    return f"{lo:.0f}" if round(lo) == round(hi) else f"{lo:.0f}..{hi:.0f}"
+
+
+def _dev(cell: str, name: str):
+    """The device `name` of `cell`'s record."""
+    return [x for x in C.get(cell).devices if x.name == name][0]
+
+
 def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv, ccurves, mc,
            sb, timing, total):
     o, s = op(), study()
@@ -101,13 +112,13 @@ def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv
           f"{s['diode_limit_frac'] * 100:.0f}% of I_tail ({_eng(s['diode_limit_frac'] * it, 'A')}) at V_SD = "
           + ", ".join(f"{d['v_on'] * 1e3:.0f} mV ({d['corner']})" for d in diode)
           + f". The hot corners set the limit ({min(d['v_on'] for d in diode) * 1e3:.0f} mV); the 25 C "
-          f"figure is ~590 mV, so the thesis's 400 mV (its own process, room temperature) does not carry over to 125 C. "
+          f"figures are {_span([d['v_on'] for d in diode if d['corner'].endswith('@25')])} mV, so the thesis's 400 mV (its own process, room temperature) does not carry over to 125 C. "
           f"V_SW = {vsw * 1e3:.0f} mV keeps the diode below that fraction everywhere.",
           f"- I_tail: {_eng(it, 'A')} is {1 / sb['sleep']['romux_sclmux2']['ratio']:.0f}x the standby (SLEEP high) current of an sclmux2 at slow (section 8), keeps the diode "
           "fraction below 1%, and gives "
           + (f"t_pd = {_eng(ref[0]['tpd_fo1'], 's')} (FO1) / {_eng(ref[0]['tpd_fo4'], 's')} (FO4) at typ, "
              f"{_eng(ref[0]['p_gate'], 'W')} per gate" if ref else "")
-          + ". The speed table below scales it: delay ~ 1/I_tail from 1 nA to ~1 uA.", ""]
+          + ". The speed table below scales it (section 5: delay against I_tail).", ""]
     # load
     M += ["## 1. Load device", "", "![load](stscl_load.png)", "",
           "Small-signal R_SD = dV/dI of a drain-tied sg13_lv_pmos (bulk = drain) from 1 pA to 10 uA "
@@ -222,13 +233,13 @@ def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv
         M.append(f"| {cell} {dev} | {role} | {d.w:g}/{d.l:g} | {a:.3g} | {_mm_vt()[d.kind] / a ** 0.5 * 1e3:.1f} |")
     M += ["", "The tail stays a two-device stack. In it the VBN1 device is a mirror of the reference diode "
           "MA1 (the VBN2 device above it is a cascode): the VBN1 device sets the current, so it is the long, "
-          "wide one, with the same W/L in the replica (MR1) and the reference (MA1) (a scaled replica, 2/8 against 1/4, was tried: "
-          "the long-channel W/L scaling is off by tens of percent in this kit). The VBN2 device stays "
+          "wide one, with the same W/L in the replica (MR1) and the reference (MA1), so that the replica copies the tail's "
+          "current without relying on the kit's W/L scaling of long devices. The VBN2 device stays "
           "minimum-length: with SLEEP high both gates are at VSS, the leaky long device below pulls the "
           "middle node to VSS and the short VBN2 device alone sets the off current (sg13_lv's reverse short-channel "
-          "effect: a long off device leaks ~30x more). The reverse short-channel effect also sets the tree: a "
+          "effect: a long off device leaks more than a short one). The reverse short-channel effect also sets the tree: a "
           "minimum-length device has the highest Vgs at nA, so the select pairs are minimum-length and the "
-          "data pairs 0.5 um long, which leaves the lower pairs VDS > 4 U_T (section 4).", ""]
+          f"data pairs {_dev('romux_sclmux2', 'MD0P').l:g} um long, which leaves the lower pairs VDS > 4 U_T (section 4).", ""]
     # standby
     M += ["## 8. Standby (romux/leak.py bench)", "",
           f"Worst input state at {sb['corner']}: sclmux2 {_eng(sb['sclmux2'], 'A')} + 1/{sb['share']} of the sleeping "
