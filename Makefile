@@ -9,6 +9,9 @@ ifneq ($(KIT_ERROR),)
 $(error romux: $(KIT_ERROR))
 endif
 export PDK := ihp-sg13g2
+# The command each page written by this run names on its run line (romux/provenance.py).
+ROMUX_RUN ?= make $(or $(MAKECMDGOALS),all)
+export ROMUX_RUN
 PY := .venv/bin/python
 VENV := .venv/.done
 JOBS ?= $(shell nproc)

@@ -26,6 +26,7 @@ import yaml
 
 from . import layout as L
 from .paths import BUILD, KIT, REPORT, ROOT
+from .provenance import run_line
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
@@ -465,6 +466,7 @@ def ensure(name: str = "muxblock") -> dict:
 
 def write_report(name: str = "muxblock") -> Path:
     """report/block.md and a small report/block.png from the block's result."""
+    run = run_line("make block-report")
     r = ensure(name)
     c = config(name)
     out = BUILD / "block" / name
@@ -473,8 +475,9 @@ def write_report(name: str = "muxblock") -> Path:
     shutil.copy(out / f"{c['top']}.png", REPORT / "block.png")
     romux = {k: v for k, v in sorted(r["cells"].items()) if k.startswith("romux_")}
     kit = {k: v for k, v in sorted(r["cells"].items()) if not k.startswith("romux_")}
-    lines = [f"# Routed block: {name}", "",
-             f"`make block` (romux/block.py, blocks/{name}/): yosys on the kit and romux typ "
+    lines = [f"# Routed block: {name}", "", run, "",
+             f"Written by romux/block.py (`make block-report`, part of `make report`) from `make block` "
+             f"(romux/block.py, blocks/{name}/): yosys on the kit and romux typ "
              "Liberty, OpenROAD on CoreSite rows with romux_dh as an additional site, Metal1 "
              "follow-pins and TopMetal1 stripes, KLayout merge, kit DRC and LVS on the merged GDS.", "",
              "| figure | value |", "|---|---|",

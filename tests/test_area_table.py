@@ -7,6 +7,7 @@ from romux import area as A
 from romux import characterize as K
 from romux import cells as C
 from romux import layout as L
+from romux.provenance import without_run_line
 
 
 @pytest.fixture(scope="session")
@@ -51,6 +52,8 @@ def test_unknown_cell_and_kit_cell_are_named():
 
 
 def test_docs_area_is_current(rows):
-    """docs/area.md is what `make area` writes from the laid cells (regenerate it after a change)."""
-    assert A.DOC.read_text() == A.markdown(list(rows.values()))
+    """docs/area.md is what `make area` writes from the laid cells (regenerate it after a change),
+    all but its run line (a regeneration names the commit of this tree; tests/test_run_headers.py
+    checks the committed one)."""
+    assert without_run_line(A.DOC.read_text()) == without_run_line(A.markdown(list(rows.values())))
 

@@ -94,6 +94,14 @@ Per-state currents are in `report/leakage_states.md`. Benches:
   against the 2x bar) and `report/fsmux2_sweep.png`.
 
 Only the markdown and small PNGs of `report/` are committed; raw data stays in `build/`.
+Every generated page of `report/` and `docs/` opens with its run line, e.g.
+``Run: `make report` at commit 1a2b3c4d5e6f.`` (`romux/provenance.py`): the command (the make goals
+of the run, else the writer's make verb) and the commit of the tree it was made from, with
+"with uncommitted changes" when a tracked file outside `report/`, `docs/` and `views/` differed
+from that commit. A page is committed only from a clean tree: `tests/test_run_headers.py` fails a
+committed page whose line is missing, unreadable, from a tree with uncommitted changes or at a
+commit that is not an ancestor of HEAD; the tests that compare a page with its regeneration
+compare everything but that line.
 
 ## Layout chain
 
