@@ -1,6 +1,8 @@
 # Routed block: muxblock
 
-`make block` (romux/block.py, blocks/muxblock/): yosys on the kit and romux typ Liberty, OpenROAD on CoreSite rows with romux_dh as an additional site, Metal1 follow-pins and TopMetal1 stripes, KLayout merge, kit DRC and LVS on the merged GDS.
+Run: `make report` at commit e45eeef05b4b.
+
+Written by romux/block.py (`make block-report`, part of `make report`) from `make block` (romux/block.py, blocks/muxblock/): yosys on the kit and romux typ Liberty, OpenROAD on CoreSite rows with romux_dh as an additional site, Metal1 follow-pins and TopMetal1 stripes, KLayout merge, kit DRC and LVS on the merged GDS.
 
 | figure | value |
 |---|---|
@@ -13,7 +15,7 @@
 | STSCL row (5 cells, abutted) | 0 placement faults, romux deck 0 violations (RX.BT1 bias continuous) |
 | worst slack (5 ns clock, typ, OpenRCX parasitics) | 3.127 ns |
 | total leakage (kit + romux typ Liberty) | 48.20 nW |
-| run time, synthesis to signed-off GDS | 166 s on 2 cores |
+| run time, synthesis to signed-off GDS | 169 s on 8 cores |
 
 ## Cells per master
 

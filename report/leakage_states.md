@@ -1,6 +1,8 @@
 # Standby leakage per input state (pA)
 
-Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-holding source of tri-state cells).
+Run: `make report` at commit e45eeef05b4b.
+
+Written by romux/report.py (`make report`). Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-holding source of tri-state cells).
 
 ## typ
 
