@@ -31,7 +31,6 @@ from .paths import BUILD, ROOT, TECH
 SPEC = TECH / "spec.yaml"
 JUNIT = BUILD / "junit"
 OUT = BUILD / "unmet.md"
-SPEC_NAME = "tech/spec.yaml"
 OPEN = "tests/open/"                       # the open bars: they run, and may fail, in make test
 CI_PHASES = ("make-test", "make-report", "total")   # what .ci/run records (ci::<phase>)
 SHOWN = 8                                  # failing tests shown under a row; the rest counted
@@ -42,14 +41,14 @@ class SpecError(Exception):
 
 
 # ------------------------------------------------------------------ the specification
-def _expand(chains: dict, name: str, seen=()) -> list[str]:
+def _expand(chains: dict, name: str, path: Path, seen=()) -> list[str]:
     if name not in chains:
-        raise SpecError(f"{SPEC_NAME}: no chain {name!r} (chains: {', '.join(chains)})")
+        raise SpecError(f"{path}: no chain {name!r} (chains: {', '.join(chains)})")
     if name in seen:
-        raise SpecError(f"{SPEC_NAME}: chain {name!r} includes itself")
+        raise SpecError(f"{path}: chain {name!r} includes itself")
     out = []
     for t in chains[name]:
-        out += _expand(chains, t[6:], seen + (name,)) if t.startswith("chain:") else [t]
+        out += _expand(chains, t[6:], path, seen + (name,)) if t.startswith("chain:") else [t]
     return out
 
 
@@ -62,7 +61,7 @@ def load(path: Path = SPEC) -> list[dict]:
     chains = d.get("chains", {})
     rows = []
     for fam, f in d.get("families", {}).items():
-        tests = _expand(chains, f["chain"])
+        tests = _expand(chains, f["chain"], path)
         for cell in f["cells"]:
             row = {"id": f"cell {cell}", "what": f"{cell}: {f['what']}", "source": f.get("source", "cells"),
                    "tests": [] if f.get("parked") else [t.format(cell=cell, family=fam) for t in tests]}

@@ -193,9 +193,9 @@ def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv
                  f"{_eng(x['p_leak'], 'W')} | {_eng(p, 'W')} ({_eng(fclk, 'Hz')}) | {_eng(p * x['tpd'], 'J')} |")
     M += ["", "Reference figures from other processes (not comparable one to one):", "",
           "| source | process | figure |", "|---|---|---|",
-          "| Design of a standard cell library in STSCL technology (diploma thesis), sections 5.6 (gain, SNM) and 5.5 (safe V_SW) | the thesis's own process (AMS 180 nm), 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |",
-          "| Design of a standard cell library in STSCL technology (diploma thesis), section 5.1 | the thesis's own process (AMS 180 nm) | clock rates of a few hundred Hz at the minimum (pA) tail current |",
-          "| Low swing differential logic for mixed signal applications (slides), 'Signal Levels and Supply Voltage', 'Clocking Frequency', 'Design study: 16 bit counter' | the slides' own process (0.25 um), 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |",
+          "| Design of a standard cell library in STSCL technology (diploma thesis), sections 5.6 (gain, SNM) and 5.5 (safe V_SW) | the thesis's own process, 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |",
+          "| Design of a standard cell library in STSCL technology (diploma thesis), section 5.1 | the thesis's own process | clock rates of a few hundred Hz at the minimum (pA) tail current |",
+          "| Low swing differential logic for mixed signal applications (slides), 'Signal Levels and Supply Voltage', 'Clocking Frequency', 'Design study: 16 bit counter' | the slides' own process, 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |",
           ""]
     # converters
     M += ["## 6. Converters at the operating point", "",
@@ -229,7 +229,7 @@ def report(rows, fits, ranges, diode, slopes, bias, xfer, xrows, dly, cmos, conv
                             ("romux_sclbias", "MR2", "replica tail, VBN2 (cascode)"), ("romux_sclmux2", "MLP", "drain-tied load"),
                             ("romux_sclbias", "MRL", "replica load"), ("romux_sclbias", "MO1", "OTA input pair"),
                             ("romux_sclmux2", "MD0P", "data pair"), ("romux_sclmux2", "MSP", "select pair")):
-        d = [x for x in C.get(cell).devices if x.name == dev][0]
+        d = _dev(cell, dev)
         a = d.w * d.l
         M.append(f"| {cell} {dev} | {role} | {d.w:g}/{d.l:g} | {a:.3g} | {_mm_vt()[d.kind] / a ** 0.5 * 1e3:.1f} |")
     M += ["", "The tail stays a two-device stack. In it the VBN1 device is a mirror of the reference diode "
