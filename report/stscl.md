@@ -1,8 +1,8 @@
 # STSCL design study on SG13G2 (sg13_lv, 1.2 V)
 
-Run: `make report` at commit e45eeef05b4b.
+Run: `make stscl` at commit 70a007f135b7.
 
-Written by romux/stscl/ (`make stscl`); data in build/stscl/*.csv. Run time 69 s (load sweep 3 s, bias loop 2 s, DC transfer 6 s, speed 22 s, CMOS rivals 13 s, converters 8 s, Monte Carlo 8 s, standby 7 s).
+Written by romux/stscl/ (`make stscl`); data in build/stscl/*.csv. Run time 16 s (load sweep 1 s, bias loop 1 s, DC transfer 5 s, speed 1 s, CMOS rivals 0 s, converters 0 s, Monte Carlo 8 s, standby 0 s).
 Benches: ngspice 45 with the kit's PSP models (cornerMOSlv.lib). Slow sweeps are 1 s quasi-static transient ramps (a `.dc` sweep of a drain-tied load needs gmin and source stepping at most points with these models and takes minutes per curve).
 
 ## Operating point (tech/stscl.yaml)
@@ -226,9 +226,9 @@ Reference figures from other processes (not comparable one to one):
 
 | source | process | figure |
 |---|---|---|
-| Design of a standard cell library in STSCL technology (diploma thesis), sections 5.6 (gain, SNM) and 5.5 (safe V_SW) | the thesis's own process (AMS 180 nm), 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |
-| Design of a standard cell library in STSCL technology (diploma thesis), section 5.1 | the thesis's own process (AMS 180 nm) | clock rates of a few hundred Hz at the minimum (pA) tail current |
-| Low swing differential logic for mixed signal applications (slides), 'Signal Levels and Supply Voltage', 'Clocking Frequency', 'Design study: 16 bit counter' | the slides' own process (0.25 um), 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |
+| Design of a standard cell library in STSCL technology (diploma thesis), sections 5.6 (gain, SNM) and 5.5 (safe V_SW) | the thesis's own process, 1.8 V | STSCL inverter gain 4.5; SNM 228 mV at V_SW = 400 mV (57%); safe V_SW 200..400 mV |
+| Design of a standard cell library in STSCL technology (diploma thesis), section 5.1 | the thesis's own process | clock rates of a few hundred Hz at the minimum (pA) tail current |
+| Low swing differential logic for mixed signal applications (slides), 'Signal Levels and Supply Voltage', 'Clocking Frequency', 'Design study: 16 bit counter' | the slides' own process, 1.2 V, CML with their own load | 16-bit counter 20 MHz at 6.5 uW, 80 MHz at 35 uW; 8-bit counter 8 MHz at 35 uW; swing ~200 mV |
 
 ## 6. Converters at the operating point
 
