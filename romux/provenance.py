@@ -33,11 +33,15 @@ class ProvenanceError(RuntimeError):
     pass
 
 
-def _git(root: Path, *args: str) -> str:
+def _run(root: Path, *args: str) -> subprocess.CompletedProcess:
     git = shutil.which("git")
     if git is None:
         raise ProvenanceError(f"git is not on PATH: the run line of a page needs the commit of {root}")
-    p = subprocess.run([git, "-C", str(root), *args], capture_output=True, text=True)
+    return subprocess.run([git, "-C", str(root), *args], capture_output=True, text=True)
+
+
+def _git(root: Path, *args: str) -> str:
+    p = _run(root, *args)
     if p.returncode != 0:
         raise ProvenanceError(f"{root}: git {' '.join(args)} failed: {p.stderr.strip() or p.returncode}")
     return p.stdout
@@ -46,12 +50,9 @@ def _git(root: Path, *args: str) -> str:
 def tree(root: Path = ROOT) -> tuple[str, list[str]]:
     """(full commit of HEAD, tracked files outside GENERATED that differ from it, staged or not)."""
     root = Path(root)
-    if shutil.which("git") is None:
-        raise ProvenanceError(f"git is not on PATH: the run line of a page needs the commit of {root}")
     if not root.is_dir():
         raise ProvenanceError(f"{root} is no folder: the run line of a page needs a git repository")
-    inside = subprocess.run(["git", "-C", str(root), "rev-parse", "--is-inside-work-tree"],
-                            capture_output=True, text=True)
+    inside = _run(root, "rev-parse", "--is-inside-work-tree")
     if inside.returncode != 0 or inside.stdout.strip() != "true":
         raise ProvenanceError(f"{root} is no git repository: the run line of a page needs the commit "
                               f"it was made from ({inside.stderr.strip() or inside.stdout.strip()})")

@@ -1,5 +1,5 @@
 """Every committed page of report/ and docs/ names the run that made it (romux/provenance.py): a
-run line in its first lines, from a clean tree, at a commit of this branch's history. The reader
+run line in its first lines, from a clean tree, at a commit of HEAD's history. The reader
 passes a good line at HEAD and at HEAD~1 and fails, with its own reason, a missing line, a garbled
 one, a commit no history holds, a commit off this history and a tree with uncommitted changes;
 the writer marks uncommitted changes to tracked files (not the generated outputs) and refuses a
@@ -13,7 +13,8 @@ from romux.paths import ROOT
 
 # Pages written by hand, not by a writer of romux: no run line to read.
 HAND_WRITTEN = {
-    # the STSCL sizing note: simulated figures quoted from runs it names itself, edited by hand
+    # the STSCL sizing note: reasons and template arithmetic only; its figures are those of
+    # report/stscl.md and docs/area.md, which carry their run lines
     "docs/stscl_sizing.md",
 }
 

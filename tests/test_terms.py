@@ -144,7 +144,7 @@ def foreign_terms(name: str, text: str) -> list[str]:
 
 def reference_names(name: str, text: str, docs: list[str]) -> list[str]:
     """Lines naming a document of the reference folder by its file name (or that name's stem)."""
-    words = {d for d in docs} | {d.rsplit(".", 1)[0] for d in docs}
+    words = set(docs) | {d.rsplit(".", 1)[0] for d in docs}
     pat = re.compile(r"(?<![\w.-])(?:" + "|".join(map(re.escape, sorted(words, key=len, reverse=True))) + r")(?![\w-])")
     return [f"{name}:{i}: names {m.group(0)}" for i, ln in enumerate(text.splitlines(), 1) for m in pat.finditer(ln)]
 
