@@ -368,8 +368,8 @@ module Romux
       end
       return unless ntap
       y = MID
-      box('Activ', 0, y - th, w, y + th, tag: 'ntap')
-      tap_conts(y, 'VDD')
+      ntap_pieces(w).each { |a, b| box('Activ', a, y - th, b, y + th, tag: 'ntap') }
+      tap_conts(y, 'VDD', skip: ntap_cuts(w))
       nw = T['nwell']
       box('NWell', -nw['x_overhang'], nw['y0'], w + nw['x_overhang'], H - nw['y0'], tag: 'nwell:VDD')
       # PMOS pSD band in each half: from the well edge to the ntap keep-out
@@ -379,13 +379,54 @@ module Romux
       end
     end
 
-    def tap_conts(y, net)
+    def tap_conts(y, net, skip: [])
       c = R['Cnt_a'] / 2
       n = (@width / T['taps']['pitch'] + 1e-9).round
       n.times do |k|
         x = (k + 0.5) * T['taps']['pitch']
+        # a Cont keeps Cnt.c of ntap Activ on each side: none where a cut leaves less
+        next if skip.any? { |a, b| x + c + R['Cnt_c'] > a + 1e-9 && x - c - R['Cnt_c'] < b - 1e-9 }
         box('Cont', x - c, y - c, x + c, y + c, tag: "cont:#{net}:tap")
       end
+    end
+
+    # ---- crossing the VDD line: only in GatPoly (tech/template.yaml rail_bands) ----
+    # A generator registers each vertical GatPoly line that crosses the VDD line (its centre x
+    # and length l) during placement, before the rails step draws the ntap: the ntap then
+    # leaves Gat.d on each side of the poly (no MOS under the rail) and drops the Conts that
+    # would lose Cnt.c of Activ. The poly itself is the generator's (a gate run on, a wire).
+    def vdd_cross(x, l)
+      (@vdd_crossings ||= []) << [x, l]
+    end
+
+    def vdd_crossings
+      @vdd_crossings || []
+    end
+
+    # [x0, x1] spans cut from the ntap (poly +- Gat.d), merged
+    def ntap_cuts(w)
+      cuts = vdd_crossings.map { |x, l| [x - l / 2 - R['Gat_d'], x + l / 2 + R['Gat_d']] }.sort
+      cuts.each_with_object([]) do |(a, b), out|
+        if out.any? && a <= out.last[1] + 1e-9
+          out.last[1] = [out.last[1], b].max
+        else
+          out << [a, b]
+        end
+      end.map { |a, b| [[a, 0].max, [b, w].min] }
+    end
+
+    # the ntap's Activ pieces between the cuts (each at least Act.a wide)
+    def ntap_pieces(w)
+      x = 0.0
+      out = []
+      (ntap_cuts(w) + [[w, w]]).each do |a, b|
+        if a - x > 1e-9
+          raise "#{@name}: ntap piece #{x.round(3)}..#{a.round(3)} is narrower than Act.a" if a - x < R['Act_a'] - 1e-9
+          out << [x, a]
+        end
+        x = b
+      end
+      out
     end
 
     # pin: Metal1.pin over [x +- strip/2, y1..y2] and a Metal1.text label at its centre
