@@ -10,6 +10,11 @@
 #   edges      every drawn layer within edge_band of the left and right edges (band past the
 #              edges included) is mirror-symmetric about the VDD line
 #   bias_band  a cell without bias pins draws no Metal2 where the bias tracks (plus M2.b) run
+#   bands      no shape of a rail_bands layer within the band's half-height of any rail line
+#              (VSS and VDD), over the full width, and no shape of a `never` layer anywhere
+#   ties       each VSS rail's ptap (Activ and pSD) over the full width at the tap height; in a
+#              cell with the CMOS VDD well, the VDD rail's ntap Activ over the full width except
+#              where GatPoly crosses the VDD line (the cut at most Gat.d past the poly)
 #   pins       per signal pin (Metal1 label other than a rail net): its pin box's centre x, on
 #              the x grid or not, and the Metal2 tracks where a Via1 fits: the Via1's Metal1
 #              landing inside the pin box and on Metal1, the Metal2 landing at M2.b from any of
@@ -48,6 +53,10 @@ bw = T['bias_tracks']['width'] / 2.0
 band_lo = BIAS.map { |n| T['bias_tracks'][n].select { |y| y < MID }.max }.max + bw + R['M2_b']
 band_hi = BIAS.map { |n| T['bias_tracks'][n].select { |y| y > MID }.min }.min - bw - R['M2_b']
 edge_band = TC['edge_rules'].map { |k| R.fetch(k) }.max
+RB = T['rail_bands']
+BAND_HH = Romux.rail_band_half
+RAIL_LINES = RAIL_NETS.flat_map { |n| T['rails'][n].map { |y| [n, y] } }
+TAP_HH = T['taps']['height'] / 2.0
 # via landings (Via1 centred on the pin's x and a Metal2 track)
 v = R['V1_a'] / 2.0
 m1_land = [v + R['V1_c'], v + R['V1_c1']]             # half width (x), half height (y)
@@ -57,7 +66,7 @@ draw_layers = L.keys.reject { |n| n.end_with?('.text') }
 
 res = {}
 ly.top_cells.sort_by(&:name).each do |c|
-  r = { 'boundary' => [], 'rails' => [], 'edges' => [], 'bias_band' => [], 'pins' => {} }
+  r = { 'boundary' => [], 'rails' => [], 'edges' => [], 'bias_band' => [], 'bands' => [], 'ties' => [], 'pins' => {} }
   res[c.name] = r
   prb = region(ly, c, 'prBoundary')
   if prb.count != 1 || !prb.is_box?
@@ -123,6 +132,54 @@ ly.top_cells.sort_by(&:name).each do |c|
       db = hit.bbox
       r['bias_band'] << "Metal2 in the bias-track band (y < #{band_lo.round(3)} or y > #{band_hi.round(3)}): " \
                         "(#{um(db.left, dbu)}, #{um(db.bottom, dbu)})-(#{um(db.right, dbu)}, #{um(db.top, dbu)})"
+    end
+  end
+
+  # rail bands: the platform's via stack may sit anywhere along every rail
+  hh = D.call(BAND_HH)
+  RB['layers'].each do |n|
+    reg = region(ly, c, n)
+    next if reg.is_empty?
+    RAIL_LINES.each do |net, y|
+      yc = D.call(y)
+      hit = reg & RBA::Region.new(RBA::Box.new(bb.left - 1, yc - hh, bb.right + 1, yc + hh))
+      next if hit.is_empty?
+      db = hit.bbox
+      r['bands'] << "#{n} in the #{net} rail band (y=#{y} +- #{BAND_HH.round(3)}): " \
+                    "(#{um(db.left, dbu)}, #{um(db.bottom, dbu)})-(#{um(db.right, dbu)}, #{um(db.top, dbu)})"
+    end
+  end
+  RB['never'].each do |n|
+    reg = region(ly, c, n)
+    r['bands'] << "#{n} drawn (#{reg.count} shapes): no cell draws #{n}" unless reg.is_empty?
+  end
+
+  # ties under the rails
+  act = region(ly, c, 'Activ')
+  psd = region(ly, c, 'pSD')
+  nw = region(ly, c, 'NWell')
+  poly = region(ly, c, 'GatPoly')
+  th = D.call(TAP_HH)
+  RAIL_LINES.each do |net, y|
+    yc = D.call(y)
+    tap = RBA::Region.new(RBA::Box.new(0, [yc - th, 0].max, w, [yc + th, D.call(H)].min))
+    if net == 'VSS'
+      [['Activ', act], ['pSD', psd]].each do |ln, reg|
+        gap = tap - reg
+        next if gap.is_empty?
+        g = gap.bbox
+        r['ties'] << "VSS rail at y=#{y}: ptap #{ln} cut at (#{um(g.left, dbu)}, #{um(g.bottom, dbu)})-(#{um(g.right, dbu)}, #{um(g.top, dbu)})"
+      end
+    elsif (tap - nw).is_empty?
+      # a CMOS cell (its VDD well under the whole rail): the ntap runs on except at poly crossings
+      cross = poly.interacting(RBA::Region.new(RBA::Box.new(0, yc - th, w, yc - th + 1)))
+                  .interacting(RBA::Region.new(RBA::Box.new(0, yc + th - 1, w, yc + th)))
+      allowed = cross.sized(D.call(R['Gat_d']), 0)
+      gap = (tap - act) - allowed
+      unless gap.is_empty?
+        g = gap.bbox
+        r['ties'] << "VDD rail at y=#{y}: ntap Activ cut where no GatPoly crosses, at (#{um(g.left, dbu)}, #{um(g.bottom, dbu)})-(#{um(g.right, dbu)}, #{um(g.top, dbu)})"
+      end
     end
   end
 

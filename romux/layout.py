@@ -604,7 +604,7 @@ def bias_track_cells() -> list[str]:
 
 def template_check(gds: Path = LIB, out: Path | None = None) -> dict:
     """Every cell of gds against tech/template.yaml (layout/template_check.rb):
-    {cell: {boundary|rails|edges|bias_band: [message], pins: {net: {x, y, on_grid, access}}}}."""
+    {cell: {boundary|rails|edges|bias_band|bands|ties: [message], pins: {net: {x, y, on_grid, access}}}}."""
     out = out or gds.with_suffix(".template.json")
     return klayout_json("template_check.rb", out, lib=gds, bias=",".join(bias_track_cells()) or None)
 
@@ -671,7 +671,7 @@ def main(argv=None) -> int:
             netlists(); build()
         need = _template()["pins"]["min_access"]
         for c, r in template_check().items():
-            msgs = [m for k in ("boundary", "rails", "edges", "bias_band") for m in r[k]]
+            msgs = [m for k in ("boundary", "rails", "edges", "bias_band", "bands", "ties") for m in r[k]]
             for n, p in r["pins"].items():
                 if "error" in p:
                     msgs.append(p["error"])

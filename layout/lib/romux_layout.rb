@@ -20,6 +20,20 @@ module Romux
   D = T['devices']
   TAG_KEY = T['shape_tags']['property']   # GDS property attribute of a shape's tag
 
+  # half-height of the rail bands (tech/template.yaml rail_bands): over the band's layers, the
+  # largest pdn_stack pad or cut half-height plus that layer's spacing rule
+  def self.rail_band_half
+    st = T['pdn_stack']
+    T['rail_bands']['layers'].map do |n|
+      half = if st['pads'].key?(n)
+               st['pads'][n].map { |_, h| h / 2.0 }.max
+             else
+               st['cuts'].fetch(n)[0] / 2.0
+             end
+      half + R.fetch(T['rail_bands']['spacing'].fetch(n))
+    end.max
+  end
+
   def self.snap(v, g = SITE_W)
     (v / g - 1e-9).ceil * g
   end
