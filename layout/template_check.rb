@@ -61,7 +61,11 @@ TAP_HH = T['taps']['height'] / 2.0
 v = R['V1_a'] / 2.0
 m1_land = [v + R['V1_c'], v + R['V1_c1']]             # half width (x), half height (y)
 m2_land = [v + R['M2_c1'], R['M2_a'] / 2.0]            # Metal2 along the track
-tracks = T['metal2_tracks']['lower'] + T['metal2_tracks']['upper']
+# a pin's access counts only the tracks whose Metal2 landing keeps out of the rail bands (a
+# stack may sit over the others)
+tracks = (T['metal2_tracks']['lower'] + T['metal2_tracks']['upper']).select do |ty|
+  T['rails'].reject { |k, _| k == 'width' }.values.flatten.all? { |y| (ty - y).abs - R['M2_a'] / 2.0 >= Romux.rail_band_half - 1e-9 }
+end
 draw_layers = L.keys.reject { |n| n.end_with?('.text') }
 
 res = {}
