@@ -24,7 +24,7 @@ def truth_results():
 
 
 # ---------------------------------------------------------------- layout template checks
-TEMPLATE_CHECKS = ["boundary", "rails", "edges", "bias_band"]   # layout/template_check.rb
+TEMPLATE_CHECKS = ["boundary", "rails", "edges", "bias_band", "bands", "ties"]   # layout/template_check.rb
 
 
 @pytest.fixture(scope="session")

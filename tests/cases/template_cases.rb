@@ -12,6 +12,9 @@
 #   edges       an Activ box inside the left edge band in the lower half only
 #   bias_band   a Metal2 box under the lowest metal2 track, in the bias band
 #   pin_off     pin PIN's Metal1, pin box and label moved right by one grid step (off the x grid)
+#   band_<layer>_<rail>_<y>_in   a box of a rail_bands layer one grid step inside that rail's band
+#   band_<layer>_<rail>_<y>_edge the same box with its edge on the band's edge (the band check passes)
+#   tie_<rail>_<y>  one grid step of that rail's tap Activ cut out at the cell's middle (no poly there)
 #   pin_blocked a Metal2 bar across PIN on every metal2 track but one (no Via1 room there)
 require_relative '../../layout/lib/romux_layout'
 
@@ -65,6 +68,31 @@ c.shapes(lyr.call('Activ')).insert(dbox.call(0, MID / 2, a, MID / 2 + a))
 c = copy.call('bias_band')
 t0 = T['metal2_tracks']['lower'].min
 c.shapes(lyr.call('Metal2')).insert(dbox.call(w / 2, t0 - R['M2_a'] * 2, w / 2 + R['M2_a'] * 2, t0 - R['M2_a']))
+
+# rail bands: a 0.2 x 0.2 um box (Mn.a) at the cell's middle x, its edge nearest the rail line one
+# grid step inside the band (_in) or on the band's edge (_edge), for each layer and rail line
+hh = Romux.rail_band_half
+s2 = R['Mn_a']
+xm = (w / 2.0 / g).round * g
+T['rails'].reject { |k, _| k == 'width' }.each do |net, ys|
+  ys.each do |y|
+    T['rail_bands']['layers'].each do |n|
+      { 'in' => g, 'edge' => 0 }.each do |kind, step|
+        c = copy.call("band_#{n}_#{net}_#{y}_#{kind}")
+        # the side of the line that stays inside the cell
+        if y + hh + s2 <= H + 1e-9
+          c.shapes(lyr.call(n)).insert(dbox.call(xm - s2 / 2, y + hh - step, xm + s2 / 2, y + hh - step + s2))
+        else
+          c.shapes(lyr.call(n)).insert(dbox.call(xm - s2 / 2, y - hh + step - s2, xm + s2 / 2, y - hh + step))
+        end
+      end
+    end
+    # the tap under that rail cut by one grid step at the cell's middle (no poly crosses there)
+    c = copy.call("tie_#{net}_#{y}")
+    th = T['taps']['height'] / 2.0
+    replace.call(c, 'Activ', region.call(c, 'Activ') - RBA::Region.new(dbox.call(xm, y - th - g, xm + g, y + th + g)))
+  end
+end
 
 if $pin
   # the pin's box and label, and the Metal1 under it
