@@ -5,8 +5,11 @@
 # the shape it sits on, so the kit LVS compares the instance's pins under these names against a
 # reference whose X line connects them by position.
 #   klayout -zz -r layout/lvs_ports.rb -rd lib=build/gds/romux.gds -rd gds=<wrapper gds>
-#     -rd top=<name> -rd spec=<json: [{"cell": name, "pins": [pin, ..], "labels": [text, ..]}]>
-#     -rd out=<json>
+#     -rd top=<name> -rd spec=<json: [{"cell": name, "pins": [pin, ..], "labels": [text, ..]
+#     [, "stack": x]}]> -rd out=<json> [-rd placed=<json>]
+# An entry with "stack" gets the platform's follow-pin via stack (Romux.draw_stack) on each of
+# its rail lines, centred x um from the cell's left edge (the stack probe, romux/probe.py).
+# placed (if given) gets [[cell, left, right], ..] of the placed instances in um.
 # A pin is found by the cell's own label of that name on Metal1.text or Metal2.text (the text
 # layers, 8/25 and 10/25, the kit deck attaches to those metals); the top-level label goes on
 # the same text layer at the same point, which must lie on a pin shape (Metal1.pin / Metal2.pin)
@@ -29,6 +32,7 @@ raise "lvs_ports: a cell named #{$top} is in #{$lib} already" if src.cell($top)
 
 top = src.create_cell($top)
 left = {}
+placed = []
 x = 0
 spec.each do |s|
   cell = src.cell(s['cell'])
@@ -72,6 +76,21 @@ spec.each do |s|
     q = t * RBA::Point.new(p.x, p.y)
     top.shapes(lt).insert(RBA::Text.new(text, RBA::Trans.new(q.x, q.y)))
   end
+  if s['stack']
+    # the stack on each rail line, and the row's Metal1 follow-pin under it (pdn.tcl draws one
+    # over the whole row) from the copy's left to its right, the stack's pads included
+    xc = (x - bb.left) * src.dbu + s['stack']
+    m1 = Romux::T['pdn_stack']['pads']['Metal1'].map(&:first).max / 2.0
+    rw = (Romux::T['rails']['width'] / 2.0 / src.dbu).round
+    fx0 = [x, ((xc - m1) / src.dbu).round].min
+    fx1 = [x + bb.width, ((xc + m1) / src.dbu).round].max
+    Romux::T['rails'].reject { |k, _| k == 'width' }.values.flatten.each do |y|
+      Romux.draw_stack(src, top, xc, y)
+      yc = (y / src.dbu).round
+      top.shapes(src.layer(*L['Metal1'])).insert(RBA::Box.new(fx0, yc - rw, fx1, yc + rw))
+    end
+  end
+  placed << [s['cell'], x * src.dbu, (x + bb.width) * src.dbu]
   x += bb.width + gap
 end
 # the wrapper and everything under it only
@@ -79,3 +98,4 @@ opt = RBA::SaveLayoutOptions.new
 opt.select_cell(top.cell_index)
 src.write($gds, opt)
 File.write($out, JSON.pretty_generate(left))
+File.write($placed, JSON.generate(placed)) if defined?($placed) && $placed

@@ -34,6 +34,22 @@ module Romux
     end.max
   end
 
+  # the platform's follow-pin via stack (tech/template.yaml pdn_stack) centred at (xc, yc) um in
+  # `cell` of `layout`: every pad and cut row, and TopMetal1 as one pad probe_topmetal1 tall
+  def self.draw_stack(layout, cell, xc, yc)
+    st = T['pdn_stack']
+    d = ->(v) { (v / layout.dbu).round }
+    put = ->(n, w, h, x = xc) { cell.shapes(layout.layer(*T['layers'].fetch(n))).insert(RBA::Box.new(d.call(x - w / 2.0), d.call(yc - h / 2.0), d.call(x + w / 2.0), d.call(yc + h / 2.0))) }
+    st['pads'].each do |n, boxes|
+      next if n == 'TopMetal1'
+      boxes.each { |w, h| put.call(n, w, h) }
+    end
+    put.call('TopMetal1', st['stripe_width'], R.fetch(st['probe_topmetal1']))
+    st['cuts'].each do |n, (a, k, pitch)|
+      k.times { |i| put.call(n, a, a, xc + (i - (k - 1) / 2.0) * pitch) }
+    end
+  end
+
   def self.snap(v, g = SITE_W)
     (v / g - 1e-9).ceil * g
   end
