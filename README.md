@@ -116,6 +116,16 @@ and ratio to the kit counterpart, is generated into `docs/area.md` (`make area`;
 The STSCL fillers romux_fill_scl_{2,4} carry the bias tracks and no VDD well (the ordinary
 fillers break the tracks: never between STSCL cells).
 
+Rail bands: the installed ORFS platform's power grid drops a via stack (Via1 to TopMetal1, its
+pads in `tech/template.yaml` `pdn_stack`, as pdngen draws them from the platform's `pdn.tcl` and
+tech LEF) on every Metal1 follow-pin under each TopMetal1 stripe before placement, so a cell may
+be placed under one anywhere along its rails. Within 0.55 um of each rail line (`rail_bands`:
+the widest pad, Metal5's 0.62 um, plus its wide-line space Mn.e) a cell draws no Metal2..Metal5
+and no Via1..Via4, and no TopVia1 or TopMetal1 anywhere; a cell crosses its VDD line only in
+GatPoly (the ntap is cut Gat.d either side of the poly; `vdd_cross` in the generator library).
+The cells listed in `rail_bands` `pending` (the tri-state family, the keeper, the STSCL cells
+and fillers) do not keep the bands yet and are on the list of unmet figures.
+
     make cells          # GDS into build/gds/ (never committed)
     make drc            # one kit DRC run (--no_density) over every cell, every pair abutted
                         # in R0/MX/MY and a filled double row
@@ -124,9 +134,12 @@ fillers break the tracks: never between STSCL cells).
                         # order, one kit LVS run over a wrapper holding every cell
     make xor            # window XOR (Activ/GatPoly/Metal1) of each half, mirrored or not, against
                         # every kit cell slid on the site grid: no window may copy one (template xor:)
-    make template       # each cell against the template (boundary, rails, edge symmetry, bias band)
+    make template       # each cell against the template (boundary, rails, edge symmetry, bias band,
+                        # rail bands, continuous ties under the rails)
                         # and its pins' router access (x grid, Metal2 tracks with room for a Via1
                         # and a minimum-area (M2.d) Metal2 pad along the router's Metal2 direction)
+    make probe          # the stack probe: every cell keeping the rail bands under the platform's
+                        # via stack at every quarter-site position, one kit DRC and one kit LVS run
     make area           # docs/area.md: sites, area, kit counterpart and bound of every laid cell
     make nets           # each Metal2 label name is one net by metal alone
     make deck           # romux's own deck on the rule cases, every laid cell and the array
