@@ -1,22 +1,29 @@
 # romux_tgmux2_<drive>: X = S ? A1 : A0 with two CMOS transmission gates.
 #
-# Lower half: input inverter A0 and TG0 in one row of shared diffusion, then the select
-# inverter:  N: VSS -A0- a0b -sb- m   [ sb -S- VSS ]
-#            P: VDD -A0- a0b -S-  m   [ sb -S- VDD ]
-# TG0's gate is split (N sb, P S): the N stub runs under the m riser to a pad in the gap
-# before the select inverter and is bridged by Metal1 to the sb riser; the P stub runs on to
-# the select inverter's gate (S in poly). A0 and S pins are the row-end pad columns.
-# Upper half: input inverter A1 and TG1, then the output inverter (ng_out fingers):
-#            N: VSS -A1- a1b -S-  m   [ VSS -m- X (-m- VSS ...) ]
-#            P: VDD -A1- a1b -sb- m   [ VDD -m- X (-m- VDD ...) ]
-# TG1's pads (S outer, sb inner) share one column after the m riser; Metal2 brings sb and S
-# across the VDD line (S from the lower pin along its top track, up a column left of the m
-# column, and into the outer pad from the left, so the X pin keeps its tracks). The output
-# gates take m from one Cont on poly under the TG1 m riser, between TG1's split gate pads,
-# by a poly wire under the pad column. The output row's Activ starts Gat_d past the pads'
-# poly and Act_c before its first gate; its first (rail) strip has its full head only at its
-# rail-side contact. The X pin is the grid column at or left of the first X strip, a Metal1
-# stub in the channel. Narrow risers (Cnt_a wide Metal1) let a pad sit one pad_off from its gate.
+# Nets cross the VDD line in GatPoly only (tech/template.yaml rail_bands): three vertical poly
+# lines, each registered with vdd_cross so the ntap is cut around it.
+#
+# Lower half: both input inverters and both TGs. The N row is one island; the P row is two
+# islands with the m crossing's poly in the gap between them (x_m):
+#   N: VSS -A0- a0b -sb- m -S- a1b -A1- VSS           (the m strip at x_m, gates aligned with P)
+#   P: VDD -A0- a0b -S- m ]  [ m -sb- a1b -A1- VDD
+# A0 and A1 gates run from N to P, pads and pins at grid columns beside the row ends.
+# Upper half: the select inverter and the output inverter share their rail strip (the Activ
+# steps to the output width past it), the output gate on the m crossing line:
+#   N: sb -S- VSS -m- X   [ VSS -m- X -m- VSS ... ]
+#   P: sb -S- VDD -m- X   [ VDD -m- X -m- VDD ... ]
+# (bracketed: the output's further fingers, ng_out > 1, an island right of the sb crossing).
+# Crossings: S is one poly line, the select inverter's gate run on through the VDD line into
+# MPT0's gate; sb runs up from MPT1's gate past the end of the upper P island to a pad in the
+# upper channel; m is the output gate run down between the lower P islands to a pad (its only
+# Cont, tagged cont:m:pad) on the Metal1 that joins the three m strips.
+# Lower channel: TG0's N gate (sb) and TG1's N gate (S) are the other way round from their P
+# gates. S goes by poly from MPT0's gate down, under the m riser, to MNT1's gate; sb goes by a
+# Metal2 jumper on the lowest track from a pad on MPT1's gate to a pad on MNT0's gate.
+# Upper channel: the sb pad reaches the select inverter's sb riser by a Metal2 jumper on the
+# track nearest the top VSS rail; the S pin is the grid column right of the S gate's pad; the X
+# pin the grid column at the first X strip; further output fingers take m by a poly wire and
+# X by a Metal1 bar, both under the sb pad.
 require_relative '../../layout/lib/romux_compact_mux2'
 
 module Romux
@@ -38,173 +45,300 @@ module Romux
       end
       @ng = d['MNO'][:ng]
       raise "#{@name}: N and P output fingers differ" unless d['MPO'][:ng] == @ng
+      @wno = d['MNO'][:w] / @ng
+      @wpo = d['MPO'][:w] / @ng
     end
 
-    def narrow_gap
-      D['strip_w'] / 2 + R['M1_b'] + R['Cnt_a'] / 2    # a pad beside a narrow riser
+    def eps
+      1e-9
+    end
+
+    def chk(ok, what)
+      raise "#{@name}: #{what}" unless ok
     end
 
     def placement
-      p = pitch(@l)
-      # the A0/A1 pad on a grid column one narrow_gap left of the a0b/a1b riser
-      @pinx = grid
-      @s0 = @pinx + narrow_gap - p
-      @s0 = @pinx + narrow_gap - p + grid while @s0 - head < edge_clear
-      @x = (0..2).map { |i| @s0 + i * p }            # VSS, a0b|a1b, m
-      @pc = @x[2] + narrow_gap                         # split-gate pad column
-      gap = 2 * head + R['Act_b']
-      @s3 = @x[2] + gap                                # select inverter sb strip (lower)
-      @s4 = @s3 + p
-      # S pin: first grid column one narrow_gap right of the sb riser
-      @spin = snap_up(@s3 + narrow_gap, grid)
-      # upper output inverter: its Activ starts Gat_d past the pads' poly and Act_c before the
-      # first gate; the first (rail) strip's full head is drawn at its rail-side contact only,
-      # below the pads. The X pin is the grid column at or left of the first X strip.
-      @lead = @pc + D['pad'] / 2 + R['Gat_d']
-      @u3 = @lead + R['Act_c'] - (R['Cnt_a'] + 2 * R['Cnt_f']) / 2
-      @ox = (0..@ng).map { |i| @u3 + i * p }
-      @xo = @ox[1]
-      @xpin = ((@xo + 1e-9) / grid).floor * grid
-      # the output row has no mirror image in the lower half: it stays out of the side-edge
-      # band that must read the same in both halves (template_check edge_rules)
+      l = @l
+      p = pitch(l)
+      cg = R['Cnt_a'] / 2 + R['Cnt_f']                 # strip centre to gate edge
+      gapc = l / 2 + R['Gat_d'] + head                 # crossing line to the strip beside it
       band = T['template_check']['edge_rules'].map { |k| R.fetch(k) }.max
-      self.width = [@s4 + head + edge_clear, @ox.last + head + [edge_clear, band].max].max
+      # m crossing line: the lower rows keep the side-edge band clear (they have no mirror image)
+      @xm = band + head + 2 * p + gapc
+      xm = @xm
+      # lower strips: left island VDD a0b m, right island m a1b VDD; N strips at the same x
+      # but one m strip at x_m
+      @p = [xm - gapc - 2 * p, xm - gapc - p, xm - gapc]
+      @q = [xm + gapc, xm + gapc + p, xm + gapc + 2 * p]
+      @gA0 = [@p[0] + cg, @p[0] + cg + l]
+      @gT0 = [@p[1] + cg, @p[1] + cg + l]
+      @gT1 = [@q[0] + cg, @q[0] + cg + l]
+      @gA1 = [@q[1] + cg, @q[1] + cg + l]
+      @low_x0 = @p[0] - head
+      @low_x1 = @q[2] + head
+      # upper left island: sb strip (x of a0b), S gate (gT0), shared rail strip, m gate (x_m), X
+      @usb = @p[1]
+      @urail = (@gT0[1] + xm - l / 2) / 2
+      @ux = xm + l / 2 + cg
+      @ustep = @urail - R['Cnt_a'] / 2
+      chk(@ustep >= @gT0[1] + R['Gat_d'] - eps, 'output Activ step closer than Gat.d to the S gate')
+      chk(xm - l / 2 - @ustep >= R['Act_c'] - eps, 'output Activ step leaves less than Act.c before the m gate')
+      chk(@urail - R['Cnt_a'] / 2 - @gT0[1] >= R['Cnt_f'] - eps, 'rail strip contact closer than Cnt.f')
+      @uend = @ux + head
+      chk(@gT1[0] - @uend >= R['Gat_d'] - eps, 'upper island closer than Gat.d to the sb crossing')
+      # further output fingers: an island right of the sb crossing
+      @rx = []
+      if @ng > 1
+        r0 = @gT1[1] + R['Gat_d'] + head
+        @rx = (0...@ng).map { |k| r0 + k * p }
+      end
+      right = [@low_x1, @rx.empty? ? @uend : @rx.last + head].max
+      self.width = right + band
+      # the crossing lines at the VDD line: each ntap piece between two of them keeps Act.d
+      # (and so pSD.g), so S and sb jog out from their gates to one crossing pitch from x_m
+      piece = snap_up(R['Act_d'] / T['taps']['height'], R['grid'])
+      cp = l + 2 * R['Gat_d'] + piece
+      @cs = xm - cp
+      @cb = xm + cp
+      chk(@cs - l / 2 - @gA0[1] >= R['Gat_b'] - eps, 'S crossing closer than Gat.b to the A0 gate')
+      chk(@gA1[0] - (@cb + l / 2) >= R['Gat_b'] - eps, 'sb crossing closer than Gat.b to the A1 gate')
+      # the jogs: between the P rows' top and the ntap, Gat.d from both
+      @yj = D['p_y1'] + R['Gat_d']
+      chk(MID - T['taps']['height'] / 2 - R['Gat_d'] - (@yj + l) >= -eps, 'no room for the crossing jogs')
+      vdd_cross(@cs, l)
+      vdd_cross(xm, l)
+      vdd_cross(@cb, l)
+    end
+
+    # a crossing (cell coordinates): gate line g from y0 up to the lower jog, the line at xc across
+    # the VDD line, the mirrored jog back to g and on to y1
+    def crossing(g, xc, y0, y1, tag)
+      l = @l
+      ya = @yj
+      yb = H - @yj
+      box('GatPoly', g[0], y0, g[1], ya + l, tag: tag)
+      box('GatPoly', [g[0], xc - l / 2].min, ya, [g[1], xc + l / 2].max, ya + l, tag: tag)
+      box('GatPoly', xc - l / 2, ya, xc + l / 2, yb, tag: tag)
+      box('GatPoly', [g[0], xc - l / 2].min, yb - l, [g[1], xc + l / 2].max, yb, tag: tag)
+      box('GatPoly', g[0], yb - l, g[1], y1, tag: tag)
     end
 
     def routing
       lower
       upper
-      cross
+    end
+
+    # contacts of one diffusion strip and their Metal1; returns the Metal1 [y0, y1] (half-local)
+    def strip(half, kind, x, y0, y1, net, name, n: nil, narrow: true)
+      c = R['Cnt_a'] / 2
+      ys = cont_ys(kind, y0, y1, n ? { n: n } : {})
+      ys.each { |yc| hbox('Cont', half, x - c, yc - c, x + c, yc + c, tag: "cont:#{net}:#{name}") }
+      my0 = ys.min - c - R['M1_c1']
+      my1 = ys.max + c + R['M1_c1']
+      mw = narrow ? c : D['strip_w'] / 2
+      hbox('Metal1', half, x - mw, my0, x + mw, my1)
+      [my0, my1]
+    end
+
+    # a poly pad with its Cont (centre x, y half-local) and its Metal1; returns the Metal1 [y0, y1]
+    def pad(half, x, y, net)
+      pd = D['pad'] / 2
+      c = R['Cnt_a'] / 2
+      hbox('GatPoly', half, x - pd, y - pd, x + pd, y + pd)
+      hbox('Cont', half, x - c, y - c, x + c, y + c, tag: "cont:#{net}:pad")
+      m = c + R['M1_c1']
+      hbox('Metal1', half, x - D['strip_w'] / 2, y - m, x + D['strip_w'] / 2, y + m)
+      [y - m, y + m]
+    end
+
+    def poly(half, x0, y0, x1, y1, tag: nil)
+      hbox('GatPoly', half, x0, y0, x1, y1, tag: tag)
     end
 
     def lower
       lo = :lower
-      d = @dv
-      yp = via_low
+      l = @l
+      xm = @xm
+      c = R['Cnt_a'] / 2
+      pd = D['pad'] / 2
+      nb = D['n_y0']
+      nt = nb + @wn
+      pt = D['p_y1']
+      pb = pt - @wp
+      cap = R['Gat_c']
+      # Activ: N one island, P two
+      hbox('Activ', lo, @low_x0, nb, @low_x1, nt, tag: 'activ:LN')
+      hbox('Activ', lo, @low_x0, pb, @p[2] + head, pt, tag: 'activ:LPL')
+      hbox('Activ', lo, @q[0] - head, pb, @low_x1, pt, tag: 'activ:LPR')
+      # strips
+      n_ = {}
+      p_ = {}
+      [[@p[0], 'VSS'], [@p[1], 'a0b'], [xm, 'm'], [@q[1], 'a1b'], [@q[2], 'VSS']].each do |x, net|
+        n_[x] = strip(lo, :n, x, nb, nt, net, 'LN', narrow: net != 'VSS')
+      end
+      [[@p[0], 'VDD'], [@p[1], 'a0b'], [@p[2], 'm'], [@q[0], 'm'], [@q[1], 'a1b'], [@q[2], 'VDD']].each do |x, net|
+        p_[x] = strip(lo, :p, x, pb, pt, net, 'LP', narrow: net != 'VDD')
+      end
+      [@p[0], @q[2]].each do |x|
+        v1(lo, x, 0.0, n_[x][1])
+        v1(lo, x, p_[x][0], MID)
+      end
+      v1(lo, @p[1], n_[@p[1]][0], p_[@p[1]][1], narrow: true, tag: 'wire:a0b')
+      v1(lo, @q[1], n_[@q[1]][0], p_[@q[1]][1], narrow: true, tag: 'wire:a1b')
+      # m: the P strips joined by a bar at their lowest contact, the N strip's riser up to it,
+      # the m crossing's pad on the riser
+      yb0 = p_[@p[2]][0]
+      hbox('Metal1', lo, @p[2] - c, yb0, @q[0] + c, yb0 + D['strip_w'], tag: 'wire:m')
+      v1(lo, xm, n_[xm][0], yb0 + D['strip_w'], narrow: true, tag: 'wire:m')
+      ymp = pb - R['Cnt_e'] - c
+      pad(lo, xm, ymp, 'm')
+      # A0 / A1 gates N to P, pads at the pin columns
+      yin = (trk(0) + trk(1)) / 2
       pin_lo = trk(0) - land
       pin_hi = trk(1) + land
-      @n1 = row(:n, lo, @s0, @wn, @l, %w[A0 sb], %w[VSS a0b m], name: 'I0N',
-                cont: { 1 => { narrow: true }, 2 => { narrow: true } })
-      @p1 = row(:p, lo, @s0, @wp, @l, %w[A0 S], %w[VDD a0b m], name: 'I0P',
-                cont: { 1 => { narrow: true }, 2 => { narrow: true } })
-      @ns = row(:n, lo, @s3, d['MNS'][:w], @l, ['S'], %w[sb VSS], name: 'SN', cont: { 0 => { narrow: true } })
-      @ps = row(:p, lo, @s3, d['MPS'][:w], @l, ['S'], %w[sb VDD], name: 'SP', cont: { 0 => { narrow: true } })
-      join_gate(@n1, @p1, 0)
-      join_gate(@ns, @ps, 0)
-      rail_strip(@n1, @x[0], @n1.m1[0]); rail_strip(@p1, @x[0], @p1.m1[0])
-      rail_strip(@ns, @s4, @ns.m1[1]); rail_strip(@ps, @s4, @ps.m1[1])
-      v1(lo, @x[1], @n1.m1[1][0], @p1.m1[1][1], narrow: true, tag: 'wire:a0b')
-      v1(lo, @x[2], @n1.m1[2][0], @p1.m1[2][1], narrow: true, tag: 'wire:m')
-      v1(lo, @s3, @ns.m1[0][0], @ps.m1[0][1], narrow: true, tag: 'wire:sb')
-      # A0: pad at the row end, pin
-      cpad(@n1, 0, @pinx, yp, 'A0')
-      v1(lo, @pinx, pin_lo, pin_hi); hpin(lo, 'A0', @pinx, pin_lo, pin_hi)
-      # TG0 N gate (sb): outer pad in the gap column, bridged to the sb riser
-      ylo = @n1.y1 + R['Cnt_e'] + R['Cnt_a'] / 2
-      ysb = cpad(@n1, 1, @pc, ylo, 'sb')
-      hbox('Metal1', lo, @pc, ysb[0], @s3, ysb[0] + D['strip_w'], tag: 'wire:sb')
-      # TG0 P gate (S): a poly bridge at the inner pad height to the select inverter's gate
-      _, a, b = @p1.gates[1]
-      _, c, e = @ns.gates[0]
-      yhi = @p1.y0 - R['Cnt_e'] - R['Cnt_a'] / 2
-      hbox('GatPoly', lo, a, yhi - @l / 2, e, yhi + @l / 2)
-      hbox('GatPoly', lo, a, yhi - @l / 2, b, @p1.y0)
-      # S: pad at the select inverter's row end, pin, Metal2 up from the pad
-      cpad(@ns, 0, @spin, yp, 'S')
-      v1(lo, @spin, pin_lo, pin_hi); hpin(lo, 'S', @spin, pin_lo, pin_hi)
-      hvia(lo, @spin, trk(1))
-      # m and sb to Metal2 on their P strips
-      @ym = trk(3)
-      hvia(lo, @x[2], @ym)
-      hvia(lo, @s3, @ym, dir: :h)
-      @yp = yp
+      [[@gA0, 'A0', :left], [@gA1, 'A1', :right]].each do |g, net, side|
+        poly(lo, g[0], nb - cap, g[1], pt + cap, tag: "gate:#{net}")
+        gc = (g[0] + g[1]) / 2
+        x = side == :left ? (gc / grid + eps).floor * grid : (gc / grid - eps).ceil * grid
+        chk((x - gc).abs <= pd + l / 2 + eps, "#{net} pad column #{x} off its gate")
+        pad(lo, x, yin, net)
+        poly(lo, [x - pd, g[0]].min, yin - pd, [x + pd, g[1]].max, yin + pd)
+        v1(lo, x, pin_lo, pin_hi)
+        hpin(lo, net, x, pin_lo, pin_hi)
+      end
+      # sb: pad L on MNT0's gate (N stub), pad R on MPT1's gate (P part of the sb crossing),
+      # joined by Metal2 on the lowest track
+      xl = xm - 0.4
+      xr = xm + 0.4
+      yl = nt + R['Cnt_e'] + c
+      ytr = trk(0)
+      poly(lo, @gT0[0], nb - cap, @gT0[1], yl + pd)
+      pad(lo, xl, yl, 'sb')
+      poly(lo, @gT0[0], yl - pd, xl + pd, yl + pd)
+      v1(lo, xl, yl - c - R['M1_c1'], ytr + land, tag: 'wire:sb')
+      hvia(lo, xl, ytr, dir: :h)
+      pad(lo, xr, ytr, 'sb')
+      poly(lo, xr - pd, ytr - pd, @gT1[1], ytr + pd)
+      v1(lo, xr, ytr - land, ytr - land + min_m1_len, tag: 'wire:sb')
+      hvia(lo, xr, ytr, dir: :h)
+      m2row(ytr, xl, xr, tag: 'm2:sb')
+      # S: MPT0's gate down to a bar above pad L, a step on the m line, a bar below pad R to
+      # MNT1's gate
+      ys1 = yl + pd + R['Gat_b']
+      ys2 = ytr - pd - R['Gat_b']
+      chk(ys2 - l >= nt + R['Gat_d'] - eps, 'S poly below the sb pad closer than Gat.d to the N row')
+      chk(ymp - pd - (ys1 + l) >= R['Gat_b'] - eps, 'S poly closer than Gat.b to the m pad')
+      chk(xl + pd + R['Gat_b'] <= xm - l / 2 + eps, 'S step closer than Gat.b to pad L')
+      poly(lo, @gT0[0], ys1, xm + l / 2, ys1 + l, tag: 'poly:S')
+      poly(lo, xm - l / 2, ys2 - l, xm + l / 2, ys1 + l, tag: 'poly:S')
+      poly(lo, xm - l / 2, ys2 - l, @gT1[1], ys2, tag: 'poly:S')
+      poly(lo, @gT1[0], nb - cap, @gT1[1], ys2)
+      # the crossings (cell coordinates): S from the bar above pad L to the upper N row's end
+      # cap; m from its pad to the upper N row's end cap; sb from pad R to the upper sb pad
+      crossing(@gT0, @cs, ys1, H - (nb - cap), 'cross:S')
+      box('GatPoly', xm - l / 2, ymp - pd, xm + l / 2, H - (nb - cap), tag: 'cross:m')
+      @ysbu = (pt - @wpo) - R['Cnt_e'] - c          # upper sb pad centre (half-local)
+      crossing(@gT1, @cb, ytr - pd, H - (@ysbu - pd), 'cross:sb')
     end
 
     def upper
       up = :upper
-      d = @dv
-      @n2 = row(:n, up, @s0, @wn, @l, %w[A1 S], %w[VSS a1b m], name: 'I1N',
-                cont: { 1 => { narrow: true }, 2 => { narrow: true } })
-      @p2 = row(:p, up, @s0, @wp, @l, %w[A1 sb], %w[VDD a1b m], name: 'I1P',
-                cont: { 1 => { narrow: true }, 2 => { narrow: true } })
-      join_gate(@n2, @p2, 0)
-      rail_strip(@n2, @x[0], @n2.m1[0]); rail_strip(@p2, @x[0], @p2.m1[0])
-      v1(up, @x[1], @n2.m1[1][0], @p2.m1[1][1], narrow: true, tag: 'wire:a1b')
-      v1(up, @x[2], @n2.m1[2][0], @p2.m1[2][1], narrow: true, tag: 'wire:m')
-      pin_lo = trk(0) - land
-      pin_hi = trk(1) + land
-      cpad(@n2, 0, @pinx, @yp, 'A1')
-      v1(up, @pinx, pin_lo, pin_hi); hpin(up, 'A1', @pinx, pin_lo, pin_hi)
-      # TG1 pads in one column: S (N gate) outer, Metal1 up to the lowest Via1; sb (P gate)
-      # inner, its Via1 one Metal2 space above
-      ylo = @n2.y1 + R['Cnt_e'] + R['Cnt_a'] / 2
-      ys = cpad(@n2, 1, @pc, ylo, 'S')
-      v1(up, @pc, ys[0], @yp + land)
-      hvia(up, @pc, @yp)
-      @ysbv = @yp + 2 * land + R['M2_b']
-      ysbc = @ysbv - land + R['M1_c1'] + R['Cnt_a'] / 2
-      ysbc = [ysbc, @p2.y0 - R['Cnt_e'] - R['Cnt_a'] / 2].min
-      ysb = cpad(@p2, 1, @pc, ysbc, 'sb')
-      hvia(up, @pc, @ysbv)
-      # M1.d: the inner pad and its landing widen away from the m riser
-      wa = snap_up(R['M1_d'] / (2 * land), R['grid']) + R['grid']
-      hbox('Metal1', up, @pc - D['strip_w'] / 2, @ysbv - land, @pc - D['strip_w'] / 2 + wa, @ysbv + land)
-      # output inverter: VSS m X m VSS ...
-      nd = (0..@ng).map { |i| i.even? ? 'VSS' : 'X' }
-      @on = row(:n, up, @u3, d['MNO'][:w] / @ng, @l, ['m'] * @ng, nd, name: 'ON', lead: @lead,
-                cont: nd.each_index.to_h { |i| [i, i.zero? ? { n: 1 } : {}] })
-      @op = row(:p, up, @u3, d['MPO'][:w] / @ng, @l, ['m'] * @ng, nd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'OP',
-                lead: @lead,
-                cont: nd.each_index.to_h { |i| [i, i.zero? ? { n: 1 } : (nd[i] == 'VSS' ? { n: 2 } : {})] })
-      @ng.times { |gi| join_gate(@on, @op, gi) }
-      xs = []
-      @ox.each_with_index do |x, i|
-        if nd[i] == 'X'
-          v1(up, x, @on.m1[i][0], @op.m1[i][1], tag: i == 1 ? 'wire:X' : nil)
-          xs << x
-        else
-          rail_strip(@on, x, @on.m1[i]); rail_strip(@op, x, @op.m1[i])
-        end
-      end
-      # X pin: on the grid column at or left of the first X strip, in the channel (tracks
-      # trk(0), trk(1)) where the rail strip beside it has no Metal1
-      v1(up, @xpin, pin_lo, pin_hi)
-      hbox('Metal1', up, @xpin, pin_lo, @xo, pin_hi)
-      hpin(up, 'X', @xpin, pin_lo, pin_hi)
-      h1(up, trk(1), xs.first - D['strip_w'] / 2, xs.last + D['strip_w'] / 2, tag: 'wire:X') if xs.size > 1
-      # m: a Cont on poly under the TG1 m riser, between TG1's split gate pads, and a poly wire
-      # at that height under the pad column to every output gate
-      ymp = @yp
-      pd = D['pad'] / 2
+      l = @l
+      xm = @xm
       c = R['Cnt_a'] / 2
-      hbox('GatPoly', up, @x[2] - pd, ymp - pd, @on.gates.last[2], ymp + pd)
-      hbox('Cont', up, @x[2] - c, ymp - c, @x[2] + c, ymp + c, tag: 'cont:m:pad')
-      # the TG1 m strip's Via1 (Metal2 from the lower m strip) on its P contacts
+      pd = D['pad'] / 2
+      nb = D['n_y0']
+      pt = D['p_y1']
+      d = @dv
+      wns = d['MNS'][:w]
+      wps = d['MPS'][:w]
+      # left island: narrow (select) up to the step, output width past it
+      hbox('Activ', up, @usb - head, nb, @ustep, nb + wns, tag: 'activ:UN')
+      hbox('Activ', up, @ustep, nb, @uend, nb + @wno, tag: 'activ:UN')
+      hbox('Activ', up, @usb - head, pt - wps, @ustep, pt, tag: 'activ:UP')
+      hbox('Activ', up, @ustep, pt - @wpo, @uend, pt, tag: 'activ:UP')
+      nsb = strip(up, :n, @usb, nb, nb + wns, 'sb', 'UN')
+      psb = strip(up, :p, @usb, pt - wps, pt, 'sb', 'UP')
+      v1(up, @usb, nsb[0], psb[1], narrow: true, tag: 'wire:sb')
+      nr = strip(up, :n, @urail, nb, nb + wns, 'VSS', 'UN', n: 1, narrow: false)
+      pr = strip(up, :p, @urail, pt - wps, pt, 'VDD', 'UP', n: 1, narrow: false)
+      v1(up, @urail, 0.0, nr[1])
+      v1(up, @urail, pr[0], MID)
+      nx = strip(up, :n, @ux, nb, nb + @wno, 'X', 'UN', narrow: false)
+      px = strip(up, :p, @ux, pt - @wpo, pt, 'X', 'UP', narrow: false)
+      v1(up, @ux, nx[0], px[1], tag: 'wire:X')
+      # S pad left of the m line, the S pin on the grid column right of it
+      ysp = trk(0)
+      xsp = xm - 0.4
+      pad(up, xsp, ysp, 'S')
+      poly(up, @gT0[0], ysp - pd, xsp + pd, ysp + pd)
+      chk(xm - l / 2 - (xsp + pd) >= R['Gat_b'] - eps, 'S pad closer than Gat.b to the m gate')
+      spin = snap_up(xsp, grid)
+      h1(up, ysp, xsp, spin)
+      s_lo = trk(0) - land
+      s_hi = trk(2) + land
+      chk(pr[0] - s_hi >= R['M1_b'] - eps, 'S pin closer than M1.b to the rail strip')
+      v1(up, spin, s_lo, s_hi)
+      hpin(up, 'S', spin, s_lo, s_hi)
+      # X pin on the grid column at or left of the X strip
+      xpin = ((@ux + eps) / grid).floor * grid
+      x_lo = trk(0) - land
+      x_hi = trk(3) + land
+      chk(xpin - D['strip_w'] / 2 - (spin + D['strip_w'] / 2) >= R['M1_b'] - eps, 'X pin closer than M1.b to the S pin')
+      hbox('Metal1', up, xpin - D['strip_w'] / 2, x_lo, @ux, x_hi)
+      hpin(up, 'X', xpin, x_lo, x_hi)
+      # sb pad right of the X strip under the P row, Metal2 on the lowest track to the sb riser
+      xsb = @ux + D['strip_w'] / 2 + R['M1_b'] + D['strip_w'] / 2
+      xsb = [xsb, @uend + R['Cnt_e'] + c].max
+      xsb = snap_up(xsb, R['grid'])
+      ysb = @ysbu
+      pad(up, xsb, ysb, 'sb')
+      poly(up, @gT1[0], ysb - pd, xsb + pd, ysb + pd)
+      v1(up, xsb, trk(0) - land, ysb + c + R['M1_c1'], tag: 'wire:sb')
+      hvia(up, xsb, trk(0), dir: :h)
+      hvia(up, @usb, trk(0), dir: :h)
+      m2row(H - trk(0), @usb, xsb, tag: 'm2:sb')
+      @xsb = xsb
+      outputs unless @rx.empty?
     end
 
-    # Metal2 across the VDD line (cell coordinates)
-    def cross
-      ym_lo = @ym
-      ym_up = H - trk(3)
-      # m: lower m strip -> upper m strip
-      m2col(@x[2], ym_lo, ym_up, tag: 'm2:m')
-      via(@x[2], ym_up, dir: :v)
-      # sb: lower sb strip -> jog -> upper inner pad
-      yj = H - trk(2)
-      ysb = H - @ysbv
-      m2col(@s3, ym_lo, yj, tag: 'm2:sb')
-      m2row(yj, @pc, @s3, tag: 'm2:sb')
-      m2col(@pc, yj, ysb, tag: 'm2:sb')
-      # S: lower pin -> along its top track -> a column left of the m column, clear of the A1
-      # pin's track landings -> the upper outer pad from the left (the X pin keeps its tracks)
-      keep = R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] + R['M2_a'] / 2
-      xs = @pinx + keep
-      raise "#{@name}: no Metal2 column for S between A1 and m" if xs > @x[2] - R['M2_a'] / 2 - R['M2_b'] - R['M2_a'] / 2 + 1e-9
-      yr = trk(1)
-      ys = H - @yp
-      m2row(yr, xs, @spin, tag: 'm2:S')
-      m2col(xs, yr, ys, tag: 'm2:S')
-      m2row(ys, xs, @pc, tag: 'm2:S')
+    # output fingers 2..ng: one island right of the sb crossing; m by poly, X by a Metal1 bar,
+    # both in the upper channel under the sb pad
+    def outputs
+      up = :upper
+      l = @l
+      nb = D['n_y0']
+      pt = D['p_y1']
+      cap = R['Gat_c']
+      cg = R['Cnt_a'] / 2 + R['Cnt_f']
+      hbox('Activ', up, @rx.first - head, nb, @rx.last + head, nb + @wno, tag: 'activ:ON')
+      hbox('Activ', up, @rx.first - head, pt - @wpo, @rx.last + head, pt, tag: 'activ:OP')
+      xs = [@ux]
+      @rx.each_with_index do |x, k|
+        if k.even?
+          n = strip(up, :n, x, nb, nb + @wno, 'VSS', 'ON', n: 1, narrow: false)
+          pr = strip(up, :p, x, pt - @wpo, pt, 'VDD', 'OP', narrow: false)
+          v1(up, x, 0.0, n[1])
+          v1(up, x, pr[0], MID)
+        else
+          n = strip(up, :n, x, nb, nb + @wno, 'X', 'ON', narrow: false)
+          pr = strip(up, :p, x, pt - @wpo, pt, 'X', 'OP', narrow: false)
+          v1(up, x, n[0], pr[1], tag: 'wire:X')
+          xs << x
+        end
+        next if k == @rx.size - 1
+        a = x + cg
+        poly(up, a, nb - cap, a + l, pt + cap, tag: 'gate:MO')
+      end
+      # m: poly from the m gate under the X strips to every finger's gate
+      ym0 = nb + @wno + R['Gat_d']
+      poly(up, @xm - l / 2, ym0, @rx[-2] + cg + l, ym0 + l, tag: 'poly:m')
+      # X: a bar between the N row and the sb pad's Metal1
+      ysbm = trk(0) - land
+      yb1 = ysbm - R['M1_b']
+      vss_top = nb + R['Cnt_c'] + R['Cnt_a'] + R['M1_c1']     # a one-contact VSS strip's Metal1
+      chk(yb1 - D['strip_w'] - vss_top >= R['M1_b'] - eps, 'X bar closer than M1.b to the VSS strips')
+      hbox('Metal1', up, xs.first - D['strip_w'] / 2, yb1 - D['strip_w'], xs.last + D['strip_w'] / 2, yb1, tag: 'wire:X')
     end
   end
 
