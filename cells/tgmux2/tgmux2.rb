@@ -1,29 +1,37 @@
 # romux_tgmux2_<drive>: X = S ? A1 : A0 with two CMOS transmission gates.
 #
-# Nets cross the VDD line in GatPoly only (tech/template.yaml rail_bands): three vertical poly
-# lines, each registered with vdd_cross so the ntap is cut around it.
+# Nets cross the VDD line in GatPoly only (tech/template.yaml rail_bands): three poly lines, each
+# registered with vdd_cross so the ntap is cut around it. No Metal2 or Via1 lies in a rail band;
+# the two Metal2 jumpers sit on the track nearest each half's VSS rail.
 #
-# Lower half: both input inverters and both TGs. The N row is one island; the P row is two
-# islands with the m crossing's poly in the gap between them (x_m):
-#   N: VSS -A0- a0b -sb- m -S- a1b -A1- VSS           (the m strip at x_m, gates aligned with P)
+# Lower half: both input inverters and both TGs. The N row is one island; the P row is two islands
+# with the m crossing's poly line (x_m) in the gap between them:
+#   N: VSS -A0- a0b -sb- m -S- a1b -A1- VSS      (one m strip at x_m, its diffusion wide)
 #   P: VDD -A0- a0b -S- m ]  [ m -sb- a1b -A1- VDD
-# A0 and A1 gates run from N to P, pads and pins at grid columns beside the row ends.
-# Upper half: the select inverter and the output inverter share their rail strip (the Activ
-# steps to the output width past it), the output gate on the m crossing line:
+# The N row's other strips and its gates share the P islands' x; the A0 and A1 gates run from N to
+# P, their pads and pins on the grid columns beside the row ends. x_m is placed so the lower rows
+# keep the side-edge band (template_check edge_rules) clear.
+# Upper half: the select inverter and the first output finger share their rail strip; the Activ
+# steps to the output width past that strip's contact:
 #   N: sb -S- VSS -m- X   [ VSS -m- X -m- VSS ... ]
 #   P: sb -S- VDD -m- X   [ VDD -m- X -m- VDD ... ]
-# (bracketed: the output's further fingers, ng_out > 1, an island right of the sb crossing).
-# Crossings: S is one poly line, the select inverter's gate run on through the VDD line into
-# MPT0's gate; sb runs up from MPT1's gate past the end of the upper P island to a pad in the
-# upper channel; m is the output gate run down between the lower P islands to a pad (its only
-# Cont, tagged cont:m:pad) on the Metal1 that joins the three m strips.
-# Lower channel: TG0's N gate (sb) and TG1's N gate (S) are the other way round from their P
-# gates. S goes by poly from MPT0's gate down, under the m riser, to MNT1's gate; sb goes by a
-# Metal2 jumper on the lowest track from a pad on MPT1's gate to a pad on MNT0's gate.
-# Upper channel: the sb pad reaches the select inverter's sb riser by a Metal2 jumper on the
-# track nearest the top VSS rail; the S pin is the grid column right of the S gate's pad; the X
-# pin the grid column at the first X strip; further output fingers take m by a poly wire and
-# X by a Metal1 bar, both under the sb pad.
+# (bracketed: output fingers 2..ng_out, one island right of the sb poly line).
+# Crossings: S is the select inverter's gate run on through the VDD line into MPT0's gate; sb runs
+# up from MPT1's gate past the end of the upper left island to a pad in the upper channel; m is
+# the output gate run down between the lower P islands to a pad (the only Cont on m's poly, tagged
+# cont:m:pad) on the Metal1 that joins the three m strips. An ntap piece between two crossings
+# needs Act.d, so S and sb jog sideways (between the P rows and the ntap, Gat.d from both) to
+# cross the ntap one crossing pitch (l + 2 Gat.d + that piece) from x_m, and jog back.
+# Lower channel: TG0's N gate is sb and TG1's is S, the other way round from their P gates. S goes
+# by poly from MPT0's gate down to a bar, a step on the m line and a bar under the m riser to
+# MNT1's gate; sb by a Metal2 jumper on the lowest track from a pad on MPT1's gate (right of the m
+# riser) to a pad on MNT0's gate (left of it).
+# Upper channel: the sb pad reaches the select inverter's sb riser by a Metal2 jumper on the track
+# nearest the top VSS rail; the S pin is the grid column right of the S gate's pad, spanning the
+# three tracks nearest the rail, its router access on the second and third (the jumper takes the
+# first; the shared rail strip's P side keeps one contact to leave the pin room); the X pin is the grid column at or left of the
+# first X strip. Output fingers 2..ng_out take m by a poly wire and X by a Metal1 bar, both
+# between the N row and the sb pad.
 require_relative '../../layout/lib/romux_compact_mux2'
 
 module Romux
@@ -74,6 +82,13 @@ module Romux
       @gT0 = [@p[1] + cg, @p[1] + cg + l]
       @gT1 = [@q[0] + cg, @q[0] + cg + l]
       @gA1 = [@q[1] + cg, @q[1] + cg + l]
+      # pad column between the a0b (or upper sb) riser and the m line, mirrored right of x_m
+      sw = D['strip_w'] / 2
+      c = R['Cnt_a'] / 2
+      far = xm - (@p[1] + c + R['M1_b'] + sw)
+      near = c + R['M1_b'] + sw
+      @pcol = snap_up((far + near) / 2, R['grid'])
+      chk(@pcol <= far + eps && @pcol >= near - eps, 'no pad column between the a0b and m risers')
       @low_x0 = @p[0] - head
       @low_x1 = @q[2] + head
       # upper left island: sb strip (x of a0b), S gate (gT0), shared rail strip, m gate (x_m), X
@@ -208,8 +223,8 @@ module Romux
       end
       # sb: pad L on MNT0's gate (N stub), pad R on MPT1's gate (P part of the sb crossing),
       # joined by Metal2 on the lowest track
-      xl = xm - 0.4
-      xr = xm + 0.4
+      xl = xm - @pcol
+      xr = xm + @pcol
       yl = nt + R['Cnt_e'] + c
       ytr = trk(0)
       poly(lo, @gT0[0], nb - cap, @gT0[1], yl + pd)
@@ -269,7 +284,7 @@ module Romux
       v1(up, @ux, nx[0], px[1], tag: 'wire:X')
       # S pad left of the m line, the S pin on the grid column right of it
       ysp = trk(0)
-      xsp = xm - 0.4
+      xsp = xm - @pcol
       pad(up, xsp, ysp, 'S')
       poly(up, @gT0[0], ysp - pd, xsp + pd, ysp + pd)
       chk(xm - l / 2 - (xsp + pd) >= R['Gat_b'] - eps, 'S pad closer than Gat.b to the m gate')
