@@ -14,7 +14,7 @@
 #   pin_off     pin PIN's Metal1, pin box and label moved right by one grid step (off the x grid)
 #   band_<layer>_<rail>_<y>_in   a box of a rail_bands layer one grid step inside that rail's band
 #   band_<layer>_<rail>_<y>_edge the same box with its edge on the band's edge (the band check passes)
-#   tie_<rail>_<y>  one grid step of that rail's tap Activ cut out at the cell's middle (no poly there)
+#   tie_<rail>_<y>  one grid step of that rail's tap Activ cut out, in its widest piece away from GatPoly
 #   pin_blocked a Metal2 bar across PIN on every metal2 track but one (no Via1 room there)
 require_relative '../../layout/lib/romux_layout'
 
@@ -87,10 +87,16 @@ T['rails'].reject { |k, _| k == 'width' }.each do |net, ys|
         end
       end
     end
-    # the tap under that rail cut by one grid step at the cell's middle (no poly crosses there)
+    # the tap under that rail cut by one grid step at the middle of its widest piece away from
+    # any GatPoly (a cut beside a poly crossing the VDD line is allowed)
     c = copy.call("tie_#{net}_#{y}")
     th = T['taps']['height'] / 2.0
-    replace.call(c, 'Activ', region.call(c, 'Activ') - RBA::Region.new(dbox.call(xm, y - th - g, xm + g, y + th + g)))
+    tap = region.call(c, 'Activ') & RBA::Region.new(dbox.call(0, y - th, w, y + th))
+    free = tap - region.call(c, 'GatPoly').sized(((R['Gat_d'] + 2 * g) / ly.dbu).round, 0)
+    raise "template_cases: no tap Activ under the #{net} rail at y=#{y} in #{$cell}" if free.is_empty?
+    piece = free.each.max_by { |p| p.bbox.width }.bbox
+    xc = ((piece.left + piece.right) / 2.0 * ly.dbu / g).round * g
+    replace.call(c, 'Activ', region.call(c, 'Activ') - RBA::Region.new(dbox.call(xc, y - th - g, xc + g, y + th + g)))
   end
 end
 
