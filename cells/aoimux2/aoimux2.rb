@@ -101,7 +101,7 @@ module Romux
     end
 
     def placement
-      m2p = R['M2_a'] + R['M2_b']
+      raise "#{@name}: split output fingers of a forced stack are not drawn" if stacked?
       nd = aoi_diffs(['VSS', :open, 'y', :open, 'VSS'])
       xs = row_xs(0.0, @l, nd, cgap: cgap)
       off = ->(i) { xs[main(i)] }
@@ -110,10 +110,9 @@ module Romux
       # first grid column that allows it with the row's left end clear of the cell edge
       lo_off = gr.(k - 1) + @l + R['Gat_b'] + D['pad'] / 2
       hi_off = off.(2) - narrow_gap
-      s0min = [head + [edge_clear, edge_band].max, R['M2_b'] / 2 + R['M2_a'] / 2 + m2p - off.(1)].max
+      @s0 = head + [edge_clear, edge_band].max
       # the A0 pad may sit right of its pin column (pad and pin Metal1 overlap by at least half
       # a strip), so the pin keeps the grid while the row keeps the edge band clear
-      @s0 = s0min
       @a0x = snap_up(@s0 + lo_off - D['strip_w'] / 2, grid)
       @s0 = [@s0, @a0x - hi_off].max
       @a0p = [@a0x, @s0 + lo_off].max
@@ -121,44 +120,59 @@ module Romux
       @lxall = xs.map { |x| x + @s0 }
       @lx = (0..4).map { |i| @lxall[main(i)] }
       @gxl = ->(gi) { gr.(gi) + @s0 }
-      @sbv = @lx[1] - m2p                       # sb Metal2 column
-      csb = (@gxl.(0) + @gxl.(k - 1) + @l) / 2
-      @sbx = [@a0p - D['pad'] - R['Gat_b'], @a0x - D['strip_w'] - R['M1_b'], csb].min
+      gc = ->(gi) { @gxl.(gi) + @l / 2 }
+      # inner pad beside the y riser; its pin the first grid column right of it; the outer pad
+      # (its pin on it) a pad and a poly space right of the inner pad, clear of the inner pin
       @a1x = @lx[2] + narrow_gap
-      @sx = snap_up([@a1x + D['pad'] + R['Gat_b'], @gxl.(3 * k - 1) + @l + R['Gat_b'] + D['pad'] / 2].max, grid)
-      # upper: the A1 pin on the first grid column, the select inverter's sb strip one
-      # Metal1 space right of it; the output inverter's first X strip on the grid
-      @a1pin = grid
-      u0min = @a1pin + D['strip_w'] + R['M1_b']
+      @inpin = snap_up(@a1x, grid)
+      @sx = snap_up([@a1x + D['pad'] + R['Gat_b'], @gxl.(3 * k - 1) + @l + R['Gat_b'] + D['pad'] / 2,
+                     @inpin + D['strip_w'] + R['M1_b']].max, grid)
+      # ---- upper half: the select inverter's gates continue the lower S gates across the VDD
+      # line; the output inverter shares the select inverter's rail strip (a stepped
+      # diffusion: the select rows are the narrower, so that strip keeps Gat_d + Cnt_c from S)
+      @sgi = s_inner? ? gis(2) : gis(3)
+      @cgs = [sgap, R['Gat_d'] + R['Cnt_c']].max
       @sd = ['sb'] + [nil] * (k - 1) + ['VSS']
-      su = row_xs(0.0, @l, @sd, cgap: sgap)
-      gap = 2 * head + R['Act_b']
-      # output fingers: X and rail strips alternate, a rail strip last (the y pad beyond it)
-      if stacked?
-        # split output fingers share their series nodes: X -y- no -y- VSS -y- no -y- X ...,
-        # the no (po) strips joined by a channel bar over the rail strip between them
-        @od = (0..2 * @ng).map { |i| %w[X no VSS no][i % 4] }
+      @sd = @sd.reverse unless s_inner?                # S outer: sb strip outermost
+      su = row_xs(0.0, @l, @sd, cgap: @cgs)
+      @u0 = @gxl.(@sgi.first) - (R['Cnt_a'] + 2 * @cgs) / 2
+      @u1 = @u0 + su.last
+      @usb, @uv = s_inner? ? [@u0, @u1] : [@u1, @u0]
+      main = (0..@ng).map { |f| (f + @ng).odd? ? 'X' : 'VSS' }
+      @od = main.each_with_index.flat_map { |n, i| i.zero? ? [n] : [nil] * (k - 1) + [n] }
+      # the output row on the far side of the rail strip from S: right of it (S inner), left
+      # of it (S outer, the select inverter then the outermost)
+      if s_inner?
+        @od = @od.reverse unless @od.first == 'VSS'
       else
-        main = (0..@ng).map { |f| (f + @ng).odd? ? 'X' : 'VSS' }
-        @od = main.each_with_index.flat_map { |n, i| i.zero? ? [n] : [nil] * (k - 1) + [n] }
+        @od = @od.reverse unless @od.last == 'VSS'
       end
       rx = row_xs(0.0, @l, @od)
-      ix = @od.index('X')
-      @xo = snap_up(u0min + su.last + gap + rx[ix], grid) - rx[ix]
-      @u0 = @xo - gap - su.last
-      @u1 = @u0 + su.last
+      @xo = s_inner? ? @uv : @uv - rx.last
       @ox = rx.map { |x| x + @xo }
-      @xpin = @ox[ix]
-      ends = @od.last == 'X' ? narrow_gap + R['Cnt_a'] / 2 + D['pad'] / 2 + R['Gat_b'] / 2 : head + edge_clear
-      self.width = [@lx[4] + head + edge_clear, @ox.last + ends].max
-      # y pad (upper) and y Metal2 column: the pad (on its gate's own poly) and the column's
-      # landings stay out of the edge band, which must read the same in both halves
-      @ypx = @width - edge_band - D['pad'] / 2
-      @svx = @ypx - m2p                                 # S Metal2 column
-      # S's Via1 beside A1's without M2.b (narrowest cell): S takes its Via1 on its pin and
-      # joins its column one track up, the y landing turned vertical to clear that jog
-      @s_jog = @svx - @a1x < 2 * (R['V1_a'] / 2 + R['M2_c1']) + R['M2_b'] - 1e-9
-      @spx = ((@xo - D['strip_w'] - R['M1_b']) / grid + 1e-9).floor * grid  # upper S pad
+      reg = ->(n) { n.nil? ? R['Gat_b'] : R['Cnt_a'] + 2 * R['Cnt_f'] }
+      @ogc = (0...@od.size - 1).map { |i| @ox[i] + reg.(@od[i]) / 2 + @l / 2 }   # output gate centres
+      # ---- the three crossings of the VDD line, all GatPoly: sb (the first sb gate run on up
+      # to a pad in the upper channel), S (a lower S gate run on into the select inverter) and
+      # y (a poly line right of the lower rows, from a pad at the y jog up to the output gates)
+      @xsb = gc.(gis(0).first)
+      @xs_cross = gc.(@sgi.first)
+      lend = @lxall.last + head                        # lower rows' right end
+      uend = [@ox.last, @u1].max + head                # upper rows' right end
+      ulft = [@ox.first, @u0].min - head
+      raise "#{@name}: the sb line meets the upper rows" if @xsb + @l / 2 + R['Gat_d'] > ulft + 1e-9
+      bound = lend + R['Gat_d'] + @l / 2
+      @ygate = s_inner? ? @ogc.index { |x| x >= bound - 1e-9 } : nil
+      @xy = @ygate ? @ogc[@ygate] : [bound, uend + R['Gat_d'] + @l / 2].max
+      # the lower y pad: its Cont Cnt_e (and its poly Gat_d) right of the lower rows, its Metal1
+      # a Metal1 space right of the outer pin
+      @ypadx = [@xy, lend + R['Cnt_e'] + R['Cnt_a'] / 2, @sx + D['strip_w'] + R['M1_b']].max
+      [@xsb, @xs_cross, @xy].each { |x| vdd_cross(x, @l) }
+      # S outer: the y line's upper pad a Metal1 space right of the sb riser
+      @uypadx = s_inner? ? @xy : [@xy, @usb + D['strip_w'] + R['M1_b']].max
+      self.width = [@uypadx + D['pad'] / 2 + edge_band, lend + [edge_clear, edge_band].max, uend + edge_band,
+                    @sx + D['pad'] / 2 + edge_band, @ypadx + D['pad'] / 2 + edge_band,
+                    @xy + @l / 2 + R['Gat_d'] + R['Act_a']].max
     end
 
     def routing
@@ -171,58 +185,70 @@ module Romux
       (j * k...(j + 1) * k).to_a
     end
 
+    # a gate pad on its own (a poly line's end): GatPoly square, Cont and Metal1, half-local
+    def ppad(half, x, y, net)
+      p = D['pad'] / 2
+      c = R['Cnt_a'] / 2
+      hbox('GatPoly', half, x - p, y - p, x + p, y + p)
+      hbox('Cont', half, x - c, y - c, x + c, y + c, tag: "cont:#{net}:pad")
+      m = c + R['M1_c1']
+      hbox('Metal1', half, x - D['strip_w'] / 2, y - m, x + D['strip_w'] / 2, y + m)
+    end
+
+    # a pad's Metal1 with a Via1 on it grown along the strip to M1.d
+    def m1_area(half, x, y)
+      v1(half, x, y - min_m1_len / 2, y + min_m1_len / 2)
+    end
+
     def lower
       lo = :lower
-      yp = via_low                                    # pad row / lowest Via1
+      yp = via_low                                    # pad row
       pin_lo = trk(0) - land
       pin_hi = trk(1) + land
       jy0 = pin_hi + R['M1_b']                        # y jog above the pins
       jy1 = jy0 + D['strip_w']
-      @yv2 = jy0 + land                               # Via1 row of the VDD and y P strips
+      @yv2 = jy0 + land                               # the y P strip's contact
       pn = aoi_diffs(['VSS', :open, 'y', :open, 'VSS'])
       pp = aoi_diffs(%w[p VDD p y p])
       top1 = { n: 1 }
+      top2 = k == 1 ? { n: 2 } : top1
       @n = row(:n, lo, @s0, @wn, @l, aoi_gates, pn, name: 'AN', cgap: cgap,
                cont: { main(2) => { narrow: true } })
       @p = row(:p, lo, @s0, @wp, @l, aoi_gates, pp, name: 'AP', cgap: cgap,
-               cont: { main(0) => (k == 1 ? { n: 2 } : top1), main(1) => { at: @yv2 }, main(2) => top1,
+               cont: { main(0) => top2, main(1) => top2, main(2) => top1,
                        main(3) => { at: @yv2 }, main(4) => top1 })
       aoi_gates.each_index { |gi| join_gate(@n, @p, gi) }
       [0, 4].each { |i| rail_strip(@n, @lx[i], @n.m1[main(i)]) }
-      # p: bar above the P row, M1.e under the VDD rail
-      bt = MID - T['rails']['width'] / 2 - R['M1_e']
-      [0, 2, 4].each { |i| v1(lo, @lx[i], @p.m1[main(i)][0], bt) }
-      h1(lo, bt - D['strip_w'] / 2, @lx[0] - D['strip_w'] / 2, @lx[4] + D['strip_w'] / 2, tag: 'wire:p')
-      # VDD strip by Metal2 from the rail
-      hvia(lo, @lx[1], @yv2)
-      v1(lo, @lx[1], @yv2 - land, @yv2 - land + min_m1_len)
-      m2col(@lx[1], @yv2, MID)
-      via(@lx[1], MID, dir: :v)
-      # y: narrow riser from the N strip, jog above the pins to the P strip and the y column
+      # the VDD strip straight up to the rail; p joined on Metal2 below the rail band, a
+      # Metal1 space above the y jog
+      rail_strip(@p, @lx[1], @p.m1[main(1)])
+      ypb = jy1 + R['M1_b'] + land
+      [0, 2, 4].each do |i|
+        v1(lo, @lx[i], ypb - land, [@p.m1[main(i)][1], ypb - land + min_m1_len].max)
+        hvia(lo, @lx[i], ypb, dir: :h)
+      end
+      m2row(ypb, @lx[0], @lx[4], tag: 'm2:p')
+      # y: narrow riser from the N strip, jog above the pins over the P strip to the y pad
       v1(lo, @lx[2], @n.m1[main(2)][0], jy1, narrow: true, tag: 'wire:y')
-      hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @ypx + D['strip_w'] / 2, jy1, tag: 'wire:y')
-      hvia(lo, @ypx, @yv2, dir: :v)
-      # pads
-      cpads(@n, gis(0), @sbx, yp, 'sb')
+      hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @ypadx + D['strip_w'] / 2, jy1, tag: 'wire:y')
+      @ypy = (jy0 + jy1) / 2
+      ppad(lo, @ypadx, @ypy, 'y')
+      hbox('GatPoly', lo, @xy - @l / 2, @ypy - D['pad'] / 2, @ypadx, @ypy + D['pad'] / 2) if @ypadx > @xy + 1e-9
+      # sb: its gates joined in the channel (no pad: the first runs on up to the upper half)
+      if k > 1
+        g0 = @n.gates[gis(0).first]
+        g1 = @n.gates[gis(0).last]
+        hbox('GatPoly', lo, g0[1], yp - @l / 2, g1[2], yp + @l / 2)
+      end
+      # pads and pins
       cpads(@n, gis(1), @a0p, yp, 'A0')
       cpads(@n, gis(2), @a1x, yp, inner)
       cpads(@n, gis(3), @sx, yp, outer)
       v1(lo, @a0x, pin_lo, pin_hi); hpin(lo, 'A0', @a0x, pin_lo, pin_hi)
       v1(lo, @sx, pin_lo, pin_hi); hpin(lo, outer, @sx, pin_lo, pin_hi)
-      hvia(lo, @sbv, yp)
-      hvia(lo, @a1x, yp)
-      if s_inner?
-        # S pin: the first grid column right of its pad, joined by a bar on the pad row
-        @s3pin = snap_up(@a1x, grid)
-        hbox('Metal1', lo, @a1x, yp - land, @s3pin, yp + land)
-        v1(lo, @s3pin, pin_lo, pin_hi); hpin(lo, 'S', @s3pin, pin_lo, pin_hi)
-      elsif @s_jog
-        hvia(lo, @sx, yp, dir: :v)
-      else
-        hvia(lo, @svx, yp)
-        hbox('Metal1', lo, @sx, yp - land, @svx, yp + land)
-      end
-      [@sbv, @a1x].each { |x| v1(lo, x, yp + land - min_m1_len, yp + land) }
+      # inner pin: the first grid column right of its pad, joined by a bar on the pad row
+      hbox('Metal1', lo, @a1x, yp - land, @inpin, yp + land)
+      v1(lo, @inpin, pin_lo, pin_hi); hpin(lo, inner, @inpin, pin_lo, pin_hi)
       @yp = yp
     end
 
@@ -230,18 +256,19 @@ module Romux
       up = :upper
       d = @dv
       sel, out = self.class::SEL, self.class::OUT
-      @sn = row(:n, up, @u0, d[sel[0]][:w], @l, ['S'] * k, @sd, name: 'SN', cgap: sgap)
-      @spr = row(:p, up, @u0, d[sel[1]][:w], @l, ['S'] * k, @sd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'SP', cgap: sgap)
+      @sn = row(:n, up, @u0, d[sel[0]][:w], @l, ['S'] * k, @sd, name: 'SN', cgap: @cgs)
+      @spr = row(:p, up, @u0, d[sel[1]][:w], @l, ['S'] * k, @sd.map { |n| n == 'VSS' ? 'VDD' : n }, name: 'SP', cgap: @cgs)
       og = ['y'] * (k * @ng)
       rails2 = @od.each_index.select { |i| @od[i] == 'VSS' }.to_h { |i| [i, { n: 2 }] }
-      rails1 = stacked? ? rails2.transform_values { { n: 1 } } : {}
-      @on = row(:n, up, @xo, d[out[0]][:w] / @ng, @l, og, @od, name: 'ON', cont: rails1)
-      @op = row(:p, up, @xo, d[out[1]][:w] / @ng, @l, og, @od.map { |n| { 'VSS' => 'VDD', 'no' => 'po' }[n] || n },
+      @on = row(:n, up, @xo, d[out[0]][:w] / @ng, @l, og, @od, name: 'ON')
+      @op = row(:p, up, @xo, d[out[1]][:w] / @ng, @l, og, @od.map { |n| n == 'VSS' ? 'VDD' : n },
                 name: 'OP', cont: rails2)
       k.times { |gi| join_gate(@sn, @spr, gi) }
       og.each_index { |gi| join_gate(@on, @op, gi) }
-      rail_strip(@sn, @u1, @sn.m1[@sd.size - 1]); rail_strip(@spr, @u1, @spr.m1[@sd.size - 1])
-      v1(up, @u0, @sn.m1[0][0], @spr.m1[0][1], tag: 'wire:sb')
+      iv = @sd.index('VSS')
+      ib = @sd.index('sb')
+      rail_strip(@sn, @uv, @sn.m1[iv]); rail_strip(@spr, @uv, @spr.m1[iv])
+      v1(up, @usb, @sn.m1[ib][0], @spr.m1[ib][1], tag: 'wire:sb')
       xs = []
       @od.each_with_index do |n, i|
         next if n.nil?
@@ -249,103 +276,75 @@ module Romux
         if n == 'X'
           v1(up, x, @on.m1[i][0], @op.m1[i][1], tag: xs.empty? ? 'wire:X' : nil)
           xs << x
-        elsif n == 'no'
-          next
         else
           rail_strip(@on, x, @on.m1[i]); rail_strip(@op, x, @op.m1[i])
         end
       end
-      ix = @od.index('X')
-      hpin(up, 'X', @xpin, @on.m1[ix][0], @op.m1[ix][1])
-      # X strips of several fingers: a Metal1 bar in the channel above the y pad row
-      if stacked?
-        sw = D['strip_w']
-        ni = @od.each_index.select { |i| @od[i] == 'no' }
-        nb0 = @on.m1[ni[0]][1] - R['M1_c1']
-        nb1 = nb0 + sw
-        hbox('Metal1', up, @ox[ni.first] - sw / 2, nb0, @ox[ni.last] + sw / 2, nb1, tag: 'wire:no')
-        xb0 = nb1 + R['M1_b']
-        hbox('Metal1', up, xs.first - sw / 2, xb0, xs.last + sw / 2, xb0 + sw, tag: 'wire:X')
-        pb0 = xb0 + sw + R['M1_b']
-        hbox('Metal1', up, @ox[ni.first] - sw / 2, pb0, @ox[ni.last] + sw / 2, pb0 + sw, tag: 'wire:po')
-        ni.each { |i| v1(up, @ox[i], pb0, @op.m1[i][0] + R['M1_c1']) }
-      elsif xs.size > 1
-        h1(up, trk(1), xs.first - D['strip_w'] / 2, xs.last + D['strip_w'] / 2, tag: 'wire:X')
+      # X strips of several fingers: a Metal1 bar in the channel
+      h1(up, trk(1), xs.first - D['strip_w'] / 2, xs.last + D['strip_w'] / 2, tag: 'wire:X') if xs.size > 1
+      # select gates in series: joined in the channel (the first runs on down across the VDD line)
+      if k > 1
+        hbox('GatPoly', up, @sn.gates.first[1], @yp - @l / 2, @sn.gates.last[2], @yp + @l / 2)
       end
-      # S pad of the select inverter (track row trk(1))
-      @sy = trk(1)
-      cpads(@sn, (0...k).to_a, @spx, @sy, 'S')
-      v1(up, @spx, @sy + land - min_m1_len, @sy + land)
-      # y pad: beyond the last output strip, every finger gate joined by a poly bar
-      cpads(@on, [og.size - 1], @ypx, @yp, 'y')
-      v1(up, @ypx, @yp + land - min_m1_len, @yp + land)
-      if og.size > 1
+      sw = D['strip_w'] / 2
+      if s_inner?
+        # output gates (and the y line when it is none of them) joined by a poly bar on the pad row
         pd = D['pad'] / 2
-        hbox('GatPoly', up, @on.gates.first[1], @yp - pd, @on.gates.last[2], @yp + pd)
+        hbox('GatPoly', up, @on.gates.first[1], @yp - pd, [@on.gates.last[2], @xy + @l / 2].max, @yp + pd)
+        keep = nil
+      else
+        # the output gates' pad between them; Metal2 on the lowest upper track to the y line
+        @uypx = (@on.gates.first[1] + @on.gates.last[2]) / 2
+        cpads(@on, (0...og.size).to_a, @uypx, trk(0), 'y')
+        hvia(up, @uypx, trk(0), dir: :h)
+        m1_area(up, @uypx, trk(0))
+        keep = [@uypx - sw - R['M1_b'], @uypx + sw + R['M1_b']]
       end
-      return if s_inner?
-      pin_lo = trk(0) - land
-      v1(up, @a1pin, pin_lo, T['pins']['y_extent'][1])
-      hpin(up, 'A1', @a1pin, pin_lo, T['pins']['y_extent'][1])
+      # X pin: the grid column nearest the first X strip (clear of the y pad), Metal1 joining them
+      x0 = xs.first
+      cands = [(x0 / grid + 1e-9).floor * grid, snap_up(x0, grid)].uniq.sort_by { |g| (g - x0).abs }
+      cands = cands.reject { |g| keep && g + sw > keep[0] + 1e-9 && g - sw < keep[1] - 1e-9 }
+      raise "#{@name}: no grid column for the X pin" if cands.empty?
+      @xpin = cands.first
+      ix = @od.index('X')
+      hbox('Metal1', up, [x0, @xpin].min - sw, @on.m1[ix][0], [x0, @xpin].max + sw, @op.m1[ix][1], tag: 'wire:X')
+      hpin(up, 'X', @xpin, @on.m1[ix][0], @op.m1[ix][1])
     end
 
-    # Metal2 across the VDD line (cell coordinates)
+    # the GatPoly crossings of the VDD line (cell coordinates) and their upper ends
     def cross
-      yl = @yp
-      ya1 = H - trk(2)
-      ysb = H - trk(3)
-      ys = H - @sy
-      m2col(@sbv, yl, ysb, tag: 'm2:sb')
-      m2row(ysb, @sbv, @u0, tag: 'm2:sb')
-      via(@u0, ysb)
-      # A1 leaves its pad sideways at once, so its column and row keep a Via1 landing and
-      # an M2 space away from the X pin's track crossings
-      keep = R['V1_a'] / 2 + R['M2_c1'] + R['M2_b'] + R['M2_a'] / 2   # X's Via1 landing to a column
+      l2 = @l / 2
+      py = D['p_y1']
+      # S: the lower S gate on into the select inverter's
+      box('GatPoly', @xs_cross - l2, py, @xs_cross + l2, H - py)
+      # sb: the first sb gate up to a pad in the upper channel, to the select inverter's sb strip
+      ysb = s_inner? ? @yp : trk(1)
+      box('GatPoly', @xsb - l2, py, @xsb + l2, H - ysb)
+      ppad(:upper, @xsb, ysb, 'sb')
       if s_inner?
-        # S: from its pad (Via1 at a1x) sideways on the pad row to a column left of X's
-        # landings and no further right than its upper pad, straight up to that pad
-        xj = [@xpin - keep, @a1x, @spx].min
-        m2box(xj - R['M2_a'] / 2, yl - land, @a1x + R['M2_a'] / 2, yl + land, tag: 'm2:S')
-        m2col(xj, yl, ys, tag: 'm2:S')
-        m2row(ys, @spx, xj, tag: 'm2:S')
-        via(@spx, ys, dir: :v)
-        m2col(@ypx, @yv2, H - @yp, tag: 'm2:y')
-        via(@ypx, H - @yp, dir: :v)
-        return
-      end
-      # S's column right of X blocks X's tracks below its top when closer than keep: S then
-      # crosses X on the lowest upper track (which X gives up) and climbs to its pad left of X
-      xs = @xpin - keep
-      m2p = R['M2_a'] + R['M2_b']
-      # ... when A1's column then still clears sb's landing and the VDD column on its left
-      room = xs - m2p - R['M2_a'] / 2 - R['M2_b'] >= [@u0 + R['V1_a'] / 2 + R['M2_c1'], @lx[1] + R['M2_a'] / 2].max - 1e-9
-      s_low = @svx - @xpin < keep - 1e-9 && room
-      xj = s_low ? xs - m2p : @xpin - keep
-      xj = [xj, @a1x].min
-      m2box(xj - R['M2_a'] / 2, yl - land, @a1x + R['M2_a'] / 2, yl + land, tag: 'm2:A1')
-      m2col(xj, yl, ya1, tag: 'm2:A1')
-      m2row(ya1, @a1pin, xj, tag: 'm2:A1')
-      via(@a1pin, ya1)
-      if @s_jog
-        ysj = trk(1)
-        m2col(@sx, yl, ysj, tag: 'm2:S')
-        m2row(ysj, @svx, @sx, tag: 'm2:S')
-        yl = ysj
-      end
-      if s_low
-        yx = H - trk(3)
-        m2col(@svx, yl, yx, tag: 'm2:S')
-        m2row(yx, xs, @svx, tag: 'm2:S')
-        m2col(xs, yx, ys, tag: 'm2:S')
-        via(xs, ys, dir: :v)
-        hbox('Metal1', :upper, @spx, @sy - land, xs, @sy + land, tag: 'wire:S')
+        h1(:upper, ysb, @xsb, @usb, tag: 'wire:sb')
       else
-        m2col(@svx, yl, ys, tag: 'm2:S')
-        m2row(ys, @spx, @svx, tag: 'm2:S')
-        via(@spx, ys)
+        hvia(:upper, @xsb, ysb, dir: :h)
+        m1_area(:upper, @xsb, ysb)
+        hvia(:upper, @usb, ysb, dir: :h)
+        m2row(H - ysb, @xsb, @usb, tag: 'm2:sb')
       end
-      m2col(@ypx, @yv2, H - @yp, tag: 'm2:y')
-      via(@ypx, H - @yp, dir: :v)
+      # y: from its lower pad up to an output gate, to the output gates' poly bar, or (S outer)
+      # to a pad beside the select inverter, joined to the output gates' pad on Metal2
+      ylo = @ypy - D['pad'] / 2
+      if @ygate
+        box('GatPoly', @xy - l2, ylo, @xy + l2, H - py)
+      elsif s_inner?
+        box('GatPoly', @xy - l2, ylo, @xy + l2, H - @yp)
+      else
+        yt = trk(0)
+        box('GatPoly', @xy - l2, ylo, @xy + l2, H - yt)
+        ppad(:upper, @uypadx, yt, 'y')
+        hbox('GatPoly', :upper, @xy - l2, yt - D['pad'] / 2, @uypadx, yt + D['pad'] / 2) if @uypadx > @xy + 1e-9
+        hvia(:upper, @uypadx, yt, dir: :h)
+        m1_area(:upper, @uypadx, yt)
+        m2row(H - yt, @uypx, @uypadx, tag: 'm2:y')
+      end
     end
   end
 
