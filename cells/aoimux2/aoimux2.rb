@@ -1,18 +1,35 @@
 # romux_aoimux2_<drive>: X = S ? A1 : A0, an AOI22 (y = !(A0 !S + A1 S)) and an output inverter.
 #
+# Nothing but GatPoly crosses the VDD line (tech/template.yaml rail_bands: no Metal2+ or Via1+
+# within rail_band_half of a rail line); each crossing is registered with vdd_cross, so the
+# ntap is cut beside it.
 # Lower half: the AOI22 in one row of shared diffusion, gates continuous N to P:
 #   N: VSS -sb- n0 -A0- y -S- n1 -A1- VSS        P: p -sb- VDD -A0- p -S- y -A1- p
 # (INNER: the second pair's gate beside y; fsmux2 keeps A1 there, N y -A1- n1 -S- VSS.)
-# The only N strip that leaves its row is y (a narrow riser); every gate pad sits in the
-# channel beside its gate, shifted (pad_off) into the free column on its far side, so pads
-# and pins clear the riser. p is joined by a Metal1 bar above the P row; the VDD strip is
-# then reached by Metal2 from the rail. A0, S and A1 pins are in the lower half (the
-# outer gate's pin on its pad; S's on the grid column right of its pad).
-# Upper half: select inverter [sb, S, VDD|VSS] and output inverter [X, y, VDD|VSS] (its
-# ng_out fingers share the X strips); only X has a pin there, so Metal2 crosses the VDD
-# line for sb, S (left of X's landings, straight to its upper pad) and y (right of X),
-# and every X track is free. With A1 inner (fsmux2) the A1 pin is a free upper column left
-# of the inverters and Metal2 crosses for sb, S, A1 and y.
+# The VDD P strip runs straight up to its rail in Metal1; the three p strips are joined on
+# Metal2 (a Via1 on each) below the VDD rail band, a Metal1 space above the y jog. y leaves
+# the N row by a narrow riser and jogs above the pins, over the P y strip (contacted on the
+# jog), to a pad right of the rows. A0's pad sits right of the sb gates (its pin on a grid
+# column, pad and pin Metal1 overlapping), the inner input's pad beside the y riser (its pin
+# the next grid column, joined by a bar on the pad row), the outer input's pad with its pin
+# on it; all three pins are in the lower half. sb has no pad in this half.
+# Crossings:
+#   sb  the first sb gate runs on up, left of the upper rows, to a pad in the upper channel
+#       (its other gates, fsmux2, joined to it by a poly bar in the lower channel)
+#   S   the first S gate runs on into the select inverter's, which stands right above it
+#   y   a poly line right of the lower rows from the y pad up: the first output gate right of
+#       the lower rows where there is one (drives 2 and 4), else a line right of the upper
+#       rows (drive 1), joined to the output gates by their poly bar on the pad row
+# Upper half: select inverter [sb -S- VSS|VDD] and output inverter [VSS|VDD -y- X ...] share
+# the rail strip (a stepped diffusion: the select rows are the narrower, and the shared strip
+# keeps Gat_d + Cnt_c from S). sb's pad joins the sb strip's riser by a Metal1 bar; X strips
+# are joined by risers (and a bar on a track row for several fingers); the X pin is the grid
+# column nearest the first X strip, Metal1 joining the two. No Metal2 in the upper half.
+# With S outer (fsmux2) the select inverter is [VSS -S-S- sb] (sb strip outermost) and the
+# output row lies left of it on the shared rail strip; sb goes from its pad on Metal2 (upper
+# track trk(1)) to the sb riser, and y's line, right of both halves' rows, ends in a pad a
+# Metal1 space right of the sb riser, joined on Metal2 (track trk(0)) to the output gates' pad.
+# Split output fingers of a forced stack (K > 1 with ng_out > 1) are not drawn.
 require_relative '../../layout/lib/romux_compact_mux2'
 
 module Romux
@@ -57,13 +74,6 @@ module Romux
     # row widens its Activ there (dog-bone), which needs Gat_d + Cnt_c
     def cgap
       @wp < 2 * land + R['Cnt_c'] + R['Cnt_a'] || @wn < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9 ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
-    end
-
-    # the select inverter row's contact-to-gate distance: Gat_d + Cnt_c when its gates are
-    # narrower than a contactable strip (dog-bone strips), else Cnt_f
-    def sgap
-      w = [@dv[self.class::SEL[0]][:w], @dv[self.class::SEL[1]][:w]].min
-      w < R['Cnt_a'] + 2 * R['Cnt_c'] - 1e-9 ? R['Gat_d'] + R['Cnt_c'] : R['Cnt_f']
     end
 
     def narrow_gap
@@ -131,7 +141,7 @@ module Romux
       # line; the output inverter shares the select inverter's rail strip (a stepped
       # diffusion: the select rows are the narrower, so that strip keeps Gat_d + Cnt_c from S)
       @sgi = s_inner? ? gis(2) : gis(3)
-      @cgs = [sgap, R['Gat_d'] + R['Cnt_c']].max
+      @cgs = R['Gat_d'] + R['Cnt_c']        # also what a narrow select row's dog-bone strips need
       @sd = ['sb'] + [nil] * (k - 1) + ['VSS']
       @sd = @sd.reverse unless s_inner?                # S outer: sb strip outermost
       su = row_xs(0.0, @l, @sd, cgap: @cgs)

@@ -4,11 +4,16 @@
 # between them (Gat_b apart), and one pad joins both gates.
 #   AOI N: VSS -sb-sb- n0 -A0-A0- y -A1-A1- n1 -S-S- VSS
 #   AOI P: p -sb-sb- VDD -A0-A0- p -A1-A1- y -S-S- p
-#   select: sb -S-S- VSS / VDD;  output: X -y-y- VSS / VDD, or for ng_out fingers
-#   X -y- no -y- VSS -y- no -y- X with the series nodes contacted and joined (one no, one po)
-# The AOI P row is narrower than a contact below the p bar needs, so its VDD and y strips
-# widen their Activ into the channel (dog-bone) and the row steps its contacts back to
-# Gat_d + Cnt_c from the gates.
+#   upper: X -y-y- VSS -S-S- sb (N) and X -y-y- VDD -S-S- sb (P), the output row and the
+#   select inverter on one shared rail strip, the select gates above the lower S pair
+# S is the outer pair here (A1 inner, its schematic), so (aoimux2.rb) the first S gate runs on
+# across the VDD line into the select inverter, sb reaches the select inverter's sb strip on
+# Metal2 in the upper half, y's poly line right of both halves' rows joins the output gates'
+# pad on Metal2, and all three input pins are in the lower half. The two sb gates are joined by
+# a poly bar in the lower channel, the two select gates by one in the upper channel.
+# The AOI and select rows (W 0.15) are narrower than a contacted strip, so their strips widen
+# their Activ around the contacts (dog-bone) and the rows step their contacts back to
+# Gat_d + Cnt_c from the gates. Split output fingers (ng_out > 1) are not drawn (both drives have one).
 require_relative '../aoimux2/aoimux2'
 
 module Romux
