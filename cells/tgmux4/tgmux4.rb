@@ -58,7 +58,10 @@ module Romux
       g[:mm] = g[:g1] + gs                 # TG output
       g[:g2] = g[:mm] + gs                 # S0
       g[:pr] = g[:g2] + gs                 # TG P right strip (ab)
-      g[:bb] = g[:pr] + C.brk              # B inverter output
+      # m23's GatPoly crossing of the VDD line, in the P2|P3 break: Gat.d from both PMOS islands
+      g[:xc] = g[:pr] + C.edge + R['Gat_d'] + @l / 2
+      g[:bb] = g[:xc] + @l / 2 + R['Gat_d'] + C.edge   # B inverter output
+      raise "#{@name}: P2|P3 break below Act.b" if g[:bb] - g[:pr] < C.brk - 1e-9
       g[:g3] = g[:bb] + gs                 # B
       g[:pb] = C.grid_up(g[:bb] + C.pj, SITE_W)
       if slot.nil?
@@ -97,7 +100,6 @@ module Romux
     end
 
     def placement
-      gs = C.gs(@l)
       @xl = group_x(1)           # lower: S1 inverter one site past A1's pin
       @xu = group_x(1)           # upper: S0 inverter one site past A3's pin
       @gl = group(:lower, @xl, { a: 'A0', b: 'A1', ab: 'a0b', bb: 'a1b', mm: 'm01', sel: 'S1', sb: 's1b', tag: 'GA' })
@@ -107,8 +109,59 @@ module Romux
       @p5, @xL, @g5, @xM, @g6, @xR = lx.values_at(:p5, :xL, :g5, :xM, :g6, :xR)
       @n2, @p2 = level(:lower, lx, %w[m01 m m23], %w[s1b S1], 'L2')
       output_islands
-      right = [@xR + C.edge, @on.x1].max
-      self.width = right + R['Act_b'] / 2
+      crossing_plan
+      # where each crossing passes the ntap (S0 and m straight on, s0b and m23 stepped aside so
+      # the ntap pieces between keep Act.d)
+      @nx = { s0b: @xl[:g2] - @dx, S0: @xl[:g2], m23: @xl[:g2] + @dx, m: @c2 }
+      raise "#{@name}: m23 crossing meets the B inverter's gate" if @nx[:m23] + @l / 2 + R['Gat_b'] > @xl[:g3] - @l / 2 + 1e-6
+      @nx.each_value { |x| vdd_cross(x, @l) }
+      eb = T['template_check']['edge_rules'].map { |k| R.fetch(k) }.max
+      right = [@xR + C.edge + R['Act_b'] / 2, @on.x1 + R['Act_b'] / 2,
+               @c2 + @l / 2 + R['Gat_d'] + R['Act_a'],      # the ntap piece past m's crossing
+               @xv + D['pad'] / 2 + eb].max                 # m's lower pad and via, clear of the edge band
+      self.width = right
+    end
+
+    # the crossings' x and y: m23 (column xc of the groups) has a pad in each half, g2 + Gat.b
+    # clear (pad_x1); the lower one at track 0 (a Via1/Via2 stack, Metal3 to the second level's
+    # m23 column), the upper one a Gat.b above the S0 pad, on a Metal1 bar from the upper mm strip.
+    # m (c2) passes the second level's and the output inverter's PMOS by Gat.d; its lower pad
+    # (xv, ym) keeps its Metal2 M2.b from the m23 column's; its upper end meets the output gates'
+    # poly bar (ybar).
+    def crossing_plan
+      x = @xl
+      @pad_x1 = C.grid_up(x[:g2] + C.pp(@l))
+      raise "#{@name}: m23 pad too close to the B inverter strip" if x[:bb] - @pad_x1 < C.pj - 1e-6
+      raise "#{@name}: m23 pad misses the crossing" if @pad_x1 + D['pad'] / 2 < x[:xc] - @l / 2 + 1e-6
+      @y1_lo = @t[0]
+      @y1_up = @t[0] + D['pad'] + R['Gat_b']
+      @c2 = [@p2.x1, @op.x1].max + R['Gat_d'] + @l / 2
+      @xv = [@c2, C.grid_up(@xR + R['M2_a'] + R['M2_b'])].max
+      @ym = pad_y(@p2)
+      @ybar = C.grid_down((@on.y1 + @op.y0) / 2)
+      # ntap crossings this far apart leave pieces of Act.d between their cuts (Gat.d each side)
+      th = T['taps']['height']
+      @dx = @l + 2 * R['Gat_d'] + C.grid_up([R['Act_a'], R['Act_d'] / th].max)
+    end
+
+    # GatPoly of a crossing: its column at xr through both PMOS rows (ya, yb: the ends, cell y)
+    # and, where it passes the ntap at xn != xr, a step in the strip between each PMOS row and
+    # the ntap (Gat.d from the ntap, above the rows' gate end caps)
+    def cross_poly(xr, xn, ya, yb, tag:)
+      h = @l / 2
+      zt = MID - T['taps']['height'] / 2 - R['Gat_d']
+      zb = zt - R['Gat_a']
+      if (xr - xn).abs < 1e-9
+        box('GatPoly', xr - h, ya, xr + h, yb, tag: tag)
+        return
+      end
+      raise "#{@name}: a crossing step meets the gate end caps" if zb < D['p_y1'] + R['Gat_c'] - 1e-9
+      box('GatPoly', xr - h, ya, xr + h, zt, tag: tag)
+      box('GatPoly', xr - h, H - zt, xr + h, yb, tag: tag)
+      [[zb, zt], [H - zt, H - zb]].each do |y0, y1|
+        box('GatPoly', [xr, xn].min - h, y0, [xr, xn].max + h, y1, tag: tag)
+      end
+      box('GatPoly', xn - h, zb, xn + h, H - zb, tag: tag)
     end
 
     # output inverter (upper): m's pad one Metal1 space past the S0 inverter's s0b join, X the
@@ -185,8 +238,9 @@ module Romux
       [strip_m1(gr[:n])[1] + R['M1_b'], strip_m1(gr[:p2])[0] - R['M1_b']]
     end
 
-    # input pads and pins of a group; returns the high pad y (half-local) used by s0b
-    def group_pads(half, gr, x, n)
+    # input pads and pins of a group; with tg: the TG gate pads too (the upper group only: S0
+    # and s0b reach the lower group through the gate columns themselves)
+    def group_pads(half, gr, x, n, tg: false)
       nr = gr[:n]
       lo, hi = pin_range(gr)
       yp = C.grid_down((lo + hi) / 2)
@@ -197,31 +251,38 @@ module Romux
         m1v(xp, yc(half, lo), yc(half, hi))
         pin(net, xp, yc(half, lo), yc(half, hi))
       end
-      # TG gates: s0b (high, its Metal2 pad left of mm's exit) and S0 (on track 0)
+      return unless tg
+      # TG gates: s0b (below the bb crossing's landing on track 2) and S0 (on track 0, its
+      # Metal1 grown away from the m23 bar above it)
       ys = shigh(gr)
       gate_pad(nr, 1, x[:pl], 's0b', yc: ys)
       mlen = min_m1_len / 2
       m1v(x[:pl], yc(half, ys - mlen), yc(half, ys + mlen))
       gate_pad(nr, 2, x[:pr], 'S0', yc: @t[0])
-      m1v(x[:pr], yc(half, @t[0] - mlen), yc(half, @t[0] + mlen))
+      m1v(x[:pr], yc(half, @t[0] + C.v1e - min_m1_len), yc(half, @t[0] + C.v1e))
     end
 
-    # s0b pad y (half-local): its Metal2 pad stays M2.b below the ab crossing on track 2
+    # s0b pad y (half-local): its Metal1 M1.b below the bb crossing's Via1 landing on track 2,
+    # its stack's Metal2 pad M2.b below that crossing
     def shigh(gr)
-      top = @t[2] - R['M2_a'] / 2 - R['M2_b']
-      y = top - R['V1_a'] / 2 - R['M2_c1']
-      y = C.grid_down(y)
+      land = R['V1_a'] / 2 + R['V1_c1']
+      y = C.grid_down(@t[2] - land - R['M1_b'] - min_m1_len / 2)
+      raise "#{@name}: s0b Metal2 pad meets the bb crossing" if y + C.v1e > @t[2] - R['M2_a'] / 2 - R['M2_b'] + 1e-6
       raise "#{@name}: s0b pad too close to the TG PMOS" if gr[:p2].y0 - (y + R['Cnt_a'] / 2) < R['Cnt_e'] - 1e-6
       y
     end
 
-    # the two TG strip crossings and mm's exit (track 1, a jog past the ab crossing, track 2)
-    def group_metal2(half, x, n, x_end)
+    # the two TG strip crossings (ab: N strip to P2's right strip; bb: P2's left strip to the B
+    # inverter's strip) on tracks ta and tb; mm's exit when x_end (track 1, a jog past the ab
+    # crossing, track 2)
+    def group_metal2(half, x, n, ta, tb, x_end: nil)
       t = ->(i) { yc(half, @t[i]) }
-      via(x[:ab], t[2]); via(x[:pr], t[2])
-      m2h(t[2], x[:ab], x[:pr], tag: "wire:#{n[:ab]}")
-      via(x[:pl], t[3]); via(x[:bb], t[3])
-      m2h(t[3], x[:pl], x[:bb], tag: "wire:#{n[:bb]}")
+      via(x[:ab], t[ta]); via(x[:pr], t[ta])
+      m2h(t[ta], x[:ab], x[:pr], tag: "wire:#{n[:ab]}")
+      via(x[:pl], t[tb]); via(x[:bb], t[tb])
+      m2h(t[tb], x[:pl], x[:bb], tag: "wire:#{n[:bb]}")
+      return unless x_end
+      raise "#{@name}: mm's exit needs the ab crossing on track 2" unless ta == 2
       via(x[:mm], t[1])
       xj = C.grid_up(x[:pr] + C.v1e + R['M2_b'] + R['M2_a'] / 2)
       m2_path([[x[:mm], t[1]], [xj, t[1]], [xj, t[2]], [x_end, t[2]]], tag: "wire:#{n[:mm]}")
@@ -234,12 +295,53 @@ module Romux
       rails_and_joins(lo, @gl, @xl, nl)
       rails_and_joins(up, @gu, @xu, nu)
       group_pads(lo, @gl, @xl, nl)
-      group_pads(up, @gu, @xu, nu)
-      group_metal2(lo, @xl, nl, @xL)
-      group_metal2(up, @xu, nu, @xR)
+      group_pads(up, @gu, @xu, nu, tg: true)
+      # lower: ab on track 2, bb on track 3, m01 out to the second level; upper: bb on track 2
+      # (its landing clear of the m23 bar), ab on track 3
+      group_metal2(lo, @xl, nl, 2, 3, x_end: @xL)
+      group_metal2(up, @xu, nu, 3, 2)
+      select_columns
+      m23_crossing
       second_level
       select_routing
       output_stage
+    end
+
+    # the group TG gate columns g1 (s0b) and g2 (S0) run on from the lower PMOS row through the
+    # VDD line into the upper one (vdd_cross cut the ntap around them in placement)
+    def select_columns
+      raise "#{@name}: groups not aligned" unless (@xl[:g1] - @xu[:g1]).abs < 1e-6 && (@xl[:g2] - @xu[:g2]).abs < 1e-6
+      cross_poly(@xl[:g1], @nx[:s0b], D['p_y1'], H - D['p_y1'], tag: 'cross:s0b')
+      cross_poly(@xl[:g2], @nx[:S0], D['p_y1'], H - D['p_y1'], tag: 'cross:S0')
+    end
+
+    # m23 from the upper mm strip (a Metal1 bar to its pad) down the GatPoly wire at xc to the
+    # lower pad, a Via1/Via2 stack on track 0 and Metal3 along it to the second level's m23 column
+    def m23_crossing
+      up = :upper
+      x = @xl[:xc]
+      h = @l / 2
+      p = D['pad'] / 2
+      c = R['Cnt_a'] / 2
+      [[:lower, @y1_lo], [up, @y1_up]].each do |half, y|
+        hbox('GatPoly', half, @pad_x1 - p, y - p, @pad_x1 + p, y + p, tag: 'cross:m23')
+        hbox('Cont', half, @pad_x1 - c, y - c, @pad_x1 + c, y + c, tag: 'cont:m23:pad')
+        m = c + R['M1_c1']
+        hbox('Metal1', half, @pad_x1 - D['strip_w'] / 2, y - m, @pad_x1 + D['strip_w'] / 2, y + m)
+        raise "#{@name}: m23 pad too close to the PMOS" if D['p_y1'] - @wp - (y + c) < R['Cnt_e'] - 1e-6
+      end
+      cross_poly(x, @nx[:m23], @y1_lo, H - @y1_up, tag: 'cross:m23')
+      # upper: the pad on a bar from the mm strip (which joins the TG's N and P strips)
+      w = D['strip_w'] / 2
+      m1h(yy(up, @y1_up), @xu[:mm] - w, @pad_x1 + w, tag: 'wire:m23')
+      # lower: pad Metal1 of M1.d, stack, Metal3 along track 0
+      y0 = @t[0]
+      m1v(@pad_x1, y0 + C.v1e - min_m1_len, y0 + C.v1e)
+      a = C.grid_up(R['M2_d'] / R['M2_a'])
+      xa = @pad_x1 - a / 2
+      stack(@pad_x1, y0, xa, xa + a, y0 - R['M2_a'] / 2, y0 + R['M2_a'] / 2, tag: 'wire:m23')
+      m3_path([[@pad_x1, y0], [@xR, y0]], tag: 'wire:m23')
+      via2_land(@xR, y0, tag: 'wire:m23')
     end
 
     # second level: S1 one poly (inverter gate, P g5, N g6); s1b pads on N g5 (beside the s1b join)
@@ -273,6 +375,8 @@ module Romux
       end
     end
 
+    # m from the pair's middle column on Metal3 (track 2, then down) to its lower pad: a
+    # Via2/Via1 stack on a vertical Metal2 pad of M2.d, M2.b clear of the m23 column
     def second_level
       n, p = @n2, @p2
       lx = { p5: @p5, xL: @xL, g5: @g5, xM: @xM, g6: @g6, xR: @xR }
@@ -280,101 +384,69 @@ module Romux
       level_vias(:lower, lx, n)
       t = @t
       s = R['M2_a'] / 2
-      box('Metal2', @xL - s, t[0], @xL + s, t[3])
-      box('Metal2', @xM - s, t[0], @xM + s, t[3])
-      box('Metal2', @xR - s, t[0], @xR + s, yy(:upper, t[2]), tag: 'wire:m23:x')
-      # m up to the output gate on Metal3 (a jog over the VDD rail)
-      via2_land(@xM, t[2])
-      ym = yy(:upper, m_via_y)
-      m3_path([[@xM, t[2]], [@xM, MID], [@xm, MID], [@xm, ym]], tag: 'wire:m')
+      [@xL, @xM, @xR].each { |x| box('Metal2', x - s, t[0], x + s, t[3]) }
+      via2_land(@xM, t[2], tag: 'wire:m')
+      m3_path([[@xM, t[2]], [@xv, t[2]], [@xv, @ym]], tag: 'wire:m')
+      pd = D['pad'] / 2
+      c = R['Cnt_a'] / 2
+      h = @l / 2
+      box('GatPoly', @c2 - h, @ym, @c2 + h, H - @ybar, tag: 'cross:m')
+      box('GatPoly', [@c2 - h, @xv - pd].min, @ym - pd, [@c2 + h, @xv + pd].max, @ym + pd, tag: 'cross:m')
+      box('Cont', @xv - c, @ym - c, @xv + c, @ym + c, tag: 'cont:m:pad')
+      raise "#{@name}: m pad too close to the PMOS" if p.y0 - (@ym + c) < R['Cnt_e'] - 1e-6
+      m1v(@xv, @ym - min_m1_len / 2, @ym + min_m1_len / 2)
+      via(@xv, @ym, dir: :v)
+      via2_land(@xv, @ym, dir: :v)
+      a = C.grid_up(R['M2_d'] / R['M2_a'])
+      # the pad grows from the via away from the m23 column's track-0 landing
+      box('Metal2', @xv - s, @ym - C.v1e, @xv + s, @ym - C.v1e + a)
+      raise "#{@name}: m's Metal2 meets the m23 column" if @xv - s - (@xR + s) < R['M2_b'] - 1e-6
+      raise "#{@name}: m's Metal2 meets the m23 landing" if @ym - C.v1e - (@t[0] + R['M2_a'] / 2) < R['M2_b'] - 1e-6
     end
 
-    # S0 and s0b: Metal3 from the lower group's pads to the upper group's; the S0 inverter's pin
-    # joins S0 by Metal3 on track 1, its output joins s0b by Metal2 on track 4 and a Via2
+    # S0 and s0b (upper half, clear of the rail bands): the S0 inverter's pin joins the S0 TG pad
+    # by Metal3 (a Via1/Via2 stack on each, the pin's M2.b above track 1's landing), its output
+    # (s0b) joins the s0b TG pad by Metal3 along track 3
     def select_routing
       up = :upper
-      xl, xu = @xl, @xu
-      select_columns(xl, xu, @gl)
+      xu = @xu
       lg = C.v1e
       w2 = R['M2_a']
-      # S0 inverter pin -> S0: a Via1/Via2 stack on the pin just above mm's Metal2 (M2.b), its
-      # Metal2 pad growing right (M2.d), Metal3 to the S0 column
-      ys0 = yy(up, @t[2]) + w2 / 2 + R['M2_b'] + lg
+      a = C.grid_up(R['M2_d'] / w2)
+      # S0 TG pad: stack on track 0
+      y0 = yy(up, @t[0])
+      stack(xu[:pr], y0, xu[:pr] - a / 2, xu[:pr] + a / 2, y0 - w2 / 2, y0 + w2 / 2, tag: 'wire:S0')
+      # S0 inverter pin: a stack whose Metal2 keeps M2.b from track 2
+      ys0 = yy(up, @t[2] - w2 / 2 - R['M2_b'] - lg)
       via(xu[:ps], ys0, dir: :v)
       via2_land(xu[:ps], ys0, dir: :v)
       h = 2 * lg
       box('Metal2', xu[:ps] - w2 / 2, ys0 - lg, xu[:ps] - w2 / 2 + C.grid_up(R['M2_d'] / h), ys0 + lg)
-      m3_path([[xl[:pr], ys0], [xu[:ps], ys0]], tag: 'wire:S0')
-      e3 = R['V2_a'] / 2 + R['V2_c1']      # the S0 column's top landing down to it (no notch)
-      box('Metal3', xl[:pr] - e3, ys0, xl[:pr] + e3, yy(up, @t[0]))
-      # S0 inverter output -> s0b: Metal2 down to track 4, left to the s0b column, Via2 up
+      # the S0 column as wide as its landing (no notch), then Metal3 to the pin
+      e3 = R['V2_a'] / 2 + R['V2_c1']
+      box('Metal3', xu[:pr] - e3, ys0, xu[:pr] + e3, y0, tag: 'wire:S0')
+      m3_path([[xu[:pr], ys0], [xu[:ps], ys0]], tag: 'wire:S0')
+      # s0b TG pad: stack, its square Metal2 pad toward the NMOS row, left of mm's column
+      ys = yy(up, shigh(@gu))
+      side = Romux.snap(Math.sqrt(R['M2_d']), R['grid'])
+      xb = xu[:pl] + lg
+      stack(xu[:pl], ys, xb - side, xb, ys - lg, ys - lg + side, tag: 'wire:s0b')
+      # S0 inverter output: Via1/Via2 on its PMOS strip at track 3, a Metal2 bar of M2.d
       y3 = yy(up, @t[3])
-      y4 = yy(up, @t[4])
       via(xu[:s], y3)
-      m2_path([[xu[:s], y3], [xu[:s], y4], [xl[:pl], y4]], tag: 'wire:s0b')
-      via2_land(xl[:pl], y4)
+      via2_land(xu[:s], y3)
+      box('Metal2', xu[:s] - lg, y3 - w2 / 2, xu[:s] - lg + a, y3 + w2 / 2)
+      m3_path([[xu[:s], y3], [xu[:pl], y3], [xu[:pl], ys]], tag: 'wire:s0b')
     end
 
-    # the S0 and s0b Metal3 columns joining the TG pads of a lower and an upper group (x plans
-    # xl, xu; gr: the lower group's islands)
-    def select_columns(xl, xu, gr)
-      up = :upper
-      raise "#{@name}: groups not aligned" unless (xl[:pl] - xu[:pl]).abs < 1e-6 && (xl[:pr] - xu[:pr]).abs < 1e-6
-      lg = C.v1e
-      w2 = R['M2_a']
-      a = R['M2_d'] / w2
-      # S0: track 0 pads, Metal2 bars along track 0
-      [@t[0], yy(up, @t[0])].each do |y|
-        stack(xl[:pr], y, xl[:pr] - a / 2, xl[:pr] + a / 2, y - w2 / 2, y + w2 / 2)
-      end
-      m3_path([[xl[:pr], @t[0]], [xl[:pr], yy(up, @t[0])]], tag: 'wire:S0:x')
-      # s0b: high pads, square Metal2 pads ending M2.b before mm's exit
-      ys = shigh(gr)
-      [[ys, 1], [yy(up, ys), -1]].each do |y, sgn|
-        xb = xl[:pl] + lg
-        side = Romux.snap(Math.sqrt(R['M2_d']), R['grid'])
-        yt = y + sgn * lg
-        stack(xl[:pl], y, xb - side, xb, [yt, yt - sgn * side].min, [yt, yt - sgn * side].max)
-      end
-      m3_path([[xl[:pl], ys], [xl[:pl], yy(up, ys)]], tag: 'wire:s0b:x')
-    end
-
-    # m's via (half-local y): its Metal2 landing below the bias band, its Metal1 M1.b from the
-    # output PMOS strips
-    def m_via_y
-      lo, hi = band_hl
-      y = C.grid_up(hi + C.v1e)
-      top = strip_m1(@op)[0] - R['M1_b'] - C.v1e
-      raise "#{@name}: no room for m's via" if y > top + 1e-6
-      y
-    end
-
-    # the bias-band limits in half-local y: [bias tracks' top edge + M2.b]
-    def band_hl
-      bt = T['bias_tracks']
-      nets = bt.keys.reject { |k| k == 'width' }
-      hi = nets.map { |n| bt[n].min }.max + bt['width'] / 2 + R['M2_b']
-      [0.0, hi]
-    end
-
+    # output inverter (upper): its gates (ng_out fingers) joined by a GatPoly bar mid-way between
+    # the rows, the bar running on to m's crossing at c2
     def output_stage
       up = :upper
       n, p = @on, @op
-      t0 = m_via_y
-      gate_pad(n, 0, @xm, 'm', yc: t0)
-      v = C.v1e
-      m1v(@xm, yy(up, t0 + v), yy(up, t0 + v - min_m1_len))
-      y = yy(up, t0)
-      via(@xm, y, dir: :v)
-      via2_land(@xm, y, dir: :v)
-      # Metal2 pad (M2.d): down to M2.b above mm's Metal2
-      yb = yy(up, @t[2]) + R['M2_a'] / 2 + R['M2_b']
-      wd = C.grid_up(R['M2_d'] / (y + v - yb) / 2) * 2
-      box('Metal2', @xm - wd / 2, yb, @xm + wd / 2, y + v)
-      if @ng > 1
-        pd = D['pad'] / 2
-        poly(up, n.gates.first[1], t0 - pd, n.gates.last[2], t0 + pd)
-      end
+      h = R['Gat_a'] / 2
+      a = n.gates.first[1]
+      poly(up, a, @ybar - h, @c2 + @l / 2, @ybar + h, tag: 'cross:m')
       n.strips.each_with_index do |(net, x), i|
         if net == 'X'
           m1v(x, yy(up, lmid(n)), yy(up, lmid(p)))
