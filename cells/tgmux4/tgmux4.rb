@@ -2,13 +2,30 @@
 #
 # Both halves carry one first-level group: two data inverters sharing diffusion with their two
 # TGs (N row: VSS -A- ab -s0b- mm -S0- bb -B- VSS, one diffusion; P row: the TG pair mirrored,
-# a1b -s0b- mm -S0- a0b, so both TG gates are single polys from N to P), and a select inverter
+# bb -s0b- mm -S0- ab, so both TG gates are single polys from N to P), and a select inverter
 # sharing the group's VSS strip. Lower half: group A0/A1 (-> m01), the S1 inverter and the
 # second-level TG pair (m01/m23 -> m, gates joined by one poly bar); upper half: group A2/A3
 # (-> m23), the S0 inverter and the output inverter (m -> X, ng_out fingers).
+#
+# The rail bands (tech/template.yaml rail_bands) hold no Metal2..5 and no Via1..4: the four nets
+# that join the halves cross the VDD line in GatPoly, each registered with vdd_cross so the ntap
+# is cut around it.
+#  - S0, s0b: the two groups share their x plan; their TG gate columns run on from one PMOS row
+#    through the other. s0b's column steps aside between each PMOS row and the ntap, so the ntap
+#    pieces between the cuts keep Act.d.
+#  - m23: a GatPoly wire in the groups' PMOS break between the TG pair and the B inverter (the
+#    break holds it at Gat.d from both islands; it steps aside at the ntap as s0b does), on a
+#    contacted pad in each half: in the upper half on a Metal1 bar from the mm strip, in the lower
+#    half on a Via1/Via2 stack (track 0) and Metal3 along track 0 to the second level's m23 column.
+#  - m: a GatPoly wire past the second-level pair and the output inverter; in the upper half it
+#    meets the poly bar that joins the output gates, in the lower half it ends on a contacted pad
+#    with a Via1/Via2 stack that Metal3 reaches from the pair's middle column. This pad, kept out of the side-edge
+#    band, sets the cell's width.
 # Metal1 joins N and P strips; Metal2 crosses the mirrored TG strips (ab, bb) over the PMOS rows
-# and carries mm out of each group; Metal3 carries S0, s0b between the halves and m up to the
-# output gate. Every distance is derived from tech/template.yaml (layout/lib/romux_compact_mux4.rb).
+# (lower: ab on track 2, bb on track 3; upper: swapped, so the bb landing clears the m23 bar) and
+# carries m01 to the second level; in the upper half Metal3 joins the S0 pin to the S0 TG pad and
+# the S0 inverter's output to the s0b TG pad. Metal2 and Metal3 stay inside the halves, clear of
+# the rail bands. Every distance is derived from tech/template.yaml (layout/lib/romux_compact_mux4.rb).
 require_relative '../../layout/lib/romux_layout'
 require_relative '../../layout/lib/romux_compact_mux4'
 
@@ -37,7 +54,7 @@ module Romux
       @wno = d['MNO'][:w] / @ng
       @wpo = d['MPO'][:w] / @ng
       tr = T['metal2_tracks']['lower']
-      @t = tr            # half-local track y: 0 1.68 1 2.10 2 2.52 3 2.94 4 3.36
+      @t = tr            # half-local track y: 0 1.68 1 2.10 2 2.52 3 2.94 (4 3.36 lies in the rail band: unused)
     end
 
     # x plan of one group (same in both halves up to the select slot); slot: pin sites past B's pin,
@@ -164,8 +181,8 @@ module Romux
       box('GatPoly', xn - h, zb, xn + h, H - zb, tag: tag)
     end
 
-    # output inverter (upper): m's pad one Metal1 space past the S0 inverter's s0b join, X the
-    # next grid line, ng_out fingers
+    # output inverter (upper): X on the first pin-grid line at least two strip pitches (C.pj) past
+    # the S0 inverter's s0b join, ng_out fingers
     def output_islands
       @xm = C.grid_up(@xu[:s] + C.pj)
       @xX = C.grid_up(@xm + C.pj, SITE_W)

@@ -429,13 +429,14 @@ module Romux
       end.map { |a, b| [[a, 0].max, [b, w].min] }
     end
 
-    # the ntap's Activ pieces between the cuts (each at least Act.a wide)
+    # the ntap's Activ pieces between the cuts (each at least Act.a wide and of Act.d area)
     def ntap_pieces(w)
       x = 0.0
       out = []
       (ntap_cuts(w) + [[w, w]]).each do |a, b|
         if a - x > 1e-9
           raise "#{@name}: ntap piece #{x.round(3)}..#{a.round(3)} is narrower than Act.a" if a - x < R['Act_a'] - 1e-9
+          raise "#{@name}: ntap piece #{x.round(3)}..#{a.round(3)} is below Act.d" if (a - x) * T['taps']['height'] < R['Act_d'] - 1e-9
           out << [x, a]
         end
         x = b
