@@ -274,6 +274,7 @@ def pnr(c: dict, out: Path, netlist: Path) -> dict:
         "FILL_CELLS": fill, "MASTERS_CDL": masters_cdl, "OUT": str(out),
         "PLACE_TCL": place, "ROUTE_LAYERS": c["route_layers"],
         "SCL_ROW": " ".join(scl_seq), "SCL_AT": f"{row.get('row', 0)} {row.get('site', 0)}",
+        "STACK_CUT": " ".join(L._template()["rail_bands"]["pending"]),
         "THREADS": str(len(os.sched_getaffinity(0)))})
     if "romux-check-placement: clean" not in log:
         raise BlockError(f"block pnr: check_placement is not clean, see {out}/pnr.log")

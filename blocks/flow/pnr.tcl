@@ -77,12 +77,15 @@ add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
 add_pdn_stripe -grid grid -layer TopMetal1 -width 2.2 -pitch 30.0 -offset 5.0
 add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
 pdngen
-# The stripes' via stacks down to the Metal1 follow-pins must not land on a romux cell: a
-# double-height cell crosses its VDD rail on Metal2 (jumpers), which a stack there would short.
-# The follow-pins run on through the abutting cells and fillers to the next stack.
+# The stripes' via stacks down to the Metal1 follow-pins must not land on a romux cell that does
+# not keep the rail bands yet (STACK_CUT: tech/template.yaml rail_bands pending, which cross
+# their VDD line on Metal2 or Metal3 or run bias tracks in the VSS bands): a stack there shorts
+# or crowds them. Every other romux cell keeps its stacks, as in a user's flow. The follow-pins
+# run on through the abutting cells and fillers to the next stack.
 set rboxes {}
+set pending [split $::env(STACK_CUT)]
 foreach inst [[ord::get_db_block] getInsts] {
-  if {[string match romux_* [[$inst getMaster] getName]]} { lappend rboxes [$inst getBBox] }
+  if {[lsearch -exact $pending [[$inst getMaster] getName]] >= 0} { lappend rboxes [$inst getBBox] }
 }
 set cut 0
 foreach net {VDD VSS} {
@@ -100,7 +103,7 @@ foreach net {VDD VSS} {
     }
   }
 }
-puts "romux-pdn: $cut via stacks' vias removed over romux cells"
+puts "romux-pdn: $cut via stacks' vias removed over romux cells not keeping the rail bands"
 # Every Metal1 follow-pin keeps a via stack to its stripes: a run of romux cells as wide as the
 # core (the STSCL row) takes every stack off its rail, which is then an island (the kit LVS
 # finds VDD or VSS split in two)

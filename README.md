@@ -318,7 +318,9 @@ to a signed-off GDS in `build/block/`:
 - OpenROAD (`blocks/flow/pnr.tcl`): `initialize_floorplan -site CoreSite -additional_sites
   romux_dh` (with `-site romux_dh` alone the rows snap to 7.56 um and a cell's VSS rails land on
   VDD follow-pins), the ORFS platform's `make_tracks.tcl` read in place, Metal1 follow-pins
-  with vertical TopMetal1 stripes, placement, `check_placement` (the run stops unless clean),
+  with vertical TopMetal1 stripes (their via stacks cut over the cells of `rail_bands`
+  `pending` only: every other romux cell keeps the stacks that land on it, as in a user's
+  flow), placement, `check_placement` (the run stops unless clean),
   routing, kit fillers, OpenRCX parasitics and OpenSTA timing, `write_cdl -include_fillers`;
 - KLayout (`layout/merge.rb`): the DEF (alone in its folder) with the romux and kit GDS; the
   router's via stacks leave Metal2..Metal5 islands below Mn.d, each stretched along its
