@@ -4,8 +4,16 @@
 # TGs (N row: VSS -A- ab -s0b- mm -S0- bb -B- VSS, one diffusion; P row: the TG pair mirrored,
 # bb -s0b- mm -S0- ab, so both TG gates are single polys from N to P), and a select inverter
 # sharing the group's VSS strip. Lower half: group A0/A1 (-> m01), the S1 inverter and the
-# second-level TG pair (m01/m23 -> m, gates joined by one poly bar); upper half: group A2/A3
-# (-> m23), the S0 inverter and the output inverter (m -> X, ng_out fingers).
+# second-level TG pair (m01/m23 -> m); upper half: group A2/A3 (-> m23), the S0 inverter and the
+# output inverter (m -> X, ng_out fingers, X VSS X ..., X on the pin grid). 13 sites for both
+# drives.
+#
+# The second-level pair has its gates as single polys from N to P (g5 S1, g6 s1b), so the P row
+# holds its outer strips swapped: N m23 -S1- m -s1b- m01, P m01 -S1- m -s1b- m23. S1 reaches g5 on
+# a poly bar Gat.d above the NMOS rows from the S1 inverter's gate; s1b reaches a pad on g6 (right
+# of the m strip, Metal1 grown to M1.d) on Metal2 along track 2 from the inverter's output strip.
+# The m strips join on Metal1; m01 and m23 reach their N strips by Via1/Via2 stacks on track 0
+# and their P strips by stacks on track 3 (each stack's Metal2 a bar of M2.d).
 #
 # The rail bands (tech/template.yaml rail_bands) hold no Metal2..5 and no Via1..4: the four nets
 # that join the halves cross the VDD line in GatPoly, each registered with vdd_cross so the ntap
@@ -16,16 +24,23 @@
 #  - m23: a GatPoly wire in the groups' PMOS break between the TG pair and the B inverter (the
 #    break holds it at Gat.d from both islands; it steps aside at the ntap as s0b does), on a
 #    contacted pad in each half: in the upper half on a Metal1 bar from the mm strip, in the lower
-#    half on a Via1/Via2 stack (track 0) and Metal3 along track 0 to the second level's m23 column.
-#  - m: a GatPoly wire past the second-level pair and the output inverter; in the upper half it
-#    meets the poly bar that joins the output gates, in the lower half it ends on a contacted pad
-#    with a Via1/Via2 stack that Metal3 reaches from the pair's middle column. This pad, kept out of the side-edge
-#    band, sets the cell's width.
-# Metal1 joins N and P strips; Metal2 crosses the mirrored TG strips (ab, bb) over the PMOS rows
-# (lower: ab on track 2, bb on track 3; upper: swapped, so the bb landing clears the m23 bar) and
-# carries m01 to the second level; in the upper half Metal3 joins the S0 pin to the S0 TG pad and
-# the S0 inverter's output to the s0b TG pad. Metal2 and Metal3 stay inside the halves, clear of
-# the rail bands. Every distance is derived from tech/template.yaml (layout/lib/romux_compact_mux4.rb).
+#    half on a Via1/Via2 stack (track 0) and Metal3 along track 0 to the pair's N m23 strip, up at
+#    the m strip to track 3 and along it to the P m23 strip.
+#  - m: a GatPoly column in the break right of the select inverters, Gat.d from the S1 inverter
+#    and the pair (lower) and from the S0 inverter and the output inverter (upper). In the lower
+#    half it ends on a contacted pad beside the S1 inverter's output strip (M1.b), under the pair's
+#    PMOS (Cnt.e), whose Metal1 bar runs right under the m01/m23 strips (clear of their track-0
+#    and PMOS landings) to the m strip; in the upper half it meets the poly bar that joins the
+#    output gates.
+# Metal2 crosses the group's mirrored TG strips (ab, bb) over the PMOS rows (lower: ab on track 2,
+# bb on track 3; upper: swapped, so the bb landing clears the m23 bar); the lower group's m01
+# leaves on Metal2 (track 1, then track 2) and goes on in Metal3: from its end (before the s1b
+# via) up to track 3 and the pair's P m01 strip, and from the mm via down below track 0's Metal3
+# and along to the pair's N m01 strip (the Metal2 and the Metal3 all tagged wire:m01). In the
+# upper half Metal3 joins the S0 pin to the S0 TG pad and the S0 inverter's output to the s0b TG
+# pad. Metal2 and Metal3 stay inside the halves, clear of the rail bands; the A1 and S1 pins keep
+# tracks 0 and 1 free of the cell's Metal2. Every distance is derived from tech/template.yaml
+# (layout/lib/romux_compact_mux4.rb).
 require_relative '../../layout/lib/romux_layout'
 require_relative '../../layout/lib/romux_compact_mux4'
 
@@ -123,28 +138,28 @@ module Romux
       @gu = group(:upper, @xu, { a: 'A2', b: 'A3', ab: 'a2b', bb: 'a3b', mm: 'm23', sel: 'S0', sb: 's0b', tag: 'GB' })
       # second level (lower): N m01 -s1b- m -S1- m23, P m01 -S1- m -s1b- m23
       lx = level_x(@xl)
-      @p5, @xL, @g5, @xM, @g6, @xR = lx.values_at(:p5, :xL, :g5, :xM, :g6, :xR)
-      @n2, @p2 = level(:lower, lx, %w[m01 m m23], %w[s1b S1], 'L2')
+      @c2, @xL, @g5, @xM, @g6, @xR = lx.values_at(:c, :xL, :g5, :xM, :g6, :xR)
+      # second level, gates as single polys from N to P (g5 S1, g6 s1b): N m23 -S1- m -s1b- m01,
+      # P m01 -S1- m -s1b- m23
+      @n2, @p2 = level(:lower, lx, %w[m23 m m01], %w[m01 m m23], %w[S1 s1b], 'L2')
       output_islands
       crossing_plan
       # where each crossing passes the ntap (S0 and m straight on, s0b and m23 stepped aside so
       # the ntap pieces between keep Act.d)
       @nx = { s0b: @xl[:g2] - @dx, S0: @xl[:g2], m23: @xl[:g2] + @dx, m: @c2 }
       raise "#{@name}: m23 crossing meets the B inverter's gate" if @nx[:m23] + @l / 2 + R['Gat_b'] > @xl[:g3] - @l / 2 + 1e-6
+      raise "#{@name}: m crossing too close to m23's" if @nx[:m] - @nx[:m23] < @dx - 1e-6
       @nx.each_value { |x| vdd_cross(x, @l) }
-      eb = T['template_check']['edge_rules'].map { |k| R.fetch(k) }.max
       right = [@xR + C.edge + R['Act_b'] / 2, @on.x1 + R['Act_b'] / 2,
-               @c2 + @l / 2 + R['Gat_d'] + R['Act_a'],      # the ntap piece past m's crossing
-               @xv + D['pad'] / 2 + eb].max                 # m's lower pad and via, clear of the edge band
+               @c2 + @l / 2 + R['Gat_d'] + R['Act_d'] / T['taps']['height']].max   # the ntap piece past m's crossing
       self.width = right
     end
 
     # the crossings' x and y: m23 (column xc of the groups) has a pad in each half, g2 + Gat.b
-    # clear (pad_x1); the lower one at track 0 (a Via1/Via2 stack, Metal3 to the second level's
-    # m23 column), the upper one a Gat.b above the S0 pad, on a Metal1 bar from the upper mm strip.
-    # m (c2) passes the second level's and the output inverter's PMOS by Gat.d; its lower pad
-    # (xv, ym) keeps its Metal2 M2.b from the m23 column's; its upper end meets the output gates'
-    # poly bar (ybar).
+    # clear (pad_x1); the lower one at track 0 (a Via1/Via2 stack, Metal3 on to the pair's m23
+    # strips), the upper one a Gat.b above the S0 pad, on a Metal1 bar from the upper mm strip.
+    # m (c2, level_x) has its lower pad at (xmp, ym) and meets the output gates' poly bar (ybar)
+    # in the upper half; s1b's pad on g6 shares ym.
     def crossing_plan
       x = @xl
       @pad_x1 = C.grid_up(x[:g2] + C.pp(@l))
@@ -152,10 +167,27 @@ module Romux
       raise "#{@name}: m23 pad misses the crossing" if @pad_x1 + D['pad'] / 2 < x[:xc] - @l / 2 + 1e-6
       @y1_lo = @t[0]
       @y1_up = @t[0] + D['pad'] + R['Gat_b']
-      @c2 = [@p2.x1, @op.x1].max + R['Gat_d'] + @l / 2
-      @xv = [@c2, C.grid_up(@xR + R['M2_a'] + R['M2_b'])].max
-      @ym = pad_y(@p2)
       @ybar = C.grid_down((@on.y1 + @op.y0) / 2)
+      # the lower pads of m (xmp, left of the pair, on m's crossing) and of s1b (x6p, on g6 right
+      # of the m strip): their Metal1 M1.b clear of the N strips' Via1 landings on track 0 and of
+      # the PMOS strips' Metal1
+      pm = R['Cnt_a'] / 2 + R['M1_c1']
+      lo = @t[0] + C.v1e + R['M1_b'] + pm
+      hi = strip_m1(@p2)[0] - R['M1_b'] - pm
+      raise "#{@name}: no room for the lower m and s1b pads" if hi < lo - 1e-6
+      @ym = C.grid_down((lo + hi) / 2)
+      raise "#{@name}: m pad too close to the PMOS" if @p2.y0 - (@ym + R['Cnt_a'] / 2) < R['Cnt_e'] - 1e-6
+      @xmp = @xl[:s] + C.pj
+      raise "#{@name}: m pad misses its crossing" if @xmp - D['pad'] / 2 > @c2 + @l / 2 - 1e-6
+      raise "#{@name}: m pad too close to g5" if @g5 - @l / 2 - (@xmp + D['pad'] / 2) < R['Gat_b'] - 1e-6
+      @x6p = @xM + C.pj
+      raise "#{@name}: s1b pad misses g6" if @x6p - D['pad'] / 2 > @g6 + @l / 2 - 1e-6
+      # m01's Metal2 from the group ends M2.b before the s1b via on the S1 inverter's output strip
+      # (track 2) and goes on in Metal3; its run to the N strip passes below track 0's Metal3
+      e2 = R['V2_a'] / 2 + R['V2_c1']
+      @xm01 = C.grid_down(@xl[:s] - C.v1e - R['M2_b'] - e2)
+      @y3 = @t[0] - R['M3_a'] - R['M3_b']
+      raise "#{@name}: m01's Metal3 meets the rail band" if @y3 - R['M3_a'] / 2 < Romux.rail_band_half - 1e-6
       # ntap crossings this far apart leave pieces of Act.d between their cuts (Gat.d each side)
       th = T['taps']['height']
       @dx = @l + 2 * R['Gat_d'] + C.grid_up([R['Act_a'], R['Act_d'] / th].max)
@@ -181,15 +213,13 @@ module Romux
       box('GatPoly', xn - h, zb, xn + h, H - zb, tag: tag)
     end
 
-    # output inverter (upper): X on the first pin-grid line at least two strip pitches (C.pj) past
-    # the S0 inverter's s0b join, ng_out fingers
+    # output inverter (upper): right of m's crossing (Gat.d), its first strip X on the pin grid,
+    # ng_out fingers (X VSS X ...)
     def output_islands
-      @xm = C.grid_up(@xu[:s] + C.pj)
-      @xX = C.grid_up(@xm + C.pj, SITE_W)
       go = C.gs(@lo_)
-      g1 = @xX - go
-      gates = (0...@ng).map { |i| ['m', g1 + 2 * go * i, @lo_] }
-      strips = (0..@ng).map { |j| [j.even? ? 'VSS' : 'X', g1 - go + 2 * go * j] }
+      @xX = C.grid_up(@c2 + @l / 2 + R['Gat_d'] + C.edge, SITE_W)
+      gates = (0...@ng).map { |i| ['m', @xX + go + 2 * go * i, @lo_] }
+      strips = (0..@ng).map { |j| [j.even? ? 'X' : 'VSS', @xX + 2 * go * j] }
       x0 = strips.first[1] - C.edge
       raise "#{@name}: output inverter overlaps the S0 inverter" if x0 - @xu[:end] < R['Act_b'] - 1e-6
       @on = row_island(:n, :upper, @wno, x0, strips.last[1] + C.edge, gates, strips, name: 'ON')
@@ -198,12 +228,12 @@ module Romux
       @on.gates.each { |_, a, b| poly(:upper, a, @on.y1, b, @op.y0) }
     end
 
-    # x plan of a TG pair beside a group's select inverter, whose output (the pair's inverted
-    # select) meets the N g5 pad at p5 and whose gate poly continues as the pair's select bar
+    # x plan of a TG pair beside a group's select inverter: m's crossing (c) in the break between,
+    # Gat.d from both PMOS islands
     def level_x(xg)
       gs = C.gs(@l)
-      v = { p5: xg[:g4] + C.pp(@l) }
-      v[:xL] = [xg[:s] + C.brk, v[:p5] + C.pj].max
+      v = { c: xg[:end] + R['Gat_d'] + @l / 2 }
+      v[:xL] = [xg[:s] + C.brk, v[:c] + @l / 2 + R['Gat_d'] + C.edge].max
       v[:g5] = v[:xL] + gs
       v[:xM] = v[:g5] + gs
       v[:g6] = v[:xM] + gs
@@ -211,15 +241,15 @@ module Romux
       v
     end
 
-    # the pair's two islands: strips nets (left, middle, right), gates sel [inverted, true] on N
-    # (swapped on P)
-    def level(half, lx, nets, sel, tag)
+    # the pair's two islands: strip nets (left, middle, right) of each row, gates sel (g5, g6),
+    # each one poly from N to P
+    def level(half, lx, nn, np, sel, tag)
       l = @l
-      st = [[nets[0], lx[:xL]], [nets[1], lx[:xM]], [nets[2], lx[:xR]]]
-      n = row_island(:n, half, @wn, lx[:xL] - C.edge, lx[:xR] + C.edge, [[sel[0], lx[:g5], l], [sel[1], lx[:g6], l]],
-                     st, name: "#{tag}N")
-      p = row_island(:p, half, @wp, lx[:xL] - C.edge, lx[:xR] + C.edge, [[sel[1], lx[:g5], l], [sel[0], lx[:g6], l]],
-                     st, name: "#{tag}P")
+      st = ->(nets) { [[nets[0], lx[:xL]], [nets[1], lx[:xM]], [nets[2], lx[:xR]]] }
+      g = [[sel[0], lx[:g5], l], [sel[1], lx[:g6], l]]
+      n = row_island(:n, half, @wn, lx[:xL] - C.edge, lx[:xR] + C.edge, g, st.call(nn), name: "#{tag}N")
+      p = row_island(:p, half, @wp, lx[:xL] - C.edge, lx[:xR] + C.edge, g, st.call(np), name: "#{tag}P")
+      n.gates.each { |_, a, b| poly(half, a, n.y1, b, p.y0) }
       [n, p]
     end
 
@@ -315,7 +345,7 @@ module Romux
       group_pads(up, @gu, @xu, nu, tg: true)
       # lower: ab on track 2, bb on track 3, m01 out to the second level; upper: bb on track 2
       # (its landing clear of the m23 bar), ab on track 3
-      group_metal2(lo, @xl, nl, 2, 3, x_end: @xL)
+      group_metal2(lo, @xl, nl, 2, 3, x_end: @xm01)
       group_metal2(up, @xu, nu, 3, 2)
       select_columns
       m23_crossing
@@ -333,7 +363,7 @@ module Romux
     end
 
     # m23 from the upper mm strip (a Metal1 bar to its pad) down the GatPoly wire at xc to the
-    # lower pad, a Via1/Via2 stack on track 0 and Metal3 along it to the second level's m23 column
+    # lower pad, a Via1/Via2 stack on track 0 and Metal3 to the second level's m23 strips
     def m23_crossing
       up = :upper
       x = @xl[:xc]
@@ -351,74 +381,67 @@ module Romux
       # upper: the pad on a bar from the mm strip (which joins the TG's N and P strips)
       w = D['strip_w'] / 2
       m1h(yy(up, @y1_up), @xu[:mm] - w, @pad_x1 + w, tag: 'wire:m23')
-      # lower: pad Metal1 of M1.d, stack, Metal3 along track 0
+      # lower: pad Metal1 of M1.d, stack
       y0 = @t[0]
       m1v(@pad_x1, y0 + C.v1e - min_m1_len, y0 + C.v1e)
       a = C.grid_up(R['M2_d'] / R['M2_a'])
       xa = @pad_x1 - a / 2
       stack(@pad_x1, y0, xa, xa + a, y0 - R['M2_a'] / 2, y0 + R['M2_a'] / 2, tag: 'wire:m23')
-      m3_path([[@pad_x1, y0], [@xR, y0]], tag: 'wire:m23')
-      via2_land(@xR, y0, tag: 'wire:m23')
+      # on along track 0 to the pair's N m23 strip (xL), up at xM to track 3 and its P m23 strip (xR)
+      m3_path([[@pad_x1, y0], [@xM, y0], [@xM, @t[3]], [@xR, @t[3]]], tag: 'wire:m23')
+      strip_stack(@xL, y0, tag: 'wire:m23')
+      strip_stack(@xR, @t[3], tag: 'wire:m23')
     end
 
-    # second level: S1 one poly (inverter gate, P g5, N g6); s1b pads on N g5 (beside the s1b join)
-    # and P g6 (a Metal1 bar back to the join); m01, m, m23 strips N to P on Metal2
-    # the select wiring of a TG pair (level_x, level): inverted-select pads on N g5 (p5) and P g6,
-    # joined on Metal1 to the inverter output; the select bar from the inverter gate to N g6,
-    # P g5 from it (bar_to: the bar's right end, when a further pair shares it)
-    def level_gates(half, xg, lx, n, p, sel, bar_to: nil)
-      l = @l
-      gate_pad(n, 0, lx[:p5], sel[0])
-      gate_pad(p, 1, lx[:g6], sel[0])
-      ypn = pad_y(n) + D['pad'] / 2
-      ypp = pad_y(p) - D['pad'] / 2
-      yd = C.grid_down((ypn + ypp) / 2)
-      raise "#{@name}: #{sel[1]} bar has no room" if yd - R['Gat_a'] / 2 - ypn < R['Gat_b'] - 1e-6 || ypp - yd - R['Gat_a'] / 2 < R['Gat_b'] - 1e-6
-      h = R['Gat_a'] / 2
-      poly(half, xg[:g4] - l / 2, yd - h, (bar_to || lx[:g6]) + l / 2, yd + h, tag: "poly:#{sel[1]}")
-      poly(half, lx[:g5] - l / 2, yd, lx[:g5] + l / 2, p.y0)
-      poly(half, lx[:g6] - l / 2, n.y1, lx[:g6] + l / 2, yd)
-      m1h(yc(half, pad_y(p)), xg[:s], lx[:g6], tag: "wire:#{sel[0]}")
-      yd
+    # a Via1/Via2 stack on a strip at (x, y) (lower cell coords), its Metal2 a bar of M2.d to the left
+    def strip_stack(x, y, tag: nil)
+      via(x, y, tag: tag)
+      via2_land(x, y, tag: tag)
+      a = C.grid_up(R['M2_d'] / R['M2_a'])
+      box('Metal2', x + C.v1e - a, y - R['M2_a'] / 2, x + C.v1e, y + R['M2_a'] / 2, tag: tag)
     end
 
-    # a pair's strips: N to Metal2 on track 0, P on track 3 (the columns between are the caller's)
-    def level_vias(half, lx, n)
-      t = @t
-      [lx[:xL], lx[:xM], lx[:xR]].each do |x|
-        m1v(x, yc(half, lmid(n)), yc(half, t[0]))
-        via(x, yc(half, t[0]))
-        via(x, yc(half, t[3]), dir: :v)
-      end
-    end
-
-    # m from the pair's middle column on Metal3 (track 2, then down) to its lower pad: a
-    # Via2/Via1 stack on a vertical Metal2 pad of M2.d, M2.b clear of the m23 column
+    # second level (lower): the S1 bar from the S1 inverter's gate to g5, the s1b pad on g6, m's
+    # pad and crossing, and the m01/m23 strips (each net on one N and the other P strip)
     def second_level
       n, p = @n2, @p2
-      lx = { p5: @p5, xL: @xL, g5: @g5, xM: @xM, g6: @g6, xR: @xR }
-      level_gates(:lower, @xl, lx, n, p, %w[s1b S1])
-      level_vias(:lower, lx, n)
       t = @t
-      s = R['M2_a'] / 2
-      [@xL, @xM, @xR].each { |x| box('Metal2', x - s, t[0], x + s, t[3]) }
-      via2_land(@xM, t[2], tag: 'wire:m')
-      m3_path([[@xM, t[2]], [@xv, t[2]], [@xv, @ym]], tag: 'wire:m')
+      lo = :lower
+      h = @l / 2
+      w = D['strip_w'] / 2
+      # m: the middle strips joined on Metal1, a bar left to m's pad, whose GatPoly column
+      # crosses the VDD line to the output gates' bar (upper half)
+      m1v(@xM, lmid(n), lmid(p))
       pd = D['pad'] / 2
       c = R['Cnt_a'] / 2
-      h = @l / 2
-      box('GatPoly', @c2 - h, @ym, @c2 + h, H - @ybar, tag: 'cross:m')
-      box('GatPoly', [@c2 - h, @xv - pd].min, @ym - pd, [@c2 + h, @xv + pd].max, @ym + pd, tag: 'cross:m')
-      box('Cont', @xv - c, @ym - c, @xv + c, @ym + c, tag: 'cont:m:pad')
-      raise "#{@name}: m pad too close to the PMOS" if p.y0 - (@ym + c) < R['Cnt_e'] - 1e-6
-      m1v(@xv, @ym - min_m1_len / 2, @ym + min_m1_len / 2)
-      via(@xv, @ym, dir: :v)
-      via2_land(@xv, @ym, dir: :v)
-      a = C.grid_up(R['M2_d'] / R['M2_a'])
-      # the pad grows from the via away from the m23 column's track-0 landing
-      box('Metal2', @xv - s, @ym - C.v1e, @xv + s, @ym - C.v1e + a)
-      raise "#{@name}: m's Metal2 meets the m23 column" if @xv - s - (@xR + s) < R['M2_b'] - 1e-6
-      raise "#{@name}: m's Metal2 meets the m23 landing" if @ym - C.v1e - (@t[0] + R['M2_a'] / 2) < R['M2_b'] - 1e-6
+      box('GatPoly', @xmp - pd, @ym - pd, @xmp + pd, @ym + pd, tag: 'cross:m')
+      box('GatPoly', @c2 - h, @ym - pd, @c2 + h, H - @ybar, tag: 'cross:m')
+      box('Cont', @xmp - c, @ym - c, @xmp + c, @ym + c, tag: 'cont:m:pad')
+      box('Metal1', @xmp - w, @ym - c - R['M1_c1'], @xmp + w, @ym + c + R['M1_c1'])
+      m1h(@ym, @xmp, @xM, tag: 'wire:m')
+      # S1: a poly bar Gat.d above the NMOS rows, from the S1 inverter's gate to g5
+      yb = n.y1 + R['Gat_d']
+      poly(lo, @xl[:g4] - h, yb, @g5 + h, yb + R['Gat_a'], tag: 'poly:S1')
+      # s1b: the pad on g6 right of the m strip, Metal2 on track 2 from the inverter's output strip
+      gate_pad(n, 1, @x6p, 's1b', yc: @ym)
+      via(@x6p, @ym, dir: :v)
+      # its Metal1 (held between the N strips' landings and the PMOS strips) grows right to M1.d
+      yh = C.v1e
+      box('Metal1', @x6p - w, @ym - yh, @x6p - w + C.grid_up(R['M1_d'] / (2 * yh)), @ym + yh)
+      via(@xl[:s], t[2])
+      m2_path([[@xl[:s], t[2]], [@x6p, t[2]], [@x6p, @ym]], tag: 'wire:s1b')
+      # N strips up to their stacks on track 0
+      m1v(@xL, lmid(n), t[0])
+      m1v(@xR, lmid(n), t[0])
+      # m01: Metal3 from the group's mm via (track 1) down below track 0's Metal3 and on to the N
+      # strip (xR); from the end of the group's Metal2 up to track 3 and the P strip (xL)
+      tg = 'wire:m01'
+      via2_land(@xl[:mm], t[1], tag: tg)
+      m3_path([[@xl[:mm], t[1]], [@xl[:mm], @y3], [@xR, @y3], [@xR, t[0]]], tag: tg)
+      strip_stack(@xR, t[0], tag: tg)
+      via2_land(@xm01, t[2], tag: tg)
+      m3_path([[@xm01, t[2]], [@xm01, t[3]], [@xL, t[3]]], tag: tg)
+      strip_stack(@xL, t[3], tag: tg)
     end
 
     # S0 and s0b (upper half, clear of the rail bands): the S0 inverter's pin joins the S0 TG pad
@@ -457,13 +480,12 @@ module Romux
     end
 
     # output inverter (upper): its gates (ng_out fingers) joined by a GatPoly bar mid-way between
-    # the rows, the bar running on to m's crossing at c2
+    # the rows, the bar running left to m's crossing at c2
     def output_stage
       up = :upper
       n, p = @on, @op
       h = R['Gat_a'] / 2
-      a = n.gates.first[1]
-      poly(up, a, @ybar - h, @c2 + @l / 2, @ybar + h, tag: 'cross:m')
+      poly(up, @c2 - @l / 2, @ybar - h, n.gates.last[2], @ybar + h, tag: 'cross:m')
       n.strips.each_with_index do |(net, x), i|
         if net == 'X'
           m1v(x, yy(up, lmid(n)), yy(up, lmid(p)))

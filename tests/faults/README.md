@@ -13,7 +13,7 @@ product code to having no fault switch.
 | `m2_jumper` | library GDS | a Metal2 jumper across the VDD line on a signal pin (Via1 on the pin at the track nearest the VDD line, Metal2 to the mirror height), as the cells drew them before the rail bands: romux_tgmux2_1's X | test_stack_probe::test_planted_jumper_fails_the_probe | the damaged cell alone is clean in kit DRC and LVS; under the platform's via stack (the stack probe) the kit DRC (M2.b) or LVS (the pin shorted to VDD) names the cell |
 | `labels_swapped` | library GDS | two pin labels of a cell exchanged (tgmux2_1 A0/A1, aoimux2_1 A0/A1, sclmux4 A0_P/A1_P) | test_layout::test_fault_tgmux2_inputs_swapped, test_layout_faults::test_fault_aoimux2_inputs_swapped, test_scl_faults::test_sclmux4_a0p_a1p_swapped_is_named_by_lvs | kit LVS: the two nets pair across the exchanged names (strict port mode); on sclmux4 the unpaired devices are the A0/A1 branch alone |
 | `contact_removed` | library GDS | the only Cont of tgmux2_1's node m (its gate pad) | test_layout_faults::test_fault_only_contact_removed | kit LVS names m and the output inverter's MNO, MPO |
-| `wire_cut` | library GDS | the shapes tagged wire:<net> of an inner net (tgmux4_1 m01: its Metal2 from the group to the second level; tinvn/tbufn te, tbufn ab, keeper zb) | test_layout_faults::test_fault_mux4_inner_node_cut, test_tristate_layout::test_wire_tag_opens_its_net | kit LVS names m01 or a device on it; the tri-state cells' extracted netlist has one net more than the schematic |
+| `wire_cut` | library GDS | the shapes tagged wire:<net> of an inner net (tgmux4_1 m01: its Metal2 and Metal3 from the group to the second level; tinvn/tbufn te, tbufn ab, keeper zb) | test_layout_faults::test_fault_mux4_inner_node_cut, test_tristate_layout::test_wire_tag_opens_its_net | kit LVS names m01 or a device on it; the tri-state cells' extracted netlist has one net more than the schematic |
 | `well_tie_removed` | library GDS | the ntap tying a drain-tied load's well to its drain (sclmux2 MLP, sclbias MRL) | test_layout::test_fault_load_well_tie_removed, test_scl_faults::test_sclbias_replica_well_tie_removed_is_named_by_lvs | kit LVS names the load device (and X_P): its bulk is on no schematic net |
 | `tail_gate_removed` | library GDS | a tail device's gate poly (sclmux2 MT2; sclmux4 MT2, MT1), source and drain one diffusion | test_layout::test_fault_tail_device_bypassed, test_romux_deck::test_fault_tail_device_bypassed, test_scl_faults::test_deck_fault[tail_*] | kit LVS names MT2; romux's deck fails RX.TS1 alone (a tail stack shorter than the CDL's) |
 | `bias_strap_removed` | library GDS | sclmux2's VBN1 Metal3 strap and its Via2s | test_layout::test_fault_bias_strap_removed | the metal-only label check counts VBN1 more than once; kit LVS pairs VBN1 with an unlabelled net |
