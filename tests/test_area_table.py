@@ -1,6 +1,7 @@
 """The area table: every cell has an entry in tech/area.yaml, bounds follow the kit LEF, errors
 name the cell, docs/area.md is what `make area` writes, and every laid CMOS cell ([spec: bar area CMOS]) is
-within its bound. The STSCL cells' bounds ([spec: bar area sclmux2]) are in tests/open until they are met."""
+within its bound, but those tech/area.yaml over_bound names ([spec: bar area relaid mux2]). The STSCL cells' bounds
+([spec: bar area sclmux2]) and the over_bound cells' are in tests/open until they are met."""
 import pytest
 
 from romux import area as A
@@ -16,7 +17,9 @@ def rows():
     return {r["cell"]: r for r in A.rows()}
 
 
-CMOS_BOUNDED = [c for c in L.lvs_cells() if A.bound(c)[2] is not None and C.get(c).kind in K.CMOS_KINDS]
+OVER = A.spec().get("over_bound") or {}      # held by tests/open/test_area_cmos.py
+CMOS_BOUNDED = [c for c in L.lvs_cells() if A.bound(c)[2] is not None and C.get(c).kind in K.CMOS_KINDS
+                and c not in OVER]
 
 
 @pytest.mark.parametrize("cell", CMOS_BOUNDED)
@@ -26,6 +29,16 @@ def test_area_within_bound(rows, cell):
                          f"{r['bound']:.2f} um2 ({r['kit'] or 'fixed'})")
 
 
+
+
+def test_over_bound_names_exactly_the_cmos_cells_over_their_bound(rows):
+    """tech/area.yaml over_bound lists laid CMOS cells that are over their bound today, each with
+    its reason: a listed cell within its bound leaves the list (and comes under
+    test_area_within_bound)."""
+    for c, why in OVER.items():
+        assert c in rows and C.get(c).kind in K.CMOS_KINDS, f"over_bound names {c}, no laid CMOS cell"
+        assert why, f"over_bound gives no reason for {c}"
+        assert not rows[c]["within"], f"{c} is within its bound: take it off over_bound"
 
 
 def test_every_romux_cell_has_an_area_entry():
