@@ -9,17 +9,23 @@
 # The VDD P strip runs straight up to its rail in Metal1; the three p strips are joined on
 # Metal2 (a Via1 on each) below the VDD rail band, a Metal1 space above the y jog. y leaves
 # the N row by a narrow riser and jogs above the pins, over the P y strip (contacted on the
-# jog), to a pad right of the rows. A0's pad sits right of the sb gates (its pin on a grid
+# jog), to a pad right of the rows (S outer: to a pad above the lowered P row, below). A0's pad sits right of the sb gates (its pin on a grid
 # column, pad and pin Metal1 overlapping), the inner input's pad beside the y riser (its pin
 # the next grid column, joined by a bar on the pad row), the outer input's pad with its pin
 # on it; all three pins are in the lower half. sb has no pad in this half.
 # Crossings:
 #   sb  the first sb gate runs on up, left of the upper rows, to a pad in the upper channel
 #       (its other gates, fsmux2, joined to it by a poly bar in the lower channel)
-#   S   the first S gate runs on into the select inverter's, which stands right above it
-#   y   a poly line right of the lower rows from the y pad up: the first output gate right of
+#   S   an S gate runs on into the select inverter's, which stands right above it (the first;
+#       S outer, the one beside the sb strip)
+#   y   (S inner) a poly line right of the lower rows from the y pad up: the first output gate right of
 #       the lower rows where there is one (drives 2 and 4), else a line right of the upper
-#       rows (drive 1), joined to the output gates by their poly bar on the pad row
+#       rows (drive 1), joined to the output gates by their poly bar on the pad row. With S
+#       inner (aoimux2) y cannot cross within the lower rows' span (y gates no lower device, and
+#       a gap in the P row costs more than the ntap pieces leave), so drive 1 takes 7 sites: the
+#       ntap piece right of the y cut must stay at Act.d, and the y line must clear the lower
+#       row by Gat_d. The lowered P row below (S outer) needs a narrow P row: W 1.0 would leave
+#       the VDD well.
 # Upper half: select inverter [sb -S- VSS|VDD] and output inverter [VSS|VDD -y- X ...] share
 # the rail strip (a stepped diffusion: the select rows are the narrower, and the shared strip
 # keeps Gat_d + Cnt_c from S). sb's pad joins the sb strip's riser by a Metal1 bar; X strips
@@ -27,8 +33,12 @@
 # column nearest the first X strip, Metal1 joining the two. No Metal2 in the upper half.
 # With S outer (fsmux2) the select inverter is [VSS -S-S- sb] (sb strip outermost) and the
 # output row lies left of it on the shared rail strip; sb goes from its pad on Metal2 (upper
-# track trk(1)) to the sb riser, and y's line, right of both halves' rows, ends in a pad a
-# Metal1 space right of the sb riser, joined on Metal2 (track trk(0)) to the output gates' pad.
+# track trk(1)) to the sb riser. y crosses over the lower P row (y_over?): the lower P row is
+# lowered so that a y pad fits between its gates' end caps (Gat_b) and the VDD rail (M1_b);
+# the P y strip's Metal1 runs on up from the y jog to that pad, the middle p strip (above the
+# y riser) takes its contact at the p Metal2 row, and the y poly goes straight up from the pad
+# into the output gate beside the rail strip. S crosses by the select gate beside the sb strip,
+# so the cuts (sb, y, S) keep ntap pieces of Act.d between them and the rows need no extra room.
 # Split output fingers of a forced stack (K > 1 with ng_out > 1) are not drawn.
 require_relative '../../layout/lib/romux_compact_mux2'
 
@@ -89,6 +99,25 @@ module Romux
       self.class::INNER == 'S'
     end
 
+    # S outer (fsmux2): y crosses the VDD line from a pad above the lower P row (the row lowered
+    # to make room) straight up into the output gate beside the rail strip
+    def y_over?
+      !s_inner?
+    end
+
+    # the lowered lower P row (y_over?) is drawn as the lower half moved down by @pdy (half :plow)
+    def yy(half, y)
+      half == :plow ? y - @pdy : super
+    end
+
+    # a lower P row whose top edge is @pdy below p_y1 (cont at: given half-local)
+    def low_prow(*args, cont: {}, **kw)
+      c = cont.transform_values { |sp| sp[:at].is_a?(Numeric) ? sp.merge(at: sp[:at] + @pdy) : sp }
+      r = row(:p, :plow, *args, cont: c, **kw)
+      Row.new(r.kind, :lower, r.x0, r.x1, r.y0 - @pdy, r.y1 - @pdy, r.strips, r.gates, r.cy0 - @pdy, r.cy1 - @pdy,
+              r.m1.transform_values { |(a, b)| [a - @pdy, b - @pdy] }, r.xs)
+    end
+
     def inner
       self.class::INNER
     end
@@ -112,6 +141,7 @@ module Romux
 
     def placement
       raise "#{@name}: split output fingers of a forced stack are not drawn" if stacked?
+      @pdy = 0.0
       nd = aoi_diffs(['VSS', :open, 'y', :open, 'VSS'])
       xs = row_xs(0.0, @l, nd, cgap: cgap)
       off = ->(i) { xs[main(i)] }
@@ -171,18 +201,39 @@ module Romux
       uend = [@ox.last, @u1].max + head                # upper rows' right end
       ulft = [@ox.first, @u0].min - head
       raise "#{@name}: the sb line meets the upper rows" if @xsb + @l / 2 + R['Gat_d'] > ulft + 1e-9
+      if y_over?
+        over_placement(gc, lend, uend)
+        return
+      end
       bound = lend + R['Gat_d'] + @l / 2
-      @ygate = s_inner? ? @ogc.index { |x| x >= bound - 1e-9 } : nil
+      @ygate = @ogc.index { |x| x >= bound - 1e-9 }
       @xy = @ygate ? @ogc[@ygate] : [bound, uend + R['Gat_d'] + @l / 2].max
       # the lower y pad: its Cont Cnt_e (and its poly Gat_d) right of the lower rows, its Metal1
       # a Metal1 space right of the outer pin
       @ypadx = [@xy, lend + R['Cnt_e'] + R['Cnt_a'] / 2, @sx + D['strip_w'] + R['M1_b']].max
       [@xsb, @xs_cross, @xy].each { |x| vdd_cross(x, @l) }
-      # S outer: the y line's upper pad a Metal1 space right of the sb riser
-      @uypadx = s_inner? ? @xy : [@xy, @usb + D['strip_w'] + R['M1_b']].max
-      self.width = [@uypadx + D['pad'] / 2 + edge_band, lend + [edge_clear, edge_band].max, uend + edge_band,
+      self.width = [@xy + D['pad'] / 2 + edge_band, lend + [edge_clear, edge_band].max, uend + edge_band,
                     @sx + D['pad'] / 2 + edge_band, @ypadx + D['pad'] / 2 + edge_band,
                     @xy + @l / 2 + R['Gat_d'] + R['Act_a']].max
+    end
+
+    # y_over?: the y pad sits a Metal1 space below the VDD rail, the lower P row a poly space plus
+    # an end cap below the pad; y crosses the VDD line straight up from the pad into the output
+    # gate beside the rail strip (S outer: the output row left of it), S by the select gate
+    # beside the sb strip, so the three ntap cuts keep Act.d pieces between them
+    def over_placement(gc, lend, uend)
+      raise "#{@name}: y over the lower P row is drawn with S outer" if s_inner?
+      @ypy = MID - T['rails']['width'] / 2 - R['M1_b'] - R['Cnt_a'] / 2 - R['M1_c1']
+      ptop = @ypy - D['pad'] / 2 - R['Gat_b'] - R['Gat_c']
+      @pdy = D['p_y1'] - ptop
+      low = T['nwell']['y0'] + R['NW_c']
+      raise "#{@name}: the lowered P row leaves the VDD well" if ptop - [@wp, R['Cnt_a'] + 2 * R['Cnt_c']].max < low - 1e-9
+      @ygate = @ogc.size - 1
+      @xy = @ypadx = @ogc.last
+      @xs_cross = gc.(@sgi.last)
+      [@xsb, @xs_cross, @xy].each { |x| vdd_cross(x, @l) }
+      self.width = [lend + [edge_clear, edge_band].max, uend + edge_band, @sx + D['pad'] / 2 + edge_band,
+                    @xy + D['pad'] / 2 + edge_band].max
     end
 
     def routing
@@ -224,26 +275,42 @@ module Romux
       top2 = k == 1 ? { n: 2 } : top1
       @n = row(:n, lo, @s0, @wn, @l, aoi_gates, pn, name: 'AN', cgap: cgap,
                cont: { main(2) => { narrow: true } })
-      @p = row(:p, lo, @s0, @wp, @l, aoi_gates, pp, name: 'AP', cgap: cgap,
-               cont: { main(0) => top2, main(1) => top2, main(2) => top1,
-                       main(3) => { at: @yv2 }, main(4) => top1 })
+      ypb = jy1 + R['M1_b'] + land
+      # y_over?: the middle p strip (above the y riser) takes its contact at the p Metal2 row
+      pc = { main(0) => top2, main(1) => top2, main(2) => y_over? ? { at: ypb } : top1,
+             main(3) => { at: @yv2 }, main(4) => top1 }
+      @p = if y_over?
+             low_prow(@s0, @wp, @l, aoi_gates, pp, name: 'AP', cgap: cgap, cont: pc)
+           else
+             row(:p, lo, @s0, @wp, @l, aoi_gates, pp, name: 'AP', cgap: cgap, cont: pc)
+           end
       aoi_gates.each_index { |gi| join_gate(@n, @p, gi) }
       [0, 4].each { |i| rail_strip(@n, @lx[i], @n.m1[main(i)]) }
       # the VDD strip straight up to the rail; p joined on Metal2 below the rail band, a
       # Metal1 space above the y jog
       rail_strip(@p, @lx[1], @p.m1[main(1)])
-      ypb = jy1 + R['M1_b'] + land
       [0, 2, 4].each do |i|
-        v1(lo, @lx[i], ypb - land, [@p.m1[main(i)][1], ypb - land + min_m1_len].max)
+        m = @p.m1[main(i)]
+        v1(lo, @lx[i], [ypb - land, m[0]].min, [m[1], ypb - land + min_m1_len].max)
         hvia(lo, @lx[i], ypb, dir: :h)
       end
       m2row(ypb, @lx[0], @lx[4], tag: 'm2:p')
       # y: narrow riser from the N strip, jog above the pins over the P strip to the y pad
       v1(lo, @lx[2], @n.m1[main(2)][0], jy1, narrow: true, tag: 'wire:y')
-      hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @ypadx + D['strip_w'] / 2, jy1, tag: 'wire:y')
-      @ypy = (jy0 + jy1) / 2
-      ppad(lo, @ypadx, @ypy, 'y')
-      hbox('GatPoly', lo, @xy - @l / 2, @ypy - D['pad'] / 2, @ypadx, @ypy + D['pad'] / 2) if @ypadx > @xy + 1e-9
+      sw = D['strip_w'] / 2
+      if y_over?
+        # y_over?: on up the P y strip to the pad row below the VDD rail, back to the pad
+        m = R['Cnt_a'] / 2 + R['M1_c1']
+        hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @lx[3] + sw, jy1, tag: 'wire:y')
+        v1(lo, @lx[3], jy0, @ypy + m, tag: 'wire:y')
+        hbox('Metal1', lo, @xy - sw, @ypy - m, @lx[3] + sw, @ypy + m, tag: 'wire:y')
+        ppad(lo, @xy, @ypy, 'y')
+      else
+        hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @ypadx + sw, jy1, tag: 'wire:y')
+        @ypy = (jy0 + jy1) / 2
+        ppad(lo, @ypadx, @ypy, 'y')
+        hbox('GatPoly', lo, @xy - @l / 2, @ypy - D['pad'] / 2, @ypadx, @ypy + D['pad'] / 2) if @ypadx > @xy + 1e-9
+      end
       # sb: its gates joined in the channel (no pad: the first runs on up to the upper half)
       if k > 1
         g0 = @n.gates[gis(0).first]
@@ -297,25 +364,12 @@ module Romux
         hbox('GatPoly', up, @sn.gates.first[1], @yp - @l / 2, @sn.gates.last[2], @yp + @l / 2)
       end
       sw = D['strip_w'] / 2
-      if s_inner?
-        # output gates (and the y line when it is none of them) joined by a poly bar on the pad row
-        pd = D['pad'] / 2
-        hbox('GatPoly', up, @on.gates.first[1], @yp - pd, [@on.gates.last[2], @xy + @l / 2].max, @yp + pd)
-        keep = nil
-      else
-        # the output gates' pad between them; Metal2 on the lowest upper track to the y line
-        @uypx = (@on.gates.first[1] + @on.gates.last[2]) / 2
-        cpads(@on, (0...og.size).to_a, @uypx, trk(0), 'y')
-        hvia(up, @uypx, trk(0), dir: :h)
-        m1_area(up, @uypx, trk(0))
-        keep = [@uypx - sw - R['M1_b'], @uypx + sw + R['M1_b']]
-      end
-      # X pin: the grid column nearest the first X strip (clear of the y pad), Metal1 joining them
+      # output gates (and the y line when it is none of them) joined by a poly bar on the pad row
+      pd = D['pad'] / 2
+      hbox('GatPoly', up, @on.gates.first[1], @yp - pd, [@on.gates.last[2], @xy + @l / 2].max, @yp + pd)
+      # X pin: the grid column nearest the first X strip, Metal1 joining them
       x0 = xs.first
-      cands = [(x0 / grid + 1e-9).floor * grid, snap_up(x0, grid)].uniq.sort_by { |g| (g - x0).abs }
-      cands = cands.reject { |g| keep && g + sw > keep[0] + 1e-9 && g - sw < keep[1] - 1e-9 }
-      raise "#{@name}: no grid column for the X pin" if cands.empty?
-      @xpin = cands.first
+      @xpin = [(x0 / grid + 1e-9).floor * grid, snap_up(x0, grid)].uniq.min_by { |g| (g - x0).abs }
       ix = @od.index('X')
       hbox('Metal1', up, [x0, @xpin].min - sw, @on.m1[ix][0], [x0, @xpin].max + sw, @op.m1[ix][1], tag: 'wire:X')
       hpin(up, 'X', @xpin, @on.m1[ix][0], @op.m1[ix][1])
@@ -325,11 +379,12 @@ module Romux
     def cross
       l2 = @l / 2
       py = D['p_y1']
+      pl = py - @pdy                                   # the lower P row's top (y_over?: lowered)
       # S: the lower S gate on into the select inverter's
-      box('GatPoly', @xs_cross - l2, py, @xs_cross + l2, H - py)
+      box('GatPoly', @xs_cross - l2, pl, @xs_cross + l2, H - py)
       # sb: the first sb gate up to a pad in the upper channel, to the select inverter's sb strip
       ysb = s_inner? ? @yp : trk(1)
-      box('GatPoly', @xsb - l2, py, @xsb + l2, H - ysb)
+      box('GatPoly', @xsb - l2, pl, @xsb + l2, H - ysb)
       ppad(:upper, @xsb, ysb, 'sb')
       if s_inner?
         h1(:upper, ysb, @xsb, @usb, tag: 'wire:sb')
@@ -339,22 +394,9 @@ module Romux
         hvia(:upper, @usb, ysb, dir: :h)
         m2row(H - ysb, @xsb, @usb, tag: 'm2:sb')
       end
-      # y: from its lower pad up to an output gate, to the output gates' poly bar, or (S outer)
-      # to a pad beside the select inverter, joined to the output gates' pad on Metal2
+      # y: from its lower pad up to an output gate, or to the output gates' poly bar
       ylo = @ypy - D['pad'] / 2
-      if @ygate
-        box('GatPoly', @xy - l2, ylo, @xy + l2, H - py)
-      elsif s_inner?
-        box('GatPoly', @xy - l2, ylo, @xy + l2, H - @yp)
-      else
-        yt = trk(0)
-        box('GatPoly', @xy - l2, ylo, @xy + l2, H - yt)
-        ppad(:upper, @uypadx, yt, 'y')
-        hbox('GatPoly', :upper, @xy - l2, yt - D['pad'] / 2, @uypadx, yt + D['pad'] / 2) if @uypadx > @xy + 1e-9
-        hvia(:upper, @uypadx, yt, dir: :h)
-        m1_area(:upper, @uypadx, yt)
-        m2row(H - yt, @uypx, @uypadx, tag: 'm2:y')
-      end
+      box('GatPoly', @xy - l2, ylo, @xy + l2, H - (@ygate ? py : @yp))
     end
   end
 

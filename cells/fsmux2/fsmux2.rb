@@ -6,11 +6,14 @@
 #   AOI P: p -sb-sb- VDD -A0-A0- p -A1-A1- y -S-S- p
 #   upper: X -y-y- VSS -S-S- sb (N) and X -y-y- VDD -S-S- sb (P), the output row and the
 #   select inverter on one shared rail strip, the select gates above the lower S pair
-# S is the outer pair here (A1 inner, its schematic), so (aoimux2.rb) the first S gate runs on
+# S is the outer pair here (A1 inner, its schematic), so (aoimux2.rb) the second S gate runs on
 # across the VDD line into the select inverter, sb reaches the select inverter's sb strip on
-# Metal2 in the upper half, y's poly line right of both halves' rows joins the output gates'
-# pad on Metal2, and all three input pins are in the lower half. The two sb gates are joined by
-# a poly bar in the lower channel, the two select gates by one in the upper channel.
+# Metal2 in the upper half, and y crosses over the lower P row: that row (W 0.15) sits lowered
+# (top 2.74) so a y pad fits between its gates' end caps and the VDD rail, and the y poly runs
+# straight up from the pad into the output gate beside the rail strip -- nothing lies right of
+# the rows, 9 sites. All three input pins are in the lower half. The two sb gates are joined by
+# a poly bar in the lower channel, the two select gates and the two output gates each by one in
+# the upper channel.
 # The AOI and select rows (W 0.15) are narrower than a contacted strip, so their strips widen
 # their Activ around the contacts (dog-bone) and the rows step their contacts back to
 # Gat_d + Cnt_c from the gates. Split output fingers (ng_out > 1) are not drawn (both drives have one).
