@@ -1,6 +1,6 @@
 """Bar ([spec: bar area relaid mux2]): the CMOS cells relaid within the rail bands within their area bound
 (tech/area.yaml; 1.3x the kit counterpart). Not met: the cells tech/area.yaml over_bound names, each
-with its reason (romux_tgmux2_1: 7 sites against a 6.5-site bound); every other CMOS cell is held
+with its reason (romux_tgmux2_1 and romux_aoimux2_1: 7 sites against a 6.5-site bound); every other CMOS cell is held
 to its bound by tests/test_area_table.py."""
 from romux import area as A
 from romux import layout as L

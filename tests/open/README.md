@@ -15,7 +15,7 @@ and an open bar that no row of `tech/spec.yaml` names.
 
 | test | bar | spec row | what misses |
 |---|---|---|---|
-| test_area_cmos.py | the CMOS cells relaid within the rail bands within their area bound (`tech/area.yaml` over_bound) | bar area relaid mux2 | romux_tgmux2_1 at 7 sites: no 6-site arrangement found whose VDD-line crossings (GatPoly only) pass no PMOS they do not gate |
+| test_area_cmos.py | the CMOS cells relaid within the rail bands within their area bound (`tech/area.yaml` over_bound) | bar area relaid mux2 | romux_tgmux2_1 and romux_aoimux2_1 at 7 sites: no 6-site arrangement found whose VDD-line crossings (GatPoly only) pass no PMOS they do not gate |
 | test_area.py | every laid STSCL cell within its area bound (`tech/area.yaml`: romux_sclmux2 at most 60 um2) | bar area sclmux2 | romux_sclmux2 at its mismatch sizes: its two 0.5/4 loads in their own wells leave no room under the bound (docs/stscl_sizing.md) |
 | test_fsmux2_delay.py | romux_fsmux2_2's 10 fF delay at typ within 2x of sg13g2_mux2_1's, both extracted | bar forced-stack delay | no size meeting the leakage bar is within 2x (report/fsmux2_sweep.md) |
 | test_stscl_swing.py | the STSCL truth table (swing at least 0.8 V_SW, CMOS outputs within 10 % of the rails) at every bench corner: tech/corners.yaml and the 15 PVT corners | bar STSCL swing every corner | romux_sclmux4's swing and romux_scl2c's output at ff125 |
