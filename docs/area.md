@@ -1,12 +1,12 @@
 # Laid cells and their area
 
-Run: `make area datasheets` at commit e45eeef05b4b.
+Run: `make area datasheets` at commit da5ae49554fc.
 
 Written by romux/area.py (`make area`) from the library GDS (`make cells`); do not edit. Area from each cell's prBoundary (sites x 7.56 um); kit area from the kit LEF's SIZE; counterparts and bounds from `tech/area.yaml` (bound = ratio x scale x kit area, ratio 1.3 unless stated, or a fixed bound in um2).
 
 | cell | sites | area um2 | kit counterpart | kit area um2 | ratio | bound um2 | within |
 |---|---|---|---|---|---|---|---|
-| romux_aoimux2_1 | 6 | 21.77 | sg13g2_mux2_1 | 18.14 | 1.20 | 23.59 | yes |
+| romux_aoimux2_1 | 7 | 25.40 | sg13g2_mux2_1 | 18.14 | 1.40 | 23.59 | **no** |
 | romux_aoimux2_2 | 7 | 25.40 | sg13g2_mux2_2 | 19.96 | 1.27 | 25.95 | yes |
 | romux_aoimux2_4 | 9 | 32.66 | sg13g2_mux2_2 | 19.96 | 1.64 | 38.92 | yes |
 | romux_c2scl | 26 | 94.35 | - | - | - | - | - |
@@ -27,7 +27,7 @@ Written by romux/area.py (`make area`) from the library GDS (`make cells`); do n
 | romux_tbufn_1 | 6 | 21.77 | sg13g2_ebufn_2 | 18.14 | 1.20 | 23.59 | yes |
 | romux_tbufn_2 | 6 | 21.77 | sg13g2_ebufn_2 | 18.14 | 1.20 | 23.59 | yes |
 | romux_tbufn_4 | 9 | 32.66 | sg13g2_ebufn_4 | 27.22 | 1.20 | 35.38 | yes |
-| romux_tgmux2_1 | 6 | 21.77 | sg13g2_mux2_1 | 18.14 | 1.20 | 23.59 | yes |
+| romux_tgmux2_1 | 7 | 25.40 | sg13g2_mux2_1 | 18.14 | 1.40 | 23.59 | **no** |
 | romux_tgmux2_2 | 7 | 25.40 | sg13g2_mux2_2 | 19.96 | 1.27 | 25.95 | yes |
 | romux_tgmux2_4 | 10 | 36.29 | sg13g2_mux2_2 | 19.96 | 1.82 | 38.92 | yes |
 | romux_tgmux4_1 | 13 | 47.17 | sg13g2_mux4_1 | 38.10 | 1.24 | 49.53 | yes |

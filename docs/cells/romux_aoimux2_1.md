@@ -1,12 +1,12 @@
 # romux_aoimux2_1
 
-Run: `make area datasheets` at commit e45eeef05b4b.
+Run: `make area datasheets` at commit da5ae49554fc.
 
 Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 **Function:** X = A1 if S else A0
 
-**Size:** 2.88 x 7.56 um = 21.77 um^2, 6 sites of romux_dh
+**Size:** 3.36 x 7.56 um = 25.4 um^2, 7 sites of romux_dh
 
 ![romux_aoimux2_1](romux_aoimux2_1.png)
 
@@ -14,9 +14,9 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | pin | direction | C rise (fF) | C fall (fF) |
 |---|---|---|---|
-| A0 | input | 4.069 | 4.069 |
-| A1 | input | 4.177 | 4.117 |
-| S | input | 8.408 | 8.414 |
+| A0 | input | 3.986 | 3.985 |
+| A1 | input | 4.172 | 4.109 |
+| S | input | 7.32 | 7.324 |
 | X | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |
@@ -38,21 +38,21 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | from | arc | slew (ns) | load (pF) | rise delay (ns) | rise tr (ns) | fall delay (ns) | fall tr (ns) |
 |---|---|---|---|---|---|---|---|
-| A0 | combinational | 0.0966 | 0.0234 | 0.1926 | 0.1099 | 0.1924 | 0.08771 |
-| A0 | combinational | 0.0966 | 0.0648 | 0.309 | 0.276 | 0.2865 | 0.2077 |
-| A0 | combinational | 0.0966 | 0.18 | 0.6299 | 0.7411 | 0.5423 | 0.5518 |
-| A0 | combinational | 0.6408 | 0.0234 | 0.3397 | 0.1145 | 0.3252 | 0.1001 |
-| A0 | combinational | 0.6408 | 0.0648 | 0.4565 | 0.2777 | 0.4231 | 0.2133 |
-| A0 | combinational | 0.6408 | 0.18 | 0.7774 | 0.7393 | 0.6795 | 0.5528 |
-| A1 | combinational | 0.0966 | 0.0234 | 0.1739 | 0.1081 | 0.1792 | 0.08619 |
-| A1 | combinational | 0.0966 | 0.0648 | 0.2896 | 0.2749 | 0.2726 | 0.2075 |
-| A1 | combinational | 0.0966 | 0.18 | 0.6097 | 0.7403 | 0.5282 | 0.5521 |
-| A1 | combinational | 0.6408 | 0.0234 | 0.2911 | 0.114 | 0.3146 | 0.09487 |
-| A1 | combinational | 0.6408 | 0.0648 | 0.4071 | 0.2758 | 0.4098 | 0.2119 |
-| A1 | combinational | 0.6408 | 0.18 | 0.7274 | 0.7408 | 0.6661 | 0.554 |
-| S | combinational | 0.0966 | 0.0234 | 0.2356 | 0.11 | 0.2656 | 0.09254 |
-| S | combinational | 0.0966 | 0.0648 | 0.3522 | 0.2758 | 0.3614 | 0.2115 |
-| S | combinational | 0.0966 | 0.18 | 0.6731 | 0.7409 | 0.6177 | 0.5545 |
-| S | combinational | 0.6408 | 0.0234 | 0.3482 | 0.1148 | 0.383 | 0.1008 |
-| S | combinational | 0.6408 | 0.0648 | 0.4643 | 0.2766 | 0.4781 | 0.2162 |
-| S | combinational | 0.6408 | 0.18 | 0.7843 | 0.7396 | 0.7342 | 0.5556 |
+| A0 | combinational | 0.0966 | 0.0234 | 0.1905 | 0.1089 | 0.1895 | 0.08671 |
+| A0 | combinational | 0.0966 | 0.0648 | 0.307 | 0.2751 | 0.2834 | 0.2068 |
+| A0 | combinational | 0.0966 | 0.18 | 0.6279 | 0.7405 | 0.539 | 0.5508 |
+| A0 | combinational | 0.6408 | 0.0234 | 0.3363 | 0.1134 | 0.3208 | 0.0988 |
+| A0 | combinational | 0.6408 | 0.0648 | 0.4531 | 0.277 | 0.4185 | 0.2123 |
+| A0 | combinational | 0.6408 | 0.18 | 0.7743 | 0.7411 | 0.675 | 0.552 |
+| A1 | combinational | 0.0966 | 0.0234 | 0.1729 | 0.1071 | 0.1778 | 0.0853 |
+| A1 | combinational | 0.0966 | 0.0648 | 0.2885 | 0.2738 | 0.2713 | 0.2066 |
+| A1 | combinational | 0.0966 | 0.18 | 0.6087 | 0.7394 | 0.5267 | 0.5512 |
+| A1 | combinational | 0.6408 | 0.0234 | 0.2897 | 0.1133 | 0.3128 | 0.09408 |
+| A1 | combinational | 0.6408 | 0.0648 | 0.4058 | 0.2749 | 0.4079 | 0.2111 |
+| A1 | combinational | 0.6408 | 0.18 | 0.726 | 0.7398 | 0.6645 | 0.553 |
+| S | combinational | 0.0966 | 0.0234 | 0.2301 | 0.1086 | 0.2591 | 0.09153 |
+| S | combinational | 0.0966 | 0.0648 | 0.3465 | 0.2746 | 0.3548 | 0.2105 |
+| S | combinational | 0.0966 | 0.18 | 0.667 | 0.739 | 0.6111 | 0.5537 |
+| S | combinational | 0.6408 | 0.0234 | 0.3375 | 0.1137 | 0.3715 | 0.1002 |
+| S | combinational | 0.6408 | 0.0648 | 0.4535 | 0.2757 | 0.4664 | 0.2153 |
+| S | combinational | 0.6408 | 0.18 | 0.7738 | 0.7396 | 0.722 | 0.5546 |

@@ -1,6 +1,6 @@
 # romux_aoimux2_2
 
-Run: `make area datasheets` at commit e45eeef05b4b.
+Run: `make area datasheets` at commit da5ae49554fc.
 
 Written by romux/datasheet.py (`make datasheets`); do not edit.
 
@@ -14,9 +14,9 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | pin | direction | C rise (fF) | C fall (fF) |
 |---|---|---|---|
-| A0 | input | 4.069 | 4.069 |
-| A1 | input | 4.181 | 4.116 |
-| S | input | 8.348 | 8.348 |
+| A0 | input | 3.986 | 3.985 |
+| A1 | input | 4.172 | 4.108 |
+| S | input | 7.321 | 7.324 |
 | X | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |
@@ -38,21 +38,21 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | from | arc | slew (ns) | load (pF) | rise delay (ns) | rise tr (ns) | fall delay (ns) | fall tr (ns) |
 |---|---|---|---|---|---|---|---|
-| A0 | combinational | 0.0966 | 0.0234 | 0.1775 | 0.06688 | 0.1868 | 0.06063 |
-| A0 | combinational | 0.0966 | 0.0648 | 0.2384 | 0.1468 | 0.2405 | 0.1187 |
-| A0 | combinational | 0.0966 | 0.18 | 0.4002 | 0.3783 | 0.3717 | 0.2863 |
-| A0 | combinational | 0.6408 | 0.0234 | 0.341 | 0.07831 | 0.3326 | 0.07612 |
-| A0 | combinational | 0.6408 | 0.0648 | 0.4032 | 0.1516 | 0.3918 | 0.1294 |
-| A0 | combinational | 0.6408 | 0.18 | 0.5647 | 0.3799 | 0.5255 | 0.2903 |
-| A1 | combinational | 0.0966 | 0.0234 | 0.1594 | 0.06485 | 0.1744 | 0.05904 |
-| A1 | combinational | 0.0966 | 0.0648 | 0.2195 | 0.1456 | 0.2266 | 0.1172 |
-| A1 | combinational | 0.0966 | 0.18 | 0.3805 | 0.377 | 0.3568 | 0.2862 |
-| A1 | combinational | 0.6408 | 0.0234 | 0.2935 | 0.077 | 0.3298 | 0.07389 |
-| A1 | combinational | 0.6408 | 0.0648 | 0.3561 | 0.1509 | 0.3853 | 0.1262 |
-| A1 | combinational | 0.6408 | 0.18 | 0.5173 | 0.3786 | 0.517 | 0.29 |
-| S | combinational | 0.0966 | 0.0234 | 0.2195 | 0.06698 | 0.2644 | 0.06813 |
-| S | combinational | 0.0966 | 0.0648 | 0.2804 | 0.147 | 0.3209 | 0.126 |
-| S | combinational | 0.0966 | 0.18 | 0.442 | 0.3774 | 0.4541 | 0.2919 |
-| S | combinational | 0.6408 | 0.0234 | 0.3325 | 0.08057 | 0.3822 | 0.08265 |
-| S | combinational | 0.6408 | 0.0648 | 0.3935 | 0.1521 | 0.4384 | 0.1344 |
-| S | combinational | 0.6408 | 0.18 | 0.5543 | 0.3789 | 0.5706 | 0.2958 |
+| A0 | combinational | 0.0966 | 0.0234 | 0.1753 | 0.06651 | 0.1835 | 0.05999 |
+| A0 | combinational | 0.0966 | 0.0648 | 0.2361 | 0.1465 | 0.2368 | 0.1181 |
+| A0 | combinational | 0.0966 | 0.18 | 0.3976 | 0.377 | 0.3677 | 0.2859 |
+| A0 | combinational | 0.6408 | 0.0234 | 0.3371 | 0.07795 | 0.3277 | 0.07556 |
+| A0 | combinational | 0.6408 | 0.0648 | 0.3993 | 0.1515 | 0.3864 | 0.1285 |
+| A0 | combinational | 0.6408 | 0.18 | 0.5607 | 0.3785 | 0.5197 | 0.29 |
+| A1 | combinational | 0.0966 | 0.0234 | 0.1581 | 0.06472 | 0.1725 | 0.05854 |
+| A1 | combinational | 0.0966 | 0.0648 | 0.2182 | 0.1449 | 0.2245 | 0.1168 |
+| A1 | combinational | 0.0966 | 0.18 | 0.379 | 0.3766 | 0.3543 | 0.2861 |
+| A1 | combinational | 0.6408 | 0.0234 | 0.2914 | 0.0768 | 0.327 | 0.07371 |
+| A1 | combinational | 0.6408 | 0.0648 | 0.3539 | 0.1506 | 0.3822 | 0.1258 |
+| A1 | combinational | 0.6408 | 0.18 | 0.5147 | 0.3788 | 0.5138 | 0.2898 |
+| S | combinational | 0.0966 | 0.0234 | 0.2141 | 0.06653 | 0.2577 | 0.06753 |
+| S | combinational | 0.0966 | 0.0648 | 0.275 | 0.1465 | 0.3139 | 0.1254 |
+| S | combinational | 0.0966 | 0.18 | 0.4364 | 0.3773 | 0.4468 | 0.2916 |
+| S | combinational | 0.6408 | 0.0234 | 0.3224 | 0.08024 | 0.3708 | 0.08175 |
+| S | combinational | 0.6408 | 0.0648 | 0.3832 | 0.1517 | 0.4266 | 0.1339 |
+| S | combinational | 0.6408 | 0.18 | 0.5439 | 0.379 | 0.5584 | 0.2953 |

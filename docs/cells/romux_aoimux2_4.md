@@ -1,6 +1,6 @@
 # romux_aoimux2_4
 
-Run: `make area datasheets` at commit e45eeef05b4b.
+Run: `make area datasheets` at commit da5ae49554fc.
 
 Written by romux/datasheet.py (`make datasheets`); do not edit.
 
@@ -14,9 +14,9 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | pin | direction | C rise (fF) | C fall (fF) |
 |---|---|---|---|
-| A0 | input | 4.07 | 4.069 |
-| A1 | input | 4.187 | 4.122 |
-| S | input | 8.345 | 8.346 |
+| A0 | input | 3.987 | 3.988 |
+| A1 | input | 4.178 | 4.116 |
+| S | input | 7.323 | 7.322 |
 | X | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |
@@ -38,21 +38,21 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | from | arc | slew (ns) | load (pF) | rise delay (ns) | rise tr (ns) | fall delay (ns) | fall tr (ns) |
 |---|---|---|---|---|---|---|---|
-| A0 | combinational | 0.0966 | 0.0234 | 0.1959 | 0.05763 | 0.2149 | 0.05862 |
-| A0 | combinational | 0.0966 | 0.0648 | 0.2335 | 0.09525 | 0.252 | 0.08922 |
-| A0 | combinational | 0.0966 | 0.18 | 0.3193 | 0.2057 | 0.3286 | 0.1702 |
-| A0 | combinational | 0.6408 | 0.0234 | 0.3804 | 0.07429 | 0.3811 | 0.07364 |
-| A0 | combinational | 0.6408 | 0.0648 | 0.4212 | 0.1061 | 0.4222 | 0.1019 |
-| A0 | combinational | 0.6408 | 0.18 | 0.5078 | 0.21 | 0.5024 | 0.1776 |
-| A1 | combinational | 0.0966 | 0.0234 | 0.1783 | 0.05515 | 0.2023 | 0.05793 |
-| A1 | combinational | 0.0966 | 0.0648 | 0.2151 | 0.09329 | 0.2382 | 0.0878 |
-| A1 | combinational | 0.0966 | 0.18 | 0.3001 | 0.2045 | 0.313 | 0.1688 |
-| A1 | combinational | 0.6408 | 0.0234 | 0.3341 | 0.07023 | 0.3846 | 0.07558 |
-| A1 | combinational | 0.6408 | 0.0648 | 0.3747 | 0.1043 | 0.4237 | 0.1012 |
-| A1 | combinational | 0.6408 | 0.18 | 0.4615 | 0.2094 | 0.5009 | 0.1762 |
-| S | combinational | 0.0966 | 0.0234 | 0.2367 | 0.05761 | 0.302 | 0.07099 |
-| S | combinational | 0.0966 | 0.0648 | 0.2744 | 0.09532 | 0.3429 | 0.1021 |
-| S | combinational | 0.0966 | 0.18 | 0.3603 | 0.2057 | 0.424 | 0.1827 |
-| S | combinational | 0.6408 | 0.0234 | 0.3508 | 0.07653 | 0.4209 | 0.08633 |
-| S | combinational | 0.6408 | 0.0648 | 0.3884 | 0.108 | 0.4614 | 0.1134 |
-| S | combinational | 0.6408 | 0.18 | 0.4741 | 0.2104 | 0.5419 | 0.1884 |
+| A0 | combinational | 0.0966 | 0.0234 | 0.1937 | 0.05718 | 0.2113 | 0.05788 |
+| A0 | combinational | 0.0966 | 0.0648 | 0.2311 | 0.09482 | 0.248 | 0.08833 |
+| A0 | combinational | 0.0966 | 0.18 | 0.3167 | 0.2051 | 0.3241 | 0.1694 |
+| A0 | combinational | 0.6408 | 0.0234 | 0.3771 | 0.0742 | 0.3763 | 0.07327 |
+| A0 | combinational | 0.6408 | 0.0648 | 0.4178 | 0.1058 | 0.4172 | 0.1014 |
+| A0 | combinational | 0.6408 | 0.18 | 0.5042 | 0.2093 | 0.497 | 0.177 |
+| A1 | combinational | 0.0966 | 0.0234 | 0.177 | 0.05488 | 0.2003 | 0.05735 |
+| A1 | combinational | 0.0966 | 0.0648 | 0.2137 | 0.09297 | 0.2359 | 0.08719 |
+| A1 | combinational | 0.0966 | 0.18 | 0.2985 | 0.2042 | 0.3103 | 0.1683 |
+| A1 | combinational | 0.6408 | 0.0234 | 0.3323 | 0.07009 | 0.3819 | 0.07506 |
+| A1 | combinational | 0.6408 | 0.0648 | 0.3727 | 0.1041 | 0.421 | 0.1012 |
+| A1 | combinational | 0.6408 | 0.18 | 0.4593 | 0.2092 | 0.4978 | 0.1755 |
+| S | combinational | 0.0966 | 0.0234 | 0.2313 | 0.05716 | 0.2952 | 0.07046 |
+| S | combinational | 0.0966 | 0.0648 | 0.2688 | 0.09469 | 0.3357 | 0.1014 |
+| S | combinational | 0.0966 | 0.18 | 0.3546 | 0.2051 | 0.4164 | 0.1821 |
+| S | combinational | 0.6408 | 0.0234 | 0.3422 | 0.07638 | 0.4093 | 0.08593 |
+| S | combinational | 0.6408 | 0.0648 | 0.3832 | 0.1077 | 0.4495 | 0.1132 |
+| S | combinational | 0.6408 | 0.18 | 0.4693 | 0.2102 | 0.5296 | 0.1875 |

@@ -1,6 +1,6 @@
 # romux_fsmux2_1
 
-Run: `make area datasheets` at commit e45eeef05b4b.
+Run: `make area datasheets` at commit da5ae49554fc.
 
 Written by romux/datasheet.py (`make datasheets`); do not edit.
 
@@ -14,9 +14,9 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | pin | direction | C rise (fF) | C fall (fF) |
 |---|---|---|---|
-| A0 | input | 1.96 | 1.926 |
-| A1 | input | 3.751 | 3.715 |
-| S | input | 5.383 | 5.302 |
+| A0 | input | 1.781 | 1.75 |
+| A1 | input | 2.102 | 2.072 |
+| S | input | 3.829 | 3.746 |
 | X | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |
@@ -38,21 +38,21 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | from | arc | slew (ns) | load (pF) | rise delay (ns) | rise tr (ns) | fall delay (ns) | fall tr (ns) |
 |---|---|---|---|---|---|---|---|
-| A0 | combinational | 0.0966 | 0.0234 | 0.6894 | 0.5001 | 0.7654 | 0.3902 |
-| A0 | combinational | 0.0966 | 0.0648 | 1.277 | 1.304 | 1.208 | 0.9456 |
-| A0 | combinational | 0.0966 | 0.18 | 2.902 | 3.549 | 2.405 | 2.537 |
-| A0 | combinational | 0.6408 | 0.0234 | 0.9062 | 0.5 | 0.9729 | 0.3903 |
-| A0 | combinational | 0.6408 | 0.0648 | 1.494 | 1.305 | 1.417 | 0.9456 |
-| A0 | combinational | 0.6408 | 0.18 | 3.12 | 3.545 | 2.615 | 2.539 |
-| A1 | combinational | 0.0966 | 0.0234 | 0.6297 | 0.4963 | 0.685 | 0.3813 |
-| A1 | combinational | 0.0966 | 0.0648 | 1.215 | 1.3 | 1.122 | 0.9424 |
-| A1 | combinational | 0.0966 | 0.18 | 2.835 | 3.542 | 2.317 | 2.539 |
-| A1 | combinational | 0.6408 | 0.0234 | 0.8363 | 0.4962 | 0.9098 | 0.3818 |
-| A1 | combinational | 0.6408 | 0.0648 | 1.421 | 1.302 | 1.347 | 0.9422 |
-| A1 | combinational | 0.6408 | 0.18 | 3.042 | 3.545 | 2.544 | 2.537 |
-| S | combinational | 0.0966 | 0.0234 | 0.813 | 0.4996 | 1.003 | 0.4071 |
-| S | combinational | 0.0966 | 0.0648 | 1.402 | 1.302 | 1.451 | 0.9577 |
-| S | combinational | 0.0966 | 0.18 | 3.029 | 3.552 | 2.651 | 2.546 |
-| S | combinational | 0.6408 | 0.0234 | 1.026 | 0.4986 | 1.17 | 0.4074 |
-| S | combinational | 0.6408 | 0.0648 | 1.614 | 1.305 | 1.618 | 0.9578 |
-| S | combinational | 0.6408 | 0.18 | 3.24 | 3.553 | 2.817 | 2.548 |
+| A0 | combinational | 0.0966 | 0.0234 | 0.6444 | 0.4967 | 0.693 | 0.3799 |
+| A0 | combinational | 0.0966 | 0.0648 | 1.23 | 1.303 | 1.131 | 0.9411 |
+| A0 | combinational | 0.0966 | 0.18 | 2.853 | 3.547 | 2.327 | 2.538 |
+| A0 | combinational | 0.6408 | 0.0234 | 0.8556 | 0.4964 | 0.8984 | 0.3803 |
+| A0 | combinational | 0.6408 | 0.0648 | 1.444 | 1.299 | 1.335 | 0.9413 |
+| A0 | combinational | 0.6408 | 0.18 | 3.066 | 3.55 | 2.533 | 2.537 |
+| A1 | combinational | 0.0966 | 0.0234 | 0.5944 | 0.4931 | 0.6252 | 0.3736 |
+| A1 | combinational | 0.0966 | 0.0648 | 1.179 | 1.3 | 1.06 | 0.9391 |
+| A1 | combinational | 0.0966 | 0.18 | 2.801 | 3.538 | 2.255 | 2.537 |
+| A1 | combinational | 0.6408 | 0.0234 | 0.7925 | 0.4934 | 0.8485 | 0.374 |
+| A1 | combinational | 0.6408 | 0.0648 | 1.378 | 1.3 | 1.284 | 0.9393 |
+| A1 | combinational | 0.6408 | 0.18 | 3 | 3.547 | 2.478 | 2.538 |
+| S | combinational | 0.0966 | 0.0234 | 0.7493 | 0.4957 | 0.8987 | 0.3941 |
+| S | combinational | 0.0966 | 0.0648 | 1.337 | 1.301 | 1.34 | 0.9516 |
+| S | combinational | 0.0966 | 0.18 | 2.961 | 3.551 | 2.538 | 2.546 |
+| S | combinational | 0.6408 | 0.0234 | 0.95 | 0.4955 | 1.052 | 0.3944 |
+| S | combinational | 0.6408 | 0.0648 | 1.537 | 1.302 | 1.493 | 0.9516 |
+| S | combinational | 0.6408 | 0.18 | 3.16 | 3.549 | 2.692 | 2.546 |

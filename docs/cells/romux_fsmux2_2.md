@@ -1,6 +1,6 @@
 # romux_fsmux2_2
 
-Run: `make area datasheets` at commit e45eeef05b4b.
+Run: `make area datasheets` at commit da5ae49554fc.
 
 Written by romux/datasheet.py (`make datasheets`); do not edit.
 
@@ -14,9 +14,9 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | pin | direction | C rise (fF) | C fall (fF) |
 |---|---|---|---|
-| A0 | input | 1.96 | 1.922 |
-| A1 | input | 3.751 | 3.712 |
-| S | input | 5.384 | 5.297 |
+| A0 | input | 1.781 | 1.752 |
+| A1 | input | 2.103 | 2.068 |
+| S | input | 3.815 | 3.728 |
 | X | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |
@@ -38,21 +38,21 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | from | arc | slew (ns) | load (pF) | rise delay (ns) | rise tr (ns) | fall delay (ns) | fall tr (ns) |
 |---|---|---|---|---|---|---|---|
-| A0 | combinational | 0.0966 | 0.0234 | 0.6023 | 0.2898 | 0.7596 | 0.2648 |
-| A0 | combinational | 0.0966 | 0.0648 | 0.9078 | 0.6934 | 1.014 | 0.5301 |
-| A0 | combinational | 0.0966 | 0.18 | 1.736 | 1.84 | 1.627 | 1.298 |
-| A0 | combinational | 0.6408 | 0.0234 | 0.8222 | 0.2908 | 0.9679 | 0.2649 |
-| A0 | combinational | 0.6408 | 0.0648 | 1.128 | 0.6937 | 1.222 | 0.5304 |
-| A0 | combinational | 0.6408 | 0.18 | 1.957 | 1.837 | 1.836 | 1.298 |
-| A1 | combinational | 0.0966 | 0.0234 | 0.5443 | 0.2861 | 0.6864 | 0.2556 |
-| A1 | combinational | 0.0966 | 0.0648 | 0.8473 | 0.6904 | 0.9323 | 0.5219 |
-| A1 | combinational | 0.0966 | 0.18 | 1.672 | 1.838 | 1.54 | 1.295 |
-| A1 | combinational | 0.6408 | 0.0234 | 0.7606 | 0.2868 | 0.912 | 0.256 |
-| A1 | combinational | 0.6408 | 0.0648 | 1.064 | 0.69 | 1.158 | 0.5218 |
-| A1 | combinational | 0.6408 | 0.18 | 1.89 | 1.836 | 1.766 | 1.296 |
-| S | combinational | 0.0966 | 0.0234 | 0.7212 | 0.2908 | 1.039 | 0.2929 |
-| S | combinational | 0.0966 | 0.0648 | 1.028 | 0.692 | 1.306 | 0.5579 |
-| S | combinational | 0.0966 | 0.18 | 1.858 | 1.84 | 1.926 | 1.319 |
-| S | combinational | 0.6408 | 0.0234 | 0.9342 | 0.2902 | 1.206 | 0.2934 |
-| S | combinational | 0.6408 | 0.0648 | 1.241 | 0.693 | 1.473 | 0.5576 |
-| S | combinational | 0.6408 | 0.18 | 2.071 | 1.839 | 2.093 | 1.318 |
+| A0 | combinational | 0.0966 | 0.0234 | 0.5592 | 0.2853 | 0.6949 | 0.2534 |
+| A0 | combinational | 0.0966 | 0.0648 | 0.8626 | 0.6913 | 0.9413 | 0.5206 |
+| A0 | combinational | 0.0966 | 0.18 | 1.69 | 1.834 | 1.549 | 1.294 |
+| A0 | combinational | 0.6408 | 0.0234 | 0.7777 | 0.2851 | 0.9006 | 0.254 |
+| A0 | combinational | 0.6408 | 0.0648 | 1.082 | 0.6898 | 1.147 | 0.5206 |
+| A0 | combinational | 0.6408 | 0.18 | 1.908 | 1.84 | 1.755 | 1.294 |
+| A1 | combinational | 0.0966 | 0.0234 | 0.5102 | 0.2821 | 0.6332 | 0.2456 |
+| A1 | combinational | 0.0966 | 0.0648 | 0.8121 | 0.6887 | 0.8728 | 0.5141 |
+| A1 | combinational | 0.0966 | 0.18 | 1.636 | 1.835 | 1.478 | 1.294 |
+| A1 | combinational | 0.6408 | 0.0234 | 0.7242 | 0.283 | 0.8593 | 0.2462 |
+| A1 | combinational | 0.6408 | 0.0648 | 1.026 | 0.6888 | 1.099 | 0.5144 |
+| A1 | combinational | 0.6408 | 0.18 | 1.852 | 1.836 | 1.704 | 1.293 |
+| S | combinational | 0.0966 | 0.0234 | 0.6597 | 0.2855 | 0.9436 | 0.2796 |
+| S | combinational | 0.0966 | 0.0648 | 0.9645 | 0.6913 | 1.2 | 0.5452 |
+| S | combinational | 0.0966 | 0.18 | 1.793 | 1.838 | 1.815 | 1.313 |
+| S | combinational | 0.6408 | 0.0234 | 0.8611 | 0.2849 | 1.097 | 0.2798 |
+| S | combinational | 0.6408 | 0.0648 | 1.166 | 0.6911 | 1.355 | 0.5452 |
+| S | combinational | 0.6408 | 0.18 | 1.994 | 1.838 | 1.969 | 1.313 |

@@ -1,12 +1,12 @@
 # romux_tgmux2_1
 
-Run: `make area datasheets` at commit e45eeef05b4b.
+Run: `make area datasheets` at commit da5ae49554fc.
 
 Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 **Function:** X = A1 if S else A0
 
-**Size:** 2.88 x 7.56 um = 21.77 um^2, 6 sites of romux_dh
+**Size:** 3.36 x 7.56 um = 25.4 um^2, 7 sites of romux_dh
 
 ![romux_tgmux2_1](romux_tgmux2_1.png)
 
@@ -14,9 +14,9 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | pin | direction | C rise (fF) | C fall (fF) |
 |---|---|---|---|
-| A0 | input | 3.147 | 3.146 |
-| A1 | input | 3.147 | 3.145 |
-| S | input | 7.6 | 7.6 |
+| A0 | input | 3.142 | 3.137 |
+| A1 | input | 3.115 | 3.112 |
+| S | input | 6.613 | 6.603 |
 | X | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |
@@ -38,21 +38,21 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | from | arc | slew (ns) | load (pF) | rise delay (ns) | rise tr (ns) | fall delay (ns) | fall tr (ns) |
 |---|---|---|---|---|---|---|---|
-| A0 | combinational | 0.0966 | 0.0234 | 0.2161 | 0.1124 | 0.2289 | 0.09722 |
-| A0 | combinational | 0.0966 | 0.0648 | 0.3332 | 0.2766 | 0.3272 | 0.2147 |
-| A0 | combinational | 0.0966 | 0.18 | 0.6552 | 0.7442 | 0.5848 | 0.5576 |
-| A0 | combinational | 0.6408 | 0.0234 | 0.38 | 0.12 | 0.3851 | 0.1066 |
-| A0 | combinational | 0.6408 | 0.0648 | 0.4982 | 0.2783 | 0.4864 | 0.2198 |
-| A0 | combinational | 0.6408 | 0.18 | 0.8196 | 0.7425 | 0.7451 | 0.5584 |
-| A1 | combinational | 0.0966 | 0.0234 | 0.2141 | 0.1124 | 0.231 | 0.09733 |
-| A1 | combinational | 0.0966 | 0.0648 | 0.3311 | 0.2761 | 0.3293 | 0.2148 |
-| A1 | combinational | 0.0966 | 0.18 | 0.6532 | 0.7445 | 0.5869 | 0.5577 |
-| A1 | combinational | 0.6408 | 0.0234 | 0.38 | 0.1198 | 0.3859 | 0.1066 |
-| A1 | combinational | 0.6408 | 0.0648 | 0.4981 | 0.2795 | 0.4872 | 0.2198 |
-| A1 | combinational | 0.6408 | 0.18 | 0.8196 | 0.7433 | 0.7455 | 0.5588 |
-| S | combinational | 0.0966 | 0.0234 | 0.2235 | 0.1126 | 0.2316 | 0.09728 |
-| S | combinational | 0.0966 | 0.0648 | 0.3406 | 0.2771 | 0.3298 | 0.2148 |
-| S | combinational | 0.0966 | 0.18 | 0.6625 | 0.7445 | 0.5873 | 0.5579 |
-| S | combinational | 0.6408 | 0.0234 | 0.3448 | 0.1232 | 0.3599 | 0.1106 |
-| S | combinational | 0.6408 | 0.0648 | 0.4633 | 0.2797 | 0.461 | 0.2223 |
-| S | combinational | 0.6408 | 0.18 | 0.7848 | 0.7435 | 0.7199 | 0.5599 |
+| A0 | combinational | 0.0966 | 0.0234 | 0.2048 | 0.1121 | 0.2141 | 0.09484 |
+| A0 | combinational | 0.0966 | 0.0648 | 0.3215 | 0.2772 | 0.3106 | 0.2138 |
+| A0 | combinational | 0.0966 | 0.18 | 0.6435 | 0.7454 | 0.5677 | 0.5584 |
+| A0 | combinational | 0.6408 | 0.0234 | 0.361 | 0.119 | 0.3632 | 0.1043 |
+| A0 | combinational | 0.6408 | 0.0648 | 0.4784 | 0.2797 | 0.4627 | 0.2186 |
+| A0 | combinational | 0.6408 | 0.18 | 0.8003 | 0.7452 | 0.7204 | 0.5593 |
+| A1 | combinational | 0.0966 | 0.0234 | 0.2019 | 0.1117 | 0.2158 | 0.0948 |
+| A1 | combinational | 0.0966 | 0.0648 | 0.3186 | 0.2779 | 0.3122 | 0.2139 |
+| A1 | combinational | 0.0966 | 0.18 | 0.6405 | 0.7452 | 0.5697 | 0.5581 |
+| A1 | combinational | 0.6408 | 0.0234 | 0.3594 | 0.1191 | 0.3629 | 0.1042 |
+| A1 | combinational | 0.6408 | 0.0648 | 0.4768 | 0.2797 | 0.4624 | 0.2187 |
+| A1 | combinational | 0.6408 | 0.18 | 0.798 | 0.7435 | 0.7202 | 0.5594 |
+| S | combinational | 0.0966 | 0.0234 | 0.2141 | 0.1122 | 0.2185 | 0.09483 |
+| S | combinational | 0.0966 | 0.0648 | 0.3308 | 0.2778 | 0.3151 | 0.2138 |
+| S | combinational | 0.0966 | 0.18 | 0.6524 | 0.7454 | 0.5728 | 0.5584 |
+| S | combinational | 0.6408 | 0.0234 | 0.3327 | 0.1219 | 0.3454 | 0.1074 |
+| S | combinational | 0.6408 | 0.0648 | 0.4487 | 0.2802 | 0.4412 | 0.2209 |
+| S | combinational | 0.6408 | 0.18 | 0.7699 | 0.7462 | 0.6973 | 0.5606 |

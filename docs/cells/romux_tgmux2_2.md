@@ -1,6 +1,6 @@
 # romux_tgmux2_2
 
-Run: `make area datasheets` at commit e45eeef05b4b.
+Run: `make area datasheets` at commit da5ae49554fc.
 
 Written by romux/datasheet.py (`make datasheets`); do not edit.
 
@@ -14,9 +14,9 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | pin | direction | C rise (fF) | C fall (fF) |
 |---|---|---|---|
-| A0 | input | 3.147 | 3.148 |
-| A1 | input | 3.147 | 3.146 |
-| S | input | 7.614 | 7.609 |
+| A0 | input | 3.142 | 3.14 |
+| A1 | input | 3.113 | 3.108 |
+| S | input | 6.613 | 6.607 |
 | X | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |
@@ -38,21 +38,21 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | from | arc | slew (ns) | load (pF) | rise delay (ns) | rise tr (ns) | fall delay (ns) | fall tr (ns) |
 |---|---|---|---|---|---|---|---|
-| A0 | combinational | 0.0966 | 0.0234 | 0.2059 | 0.07565 | 0.2293 | 0.07651 |
-| A0 | combinational | 0.0966 | 0.0648 | 0.2702 | 0.1533 | 0.2901 | 0.1345 |
-| A0 | combinational | 0.0966 | 0.18 | 0.4326 | 0.3808 | 0.4265 | 0.2983 |
-| A0 | combinational | 0.6408 | 0.0234 | 0.3808 | 0.087 | 0.3962 | 0.08736 |
-| A0 | combinational | 0.6408 | 0.0648 | 0.4482 | 0.1592 | 0.4605 | 0.1425 |
-| A0 | combinational | 0.6408 | 0.18 | 0.6115 | 0.3827 | 0.5989 | 0.3015 |
-| A1 | combinational | 0.0966 | 0.0234 | 0.2037 | 0.07544 | 0.2316 | 0.07659 |
-| A1 | combinational | 0.0966 | 0.0648 | 0.268 | 0.1532 | 0.2922 | 0.1345 |
-| A1 | combinational | 0.0966 | 0.18 | 0.4305 | 0.3815 | 0.4286 | 0.2983 |
-| A1 | combinational | 0.6408 | 0.0234 | 0.3807 | 0.08703 | 0.3971 | 0.08746 |
-| A1 | combinational | 0.6408 | 0.0648 | 0.448 | 0.1592 | 0.4614 | 0.1424 |
-| A1 | combinational | 0.6408 | 0.18 | 0.6113 | 0.3834 | 0.5998 | 0.3014 |
-| S | combinational | 0.0966 | 0.0234 | 0.211 | 0.07569 | 0.2302 | 0.07662 |
-| S | combinational | 0.0966 | 0.0648 | 0.2753 | 0.1529 | 0.2908 | 0.1345 |
-| S | combinational | 0.0966 | 0.18 | 0.438 | 0.382 | 0.4272 | 0.2984 |
-| S | combinational | 0.6408 | 0.0234 | 0.3548 | 0.09454 | 0.3795 | 0.09402 |
-| S | combinational | 0.6408 | 0.0648 | 0.4231 | 0.1628 | 0.4446 | 0.1464 |
-| S | combinational | 0.6408 | 0.18 | 0.586 | 0.3844 | 0.5838 | 0.3035 |
+| A0 | combinational | 0.0966 | 0.0234 | 0.1981 | 0.07615 | 0.2193 | 0.0757 |
+| A0 | combinational | 0.0966 | 0.0648 | 0.2609 | 0.1541 | 0.2775 | 0.1336 |
+| A0 | combinational | 0.0966 | 0.18 | 0.4227 | 0.3833 | 0.4122 | 0.2993 |
+| A0 | combinational | 0.6408 | 0.0234 | 0.3685 | 0.0875 | 0.3818 | 0.08694 |
+| A0 | combinational | 0.6408 | 0.0648 | 0.4338 | 0.1603 | 0.4434 | 0.1419 |
+| A0 | combinational | 0.6408 | 0.18 | 0.596 | 0.3841 | 0.5802 | 0.3024 |
+| A1 | combinational | 0.0966 | 0.0234 | 0.1949 | 0.07576 | 0.2212 | 0.07589 |
+| A1 | combinational | 0.0966 | 0.0648 | 0.2576 | 0.1542 | 0.2795 | 0.1338 |
+| A1 | combinational | 0.0966 | 0.18 | 0.4195 | 0.3838 | 0.4143 | 0.2994 |
+| A1 | combinational | 0.6408 | 0.0234 | 0.3669 | 0.08732 | 0.3818 | 0.0875 |
+| A1 | combinational | 0.6408 | 0.0648 | 0.432 | 0.1603 | 0.4435 | 0.142 |
+| A1 | combinational | 0.6408 | 0.18 | 0.5944 | 0.3852 | 0.5802 | 0.3024 |
+| S | combinational | 0.0966 | 0.0234 | 0.2053 | 0.07611 | 0.222 | 0.0758 |
+| S | combinational | 0.0966 | 0.0648 | 0.268 | 0.154 | 0.2802 | 0.1337 |
+| S | combinational | 0.0966 | 0.18 | 0.4301 | 0.3837 | 0.4151 | 0.2993 |
+| S | combinational | 0.6408 | 0.0234 | 0.3407 | 0.09456 | 0.3642 | 0.094 |
+| S | combinational | 0.6408 | 0.0648 | 0.4065 | 0.163 | 0.4264 | 0.1454 |
+| S | combinational | 0.6408 | 0.18 | 0.5684 | 0.3863 | 0.5637 | 0.3045 |

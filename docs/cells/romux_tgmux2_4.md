@@ -1,6 +1,6 @@
 # romux_tgmux2_4
 
-Run: `make area datasheets` at commit e45eeef05b4b.
+Run: `make area datasheets` at commit da5ae49554fc.
 
 Written by romux/datasheet.py (`make datasheets`); do not edit.
 
@@ -14,9 +14,9 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | pin | direction | C rise (fF) | C fall (fF) |
 |---|---|---|---|
-| A0 | input | 3.147 | 3.143 |
-| A1 | input | 3.146 | 3.142 |
-| S | input | 7.633 | 7.622 |
+| A0 | input | 3.141 | 3.14 |
+| A1 | input | 3.129 | 3.128 |
+| S | input | 6.615 | 6.609 |
 | X | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |
@@ -38,21 +38,21 @@ Written by romux/datasheet.py (`make datasheets`); do not edit.
 
 | from | arc | slew (ns) | load (pF) | rise delay (ns) | rise tr (ns) | fall delay (ns) | fall tr (ns) |
 |---|---|---|---|---|---|---|---|
-| A0 | combinational | 0.0966 | 0.0234 | 0.2307 | 0.07247 | 0.2686 | 0.08381 |
-| A0 | combinational | 0.0966 | 0.0648 | 0.2745 | 0.1106 | 0.3143 | 0.1165 |
-| A0 | combinational | 0.0966 | 0.18 | 0.3659 | 0.2175 | 0.4019 | 0.1976 |
-| A0 | combinational | 0.6408 | 0.0234 | 0.4219 | 0.08384 | 0.4517 | 0.0935 |
-| A0 | combinational | 0.6408 | 0.0648 | 0.4684 | 0.1195 | 0.4995 | 0.1242 |
-| A0 | combinational | 0.6408 | 0.18 | 0.5614 | 0.2214 | 0.5885 | 0.2018 |
-| A1 | combinational | 0.0966 | 0.0234 | 0.2288 | 0.07223 | 0.2708 | 0.08395 |
-| A1 | combinational | 0.0966 | 0.0648 | 0.2724 | 0.1104 | 0.3167 | 0.1166 |
-| A1 | combinational | 0.0966 | 0.18 | 0.3638 | 0.2171 | 0.4042 | 0.1976 |
-| A1 | combinational | 0.6408 | 0.0234 | 0.4217 | 0.08375 | 0.4527 | 0.0933 |
-| A1 | combinational | 0.6408 | 0.0648 | 0.4682 | 0.1193 | 0.5005 | 0.1243 |
-| A1 | combinational | 0.6408 | 0.18 | 0.5611 | 0.2214 | 0.5895 | 0.2017 |
-| S | combinational | 0.0966 | 0.0234 | 0.2326 | 0.0725 | 0.2667 | 0.08395 |
-| S | combinational | 0.0966 | 0.0648 | 0.2764 | 0.1105 | 0.3124 | 0.1166 |
-| S | combinational | 0.0966 | 0.18 | 0.3678 | 0.2175 | 0.3999 | 0.1975 |
-| S | combinational | 0.6408 | 0.0234 | 0.3971 | 0.09481 | 0.435 | 0.1023 |
-| S | combinational | 0.6408 | 0.0648 | 0.4461 | 0.1274 | 0.4841 | 0.1307 |
-| S | combinational | 0.6408 | 0.18 | 0.5399 | 0.2245 | 0.574 | 0.2049 |
+| A0 | combinational | 0.0966 | 0.0234 | 0.2237 | 0.07187 | 0.2596 | 0.08285 |
+| A0 | combinational | 0.0966 | 0.0648 | 0.2656 | 0.1096 | 0.3034 | 0.1149 |
+| A0 | combinational | 0.0966 | 0.18 | 0.3554 | 0.217 | 0.3886 | 0.1963 |
+| A0 | combinational | 0.6408 | 0.0234 | 0.4121 | 0.084 | 0.4404 | 0.09338 |
+| A0 | combinational | 0.6408 | 0.0648 | 0.4568 | 0.1191 | 0.4861 | 0.1232 |
+| A0 | combinational | 0.6408 | 0.18 | 0.5481 | 0.2215 | 0.5733 | 0.2008 |
+| A1 | combinational | 0.0966 | 0.0234 | 0.2206 | 0.07136 | 0.262 | 0.08312 |
+| A1 | combinational | 0.0966 | 0.0648 | 0.2623 | 0.1091 | 0.3057 | 0.1152 |
+| A1 | combinational | 0.0966 | 0.18 | 0.3519 | 0.2171 | 0.3912 | 0.1966 |
+| A1 | combinational | 0.6408 | 0.0234 | 0.4105 | 0.08378 | 0.4407 | 0.09338 |
+| A1 | combinational | 0.6408 | 0.0648 | 0.455 | 0.1189 | 0.4865 | 0.1236 |
+| A1 | combinational | 0.6408 | 0.18 | 0.5462 | 0.221 | 0.5737 | 0.2013 |
+| S | combinational | 0.0966 | 0.0234 | 0.227 | 0.07188 | 0.2594 | 0.08308 |
+| S | combinational | 0.0966 | 0.0648 | 0.2689 | 0.1097 | 0.3031 | 0.1152 |
+| S | combinational | 0.0966 | 0.18 | 0.3586 | 0.2171 | 0.3886 | 0.1966 |
+| S | combinational | 0.6408 | 0.0234 | 0.3888 | 0.09478 | 0.4264 | 0.1025 |
+| S | combinational | 0.6408 | 0.0648 | 0.4355 | 0.1262 | 0.4731 | 0.1297 |
+| S | combinational | 0.6408 | 0.18 | 0.5273 | 0.2241 | 0.5609 | 0.2043 |
