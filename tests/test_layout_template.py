@@ -75,7 +75,7 @@ def test_bias_band_is_derived_from_the_template(planted):
 
 HH = round(max(max(h for _, h in T["pdn_stack"]["pads"].get(n, [[0, T["pdn_stack"]["cuts"].get(n, [0])[0]]])) / 2
                + T["rules"][T["rail_bands"]["spacing"][n]] for n in T["rail_bands"]["layers"]), 3)
-RAIL_LINES = [(n, y) for n in POWER for y in T["rails"][n]]
+RAIL_LINES = [(n, y) for n in T["rails"] if n != "width" for y in T["rails"][n]]   # in the file's order (xdist workers collect alike)
 
 
 def test_band_half_height_is_the_metal5_pad_plus_its_space():

@@ -34,8 +34,8 @@
 #    output gates.
 # Metal2 crosses the group's mirrored TG strips (ab, bb) over the PMOS rows (lower: ab on track 2,
 # bb on track 3; upper: swapped, so the bb landing clears the m23 bar); the lower group's m01
-# leaves on Metal2 (track 1, then track 2) and goes on in Metal3: from its end (before the s1b
-# via) up to track 3 and the pair's P m01 strip, and from the mm via down below track 0's Metal3
+# leaves on Metal2 (track 1, then track 2) and goes on in Metal3: from its end (before the S1
+# pin's column, which keeps its Metal2 escape upward, and the s1b via) up to track 3 and the pair's P m01 strip, and from the mm via down below track 0's Metal3
 # and along to the pair's N m01 strip (the Metal2 and the Metal3 all tagged wire:m01). In the
 # upper half Metal3 joins the S0 pin to the S0 TG pad and the S0 inverter's output to the s0b TG
 # pad. Metal2 and Metal3 stay inside the halves, clear of the rail bands; the A1 and S1 pins keep
@@ -183,9 +183,11 @@ module Romux
       @x6p = @xM + C.pj
       raise "#{@name}: s1b pad misses g6" if @x6p - D['pad'] / 2 > @g6 + @l / 2 - 1e-6
       # m01's Metal2 from the group ends M2.b before the s1b via on the S1 inverter's output strip
-      # (track 2) and goes on in Metal3; its run to the N strip passes below track 0's Metal3
+      # (track 2), and M2.b before a router's Metal2 wire (Mn.a wide) centred anywhere over the
+      # S1 pin's strip, so the pin keeps its Metal2 escape upward; it goes on in Metal3, and its
+      # run to the N strip passes below track 0's Metal3
       e2 = R['V2_a'] / 2 + R['V2_c1']
-      @xm01 = C.grid_down(@xl[:s] - C.v1e - R['M2_b'] - e2)
+      @xm01 = C.grid_down([@xl[:s] - C.v1e, @xl[:ps] - D['strip_w'] / 2 - R['Mn_a'] / 2].min - R['M2_b'] - e2)
       @y3 = @t[0] - R['M3_a'] - R['M3_b']
       raise "#{@name}: m01's Metal3 meets the rail band" if @y3 - R['M3_a'] / 2 < Romux.rail_band_half - 1e-6
       # ntap crossings this far apart leave pieces of Act.d between their cuts (Gat.d each side)
