@@ -1,6 +1,6 @@
 # Laid cells and their area
 
-Run: `make area datasheets` at commit da5ae49554fc.
+Run: `make area datasheets` at commit 8e5eaf637b90.
 
 Written by romux/area.py (`make area`) from the library GDS (`make cells`); do not edit. Area from each cell's prBoundary (sites x 7.56 um); kit area from the kit LEF's SIZE; counterparts and bounds from `tech/area.yaml` (bound = ratio x scale x kit area, ratio 1.3 unless stated, or a fixed bound in um2).
 

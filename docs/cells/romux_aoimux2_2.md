@@ -1,6 +1,6 @@
 # romux_aoimux2_2
 
-Run: `make area datasheets` at commit da5ae49554fc.
+Run: `make area datasheets` at commit 8e5eaf637b90.
 
 Written by romux/datasheet.py (`make datasheets`); do not edit.
 
