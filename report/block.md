@@ -1,21 +1,21 @@
 # Routed block: muxblock
 
-Run: `make report` at commit e45eeef05b4b.
+Run: `make report` at commit 396f61b3ec8c.
 
 Written by romux/block.py (`make block-report`, part of `make report`) from `make block` (romux/block.py, blocks/muxblock/): yosys on the kit and romux typ Liberty, OpenROAD on CoreSite rows with romux_dh as an additional site, Metal1 follow-pins and TopMetal1 stripes, KLayout merge, kit DRC and LVS on the merged GDS.
 
 | figure | value |
 |---|---|
-| core area | 15627 um2 |
-| utilization | 39.635 % |
+| core area | 15807 um2 |
+| utilization | 39.505 % |
 | routing violations | 0 |
 | kit DRC (--no_density) | 0 violations |
 | kit LVS | match |
 | romux cells on a VDD follow-pin | 0 |
 | STSCL row (5 cells, abutted) | 0 placement faults, romux deck 0 violations (RX.BT1 bias continuous) |
-| worst slack (5 ns clock, typ, OpenRCX parasitics) | 3.127 ns |
+| worst slack (5 ns clock, typ, OpenRCX parasitics) | 3.145 ns |
 | total leakage (kit + romux typ Liberty) | 48.20 nW |
-| run time, synthesis to signed-off GDS | 169 s on 8 cores |
+| run time, synthesis to signed-off GDS | 151 s on 8 cores |
 
 ## Cells per master
 

@@ -1,6 +1,6 @@
 # romux_fsmux2: leakage against delay over its sizes
 
-Run: `make report` at commit e45eeef05b4b.
+Run: `make report` at commit 396f61b3ec8c.
 
 Written by romux/fsweep.py (`make fsweep`, part of `make report`); points in cells/fsmux2/fsmux2.yaml `sweep:`, data in build/fsweep/points.csv. Each point is the drive-2 record with the devices of each axis set to its widths (um, each series half; select inverter as recorded), schematic, run beside sg13g2_mux2_1 and the record's own cells on the library's benches unchanged: worst-state standby leakage over every input state (romux.leak) at ss125 (mos_ss 1.2 V 125 C) and the delay bench (romux.dynamic: A0, 10 fF, 100 ps ramp, mean of both edges) at typ.
 

@@ -1,6 +1,6 @@
 # Standby leakage per input state (pA)
 
-Run: `make report` at commit e45eeef05b4b.
+Run: `make report` at commit 396f61b3ec8c.
 
 Written by romux/report.py (`make report`). Bench: `romux.leak`. I_in counts input sources at a non-zero level (and the bus-holding source of tri-state cells).
 

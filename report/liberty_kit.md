@@ -1,6 +1,6 @@
 # The kit's cells through romux's characterizer
 
-Run: `make report` at commit e45eeef05b4b.
+Run: `make report` at commit 396f61b3ec8c.
 
 Written by romux/kitchar.py (`make report`, `make kit-compare`). sg13g2_mux2_1, sg13g2_mux4_1, sg13g2_ebufn_2 are extracted from the kit's GDS by romux/extract.py (Magic R+C, as every romux cell) and characterized by romux/characterize.py on the kit's own index_1/index_2 (results in build/char/, never in views/lib). Points: slew x load from tech/datasheet.yaml.
 
@@ -9,12 +9,12 @@ Written by romux/kitchar.py (`make report`, `make kit-compare`). sg13g2_mux2_1, 
 | cell | arc | 0.0966 ns, 23.4 fF | 0.0966 ns, 64.8 fF | 0.0966 ns, 180 fF | 0.6408 ns, 23.4 fF | 0.6408 ns, 64.8 fF | 0.6408 ns, 180 fF |
 |---|---|---|---|---|---|---|---|
 | **sg13g2_mux2_1** | A0->X | 185 / 211 | 301 / 308 | 621 / 566 | 321 / 353 | 437 / 455 | 757 / 714 |
-| romux_tgmux2_1 | A0->X | 216 / 229 | 333 / 327 | 655 / 585 | 380 / 385 | 498 / 486 | 820 / 745 |
-| romux_aoimux2_1 | A0->X | 193 / 192 | 309 / 287 | 630 / 542 | 340 / 325 | 456 / 423 | 777 / 680 |
-| romux_fsmux2_1 | A0->X | 689 / 765 | 1277 / 1208 | 2902 / 2405 | 906 / 973 | 1494 / 1417 | 3120 / 2615 |
+| romux_tgmux2_1 | A0->X | 205 / 214 | 321 / 311 | 644 / 568 | 361 / 363 | 478 / 463 | 800 / 720 |
+| romux_aoimux2_1 | A0->X | 191 / 189 | 307 / 283 | 628 / 539 | 336 / 321 | 453 / 419 | 774 / 675 |
+| romux_fsmux2_1 | A0->X | 644 / 693 | 1230 / 1131 | 2853 / 2327 | 856 / 898 | 1444 / 1335 | 3066 / 2533 |
 | **sg13g2_mux4_1** | A0->X | 287 / 321 | 406 / 426 | 727 / 686 | 454 / 470 | 575 / 578 | 896 / 838 |
-| romux_tgmux4_1 | A0->X | 295 / 328 | 415 / 436 | 735 / 697 | 480 / 505 | 601 / 615 | 921 / 876 |
-| romux_tgmux4_2 | A0->X | 291 / 336 | 362 / 407 | 528 / 556 | 479 / 516 | 552 / 589 | 719 / 738 |
+| romux_tgmux4_1 | A0->X | 296 / 330 | 416 / 437 | 736 / 698 | 482 / 508 | 603 / 617 | 924 / 879 |
+| romux_tgmux4_2 | A0->X | 294 / 340 | 365 / 411 | 532 / 560 | 484 / 521 | 556 / 594 | 723 / 743 |
 | **sg13g2_ebufn_2** | A->Z | 170 / 158 | 292 / 246 | 624 / 485 | 302 / 286 | 422 / 373 | 754 / 612 |
 | romux_tbufn_1 | A->X | 263 / 224 | 501 / 393 | 1162 / 863 | 397 / 355 | 634 / 524 | 1296 / 994 |
 | romux_tbufn_2 | A->X | 201 / 187 | 323 / 275 | 659 / 515 | 349 / 330 | 471 / 420 | 807 / 660 |

@@ -1,8 +1,8 @@
 # STSCL design study on SG13G2 (sg13_lv, 1.2 V)
 
-Run: `make stscl` at commit 70a007f135b7.
+Run: `make report` at commit 396f61b3ec8c.
 
-Written by romux/stscl/ (`make stscl`); data in build/stscl/*.csv. Run time 16 s (load sweep 1 s, bias loop 1 s, DC transfer 5 s, speed 1 s, CMOS rivals 0 s, converters 0 s, Monte Carlo 8 s, standby 0 s).
+Written by romux/stscl/ (`make stscl`); data in build/stscl/*.csv. Run time 51 s (load sweep 3 s, bias loop 2 s, DC transfer 5 s, speed 17 s, CMOS rivals 13 s, converters 7 s, Monte Carlo 5 s, standby 0 s).
 Benches: ngspice 45 with the kit's PSP models (cornerMOSlv.lib). Slow sweeps are 1 s quasi-static transient ramps (a `.dc` sweep of a drain-tied load needs gmin and source stepping at most points with these models and takes minutes per curve).
 
 ## Operating point (tech/stscl.yaml)
