@@ -246,16 +246,6 @@ module Romux
       (j * k...(j + 1) * k).to_a
     end
 
-    # a gate pad on its own (a poly line's end): GatPoly square, Cont and Metal1, half-local
-    def ppad(half, x, y, net)
-      p = D['pad'] / 2
-      c = R['Cnt_a'] / 2
-      hbox('GatPoly', half, x - p, y - p, x + p, y + p)
-      hbox('Cont', half, x - c, y - c, x + c, y + c, tag: "cont:#{net}:pad")
-      m = c + R['M1_c1']
-      hbox('Metal1', half, x - D['strip_w'] / 2, y - m, x + D['strip_w'] / 2, y + m)
-    end
-
     # a pad's Metal1 with a Via1 on it grown along the strip to M1.d
     def m1_area(half, x, y)
       v1(half, x, y - min_m1_len / 2, y + min_m1_len / 2)
@@ -304,11 +294,11 @@ module Romux
         hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @lx[3] + sw, jy1, tag: 'wire:y')
         v1(lo, @lx[3], jy0, @ypy + m, tag: 'wire:y')
         hbox('Metal1', lo, @xy - sw, @ypy - m, @lx[3] + sw, @ypy + m, tag: 'wire:y')
-        ppad(lo, @xy, @ypy, 'y')
+        pad(lo, @xy, @ypy, 'y')
       else
         hbox('Metal1', lo, @lx[2] - R['Cnt_a'] / 2, jy0, @ypadx + sw, jy1, tag: 'wire:y')
         @ypy = (jy0 + jy1) / 2
-        ppad(lo, @ypadx, @ypy, 'y')
+        pad(lo, @ypadx, @ypy, 'y')
         hbox('GatPoly', lo, @xy - @l / 2, @ypy - D['pad'] / 2, @ypadx, @ypy + D['pad'] / 2) if @ypadx > @xy + 1e-9
       end
       # sb: its gates joined in the channel (no pad: the first runs on up to the upper half)
@@ -385,7 +375,7 @@ module Romux
       # sb: the first sb gate up to a pad in the upper channel, to the select inverter's sb strip
       ysb = s_inner? ? @yp : trk(1)
       box('GatPoly', @xsb - l2, pl, @xsb + l2, H - ysb)
-      ppad(:upper, @xsb, ysb, 'sb')
+      pad(:upper, @xsb, ysb, 'sb')
       if s_inner?
         h1(:upper, ysb, @xsb, @usb, tag: 'wire:sb')
       else

@@ -155,17 +155,6 @@ module Romux
       [my0, my1]
     end
 
-    # a poly pad with its Cont (centre x, y half-local) and its Metal1; returns the Metal1 [y0, y1]
-    def pad(half, x, y, net)
-      pd = D['pad'] / 2
-      c = R['Cnt_a'] / 2
-      hbox('GatPoly', half, x - pd, y - pd, x + pd, y + pd)
-      hbox('Cont', half, x - c, y - c, x + c, y + c, tag: "cont:#{net}:pad")
-      m = c + R['M1_c1']
-      hbox('Metal1', half, x - D['strip_w'] / 2, y - m, x + D['strip_w'] / 2, y + m)
-      [y - m, y + m]
-    end
-
     def poly(half, x0, y0, x1, y1, tag: nil)
       hbox('GatPoly', half, x0, y0, x1, y1, tag: tag)
     end

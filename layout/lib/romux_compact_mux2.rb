@@ -149,22 +149,28 @@ module Romux
       n.times.map { |k| outer_from_bottom ? y0 + c + k * cpitch : y1 - c - k * cpitch }
     end
 
-    # a gate contact: poly pad centred (x, y) (half-local), its Cont and Metal1, and a poly
-    # bridge at the pad's height from gate gi of row to the pad; the gate is stretched to the
-    # pad height when the pad lies beyond its row end cap
-    def cpad(row, gi, x, y, net, m1_to: nil)
-      half = row.half
-      _, a, b = row.gates[gi]
+    # a poly pad on its own (a poly line's end): GatPoly square centred (x, y) (half-local), its
+    # Cont (tagged cont:<net>:pad) and Metal1; returns the Metal1 [y0, y1]
+    def pad(half, x, y, net)
       p = D['pad'] / 2
-      hbox('GatPoly', half, x - p, y - p, x + p, y + p)
-      hbox('GatPoly', half, [x - p, a].min, y - p, [x + p, b].max, y + p)
-      ge = row.kind == :n ? row.y1 : row.y0
-      hbox('GatPoly', half, a, ge, b, y)
       c = R['Cnt_a'] / 2
+      hbox('GatPoly', half, x - p, y - p, x + p, y + p)
       hbox('Cont', half, x - c, y - c, x + c, y + c, tag: "cont:#{net}:pad")
       m = c + R['M1_c1']
       hbox('Metal1', half, x - D['strip_w'] / 2, y - m, x + D['strip_w'] / 2, y + m)
       [y - m, y + m]
+    end
+
+    # a gate contact: a pad (above) and a poly bridge at the pad's height from gate gi of row to
+    # the pad; the gate is stretched to the pad height when the pad lies beyond its row end cap
+    def cpad(row, gi, x, y, net, m1_to: nil)
+      half = row.half
+      _, a, b = row.gates[gi]
+      p = D['pad'] / 2
+      hbox('GatPoly', half, [x - p, a].min, y - p, [x + p, b].max, y + p)
+      ge = row.kind == :n ? row.y1 : row.y0
+      hbox('GatPoly', half, a, ge, b, y)
+      pad(half, x, y, net)
     end
 
     # Metal1 rectangle, half-local, strip-wide vertical (x centre) from y1 to y2
