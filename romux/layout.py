@@ -505,6 +505,16 @@ def _ports_verdict(diff: dict, spec: list[dict], top: str) -> dict:
     return out
 
 
+def ports_reference(text: str, spec: list[dict], top: str, out: Path) -> Path:
+    """The positional wrapper's reference: the CDL text with `.SUBCKT <top> <labels> SUBSTRATE`,
+    one `X<k> <labels of entry k> <cell>` line per spec entry and `.ENDS` appended, written to out."""
+    ports = [t for s in spec for t in s["labels"] if t != SUBSTRATE] + [SUBSTRATE]
+    ref = [f".SUBCKT {top} {' '.join(ports)}"]
+    ref += [f"X{k} {' '.join(s['labels'])} {s['cell']}" for k, s in enumerate(spec)]
+    out.write_text(text.rstrip("\n") + "\n\n" + "\n".join(ref) + "\n.ENDS\n")
+    return out
+
+
 def lvs_ports(cells=None, cdl: Path = CDL, gds: Path = LIB, run_dir: Path | None = None) -> dict:
     """Positional LVS: every cell's CDL .SUBCKT line judged by position, which the kit's own
     top-level comparison (pins paired by name) never does. One wrapper top (layout/lvs_ports.rb)
@@ -559,11 +569,8 @@ def lvs_ports(cells=None, cdl: Path = CDL, gds: Path = LIB, run_dir: Path | None
     spec = [s for s in spec if s["cell"] not in left]
     if not spec:
         return out
-    ports = [t for s in spec for t in s["labels"] if t != SUBSTRATE] + [SUBSTRATE]
-    ref = [f".SUBCKT {top} {' '.join(ports)}"]
-    ref += [f"X{k} {' '.join(s['labels'])} {s['cell']}" for k, s in enumerate(spec)]
-    (run_dir / "reference.cdl").write_text(text.rstrip("\n") + "\n\n" + "\n".join(ref) + "\n.ENDS\n")
-    run = _kit_lvs(wrap, run_dir / "reference.cdl", top, run_dir, f"the positional wrapper {top}")
+    ref = ports_reference(text, spec, top, run_dir / "reference.cdl")
+    run = _kit_lvs(wrap, ref, top, run_dir, f"the positional wrapper {top}")
     out.update(log=run["log"], seconds=run["seconds"])
     msgs = {s["cell"]: "" for s in spec} if run["match"] else _ports_verdict(_lvsdb_diff(run_dir, top), spec, top)
     for c, m in msgs.items():

@@ -108,11 +108,8 @@ def probe(cells=None, gds: Path = L.LIB, cdl: Path = L.CDL, run_dir: Path | None
         res[hit[0][0]]["drc"].append(v["rule"])
     out["drc"] = len(viol)
     # kit LVS: the wrapper's reference joins each copy's labels to its cell's CDL line by position
-    ports = [x for s in spec for x in s["labels"] if x != L.SUBSTRATE] + [L.SUBSTRATE]
-    ref = [f".SUBCKT {TOP} {' '.join(ports)}"]
-    ref += [f"X{k} {' '.join(s['labels'])} {s['cell']}" for k, s in enumerate(spec)]
-    (run_dir / "reference.cdl").write_text(text.rstrip("\n") + "\n\n" + "\n".join(ref) + "\n.ENDS\n")
-    run = L._kit_lvs(wrap, run_dir / "reference.cdl", TOP, run_dir / "lvs", "the stack probe")
+    ref = L.ports_reference(text, spec, TOP, run_dir / "reference.cdl")
+    run = L._kit_lvs(wrap, ref, TOP, run_dir / "lvs", "the stack probe")
     msgs = {s["cell"]: "" for s in spec} if run["match"] else \
         L._ports_verdict(L._lvsdb_diff(run_dir / "lvs", TOP), spec, TOP)
     for c, m in msgs.items():
