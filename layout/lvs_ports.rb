@@ -84,7 +84,7 @@ spec.each do |s|
     rw = (Romux::T['rails']['width'] / 2.0 / src.dbu).round
     fx0 = [x, ((xc - m1) / src.dbu).round].min
     fx1 = [x + bb.width, ((xc + m1) / src.dbu).round].max
-    Romux::T['rails'].reject { |k, _| k == 'width' }.values.flatten.each do |y|
+    Romux::RAIL_LINES.each do |_, y|
       Romux.draw_stack(src, top, xc, y)
       yc = (y / src.dbu).round
       top.shapes(src.layer(*L['Metal1'])).insert(RBA::Box.new(fx0, yc - rw, fx1, yc + rw))

@@ -55,7 +55,7 @@ band_hi = BIAS.map { |n| T['bias_tracks'][n].select { |y| y > MID }.min }.min - 
 edge_band = TC['edge_rules'].map { |k| R.fetch(k) }.max
 RB = T['rail_bands']
 BAND_HH = Romux.rail_band_half
-RAIL_LINES = RAIL_NETS.flat_map { |n| T['rails'][n].map { |y| [n, y] } }
+RAIL_LINES = Romux::RAIL_LINES
 TAP_HH = T['taps']['height'] / 2.0
 # via landings (Via1 centred on the pin's x and a Metal2 track)
 v = R['V1_a'] / 2.0
@@ -64,7 +64,7 @@ m2_land = [v + R['M2_c1'], R['M2_a'] / 2.0]            # Metal2 along the track
 # a pin's access counts only the tracks whose Metal2 landing keeps out of the rail bands (a
 # stack may sit over the others)
 tracks = (T['metal2_tracks']['lower'] + T['metal2_tracks']['upper']).select do |ty|
-  T['rails'].reject { |k, _| k == 'width' }.values.flatten.all? { |y| (ty - y).abs - R['M2_a'] / 2.0 >= Romux.rail_band_half - 1e-9 }
+  RAIL_LINES.all? { |_, y| (ty - y).abs - R['M2_a'] / 2.0 >= Romux.rail_band_half - 1e-9 }
 end
 draw_layers = L.keys.reject { |n| n.end_with?('.text') }
 

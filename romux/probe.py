@@ -20,22 +20,16 @@ import json
 import sys
 from pathlib import Path
 
-import yaml
-
 from . import layout as L
-from .paths import BUILD, TECH
+from .paths import BUILD
 
 TOP = "romux_stack_probe"
-
-
-def template() -> dict:
-    return yaml.safe_load((TECH / "template.yaml").read_text())
 
 
 def positions(width: float, t: dict | None = None) -> list[float]:
     """Stack centres (um from the cell's left edge): a quarter site apart, from the stack's
     widest pad's half-width left of the cell to as far right of it."""
-    t = t or template()
+    t = t or L._template()
     st = t["pdn_stack"]
     half = max(max(w for w, _ in boxes) for boxes in st["pads"].values()) / 2
     half = max(half, st["stripe_width"] / 2)
@@ -48,7 +42,7 @@ def positions(width: float, t: dict | None = None) -> list[float]:
 def default_cells() -> list[str]:
     """Every laid cell with a schematic (fillers have none and no metal above Metal1) that the
     rail-band check does not list as pending."""
-    pending = set(template()["rail_bands"]["pending"])
+    pending = set(L._template()["rail_bands"]["pending"])
     return [c for c in L.lvs_cells() if c not in pending]
 
 
@@ -65,7 +59,7 @@ def probe(cells=None, gds: Path = L.LIB, cdl: Path = L.CDL, run_dir: Path | None
             raise L.ChainError(f"stack probe: no {what} {f}")
     run_dir = Path(run_dir or BUILD / "probe")
     run_dir.mkdir(parents=True, exist_ok=True)
-    t = template()
+    t = L._template()
     widths = cell_widths(gds, cells, run_dir)
     modules = L.verilog_ports()
     text = cdl.read_text()

@@ -19,6 +19,7 @@ module Romux
   MID = H / 2.0
   D = T['devices']
   TAG_KEY = T['shape_tags']['property']   # GDS property attribute of a shape's tag
+  RAIL_LINES = (T['rails'].keys - ['width']).flat_map { |n| T['rails'][n].map { |y| [n, y] } }   # [net, y]
 
   # half-height of the rail bands (tech/template.yaml rail_bands): over the band's layers, the
   # largest pdn_stack pad or cut half-height plus that layer's spacing rule

@@ -74,30 +74,28 @@ c.shapes(lyr.call('Metal2')).insert(dbox.call(w / 2, t0 - R['M2_a'] * 2, w / 2 +
 hh = Romux.rail_band_half
 s2 = R['Mn_a']
 xm = (w / 2.0 / g).round * g
-T['rails'].reject { |k, _| k == 'width' }.each do |net, ys|
-  ys.each do |y|
-    T['rail_bands']['layers'].each do |n|
-      { 'in' => g, 'edge' => 0 }.each do |kind, step|
-        c = copy.call("band_#{n}_#{net}_#{y}_#{kind}")
-        # the side of the line that stays inside the cell
-        if y + hh + s2 <= H + 1e-9
-          c.shapes(lyr.call(n)).insert(dbox.call(xm - s2 / 2, y + hh - step, xm + s2 / 2, y + hh - step + s2))
-        else
-          c.shapes(lyr.call(n)).insert(dbox.call(xm - s2 / 2, y - hh + step - s2, xm + s2 / 2, y - hh + step))
-        end
+Romux::RAIL_LINES.each do |net, y|
+  T['rail_bands']['layers'].each do |n|
+    { 'in' => g, 'edge' => 0 }.each do |kind, step|
+      c = copy.call("band_#{n}_#{net}_#{y}_#{kind}")
+      # the side of the line that stays inside the cell
+      if y + hh + s2 <= H + 1e-9
+        c.shapes(lyr.call(n)).insert(dbox.call(xm - s2 / 2, y + hh - step, xm + s2 / 2, y + hh - step + s2))
+      else
+        c.shapes(lyr.call(n)).insert(dbox.call(xm - s2 / 2, y - hh + step - s2, xm + s2 / 2, y - hh + step))
       end
     end
-    # the tap under that rail cut by one grid step at the middle of its widest piece away from
-    # any GatPoly (a cut beside a poly crossing the VDD line is allowed)
-    c = copy.call("tie_#{net}_#{y}")
-    th = T['taps']['height'] / 2.0
-    tap = region.call(c, 'Activ') & RBA::Region.new(dbox.call(0, y - th, w, y + th))
-    free = tap - region.call(c, 'GatPoly').sized(((R['Gat_d'] + 2 * g) / ly.dbu).round, 0)
-    raise "template_cases: no tap Activ under the #{net} rail at y=#{y} in #{$cell}" if free.is_empty?
-    piece = free.each.max_by { |p| p.bbox.width }.bbox
-    xc = ((piece.left + piece.right) / 2.0 * ly.dbu / g).round * g
-    replace.call(c, 'Activ', region.call(c, 'Activ') - RBA::Region.new(dbox.call(xc, y - th - g, xc + g, y + th + g)))
   end
+  # the tap under that rail cut by one grid step at the middle of its widest piece away from
+  # any GatPoly (a cut beside a poly crossing the VDD line is allowed)
+  c = copy.call("tie_#{net}_#{y}")
+  th = T['taps']['height'] / 2.0
+  tap = region.call(c, 'Activ') & RBA::Region.new(dbox.call(0, y - th, w, y + th))
+  free = tap - region.call(c, 'GatPoly').sized(((R['Gat_d'] + 2 * g) / ly.dbu).round, 0)
+  raise "template_cases: no tap Activ under the #{net} rail at y=#{y} in #{$cell}" if free.is_empty?
+  piece = free.each.max_by { |p| p.bbox.width }.bbox
+  xc = ((piece.left + piece.right) / 2.0 * ly.dbu / g).round * g
+  replace.call(c, 'Activ', region.call(c, 'Activ') - RBA::Region.new(dbox.call(xc, y - th - g, xc + g, y + th + g)))
 end
 
 if $pin
